@@ -1,0 +1,1 @@
+"""BUSTAR benches, measurements and loop budget."""

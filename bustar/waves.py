@@ -1,0 +1,96 @@
+"""Waveform reading and edge timing."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    """A waveform or log that cannot give the figure asked for."""
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: too few lines")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: value not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level on rising or falling edges, interpolated."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge}")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if edge == "rise":
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    fraction = value[index] / (value[index] - value[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def mean_frequency(edges, start=0.0, stop=np.inf):
+    """Mean frequency from the edges inside a window, first to last edge."""
+    edges = np.asarray(edges)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 3:
+        raise MeasurementError(f"only {len(inside)} edges between {start:g} s and {stop:g} s")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def spiceinit(folder):
+    """Write the start-up file that loads the FinFET models into a run folder."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise MeasurementError(f"{osdi}: no device model")
+    Path(folder, ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n")
+
+
+def run_ngspice(deck, timeout=3600):
+    """Run one deck in its own folder and return its log; any error or cut-off run raises."""
+    deck = Path(deck).resolve()
+    spiceinit(deck.parent)
+    log = deck.with_suffix(".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, timeout=timeout,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"{deck.name}: ngspice ran past {timeout} s") from None
+    log.write_text(result.stdout)
+    check_log(result.stdout, deck.name, result.returncode)
+    return result.stdout
+
+
+def check_log(text, name="run", returncode=0):
+    """Raise where an ngspice log shows an error or an unfinished analysis."""
+    if returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exit code {returncode}")
+    bad = re.search(r"^.*(error|aborted|timestep too small|singular matrix).*$", text, re.I | re.M)
+    if bad:
+        raise MeasurementError(f"{name}: {bad.group(0).strip()}")
+    if "BUSTAR_DONE" not in text:
+        raise MeasurementError(f"{name}: the deck did not reach its end marker")
