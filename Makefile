@@ -9,12 +9,16 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 LEAVES := $(patsubst xschem/%.sch,build/netlist/%.sp,$(wildcard xschem/*.sch))
 ASSEMBLIES := $(patsubst spice/%.sp,build/netlist/%.sp,$(wildcard spice/*.sp))
 
-.PHONY: all netlist bench test signoff plots clean
+.PHONY: all setup netlist model bench loop test check signoff plots clean
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist model
 
 netlist: $(LEAVES) $(ASSEMBLIES)
+
+# Build the behavioural blocks
+model:
+	$(MAKE) -C model
 
 # Netlist one leaf cell
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
@@ -32,18 +36,32 @@ build/netlist/%.sp: spice/%.sp bustar/netlist.py
 	@mkdir -p build/netlist
 	$(PYTHON) -m bustar.netlist $< $@
 
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
 # Run one bench at one corner while designing
 bench: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test:
+# Run the transistor loop at tt
+loop: setup netlist
+	signoff sim $(CONFIG) loop --corner tt
+
+test: model
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
 	signoff run $(CONFIG)
 
-plots: netlist
-	$(PYTHON) -m bustar.plots
+# Run the tests, then every bench at every corner
+check: setup netlist model
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+# Redraw the datasheet plots from the last osc and loop runs at tt
+SIM := build/signoff
+plots:
+	$(PYTHON) -m bustar.plots --tuning $(SIM)/bustar.sim.osc/spec/osc/tt/tuning.csv --loop $(SIM)/bustar.sim.loop/spec/loop/tt
 
 clean:
 	rm -rf build

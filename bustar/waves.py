@@ -89,7 +89,8 @@ def check_log(text, name="run", returncode=0):
     """Raise where an ngspice log shows an error or an unfinished analysis."""
     if returncode != 0:
         raise MeasurementError(f"{name}: ngspice exit code {returncode}")
-    bad = re.search(r"^.*(error|aborted|timestep too small|singular matrix).*$", text, re.I | re.M)
+    # A singular-matrix warning inside a gmin or source step that then converges is not a failure
+    bad = re.search(r"^.*(\berror\b|aborted|timestep too small).*$", text, re.I | re.M)
     if bad:
         raise MeasurementError(f"{name}: {bad.group(0).strip()}")
     if "BUSTAR_DONE" not in text:

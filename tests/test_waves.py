@@ -66,6 +66,9 @@ def test_missing_wrdata_fails(tmp_path):
 
 def test_log_checks():
     check_log("... BUSTAR_DONE\n")
+    check_log("Warning: singular matrix:  check node x\nNote: Starting source stepping\nBUSTAR_DONE\n")
+    with pytest.raises(MeasurementError):
+        check_log("Error: The operating point could not be simulated successfully.\nBUSTAR_DONE\n")
     with pytest.raises(MeasurementError):
         check_log("Error: timestep too small\nBUSTAR_DONE\n")
     with pytest.raises(MeasurementError):

@@ -1,0 +1,92 @@
+"""Ring supply ripple bench"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from bustar.osc import edges, frequency, ring_deck, tie_pp, vctrl_for
+from bustar.waves import MeasurementError, read_wrdata, run_ngspice
+
+ROOT = Path.cwd().resolve()
+ASSEMBLY = ROOT / "build/netlist/vco.sp"
+TARGET = 2406.25e6
+RIPPLE = (0.01, 100e6)
+
+
+def run(folder, name, vdd, band, vctrl, step, stop, ripple=None):
+    """Simulate one band at one control voltage and return its waveform."""
+    deck = folder / f"{name}.sp"
+    waveform = f"{name}.txt"
+    for attempt in (step, "1p"):
+        deck.write_text(ring_deck(name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ASSEMBLY,
+                                  vdd, band, vctrl, waveform, attempt, stop, 0.1e-9, ripple=ripple))
+        try:
+            run_ngspice(deck)
+            break
+        except MeasurementError:
+            # Retry a stalled step once at 1 ps, any other failure stands
+            if "timestep too small" not in deck.with_suffix(".log").read_text().lower() or attempt == "1p":
+                raise
+            print(f"{name}: time step stalled at {attempt}, running again at 1p", file=sys.stderr)
+    return read_wrdata(folder / waveform)
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not Path(os.environ["SIGNOFF_NETLIST"]).is_file():
+        raise MeasurementError("SIGNOFF_NETLIST names no file")
+
+    # Search the band nearest 2406.25 MHz at mid-rail
+    middle = {}
+
+    def measure(band):
+        if band not in middle:
+            wave = run(folder, f"band{band}", vdd, band, vdd / 2, "2p", "4n")
+            middle[band] = frequency(wave, "v(out_div)", vdd / 2, 1.2e-9)
+            print(f"band {band}: {middle[band] / 1e9:.3f} GHz at {vdd / 2:.3f} V", file=sys.stderr)
+        return middle[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if measure(band + bit) <= TARGET:
+            band += bit
+    for neighbour in (band - 1, band + 1):
+        if 0 <= neighbour <= 15:
+            measure(neighbour)
+    band = min(middle, key=lambda key: abs(middle[key] - TARGET))
+
+    # Find vctrl on that band's curve
+    window = [0.15, vdd / 2, vdd - 0.15]
+    curve = []
+    for vctrl in window:
+        if vctrl == vdd / 2:
+            curve.append(middle[band])
+            continue
+        wave = run(folder, f"curve{vctrl:.3f}", vdd, band, vctrl, "2p", "3n")
+        curve.append(frequency(wave, "v(out_div)", vdd / 2, 1.2e-9))
+    vctrl = vctrl_for(TARGET, window, curve)
+    print(f"band {band}, vctrl {vctrl:.4f} V", file=sys.stderr)
+
+    # Ripple run, edges over three ripple periods after settling
+    settle = 12e-9
+    stop = settle + 3 / RIPPLE[1] + 1e-9
+    wave = run(folder, "ripple", vdd, band, vctrl, "1p", f"{stop:.4e}", ripple=RIPPLE)
+    rising = edges(wave, "v(out_div)", vdd / 2)
+    mean = frequency(wave, "v(out_div)", vdd / 2, settle)
+    print(f"tie_pp_ps = {tie_pp(rising, settle, stop) * 1e12:.3f}")
+    print(f"frequency_ghz = {mean / 1e9:.4f}")
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, KeyError) as error:
+        sys.exit(f"supply: {error}")

@@ -1,0 +1,79 @@
+"""Loop figures from reference, divider and oscillator edges."""
+
+import numpy as np
+
+from bustar.waves import MeasurementError
+
+
+def cycle_counts(vco_edges, fdiv_edges):
+    """Oscillator rising edges inside each divider period, first edge counted, last not."""
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    fdiv_edges = np.asarray(fdiv_edges, dtype=float)
+    if len(fdiv_edges) < 2:
+        raise MeasurementError("fewer than two divider edges")
+    if len(vco_edges) == 0 or vco_edges[0] > fdiv_edges[0] or vco_edges[-1] < fdiv_edges[-1]:
+        raise MeasurementError("oscillator edges do not span the divider periods")
+    below = np.searchsorted(vco_edges, fdiv_edges)
+    return np.diff(below)
+
+
+def window_errors(counts, modulus, fraction, window=16):
+    """Sliding windows of divider periods whose long-period count differs from the fraction."""
+    counts = np.asarray(counts)
+    if len(counts) < window:
+        raise MeasurementError(f"{len(counts)} divider periods, a window needs {window}")
+    long_periods = counts - modulus
+    errors = 0
+    for start in range(len(counts) - window + 1):
+        part = long_periods[start:start + window]
+        if np.any((part != 0) & (part != 1)) or part.sum() != fraction:
+            errors += 1
+    return errors
+
+
+def phase_errors(ref_edges, fdiv_edges, period):
+    """Divider edge minus its reference edge, pairing the first divider edge with the nearest one."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fdiv_edges = np.asarray(fdiv_edges, dtype=float)
+    if len(fdiv_edges) == 0:
+        raise MeasurementError("no divider edge")
+    first = int(np.argmin(np.abs(ref_edges - fdiv_edges[0])))
+    if abs(ref_edges[first] - fdiv_edges[0]) > period / 2:
+        raise MeasurementError("first divider edge is not within half a period of a reference edge")
+    count = min(len(fdiv_edges), len(ref_edges) - first)
+    return fdiv_edges[:count] - ref_edges[first:first + count]
+
+
+def phase_residual(errors, counts, modulus, fraction, ref_frequency, period=16):
+    """Phase error less the modulator's own pattern, taken about its mean, for a locked oscillator."""
+    errors = np.asarray(errors, dtype=float)
+    counts = np.asarray(counts)
+    size = min(len(errors), len(counts) + 1)
+    if size <= period:
+        raise MeasurementError(f"{size} cycles, the pattern needs more than {period}")
+    vco_period = 1.0 / (ref_frequency * (modulus + fraction / 16.0))
+    carries = np.concatenate(([0], np.cumsum(counts - modulus)))[:size]
+    pattern = vco_period * (carries - np.arange(size) * fraction / 16.0)
+    return errors[:size] - (pattern - pattern[:period].mean())
+
+
+def correction(residual, tail=8):
+    """Error removed from the first cycle to the mean of the last ones, positive toward lock."""
+    residual = np.asarray(residual, dtype=float)
+    if len(residual) < tail + 1:
+        raise MeasurementError(f"{len(residual)} cycles, need more than {tail}")
+    start = residual[0]
+    if start == 0:
+        raise MeasurementError("no starting phase error")
+    return np.sign(start) * (start - residual[-tail:].mean())
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply over a window, from the current into its source."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasurementError("power window holds fewer than two points")
+    drawn = -current[inside] * vdd
+    return np.trapezoid(drawn, time[inside]) / (time[inside][-1] - time[inside][0])

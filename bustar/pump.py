@@ -1,0 +1,130 @@
+"""Charge pump, ladder and buffer figures."""
+
+import numpy as np
+
+from bustar.waves import MeasurementError, crossings
+
+WINDOW_MARGIN = 0.15
+SWEEP_SUBSTEPS = 5
+
+
+def window_points(data):
+    """Keep the bottom, middle and top of a sweep taken in 2 x SWEEP_SUBSTEPS steps."""
+    lengths = {len(column) for column in data.values()}
+    if lengths != {2 * SWEEP_SUBSTEPS + 1}:
+        raise MeasurementError(f"sweep has {sorted(lengths)} points, not {2 * SWEEP_SUBSTEPS + 1}")
+    return {name: column[::SWEEP_SUBSTEPS] for name, column in data.items()}
+
+
+def pump_current(data, direction):
+    """Output current at each held voltage, positive for the named direction.
+
+    ngspice gives the current into the holding source, which is positive when the pump sources
+    current, so the down direction is negated. A current of the wrong sign raises.
+    """
+    if direction not in ("up", "dn"):
+        raise ValueError(f"direction must be up or dn, not {direction}")
+    if "i(vout)" not in data:
+        raise MeasurementError("no i(vout) in the sweep")
+    current = np.asarray(data["i(vout)"], dtype=float)
+    if direction == "dn":
+        current = -current
+    if len(current) < 1:
+        raise MeasurementError("empty sweep")
+    if np.any(current <= 0):
+        raise MeasurementError(f"{direction} current has the wrong sign: {current}")
+    return current
+
+
+def mismatch_pct(up, down):
+    """Worst |Iup - Idn| over their mean across the window, in percent."""
+    up, down = np.asarray(up, dtype=float), np.asarray(down, dtype=float)
+    if up.shape != down.shape or up.size == 0:
+        raise MeasurementError("up and down sweeps differ in length")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise MeasurementError("pump current not positive")
+    return float(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
+
+
+def code_ratio(high, low):
+    """Current at the top code over the bottom code."""
+    if not (high > 0 and low > 0):
+        raise MeasurementError(f"pump current not positive: {high}, {low}")
+    return high / low
+
+
+def worst_abs(values):
+    """Value of largest magnitude, with its sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def worst_leak(currents):
+    """Largest leakage magnitude into the held output."""
+    return abs(worst_abs(currents))
+
+
+def ladder_tap(data, target):
+    """Tap error at no load and forcing resistance from a two-point current step."""
+    if "v(tapout)" not in data or len(data["v(tapout)"]) < 2:
+        raise MeasurementError("ladder sweep needs two points of v(tapout)")
+    current = data["i-sweep"] if "i-sweep" in data else None
+    if current is None:
+        raise MeasurementError("ladder sweep has no current scale")
+    voltage = data["v(tapout)"]
+    step = current[-1] - current[0]
+    if step <= 0:
+        raise MeasurementError("ladder test current does not rise")
+    resistance = (voltage[-1] - voltage[0]) / step
+    if resistance <= 0:
+        raise MeasurementError(f"ladder resistance not positive: {resistance}")
+    return voltage[0] - target, resistance
+
+
+def swing_pct(time, value, vdd, start):
+    """Least peak-to-peak swing of any whole cycle after start, as a share of vdd."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    keep = time >= start
+    time, value = time[keep], value[keep]
+    middle = (np.max(value) + np.min(value)) / 2 if value.size else 0.0
+    rises = crossings(time, value, middle, "rise")
+    if len(rises) < 3:
+        raise MeasurementError(f"only {len(rises)} rising edges after {start:g} s")
+    swings = []
+    for first, last in zip(rises[:-1], rises[1:]):
+        cycle = value[(time >= first) & (time <= last)]
+        swings.append(np.max(cycle) - np.min(cycle))
+    return float(min(swings) / vdd * 100)
+
+
+def delay(time, source, target, level, start, invert=False):
+    """Mean delay from source to target crossings of level, rise and fall, after start."""
+    delays = []
+    opposite = {"rise": "fall", "fall": "rise"}
+    for edge in ("rise", "fall"):
+        inputs = crossings(time, source, level, edge)
+        outputs = crossings(time, target, level, opposite[edge] if invert else edge)
+        inputs = inputs[inputs >= start]
+        if len(inputs) < 2:
+            raise MeasurementError(f"only {len(inputs)} {edge} input edges")
+        for moment in inputs[:-1]:
+            later = outputs[outputs > moment]
+            if len(later) == 0:
+                raise MeasurementError(f"no output {edge} after {moment:g} s")
+            delays.append(later[0] - moment)
+    return float(np.mean(delays))
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply over a window; current is into the circuit."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise MeasurementError("too few points in the power window")
+    energy = np.trapezoid(current[keep], time[keep]) * vdd
+    power = energy / (time[keep][-1] - time[keep][0])
+    if power <= 0:
+        raise MeasurementError(f"supply power not positive: {power}")
+    return float(power)

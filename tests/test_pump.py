@@ -1,0 +1,162 @@
+"""Charge pump, ladder and buffer measurements"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bustar import pump
+from bustar.waves import MeasurementError, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def sweep(values, name="i(vout)"):
+    points = 2 * pump.SWEEP_SUBSTEPS + 1
+    return {"v-sweep": np.linspace(0.15, 0.55, points), name: np.interp(
+        np.linspace(0, 2, points), [0, 1, 2], values)}
+
+
+def square(frequency, low, high, time):
+    return np.where((time * frequency) % 1 < 0.5, high, low)
+
+
+# Pump currents
+def test_up_current_keeps_sign():
+    print("checking up current sign")
+    data = pump.window_points(sweep([2e-6, 2.5e-6, 3e-6]))
+    assert pump.pump_current(data, "up") == pytest.approx([2e-6, 2.5e-6, 3e-6])
+
+
+def test_down_current_is_negated():
+    data = pump.window_points(sweep([-2e-6, -2.5e-6, -3e-6]))
+    assert pump.pump_current(data, "dn") == pytest.approx([2e-6, 2.5e-6, 3e-6])
+
+
+def test_swapped_direction_fails():
+    data = pump.window_points(sweep([2e-6, 2.5e-6, 3e-6]))
+    with pytest.raises(MeasurementError):
+        pump.pump_current(data, "dn")
+
+
+def test_window_points_needs_full_sweep():
+    data = {"v-sweep": np.array([0.15, 0.35, 0.55]), "i(vout)": np.array([1e-6, 1e-6, 1e-6])}
+    with pytest.raises(MeasurementError):
+        pump.window_points(data)
+
+
+def test_missing_current_fails():
+    with pytest.raises(MeasurementError):
+        pump.pump_current({"v-sweep": np.array([0.15])}, "up")
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "cp_garbled_sweep.txt")
+
+
+def test_missing_sweep_fails():
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "cp_no_such_sweep.txt")
+
+
+# Mismatch
+def test_mismatch_known_answer():
+    print("checking mismatch")
+    up = [2.0e-6, 2.5e-6, 3.0e-6]
+    down = [2.0e-6, 2.5e-6, 2.7e-6]
+    assert pump.mismatch_pct(up, down) == pytest.approx(0.3 / 2.85 * 100)
+
+
+def test_mismatch_either_order():
+    up = [2.0e-6, 2.5e-6, 3.0e-6]
+    down = [1.8e-6, 2.5e-6, 2.9e-6]
+    worst = 0.2 / 1.9 * 100
+    assert pump.mismatch_pct(up, down) == pytest.approx(worst)
+    assert pump.mismatch_pct(down, up) == pytest.approx(worst)
+    assert pump.mismatch_pct(up[::-1], down[::-1]) == pytest.approx(worst)
+
+
+def test_mismatch_rejects_negative_current():
+    with pytest.raises(MeasurementError):
+        pump.mismatch_pct([2e-6, 2e-6], [-2e-6, 2e-6])
+
+
+def test_mismatch_rejects_unequal_lengths():
+    with pytest.raises(MeasurementError):
+        pump.mismatch_pct([2e-6, 2e-6], [2e-6])
+
+
+def test_code_ratio():
+    assert pump.code_ratio(3.1e-6, 1.6e-6) == pytest.approx(1.9375)
+    with pytest.raises(MeasurementError):
+        pump.code_ratio(3.1e-6, -1.6e-6)
+
+
+# Leakage and ladder
+def test_worst_leak_either_order():
+    print("checking leakage")
+    assert pump.worst_leak([1e-10, -3e-9, 2e-9]) == pytest.approx(3e-9)
+    assert pump.worst_leak([2e-9, -3e-9, 1e-10][::-1]) == pytest.approx(3e-9)
+
+
+def test_worst_abs_keeps_sign():
+    assert pump.worst_abs([0.004, -0.009]) == pytest.approx(-0.009)
+    assert pump.worst_abs([-0.009, 0.004]) == pytest.approx(-0.009)
+    with pytest.raises(MeasurementError):
+        pump.worst_abs([])
+
+
+def test_ladder_tap_known_answer():
+    data = {"i-sweep": np.array([0.0, 1e-6]), "v(tapout)": np.array([0.248, 0.253])}
+    error, resistance = pump.ladder_tap(data, 0.245)
+    assert error == pytest.approx(0.003)
+    assert resistance == pytest.approx(5000)
+
+
+def test_ladder_tap_rejects_falling_voltage():
+    data = {"i-sweep": np.array([0.0, 1e-6]), "v(tapout)": np.array([0.253, 0.248])}
+    with pytest.raises(MeasurementError):
+        pump.ladder_tap(data, 0.245)
+
+
+# Buffer swing, delay and power
+def test_swing_known_answer():
+    print("checking swing")
+    time = np.arange(0, 5e-9, 1e-12)
+    value = square(1e9, 0.05, 0.65, time)
+    assert pump.swing_pct(time, value, 0.7, 0) == pytest.approx(600 / 7)
+
+
+def test_swing_takes_least_cycle():
+    time = np.arange(0, 6e-9, 1e-12)
+    high = np.where(time < 3e-9, 0.7, 0.6)
+    value = np.where((time * 1e9) % 1 < 0.5, high, 0.0)
+    assert pump.swing_pct(time, value, 0.7, 0) == pytest.approx(600 / 7, rel=1e-3)
+    reversed_high = np.where(time < 3e-9, 0.6, 0.7)
+    value = np.where((time * 1e9) % 1 < 0.5, reversed_high, 0.0)
+    assert pump.swing_pct(time, value, 0.7, 0) == pytest.approx(600 / 7, rel=1e-3)
+
+
+def test_swing_without_edges_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        pump.swing_pct(time, np.full_like(time, 0.35), 0.7, 0)
+
+
+def test_delay_known_answer():
+    print("checking delay")
+    time = np.arange(0, 5e-9, 1e-12)
+    source = square(1e9, 0, 0.7, time)
+    target = square(1e9, 0, 0.7, time - 80e-12)
+    assert pump.delay(time, source, target, 0.35, 1e-9) == pytest.approx(80e-12, abs=2e-12)
+    inverted = square(1e9, 0.7, 0, time - 80e-12)
+    assert pump.delay(time, source, inverted, 0.35, 1e-9, invert=True) == pytest.approx(80e-12, abs=2e-12)
+    assert pump.delay(time, source, inverted, 0.35, 1e-9) > 400e-12
+
+
+def test_power_known_answer():
+    time = np.linspace(0, 1e-9, 1001)
+    assert pump.mean_power(time, np.full_like(time, 2e-3), 0.7, 0, 1e-9) == pytest.approx(1.4e-3)
+    with pytest.raises(MeasurementError):
+        pump.mean_power(time, np.full_like(time, -2e-3), 0.7, 0, 1e-9)
