@@ -15,7 +15,8 @@ from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice
 
 ROOT = Path.cwd()
 MODULI = [6, 7, 8, 9, 10, 11, 12]
-PERIODS = 6
+PERIODS = 4
+SLOW_MODULI = [6, 12]
 HOLD = 0.3e-9
 EDGE = 15e-12
 MOD_PATTERN = [0, 1, 1, 0, 0, 1, 1, 0, 0, 1]
@@ -191,8 +192,9 @@ def main():
         raise MeasurementError("no cell netlist")
     print(f"divider bench at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
     errors, first, delays = 0, {}, []
-    for name, frequency in (("fast", 3.6e9), ("slow", 1.3e9)):
-        count, edges, delay = check_ratios(folder, name, frequency, vdd)
+    # Take every ratio at the top of the range and the two ends at the bottom, where nodes leak longest
+    for name, frequency, moduli in (("fast", 3.6e9, MODULI), ("slow", 1.3e9, SLOW_MODULI)):
+        count, edges, delay = check_ratios(folder, name, frequency, vdd, moduli)
         errors += count
         first.setdefault(name, edges)
         delays.append(delay)

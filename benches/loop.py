@@ -22,7 +22,9 @@ TARGET = REF_FREQUENCY * (MODULUS + FRACTION / 16)
 CODE = 8
 START_ERROR = 200e-12
 CYCLES = 40
-STANDBY = 3e-9
+STANDBY = 12e-9
+# Longer steps stop the run with a time step too small on the control nodes
+MAX_STEP = 2e-12
 BEHAVIOURAL = [name for name in os.environ.get("BUSTAR_MODEL_BLOCKS", "").split(",") if name]
 
 
@@ -56,18 +58,24 @@ def includes(header, netlist, folder):
     return "\n".join(lines)
 
 
-def static_sources(levels, vdd):
-    """Control levels through a series resistor, as a register bit would drive them."""
+def drivers(levels, vdd):
+    """Control bits through inverters, as the control logic's own gates drive them."""
     lines = []
     for name, level in levels.items():
-        lines.append(f"v{name}_src {name}_src 0 {level * vdd}")
-        lines.append(f"r{name} {name}_src {name} 1k")
+        lines.append(f"v{name}_src {name}_src 0 {(1 - level) * vdd}")
+        lines.append(f"x{name}_drive vdd 0 {name}_src {name} core_inv")
     return "\n".join(lines)
+
+
+def driven_pwl(name, points, vdd):
+    """One control edge sequence through an inverter; points are (time, level) of the output."""
+    wave = " ".join(f"{time:.6g} {(1 - level) * vdd:.6g}" for time, level in points)
+    return f"v{name}_src {name}_src 0 pwl({wave})\nx{name}_drive vdd 0 {name}_src {name} core_inv"
 
 
 def oscillator_deck(folder, header, netlist, vdd, band, vctrl):
     """Open-loop oscillator, loaded by the divider and the buffer, for band and vctrl choice."""
-    levels = bits(band, "band") | {"rst": 1} | bits(MODULUS, "n")
+    levels = bits(band, "band")
     deck = folder / f"osc_b{band}_{vctrl:.5f}.sp"
     deck.write_text(f"""* oscillator at band {band}
 {includes(header, netlist, folder)}
@@ -75,21 +83,22 @@ vdd vdd 0 {vdd}
 vctrl vctrl_src 0 {vctrl}
 rctrl vctrl_src vctrl 10k
 cctrl vctrl 0 1p
-{static_sources(levels, vdd)}
-vrun run_src 0 pwl(0 0 0.5n 0 0.52n {vdd})
-rrun run_src run 1k
+{drivers(levels, vdd)}
+{driven_pwl("run", [(0, 0), (0.5e-9, 0), (0.52e-9, 1)], vdd)}
 xvco vdd 0 vctrl band0 band1 band2 band3 run ring_div ring_buf {block('vco')}
-xdiv vdd 0 ring_div n0 n1 n2 n3 0 rst fdiv {block('div')}
+* The divider's input gates, about 70 fins, stand in for the divider itself to keep this run short
+Nloadp loadp ring_div vdd vdd pmos_lvt l=20n nfin=35
+Nloadn loadn ring_div 0 0 nmos_lvt l=20n nfin=35
 xbuf vdd 0 ring_buf clk_out {block('buf')}
 {tile_load()}
 .option method=trap rshunt=1e11
-.tran 1p 14n 0 2p
-.save v(ring_div)
+.tran 1p 10n 0 2p
+.save v(ring_div) {" ".join(f"v(xvco.{node})" for node in standby_nodes())}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {deck.with_suffix('.txt').name} v(ring_div)
+wrdata {deck.with_suffix('.txt').name} v(ring_div) {" ".join(f"v(xvco.{node})" for node in standby_nodes())}
 echo BUSTAR_DONE
 .endc
 .end
@@ -97,7 +106,13 @@ echo BUSTAR_DONE
     run_ngspice(deck)
     wave = read_wrdata(deck.with_suffix(".txt"))
     edges = crossings(wave["time"], wave["v(ring_div)"], vdd / 2, "rise")
-    return mean_frequency(edges, 6e-9, 14e-9)
+    state = {node: wave[f"v(xvco.{node})"][0] for node in standby_nodes()}
+    return mean_frequency(edges, 5e-9, 10e-9), state
+
+
+def standby_nodes():
+    """Ring rail and header gate, whose standby voltages take about 30 ns to settle from power-up."""
+    return [] if "vco" in BEHAVIOURAL else ["vr", "ptune"]
 
 
 def block(name):
@@ -112,31 +127,34 @@ def choose_band(folder, header, netlist, vdd):
     """Binary search on band at mid-rail, then keep the nearer neighbour."""
     low, high = 0, 15
     tried = {}
+
+    def measure(band):
+        if band not in tried:
+            tried[band] = oscillator_deck(folder, header, netlist, vdd, band, vdd / 2)[0]
+            print(f"band {band}: {tried[band] / 1e9:.4f} GHz at vctrl {vdd / 2:.3f} V", flush=True)
+        return tried[band]
+
     while low < high:
         middle = (low + high + 1) // 2
-        tried[middle] = oscillator_deck(folder, header, netlist, vdd, middle, vdd / 2)
-        print(f"band {middle}: {tried[middle] / 1e9:.4f} GHz at vctrl {vdd / 2:.3f} V", flush=True)
-        if tried[middle] > TARGET:
+        if measure(middle) > TARGET:
             high = middle - 1
         else:
             low = middle
-    for band in (low, min(low + 1, 15)):
-        if band not in tried:
-            tried[band] = oscillator_deck(folder, header, netlist, vdd, band, vdd / 2)
-            print(f"band {band}: {tried[band] / 1e9:.4f} GHz at vctrl {vdd / 2:.3f} V", flush=True)
-    band = min((low, min(low + 1, 15)), key=lambda code: abs(tried[code] - TARGET))
+    candidates = (low, min(low + 1, 15))
+    band = min(candidates, key=lambda code: abs(measure(code) - TARGET))
     return band, tried[band]
 
 
 def lock_vctrl(folder, header, netlist, vdd, band, frequency):
-    """Secant search for the control voltage that gives the target."""
+    """Secant search for the control voltage that gives the target, with the standby state there."""
     points = [(vdd / 2, frequency)]
     vctrl = vdd / 2 + 0.03
     for _ in range(5):
-        points.append((vctrl, oscillator_deck(folder, header, netlist, vdd, band, vctrl)))
-        print(f"vctrl {vctrl:.5f} V: {points[-1][1] / 1e9:.6f} GHz", flush=True)
-        if abs(points[-1][1] / TARGET - 1) < 20e-6:
-            return vctrl, points
+        frequency, state = oscillator_deck(folder, header, netlist, vdd, band, vctrl)
+        points.append((vctrl, frequency))
+        print(f"vctrl {vctrl:.5f} V: {frequency / 1e9:.6f} GHz", flush=True)
+        if abs(frequency / TARGET - 1) < 20e-6:
+            return vctrl, state
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if f1 == f0:
             break
@@ -146,38 +164,39 @@ def lock_vctrl(folder, header, netlist, vdd, band, frequency):
     raise MeasurementError("control voltage search did not reach 20 ppm")
 
 
-def loop_deck(folder, header, netlist, vdd, band, vctrl, name, ref_delay, hold_fall, stop):
+def loop_deck(folder, header, netlist, vdd, band, vctrl, state, name, ref_delay, hold_fall, stop):
     """The whole core from standby exit; hold_fall of None keeps the loop open."""
     levels = bits(band, "band") | bits(CODE, "code") | bits(MODULUS, "n") | bits(FRACTION, "f")
     levels |= {"force0": 0, "force1": 0}
     release = STANDBY
-    hold = f"pwl(0 {vdd} {hold_fall} {vdd} {hold_fall + 20e-12} 0)" if hold_fall else str(vdd)
+    hold = [(0, 1), (hold_fall, 1), (hold_fall + 20e-12, 0)] if hold_fall else [(0, 1), (1e-9, 1)]
     deck = folder / f"{name}.sp"
     deck.write_text(f"""* loop from standby exit
 {includes(header, netlist, folder)}
-vdd vdd 0 {vdd}
-{static_sources(levels, vdd)}
+
+* Power up from zero in standby, because the operating point of the whole core does not converge.
+* The ring rail and header gate start at their standby voltages from the oscillator runs.
+vdd vdd 0 pwl(0 0 200p {vdd})
+{drivers(levels, vdd)}
 
 * reference through two driver inverters
-vref ref_src 0 pulse(0 {vdd} {ref_delay} 20p 20p {REF_PERIOD / 2 - 20e-12} {REF_PERIOD})
+* A smooth source sets no breakpoints, which otherwise collapse the step where they meet edges
+bref ref_src 0 v={vdd / 2}*(1+tanh(70*sin({2 * np.pi * REF_FREQUENCY}*(time-{ref_delay}))))
 xrefa vdd 0 ref_src ref_mid core_inv
 xrefb vdd 0 ref_mid ref core_inv
 
 * standby exit
-vrun run_src 0 pwl(0 0 {release} 0 {release + 20e-12} {vdd})
-rrun run_src run 1k
-vrestart restart_src 0 pwl(0 {vdd} {release} {vdd} {release + 20e-12} 0)
-rrestart restart_src restart 1k
-vhold hold_src 0 {hold}
-rhold hold_src hold 1k
+{driven_pwl("run", [(0, 0), (release, 0), (release + 20e-12, 1)], vdd)}
+{driven_pwl("restart", [(0, 1), (release, 1), (release + 20e-12, 0)], vdd)}
+{driven_pwl("hold", hold, vdd)}
 
 xcore vdd 0 ref band0 band1 band2 band3 code0 code1 code2 code3 hold force0 force1
 + run restart n0 n1 n2 n3 f0 f1 f2 f3 clk_out fdiv wide bustar_core
 {tile_load()}
 
-.ic v(xcore.vcp)={vctrl} v(xcore.vctrl)={vctrl} {filter_ic(vctrl)}
+.ic v(xcore.vcp)={vctrl} v(xcore.vctrl)={vctrl} {filter_ic(vctrl)} {ring_ic(state)}
 .option method=trap rshunt=1e11
-.tran 1p {stop} 0 2p
+.tran 1p {stop} 0 {MAX_STEP} uic
 .save v(ref) v(fdiv) v(xcore.ring_div) v(xcore.vctrl) v(wide) i(vdd)
 .control
 set wr_singlescale
@@ -199,6 +218,10 @@ def filter_ic(vctrl):
     return " ".join(f"v({node})={vctrl}" for node in FILTER_NODES)
 
 
+def ring_ic(state):
+    return " ".join(f"v(xcore.xvco.{node})={value:.5f}" for node, value in state.items())
+
+
 def main():
     folder, header, netlist, vdd = environment()
     started = time.time()
@@ -206,12 +229,12 @@ def main():
 
     # Pick band and control voltage as calibration would
     band, frequency = choose_band(folder, header, netlist, vdd)
-    vctrl, _ = lock_vctrl(folder, header, netlist, vdd, band, frequency)
+    vctrl, state = lock_vctrl(folder, header, netlist, vdd, band, frequency)
     print(f"band {band}, vctrl {vctrl:.5f} V", flush=True)
 
     # Measure the latency from release to the first divider edge
     ref_delay = 1e-9
-    wave = loop_deck(folder, header, netlist, vdd, band, vctrl, "latency", ref_delay, None,
+    wave = loop_deck(folder, header, netlist, vdd, band, vctrl, state, "latency", ref_delay, None,
                      STANDBY + 12e-9)
     fdiv = crossings(wave["time"], wave["v(fdiv)"], vdd / 2, "rise")
     ref = crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
@@ -229,7 +252,7 @@ def main():
     ref_delay = (pair - ref_lag) % REF_PERIOD
     hold_fall = pair - REF_PERIOD / 2
     stop = pair + (CYCLES + 0.5) * REF_PERIOD
-    wave = loop_deck(folder, header, netlist, vdd, band, vctrl, "loop", ref_delay, hold_fall, stop)
+    wave = loop_deck(folder, header, netlist, vdd, band, vctrl, state, "loop", ref_delay, hold_fall, stop)
     figures(wave, vdd, folder)
     cpu = sum(os.times()[2:4]) - sum(cpu_started[2:4])
     print(f"cpu_min = {cpu / 60:.2f}")

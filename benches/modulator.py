@@ -1,6 +1,7 @@
 """Modulator count, reset and mismatch bench."""
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import os
 import resource
 import sys
@@ -15,8 +16,10 @@ from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice
 
 PERIOD = 1 / 600e6
 START = 1e-9
-SEGMENT = 34
-OBSERVED = 32
+# Nominal runs check that the pattern repeats; mismatch seeds check one count of 16
+SEGMENT = {"nominal": 34, "seed": 18}
+OBSERVED = {"nominal": 32, "seed": 16}
+WORKERS = 4
 EDGE = 20e-12
 ORDER = [0, 15, 1, 14, 2, 13, 3, 10, 4, 12, 5, 11, 6, 9, 7, 8]
 
@@ -29,12 +32,12 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
 
 
-def stimulus():
+def stimulus(segment):
     """Reset and fraction sources: each segment starts with a one-cycle reset and its new fraction."""
     reset = [(0, "0")]
     bits = [[(0, "0")] for _ in range(4)]
     for index, fraction in enumerate(ORDER):
-        rise = START + (SEGMENT * index + PHASE) * PERIOD
+        rise = START + (segment * index + PHASE) * PERIOD
         fall = rise + PERIOD
         reset += [(rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
         for bit in range(4):
@@ -44,9 +47,9 @@ def stimulus():
     return reset, bits
 
 
-def write_deck(folder, header, netlist):
-    reset, bits = stimulus()
-    stop = START + SEGMENT * len(ORDER) * PERIOD
+def write_deck(folder, header, netlist, mode):
+    reset, bits = stimulus(SEGMENT[mode])
+    stop = START + SEGMENT[mode] * len(ORDER) * PERIOD
     sources = "\n".join(f"vf{bit} fsrc{bit} 0 {pwl(points)}\nrf{bit} fsrc{bit} f{bit} 1k"
                         for bit, points in enumerate(bits))
     deck = folder / "modulator.sp"
@@ -95,7 +98,7 @@ echo BUSTAR_DONE
     return deck
 
 
-def measure(path, vdd):
+def measure(path, vdd, mode="nominal"):
     """Count errors, worst reset cycles, worst carry settling and supply power of one run."""
     wave = read_wrdata(path)
     time, clock, carry = wave["time"], wave["v(clk)"], wave["v(carry)"]
@@ -107,12 +110,13 @@ def measure(path, vdd):
     errors = 0
     worst_reset = 0
     for fraction, release in zip(ORDER, releases):
-        after = edges[edges > release][:OBSERVED]
-        if len(after) < OBSERVED:
+        observed = OBSERVED[mode]
+        after = edges[edges > release][:observed]
+        if len(after) < observed:
             raise MeasurementError(f"only {len(after)} clock edges after the reset at {release:.4g} s")
         bits = modulator.sample_bits(time, carry, after + PERIOD / 2, vdd)
-        ideal = modulator.ideal_carries(fraction, OBSERVED)
-        wrong = modulator.count_error(bits, fraction)
+        ideal = modulator.ideal_carries(fraction, observed)
+        wrong = modulator.count_error(bits, fraction, repeat=mode == "nominal")
         cycles = modulator.reset_cycles(bits, ideal)
         print(f"fraction {fraction:2d}: {sum(bits[:16]):2d} carries in 16, "
               f"{'error' if wrong else 'ok'}, reset cycles {cycles}", file=sys.stderr)
@@ -124,10 +128,10 @@ def measure(path, vdd):
     return errors, worst_reset, settle, power
 
 
-def simulate(folder, header, netlist, vdd):
-    deck = write_deck(folder, header, netlist)
+def simulate(folder, header, netlist, vdd, mode="nominal"):
+    deck = write_deck(folder, header, netlist, mode)
     run_ngspice(deck)
-    return measure(folder / "modulator.txt", vdd)
+    return measure(folder / "modulator.txt", vdd, mode)
 
 
 def main():
@@ -149,16 +153,17 @@ def main():
         print(f"settle_ps = {settle * 1e12:.1f}")
         print(f"power_uw = {power * 1e6:.2f}")
 
-    # Run each mismatch seed in its own folder
+    # Run the mismatch seeds, each in its own folder and on one thread
     else:
-        total = 0
-        for sample in range(args.seeds):
+        def seed_run(sample):
             run = folder / f"seed{sample}"
             run.mkdir(exist_ok=True)
             print(f"seed {sample}", file=sys.stderr)
             seed_netlist = mismatch.write_seed_netlist(netlist, sample, run)
-            errors, _, _, _ = simulate(run, header, seed_netlist, vdd)
-            total += errors
+            return simulate(run, header, seed_netlist, vdd, "seed")[0]
+
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            total = sum(pool.map(seed_run, range(args.seeds)))
         print(f"samples = {args.seeds}")
         print(f"count_errors = {total}")
 

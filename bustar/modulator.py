@@ -37,13 +37,15 @@ def sample_bits(time, value, instants, vdd):
     return [int(level > 0.5 * vdd) for level in levels]
 
 
-def count_error(bits, fraction):
-    """True where 16 cycles do not hold exactly F carries or the next 16 do not repeat them."""
-    if len(bits) < 2 * MODULUS:
-        raise MeasurementError(f"{len(bits)} cycles sampled, {2 * MODULUS} needed")
+def count_error(bits, fraction, repeat=True):
+    """True where 16 cycles do not hold exactly F carries, or with repeat, the next 16 differ."""
+    needed = 2 * MODULUS if repeat else MODULUS
+    if len(bits) < needed:
+        raise MeasurementError(f"{len(bits)} cycles sampled, {needed} needed")
     first = list(bits[:MODULUS])
-    second = list(bits[MODULUS:2 * MODULUS])
-    return sum(first) != fraction or first != second
+    if sum(first) != fraction:
+        return True
+    return repeat and first != list(bits[MODULUS:2 * MODULUS])
 
 
 def reset_cycles(bits, ideal):

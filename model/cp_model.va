@@ -13,7 +13,8 @@ parameter real headroom = 0.05 from (0:inf);
 real supply, code, icp, source, sink, enable;
 
 analog begin
-    supply = V(vdd, vss);
+    // Floor the supply so that a power-up ramp from zero does not divide by zero
+    supply = max(V(vdd, vss), 0.1);
 
     // Current code from the bit voltages
     code = (V(code0, vss) > supply / 2 ? 1 : 0) + (V(code1, vss) > supply / 2 ? 2 : 0)

@@ -49,6 +49,19 @@ def test_count_error():
         modulator.count_error(good[:31], 5)
 
 
+def test_count_error_without_repeat():
+    print("checking single counts")
+    good = modulator.ideal_carries(5, 16)
+    assert not modulator.count_error(good, 5, repeat=False)
+    assert modulator.count_error(good, 6, repeat=False)
+    assert modulator.count_error(modulator.ideal_carries(6, 16), 5, repeat=False)
+    drifting = modulator.ideal_carries(5, 32)
+    drifting = drifting[:16] + drifting[17:32] + [drifting[0]]
+    assert not modulator.count_error(drifting, 5, repeat=False)
+    with pytest.raises(MeasurementError):
+        modulator.count_error(good[:15], 5, repeat=False)
+
+
 def test_reset_cycles():
     print("checking reset cycles")
     ideal = modulator.ideal_carries(10, 32)
@@ -117,20 +130,21 @@ def test_sampling_rejects_a_level_between_rails():
         modulator.sample_bits(time, np.array([0.0, 0.7, 0.7]), [2.5], VDD)
 
 
-def ideal_run(bench, path, late=False, stuck=None):
+def ideal_run(bench, path, late=False, stuck=None, mode="nominal"):
     """Waveform file of an ideal modulator driven as the bench drives it."""
     step = 5e-12
     period = bench.PERIOD
-    stop = bench.START + bench.SEGMENT * len(bench.ORDER) * period
+    segment = bench.SEGMENT[mode]
+    stop = bench.START + segment * len(bench.ORDER) * period
     time = np.arange(0, stop, step)
     clock = VDD * (np.mod(time - bench.START, period) < period / 2) * (time >= bench.START)
     reset = np.zeros_like(time)
     carry = np.zeros_like(time)
     for index, fraction in enumerate(bench.ORDER):
-        first = bench.SEGMENT * index
+        first = segment * index
         rise = bench.START + (first + bench.PHASE) * period
         reset[(time >= rise) & (time < rise + period)] = VDD
-        bits = modulator.ideal_carries(fraction, bench.SEGMENT - 2)
+        bits = modulator.ideal_carries(fraction, segment - 2)
         if late:
             bits = [0] + bits[:-1]
         if stuck is not None and fraction == stuck:
@@ -153,6 +167,16 @@ def test_bench_reads_an_ideal_modulator(tmp_path):
     assert (errors, cycles) == (0, 0)
     assert settle == pytest.approx(50e-12, abs=6e-12)
     assert power == pytest.approx(7e-6, rel=0.01)
+
+
+def test_seed_runs_read_one_count(tmp_path):
+    print("measuring a mismatch seed's short run")
+    bench = load_bench()
+    path = tmp_path / "seed.txt"
+    ideal_run(bench, path, mode="seed")
+    assert bench.measure(path, VDD, "seed")[:2] == (0, 0)
+    ideal_run(bench, path, mode="seed", stuck=3)
+    assert bench.measure(path, VDD, "seed")[0] == 1
 
 
 def test_bench_sees_a_late_reset_and_a_stuck_carry(tmp_path):
