@@ -194,7 +194,7 @@ xcore vdd 0 ref band0 band1 band2 band3 code0 code1 code2 code3 hold force0 forc
 + run restart n0 n1 n2 n3 f0 f1 f2 f3 clk_out fdiv wide bustar_core
 {tile_load()}
 
-.ic v(xcore.vcp)={vctrl} v(xcore.vctrl)={vctrl} {filter_ic(vctrl)} {ring_ic(state)}
+.ic v(xcore.vcp)={vctrl} v(xcore.vctrl)={vctrl} {filter_ic(vctrl)} {ring_ic(state, vdd)}
 .option method=trap rshunt=1e11
 .tran 1p {stop} 0 {MAX_STEP} uic
 .save v(ref) v(fdiv) v(xcore.ring_div) v(xcore.vctrl) v(wide) i(vdd)
@@ -218,8 +218,14 @@ def filter_ic(vctrl):
     return " ".join(f"v({node})={vctrl}" for node in FILTER_NODES)
 
 
-def ring_ic(state):
-    return " ".join(f"v(xcore.xvco.{node})={value:.5f}" for node, value in state.items())
+def ring_ic(state, vdd):
+    """Initial voltages of the ring's slow nodes at the start of the supply ramp.
+
+    The header gate is bypassed to vdd, so the ramp lifts it by vdd: it starts that much lower.
+    """
+    lifted = {"ptune"}
+    return " ".join(f"v(xcore.xvco.{node})={value - (vdd if node in lifted else 0):.5f}"
+                    for node, value in state.items())
 
 
 def main():

@@ -129,3 +129,30 @@ def ring_deck(title, header, netlist, assembly, vdd, band, vctrl, waveform, step
              ".end",
              ""]
     return "\n".join(lines)
+
+
+def step_time_constant(times, step, settle, before, after):
+    """Time from a control step until the period-by-period frequency covers 63 % of its change.
+
+    before and after are the windows (start, stop) in which the old and new frequencies are read.
+    """
+    times = np.asarray(times, dtype=float)
+    if len(times) < 3 or np.any(np.diff(times) <= 0):
+        raise MeasurementError("step response needs rising edges in order")
+    start = mean_frequency(times, *before)
+    final = mean_frequency(times, *after)
+    if abs(final - start) < 1e-4 * start:
+        raise MeasurementError("the control step did not move the frequency")
+    middle = times[1:] - np.diff(times) / 2
+    share = (1 / np.diff(times) - start) / (final - start)
+    later = (middle > step) & (middle < settle)
+    level = 1 - np.exp(-1)
+    crossed = np.nonzero(later & (share >= level))[0]
+    if len(crossed) == 0 or crossed[0] == 0:
+        raise MeasurementError("the frequency never covered 63 % of its step")
+
+    # Interpolate between the periods on either side of the crossing
+    index = crossed[0]
+    fraction = (level - share[index - 1]) / (share[index] - share[index - 1])
+    instant = middle[index - 1] + fraction * (middle[index] - middle[index - 1])
+    return float(max(instant, step) - step)

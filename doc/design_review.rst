@@ -132,21 +132,30 @@ A second reading of the plan found four more cases. Each is entered here with it
      - In standby the header still feeds the 50 pF ring rail, which charges toward vdd, so the
        ring restarts fast and fdiv gains about 1.2 ns.
      - serious
-     - The rail is held at its running voltage in standby.
-     - Bench osc prints restart_err_ps, the error of the 20th edge after a release from a
-       settled stop. Feeding it to the relock model is not built yet.
+     - The rail is held at its running voltage in standby by a 252-fin diode load that runb
+       switches in.
+     - Own row restart_error (bench osc, the 20th edge after a release from the standby
+       operating point, within 20 ps). It holds at tt (+11.9 ps) and misses at ss (-177.6 ps)
+       and ff (+89.3 ps), because the diode matches the running rail at tt only. Feeding the
+       restart error to the relock model is not built yet.
    * - S2
      - If fdiv stops, up sticks high, the AND in lockwin rises once, and an edge-capture
        flip-flop reports no wide pulse, so lock is declared with no feedback clock.
      - serious
-     - wide is level-sensitive and stays asserted while the AND is high.
-     - Bench lockwin, stopped-fdiv case.
+     - wide is level-sensitive: a set-dominant latch is set by the AND level and its clear is
+       gated off while the AND is high.
+     - Own row lockwin_cycles (bench lockwin, with fdiv stopped after a few cycles); it holds at
+       tt, ss and ff.
    * - S3
      - The header gate bypass and the ring rail add poles between vctrl and frequency that
        cost 3 to 5 degrees of phase margin, which a static tuning curve does not show.
      - serious
      - Measure the ring's response to a small vctrl step and put its poles in the model.
-     - Not built yet: the model and its budget.
+     - Bench ring_step steps vctrl by 10 mV at band 8 about mid-rail and times 63 % of the
+       frequency change. At tt (schematic, wires 1) that took 7.0 ns, a pole near 23 MHz that
+       costs about 3.7 degrees at 1.45 MHz, so the case holds. Own row tuning_pole keeps the
+       pole above ten times the bandwidth. Putting the pole into the model and the budget is not
+       built yet.
    * - S4
      - A new INT in auto mode keeps the old band and may never lock while STATUS shows
        calibration done, and INT and FRAC take effect separately.

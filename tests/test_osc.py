@@ -112,3 +112,35 @@ def test_vctrl_and_slope():
         vctrl_for(3e9, [0.15, 0.35, 0.55], [2.0e9, 2.2e9, 2.6e9])
     with pytest.raises(MeasurementError):
         vctrl_for(2.1e9, [0.15, 0.35], [2.2e9, 2.0e9])
+
+
+def first_order_edges(tau, step=20e-9, stop=60e-9, f0=2.4e9, f1=2.41e9):
+    """Edges of a clock whose frequency moves from f0 to f1 with one pole after step."""
+    time = np.arange(0, stop, 0.05e-12)
+    frequency = np.where(time < step, f0, f1 - (f1 - f0) * np.exp(-(time - step) / tau))
+    phase = np.cumsum(frequency) * 0.05e-12
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+def test_step_time_constant_of_a_known_pole():
+    print("timing a one-pole frequency step")
+    from bustar.osc import step_time_constant
+    for tau in (3e-9, 6e-9):
+        edges_in = first_order_edges(tau)
+        found = step_time_constant(edges_in, 20e-9, 55e-9, (10e-9, 20e-9), (55e-9, 60e-9))
+        assert found == pytest.approx(tau, rel=0.05)
+
+
+def test_step_time_constant_with_a_falling_step():
+    from bustar.osc import step_time_constant
+    edges_in = first_order_edges(4e-9, f0=2.41e9, f1=2.4e9)
+    assert step_time_constant(edges_in, 20e-9, 55e-9, (10e-9, 20e-9), (55e-9, 60e-9)) == pytest.approx(4e-9, rel=0.05)
+
+
+def test_step_time_constant_needs_a_step():
+    from bustar.osc import step_time_constant
+    edges_in = first_order_edges(4e-9, f1=2.4e9)
+    with pytest.raises(MeasurementError):
+        step_time_constant(edges_in, 20e-9, 55e-9, (10e-9, 20e-9), (55e-9, 60e-9))
+    with pytest.raises(MeasurementError):
+        step_time_constant([1e-9, 0.5e-9, 2e-9], 0, 1, (0, 1), (1, 2))

@@ -1,0 +1,48 @@
+"""Oscillator response to a control voltage step"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from bustar.osc import edges, ring_deck, step_time_constant
+from bustar.waves import MeasurementError, read_wrdata, run_ngspice
+
+ROOT = Path.cwd().resolve()
+ASSEMBLY = ROOT / "build/netlist/vco.sp"
+BAND = 8
+STEP_V = 0.01
+STEP_AT = 15e-9
+STOP = 50e-9
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    if not Path(netlist).is_file():
+        raise MeasurementError("SIGNOFF_NETLIST names no file")
+
+    # Step vctrl by 10 mV about mid-rail once the restart has settled
+    low = vdd / 2 - STEP_V / 2
+    control = f"pwl(0 {low} {STEP_AT} {low} {STEP_AT + 10e-12} {low + STEP_V})"
+    deck = folder / "step.sp"
+    deck.write_text(ring_deck("control step", os.environ["SIGNOFF_HEADER"], netlist, ASSEMBLY, vdd,
+                              BAND, control, "step.txt", "2p", f"{STOP}", 0.1e-9))
+    print(f"stepping vctrl at band {BAND}", file=sys.stderr)
+    run_ngspice(deck)
+    rising = edges(read_wrdata(folder / "step.txt"), "v(out_div)", vdd / 2)
+    tau = step_time_constant(rising, STEP_AT, STOP - 5e-9, (STEP_AT - 5e-9, STEP_AT),
+                             (STOP - 5e-9, STOP))
+    print(f"tau_ns = {tau * 1e9:.2f}")
+    print(f"pole_mhz = {1 / (2 * np.pi * tau) / 1e6:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"ring step bench failed: {error}")
