@@ -1,28 +1,15 @@
 """Output buffer bench on the clock root load."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bustar import pump
-from bustar.waves import MeasurementError, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, bench_environment, read_wrdata, run_ngspice
 
 FREQUENCIES = {"f2g4": 2.4e9, "f3g2": 3.2e9}
 CYCLES = 12
-
-
-def environment():
-    try:
-        return {
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-        }
-    except KeyError as missing:
-        sys.exit(f"buffer: {missing.args[0]} is not set")
 
 
 def deck(env, name, frequency):
@@ -62,7 +49,7 @@ def deck(env, name, frequency):
 
 
 def main():
-    env = environment()
+    env = bench_environment("buffer")
     vdd = env["vdd"]
     folder = env["dir"] / "buffer"
     folder.mkdir(parents=True, exist_ok=True)
@@ -75,7 +62,7 @@ def main():
             run_ngspice(path, timeout=600)
             data = read_wrdata(folder / f"{name}.txt")
             period = 1 / frequency
-            start, stop = 4 * period, CYCLES * period
+            start = 4 * period
             supply = -data["i(vbuf)"]
             if name == "f3g2":
                 figures["swing_pct"] = pump.swing_pct(data["time"], data["v(far)"], vdd, start)

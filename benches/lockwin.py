@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from bustar import detector  # noqa: E402
 from bustar.detector import delay, wide_errors  # noqa: E402
 from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice  # noqa: E402
 
@@ -18,23 +19,9 @@ FB_HIGH = 0.8e-9
 SKIPPED = 2
 JUDGED = 2
 
-# Ramp the supply, because the operating point search fails at the cold corner
-RAMP = "vvdd vdd 0 pwl(0 0 100p {vdd})\n"
 
 # Drivers, the pump's switch gates and the control flip-flop's input
-SUPPORT = """
-.subckt detector_drive in out vdd vss
-Nd1 mid in vdd vdd pmos_lvt l=20n nfin=4
-Nd2 mid in vss vss nmos_lvt l=20n nfin=4
-Nd3 out mid vdd vdd pmos_lvt l=20n nfin=4
-Nd4 out mid vss vss nmos_lvt l=20n nfin=4
-.ends
-
-.subckt detector_pump in vdd vss mid
-Ng1 mid in vss vss nmos_lvt l=20n nfin=4
-Ng2 mid in vdd vdd pmos_lvt l=20n nfin=4
-.ends
-
+SUPPORT = detector.BENCH_CELLS + """
 .subckt detector_flop in vdd vss
 Nf1 sink in vss vss nmos_lvt l=20n nfin=2
 Nf2 sink in vdd vdd pmos_lvt l=20n nfin=2
@@ -44,7 +31,7 @@ Nf2 sink in vdd vdd pmos_lvt l=20n nfin=2
 
 def header_lines(header, netlist):
     return ["* lockwin bench\n", f".include {header}\n", f".include {netlist}\n", SUPPORT,
-            RAMP, "vvss vss 0 0\n", "vmid mid 0 {vdd/2}\n"]
+            detector.RAMP, "vvss vss 0 0\n", "vmid mid 0 {vdd/2}\n"]
 
 
 def window_deck(folder, header, netlist):

@@ -8,31 +8,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from bustar.osc import edges, frequency, overlap_pct, restart_error, ring_deck, slope, vctrl_for
-from bustar.waves import MeasurementError, read_wrdata, run_ngspice
+from bustar.osc import edges, frequency, overlap_pct, restart_error, simulate_ring, slope, vctrl_for
+from bustar.waves import MeasurementError
 
 ROOT = Path.cwd().resolve()
 ASSEMBLY = ROOT / "build/netlist/vco.sp"
 TARGET = 2406.25e6
-STEPS = ["2p", "1p"]
 
 
 def run(folder, name, band, vctrl, stop, release=0.1e-9):
     """Simulate one band at one control voltage and return its waveform."""
-    deck = folder / f"{name}.sp"
-    waveform = f"{name}.txt"
-    for step in STEPS:
-        deck.write_text(ring_deck(name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ASSEMBLY,
-                                  VDD, band, vctrl, waveform, step, stop, release))
-        try:
-            run_ngspice(deck)
-            break
-        except MeasurementError:
-            # Retry a stalled step once at half the step, any other failure stands
-            if "timestep too small" not in deck.with_suffix(".log").read_text().lower() or step == STEPS[-1]:
-                raise
-            print(f"{name}: time step stalled at {step}, running again at {STEPS[-1]}", file=sys.stderr)
-    return read_wrdata(folder / waveform)
+    return simulate_ring(folder, name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ASSEMBLY,
+                         VDD, band, vctrl, stop, release)
 
 
 def tuning_point(folder, band, vctrl):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from bustar import detector  # noqa: E402
 from bustar.detector import (held_low_errors, least_width, net_widths, pulses, sign_errors,  # noqa: E402
                              cycle_windows)
 from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice  # noqa: E402
@@ -24,24 +25,6 @@ RELEASE_PHASE = 20e-12
 SCHEDULE = ([("warm", 0.0)] + [("zero", 0.0)] * 2 + [("phase", phase) for phase in PHASES for _ in range(2)]
             + [("held", HELD_PHASE)] * 3 + [("released", RELEASE_PHASE)] * 2 + [("end", 0.0)])
 
-# Each output drives four switch gates of two fins in the pump, as two four-fin gates here
-SUPPORT = """
-.subckt detector_drive in out vdd vss
-Nd1 mid in vdd vdd pmos_lvt l=20n nfin=4
-Nd2 mid in vss vss nmos_lvt l=20n nfin=4
-Nd3 out mid vdd vdd pmos_lvt l=20n nfin=4
-Nd4 out mid vss vss nmos_lvt l=20n nfin=4
-.ends
-
-.subckt detector_pump in vdd vss mid
-Ng1 mid in vss vss nmos_lvt l=20n nfin=4
-Ng2 mid in vdd vdd pmos_lvt l=20n nfin=4
-.ends
-"""
-
-
-# Ramp the supply, because the operating point search fails at the cold corner
-RAMP = "vvdd vdd 0 pwl(0 0 100p {vdd})\n"
 
 
 def edge_time(cycle):
@@ -75,8 +58,8 @@ def enable_points():
 
 def deck(folder, header, netlist):
     stop = edge_time(len(SCHEDULE) - 1) + 0.1e-9
-    text = ["* pfd bench\n", f".include {header}\n", f".include {netlist}\n", SUPPORT,
-            RAMP, "vvss vss 0 0\n", "vmid mid 0 {vdd/2}\n",
+    text = ["* pfd bench\n", f".include {header}\n", f".include {netlist}\n", detector.BENCH_CELLS,
+            detector.RAMP, "vvss vss 0 0\n", "vmid mid 0 {vdd/2}\n",
             source("ref", clock_points([0.0] * len(SCHEDULE)), stop),
             source("fb", clock_points([phase for _, phase in SCHEDULE]), stop),
             source("en", enable_points(), stop),

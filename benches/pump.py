@@ -1,29 +1,16 @@
 """Charge pump, filter and trim ladder DC bench."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bustar import pump
-from bustar.waves import MeasurementError, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, bench_environment, read_wrdata, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = (0, 8, 15)
 TAPS = {(1, 0): 0.35, (0, 1): 0.50, (1, 1): 0.65}
-
-
-def environment():
-    try:
-        return {
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-        }
-    except KeyError as missing:
-        sys.exit(f"pump: {missing.args[0]} is not set")
 
 
 def companions(netlist):
@@ -102,7 +89,7 @@ def deck(env):
 
 
 def main():
-    env = environment()
+    env = bench_environment("pump")
     folder = env["dir"] / "pump"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "pump_dc.sp"

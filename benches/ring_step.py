@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from bustar.osc import edges, ring_deck, step_time_constant
-from bustar.waves import MeasurementError, read_wrdata, run_ngspice
+from bustar.osc import edges, simulate_ring, step_time_constant
+from bustar.waves import MeasurementError
 
 ROOT = Path.cwd().resolve()
 ASSEMBLY = ROOT / "build/netlist/vco.sp"
@@ -17,7 +17,6 @@ BAND = 8
 STEP_V = 0.01
 STEP_AT = 15e-9
 STOP = 50e-9
-STEPS = ["2p", "1p"]
 
 
 def main():
@@ -30,20 +29,10 @@ def main():
     # Step vctrl by 10 mV about mid-rail once the restart has settled
     low = vdd / 2 - STEP_V / 2
     control = f"pwl(0 {low} {STEP_AT} {low} {STEP_AT + 10e-12} {low + STEP_V})"
-    deck = folder / "step.sp"
     print(f"stepping vctrl at band {BAND}", file=sys.stderr)
-    for step in STEPS:
-        deck.write_text(ring_deck("control step", os.environ["SIGNOFF_HEADER"], netlist, ASSEMBLY, vdd,
-                                  BAND, control, "step.txt", step, f"{STOP}", 0.1e-9))
-        try:
-            run_ngspice(deck)
-            break
-        except MeasurementError:
-            # Run a stalled step once more at 1 ps, as the tuning bench does; any other failure stands
-            if "timestep too small" not in deck.with_suffix(".log").read_text().lower() or step == STEPS[-1]:
-                raise
-            print(f"time step stalled at {step}, running again at {STEPS[-1]}", file=sys.stderr)
-    rising = edges(read_wrdata(folder / "step.txt"), "v(out_div)", vdd / 2)
+    wave = simulate_ring(folder, "step", os.environ["SIGNOFF_HEADER"], netlist, ASSEMBLY, vdd, BAND, control,
+                         f"{STOP}")
+    rising = edges(wave, "v(out_div)", vdd / 2)
     tau = step_time_constant(rising, STEP_AT, STOP - 5e-9, (STEP_AT - 5e-9, STEP_AT),
                              (STOP - 5e-9, STOP))
     print(f"tau_ns = {tau * 1e9:.2f}")

@@ -6,7 +6,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import numpy as np
 
 from bustar.osc import edges, frequency, ring_deck, tie_pp, vctrl_for
 from bustar.waves import MeasurementError, read_wrdata, run_ngspice

@@ -129,3 +129,22 @@ def wide_errors(time, wide, level, edges, expected):
         raise MeasurementError("no cycle to judge")
     values = sample(time, wide, edges[:len(expected)])
     return sum(int((value >= level) != want) for value, want in zip(values, expected) if want is not None)
+
+
+# Each output drives four switch gates of two fins in the pump, as two four-fin gates here
+BENCH_CELLS = """
+.subckt detector_drive in out vdd vss
+Nd1 mid in vdd vdd pmos_lvt l=20n nfin=4
+Nd2 mid in vss vss nmos_lvt l=20n nfin=4
+Nd3 out mid vdd vdd pmos_lvt l=20n nfin=4
+Nd4 out mid vss vss nmos_lvt l=20n nfin=4
+.ends
+
+.subckt detector_pump in vdd vss mid
+Ng1 mid in vss vss nmos_lvt l=20n nfin=4
+Ng2 mid in vdd vdd pmos_lvt l=20n nfin=4
+.ends
+"""
+
+# Ramp the supply, because the operating point search fails at the cold corner
+RAMP = "vvdd vdd 0 pwl(0 0 100p {vdd})\n"

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bustar.waves import MeasurementError, crossings, mean_frequency
+import sys
+
+from bustar.waves import MeasurementError, crossings, mean_frequency, read_wrdata, run_ngspice
 
 LEAVES = ["ring_stage", "ring_tap", "ring_select", "ring_bias", "ring_gm", "ring_header"]
 
@@ -156,3 +158,22 @@ def step_time_constant(times, step, settle, before, after):
     fraction = (level - share[index - 1]) / (share[index] - share[index - 1])
     instant = middle[index - 1] + fraction * (middle[index] - middle[index - 1])
     return float(max(instant, step) - step)
+
+
+def simulate_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, release=0.1e-9,
+                  steps=("2p", "1p")):
+    """Run one ring deck and return its waveform, running a stalled step once more at the finer step."""
+    deck = Path(folder) / f"{name}.sp"
+    waveform = f"{name}.txt"
+    for step in steps:
+        deck.write_text(ring_deck(name, header, netlist, assembly, vdd, band, vctrl, waveform, step, stop,
+                                  release))
+        try:
+            run_ngspice(deck)
+            break
+        except MeasurementError:
+            # Any other failure stands
+            if "timestep too small" not in deck.with_suffix(".log").read_text().lower() or step == steps[-1]:
+                raise
+            print(f"{name}: time step stalled at {step}, running again at {steps[-1]}", file=sys.stderr)
+    return read_wrdata(Path(folder) / waveform)

@@ -95,3 +95,16 @@ def check_log(text, name="run", returncode=0):
         raise MeasurementError(f"{name}: {bad.group(0).strip()}")
     if "BUSTAR_DONE" not in text:
         raise MeasurementError(f"{name}: the deck did not reach its end marker")
+
+
+def bench_environment(name):
+    """The run folder, header, cell netlist and supply that signoff gives a command bench."""
+    try:
+        return {
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+        }
+    except KeyError as missing:
+        raise MeasurementError(f"{name}: {missing.args[0]} is not set") from None

@@ -152,10 +152,11 @@ A second reading of the plan found four more cases. Each is entered here with it
      - serious
      - Measure the ring's response to a small vctrl step and put its poles in the model.
      - Bench ring_step steps vctrl by 10 mV at band 8 about mid-rail and times 63 % of the
-       frequency change. At tt (schematic, wires 1) that took 7.0 ns, a pole near 23 MHz that
-       costs about 3.7 degrees at 1.45 MHz, so the case holds. Own row tuning_pole keeps the
-       pole above ten times the bandwidth. Putting the pole into the model and the budget is not
-       built yet.
+       frequency change (schematic, wires 1). It took 7.0 ns at tt, a pole near 23 MHz that
+       costs about 3.7 degrees at 1.45 MHz, 15.2 ns at ss (10.5 MHz) and 3.7 ns at ff
+       (43.6 MHz), so the case holds. Own row tuning_pole keeps the pole above ten times the
+       bandwidth and misses at ss, which stands on the pending list. Putting the pole into the
+       model and the budget is not built yet.
    * - S4
      - A new INT in auto mode keeps the old band and may never lock while STATUS shows
        calibration done, and INT and FRAC take effect separately.

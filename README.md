@@ -17,7 +17,7 @@ BUSTAR is a fractional-N charge-pump PLL clock generator for the per-tile clocks
                  └── ring tap
 ```
 
-Every analog block is a transistor-level circuit: the leaf cells are xschem schematics in `xschem/`, and the assemblies (oscillator, divider, modulator and the analog core) are hand-written SPICE in `spice/`. Behavioural twins of the oscillator, divider, modulator, detector, pump and filter are in `model/`. The control logic is not built yet, so the benches drive the core's controls from ideal sources through the project's own inverters.
+Every analog block is a transistor-level circuit: the leaf cells are xschem schematics in `xschem/`, and the assemblies (oscillator, divider, modulator and the analog core) are hand-written SPICE in `spice/`. The first cut of the leaf schematics was placed on a grid by scripts that are not kept in the repository, with each device joined by net labels and its size reason written beside it. The `.sch` files are the design source from here on. `make netlist` netlists them and adds a 0.15 fF x wires capacitor to ground on every local net of every leaf and assembly. Behavioural twins of the oscillator, divider, modulator, detector, pump and filter are in `model/`. The control logic is not built yet, so the benches drive the core's controls from ideal sources through the project's own inverters.
 
 ## Results
 
@@ -59,7 +59,17 @@ LOOP_TEXT
 
 The loop was first closed with every block behavioural, then the behavioural blocks were swapped for their transistors one at a time. Each row below is one run of the `loop` bench at tt (schematic where a block is transistors), with `BUSTAR_MODEL_BLOCKS` naming the blocks that stay behavioural. The lock window, ladder, buffer and control inverters are transistors in every run.
 
-SWAP_TABLE
+| Behavioural in the run | count_errors | correction_ps | start, end error (ps) | power_mw | cpu_min |
+|---|---|---|---|---|---|
+| vco, div, sdm, pfd, cp, lf | 0 | 165.9 | 226.4, 60.5 | 1.51 | 7.7 |
+| div, sdm, pfd, cp, lf (oscillator swapped) | 0 | 56.2 | 226.0, 169.8 | 3.72 | 15.2 |
+| div, sdm, cp, lf (detector swapped) | 0 | 57.9 | 226.0, 168.1 | 3.72 | 20.0 |
+| div, sdm, lf (pump swapped) | 0 | 52.6 | 227.3, 174.7 | 3.74 | 27.1 |
+| div, sdm (filter swapped) | 0 | 69.3 | 225.1, 155.8 | 3.74 | 26.9 |
+| sdm (divider swapped) | not finished: stopped after about 70 minutes to free the cores for the full run | | | | |
+| none | see the loop bench figures above | | | | |
+
+These runs were made with an earlier revision of the bench, which drove the static controls through 1 kohm and powered the core up for 40 ns before the release, so their CPU times are longer than the final bench's. The start error is the residual after the modulator's pattern is taken out about its mean, which with the behavioural divider lies about 26 ps above the raw 200 ps. The correction fell from 166 ps to about 56 ps when the oscillator was swapped. Two effects of the transistor ring show in these runs. Its phase error grows by about 30 ps over the first 8 cycles after the release, so it starts about 0.1 % slow while its rail settles, and its frequency follows a vctrl step with a time constant of about 7 ns (bench ring_step). How much each costs has not been separated yet.
 
 ## Status
 
