@@ -21,7 +21,48 @@ Every analog block is a transistor-level circuit: the leaf cells are xschem sche
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor benches with estimated wire loads), from the full `signoff run` made at the end of the first session in a clean clone; rows named `_wires2` are the same benches with every wire load doubled. A blank corner is one where the row is not judged. Where a figure says "no figure", the bench gave none at that corner (see the pending list), or the run had not reached it when the session ended. The rows of the loop model, the control logic and its flow are not built yet and stand on the pending list.
+
+| Row | Limit | tt | ss | ff | State |
+|---|---|---|---|---|---|
+| range_low | <= 1.6 GHz | 1.2390 | 1.0550 | 1.9842 | pending |
+| range_high | >= 3.2 GHz | 3.9625 | 3.0813 | 6.0822 | pending |
+| band_overlap | >= 20 % | 57.60 | 4.10 | 63.36 | pending |
+| modulator_count | <= 0 | 0 | 0 | 0 | met |
+| modulator_reset | <= 1 cycles | 0 | 0 | 0 | met |
+| modulator_mismatch | <= 0 | 0 |  |  | met |
+| modulator_mismatch_seeds | >= 10 | 10 |  |  | met |
+| supply_jitter | <= 15 ps | 7.456 | 12.380 | 28.394 | pending |
+| loop_count | <= 0 | no figure |  |  | not finished |
+| loop_correction | >= 50 ps | no figure |  |  | not finished |
+| loop_agreement | <= 20 % | no figure |  |  | pending |
+| power | <= 44 mW | no figure |  |  | not finished |
+| range_low_wires2 | <= 1.6 GHz | 1.2387 | 1.0548 | 1.9838 | pending |
+| range_high_wires2 | >= 3.2 GHz | 3.9548 | 3.0761 | 6.0697 | pending |
+| band_overlap_wires2 | >= 20 % | 57.80 | 4.50 | 63.15 | pending |
+| modulator_count_wires2 | <= 0 | 0 | 0 | 0 | met |
+| modulator_reset_wires2 | <= 1 cycles | 0 | 0 | 0 | met |
+| modulator_mismatch_wires2 | <= 0 | 0 |  |  | met |
+| supply_jitter_wires2 | <= 15 ps | 7.583 | 12.419 | 28.352 | pending |
+| loop_count_wires2 | <= 0 | no figure |  |  | not finished |
+| loop_correction_wires2 | >= 50 ps | no figure |  |  | not finished |
+| loop_agreement_wires2 | <= 20 % | no figure |  |  | pending |
+| power_wires2 | <= 44 mW | no figure |  |  | not finished |
+| modulator_mismatch_seeds_wires2 | >= 10 | 10 |  |  | met |
+| pump_mismatch | <= 5 % | 2.708 | 5.171 | no figure | pending |
+| pump_hold_leak | <= 2.5 nA | 0.1191 | 4.369 | no figure | pending |
+| ladder_error | >= -10 <= 10 mV | -6.555 | -8.556 | no figure | pending |
+| buffer_swing | >= 90 % | 99.37 | 93.62 | 100.7 | met |
+| divider_ratio | <= 0 | no figure | 0 | no figure | pending |
+| divider_first_edge | <= 0 | no figure | 0 | no figure | pending |
+| restart_error | >= -20 <= 20 ps | 11.925 | -177.587 | 89.332 | pending |
+| ring_power | <= 3.5 mW | 2.2181 |  |  | met |
+| tuning_pole | >= 14.5 MHz | 22.7 | 10.5 | 43.6 | pending |
+| pfd_sign | <= 0 | 0 | 0 | 0 | met |
+| pfd_enable | <= 0 | 0 | 0 | 0 | met |
+| lockwin_cycles | <= 0 | 0 | 0 | 0 | met |
+| lockwin_window | >= 0.9 <= 1.8 ns | 1.3129 | 1.5036 | 1.2737 | met |
+| modulator_settle | <= 150 ps | 49.0 | 64.7 | 38.9 | met |
 
 ## What you need
 
@@ -44,7 +85,7 @@ make check    # the tests, then signoff run over every bench and corner
 
 ## The loop bench
 
-The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F = 10, pump code 8). It first picks the band as the control logic will, by a binary search at vctrl = vdd/2 followed by a count at the neighbouring band, and finds the locked control voltage by a secant search on the oscillator alone. The core is then powered up in standby with the filter preset to that voltage. Ring, divider and modulator are released together (the accumulator preset to 8), and the detector reset and pump hold are released on the following falling reference edge. A first run with the loop held open measures the time from the release to the first divider edge, so that the reference can be placed to lead that edge by exactly 200 ps in the second run, which lasts 40 reference cycles.
+The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F = 10, pump code 8). It first picks the band as the control logic will, by a binary search at vctrl = vdd/2 followed by a count at the neighbouring band, and finds the locked control voltage by a secant search on the oscillator alone. The core is then powered up in standby with the filter preset to that voltage and the ring rail and header gate preset to the standby voltages of the oscillator runs, because they would otherwise take about 30 ns to settle. Ring, divider and modulator are released together (the accumulator preset to 8), and the detector reset and pump hold are released on the following falling reference edge. A first run with the loop held open measures the time from the release to the first divider edge, so that the reference can be placed to lead that edge by exactly 200 ps in the second run, which lasts 40 reference cycles.
 
 | Figure | Meaning |
 |---|---|
@@ -53,7 +94,9 @@ The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F =
 | `power_mw` | supply power over the last 16 reference cycles, buffer driving the tile load (0.5 pF, 50 ohm, 0.5 pF) |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
-LOOP_TEXT
+The bench is well over the plan's budget of 25 CPU minutes. In the full run at the end of the first session, the oscillator and latency runs took a few minutes, and the 40-cycle run alone had used 38 CPU minutes of one core at tt without finishing. With a 2 ps step limit, which the control nodes need, every FinFET evaluation costs about 8 us, and the whole core runs at roughly 10 to 15 CPU seconds a simulated nanosecond. The lock transient plot (`doc/plots/lock.png`) is not drawn yet, because no all-transistor run of this revision of the bench had finished when the session ended.
+
+The tuning plot `doc/plots/tuning.png` is drawn by `bustar/plots.py` from the `osc` bench at tt (schematic, wires 1).
 
 ## Swapping blocks
 

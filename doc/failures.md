@@ -17,6 +17,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Wrong counts between ratios 7 and 8.** The third 2/3 cell ran free while unused. It is now parked with its mod output high while ext is low.
 - **First count wrong after reset.** Flip-flops whose clock was high in reset passed data at release. The reset state now has every internal clock low, and the output is cell 0's mod output.
 - **Bench inverters stopped ngspice.** The bench's driver inverters gave a time step too small. Clock and mod now come through 500 ohm and 2 kohm resistors.
+- **Divider bench stops at ff, open.** In the full run the 3.6 GHz deck at ff stopped with a time step too small at the divider's input node. The bench needs the retry at a finer step that the oscillator benches use.
 
 ## Modulator
 
@@ -44,4 +45,5 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Operating point of the whole core did not converge.** The loop bench powers up from zero with the ring stopped, starting from initial conditions (uic) with the filter at its preset voltage.
 - **The behavioural pump divided by the supply.** At power-up from zero it produced a non-finite current. The supply it reads is floored at 0.1 V.
 - **Step collapse at the reference source.** A PULSE source's breakpoints met the detector's edges after 160 ns. The reference is a smooth B source through two driver inverters.
+- **Loop bench over its CPU budget, open.** With a 2 ps step limit every FinFET evaluation costs about 8 us, so the whole core runs at roughly 10 to 15 CPU seconds a nanosecond and the 40-cycle run takes well over the 25 CPU minutes planned. Longer steps stop the run with a time step too small on the control nodes.
 - **Band choice runs cost minutes.** The whole divider as the oscillator's load made each 14 ns frequency run take about 4 minutes. The divider's input gates stand in for it in those runs, because the tap isolates the ring from its load.
