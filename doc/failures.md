@@ -17,7 +17,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Wrong counts between ratios 7 and 8.** The third 2/3 cell ran free while unused. It is now parked with its mod output high while ext is low.
 - **First count wrong after reset.** Flip-flops whose clock was high in reset passed data at release. The reset state now has every internal clock low, and the output is cell 0's mod output.
 - **Bench inverters stopped ngspice.** The bench's driver inverters gave a time step too small. Clock and mod now come through 500 ohm and 2 kohm resistors.
-- **Divider bench stops at ff, open.** In the full run the 3.6 GHz deck at ff stopped with a time step too small at the divider's input node. The bench needs the retry at a finer step that the oscillator benches use.
+- **Divider bench stops at tt and ff, open.** In the full run the 3.6 GHz deck at ff and the 1.3 GHz deck at tt stopped with a time step too small at the divider's input node. The bench needs the retry at a finer step that the oscillator benches use.
 
 ## Modulator
 
