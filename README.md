@@ -21,7 +21,7 @@ Every analog block is a transistor-level circuit: the leaf cells are xschem sche
 
 ## Results
 
-Every figure below is from the schematic (transistor benches with estimated wire loads), from the full `signoff run` made at the end of the first session in a clean clone; rows named `_wires2` are the same benches with every wire load doubled. A blank corner is one where the row is not judged. Where a figure says "no figure", the bench gave none at that corner (see the pending list), or the run had not reached it when the session ended. The rows of the loop model, the control logic and its flow are not built yet and stand on the pending list.
+Every figure below is from the schematic (transistor benches with estimated wire loads), from the full `signoff run` made at the end of the first session in a clean clone of revision ba5dddc. The benches were only refactored after it, and the pump, buffer, pfd, lockwin and osc benches gave the same figures at tt when run again. Rows named `_wires2` are the same benches with every wire load doubled. A blank corner is one where the row is not judged. Where a figure says "no figure", the bench gave none at that corner (see the pending list), or the run had not reached it when the session ended. The rows of the loop model, the control logic and its flow are not built yet and stand on the pending list.
 
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
