@@ -33,10 +33,10 @@ Every figure below is from the schematic (transistor benches with estimated wire
 | modulator_mismatch | <= 0 | 0 |  |  | met |
 | modulator_mismatch_seeds | >= 10 | 10 |  |  | met |
 | supply_jitter | <= 15 ps | 7.456 | 12.380 | 28.394 | pending |
-| loop_count | <= 0 | no figure |  |  | not finished |
-| loop_correction | >= 50 ps | no figure |  |  | not finished |
+| loop_count | <= 0 | no figure |  |  | pending |
+| loop_correction | >= 50 ps | no figure |  |  | pending |
 | loop_agreement | <= 20 % | no figure |  |  | pending |
-| power | <= 44 mW | no figure |  |  | not finished |
+| power | <= 44 mW | no figure |  |  | pending |
 | range_low_wires2 | <= 1.6 GHz | 1.2387 | 1.0548 | 1.9838 | pending |
 | range_high_wires2 | >= 3.2 GHz | 3.9548 | 3.0761 | 6.0697 | pending |
 | band_overlap_wires2 | >= 20 % | 57.80 | 4.50 | 63.15 | pending |
@@ -44,10 +44,10 @@ Every figure below is from the schematic (transistor benches with estimated wire
 | modulator_reset_wires2 | <= 1 cycles | 0 | 0 | 0 | met |
 | modulator_mismatch_wires2 | <= 0 | 0 |  |  | met |
 | supply_jitter_wires2 | <= 15 ps | 7.583 | 12.419 | 28.352 | pending |
-| loop_count_wires2 | <= 0 | no figure |  |  | not finished |
-| loop_correction_wires2 | >= 50 ps | no figure |  |  | not finished |
+| loop_count_wires2 | <= 0 | no figure |  |  | pending |
+| loop_correction_wires2 | >= 50 ps | no figure |  |  | pending |
 | loop_agreement_wires2 | <= 20 % | no figure |  |  | pending |
-| power_wires2 | <= 44 mW | no figure |  |  | not finished |
+| power_wires2 | <= 44 mW | no figure |  |  | pending |
 | modulator_mismatch_seeds_wires2 | >= 10 | 10 |  |  | met |
 | pump_mismatch | <= 5 % | 2.708 | 5.171 | no figure | pending |
 | pump_hold_leak | <= 2.5 nA | 0.1191 | 4.369 | no figure | pending |
@@ -94,7 +94,7 @@ The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F =
 | `power_mw` | supply power over the last 16 reference cycles, buffer driving the tile load (0.5 pF, 50 ohm, 0.5 pF) |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
-The bench is well over the plan's budget of 25 CPU minutes. In the full run at the end of the first session, the oscillator and latency runs took a few minutes, and the 40-cycle run alone had used 38 CPU minutes of one core at tt without finishing. With a 2 ps step limit, which the control nodes need, every FinFET evaluation costs about 8 us, and the whole core runs at roughly 10 to 15 CPU seconds a simulated nanosecond. The lock transient plot (`doc/plots/lock.png`) is not drawn yet, because no all-transistor run of this revision of the bench had finished when the session ended.
+The bench is well over the plan's budget of 25 CPU minutes. In the full run at the end of the first session, the oscillator and latency runs took a few minutes, and the 40-cycle run at tt reached its own one-hour limit in ngspice after about 50 CPU minutes of one core, sharing the machine with the other benches, without finishing. The bench is therefore held to 50 minutes in CI, and its rows stand on the pending list until it is made faster. With a 2 ps step limit, which the control nodes need, every FinFET evaluation costs about 8 us, and the whole core runs at roughly 10 to 15 CPU seconds a simulated nanosecond. The lock transient plot (`doc/plots/lock.png`) is not drawn yet, because no all-transistor run of this revision of the bench had finished when the session ended.
 
 The tuning plot `doc/plots/tuning.png` is drawn by `bustar/plots.py` from the `osc` bench at tt (schematic, wires 1).
 
