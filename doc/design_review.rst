@@ -73,8 +73,9 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - serious
      - The PFD flip-flops are held in reset through standby and released with the pump hold
        on the falling reference edge after the restart.
-     - Row loop_correction (bench loop, started at standby exit with this sequence). Rows
-       lock_correction and relock are not built yet.
+     - Row loop_correction (bench loop, started at standby exit with this sequence), which
+       stands on the pending list because the bench does not yet finish within its CI limit.
+       Rows lock_correction and relock are not built yet.
    * - R9
      - Ideal band capacitors and an R-referenced bias move the ring by up to 1.44 between
        corners, needing a 3.5 to 1 bank where 2.8 to 1 was possible.
@@ -88,7 +89,9 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - serious
      - Settling run from the model's locked vctrl, at most 0.5 us, longest runs first, CI at
        60 minutes.
-     - The loop bench prints its CPU time (cpu_min). The settling run is not built yet.
+     - The loop bench prints its CPU time (cpu_min). Its 40-cycle transistor run took over
+       50 CPU minutes without finishing, against 25 in the budget, so the case still holds for
+       that run. The settling run is not built yet.
    * - R11
      - An accumulator reset to 0 starts at the edge of the quantisation pattern, 182 ps late at
        F = 10.
