@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from bustar import loop
-from bustar.waves import MeasurementError, crossings, mean_frequency, read_wrdata, run_ngspice
+from bustar.waves import (MeasurementError, bench_environment, crossings, mean_frequency, read_wrdata,
+                          run_ngspice)
 
 REF_FREQUENCY = 250e6
 REF_PERIOD = 1 / REF_FREQUENCY
@@ -26,15 +27,6 @@ STANDBY = 12e-9
 # Longer steps stop the run with a time step too small on the control nodes
 MAX_STEP = 2e-12
 BEHAVIOURAL = [name for name in os.environ.get("BUSTAR_MODEL_BLOCKS", "").split(",") if name]
-
-
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasurementError("not set: " + ", ".join(missing))
-    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
 
 
 def bits(value, prefix, count=4):
@@ -74,7 +66,7 @@ def driven_pwl(name, points, vdd):
 
 
 def oscillator_deck(folder, header, netlist, vdd, band, vctrl):
-    """Open-loop oscillator, loaded by the divider and the buffer, for band and vctrl choice."""
+    """Open-loop oscillator, loaded by the divider's input gates and the buffer, for band and vctrl choice."""
     levels = bits(band, "band")
     deck = folder / f"osc_b{band}_{vctrl:.5f}.sp"
     deck.write_text(f"""* oscillator at band {band}
@@ -229,7 +221,8 @@ def ring_ic(state, vdd):
 
 
 def main():
-    folder, header, netlist, vdd = environment()
+    env = bench_environment("loop")
+    folder, header, netlist, vdd = env["dir"], env["header"], env["netlist"], env["vdd"]
     started = time.time()
     cpu_started = os.times()
 
