@@ -74,6 +74,44 @@ def add_wire_loads(text):
     return "\n".join(out) + "\n"
 
 
+def top_cell(text, name):
+    """Keep the subcircuit called name; the gates it instantiates are cells of their own."""
+    out = []
+    keep = True
+    found = False
+    for line in _logical_lines(text):
+        lower = line.strip().lower()
+        if lower.startswith(".subckt"):
+            keep = lower.split()[1] == name.lower()
+            found = found or keep
+        if keep and not lower.startswith("* expanding"):
+            out.append(line)
+        if lower.startswith(".ends"):
+            keep = True
+    if not found:
+        raise ValueError(f"no subcircuit named {name}")
+    return "\n".join(out) + "\n"
+
+
+def symbol_parameters(symbol_text):
+    """Default parameters from an xschem symbol's template, name left out."""
+    match = re.search(r'template="([^"]*)"', symbol_text)
+    if not match:
+        return []
+    return [pair for pair in match.group(1).split() if "=" in pair and not pair.startswith("name=")]
+
+
+def with_parameters(text, name, parameters):
+    """Give the subcircuit line its default parameters where xschem left them off."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name.lower():
+            if parameters and not any("=" in token for token in tokens):
+                lines[index] = " ".join(tokens + parameters)
+    return "\n".join(lines) + "\n"
+
+
 def main(argv):
     if len(argv) != 3:
         sys.exit("usage: python3 -m bustar.netlist IN OUT")
@@ -81,6 +119,12 @@ def main(argv):
     text = source.read_text()
     if ".subckt" not in text.lower():
         sys.exit(f"{source}: no subcircuit")
+    name = source.stem
+    symbol = Path(__file__).resolve().parents[1] / "xschem" / f"{name}.sym"
+    if source.suffix == ".spice":
+        text = top_cell(text, name)
+        if symbol.is_file():
+            text = with_parameters(text, name, symbol_parameters(symbol.read_text()))
     target.write_text(f"* {target.name}: made by bustar.netlist from {source.name}, wire loads added\n"
                       + add_wire_loads(text))
 

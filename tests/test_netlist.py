@@ -1,6 +1,6 @@
 import pytest
 
-from bustar.netlist import add_wire_loads
+from bustar.netlist import add_wire_loads, symbol_parameters, top_cell, with_parameters
 
 CELL = """.subckt inv vdd vss a y
 N1 y a vdd vdd pmos_lvt l=20n nfin=2
@@ -30,3 +30,35 @@ def test_missing_ends_fails():
 def test_unknown_device_fails():
     with pytest.raises(ValueError):
         add_wire_loads(".subckt a x\nq1 x y z npn\n.ends\n")
+
+
+HIERARCHY = """** sch_path: pfd.sch
+.subckt pfd vdd vss a y
+x1 vdd vss a y inv wn=4 wp=4
+.ends
+
+* expanding   symbol:  inv.sym # of pins=4
+.subckt inv vdd vss a y  wn=2 wp=2
+N1 y a vdd vdd pmos_lvt l=20n nfin={wp}
+.ends
+"""
+
+
+def test_gate_definitions_are_dropped():
+    text = top_cell(HIERARCHY, "pfd")
+    assert ".subckt pfd" in text and ".subckt inv" not in text and "expanding" not in text
+    assert text.count(".ends") == 1
+
+
+def test_missing_top_cell_fails():
+    with pytest.raises(ValueError):
+        top_cell(HIERARCHY, "lockwin")
+
+
+def test_symbol_defaults_reach_the_subckt_line():
+    symbol = 'K {type=subcircuit\nformat="@name @pinlist @symname wn=@wn wp=@wp"\ntemplate="name=x1 wn=2 wp=3"}'
+    assert symbol_parameters(symbol) == ["wn=2", "wp=3"]
+    text = with_parameters(".subckt inv vdd vss a y\n.ends\n", "inv", ["wn=2", "wp=3"])
+    assert text.splitlines()[0] == ".subckt inv vdd vss a y wn=2 wp=3"
+    kept = with_parameters(".subckt inv vdd vss a y wn=4\n.ends\n", "inv", ["wn=2"])
+    assert kept.splitlines()[0] == ".subckt inv vdd vss a y wn=4"

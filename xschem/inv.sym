@@ -1,0 +1,22 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname wn=@wn wp=@wp"
+template="name=x1 wn=2 wp=2"}
+V {}
+S {}
+E {}
+L 4 -20 -20 -20 20 {}
+L 4 -20 -20 15 0 {}
+L 4 -20 20 15 0 {}
+A 4 20 0 5 180 360 {}
+L 4 -40 0 -20 0 {}
+L 4 25 0 40 0 {}
+L 4 0 -40 0 -12 {}
+L 4 0 12 0 40 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
+B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
+B 5 -42.5 -2.5 -37.5 2.5 {name=a dir=in}
+B 5 37.5 -2.5 42.5 2.5 {name=y dir=out}
+T {@name} 8 -38 0 0 0.2 0.2 {}
+T {@wp/@wn} 8 18 0 0 0.15 0.15 {}
