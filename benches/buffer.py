@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bustar import pump
-from bustar.waves import MeasurementError, bench_environment, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, bench_environment, cpu_minutes, read_wrdata, run_ngspice
 
 FREQUENCIES = {"f2g4": 2.4e9, "f3g2": 3.2e9}
 CYCLES = 12
@@ -76,6 +76,7 @@ def main():
         sys.exit(f"buffer: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from bustar import loop
-from bustar.waves import (MeasurementError, bench_environment, crossings, mean_frequency, read_wrdata,
-                          run_ngspice)
+from bustar.waves import (MeasurementError, bench_environment, cpu_minutes, crossings, mean_frequency,
+                          read_wrdata, run_ngspice)
 
 REF_FREQUENCY = 250e6
 REF_PERIOD = 1 / REF_FREQUENCY
@@ -23,9 +23,16 @@ TARGET = REF_FREQUENCY * (MODULUS + FRACTION / 16)
 CODE = 8
 START_ERROR = 200e-12
 CYCLES = 40
-STANDBY = 12e-9
-# Longer steps stop the run with a time step too small on the control nodes
-MAX_STEP = 2e-12
+# Standby exit: ring, divider and modulator released this long after the standby operating point
+RELEASE = 0.3e-9
+# The ring's rail settles for about 10 ns after a restart; the open run measures its drift until here
+DRIFT_RUN = 20e-9
+# Edges move by under 5 ps over the 40 cycles against a 2 ps step; longer steps stop on the divider's stack nodes
+MAX_STEP = 2.5e-12
+# Settled frequency of the open-loop oscillator runs, after the rail's restart transient
+SEARCH_WINDOW = (12e-9, 18e-9)
+# Pump bias nodes whose drift over the run is printed; the replica and dummy nodes follow vctrl
+PUMP_BIAS = ["nbias", "pbias"]
 BEHAVIOURAL = [name for name in os.environ.get("BUSTAR_MODEL_BLOCKS", "").split(",") if name]
 
 
@@ -50,15 +57,6 @@ def includes(header, netlist, folder):
     return "\n".join(lines)
 
 
-def drivers(levels, vdd):
-    """Control bits through inverters, as the control logic's own gates drive them."""
-    lines = []
-    for name, level in levels.items():
-        lines.append(f"v{name}_src {name}_src 0 {(1 - level) * vdd}")
-        lines.append(f"x{name}_drive vdd 0 {name}_src {name} core_inv")
-    return "\n".join(lines)
-
-
 def driven_pwl(name, points, vdd):
     """One control edge sequence through an inverter; points are (time, level) of the output."""
     wave = " ".join(f"{time:.6g} {(1 - level) * vdd:.6g}" for time, level in points)
@@ -75,7 +73,7 @@ vdd vdd 0 {vdd}
 vctrl vctrl_src 0 {vctrl}
 rctrl vctrl_src vctrl 10k
 cctrl vctrl 0 1p
-{drivers(levels, vdd)}
+{static_bits(levels, vdd)}
 {driven_pwl("run", [(0, 0), (0.5e-9, 0), (0.52e-9, 1)], vdd)}
 xvco vdd 0 vctrl band0 band1 band2 band3 run ring_div ring_buf {block('vco')}
 * The divider's input gates, about 70 fins, stand in for the divider itself to keep this run short
@@ -84,13 +82,13 @@ Nloadn loadn ring_div 0 0 nmos_lvt l=20n nfin=35
 xbuf vdd 0 ring_buf clk_out {block('buf')}
 {tile_load()}
 .option method=trap rshunt=1e11
-.tran 1p 10n 0 2p
-.save v(ring_div) {" ".join(f"v(xvco.{node})" for node in standby_nodes())}
+.tran 1p {SEARCH_WINDOW[1]:.4g} 0 {MAX_STEP}
+.save v(ring_div)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {deck.with_suffix('.txt').name} v(ring_div) {" ".join(f"v(xvco.{node})" for node in standby_nodes())}
+wrdata {deck.with_suffix('.txt').name} v(ring_div)
 echo BUSTAR_DONE
 .endc
 .end
@@ -98,13 +96,7 @@ echo BUSTAR_DONE
     run_ngspice(deck)
     wave = read_wrdata(deck.with_suffix(".txt"))
     edges = crossings(wave["time"], wave["v(ring_div)"], vdd / 2, "rise")
-    state = {node: wave[f"v(xvco.{node})"][0] for node in standby_nodes()}
-    return mean_frequency(edges, 5e-9, 10e-9), state
-
-
-def standby_nodes():
-    """Ring rail and header gate, whose standby voltages take about 30 ns to settle from power-up."""
-    return [] if "vco" in BEHAVIOURAL else ["vr", "ptune"]
+    return mean_frequency(edges, *SEARCH_WINDOW)
 
 
 def block(name):
@@ -122,7 +114,7 @@ def choose_band(folder, header, netlist, vdd):
 
     def measure(band):
         if band not in tried:
-            tried[band] = oscillator_deck(folder, header, netlist, vdd, band, vdd / 2)[0]
+            tried[band] = oscillator_deck(folder, header, netlist, vdd, band, vdd / 2)
             print(f"band {band}: {tried[band] / 1e9:.4f} GHz at vctrl {vdd / 2:.3f} V", flush=True)
         return tried[band]
 
@@ -138,15 +130,15 @@ def choose_band(folder, header, netlist, vdd):
 
 
 def lock_vctrl(folder, header, netlist, vdd, band, frequency):
-    """Secant search for the control voltage that gives the target, with the standby state there."""
+    """Secant search for the control voltage that gives the target."""
     points = [(vdd / 2, frequency)]
     vctrl = vdd / 2 + 0.03
     for _ in range(5):
-        frequency, state = oscillator_deck(folder, header, netlist, vdd, band, vctrl)
+        frequency = oscillator_deck(folder, header, netlist, vdd, band, vctrl)
         points.append((vctrl, frequency))
         print(f"vctrl {vctrl:.5f} V: {frequency / 1e9:.6f} GHz", flush=True)
         if abs(frequency / TARGET - 1) < 20e-6:
-            return vctrl, state
+            return vctrl
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if f1 == f0:
             break
@@ -156,20 +148,28 @@ def lock_vctrl(folder, header, netlist, vdd, band, frequency):
     raise MeasurementError("control voltage search did not reach 20 ppm")
 
 
-def loop_deck(folder, header, netlist, vdd, band, vctrl, state, name, ref_delay, hold_fall, stop):
-    """The whole core from standby exit; hold_fall of None keeps the loop open."""
+def static_bits(levels, vdd):
+    """Static control bits through 1 kohm, as the control logic's register outputs would hold them."""
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"v{name}_src {name}_src 0 {level * vdd}")
+        lines.append(f"r{name}_src {name}_src {name} 1k")
+    return "\n".join(lines)
+
+
+def loop_deck(folder, header, netlist, vdd, band, vctrl, name, ref_delay, hold_fall, stop):
+    """The whole core from its standby operating point; hold_fall of None keeps the loop open."""
     levels = bits(band, "band") | bits(CODE, "code") | bits(MODULUS, "n") | bits(FRACTION, "f")
     levels |= {"force0": 0, "force1": 0}
-    release = STANDBY
     hold = [(0, 1), (hold_fall, 1), (hold_fall + 20e-12, 0)] if hold_fall else [(0, 1), (1e-9, 1)]
+    bias = " ".join(f"v(xcore.xcp.{node})" for node in PUMP_BIAS) if "cp" not in BEHAVIOURAL else ""
+    probes = f"v(ref) v(fdiv) v(xcore.ring_div) v(xcore.vctrl) v(wide) i(vdd) {bias}"
     deck = folder / f"{name}.sp"
     deck.write_text(f"""* loop from standby exit
 {includes(header, netlist, folder)}
 
-* Power up from zero in standby, because the operating point of the whole core does not converge.
-* The ring rail and header gate start at their standby voltages from the oscillator runs.
-vdd vdd 0 pwl(0 0 200p {vdd})
-{drivers(levels, vdd)}
+vdd vdd 0 {vdd}
+{static_bits(levels, vdd)}
 
 * reference through two driver inverters
 * A smooth source sets no breakpoints, which otherwise collapse the step where they meet edges
@@ -178,23 +178,24 @@ xrefa vdd 0 ref_src ref_mid core_inv
 xrefb vdd 0 ref_mid ref core_inv
 
 * standby exit
-{driven_pwl("run", [(0, 0), (release, 0), (release + 20e-12, 1)], vdd)}
-{driven_pwl("restart", [(0, 1), (release, 1), (release + 20e-12, 0)], vdd)}
+{driven_pwl("run", [(0, 0), (RELEASE, 0), (RELEASE + 20e-12, 1)], vdd)}
+{driven_pwl("restart", [(0, 1), (RELEASE, 1), (RELEASE + 20e-12, 0)], vdd)}
 {driven_pwl("hold", hold, vdd)}
 
 xcore vdd 0 ref band0 band1 band2 band3 code0 code1 code2 code3 hold force0 force1
 + run restart n0 n1 n2 n3 f0 f1 f2 f3 clk_out fdiv wide bustar_core
 {tile_load()}
 
-.ic v(xcore.vcp)={vctrl} v(xcore.vctrl)={vctrl} {filter_ic(vctrl)} {ring_ic(state, vdd)}
-.option method=trap rshunt=1e11
-.tran 1p {stop} 0 {MAX_STEP} uic
-.save v(ref) v(fdiv) v(xcore.ring_div) v(xcore.vctrl) v(wide) i(vdd)
+* The run starts from the standby operating point, with the held filter at its locked voltage
+.ic v(xcore.vcp)={vctrl} v(xcore.vctrl)={vctrl} v(xcore.xlf.zero)={vctrl}
+.option method=trap rshunt=1e11 klu
+.tran 1p {stop:.6g} 0 {MAX_STEP}
+.save {probes}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.txt v(ref) v(fdiv) v(xcore.ring_div) v(xcore.vctrl) v(wide) i(vdd)
+wrdata {name}.txt {probes}
 echo BUSTAR_DONE
 .endc
 .end
@@ -203,80 +204,70 @@ echo BUSTAR_DONE
     return read_wrdata(folder / f"{name}.txt")
 
 
-FILTER_NODES = ["xcore.xlf.zero"]
-
-
-def filter_ic(vctrl):
-    return " ".join(f"v({node})={vctrl}" for node in FILTER_NODES)
-
-
-def ring_ic(state, vdd):
-    """Initial voltages of the ring's slow nodes at the start of the supply ramp.
-
-    The header gate is bypassed to vdd, so the ramp lifts it by vdd: it starts that much lower.
-    """
-    lifted = {"ptune"}
-    return " ".join(f"v(xcore.xvco.{node})={value - (vdd if node in lifted else 0):.5f}"
-                    for node, value in state.items())
-
-
 def main():
     env = bench_environment("loop")
     folder, header, netlist, vdd = env["dir"], env["header"], env["netlist"], env["vdd"]
     started = time.time()
-    cpu_started = os.times()
 
     # Pick band and control voltage as calibration would
     band, frequency = choose_band(folder, header, netlist, vdd)
-    vctrl, state = lock_vctrl(folder, header, netlist, vdd, band, frequency)
+    vctrl = lock_vctrl(folder, header, netlist, vdd, band, frequency)
     print(f"band {band}, vctrl {vctrl:.5f} V", flush=True)
 
-    # Measure the latency from release to the first divider edge
+    # Measure the latency to the first divider edge and the ring's own drift, loop open
     ref_delay = 1e-9
-    wave = loop_deck(folder, header, netlist, vdd, band, vctrl, state, "latency", ref_delay, None,
-                     STANDBY + 12e-9)
+    wave = loop_deck(folder, header, netlist, vdd, band, vctrl, "open", ref_delay, None, RELEASE + DRIFT_RUN)
     fdiv = crossings(wave["time"], wave["v(fdiv)"], vdd / 2, "rise")
     ref = crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
-    fdiv = fdiv[fdiv > STANDBY]
+    vco = crossings(wave["time"], wave["v(xcore.ring_div)"], vdd / 2, "rise")
+    fdiv = fdiv[fdiv > RELEASE]
     if len(fdiv) == 0 or len(ref) == 0:
         raise MeasurementError("no divider or reference edge after release")
-    latency = fdiv[0] - STANDBY
+    latency = fdiv[0] - RELEASE
     ref_lag = ref[0] - ref_delay
+    drift_times, drift = loop.ring_drift(vco, RELEASE, RELEASE + DRIFT_RUN / 2)
     print(f"first divider edge {latency * 1e12:.1f} ps after release", flush=True)
+    print(f"ring_drift_ps = {(drift[-1] - np.interp(fdiv[0], drift_times, drift)) * 1e12:.2f}")
     if latency - START_ERROR < REF_PERIOD / 2 + 100e-12:
         raise MeasurementError("first divider edge too soon for a falling reference edge between")
 
     # Place a reference edge 200 ps ahead of the first divider edge
-    pair = STANDBY + latency - START_ERROR
+    pair = RELEASE + latency - START_ERROR
     ref_delay = (pair - ref_lag) % REF_PERIOD
     hold_fall = pair - REF_PERIOD / 2
     stop = pair + (CYCLES + 0.5) * REF_PERIOD
-    wave = loop_deck(folder, header, netlist, vdd, band, vctrl, state, "loop", ref_delay, hold_fall, stop)
-    figures(wave, vdd, folder)
-    cpu = sum(os.times()[2:4]) - sum(cpu_started[2:4])
-    print(f"cpu_min = {cpu / 60:.2f}")
+    wave = loop_deck(folder, header, netlist, vdd, band, vctrl, "loop", ref_delay, hold_fall, stop)
+    figures(wave, vdd, folder, drift_times, drift)
+    print(f"cpu_min = {cpu_minutes():.2f}")
     print(f"wall_min = {(time.time() - started) / 60:.2f}")
 
 
-def figures(wave, vdd, folder):
+def figures(wave, vdd, folder, drift_times, drift):
     time_axis = wave["time"]
     ref = crossings(time_axis, wave["v(ref)"], vdd / 2, "rise")
     fdiv = crossings(time_axis, wave["v(fdiv)"], vdd / 2, "rise")
     vco = crossings(time_axis, wave["v(xcore.ring_div)"], vdd / 2, "rise")
-    fdiv = fdiv[fdiv > STANDBY][:CYCLES + 1]
+    fdiv = fdiv[fdiv > RELEASE][:CYCLES + 1]
     if len(fdiv) < CYCLES + 1:
         raise MeasurementError(f"{len(fdiv)} divider edges, {CYCLES + 1} needed")
     counts = loop.cycle_counts(vco, fdiv)
     errors = loop.phase_errors(ref, fdiv, REF_PERIOD)
     residual = loop.phase_residual(errors, counts, MODULUS, FRACTION, REF_FREQUENCY)
-    np.savetxt(folder / "phase.csv", np.column_stack([fdiv[:len(residual)], residual]),
-               delimiter=",", header="fdiv_edge_s,residual_s", comments="")
+    steady = loop.drift_removed(residual, fdiv, drift_times, drift)
+    np.savetxt(folder / "phase.csv", np.column_stack([fdiv[:len(residual)], residual, steady]),
+               delimiter=",", header="fdiv_edge_s,residual_s,drift_removed_s", comments="")
     power = loop.average_power(time_axis, wave["i(vdd)"], vdd, fdiv[-17], fdiv[-1])
+    print(f"counts = {' '.join(str(count) for count in counts)}")
     print(f"count_errors = {loop.window_errors(counts, MODULUS, FRACTION)}")
     print(f"correction_ps = {loop.correction(residual) * 1e12:.2f}")
+    print(f"correction_less_drift_ps = {loop.correction(steady) * 1e12:.2f}")
     print(f"start_error_ps = {residual[0] * 1e12:.2f}")
     print(f"end_error_ps = {residual[-8:].mean() * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    nodes = [name for name in wave if name.startswith("v(xcore.xcp.")]
+    if nodes:
+        shift = max(loop.settled_drift(time_axis, wave[name], REF_PERIOD) for name in nodes)
+        print(f"pump_bias_drift_mv = {shift * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import argparse
 from concurrent.futures import ThreadPoolExecutor
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from bustar import mismatch, modulator
-from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, cpu_minutes, crossings, read_wrdata, run_ngspice
 
 PERIOD = 1 / 600e6
 START = 1e-9
@@ -167,8 +166,7 @@ def main():
         print(f"samples = {args.seeds}")
         print(f"count_errors = {total}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from bustar.osc import edges, frequency, overlap_pct, restart_error, simulate_ring, slope, vctrl_for
-from bustar.waves import MeasurementError
+from bustar.waves import MeasurementError, cpu_minutes
 
 ROOT = Path.cwd().resolve()
 ASSEMBLY = ROOT / "build/netlist/vco.sp"
@@ -77,6 +77,7 @@ def main():
     print(f"restart_err_ps = {error * 1e12:.3f}")
     print(f"band_2g4 = {band}")
     print(f"vctrl_2g4_v = {vctrl:.4f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

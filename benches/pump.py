@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bustar import pump
-from bustar.waves import MeasurementError, bench_environment, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, bench_environment, cpu_minutes, read_wrdata, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = (0, 8, 15)
@@ -129,6 +129,7 @@ def main():
             print(f"pump: {direction} code {code}: {row} uA at the window points")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

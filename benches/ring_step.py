@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from bustar.osc import edges, simulate_ring, step_time_constant
-from bustar.waves import MeasurementError
+from bustar.waves import MeasurementError, cpu_minutes
 
 ROOT = Path.cwd().resolve()
 ASSEMBLY = ROOT / "build/netlist/vco.sp"
@@ -37,6 +37,7 @@ def main():
                              (STOP - 5e-9, STOP))
     print(f"tau_ns = {tau * 1e9:.2f}")
     print(f"pole_mhz = {1 / (2 * np.pi * tau) / 1e6:.1f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
 from bustar.osc import edges, frequency, ring_deck, tie_pp, vctrl_for
-from bustar.waves import MeasurementError, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, cpu_minutes, read_wrdata, run_ngspice
 
 ROOT = Path.cwd().resolve()
 ASSEMBLY = ROOT / "build/netlist/vco.sp"
@@ -82,6 +82,7 @@ def main():
     print(f"frequency_ghz = {mean / 1e9:.4f}")
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -77,3 +77,45 @@ def average_power(time, current, vdd, start, stop):
         raise MeasurementError("power window holds fewer than two points")
     drawn = -current[inside] * vdd
     return np.trapezoid(drawn, time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def ring_drift(vco_edges, start, settled_from):
+    """Lag of each oscillator edge after start behind a ring that ran at its settled period from start.
+
+    The settled period is the least-squares slope of the edges from settled_from on.
+    """
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    edges = vco_edges[vco_edges >= start]
+    index = np.arange(len(edges))
+    settled = edges >= settled_from
+    if settled.sum() < 8 or (~settled).sum() < 1:
+        raise MeasurementError("too few oscillator edges before or after the settling time")
+    period = np.polyfit(index[settled], edges[settled], 1)[0]
+    return edges, edges - edges[0] - index * period
+
+
+def drift_removed(residual, fdiv_edges, drift_times, drift):
+    """Residual less the ring's own drift since the first divider edge, held at its last value beyond."""
+    residual = np.asarray(residual, dtype=float)
+    fdiv_edges = np.asarray(fdiv_edges, dtype=float)[:len(residual)]
+    if len(fdiv_edges) < len(residual):
+        raise MeasurementError("fewer divider edges than residual points")
+    if len(drift_times) < 2 or fdiv_edges[0] < drift_times[0]:
+        raise MeasurementError("the drift run does not cover the first divider edge")
+    lag = np.interp(fdiv_edges, drift_times, drift)
+    return residual - (lag - lag[0])
+
+
+def settled_drift(time, value, period):
+    """Largest move of a node's mean over one period from its value at the start, ripple averaged out."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or time[-1] - time[0] < period:
+        raise MeasurementError("run shorter than one averaging period")
+    shift = 0.0
+    for start in time[0] + period * np.arange(int((time[-1] - time[0]) / period * (1 + 1e-9))):
+        inside = (time >= start) & (time < start + period)
+        if inside.sum() >= 2:
+            mean = np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+            shift = max(shift, abs(mean - value[0]))
+    return shift

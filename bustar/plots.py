@@ -48,7 +48,12 @@ def lock_plot(folder, output, title):
     phase = np.loadtxt(folder / "phase.csv", delimiter=",", skiprows=1, ndmin=2)
     start = phase[0, 0]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5), dpi=110, sharex=True)
-    top.plot((phase[:, 0] - start) * 1e9, phase[:, 1] * 1e12, marker="o", markersize=3)
+    if phase.shape[1] < 3:
+        raise MeasurementError(f"{folder / 'phase.csv'}: no drift-removed column")
+    top.plot((phase[:, 0] - start) * 1e9, phase[:, 1] * 1e12, marker="o", markersize=3, label="as measured")
+    top.plot((phase[:, 0] - start) * 1e9, phase[:, 2] * 1e12, marker=".", markersize=3, linewidth=0.8,
+             label="ring's restart drift removed")
+    top.legend(fontsize=7)
     top.axhline(0, color="0.5", linewidth=0.8)
     top.set_ylabel("phase error, pattern removed (ps)")
     top.set_title(title, fontsize=9)

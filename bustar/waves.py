@@ -108,3 +108,9 @@ def bench_environment(name):
         }
     except KeyError as missing:
         raise MeasurementError(f"{name}: {missing.args[0]} is not set") from None
+
+
+def cpu_minutes():
+    """CPU minutes of the simulator runs this process has waited for."""
+    times = os.times()
+    return (times.children_user + times.children_system) / 60

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from bustar.loop import (average_power, correction, cycle_counts, phase_errors, phase_residual,
-                         window_errors)
+from bustar.loop import (average_power, correction, cycle_counts, drift_removed, phase_errors, phase_residual,
+                         ring_drift, settled_drift, window_errors)
 from bustar.waves import MeasurementError
 
 REF = 250e6
@@ -103,3 +103,53 @@ def test_power_of_a_known_current():
     assert average_power(time, current, 0.7, 6e-9, 10e-9) == pytest.approx(2.1e-3, rel=1e-6)
     with pytest.raises(MeasurementError):
         average_power(time, current, 0.7, 20e-9, 30e-9)
+
+
+def slow_start_ring(count, period, lag, settle):
+    """Edges of a ring that starts slow and loses lag seconds in all, decaying over settle edges."""
+    steps = period + lag * (1 - np.exp(-1 / settle)) * np.exp(-np.arange(count) / settle)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def test_ring_drift_of_a_slow_start():
+    period = 416e-12
+    edges = slow_start_ring(120, period, 70e-12, 5)
+    times, drift = ring_drift(edges, 0.0, 60 * period)
+    assert drift[0] == 0
+    assert drift[-1] == pytest.approx(70e-12, abs=1e-12)
+    assert drift[5] == pytest.approx(70e-12 * (1 - np.exp(-1)), abs=1e-12)
+
+
+def test_fast_start_drifts_negative():
+    edges = slow_start_ring(120, 416e-12, -30e-12, 5)
+    assert ring_drift(edges, 0.0, 60 * 416e-12)[1][-1] == pytest.approx(-30e-12, abs=1e-12)
+
+
+def test_drift_is_taken_from_the_first_divider_edge_on():
+    times = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    drift = np.array([0.0, 40e-12, 60e-12, 70e-12])
+    fdiv = np.array([1e-9, 3e-9, 5e-9])
+    residual = np.array([200e-12, 150e-12, 120e-12])
+    out = drift_removed(residual, fdiv, times, drift)
+    assert list(np.round(out * 1e12, 6)) == [200.0, 120.0, 90.0]
+
+
+def test_drift_run_must_cover_the_first_edge():
+    with pytest.raises(MeasurementError):
+        drift_removed([1e-12, 2e-12], [0.5e-9, 1e-9], np.array([1e-9, 2e-9]), np.array([0.0, 1e-12]))
+    with pytest.raises(MeasurementError):
+        ring_drift(np.arange(5) * 1e-10, 0.0, 0.2e-9)
+
+
+def test_settled_drift_ignores_ripple_and_keeps_sign_free():
+    time = np.linspace(0, 40e-9, 40001)
+    ripple = 3e-3 * np.sin(2 * np.pi * time / 4e-9)
+    assert settled_drift(time, 0.4 + ripple, 4e-9) == pytest.approx(0, abs=2e-5)
+    ramp = 0.4 - 2e-3 * time / 40e-9
+    assert settled_drift(time, ramp + ripple, 4e-9) == pytest.approx(1.9e-3, abs=1e-4)
+    assert settled_drift(time, 0.4 + 2e-3 * time / 40e-9, 4e-9) == pytest.approx(1.9e-3, abs=1e-4)
+
+
+def test_settled_drift_needs_a_whole_period():
+    with pytest.raises(MeasurementError):
+        settled_drift([0.0, 1e-9], [0.4, 0.4], 4e-9)
