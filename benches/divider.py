@@ -1,136 +1,126 @@
-"""Divider ratio, reset and power bench."""
+"""Divider ratio and reset bench."""
 
-import os
+import argparse
 import resource
 import sys
-from time import perf_counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import numpy as np
-
 from bustar import divider
-from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, bench_environment, crossings, read_wrdata, run_ngspice
 
 ROOT = Path.cwd()
-MODULI = [6, 7, 8, 9, 10, 11, 12]
-PERIODS = 4
-SLOW_MODULI = [6, 12]
-HOLD = 0.3e-9
+# Every N at the top of the input range; at the bottom, the N whose two ratios cover 6 to 13 between them
+RUNS = [("fast", 3.6e9, [6, 7, 8, 9, 10, 11, 12]), ("slow", 1.3e9, [6, 7, 9, 11, 12])]
+# Carries after the first output edge, holding every change of mod: 0 to 1, 1 to 1, 1 to 0 and 0 to 0
+PATTERN = [1, 1, 0, 0, 1]
+# Supplies ramp up under reset, so that the operating point is the unpowered one, because at ff
+# ngspice finds no operating point for the powered reset state
+RAMP = 0.2e-9
+HOLD = 0.5e-9
 EDGE = 15e-12
-MOD_PATTERN = [0, 1, 1, 0, 0, 1, 1, 0, 0, 1]
-MOD_DELAY = 0.2e-9
-TMAX = "2p"
+# The modulator's carry settles 65 ps after fdiv at ss, and fdiv follows its input edge by about 25 ps
+MOD_DELAY = 120e-12
+RETRY_STEP = "1p"
 
-# Stimulus cells built from kit transistors
-CELLS = """
-.subckt bench_inv vdd vss a y nfin=2
-Np y a vdd vdd pmos_lvt l=20n nfin={nfin}
-Nn y a vss vss nmos_lvt l=20n nfin={nfin}
-.ends
-
-"""
-
-
-def segments(frequency, moduli):
-    """Start, release and end of each reset segment, one modulus each."""
-    period = 1 / frequency
-    plan, time = [], 0.0
-    for modulus in moduli:
-        release = time + HOLD
-        end = release + (modulus + (PERIODS + 1) * (modulus + 1) + 1.5) * period
-        plan.append((modulus, time, release, end))
-        time = end
-    return plan
-
-
-def stimulus(frequency, plan):
-    """Clock held low through each reset, N bits set during it, mod stepping after each out edge."""
-    period = 1 / frequency
-    high = os.environ["SIGNOFF_VDD"]
-    clock, reset, mod = [(0, "0")], [(0, high)], [(0, "0")]
-    bits = [[(0, "0")] for _ in range(4)]
-    for modulus, start, release, end in plan:
-        if start > 0:
-            reset += [(start, "0"), (start + EDGE, high)]
-        reset += [(release, high), (release + EDGE, "0")]
-        for bit in range(4):
-            old = bits[bit][-1][1]
-            new = high if modulus >> bit & 1 else "0"
-            bits[bit] += [(start + EDGE, old), (start + 2 * EDGE, new)]
-        edge = release + 0.5 * period
-        rises = []
-        while edge + period < end:
-            clock += [(edge, "0"), (edge + EDGE, high), (edge + period / 2, high),
-                      (edge + period / 2 + EDGE, "0")]
-            rises.append(edge)
-            edge += period
-        # Step mod as the modulator would, MOD_DELAY after the input edge that ends each output period
-        index = modulus - 1
-        for previous, level in zip(MOD_PATTERN, MOD_PATTERN[1:]):
-            if index >= len(rises):
-                break
-            change = rises[index] + MOD_DELAY
-            mod += [(change, mod[-1][1]), (change + EDGE, high if level else "0")]
-            index += modulus + previous
-        mod += [(end - EDGE, mod[-1][1]), (end, "0")]
-    return clock, reset, bits, mod
+# The modulator's clock driver, with the clock gates of its five flip-flops as MOS loads on each
+# phase, and the detector's fdiv input as about 9 fins of gate. Inverters into bare 0.15 fF nodes
+# in their place stop the run with a time step too small at ff.
+LOADS = """xsdm vdrive 0 out 0 sdmclk sdmclkb sdmreset sdmresetb sdm_drv
+Nclkn 0 sdmclk 0 0 nmos_lvt l=20n nfin=20
+Nclkp vdrive sdmclk vdrive vdrive pmos_lvt l=20n nfin=20
+Nclkbn 0 sdmclkb 0 0 nmos_lvt l=20n nfin=20
+Nclkbp vdrive sdmclkb vdrive vdrive pmos_lvt l=20n nfin=20
+Npfdn 0 out 0 0 nmos_lvt l=20n nfin=5
+Npfdp vdrive out vdrive vdrive pmos_lvt l=20n nfin=4
+cout out 0 {0.15f*wires}"""
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
 
 
-def write_deck(folder, name, frequency, plan, fixed_mod=False, probes=""):
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    clock, reset, bits, pattern = stimulus(frequency, plan)
-    stop = plan[-1][3]
+def plan(frequency, moduli):
+    """Reset segments, one modulus each: start, release, the input edge of every output edge, and end."""
+    period = 1 / frequency
+    segments, time = [], 0.0
+    for modulus in moduli:
+        release = time + HOLD
+        marks = [modulus]
+        for carry in PATTERN:
+            marks.append(marks[-1] + modulus + carry)
+        rises = [release + (index + 0.5) * period for index in range(marks[-1] + 2)]
+        end = rises[-1] + period
+        segments.append({"modulus": modulus, "start": time, "release": release, "rises": rises,
+                         "marks": marks, "end": end})
+        time = end
+    return segments
+
+
+def stimulus(segments, vdd):
+    """Clock held low through each reset, N set during it, mod stepping after each planned output edge."""
+    high = f"{vdd:.4g}"
+    clock, reset, mod = [(0, "0")], [(0, high)], [(0, "0")]
+    bits = [[(0, "0")] for _ in range(4)]
+    for segment in segments:
+        start, release = segment["start"], segment["release"]
+        if start > 0:
+            reset += [(start, "0"), (start + EDGE, high)]
+            mod += [(start, mod[-1][1]), (start + EDGE, "0")]
+        reset += [(release, high), (release + EDGE, "0")]
+        for bit in range(4):
+            new = high if segment["modulus"] >> bit & 1 else "0"
+            bits[bit] += [(start + EDGE, bits[bit][-1][1]), (start + 2 * EDGE, new)]
+        period = segment["rises"][1] - segment["rises"][0]
+        for edge in segment["rises"]:
+            clock += [(edge, "0"), (edge + EDGE, high), (edge + period / 2, high), (edge + period / 2 + EDGE, "0")]
+
+        # Step mod as the modulator would, after the input edge that makes each output edge
+        for mark, carry in zip(segment["marks"], PATTERN):
+            change = segment["rises"][mark - 1] + MOD_DELAY
+            mod += [(change, mod[-1][1]), (change + EDGE, high if carry else "0")]
+    return clock, reset, bits, mod
+
+
+def write_deck(folder, name, segments, env, step):
+    clock, reset, bits, mod = stimulus(segments, env["vdd"])
+    stop = segments[-1]["end"]
     sources = "\n".join(f"vn{bit} nsrc{bit} 0 {pwl(points)}\nrn{bit} nsrc{bit} n{bit} 1k"
-                         for bit, points in enumerate(bits))
-    if fixed_mod:
-        pattern = [(0, "0")]
-    mod = f"""vmod modsrc 0 {pwl(pattern)}
-rmod modsrc mod 2k
-cmod mod 0 {{0.15f*wires}}"""
+                        for bit, points in enumerate(bits))
     deck = folder / f"{name}.sp"
     deck.write_text(f"""* Divider bench, {name}
-.include {header}
-.include {netlist}
+.include {env['header']}
+.include {env['netlist']}
 .include {ROOT / 'build/netlist/div.sp'}
 .option method=trap
-{CELLS}
-* Supplies, the divider apart from its drivers and loads
-vdut vdut 0 {{vdd}}
-vdrv vdrive 0 {{vdd}}
+
+* Supplies, the divider apart from its sources and loads
+vdut vdut 0 pwl(0 0 {RAMP:.3g} {{vdd}})
+vdrv vdrive 0 pwl(0 0 {RAMP:.3g} {{vdd}})
 
 * Input clock and mod through source resistors
-* A kit inverter between the clock source and the divider stops ngspice with a time step too small.
 vclk clk 0 {pwl(clock)}
 rclk clk in 500
 cin in 0 {{0.15f*wires}}
-{mod}
+vmod modsrc 0 {pwl(mod)}
+rmod modsrc mod 2k
+cmod mod 0 {{0.15f*wires}}
 
 * Reset and modulus
 vrst rstsrc 0 {pwl(reset)}
 rrst rstsrc rst 100
 {sources}
 
-* Divider and the load of the detector, modulator and counter
 xdut vdut 0 in n0 n1 n2 n3 mod rst out div
-xlda vdrive 0 out lda bench_inv
-xldb vdrive 0 out ldb bench_inv
-xldc vdrive 0 out ldc bench_inv
-xldd vdrive 0 out ldd bench_inv
+{LOADS}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(in) v(out) v(mod) v(rst) i(vdut) {probes}
-tran 1p {stop:.6g} 0 {TMAX}
-wrdata {name}.txt v(in) v(out) v(mod) v(rst) {probes}
-meas tran idut avg i(vdut) from={stop/2:.6g} to={stop:.6g}
-rusage all
+save v(in) v(out) v(mod) v(rst)
+tran 1p {stop:.6g} 0 {step}
+wrdata {name}.txt v(in) v(out) v(mod) v(rst)
 echo BUSTAR_DONE
 .endc
 .end
@@ -138,75 +128,70 @@ echo BUSTAR_DONE
     return deck
 
 
-def edges_of(data, net, threshold):
-    return crossings(data["time"], data[f"v({net})"], threshold, "rise")
+def simulate(folder, name, segments, env, step):
+    """Run one deck; a run stopped by a time step too small runs once more at the retry step."""
+    for attempt in (step, RETRY_STEP):
+        deck = write_deck(folder, name, segments, env, attempt)
+        try:
+            run_ngspice(deck)
+            break
+        except MeasurementError:
+            # Any other failure stands
+            log = deck.with_suffix(".log")
+            if attempt == RETRY_STEP or not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
+            print(f"{name}: time step too small at TMAX {attempt}, running again at {RETRY_STEP}", file=sys.stderr)
+    return read_wrdata(folder / f"{name}.txt")
 
 
-def check_ratios(folder, name, frequency, vdd, moduli=None):
-    """Run one frequency through every modulus and count errors and reset edges."""
+def check(name, segments, data, vdd):
+    """Ratio errors and first-edge counts of every segment of one run."""
     threshold = vdd / 2
-    plan = segments(frequency, moduli or MODULI)
-    deck = write_deck(folder, name, frequency, plan, probes="v(xdut.xsync.t4)")
-    started = perf_counter()
-    run_ngspice(deck)
-    print(f"{name}: ngspice {perf_counter() - started:.0f} s", file=sys.stderr)
-    data = read_wrdata(folder / f"{name}.txt")
-    releases = crossings(data["time"], data["v(rst)"], threshold, "fall")
-    if len(releases) != len(plan):
-        raise MeasurementError(f"{name}: {len(releases)} reset releases, {len(plan)} planned")
-    inputs = edges_of(data, "in", threshold)
-    outputs = edges_of(data, "out", threshold)
-    samples = edges_of(data, "xdut.xsync.t4", threshold)
-    errors, first, delays = 0, {}, []
-    for (modulus, start, release, end), falling in zip(plan, releases):
-        inside = (outputs > falling) & (outputs < end)
-        window = (data["time"] >= start) & (data["time"] <= end)
-        count, seen, wanted = divider.ratio_errors(
-            modulus, inputs[(inputs > start) & (inputs < end)], outputs[inside],
-            data["time"][window], data["v(mod)"][window], threshold, PERIODS)
-        first[modulus] = divider.first_edge_count(inputs[(inputs > start) & (inputs < end)],
-                                                  outputs[inside], falling)
+    time = data["time"]
+    releases = crossings(time, data["v(rst)"], threshold, "fall")
+    if len(releases) != len(segments):
+        raise MeasurementError(f"{name}: {len(releases)} reset releases, {len(segments)} planned")
+    inputs = crossings(time, data["v(in)"], threshold, "rise")
+    outputs = crossings(time, data["v(out)"], threshold, "rise")
+    errors, first = 0, {}
+    for segment, release in zip(segments, releases):
+        start, end, modulus = segment["start"], segment["end"], segment["modulus"]
+        inside = inputs[(inputs > start) & (inputs < end)]
+        edges = outputs[(outputs > release) & (outputs < end)]
+        window = (time >= start) & (time <= end)
+        count, seen, wanted = divider.ratio_errors(modulus, inside, edges, time[window], data["v(mod)"][window],
+                                                   threshold, len(PATTERN))
+        first[modulus] = divider.first_edge_count(inside, edges, release)
         errors += count
-        delays += [samples[samples > edge][0] - edge for edge in outputs[inside] if np.any(samples > edge)]
-        print(f"{name}: N {modulus} counts {[int(x) for x in seen]} wanted {[int(x) for x in wanted]} first {first[modulus]}",
-              file=sys.stderr)
-    if not delays:
-        raise MeasurementError(f"{name}: no mod sampling edge after an output edge")
-    return errors, first, min(delays)
-
-
-def power(folder, vdd):
-    """Divider supply power at 2.4 GHz with N = 9 and mod low."""
-    deck = write_deck(folder, "power", 2.4e9, [(9, 0.0, HOLD, 12e-9)], fixed_mod=True)
-    log = run_ngspice(deck)
-    for line in log.splitlines():
-        if line.strip().lower().startswith("idut"):
-            return -float(line.split("=")[1].split()[0]) * vdd
-    raise MeasurementError("power: no supply current in the log")
+        print(f"{name}: N {modulus} first {first[modulus]} counts {[int(x) for x in seen]} "
+              f"wanted {[int(x) for x in wanted]}", file=sys.stderr)
+    return errors, first
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    if not Path(os.environ["SIGNOFF_NETLIST"]).is_file():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--tmax", default="3p", help="largest time step of the first attempt")
+    args = parser.parse_args()
+    env = bench_environment("divider bench")
+    if not Path(env["netlist"]).is_file():
         raise MeasurementError("no cell netlist")
-    print(f"divider bench at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
-    errors, first, delays = 0, {}, []
-    # Take every ratio at the top of the range and the two ends at the bottom, where nodes leak longest
-    for name, frequency, moduli in (("fast", 3.6e9, MODULI), ("slow", 1.3e9, SLOW_MODULI)):
-        count, edges, delay = check_ratios(folder, name, frequency, vdd, moduli)
+    print(f"divider bench, TMAX {args.tmax}", file=sys.stderr)
+
+    # Run the top of the input range through every modulus, then the bottom
+    errors, first_errors, shown = 0, 0, None
+    for name, frequency, moduli in RUNS:
+        segments = plan(frequency, moduli)
+        data = simulate(env["dir"], name, segments, env, args.tmax)
+        count, first = check(name, segments, data, env["vdd"])
         errors += count
-        first.setdefault(name, edges)
-        delays.append(delay)
-    first_errors = sum(count != modulus for edges in first.values() for modulus, count in edges.items())
-    print(f"ratio_errors = {errors}")
-    shown = 9 if 9 in first["fast"] else min(first["fast"])
-    print(f"first_edge_count = {first['fast'][shown]}")
-    print(f"first_edge_errors = {first_errors}")
-    print(f"mod_sample_ps = {min(delays) * 1e12:.1f}")
-    print(f"power_uw = {power(folder, vdd) * 1e6:.2f}")
+        first_errors += sum(edges != modulus for modulus, edges in first.items())
+        shown = first[9] if shown is None and 9 in first else shown
+
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"divider bench: {used.ru_utime + used.ru_stime:.0f} s of ngspice CPU", file=sys.stderr)
+    print(f"ratio_errors = {errors}")
+    print(f"first_edge_errors = {first_errors}")
+    print(f"first_edge_count = {shown}")
+    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -9,24 +9,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bustar import detector  # noqa: E402
 from bustar.detector import delay, wide_errors  # noqa: E402
-from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice  # noqa: E402
+from bustar.netlist import add_wire_loads  # noqa: E402
+from bustar.waves import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
-# Hold the step to 2 ps, because at ff the solver stalls on the first clock edge with 4 ps
-LONGEST_STEP = "2p"
+# Hold the step to 2 ps; BUSTAR_TMAX sets a longer one for solver trials
+LONGEST_STEP = os.environ.get("BUSTAR_TMAX", "2p")
+RETRY_STEP = "1p"
 FB_HIGH = 0.8e-9
 SKIPPED = 2
 JUDGED = 2
 
 
 # Drivers, the pump's switch gates and the control flip-flop's input
-SUPPORT = detector.BENCH_CELLS + """
+SUPPORT = detector.BENCH_CELLS + add_wire_loads("""
 .subckt detector_flop in vdd vss
 Nf1 sink in vss vss nmos_lvt l=20n nfin=2
 Nf2 sink in vdd vdd pmos_lvt l=20n nfin=2
 .ends
-"""
+""")
 
 
 def header_lines(header, netlist):
@@ -34,14 +36,14 @@ def header_lines(header, netlist):
             detector.RAMP, "vvss vss 0 0\n", "vmid mid 0 {vdd/2}\n"]
 
 
-def window_deck(folder, header, netlist):
+def window_deck(folder, header, netlist, longest):
     """A lone wide pulse on up, to time the delay line."""
     text = header_lines(header, netlist) + [
         "vup up_ideal 0 pulse(0 {vdd} 1n 20p 20p 2.5n 10n)\n",
         "xup up_ideal up vdd vss detector_drive\n",
         "xref vss ref vdd vss detector_drive\n",
         "xdut vdd vss ref up vss wide lockwin\n",
-        ".option method=trap\n", f".tran 1p 4.5n 0 {LONGEST_STEP}\n", ".control\n", "run\n",
+        ".option method=trap\n", f".tran 1p 4.5n 0 {longest}\n", ".control\n", "run\n",
         "set wr_singlescale\n", "set wr_vecnames\n",
         "wrdata window_waves.txt v(xdut.pulse_b) v(xdut.late_b)\n",
         "echo BUSTAR_DONE\n", ".endc\n", ".end\n"]
@@ -77,7 +79,7 @@ def schedule(window):
     return rows
 
 
-def cases_deck(folder, header, netlist, window):
+def cases_deck(folder, header, netlist, window, longest):
     rows = schedule(window)
     stop_time = FIRST_EDGE + (len(rows) - 1) * PERIOD + 0.2e-9
     text = header_lines(header, netlist) + [
@@ -90,12 +92,12 @@ def cases_deck(folder, header, netlist, window):
         "xwide wide vdd vss detector_flop\n"]
     for pin in ("up", "upb", "dn", "dnb"):
         text.append(f"xload_{pin} {pin} vdd vss mid detector_pump\n")
-    text += [".option method=trap\n", f".tran 1p {stop_time:.6e} 0 {LONGEST_STEP}\n", ".control\n", "run\n",
-             "set wr_singlescale\n", "set wr_vecnames\n", "wrdata cases_waves.txt v(ref) v(fb) v(up) v(dn) v(wide) v(xdut.clear)\n",
+    text += [".option method=trap\n", f".tran 1p {stop_time:.6e} 0 {longest}\n", ".control\n", "run\n",
+             "set wr_singlescale\n", "set wr_vecnames\n", "wrdata cases_waves.txt v(ref) v(fb) v(up) v(dn) v(wide) v(xdut.clear_b)\n",
              "echo BUSTAR_DONE\n", ".endc\n", ".end\n"]
     path = folder / "cases.sp"
     path.write_text("".join(text))
-    return path, rows
+    return path
 
 
 def main():
@@ -107,15 +109,15 @@ def main():
 
     # Time the delay line
     print("timing the delay line", file=sys.stderr)
-    run_ngspice(window_deck(folder, header, netlist))
+    detector.simulate(lambda longest: window_deck(folder, header, netlist, longest), [LONGEST_STEP, RETRY_STEP])
     waves = read_wrdata(folder / "window_waves.txt")
     window = delay(waves["time"], waves["v(xdut.pulse_b)"], waves["v(xdut.late_b)"], level, "fall", "fall")
     print(f"Tw {window * 1e9:.3f} ns", file=sys.stderr)
 
     # Leads, lags and a stopped feedback clock in one run
-    path, rows = cases_deck(folder, header, netlist, window)
-    print(f"running {path.name}", file=sys.stderr)
-    run_ngspice(path)
+    rows = schedule(window)
+    detector.simulate(lambda longest: cases_deck(folder, header, netlist, window, longest),
+                      [LONGEST_STEP, RETRY_STEP])
     waves = read_wrdata(folder / "cases_waves.txt")
     time = waves["time"]
     edges = crossings(time, waves["v(ref)"], level, "rise")
@@ -131,7 +133,7 @@ def main():
         errors += found
 
     # When wide may change after the edge that reads it
-    clears = crossings(time, waves["v(xdut.clear)"], level, "rise")
+    clears = crossings(time, waves["v(xdut.clear_b)"], level, "fall")
     after = [clear - edges[edges < clear][-1] for clear in clears if clear > edges[0]]
     if after:
         print(f"clear pulse starts {min(after) * 1e12:.0f} ps after the reference edge", file=sys.stderr)
@@ -139,7 +141,7 @@ def main():
     print(f"errors = {errors}")
     print(f"tw_ns = {window * 1e9:.4f}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu {sum(use.ru_utime + use.ru_stime for use in usage):.0f} s", file=sys.stderr)
+    print(f"cpu_min = {sum(use.ru_utime + use.ru_stime for use in usage) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -10,12 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bustar import detector  # noqa: E402
 from bustar.detector import (held_low_errors, least_width, net_widths, pulses, sign_errors,  # noqa: E402
                              cycle_windows)
-from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice  # noqa: E402
+from bustar.waves import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 PERIOD = 4e-9
 STEP = "1p"
-# Hold the step to 2 ps, because at ff the solver stalls on the first clock edge with 4 ps
-LONGEST_STEP = "2p"
+# Hold the step to 2 ps for the pulse widths; BUSTAR_TMAX sets a longer one for solver trials
+LONGEST_STEP = os.environ.get("BUSTAR_TMAX", "2p")
+RETRY_STEP = "1p"
 FIRST_EDGE = 0.5e-9
 PHASES = [-200e-12, -20e-12, -5e-12, 5e-12, 20e-12, 200e-12]
 HELD_PHASE = 200e-12
@@ -56,7 +57,7 @@ def enable_points():
     return [(0.0, "vdd"), (hold, "vdd"), (hold + 20e-12, "0"), (release, "0"), (release + 20e-12, "vdd")]
 
 
-def deck(folder, header, netlist):
+def deck(folder, header, netlist, longest):
     stop = edge_time(len(SCHEDULE) - 1) + 0.1e-9
     text = ["* pfd bench\n", f".include {header}\n", f".include {netlist}\n", detector.BENCH_CELLS,
             detector.RAMP, "vvss vss 0 0\n", "vmid mid 0 {vdd/2}\n",
@@ -69,7 +70,7 @@ def deck(folder, header, netlist):
             "xdut vdd vss ref fb en up upb dn dnb pfd\n"]
     for pin in ("up", "upb", "dn", "dnb"):
         text.append(f"xload_{pin} {pin} vdd vss mid detector_pump\n")
-    text += [".option method=trap\n", f".tran {STEP} {stop:.6e} 0 {LONGEST_STEP}\n", ".control\n", "run\n",
+    text += [".option method=trap\n", f".tran {STEP} {stop:.6e} 0 {longest}\n", ".control\n", "run\n",
              "set wr_singlescale\n", "set wr_vecnames\n",
              "wrdata pfd_waves.txt v(ref) v(fb) v(en) v(up) v(upb) v(dn) v(dnb)\n",
              "echo BUSTAR_DONE\n", ".endc\n", ".end\n"]
@@ -86,9 +87,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Run the schedule
-    path = deck(folder, header, netlist)
-    print(f"running {path.name} at corner {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
-    run_ngspice(path)
+    print(f"pfd bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
+    detector.simulate(lambda longest: deck(folder, header, netlist, longest), [LONGEST_STEP, RETRY_STEP])
     waves = read_wrdata(folder / "pfd_waves.txt")
     time, up, dn = waves["time"], waves["v(up)"], waves["v(dn)"]
     edges = crossings(time, waves["v(ref)"], level, "rise")
@@ -120,7 +120,7 @@ def main():
     print(f"reset_ps = {reset * 1e12:.2f}")
     print(f"en_errors = {held_errors}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu {sum(use.ru_utime + use.ru_stime for use in usage):.0f} s", file=sys.stderr)
+    print(f"cpu_min = {sum(use.ru_utime + use.ru_stime for use in usage) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,11 @@
 """Detector measurements: pump pulse widths and the lock window."""
 
+import sys
+
 import numpy as np
 
-from bustar.waves import MeasurementError, crossings
+from bustar.netlist import add_wire_loads
+from bustar.waves import MeasurementError, crossings, run_ngspice
 
 # Tolerance on the net pulse width against the phase error
 WIDTH_ABS = 3e-12
@@ -131,8 +134,9 @@ def wide_errors(time, wide, level, edges, expected):
     return sum(int((value >= level) != want) for value, want in zip(values, expected) if want is not None)
 
 
-# Each output drives four switch gates of two fins in the pump, as two four-fin gates here
-BENCH_CELLS = """
+# Each output drives two 2-fin switch gates in the pump; 4-fin gates here also cover the lock window's input
+# The cells' own nets carry the wire load of every leaf
+BENCH_CELLS = add_wire_loads("""
 .subckt detector_drive in out vdd vss
 Nd1 mid in vdd vdd pmos_lvt l=20n nfin=4
 Nd2 mid in vss vss nmos_lvt l=20n nfin=4
@@ -144,7 +148,23 @@ Nd4 out mid vss vss nmos_lvt l=20n nfin=4
 Ng1 mid in vss vss nmos_lvt l=20n nfin=4
 Ng2 mid in vdd vdd pmos_lvt l=20n nfin=4
 .ends
-"""
+""")
 
 # Ramp the supply, because the operating point search fails at the cold corner
 RAMP = "vvdd vdd 0 pwl(0 0 100p {vdd})\n"
+
+
+def simulate(build, steps):
+    """Run the deck that build(step) writes, once more at the next step whenever the solver stalls."""
+    for step in steps:
+        path = build(step)
+        print(f"running {path.name}, step up to {step}", file=sys.stderr)
+        try:
+            return run_ngspice(path)
+        except MeasurementError:
+            # Any other failure stands
+            if "timestep too small" not in path.with_suffix(".log").read_text().lower() or step == steps[-1]:
+                raise
+            print(f"{path.name}: time step too small at {step}, running again at {steps[steps.index(step) + 1]}",
+                  file=sys.stderr)
+    raise MeasurementError("no step to run")

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bustar.waves import MeasurementError
+from bustar.waves import MeasurementError, crossings
 
 
 def _edges(name, edges):
@@ -27,29 +27,31 @@ def counts_per_period(input_edges, output_edges):
 
 
 def expected_counts(modulus, output_edges, mod_time, mod_level, threshold):
-    """Ratio each output period should have: N plus the mod level seen in the period before it."""
+    """Ratio each output period should have: N plus the mod level inside that period.
+
+    The modulator's carry changes just after the output edge that clocks it, and
+    selects the ratio of the period which that edge starts.
+    """
     output_edges = _edges("output", output_edges)
     middles = 0.5 * (output_edges[:-1] + output_edges[1:])
-    if len(middles) < 2:
-        raise MeasurementError("too few output periods to pair with mod")
+    if len(middles) < 1:
+        raise MeasurementError("no output period to pair with mod")
     mod_time = np.asarray(mod_time, dtype=float)
     if len(mod_time) < 2 or middles[0] < mod_time[0] or middles[-1] > mod_time[-1]:
         raise MeasurementError("mod waveform does not cover the output periods")
     levels = np.interp(middles, mod_time, np.asarray(mod_level, dtype=float))
     if np.any(np.abs(levels - threshold) < 0.25 * threshold):
         raise MeasurementError("mod is between levels in the middle of a period")
-    bits = (levels > threshold).astype(int)
-    return modulus + bits[:-1]
+    return modulus + (levels > threshold).astype(int)
 
 
 def ratio_errors(modulus, input_edges, output_edges, mod_time, mod_level, threshold, periods):
-    """Output periods, from the second on, whose input count is not N plus the previous mod."""
+    """Output periods whose input count is not N plus the mod level of the same period."""
     counts = counts_per_period(input_edges, output_edges)
     expected = expected_counts(modulus, output_edges, mod_time, mod_level, threshold)
-    checked = counts[1:]
-    if len(checked) < periods:
-        raise MeasurementError(f"{len(checked)} output periods checked, {periods} needed")
-    return int(np.count_nonzero(checked != expected)), checked, expected
+    if len(counts) < periods:
+        raise MeasurementError(f"{len(counts)} output periods checked, {periods} needed")
+    return int(np.count_nonzero(counts != expected)), counts, expected
 
 
 def first_edge_count(input_edges, output_edges, release):
@@ -63,3 +65,43 @@ def first_edge_count(input_edges, output_edges, release):
         raise MeasurementError("input edges stop before the first output edge")
     inside = (input_edges > release) & (input_edges < later[0])
     return int(np.count_nonzero(inside))
+
+
+def long_cycles(counts, modulus, window=16):
+    """Periods of N+1 in every run of `window` consecutive periods, the first run first.
+
+    A run that holds a period of neither N nor N+1 gets -1.
+    """
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or len(counts) < window:
+        raise MeasurementError(f"{len(np.atleast_1d(counts))} periods, a window needs {window}")
+    long = (counts == modulus + 1).astype(int)
+    wrong = ((counts != modulus) & (counts != modulus + 1)).astype(int)
+    kernel = np.ones(window, dtype=int)
+    runs = np.convolve(long, kernel, mode="valid")
+    runs[np.convolve(wrong, kernel, mode="valid") > 0] = -1
+    return runs
+
+
+def window_errors(counts, modulus, fraction, window=16):
+    """Windows of `window` periods whose count of N+1 periods is not the fraction."""
+    return int(np.count_nonzero(long_cycles(counts, modulus, window) != fraction))
+
+
+def carry_delays(time, fdiv_edges, carry, threshold):
+    """Time from each fdiv edge to the carry's first change before the next edge, where it changes."""
+    fdiv_edges = _edges("fdiv", fdiv_edges)
+    time = np.asarray(time, dtype=float)
+    carry = np.asarray(carry, dtype=float)
+    if len(time) != len(carry) or len(time) < 2:
+        raise MeasurementError("carry waveform and time axis do not match")
+    changes = np.sort(np.concatenate([crossings(time, carry, threshold, "rise"),
+                                      crossings(time, carry, threshold, "fall")]))
+    delays = []
+    for edge, following in zip(fdiv_edges[:-1], fdiv_edges[1:]):
+        inside = changes[(changes > edge) & (changes < following)]
+        if len(inside):
+            delays.append(inside[0] - edge)
+    if not delays:
+        raise MeasurementError("the carry never changes between fdiv edges")
+    return np.array(delays)

@@ -36,23 +36,23 @@ def test_counts_of_known_ratios():
     assert list(divider.counts_per_period(inputs, outputs)) == [9, 10, 9, 13, 6]
 
 
-def test_mod_applies_to_the_period_after_next():
-    bits = [0, 1, 1, 0, 0, 1, 0, 0]
-    ratios = [9] + [9 + bit for bit in bits[:-2]]
+def test_mod_applies_to_the_period_it_starts():
+    bits = [1, 0, 1, 1, 0, 1, 0, 0]
+    ratios = [9 + bit for bit in bits[:-1]]
     inputs, outputs = divided(ratios)
     time, level = mod_wave(outputs, bits)
     errors, seen, wanted = divider.ratio_errors(9, inputs, outputs, time, level, 0.35, 5)
     assert errors == 0
-    assert list(seen) == [9, 10, 10, 9, 9, 10]
+    assert list(seen) == [10, 9, 10, 10, 9, 10, 9]
 
 
-def test_mod_taken_a_period_early_is_counted():
-    bits = [0, 1, 1, 0, 0, 1, 0, 0]
-    ratios = [9] + [9 + bit for bit in bits[1:-1]]
+def test_mod_taken_a_period_late_is_counted():
+    bits = [1, 0, 1, 1, 0, 1, 0, 0]
+    ratios = [9] + [9 + bit for bit in bits[:-2]]
     inputs, outputs = divided(ratios)
     time, level = mod_wave(outputs, bits)
     errors, _, _ = divider.ratio_errors(9, inputs, outputs, time, level, 0.35, 5)
-    assert errors == 4
+    assert errors == 6
 
 
 def test_one_wrong_period_in_either_place():
@@ -83,7 +83,7 @@ def test_too_few_periods_fail():
     inputs, outputs = divided([9, 9, 9])
     time, level = mod_wave(outputs, [0, 0, 0, 0])
     with pytest.raises(MeasurementError):
-        divider.ratio_errors(9, inputs, outputs, time, level, 0.35, 6)
+        divider.ratio_errors(9, inputs, outputs, time, level, 0.35, 4)
 
 
 def test_no_output_edges_fail():
@@ -127,19 +127,100 @@ def test_known_waveform_file():
     assert divider.first_edge_count(inputs, outputs, 0.0) == 9
     errors, seen, _ = divider.ratio_errors(9, inputs, outputs, data["time"], data["v(mod)"], 0.35, 6)
     assert errors == 0
-    assert list(seen) == [10, 10, 9, 9, 10, 10, 9]
+    assert list(seen) == [10, 9, 10, 10, 9, 10, 9, 10]
 
 
 def test_known_waveform_with_a_swapped_edge_or_sign():
     data = read_wrdata(CASES / "div_n9_known.txt")
     inputs = crossings(data["time"], data["v(in)"], 0.35, "rise")
     falling = crossings(data["time"], data["v(out)"], 0.35, "fall")
-    assert divider.first_edge_count(inputs, falling, 0.0) == 11
+    assert divider.first_edge_count(inputs, falling, 0.0) == 10
     outputs = crossings(data["time"], data["v(out)"], 0.35, "rise")
     errors, _, _ = divider.ratio_errors(9, inputs, outputs, data["time"], 0.7 - data["v(mod)"], 0.35, 6)
-    assert errors == 7
+    assert errors == 8
 
 
 def test_garbled_case_file_fails():
     with pytest.raises(MeasurementError):
         read_wrdata(CASES / "div_garbled.txt")
+
+
+def carries(fraction, count, preset=8):
+    """Carries of a first-order accumulator of modulus 16."""
+    out, total = [], preset
+    for _ in range(count):
+        total += fraction
+        out.append(total >> 4)
+        total &= 15
+    return out
+
+
+def test_every_window_of_the_pattern_holds_the_fraction():
+    counts = [9 + bit for bit in carries(10, 24)]
+    runs = divider.long_cycles(counts, 9)
+    assert len(runs) == 9 and list(runs) == [10] * 9
+    assert divider.window_errors(counts, 9, 10) == 0
+
+
+def test_a_carry_lost_after_release_shows_in_the_first_window():
+    counts = [9] + [9 + bit for bit in carries(10, 23)]
+    runs = divider.long_cycles(counts, 9)
+    assert runs[0] == 9 and list(runs[1:]) == [10] * 8
+    assert divider.window_errors(counts, 9, 10) == 1
+
+
+def test_extra_long_period_first_or_last():
+    for place in (0, 15):
+        counts = [9] * 16
+        counts[place] = 10
+        assert list(divider.long_cycles(counts, 9)) == [1]
+        assert divider.window_errors(counts, 9, 10) == 1
+        assert divider.window_errors(counts, 9, 1) == 0
+
+
+def test_a_period_of_neither_ratio_fails_its_windows():
+    counts = [9 + bit for bit in carries(10, 20)]
+    counts[17] = 11
+    runs = divider.long_cycles(counts, 9)
+    assert list(runs[:2]) == [10, 10] and list(runs[2:]) == [-1, -1, -1]
+    assert divider.window_errors(counts, 9, 10) == 3
+
+
+def test_too_few_or_garbled_periods_fail():
+    with pytest.raises(MeasurementError):
+        divider.long_cycles([9, 10] * 7, 9)
+    with pytest.raises(MeasurementError):
+        divider.long_cycles([[9] * 16, [10] * 16], 9)
+
+
+def carry_wave(edges, delays, levels):
+    """Carry stepping to levels[k] delays[k] after fdiv edge k, with 10 ps edges."""
+    time, value = [0.0], [0.0]
+    for edge, delay, level in zip(edges, delays, levels):
+        time += [edge + delay - 5e-12, edge + delay + 5e-12]
+        value += [value[-1], 0.7 * level]
+    time.append(edges[-1] + 1e-9)
+    value.append(value[-1])
+    return np.array(time), np.array(value)
+
+
+def test_carry_delays_of_a_known_wave():
+    edges = 4e-9 * np.arange(1, 7)
+    time, carry = carry_wave(edges, [40e-12, 60e-12, 50e-12, 45e-12, 70e-12], [1, 0, 1, 1, 0])
+    delays = divider.carry_delays(time, edges, carry, 0.35)
+    assert np.allclose(delays, [40e-12, 60e-12, 50e-12, 70e-12])
+
+
+def test_latest_carry_in_either_place():
+    edges = 4e-9 * np.arange(1, 5)
+    for order in ([30e-12, 90e-12, 30e-12], [90e-12, 30e-12, 30e-12]):
+        time, carry = carry_wave(edges, order, [1, 0, 1])
+        assert divider.carry_delays(time, edges, carry, 0.35).max() == pytest.approx(90e-12)
+
+
+def test_a_carry_that_never_changes_fails():
+    edges = 4e-9 * np.arange(1, 5)
+    with pytest.raises(MeasurementError):
+        divider.carry_delays(np.array([0.0, 20e-9]), edges, np.array([0.0, 0.0]), 0.35)
+    with pytest.raises(MeasurementError):
+        divider.carry_delays(np.array([0.0, 20e-9]), edges, np.array([0.0]), 0.35)

@@ -4,456 +4,127 @@ K {}
 V {}
 S {}
 E {}
-T {Lock window} -400 -160 0 0 0.4 0.4 {}
-T {wide is read on the rising reference edge. It rises Tw after the start of an up or dn pulse} -400 -110 0 0 0.2 0.2 {}
-T {It is cleared 45 to 90 ps after each rising reference edge, unless a pulse is then still wider than Tw.} -400 -85 0 0 0.2 0.2 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=ref}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=up}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=dn}
-C {opin.sym} -400 200 0 0 {name=p6 lab=wide}
-C {pfet.sym} 0 0 0 0 {name=NP1pa model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=pulse_stack}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=up}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {light load on the pump drive} -60 45 0 0 0.15 0.15 {}
-C {pfet.sym} 200 0 0 0 {name=NP1pb model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 220 30 0 1 {name=l5 sig_type=std_logic lab=pulse_b}
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 220 -30 0 1 {name=l7 sig_type=std_logic lab=pulse_stack}
-C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {light load on the pump drive} 140 45 0 0 0.15 0.15 {}
-C {nfet.sym} 400 0 0 0 {name=NP1na model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=pulse_b}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=up}
-C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {light load on the pump drive} 340 45 0 0 0.15 0.15 {}
-C {nfet.sym} 600 0 0 0 {name=NP1nb model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 620 -30 0 1 {name=l13 sig_type=std_logic lab=pulse_b}
-C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 620 30 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {light load on the pump drive} 540 45 0 0 0.15 0.15 {}
-C {pfet.sym} 800 0 0 0 {name=NL1p model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 820 30 0 1 {name=l17 sig_type=std_logic lab=line1}
-C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=pulse_b}
-C {lab_pin.sym} 820 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {slow edge, low spread} 740 45 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 0 0 0 {name=NL1n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1020 -30 0 1 {name=l21 sig_type=std_logic lab=line1}
-C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=pulse_b}
-C {lab_pin.sym} 1020 30 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {fast reset} 940 45 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 0 0 0 {name=NL1cn model=nmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 1220 -30 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=line1}
-C {lab_pin.sym} 1220 30 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {gate load sets Tw} 1140 45 0 0 0.15 0.15 {}
-C {pfet.sym} 1400 0 0 0 {name=NL1cp model=pmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 1420 30 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=line1}
-C {lab_pin.sym} 1420 -30 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {gate load sets Tw} 1340 45 0 0 0.15 0.15 {}
-C {pfet.sym} 0 200 0 0 {name=NL2p model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=line2}
-C {lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=line1}
-C {lab_pin.sym} 20 170 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 200 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {fast reset} -60 245 0 0 0.15 0.15 {}
-C {nfet.sym} 200 200 0 0 {name=NL2n model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 220 170 0 1 {name=l37 sig_type=std_logic lab=line2}
-C {lab_pin.sym} 180 200 0 0 {name=l38 sig_type=std_logic lab=line1}
-C {lab_pin.sym} 220 230 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {slow edge, low spread} 140 245 0 0 0.15 0.15 {}
-C {nfet.sym} 400 200 0 0 {name=NL2cn model=nmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 420 170 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 200 0 0 {name=l42 sig_type=std_logic lab=line2}
-C {lab_pin.sym} 420 230 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 200 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {gate load sets Tw} 340 245 0 0 0.15 0.15 {}
-C {pfet.sym} 600 200 0 0 {name=NL2cp model=pmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 620 230 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 200 0 0 {name=l46 sig_type=std_logic lab=line2}
-C {lab_pin.sym} 620 170 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 200 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {gate load sets Tw} 540 245 0 0 0.15 0.15 {}
-C {pfet.sym} 800 200 0 0 {name=NL3p model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 820 230 0 1 {name=l49 sig_type=std_logic lab=line3}
-C {lab_pin.sym} 780 200 0 0 {name=l50 sig_type=std_logic lab=line2}
-C {lab_pin.sym} 820 170 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 200 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {slow edge, low spread} 740 245 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 200 0 0 {name=NL3n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1020 170 0 1 {name=l53 sig_type=std_logic lab=line3}
-C {lab_pin.sym} 980 200 0 0 {name=l54 sig_type=std_logic lab=line2}
-C {lab_pin.sym} 1020 230 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 200 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {fast reset} 940 245 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 200 0 0 {name=NL3cn model=nmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 1220 170 0 1 {name=l57 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 200 0 0 {name=l58 sig_type=std_logic lab=line3}
-C {lab_pin.sym} 1220 230 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 200 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {gate load sets Tw} 1140 245 0 0 0.15 0.15 {}
-C {pfet.sym} 1400 200 0 0 {name=NL3cp model=pmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 1420 230 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 200 0 0 {name=l62 sig_type=std_logic lab=line3}
-C {lab_pin.sym} 1420 170 0 1 {name=l63 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 200 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {gate load sets Tw} 1340 245 0 0 0.15 0.15 {}
-C {pfet.sym} 0 400 0 0 {name=NL4p model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 430 0 1 {name=l65 sig_type=std_logic lab=line4}
-C {lab_pin.sym} -20 400 0 0 {name=l66 sig_type=std_logic lab=line3}
-C {lab_pin.sym} 20 370 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 400 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {fast reset} -60 445 0 0 0.15 0.15 {}
-C {nfet.sym} 200 400 0 0 {name=NL4n model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 220 370 0 1 {name=l69 sig_type=std_logic lab=line4}
-C {lab_pin.sym} 180 400 0 0 {name=l70 sig_type=std_logic lab=line3}
-C {lab_pin.sym} 220 430 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 400 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {slow edge, low spread} 140 445 0 0 0.15 0.15 {}
-C {nfet.sym} 400 400 0 0 {name=NL4cn model=nmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 420 370 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 400 0 0 {name=l74 sig_type=std_logic lab=line4}
-C {lab_pin.sym} 420 430 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 400 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {gate load sets Tw} 340 445 0 0 0.15 0.15 {}
-C {pfet.sym} 600 400 0 0 {name=NL4cp model=pmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 620 430 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 400 0 0 {name=l78 sig_type=std_logic lab=line4}
-C {lab_pin.sym} 620 370 0 1 {name=l79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 400 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {gate load sets Tw} 540 445 0 0 0.15 0.15 {}
-C {pfet.sym} 800 400 0 0 {name=NL5p model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 820 430 0 1 {name=l81 sig_type=std_logic lab=line5}
-C {lab_pin.sym} 780 400 0 0 {name=l82 sig_type=std_logic lab=line4}
-C {lab_pin.sym} 820 370 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 400 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {slow edge, low spread} 740 445 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 400 0 0 {name=NL5n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1020 370 0 1 {name=l85 sig_type=std_logic lab=line5}
-C {lab_pin.sym} 980 400 0 0 {name=l86 sig_type=std_logic lab=line4}
-C {lab_pin.sym} 1020 430 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 400 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {fast reset} 940 445 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 400 0 0 {name=NL5cn model=nmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 1220 370 0 1 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 400 0 0 {name=l90 sig_type=std_logic lab=line5}
-C {lab_pin.sym} 1220 430 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 400 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {gate load sets Tw} 1140 445 0 0 0.15 0.15 {}
-C {pfet.sym} 1400 400 0 0 {name=NL5cp model=pmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 1420 430 0 1 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 400 0 0 {name=l94 sig_type=std_logic lab=line5}
-C {lab_pin.sym} 1420 370 0 1 {name=l95 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 400 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {gate load sets Tw} 1340 445 0 0 0.15 0.15 {}
-C {pfet.sym} 0 600 0 0 {name=NL6p model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 630 0 1 {name=l97 sig_type=std_logic lab=line6}
-C {lab_pin.sym} -20 600 0 0 {name=l98 sig_type=std_logic lab=line5}
-C {lab_pin.sym} 20 570 0 1 {name=l99 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 600 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {fast reset} -60 645 0 0 0.15 0.15 {}
-C {nfet.sym} 200 600 0 0 {name=NL6n model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 220 570 0 1 {name=l101 sig_type=std_logic lab=line6}
-C {lab_pin.sym} 180 600 0 0 {name=l102 sig_type=std_logic lab=line5}
-C {lab_pin.sym} 220 630 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 600 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {slow edge, low spread} 140 645 0 0 0.15 0.15 {}
-C {nfet.sym} 400 600 0 0 {name=NL6cn model=nmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 420 570 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 600 0 0 {name=l106 sig_type=std_logic lab=line6}
-C {lab_pin.sym} 420 630 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 600 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {gate load sets Tw} 340 645 0 0 0.15 0.15 {}
-C {pfet.sym} 600 600 0 0 {name=NL6cp model=pmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 620 630 0 1 {name=l109 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 600 0 0 {name=l110 sig_type=std_logic lab=line6}
-C {lab_pin.sym} 620 570 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 600 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {gate load sets Tw} 540 645 0 0 0.15 0.15 {}
-C {pfet.sym} 800 600 0 0 {name=NL7p model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 820 630 0 1 {name=l113 sig_type=std_logic lab=line7}
-C {lab_pin.sym} 780 600 0 0 {name=l114 sig_type=std_logic lab=line6}
-C {lab_pin.sym} 820 570 0 1 {name=l115 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 600 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {slow edge, low spread} 740 645 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 600 0 0 {name=NL7n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1020 570 0 1 {name=l117 sig_type=std_logic lab=line7}
-C {lab_pin.sym} 980 600 0 0 {name=l118 sig_type=std_logic lab=line6}
-C {lab_pin.sym} 1020 630 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 600 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {fast reset} 940 645 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 600 0 0 {name=NL7cn model=nmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 1220 570 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 600 0 0 {name=l122 sig_type=std_logic lab=line7}
-C {lab_pin.sym} 1220 630 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 600 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {gate load sets Tw} 1140 645 0 0 0.15 0.15 {}
-C {pfet.sym} 1400 600 0 0 {name=NL7cp model=pmos_lvt l=300n nfin=20}
-C {lab_pin.sym} 1420 630 0 1 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 600 0 0 {name=l126 sig_type=std_logic lab=line7}
-C {lab_pin.sym} 1420 570 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 600 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {gate load sets Tw} 1340 645 0 0 0.15 0.15 {}
-C {pfet.sym} 0 800 0 0 {name=NL8p model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 830 0 1 {name=l129 sig_type=std_logic lab=late_b}
-C {lab_pin.sym} -20 800 0 0 {name=l130 sig_type=std_logic lab=line7}
-C {lab_pin.sym} 20 770 0 1 {name=l131 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 800 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {fast reset} -60 845 0 0 0.15 0.15 {}
-C {nfet.sym} 200 800 0 0 {name=NL8n model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 220 770 0 1 {name=l133 sig_type=std_logic lab=late_b}
-C {lab_pin.sym} 180 800 0 0 {name=l134 sig_type=std_logic lab=line7}
-C {lab_pin.sym} 220 830 0 1 {name=l135 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 800 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {slow edge, low spread} 140 845 0 0 0.15 0.15 {}
-C {pfet.sym} 400 800 0 0 {name=NW1pa model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 830 0 1 {name=l137 sig_type=std_logic lab=set_stack}
-C {lab_pin.sym} 380 800 0 0 {name=l138 sig_type=std_logic lab=pulse_b}
-C {lab_pin.sym} 420 770 0 1 {name=l139 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 800 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {minimum} 340 845 0 0 0.15 0.15 {}
-C {pfet.sym} 600 800 0 0 {name=NW1pb model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 620 830 0 1 {name=l141 sig_type=std_logic lab=set}
-C {lab_pin.sym} 580 800 0 0 {name=l142 sig_type=std_logic lab=late_b}
-C {lab_pin.sym} 620 770 0 1 {name=l143 sig_type=std_logic lab=set_stack}
-C {lab_pin.sym} 620 800 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {minimum} 540 845 0 0 0.15 0.15 {}
-C {nfet.sym} 800 800 0 0 {name=NW1na model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 770 0 1 {name=l145 sig_type=std_logic lab=set}
-C {lab_pin.sym} 780 800 0 0 {name=l146 sig_type=std_logic lab=pulse_b}
-C {lab_pin.sym} 820 830 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 800 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {minimum} 740 845 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 800 0 0 {name=NW1nb model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1020 770 0 1 {name=l149 sig_type=std_logic lab=set}
-C {lab_pin.sym} 980 800 0 0 {name=l150 sig_type=std_logic lab=late_b}
-C {lab_pin.sym} 1020 830 0 1 {name=l151 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 800 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {minimum} 940 845 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 800 0 0 {name=NC1p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1220 830 0 1 {name=l153 sig_type=std_logic lab=ref_delay1}
-C {lab_pin.sym} 1180 800 0 0 {name=l154 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 1220 770 0 1 {name=l155 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 800 0 1 {name=l156 sig_type=std_logic lab=vdd}
-T {sets when wide clears} 1140 845 0 0 0.15 0.15 {}
-C {nfet.sym} 1400 800 0 0 {name=NC1n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1420 770 0 1 {name=l157 sig_type=std_logic lab=ref_delay1}
-C {lab_pin.sym} 1380 800 0 0 {name=l158 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 1420 830 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 800 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {sets when wide clears} 1340 845 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1000 0 0 {name=NC2p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 20 1030 0 1 {name=l161 sig_type=std_logic lab=ref_delay2}
-C {lab_pin.sym} -20 1000 0 0 {name=l162 sig_type=std_logic lab=ref_delay1}
-C {lab_pin.sym} 20 970 0 1 {name=l163 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1000 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {sets when wide clears} -60 1045 0 0 0.15 0.15 {}
-C {nfet.sym} 200 1000 0 0 {name=NC2n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 220 970 0 1 {name=l165 sig_type=std_logic lab=ref_delay2}
-C {lab_pin.sym} 180 1000 0 0 {name=l166 sig_type=std_logic lab=ref_delay1}
-C {lab_pin.sym} 220 1030 0 1 {name=l167 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 1000 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {sets when wide clears} 140 1045 0 0 0.15 0.15 {}
-C {pfet.sym} 400 1000 0 0 {name=NC3p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 420 1030 0 1 {name=l169 sig_type=std_logic lab=ref_delay3}
-C {lab_pin.sym} 380 1000 0 0 {name=l170 sig_type=std_logic lab=ref_delay2}
-C {lab_pin.sym} 420 970 0 1 {name=l171 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 1000 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {sets when wide clears} 340 1045 0 0 0.15 0.15 {}
-C {nfet.sym} 600 1000 0 0 {name=NC3n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 620 970 0 1 {name=l173 sig_type=std_logic lab=ref_delay3}
-C {lab_pin.sym} 580 1000 0 0 {name=l174 sig_type=std_logic lab=ref_delay2}
-C {lab_pin.sym} 620 1030 0 1 {name=l175 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1000 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {sets when wide clears} 540 1045 0 0 0.15 0.15 {}
-C {pfet.sym} 800 1000 0 0 {name=NC4p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 820 1030 0 1 {name=l177 sig_type=std_logic lab=ref_delay4}
-C {lab_pin.sym} 780 1000 0 0 {name=l178 sig_type=std_logic lab=ref_delay3}
-C {lab_pin.sym} 820 970 0 1 {name=l179 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 1000 0 1 {name=l180 sig_type=std_logic lab=vdd}
-T {sets when wide clears} 740 1045 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 1000 0 0 {name=NC4n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1020 970 0 1 {name=l181 sig_type=std_logic lab=ref_delay4}
-C {lab_pin.sym} 980 1000 0 0 {name=l182 sig_type=std_logic lab=ref_delay3}
-C {lab_pin.sym} 1020 1030 0 1 {name=l183 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 1000 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {sets when wide clears} 940 1045 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 1000 0 0 {name=NC5p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1220 1030 0 1 {name=l185 sig_type=std_logic lab=ref_delay5}
-C {lab_pin.sym} 1180 1000 0 0 {name=l186 sig_type=std_logic lab=ref_delay4}
-C {lab_pin.sym} 1220 970 0 1 {name=l187 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 1000 0 1 {name=l188 sig_type=std_logic lab=vdd}
-T {sets when wide clears} 1140 1045 0 0 0.15 0.15 {}
-C {nfet.sym} 1400 1000 0 0 {name=NC5n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1420 970 0 1 {name=l189 sig_type=std_logic lab=ref_delay5}
-C {lab_pin.sym} 1380 1000 0 0 {name=l190 sig_type=std_logic lab=ref_delay4}
-C {lab_pin.sym} 1420 1030 0 1 {name=l191 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1000 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {sets when wide clears} 1340 1045 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1200 0 0 {name=NC6p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 20 1230 0 1 {name=l193 sig_type=std_logic lab=ref_delay6}
-C {lab_pin.sym} -20 1200 0 0 {name=l194 sig_type=std_logic lab=ref_delay5}
-C {lab_pin.sym} 20 1170 0 1 {name=l195 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1200 0 1 {name=l196 sig_type=std_logic lab=vdd}
-T {sets when wide clears} -60 1245 0 0 0.15 0.15 {}
-C {nfet.sym} 200 1200 0 0 {name=NC6n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 220 1170 0 1 {name=l197 sig_type=std_logic lab=ref_delay6}
-C {lab_pin.sym} 180 1200 0 0 {name=l198 sig_type=std_logic lab=ref_delay5}
-C {lab_pin.sym} 220 1230 0 1 {name=l199 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 1200 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {sets when wide clears} 140 1245 0 0 0.15 0.15 {}
-C {pfet.sym} 400 1200 0 0 {name=NC7p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 420 1230 0 1 {name=l201 sig_type=std_logic lab=ref_delay7}
-C {lab_pin.sym} 380 1200 0 0 {name=l202 sig_type=std_logic lab=ref_delay6}
-C {lab_pin.sym} 420 1170 0 1 {name=l203 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 1200 0 1 {name=l204 sig_type=std_logic lab=vdd}
-T {sets when wide clears} 340 1245 0 0 0.15 0.15 {}
-C {nfet.sym} 600 1200 0 0 {name=NC7n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 620 1170 0 1 {name=l205 sig_type=std_logic lab=ref_delay7}
-C {lab_pin.sym} 580 1200 0 0 {name=l206 sig_type=std_logic lab=ref_delay6}
-C {lab_pin.sym} 620 1230 0 1 {name=l207 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1200 0 1 {name=l208 sig_type=std_logic lab=vss}
-T {sets when wide clears} 540 1245 0 0 0.15 0.15 {}
-C {pfet.sym} 800 1200 0 0 {name=NC8p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 820 1230 0 1 {name=l209 sig_type=std_logic lab=ref_delay8}
-C {lab_pin.sym} 780 1200 0 0 {name=l210 sig_type=std_logic lab=ref_delay7}
-C {lab_pin.sym} 820 1170 0 1 {name=l211 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 1200 0 1 {name=l212 sig_type=std_logic lab=vdd}
-T {sets when wide clears} 740 1245 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 1200 0 0 {name=NC8n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1020 1170 0 1 {name=l213 sig_type=std_logic lab=ref_delay8}
-C {lab_pin.sym} 980 1200 0 0 {name=l214 sig_type=std_logic lab=ref_delay7}
-C {lab_pin.sym} 1020 1230 0 1 {name=l215 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 1200 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {sets when wide clears} 940 1245 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 1200 0 0 {name=NC9p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1220 1230 0 1 {name=l217 sig_type=std_logic lab=ref_delay9}
-C {lab_pin.sym} 1180 1200 0 0 {name=l218 sig_type=std_logic lab=ref_delay8}
-C {lab_pin.sym} 1220 1170 0 1 {name=l219 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 1200 0 1 {name=l220 sig_type=std_logic lab=vdd}
-T {sets when wide clears} 1140 1245 0 0 0.15 0.15 {}
-C {nfet.sym} 1400 1200 0 0 {name=NC9n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1420 1170 0 1 {name=l221 sig_type=std_logic lab=ref_delay9}
-C {lab_pin.sym} 1380 1200 0 0 {name=l222 sig_type=std_logic lab=ref_delay8}
-C {lab_pin.sym} 1420 1230 0 1 {name=l223 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1200 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {sets when wide clears} 1340 1245 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1400 0 0 {name=NC10pa model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 1430 0 1 {name=l225 sig_type=std_logic lab=clear_b}
-C {lab_pin.sym} -20 1400 0 0 {name=l226 sig_type=std_logic lab=ref_delay6}
-C {lab_pin.sym} 20 1370 0 1 {name=l227 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1400 0 1 {name=l228 sig_type=std_logic lab=vdd}
-T {minimum} -60 1445 0 0 0.15 0.15 {}
-C {pfet.sym} 200 1400 0 0 {name=NC10pb model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 1430 0 1 {name=l229 sig_type=std_logic lab=clear_b}
-C {lab_pin.sym} 180 1400 0 0 {name=l230 sig_type=std_logic lab=ref_delay9}
-C {lab_pin.sym} 220 1370 0 1 {name=l231 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 1400 0 1 {name=l232 sig_type=std_logic lab=vdd}
-T {minimum} 140 1445 0 0 0.15 0.15 {}
-C {nfet.sym} 400 1400 0 0 {name=NC10na model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 1370 0 1 {name=l233 sig_type=std_logic lab=clear_b}
-C {lab_pin.sym} 380 1400 0 0 {name=l234 sig_type=std_logic lab=ref_delay6}
-C {lab_pin.sym} 420 1430 0 1 {name=l235 sig_type=std_logic lab=clear_stack}
-C {lab_pin.sym} 420 1400 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {minimum} 340 1445 0 0 0.15 0.15 {}
-C {nfet.sym} 600 1400 0 0 {name=NC10nb model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 620 1370 0 1 {name=l237 sig_type=std_logic lab=clear_stack}
-C {lab_pin.sym} 580 1400 0 0 {name=l238 sig_type=std_logic lab=ref_delay9}
-C {lab_pin.sym} 620 1430 0 1 {name=l239 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1400 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {minimum} 540 1445 0 0 0.15 0.15 {}
-C {pfet.sym} 800 1400 0 0 {name=NC11pa model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 1430 0 1 {name=l241 sig_type=std_logic lab=clear_pull}
-C {lab_pin.sym} 780 1400 0 0 {name=l242 sig_type=std_logic lab=clear_b}
-C {lab_pin.sym} 820 1370 0 1 {name=l243 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 1400 0 1 {name=l244 sig_type=std_logic lab=vdd}
-T {set wins over clear} 740 1445 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 1400 0 0 {name=NC11pb model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1020 1430 0 1 {name=l245 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 980 1400 0 0 {name=l246 sig_type=std_logic lab=set}
-C {lab_pin.sym} 1020 1370 0 1 {name=l247 sig_type=std_logic lab=clear_pull}
-C {lab_pin.sym} 1020 1400 0 1 {name=l248 sig_type=std_logic lab=vdd}
-T {set wins over clear} 940 1445 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 1400 0 0 {name=NC11na model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1220 1370 0 1 {name=l249 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 1180 1400 0 0 {name=l250 sig_type=std_logic lab=clear_b}
-C {lab_pin.sym} 1220 1430 0 1 {name=l251 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1400 0 1 {name=l252 sig_type=std_logic lab=vss}
-T {set wins over clear} 1140 1445 0 0 0.15 0.15 {}
-C {nfet.sym} 1400 1400 0 0 {name=NC11nb model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1420 1370 0 1 {name=l253 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 1380 1400 0 0 {name=l254 sig_type=std_logic lab=set}
-C {lab_pin.sym} 1420 1430 0 1 {name=l255 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1400 0 1 {name=l256 sig_type=std_logic lab=vss}
-T {set wins over clear} 1340 1445 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1600 0 0 {name=NQ1pa model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 1630 0 1 {name=l257 sig_type=std_logic lab=held_b_pull}
-C {lab_pin.sym} -20 1600 0 0 {name=l258 sig_type=std_logic lab=set}
-C {lab_pin.sym} 20 1570 0 1 {name=l259 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1600 0 1 {name=l260 sig_type=std_logic lab=vdd}
-T {minimum} -60 1645 0 0 0.15 0.15 {}
-C {pfet.sym} 200 1600 0 0 {name=NQ1pb model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 1630 0 1 {name=l261 sig_type=std_logic lab=held_b}
-C {lab_pin.sym} 180 1600 0 0 {name=l262 sig_type=std_logic lab=held}
-C {lab_pin.sym} 220 1570 0 1 {name=l263 sig_type=std_logic lab=held_b_pull}
-C {lab_pin.sym} 220 1600 0 1 {name=l264 sig_type=std_logic lab=vdd}
-T {minimum} 140 1645 0 0 0.15 0.15 {}
-C {nfet.sym} 400 1600 0 0 {name=NQ1na model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 1570 0 1 {name=l265 sig_type=std_logic lab=held_b}
-C {lab_pin.sym} 380 1600 0 0 {name=l266 sig_type=std_logic lab=set}
-C {lab_pin.sym} 420 1630 0 1 {name=l267 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 1600 0 1 {name=l268 sig_type=std_logic lab=vss}
-T {minimum} 340 1645 0 0 0.15 0.15 {}
-C {nfet.sym} 600 1600 0 0 {name=NQ1nb model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 620 1570 0 1 {name=l269 sig_type=std_logic lab=held_b}
-C {lab_pin.sym} 580 1600 0 0 {name=l270 sig_type=std_logic lab=held}
-C {lab_pin.sym} 620 1630 0 1 {name=l271 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1600 0 1 {name=l272 sig_type=std_logic lab=vss}
-T {minimum} 540 1645 0 0 0.15 0.15 {}
-C {pfet.sym} 800 1600 0 0 {name=NQ2pa model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 1630 0 1 {name=l273 sig_type=std_logic lab=held_pull}
-C {lab_pin.sym} 780 1600 0 0 {name=l274 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 820 1570 0 1 {name=l275 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 1600 0 1 {name=l276 sig_type=std_logic lab=vdd}
-T {minimum} 740 1645 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 1600 0 0 {name=NQ2pb model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1020 1630 0 1 {name=l277 sig_type=std_logic lab=held}
-C {lab_pin.sym} 980 1600 0 0 {name=l278 sig_type=std_logic lab=held_b}
-C {lab_pin.sym} 1020 1570 0 1 {name=l279 sig_type=std_logic lab=held_pull}
-C {lab_pin.sym} 1020 1600 0 1 {name=l280 sig_type=std_logic lab=vdd}
-T {minimum} 940 1645 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 1600 0 0 {name=NQ2na model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1220 1570 0 1 {name=l281 sig_type=std_logic lab=held}
-C {lab_pin.sym} 1180 1600 0 0 {name=l282 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 1220 1630 0 1 {name=l283 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1600 0 1 {name=l284 sig_type=std_logic lab=vss}
-T {minimum} 1140 1645 0 0 0.15 0.15 {}
-C {nfet.sym} 1400 1600 0 0 {name=NQ2nb model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1420 1570 0 1 {name=l285 sig_type=std_logic lab=held}
-C {lab_pin.sym} 1380 1600 0 0 {name=l286 sig_type=std_logic lab=held_b}
-C {lab_pin.sym} 1420 1630 0 1 {name=l287 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1600 0 1 {name=l288 sig_type=std_logic lab=vss}
-T {minimum} 1340 1645 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1800 0 0 {name=NQ3p model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 1830 0 1 {name=l289 sig_type=std_logic lab=wide}
-C {lab_pin.sym} -20 1800 0 0 {name=l290 sig_type=std_logic lab=held_b}
-C {lab_pin.sym} 20 1770 0 1 {name=l291 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1800 0 1 {name=l292 sig_type=std_logic lab=vdd}
-T {drives the control input} -60 1845 0 0 0.15 0.15 {}
-C {nfet.sym} 200 1800 0 0 {name=NQ3n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 1770 0 1 {name=l293 sig_type=std_logic lab=wide}
-C {lab_pin.sym} 180 1800 0 0 {name=l294 sig_type=std_logic lab=held_b}
-C {lab_pin.sym} 220 1830 0 1 {name=l295 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 1800 0 1 {name=l296 sig_type=std_logic lab=vss}
-T {drives the control input} 140 1845 0 0 0.15 0.15 {}
+T {Lock window} -400 -660 0 0 0.4 0.4 {}
+T {wide rises Tw after the start of an up or dn pulse and is read on the rising reference edge.
+It is cleared about 130 ps after each rising reference edge, unless a pulse is then still wider than Tw.
+Tw is the gate capacitance of N3 charged through R1 and N1. R1 follows the resistor spread, while N3 and N1
+follow the transistors, so Tw stays within 1.0 to 1.5 ns at tt, ss and ff and with the passives taken against
+the transistors. Ideal R and C alone would spread 2.25 to 1, more than the window's 2 to 1.} -400 -610 0 0 0.2 0.2 {}
+N -400 -210 -240 -210 {lab=up}
+N -400 -190 -240 -190 {lab=dn}
+N -160 -200 -60 -200 {lab=pulse_b}
+N -60 -260 -60 -200 {lab=pulse_b}
+N -60 -200 -60 -60 {lab=pulse_b}
+N -60 -260 -20 -260 {lab=pulse_b}
+N -60 -60 -20 -60 {lab=pulse_b}
+N 20 -230 20 -200 {lab=top}
+N 20 -140 20 -120 {lab=line}
+N 20 -120 20 -90 {lab=line}
+N 20 -120 240 -120 {lab=line}
+N 80 -120 80 -60 {lab=line}
+N 320 -120 400 -120 {lab=late_b}
+N -100 -200 -100 -360 {lab=pulse_b}
+N -100 -360 360 -360 {lab=pulse_b}
+N 360 -360 360 -140 {lab=pulse_b}
+N 360 -140 400 -140 {lab=pulse_b}
+N 480 -130 560 -130 {lab=set}
+N 640 -120 680 -120 {lab=held_b}
+N 760 -120 880 -120 {lab=wide}
+N -400 220 -240 220 {lab=ref}
+N -160 220 -90 220 {lab=ref_b}
+N -30 220 50 220 {lab=start}
+N 0 220 0 250 {lab=start}
+N 110 220 240 220 {lab=stop}
+N 160 220 160 250 {lab=stop}
+N 20 220 20 140 {lab=start}
+N 20 140 40 140 {lab=start}
+N 120 140 260 140 {lab=started}
+N 260 140 260 150 {lab=started}
+N 260 150 280 150 {lab=started}
+N 240 220 240 170 {lab=stop}
+N 240 170 280 170 {lab=stop}
+N 360 160 520 160 {lab=clear_b}
+N 520 160 520 -110 {lab=clear_b}
+N 520 -110 560 -110 {lab=clear_b}
+C {iopin.sym} -400 -420 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -400 -380 0 1 {name=p2 lab=vss}
+C {ipin.sym} -400 220 0 0 {name=p3 lab=ref}
+C {ipin.sym} -400 -210 0 0 {name=p4 lab=up}
+C {ipin.sym} -400 -190 0 0 {name=p5 lab=dn}
+C {opin.sym} 880 -120 0 0 {name=p6 lab=wide}
+C {nor2.sym} -200 -200 0 0 {name=xpulse wn=1 wp=1}
+C {lab_pin.sym} -200 -240 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -200 -160 0 1 {name=l2 lab=vss}
+T {1/1: light load on the pump drive} -300 -140 0 0 0.15 0.15 {}
+C {pfet.sym} 0 -260 0 0 {name=N1 model=pmos_lvt l=500n nfin=1}
+C {lab_pin.sym} 20 -290 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 -260 0 1 {name=l4 lab=vdd}
+T {1 fin, 500 nm: a weak pull-up whose
+resistance adds to R1} 60 -310 0 0 0.15 0.15 {}
+C {res.sym} 20 -170 0 0 {name=R1 value=\{280k*rscale\} m=1}
+T {sets Tw with N1 and N3,
+1.16 ns at tt} 100 -190 0 0 0.15 0.15 {}
+C {nfet.sym} 0 -60 0 0 {name=N2 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 20 -60 0 1 {name=l6 lab=vss}
+T {4 fins: empties the line within
+0.2 ns after each pulse} -120 -10 0 0 0.15 0.15 {}
+C {nfet.sym} 100 -60 0 0 {name=N3 model=nmos_lvt l=300n nfin=28}
+C {lab_pin.sym} 120 -90 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 120 -30 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 120 -60 0 1 {name=l9 lab=vss}
+T {gate capacitor, 28 fins of 300 nm:
+larger at ff, smaller at ss} 100 -10 0 0 0.15 0.15 {}
+C {inv.sym} 280 -120 0 0 {name=xlate wn=1 wp=1}
+C {lab_pin.sym} 280 -160 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} 280 -80 0 1 {name=l11 lab=vss}
+T {1/1: reads the line at half the supply} 240 -60 0 0 0.15 0.15 {}
+C {nor2.sym} 440 -130 0 0 {name=xset wn=1 wp=1}
+C {lab_pin.sym} 440 -170 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 440 -90 0 1 {name=l13 lab=vss}
+T {1/1: set is the pulse ANDed
+with its copy delayed by Tw} 420 -230 0 0 0.15 0.15 {}
+C {dynamic_set_latch.sym} 600 -120 0 0 {name=xhold}
+C {lab_pin.sym} 600 -160 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 600 -80 0 1 {name=l15 lab=vss}
+T {set wins over the clear, so a stopped
+feedback clock keeps wide high} 560 -60 0 0 0.15 0.15 {}
+C {inv.sym} 720 -120 0 0 {name=xwide wn=1 wp=1}
+C {lab_pin.sym} 720 -160 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 720 -80 0 1 {name=l17 lab=vss}
+T {1/1: one flip-flop input; a slower
+edge also keeps the solver's step long} 700 -230 0 0 0.15 0.15 {}
+C {inv.sym} -200 220 0 0 {name=xref_bar wn=1 wp=1}
+C {lab_pin.sym} -200 180 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} -200 260 0 1 {name=l19 lab=vss}
+T {1/1} -220 280 0 0 0.15 0.15 {}
+C {res.sym} -60 220 1 0 {name=R2 value=\{40k*rscale\} m=1}
+C {capa.sym} 0 280 0 0 {name=C1 value=\{2f*cscale\} m=1}
+C {lab_pin.sym} 0 310 0 1 {name=l20 lab=vss}
+T {R2 and C1 start the clear
+about 130 ps after the reference
+edge, past the control logic's hold} -120 340 0 0 0.15 0.15 {}
+C {res.sym} 80 220 1 0 {name=R3 value=\{100k*rscale\} m=1}
+C {capa.sym} 160 280 0 0 {name=C2 value=\{2f*cscale\} m=1}
+C {lab_pin.sym} 160 310 0 1 {name=l21 lab=vss}
+T {R3 and C2 end it about 0.4 ns
+after the edge, well before Tw} 120 340 0 0 0.15 0.15 {}
+C {inv.sym} 80 140 0 0 {name=xstart wn=1 wp=1}
+C {lab_pin.sym} 80 100 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 80 180 0 1 {name=l23 lab=vss}
+C {nand2.sym} 320 160 0 0 {name=xclear wn=1 wp=1}
+C {lab_pin.sym} 320 120 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 320 200 0 1 {name=l25 lab=vss}
+T {1/1: clear_b is low between
+the two delayed edges} 300 220 0 0 0.15 0.15 {}
+C {lab_wire.sym} -120 -200 0 0 {name=l26 lab=pulse_b}
+C {lab_wire.sym} 20 -215 0 1 {name=l27 lab=top}
+C {lab_wire.sym} 180 -120 0 0 {name=l28 lab=line}
+C {lab_wire.sym} 360 -120 0 0 {name=l29 lab=late_b}
+C {lab_wire.sym} 520 -130 0 0 {name=l30 lab=set}
+C {lab_wire.sym} 660 -120 0 0 {name=l31 lab=held_b}
+C {lab_wire.sym} -120 220 0 0 {name=l32 lab=ref_b}
+C {lab_wire.sym} 40 220 0 0 {name=l33 lab=start}
+C {lab_wire.sym} 200 220 0 0 {name=l34 lab=stop}
+C {lab_wire.sym} 200 140 0 0 {name=l35 lab=started}
+C {lab_wire.sym} 440 160 0 0 {name=l36 lab=clear_b}
