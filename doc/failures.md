@@ -17,7 +17,12 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Wrong counts between ratios 7 and 8.** The third 2/3 cell ran free while unused. It is now parked with its mod output high while ext is low.
 - **First count wrong after reset.** Flip-flops whose clock was high in reset passed data at release. The reset state now has every internal clock low, and the output is cell 0's mod output.
 - **Bench inverters stopped ngspice.** The bench's driver inverters gave a time step too small. Clock and mod now come through 500 ohm and 2 kohm resistors.
-- **Divider bench stops at tt and ff, open.** In the full run the 3.6 GHz deck at ff and the 1.3 GHz deck at tt stopped with a time step too small at the divider's input node. The bench needs the retry at a finer step that the oscillator benches use.
+- **Divider bench stopped at tt and ff.** In the first session's full run the 3.6 GHz deck at ff and the 1.3 GHz deck at tt stopped with a time step too small at the divider's input node. The bench modelled the modulator's clock input and the detector's input as inverters driving bare 0.15 fF nodes, where Newton diverged at fdiv edges. The load is now the real `sdm_drv` with its flip-flops' clock gates and about 9 fins of detector gate, and a stopped run is retried at 1 ps.
+- **354 FinFETs made every loop run slow.** The 2/3 cells of separate static gates and three TSPC flip-flops took 75 FinFETs each, and the carry passed a four-stage synchroniser. TSPC flip-flops with the cell's logic merged into their first stage (`tspc_aoi21`, `tspc_nor2`, `tspc_nand2`) bring a cell to 28 to 32 FinFETs and the divider to 127.
+- **Carry one cycle late, first window held 9.** The old divider passed the carry through the synchroniser and a register, so it set the ratio one cycle after the fdiv edge that made it, and the quantisation pattern's mean sat about 208 ps early. The incrementer now adds the carry to N directly, and the first swallow decision comes one input period after the fdiv edge. Bench divider_start gives 10 long cycles in every 16-cycle window from release at tt, ss and ff with the preset left at 8.
+- **No operating point for divider and modulator at ff.** The powered reset state of the two together did not converge under gmin or source stepping. Both divider benches ramp the supply from zero over 200 ps under a 0.5 ns reset.
+- **Output dip in the parked last cell.** While parked, the last cell's modout stays high through every clock edge, and the TSPC output stage dipped it by 357 mV at ff. `tspc_nand2` has 4-fin NMOS in its second stage and a 1-fin output pull-down, which leaves 95 mV.
+- **A 5 ps step stops at ff.** The lean divider converges at 2.5 and 3 ps at every corner, at 5 ps at tt and ss only. No solver option cured it, so every deck that holds the divider keeps its step at 3 ps or less.
 
 ## Modulator
 
@@ -29,6 +34,11 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Delay line spread of 2 to 2.5.** Long-channel weak stages spread too much between ss and ff. Minimum-length slvt weak devices with gate-capacitor loads give 1.18.
 - **Operating point failed on the lock window's latch.** Both detector benches ramp the supply from zero over 100 ps.
 - **Step collapse where fb and ref edges were 5 ps apart.** PWL breakpoints met each other. Ideal clocks are B sources, which set no breakpoints, each ending on a flat point.
+
+- **Flip-flop output fell with the reference.** A first lean detector flip-flop had a NAND output stage whose clocked pull-up recharged `qb` whenever the clock fell, so `up` ended when `ref` fell instead of at reset. The pfd bench's errors of +-200 ps end every pulse before the reference falls, so the bench could not show it. The fix pulls `qb` up only through the state node.
+- **Solver stall at 3 ps at ff in the lean flip-flop.** ngspice stopped on the 0.15 fF node inside the clocked pull-down stack and on the first stage's PMOS stack node. The first stage now charges from `reset_b` through one device, and the pull-down's lower node is driven as an inverter of the state node.
+- **Tw from an ideal R and C alone spreads too far.** Ideal R and C move together from 0.64 to 1.44 over the corners, a 2.25 to 1 spread against the window's 2 to 1. A weak 500 nm PMOS in series with R1 adds a transistor term, which holds Tw between 1.04 and 1.48 ns at tt, ss, ff and with passives against transistors.
+- **Reset pulse of 48 ps.** Three 1-fin inverters were too quick. Stages of 5, 1 and 5 fins give 60 ps at tt with no added FinFETs.
 
 ## Pump and filter
 
