@@ -12,6 +12,9 @@ The behavioural loop closes the PLL in ngspice on models of every block, so that
 | `pfd_model` | vdd vss ref fb en up upb dn dnb | XSPICE d_dff, d_and, d_or |
 | `cp_model` | vdd vss up upb dn dnb code0 code1 code2 code3 hold out | Verilog-A current sources (cp_model.va) |
 | `lf_model` | vss in out | R and C |
+| `ladder_model` | vdd vss force0 force1 out | Verilog-A tap sources (ladder_model.va) |
+| `lockwin_model` | vdd vss ref up dn wide | XSPICE d_or, d_buffer, d_and, d_dff |
+| `ctrl_model` | the ports of `bustar_ctrl` (see below) | the RTL under rtl/ through Verilator, in d_cosim |
 
 The oscillator integrates a quadrature pair whose rotation rate is 2π f(band, vctrl), with f = f_mid(band) x (1 + 0.55 x (vctrl - vdd/2)) and f_mid geometric from 1.45 GHz (band 0) to 3.6 GHz (band 15). Its output is a tanh of the in-phase state, so the edge timing comes from the resonator state and not from a thresholded waveform. When `run` is low the state is pulled to the bottom of the cycle and both outputs sit low. The first rising edge after `run` rises comes a quarter period later.
 
@@ -23,6 +26,12 @@ The detector has two flip-flops with a common reset through an AND gate. The res
 
 The pump sources Iunit x (16 + code) while up is above upb and sinks it while dn is above dnb. Iunit is 2.5 uA / 24 at tt and follows vdd / (0.7 V x rscale), as the real pump's reference does. `hold` high turns both currents off. Both currents fold back within about 50 mV of their rail.
 
+The ladder forces `out` to 0.35, 0.50 or 0.65 of the supply for force codes 1, 2 and 3, each tap behind its string's Thevenin resistance (12 kohm x rscale in all) and 1 kohm for its gate. Code 0 releases it. It stands in for the transistor ladder in long runs, where that cell's 40 FinFETs would cost more than the rest of the loop.
+
+The lock window ANDs up or dn with its own copy delayed by `tw` (1.3 ns by default, the tt figure of bench lockwin) and sets `wide` from that. The flag is cleared 70 ps after each rising reference edge unless the AND is still high. The delay is a transport delay, because an inertial one lost its cancellations in the loop decks. Two pulses less than `tw` apart can therefore set `wide` once more than the transistor cell would, which happens only after a pulse of nearly a whole cycle.
+
+`ctrl_model` is the control logic itself. Its ports are those of `bustar_ctrl` in the core's names (ref, reset_n, reg_addr0 to 2, reg_wdata0 to 7, reg_we, standby, fdiv, wide, reg_rdata0 to 7, lock, band0 to 3, code0 to 3, hold, force0, force1, run, restart, n0 to 3, f0 to 3). The register port, reset_n, standby and lock face the tile's logic, so they are XSPICE digital nodes that a deck drives with a `d_source` and reads with `eprvcd`. Only ref, fdiv and wide are sensed and only the core's controls are driven through bridges, because every bridge port costs time at every iteration.
+
 The filter copy has R1 = 27 kohm, C1 = 50 pF, C2 = 0.6 pF, R3 = 36.6 kohm and C3 = 0.5 pF (third pole 8.7 MHz), each scaled by rscale or cscale. C3 was kept small beside C2 to avoid pulling the second pole in. A linear model of the loop with this filter gives 1.37 MHz and 62 degrees of phase margin at tt.
 
 ## Building
@@ -31,11 +40,12 @@ The filter copy has R1 = 27 kohm, C1 = 50 pF, C2 = 0.6 pF, R3 = 36.6 kohm and C3
 make -C model
 ```
 
-This compiles the Verilog-A files with openvaf, builds the Verilog through Verilator (ngspice's `vlnggen`) and writes `build/model/models.sp`. Include that one file in a deck to get every model. It loads the two OSDI libraries itself through `pre_osdi`, and the deck must define `vdd`, `rscale` and `cscale`.
+This compiles the Verilog-A files with openvaf, builds the Verilog through Verilator (ngspice's `vlnggen`) and writes `build/model/models.sp`. The control logic is built from rtl/ under the wrapper ctrl_model.v, and it is rebuilt whenever the RTL changes. Include that one file in a deck to get every model. It loads the three OSDI libraries itself through `pre_osdi`, and the deck must define `vdd`, `rscale` and `cscale`.
 
 Note the following hazards when you use the models in your own decks:
 
-- Every d_cosim instance in one deck must have its own `irreversible` number, or ngspice crashes. `div_model` uses 1 and `sdm_model` uses 2, so a deck can hold one of each. Any other d_cosim instance (for example the control logic) must use 3 or above.
+- Every d_cosim instance in one deck must have its own `irreversible` number, or ngspice crashes. `div_model` uses 1, `sdm_model` 2 and `ctrl_model` 3, so a deck can hold one of each. Any other d_cosim instance must use 4 or above.
+- Verilator starts every register at zero, so an asynchronous reset that is already low at time zero never fires. Drive reset_n high at time zero and then low.
 - vlnggen names the class of every library Vlng, and d_cosim opens libraries with RTLD_GLOBAL. A second library would then silently run the first one's logic. The Makefile therefore relinks each library with only `Cosim_setup` exported (exports.map).
 - adc_bridge senses an input only at analog time points. The loop deck bounds the step to 4 ps, and the oscillator bounds it to 0.5 ps around each output edge, so the divider edges are timed to about 0.5 ps.
 

@@ -1,0 +1,101 @@
+# Control logic
+
+`bustar_ctrl` starts the loop, searches the band, trims the pump for constant bandwidth, flags lock, parks the loop in standby and holds the registers. It runs on the 250 MHz reference, except for a small fdiv domain that counts divider cycles and holds the N and F that the divider and modulator see. Both directions cross by four-phase request and acknowledge through two-flop synchronisers.
+
+| File | Block |
+|---|---|
+| bustar_ctrl.sv | top level |
+| ctrl_registers.sv | register block |
+| ctrl_sequencer.sv | start-up, calibration and standby sequencer |
+| ctrl_band_search.sv | band search |
+| ctrl_gain_trim.sv | gain trim |
+| ctrl_window.sv | count window in the reference domain |
+| ctrl_fdiv_domain.sv | fdiv counter and the N and F registers |
+| ctrl_handover.sv | reference side of the N and F handover |
+| ctrl_lock.sv | lock and loss-of-lock detection |
+| ctrl_sync.sv | two-flop synchroniser |
+
+## Ports
+
+`ref`, `int` and `force` are SystemVerilog keywords, so those ports are named `ref_clk`, `int_n` and `force_tap`.
+
+| Port | Dir | Bits | Core pin | Description |
+|---|---|---|---|---|
+| ref_clk | in | 1 | ref | reference clock |
+| reset_n | in | 1 | | asynchronous reset, active low, released on ref_clk |
+| reg_addr | in | 3 | | register address |
+| reg_wdata | in | 8 | | write data |
+| reg_we | in | 1 | | one write in every ref_clk cycle in which it is high |
+| reg_rdata | out | 8 | | read data of reg_addr, combinational |
+| standby | in | 1 | | standby request, asynchronous |
+| lock | out | 1 | | lock flag |
+| band | out | 4 | band0 to band3 | ring band |
+| code | out | 4 | code0 to code3 | pump code, Icp = Iunit x (16 + code) |
+| hold | out | 1 | hold | pump hold and detector reset, changes on the falling ref_clk edge |
+| force_tap | out | 2 | force0, force1 | ladder tap: 0 released, 1 is 0.35 vdd, 2 is 0.50 vdd, 3 is 0.65 vdd |
+| run | out | 1 | run | ring running |
+| restart | out | 1 | restart | divider and modulator held in reset, accumulator preset to 8 |
+| int_n | out | 4 | n0 to n3 | N, from the fdiv domain |
+| frac_f | out | 4 | f0 to f3 | F, from the fdiv domain |
+| fdiv | in | 1 | fdiv | divider output, clock of the fdiv domain |
+| wide | in | 1 | wide | lock window flag, read on the rising ref_clk edge |
+
+## Registers
+
+| Address | Name | Bits | Reset | Writes |
+|---|---|---|---|---|
+| 0 | INT | N in 3:0 | 9 | 6 to 12; any other value is refused and the old one kept |
+| 1 | FRAC | F in 3:0 | 10 | 0 to 15; reaches the divider only with the next INT write |
+| 2 | BAND | band in 3:0 | 8 | 0 to 15, in manual mode only; calibration writes it in auto mode |
+| 3 | PUMP | code in 3:0 | 8 | as BAND |
+| 4 | MODE | run 0, auto 1, standby enable 2 | 0 | refused if any of bits 7:3 is set |
+| 5 | STATUS | lock 0, calibration done 1, calibration failed 2, band at end of range 3 | 0 | read only |
+| 6, 7 | | | 0 | ignored |
+
+## Operation
+
+Setting MODE run starts the ring, divider and modulator on one rising reference edge, with the ladder holding vctrl at the middle tap and the pump held. After 768 cycles, which cover the bias start-up and the filter's settling from a discharged start, manual mode closes the loop. Auto mode first calibrates:
+
+1. The band search counts fdiv over 128 reference cycles for each trial band, with the modulator running, so the target is 128 for every N and F. Four binary steps keep the bit of each band that counts below 128. The search keeps the band whose count lies nearest 128 of all that it counted, which covers both neighbours of the target, and counts band 0 fifth where the steps end there.
+2. The gain trim forces the 0.35 vdd tap, waits 768 cycles for the filter and counts fdiv over 2048 cycles, then does the same at 0.65 vdd. These counts also check the band: the count must be below 2048 at 0.35 vdd and above it at 0.65 vdd. Where it is not, calibration fails, the ring stops and STATUS shows calibration failed, with band at end of range if the band is 0 or 15.
+3. The pump code is the least one for which (16 + code + 1/2) D reaches 5573, where D is the difference of the two counts. That puts Icp x Kvco / N nearest its value for 1.45 MHz, as the comment on `TRIM_TARGET` derives.
+4. vctrl is parked at the middle tap for 256 cycles, then the ladder is released, and the pump and detector follow on the next falling edge.
+
+Lock is set after 32 consecutive cycles without `wide` and cleared after 4 wide cycles in any 16. Leaving the closed loop clears it.
+
+With MODE standby enable set, `standby` holds the pump and resets the detector on a falling edge, then stops the ring and holds the divider and modulator in reset on the next rising edge. Band, pump code and filter voltage are kept. When `standby` falls, the ring, divider and modulator restart together on a rising edge and hold is released on the falling edge that follows, so that the detector sees a rising reference edge first.
+
+An INT write hands N and F over together and clears lock. The fdiv domain loads them on a falling fdiv edge, half a divider cycle before the boundary at which the divider and modulator take them up. In auto mode the write also restarts calibration. In standby the write is kept until the exit, which then goes through a fresh start.
+
+Note that `wide` changes 45 to 90 ps after the rising reference edge, so the reference must reach the first flop of its synchroniser with less skew than that.
+
+## Parameters
+
+| Parameter | Value | Use |
+|---|---|---|
+| START_CYCLES | 768 | bias start-up and filter settling at the middle tap before the search or the closed loop |
+| SETTLE_CYCLES | 768 | filter settling at a forced tap, 3.1 us, which is 2.0 time constants of (R1 + ladder) x C1 at tt and 1.4 at ss |
+| PARK_CYCLES | 256 | middle tap between the trim and the closed loop |
+| TRIM_TARGET | 5573 | (16 + code) x D for 1.45 MHz |
+| search window | 128 cycles | target count 128 |
+| trim window | 2048 cycles | one count is under 0.5 % of D |
+| handshake time-out | 64 cycles | a stopped fdiv reads as a count of 0 |
+
+## Verification
+
+`make -C model` builds the RTL through Verilator into `build/model/ctrl_model.so`. `python3 benches/logic.py` runs the self-checking bench around the behavioural loop (every case, or the ones you name), and `python3 benches/logic_reset.py` runs the reset test in Icarus. Through signoff they are the `logic` and `reset` benches.
+
+The bench closes the loop on the behavioural pump, filter, ring, divider, modulator, detector, ladder and lock window, and checks each case against what the simulation itself shows, for example the search against its own fdiv counts at each trial band. Steps of up to 35 ps with reltol 1e-2 keep every case under 2 CPU minutes; the cost is set mostly by the ring's edges, so the 3.2 GHz case is the dearest. The trapezoidal rule then runs the behavioural ring a few per cent slow, which the calibration absorbs like any other tuning error.
+
+| Case | Checks |
+|---|---|
+| cold_1609, cold_2406, cold_3203 | release order, search steps and kept band, outer-tap check, trim code, park, release order, lock, registers |
+| ring_below_range | calibration fails at band 15 with the ring far below range |
+| beyond_band_0, beyond_band_15 | target 2 % beyond the end band: band 0 counted, calibration fails with band at end of range |
+| trim_code_15, trim_code_0 | ring gain of 0.38 and 0.88 per volt puts the trim at each end of the code range |
+| held_fast | ring held 1.5 % fast after lock: lock drops within 16 cycles of the first wide cycle and never returns |
+| standby_slow, standby_fast | entry and exit order, ring stopped and codes and vctrl held in standby, relock within 1 us, exit errors of both signs |
+| int_write | FRAC waits for INT, the INT write clears lock, N and F change together on a falling fdiv edge, calibration repeats and the loop locks again |
+| refused_writes | out-of-range, manual-only and read-only writes keep the old value |
+
+The reset test drives every input, asserts reset with fdiv stopped and reads every address in reset and after it. It prints `unknown_outputs`, the output bits still unknown.
