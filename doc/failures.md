@@ -57,3 +57,12 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Step collapse at the reference source.** A PULSE source's breakpoints met the detector's edges after 160 ns. The reference is a smooth B source through two driver inverters.
 - **Loop bench over its CPU budget, open.** With a 2 ps step limit every FinFET evaluation costs about 8 us, so the whole core runs at roughly 10 to 15 CPU seconds a nanosecond and the 40-cycle run takes well over the 25 CPU minutes planned. Longer steps stop the run with a time step too small on the control nodes.
 - **Band choice runs cost minutes.** The whole divider as the oscillator's load made each 14 ns frequency run take about 4 minutes. The divider's input gates stand in for it in those runs, because the tap isolates the ring from its load.
+
+## Control logic
+
+- **fdiv domain never left reset in Verilator.** Its flip-flops took their reset from the fdiv-synchronised copy of reset, which starts at 0 in Verilator and never falls, because fdiv has no edge while the ring is stopped. N read 0, the divider gave no edge, and calibration failed. The flip-flops now take `reset_n` itself as the asynchronous reset, and the synchronised copy only holds them until release.
+- **Lock never set in the logic bench.** The lock window's behavioural model used an inertial delay that lost its cancellations, so `wide` was set every cycle. A transport delay ANDed with the pulse fixes it.
+- **Logic bench too slow.** Each case first cost 2 to 3 CPU minutes. The register port through 14 PWL sources and 30 bridge ports made every iteration about 30 us, and at reltol 1e-3 the truncation check cut the step at every ring edge. The register port is now digital and the bench runs at reltol 1e-2, which halves the cost. Every expectation is taken from the run's own counts, so the slower behavioural ring at that tolerance biases no check.
+- **Start settle of 512 cycles.** The filter's large capacitor was left further from its final voltage, and manual acquisition took about 6 us instead of 3.5 us. The settle stays at 768 cycles.
+- **Apparent standby droop of 11 mV.** The loop's slow settling tail left C1 12 mV below vctrl, and the two equalised at standby entry. The case now compares vctrl at exit with C1's voltage at entry (0.3 mV).
+- **Cold start over its budget, open.** Cold start and calibration take 31.3 to 33.0 us in the behavioural loop at tt against the 30 us budget. The two trim windows take 16.4 us and the three settles 9.2 us.
