@@ -23,8 +23,11 @@ TARGET = REF_FREQUENCY * (MODULUS + FRACTION / 16)
 CODE = 8
 START_ERROR = 200e-12
 CYCLES = 40
-# Standby exit: ring, divider and modulator released this long after the standby operating point
+# Earliest standby exit after the standby operating point
 RELEASE = 0.3e-9
+# Phase of the reference source; the reference is low at time zero in every run, so that each run
+# starts from the same operating point
+REF_DELAY = 1e-9
 # The ring's rail settles for about 10 ns after a restart; the open run measures its drift until here
 DRIFT_RUN = 20e-9
 # Edges move by under 5 ps over the 40 cycles against a 2 ps step; longer steps stop on the divider's stack nodes
@@ -76,9 +79,9 @@ cctrl vctrl 0 1p
 {static_bits(levels, vdd)}
 {driven_pwl("run", [(0, 0), (0.5e-9, 0), (0.52e-9, 1)], vdd)}
 xvco vdd 0 vctrl band0 band1 band2 band3 run ring_div ring_buf {block('vco')}
-* The divider's input gates, about 70 fins, stand in for the divider itself to keep this run short
-Nloadp loadp ring_div vdd vdd pmos_lvt l=20n nfin=35
-Nloadn loadn ring_div 0 0 nmos_lvt l=20n nfin=35
+* The clock gates of the divider's first cell stand in for the divider itself to keep this run short
+Nloadp loadp ring_div vdd vdd pmos_lvt l=20n nfin=8
+Nloadn loadn ring_div 0 0 nmos_lvt l=20n nfin=12
 xbuf vdd 0 ring_buf clk_out {block('buf')}
 {tile_load()}
 .option method=trap rshunt=1e11
@@ -157,7 +160,7 @@ def static_bits(levels, vdd):
     return "\n".join(lines)
 
 
-def loop_deck(folder, header, netlist, vdd, band, vctrl, name, ref_delay, hold_fall, stop):
+def loop_deck(folder, header, netlist, vdd, band, vctrl, name, release, hold_fall, stop):
     """The whole core from its standby operating point; hold_fall of None keeps the loop open."""
     levels = bits(band, "band") | bits(CODE, "code") | bits(MODULUS, "n") | bits(FRACTION, "f")
     levels |= {"force0": 0, "force1": 0}
@@ -173,22 +176,30 @@ vdd vdd 0 {vdd}
 
 * reference through two driver inverters
 * A smooth source sets no breakpoints, which otherwise collapse the step where they meet edges
-bref ref_src 0 v={vdd / 2}*(1+tanh(70*sin({2 * np.pi * REF_FREQUENCY}*(time-{ref_delay}))))
+bref ref_src 0 v={vdd / 2}*(1+tanh(70*sin({2 * np.pi * REF_FREQUENCY}*(time-{REF_DELAY}))))
 xrefa vdd 0 ref_src ref_mid core_inv
 xrefb vdd 0 ref_mid ref core_inv
 
 * standby exit
-{driven_pwl("run", [(0, 0), (RELEASE, 0), (RELEASE + 20e-12, 1)], vdd)}
-{driven_pwl("restart", [(0, 1), (RELEASE, 1), (RELEASE + 20e-12, 0)], vdd)}
+{driven_pwl("run", [(0, 0), (release, 0), (release + 20e-12, 1)], vdd)}
+{driven_pwl("restart", [(0, 1), (release, 1), (release + 20e-12, 0)], vdd)}
 {driven_pwl("hold", hold, vdd)}
 
 xcore vdd 0 ref band0 band1 band2 band3 code0 code1 code2 code3 hold force0 force1
 + run restart n0 n1 n2 n3 f0 f1 f2 f3 clk_out fdiv wide bustar_core
 {tile_load()}
 
-* The run starts from the standby operating point, with the held filter at its locked voltage
+* input gates of the control logic
+xfdiv_load vdd 0 fdiv fdiv_logic core_inv
+xwide_load vdd 0 wide wide_logic core_inv
+cfdiv_logic fdiv_logic 0 {{0.15f*wires}}
+cwide_logic wide_logic 0 {{0.15f*wires}}
+
+* The run starts from the standby operating point, with the held filter at its locked voltage.
+* A 1 Gohm shunt on every node, under 0.4 nA, lets gmin stepping find that point. With a weaker
+* shunt ngspice falls back to its transient operating point, which drops the .ic on the filter.
 .ic v(xcore.vcp)={vctrl} v(xcore.vctrl)={vctrl} v(xcore.xlf.zero)={vctrl}
-.option method=trap rshunt=1e11 klu
+.option method=trap rshunt=1e9 klu
 .tran 1p {stop:.6g} 0 {MAX_STEP}
 .save {probes}
 .control
@@ -201,7 +212,11 @@ echo BUSTAR_DONE
 .end
 """)
     run_ngspice(deck)
-    return read_wrdata(folder / f"{name}.txt")
+    wave = read_wrdata(folder / f"{name}.txt")
+    if abs(wave["v(xcore.vctrl)"][0] - vctrl) > 1e-4:
+        raise MeasurementError(f"{name}: the operating point put vctrl at {wave['v(xcore.vctrl)'][0]:.5f} V, "
+                               f"not at its preset {vctrl:.5f} V")
+    return wave
 
 
 def main():
@@ -215,8 +230,7 @@ def main():
     print(f"band {band}, vctrl {vctrl:.5f} V", flush=True)
 
     # Measure the latency to the first divider edge and the ring's own drift, loop open
-    ref_delay = 1e-9
-    wave = loop_deck(folder, header, netlist, vdd, band, vctrl, "open", ref_delay, None, RELEASE + DRIFT_RUN)
+    wave = loop_deck(folder, header, netlist, vdd, band, vctrl, "open", RELEASE, None, RELEASE + DRIFT_RUN)
     fdiv = crossings(wave["time"], wave["v(fdiv)"], vdd / 2, "rise")
     ref = crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
     vco = crossings(wave["time"], wave["v(xcore.ring_div)"], vdd / 2, "rise")
@@ -224,30 +238,32 @@ def main():
     if len(fdiv) == 0 or len(ref) == 0:
         raise MeasurementError("no divider or reference edge after release")
     latency = fdiv[0] - RELEASE
-    ref_lag = ref[0] - ref_delay
+    ref_lag = ref[0] - REF_DELAY
     drift_times, drift = loop.ring_drift(vco, RELEASE, RELEASE + DRIFT_RUN / 2)
     print(f"first divider edge {latency * 1e12:.1f} ps after release", flush=True)
     print(f"ring_drift_ps = {(drift[-1] - np.interp(fdiv[0], drift_times, drift)) * 1e12:.2f}")
     if latency - START_ERROR < REF_PERIOD / 2 + 100e-12:
         raise MeasurementError("first divider edge too soon for a falling reference edge between")
 
-    # Place a reference edge 200 ps ahead of the first divider edge
-    pair = RELEASE + latency - START_ERROR
-    ref_delay = (pair - ref_lag) % REF_PERIOD
+    # Release so that a reference edge leads the first divider edge by 200 ps
+    first_ref = REF_DELAY + ref_lag
+    periods = np.ceil((RELEASE + latency - START_ERROR - first_ref) / REF_PERIOD)
+    pair = first_ref + periods * REF_PERIOD
+    release = pair + START_ERROR - latency
     hold_fall = pair - REF_PERIOD / 2
     stop = pair + (CYCLES + 0.5) * REF_PERIOD
-    wave = loop_deck(folder, header, netlist, vdd, band, vctrl, "loop", ref_delay, hold_fall, stop)
-    figures(wave, vdd, folder, drift_times, drift)
+    wave = loop_deck(folder, header, netlist, vdd, band, vctrl, "loop", release, hold_fall, stop)
+    figures(wave, vdd, folder, release, drift_times + release - RELEASE, drift)
     print(f"cpu_min = {cpu_minutes():.2f}")
     print(f"wall_min = {(time.time() - started) / 60:.2f}")
 
 
-def figures(wave, vdd, folder, drift_times, drift):
+def figures(wave, vdd, folder, release, drift_times, drift):
     time_axis = wave["time"]
     ref = crossings(time_axis, wave["v(ref)"], vdd / 2, "rise")
     fdiv = crossings(time_axis, wave["v(fdiv)"], vdd / 2, "rise")
     vco = crossings(time_axis, wave["v(xcore.ring_div)"], vdd / 2, "rise")
-    fdiv = fdiv[fdiv > RELEASE][:CYCLES + 1]
+    fdiv = fdiv[fdiv > release][:CYCLES + 1]
     if len(fdiv) < CYCLES + 1:
         raise MeasurementError(f"{len(fdiv)} divider edges, {CYCLES + 1} needed")
     counts = loop.cycle_counts(vco, fdiv)
@@ -257,7 +273,7 @@ def figures(wave, vdd, folder, drift_times, drift):
     np.savetxt(folder / "phase.csv", np.column_stack([fdiv[:len(residual)], residual, steady]),
                delimiter=",", header="fdiv_edge_s,residual_s,drift_removed_s", comments="")
     power = loop.average_power(time_axis, wave["i(vdd)"], vdd, fdiv[-17], fdiv[-1])
-    print(f"counts = {' '.join(str(count) for count in counts)}")
+    print(f"divider cycle counts: {' '.join(str(count) for count in counts)}")
     print(f"count_errors = {loop.window_errors(counts, MODULUS, FRACTION)}")
     print(f"correction_ps = {loop.correction(residual) * 1e12:.2f}")
     print(f"correction_less_drift_ps = {loop.correction(steady) * 1e12:.2f}")

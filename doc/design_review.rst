@@ -21,15 +21,18 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
        so every band read as too slow and calibration failed at every setting.
      - serious
      - The target count is 128 for every N and F, counted with the modulator running.
-     - Not built yet: the control logic and its bench (row band_search) come with the logic.
+     - Logic bench cases cold_1609, cold_2406 and cold_3203 search against the behavioural
+       loop with the target of 128. Row band_search over every grid target needs the fitted
+       model and is not built yet.
    * - R2
      - A four-step binary search keeps the band on one fixed side of the target
        (2859.375 MHz needed -9.1 % of tuning on the upper band) and never counts band 0.
      - serious
      - A fifth count at the neighbouring band keeps the nearer one, and the chosen band is
        checked at the outer taps. An end band that fails sets calibration failed.
-     - The loop bench picks its preset band by the same search with the neighbour count.
-       Row band_search and the logic cases beyond band 0 and band 15 are not built yet.
+     - Logic bench cases beyond_band_0 (band 0 counted fifth) and beyond_band_15, both
+       ending in calibration failed, and the loop bench's band choice by the same search.
+       Row band_search needs the fitted model and is not built yet.
    * - R3
      - With C1/C2 of 30 and the third pole at 4.5 times the bandwidth, the phase margin was
        50.6 degrees at ss with a perfect trim.
@@ -43,8 +46,9 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
        is 7.6 % and the bandwidth stack reached 27 to 31 %.
      - serious
      - Taps at 0.35 and 0.65 vdd, 2048 cycles per tap, pump code as 16 + code.
-     - The ladder taps are checked in the pump bench (ladder_err_mv). The trim itself is in the
-       control logic, not built yet.
+     - The ladder taps are checked in the pump bench (ladder_err_mv). Logic bench cases
+       trim_code_0 and trim_code_15 trim at both ends of the code range. Rows bw_low and bw_high
+       need the fitted model and are not built yet.
    * - R5
      - A pump current from a threshold or constant-gm reference moves 1.5 to 1.7 times
        between ss and ff, which spans the whole bandwidth window.
@@ -65,16 +69,16 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - serious
      - lockwin flags a pulse of either sign wider than Tw by ANDing up or dn with its own
        delayed copy.
-     - Bench lockwin (leads and lags of 0.5 and 1.5 Tw). The logic case with the ring held
-       1.5 % fast is not built yet.
+     - Bench lockwin (leads and lags of 0.5 and 1.5 Tw) at every corner, and logic bench case
+       held_fast (ring 1.48 % fast), which never shows lock and drops it within 16 cycles.
    * - R8
      - A PFD enabled on the restart edge misses one edge of the first pair and sees a 3.8 ns
        pulse of the wrong sign, so relock took 1.55 to 1.9 us.
      - serious
      - The PFD flip-flops are held in reset through standby and released with the pump hold
        on the falling reference edge after the restart.
-     - Row loop_correction (bench loop, started at standby exit with this sequence), which
-       stands on the pending list because the bench does not yet finish within its CI limit.
+     - Row loop_correction (bench loop, started at standby exit with this sequence), and
+       logic bench cases standby_slow and standby_fast, which exit with both signs of error.
        Rows lock_correction and relock are not built yet.
    * - R9
      - Ideal band capacitors and an R-referenced bias move the ring by up to 1.44 between
@@ -104,13 +108,15 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - minor
      - Ring, divider and modulator are released on the same reference edge, the ring from
        its stopped state.
-     - Bench loop releases all three on one edge. Row relock is not built yet.
+     - Bench loop releases all three on one edge, and the control logic does the same
+       (logic bench standby cases). Row relock is not built yet.
    * - R13
      - A write of N on an fdiv edge can divide once by a mixed word.
      - minor
      - N and F are handed over by request and acknowledge and applied at a divider cycle
        boundary.
-     - Not built yet: the control logic.
+     - Logic bench case int_write: N and F change together on a falling fdiv edge. The
+       divider and modulator bench with a write placed on an fdiv edge is not built yet.
    * - R14
      - A starved ring at 1 mW gives about 10 ps of jitter at ss, and R3 adds about 3 ps.
      - minor
@@ -166,4 +172,84 @@ A second reading of the plan found four more cases. Each is entered here with it
      - serious
      - FRAC waits for the INT write, which applies both. In auto mode that write clears lock
        and repeats band search and gain trim, at standby exit if made in standby.
-     - Not built yet: the control logic.
+     - Logic bench case int_write (lock cleared, N and F changed together, recalibrated and
+       relocked) and case refused_writes.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was reviewed once its benches had run. Each case below was seen in
+that design, and is entered here with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The 40-cycle transistor run did not finish within its 50-minute CI limit. The core held
+       969 FinFETs (354 in the divider), spent 12 ns in powered standby before the release,
+       and a step of 5 ps or more stopped on the TSPC stack nodes.
+     - serious
+     - Lean divider (127 FinFETs) and detector (36) and lock window (26) from gate leaves,
+       static controls through resistors, no powered standby, KLU and a 2.5 ps step.
+     - Bench loop prints cpu_min: 20.5 at wires 1 and 20.1 at wires 2 (schematic, tt, run
+       outside CI), within the plan's 25. Rows loop_count, loop_correction and power. The
+       ten-cycle runs are not built yet. The CI run's wall and CPU minutes are in the README.
+   * - Q2
+     - Kvco/f falls to 0.28 per volt at ss against 0.55 at tt, so the highest pump code gives
+       0.88 MHz at ss, below the 1.125 MHz floor.
+     - serious
+     - Not fixed yet.
+     - Bench osc prints kvco_per_v at every corner. Its own row and rows bw_low, bw_high and
+       phase_margin (fitted model) are not built yet.
+   * - Q3
+     - At a fixed band and vctrl the ring runs at 0.77 of tt at ss and 1.6 times tt at ff,
+       because the bias does not track the band capacitors.
+     - serious
+     - Not fixed yet: a bias drawn by a capacitor of the band bank's kind switched at the
+       reference, which needs a reference input on the oscillator.
+     - Rows range_low, range_high and band_overlap (bench osc), which miss at ss and ff and
+       stand on the pending list.
+   * - Q4
+     - The loop bench powered the core up from 0 V about 14 ns before releasing the pump, while
+       its amplifiers and the ring bias were still settling.
+     - serious
+     - Every loop run starts from the standby operating point with the filter held at its
+       preset, found by gmin stepping with a 1 Gohm shunt on every node.
+     - Bench loop prints pump_bias_drift_mv (0.004 mV at tt) and fails a run whose vctrl does
+       not start at its preset.
+   * - Q5
+     - The finished 40-cycle run gave count_errors 1 and correction_ps -151: the ring's preset
+       was read during its restart, and the transistor divider set the modulus one cycle late,
+       which moved the pattern's mean 208 ps early.
+     - serious
+     - The search reads the ring after its rail has settled. The lean divider adds the carry
+       to N directly and takes its first swallow decision one input period after the fdiv
+       edge, so the carry acts in its own cycle and the preset of 8 centres the pattern.
+     - Bench loop: count_errors 0 and correction_ps 157.9 at tt (157.1 at wires 2). Bench
+       divider_start (divider and modulator on transistors from release): 10 long cycles in
+       every 16-cycle window at tt, ss and ff (row divider_first_window).
+   * - Q6
+     - The osc bench loads out_div with a 4-fin inverter, correction_ps includes the ring's own
+       drift after release, and the ladder error is measured at no load.
+     - minor
+     - The loop bench measures the ring's drift in its open run and prints
+       correction_less_drift_ps beside correction_ps. The osc bench's load and the ladder's
+       loaded error are not changed yet.
+     - Bench loop (ring_drift_ps 11.9 at tt).
+   * - Q7
+     - Supply jitter is 28.4 ps at ff against 15 ps.
+     - serious
+     - Not found yet.
+     - Row supply_jitter, which stands on the pending list at ff.
+   * - Q8
+     - pump_mismatch is 5.17 % at ss, where the up path stacks source, cascode, steering and
+       hold gates in about 150 mV, and hold leakage is 4.37 nA at ss.
+     - minor
+     - Not fixed yet: steer to the dummy in hold instead of a series hold gate.
+     - Rows pump_mismatch and pump_hold_leak, on the pending list at ss.

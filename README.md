@@ -17,7 +17,9 @@ BUSTAR is a fractional-N charge-pump PLL clock generator for the per-tile clocks
                  └── ring tap
 ```
 
-Every analog block is a transistor-level circuit: the leaf cells are xschem schematics in `xschem/`, and the assemblies (oscillator, divider, modulator and the analog core) are hand-written SPICE in `spice/`. The first cut of the leaf schematics was placed on a grid by scripts that are not kept in the repository, with each device joined by net labels and its size reason written beside it. The `.sch` files are the design source from here on. `make netlist` netlists them and adds a 0.15 fF x wires capacitor to ground on every local net of every leaf and assembly. Behavioural twins of the oscillator, divider, modulator, detector, pump and filter are in `model/`. The control logic is not built yet, so the benches drive the core's controls from ideal sources through the project's own inverters.
+Every analog block is a transistor-level circuit: the leaf cells are xschem schematics in `xschem/`, and the assemblies (oscillator, divider, modulator and the analog core) are hand-written SPICE in `spice/`. The detector, lock window and divider are drawn from gate leaves (inverter, NAND, NOR, transmission gate, pass-gate AND, OR and XOR, and TSPC flip-flops with their logic merged into the first stage), each a schematic of its own. The other leaves were first placed on a grid by scripts that are not kept in the repository, with each device joined by net labels and its size reason written beside it; they are still to be redrawn. `make netlist` netlists every leaf, keeps each leaf's own subcircuit (a gate is a cell of its own) and adds a 0.15 fF x wires capacitor to ground on every local net of every leaf and assembly. Behavioural twins of the oscillator, divider, modulator, detector, pump, filter, ladder and lock window are in `model/`.
+
+The control logic is synthesisable SystemVerilog in `rtl/` (top `bustar_ctrl`, see `rtl/README.md`): registers, start-up sequencer, band search, gain trim, lock detection, standby and the hand-over of N and F into the fdiv domain. Its self-checking bench (`logic`) runs it through Verilator in ngspice's d_cosim around the behavioural loop, and `reset` checks in Icarus that every output is known after reset. The transistor benches do not hold the logic yet: they drive the core's controls from sources through resistors or the project's own inverters.
 
 ## Results
 
@@ -69,7 +71,8 @@ Every figure below is from the schematic (transistor benches with estimated wire
 | Tool | Use |
 |---|---|
 | `signoff` | The project's sign-off. It runs every bench at the tt, ss and ff corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands on the pending list (`signoff/pending`). |
-| ngspice 45 with OSDI, OpenVAF, Verilator | Simulation, the behavioural twins |
+| ngspice 45 with OSDI, OpenVAF, Verilator | Simulation, the behavioural twins, the control logic in d_cosim |
+| Icarus Verilog | The control logic's reset test |
 | xschem | Netlisting the leaf cells |
 | Python 3 with numpy, scipy, matplotlib and pytest | Benches, measurements and tests (installed by `make setup`) |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models and cards |
@@ -85,18 +88,21 @@ make check    # the tests, then signoff run over every bench and corner
 
 ## The loop bench
 
-The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F = 10, pump code 8). It first picks the band as the control logic will, by a binary search at vctrl = vdd/2 followed by a count at the neighbouring band, and finds the locked control voltage by a secant search on the oscillator alone. The core is then powered up in standby with the filter preset to that voltage and the ring rail and header gate preset to the standby voltages of the oscillator runs, because they would otherwise take about 30 ns to settle. Ring, divider and modulator are released together (the accumulator preset to 8), and the detector reset and pump hold are released on the following falling reference edge. A first run with the loop held open measures the time from the release to the first divider edge, so that the reference can be placed to lead that edge by exactly 200 ps in the second run, which lasts 40 reference cycles.
+The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F = 10, pump code 8). It first picks the band as the control logic will, by a binary search at vctrl = vdd/2 followed by a count at the neighbouring band, and finds the locked control voltage by a secant search on the oscillator alone, read from 12 to 18 ns after the oscillator's release so that its rail has settled. Every run of the core then starts from the standby operating point: pump held, detector in reset, ring stopped, divider and modulator in reset, with the filter held at the locked voltage. Ring, divider and modulator are released together (accumulator preset to 8), and the detector reset and pump hold are released on the following falling reference edge. A first run with the loop held open measures the time from the release to the first divider edge and the ring's own phase drift after its restart. The second run releases the core so that a reference edge leads the first divider edge by exactly 200 ps, and lasts 40 reference cycles.
 
 | Figure | Meaning |
 |---|---|
 | `count_errors` | sliding windows of 16 divider periods whose count of N+1 periods differs from 10, or that hold a period other than N or N+1 |
 | `correction_ps` | phase error removed, from the first divider edge to the mean of the last 8, with the modulator's own pattern taken out about its mean; positive toward lock |
+| `correction_less_drift_ps` | the same with the ring's own restart drift, measured in the open run, taken out |
+| `ring_drift_ps` | phase the ring loses after the first divider edge while its rail settles from the restart, loop open |
 | `power_mw` | supply power over the last 16 reference cycles, buffer driving the tile load (0.5 pF, 50 ohm, 0.5 pF) |
+| `pump_bias_drift_mv` | largest move of the pump's reference and source bias nodes over the run, averaged over each reference period |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
-The bench is well over the plan's budget of 25 CPU minutes. In the full run at the end of the first session, the oscillator and latency runs took a few minutes, and the 40-cycle run at tt reached its own one-hour limit in ngspice after about 50 CPU minutes of one core, sharing the machine with the other benches, without finishing. The bench is therefore held to 50 minutes in CI, and its rows stand on the pending list until it is made faster. With a 2 ps step limit, which the control nodes need, every FinFET evaluation costs about 8 us, and the whole core runs at roughly 10 to 15 CPU seconds a simulated nanosecond. The lock transient plot (`doc/plots/lock.png`) is not drawn yet, because no all-transistor run of this revision of the bench had finished when the session ended.
+The core holds 606 FinFETs: divider 127, modulator 196, pump 93, oscillator 78, detector 36, ladder 36, lock window 26, buffer 12. With a step limit of 2.5 ps, KLU and a 1 Gohm shunt on every node, the run costs about 7 CPU seconds a simulated nanosecond, and the whole bench about 20 CPU minutes at each wire load (schematic, tt: 20.5 minutes at wires 1 and 20.1 at wires 2), within the plan's 25. A step of 5 ps stops the divider's TSPC stages at ff, so the step stays at 2.5 ps. Edges move by under 5 ps over the 40 cycles against a 2 ps step.
 
-The tuning plot `doc/plots/tuning.png` is drawn by `bustar/plots.py` from the `osc` bench at tt (schematic, wires 1).
+The lock transient plot `doc/plots/lock.png` is drawn by `bustar/plots.py` from the `loop` bench at tt (schematic, wires 1), and the tuning plot `doc/plots/tuning.png` from the `osc` bench at tt (schematic, wires 1).
 
 ## Swapping blocks
 
@@ -109,10 +115,10 @@ The loop was first closed with every block behavioural, then the behavioural blo
 | div, sdm, cp, lf (detector swapped) | 0 | 57.9 | 226.0, 168.1 | 3.72 | 20.0 |
 | div, sdm, lf (pump swapped) | 0 | 52.6 | 227.3, 174.7 | 3.74 | 27.1 |
 | div, sdm (filter swapped) | 0 | 69.3 | 225.1, 155.8 | 3.74 | 26.9 |
-| sdm (divider swapped) | not finished: stopped after about 70 minutes to free the cores for the full run | | | | |
-| none | see the loop bench figures above | | | | |
+| div, sdm, from the standby operating point | 0 | 179.6 | 226.1, 46.5 | 3.74 | 14.2 |
+| none (lean divider and detector, from the standby operating point) | 0 | 157.9 | 225.9, 68.0 | 3.75 | 20.5 |
 
-These runs were made with an earlier revision of the bench, which drove the static controls through 1 kohm and powered the core up for 40 ns before the release, so their CPU times are longer than the final bench's. The start error is the residual after the modulator's pattern is taken out about its mean, which with the behavioural divider lies about 26 ps above the raw 200 ps. The correction fell from 166 ps to about 56 ps when the oscillator was swapped. Two effects of the transistor ring show in these runs. Its phase error grows by about 30 ps over the first 8 cycles after the release, so it starts about 0.1 % slow while its rail settles, and its frequency follows a vctrl step with a time constant of about 7 ns (bench ring_step). How much each costs has not been separated yet.
+The first five runs were made with the first session's bench, which powered the core up from zero 12 to 40 ns before the release, and with the first divider, detector and lock window. The pump's reference and replica amplifiers were still settling when the pump was released, which cost most of the correction once the oscillator was transistors. The sixth run, with the first detector and lock window, starts from the standby operating point, and the last is the final bench with every block on transistors. The start error is the residual after the modulator's pattern is taken out about its mean, which lies about 26 ps above the raw 200 ps. The transistor ring still loses about 12 ps after the first divider edge while its rail settles from the restart (`ring_drift_ps`), and its frequency follows a vctrl step with a time constant of about 7 ns (bench ring_step).
 
 ## Status
 

@@ -52,10 +52,13 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 
 ## Loop
 
-- **Operating point of the whole core did not converge.** The loop bench powers up from zero with the ring stopped, starting from initial conditions (uic) with the filter at its preset voltage.
+- **Operating point of the whole core did not converge.** The first loop bench powered up from zero with the ring stopped, starting from initial conditions (uic) with the filter at its preset voltage. That left the pump's bias settling at the release (next note). The bench now starts from the standby operating point, which converges by gmin stepping once every node has a 1 Gohm shunt.
 - **The behavioural pump divided by the supply.** At power-up from zero it produced a non-finite current. The supply it reads is floored at 0.1 V.
 - **Step collapse at the reference source.** A PULSE source's breakpoints met the detector's edges after 160 ns. The reference is a smooth B source through two driver inverters.
-- **Loop bench over its CPU budget, open.** With a 2 ps step limit every FinFET evaluation costs about 8 us, so the whole core runs at roughly 10 to 15 CPU seconds a nanosecond and the 40-cycle run takes well over the 25 CPU minutes planned. Longer steps stop the run with a time step too small on the control nodes.
+- **Pump still settling at the release.** Powered up 12 ns before the release, the pump's reference and replica amplifiers (0.5 pF Miller capacitors, tails near 0.5 uA) were still settling when hold fell, and the correction fell to 52 to 69 ps in the swap runs. From the standby operating point the same swap run (divider and modulator behavioural) corrects 180 ps, and the pump's bias nodes move by under 0.04 mV over the run.
+- **Operating point dropped the filter preset.** Where gmin and source stepping failed, ngspice fell back to its transient operating point, which ignores .ic: vctrl started at 0.32 V instead of 0.373 V and one run lost 2.7 ns of phase over 40 cycles. A 1 Gohm shunt on every node (under 0.4 nA) lets dynamic gmin stepping converge, and the bench fails a run whose vctrl does not start at its preset. Both runs also start with the reference low, so that their operating points are the same.
+- **Search read the ring during its restart.** The band and vctrl search measured the ring from 5 to 10 ns after its release, while the rail was still settling (about 2 % slow at first, settled after about 10 ns), which put the preset about 1000 ppm off. It now measures from 12 to 18 ns.
+- **Loop bench over its CPU budget.** The first core held 969 FinFETs, and at a 2 ps step the 40-cycle run took 53 CPU minutes. With the lean divider and detector (606 FinFETs), static controls through resistors, no powered standby, KLU and a 2.5 ps step, the bench takes about 20 CPU minutes at each wire load.
 - **Band choice runs cost minutes.** The whole divider as the oscillator's load made each 14 ns frequency run take about 4 minutes. The divider's input gates stand in for it in those runs, because the tap isolates the ring from its load.
 
 ## Control logic
