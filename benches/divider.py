@@ -1,14 +1,13 @@
 """Divider ratio and reset bench."""
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bustar import divider
-from bustar.waves import MeasurementError, bench_environment, crossings, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, bench_environment, cpu_minutes, crossings, read_wrdata, run_with_retry
 
 ROOT = Path.cwd()
 # Every N at the top of the input range; at the bottom, the N whose two ratios cover 6 to 13 between them
@@ -130,17 +129,7 @@ echo BUSTAR_DONE
 
 def simulate(folder, name, segments, env, step):
     """Run one deck; a run stopped by a time step too small runs once more at the retry step."""
-    for attempt in (step, RETRY_STEP):
-        deck = write_deck(folder, name, segments, env, attempt)
-        try:
-            run_ngspice(deck)
-            break
-        except MeasurementError:
-            # Any other failure stands
-            log = deck.with_suffix(".log")
-            if attempt == RETRY_STEP or not log.is_file() or "timestep too small" not in log.read_text().lower():
-                raise
-            print(f"{name}: time step too small at TMAX {attempt}, running again at {RETRY_STEP}", file=sys.stderr)
+    run_with_retry(lambda attempt: write_deck(folder, name, segments, env, attempt), [step, RETRY_STEP])
     return read_wrdata(folder / f"{name}.txt")
 
 
@@ -187,11 +176,10 @@ def main():
         first_errors += sum(edges != modulus for modulus, edges in first.items())
         shown = first[9] if shown is None and 9 in first else shown
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ratio_errors = {errors}")
     print(f"first_edge_errors = {first_errors}")
     print(f"first_edge_count = {shown}")
-    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -1,14 +1,13 @@
 """Divider and modulator from reset release."""
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bustar import divider, loop
-from bustar.waves import MeasurementError, bench_environment, crossings, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, bench_environment, cpu_minutes, crossings, read_wrdata, run_with_retry
 
 ROOT = Path.cwd()
 FREQUENCY = 2406.25e6
@@ -87,17 +86,7 @@ echo BUSTAR_DONE
 
 def simulate(folder, env, step):
     """Run the deck; a run stopped by a time step too small runs once more at the retry step."""
-    for attempt in (step, RETRY_STEP):
-        deck = write_deck(folder, env, attempt)
-        try:
-            run_ngspice(deck)
-            break
-        except MeasurementError:
-            # Any other failure stands
-            log = deck.with_suffix(".log")
-            if attempt == RETRY_STEP or not log.is_file() or "timestep too small" not in log.read_text().lower():
-                raise
-            print(f"start: time step too small at TMAX {attempt}, running again at {RETRY_STEP}", file=sys.stderr)
+    run_with_retry(lambda attempt: write_deck(folder, env, attempt), [step, RETRY_STEP])
     return read_wrdata(folder / "start.txt")
 
 
@@ -134,13 +123,12 @@ def main():
     delays = divider.carry_delays(time, outputs, wave["v(carry)"], vdd / 2)
     power = loop.average_power(time, wave["i(vdut)"], vdd, outputs[0], outputs[-1])
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"first_edge_count = {first}")
     print(f"first_window_long = {int(runs[0])}")
     print(f"first_window_errors = {errors}")
     print(f"carry_delay_ps = {delays.max() * 1e12:.1f}")
     print(f"power_uw = {power * 1e6:.1f}")
-    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

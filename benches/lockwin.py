@@ -2,7 +2,6 @@
 
 import os
 import sys
-import resource
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -10,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bustar import detector  # noqa: E402
 from bustar.detector import delay, wide_errors  # noqa: E402
 from bustar.netlist import add_wire_loads  # noqa: E402
-from bustar.waves import MeasurementError, crossings, read_wrdata  # noqa: E402
+from bustar.waves import MeasurementError, cpu_minutes, crossings, read_wrdata, run_with_retry  # noqa: E402
 
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
@@ -109,14 +108,14 @@ def main():
 
     # Time the delay line
     print("timing the delay line", file=sys.stderr)
-    detector.simulate(lambda longest: window_deck(folder, header, netlist, longest), [LONGEST_STEP, RETRY_STEP])
+    run_with_retry(lambda longest: window_deck(folder, header, netlist, longest), [LONGEST_STEP, RETRY_STEP])
     waves = read_wrdata(folder / "window_waves.txt")
     window = delay(waves["time"], waves["v(xdut.pulse_b)"], waves["v(xdut.late_b)"], level, "fall", "fall")
     print(f"Tw {window * 1e9:.3f} ns", file=sys.stderr)
 
     # Leads, lags and a stopped feedback clock in one run
     rows = schedule(window)
-    detector.simulate(lambda longest: cases_deck(folder, header, netlist, window, longest),
+    run_with_retry(lambda longest: cases_deck(folder, header, netlist, window, longest),
                       [LONGEST_STEP, RETRY_STEP])
     waves = read_wrdata(folder / "cases_waves.txt")
     time = waves["time"]
@@ -140,8 +139,7 @@ def main():
 
     print(f"errors = {errors}")
     print(f"tw_ns = {window * 1e9:.4f}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_min = {sum(use.ru_utime + use.ru_stime for use in usage) / 60:.2f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 import os
 import sys
-import resource
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -10,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bustar import detector  # noqa: E402
 from bustar.detector import (held_low_errors, least_width, net_widths, pulses, sign_errors,  # noqa: E402
                              cycle_windows)
-from bustar.waves import MeasurementError, crossings, read_wrdata  # noqa: E402
+from bustar.waves import MeasurementError, cpu_minutes, crossings, read_wrdata, run_with_retry  # noqa: E402
 
 PERIOD = 4e-9
 STEP = "1p"
@@ -88,7 +87,7 @@ def main():
 
     # Run the schedule
     print(f"pfd bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
-    detector.simulate(lambda longest: deck(folder, header, netlist, longest), [LONGEST_STEP, RETRY_STEP])
+    run_with_retry(lambda longest: deck(folder, header, netlist, longest), [LONGEST_STEP, RETRY_STEP])
     waves = read_wrdata(folder / "pfd_waves.txt")
     time, up, dn = waves["time"], waves["v(up)"], waves["v(dn)"]
     edges = crossings(time, waves["v(ref)"], level, "rise")
@@ -119,8 +118,7 @@ def main():
     print(f"sign_errors = {errors}")
     print(f"reset_ps = {reset * 1e12:.2f}")
     print(f"en_errors = {held_errors}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_min = {sum(use.ru_utime + use.ru_stime for use in usage) / 60:.2f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
 from bustar.osc import edges, frequency, ring_deck, tie_pp, vctrl_for
-from bustar.waves import MeasurementError, cpu_minutes, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, cpu_minutes, read_wrdata, run_with_retry
 
 ROOT = Path.cwd().resolve()
 ASSEMBLY = ROOT / "build/netlist/vco.sp"
@@ -20,17 +20,13 @@ def run(folder, name, vdd, band, vctrl, step, stop, ripple=None):
     """Simulate one band at one control voltage and return its waveform."""
     deck = folder / f"{name}.sp"
     waveform = f"{name}.txt"
-    for attempt in (step, "1p"):
+
+    def build(attempt):
         deck.write_text(ring_deck(name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ASSEMBLY,
                                   vdd, band, vctrl, waveform, attempt, stop, 0.1e-9, ripple=ripple))
-        try:
-            run_ngspice(deck)
-            break
-        except MeasurementError:
-            # Retry a stalled step once at 1 ps, any other failure stands
-            if "timestep too small" not in deck.with_suffix(".log").read_text().lower() or attempt == "1p":
-                raise
-            print(f"{name}: time step stalled at {attempt}, running again at 1p", file=sys.stderr)
+        return deck
+
+    run_with_retry(build, [step, "1p"])
     return read_wrdata(folder / waveform)
 
 

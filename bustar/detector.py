@@ -1,11 +1,9 @@
 """Detector measurements: pump pulse widths and the lock window."""
 
-import sys
-
 import numpy as np
 
 from bustar.netlist import add_wire_loads
-from bustar.waves import MeasurementError, crossings, run_ngspice
+from bustar.waves import MeasurementError, crossings
 
 # Tolerance on the net pulse width against the phase error
 WIDTH_ABS = 3e-12
@@ -152,19 +150,3 @@ Ng2 mid in vdd vdd pmos_lvt l=20n nfin=4
 
 # Ramp the supply, because the operating point search fails at the cold corner
 RAMP = "vvdd vdd 0 pwl(0 0 100p {vdd})\n"
-
-
-def simulate(build, steps):
-    """Run the deck that build(step) writes, once more at the next step whenever the solver stalls."""
-    for step in steps:
-        path = build(step)
-        print(f"running {path.name}, step up to {step}", file=sys.stderr)
-        try:
-            return run_ngspice(path)
-        except MeasurementError:
-            # Any other failure stands
-            if "timestep too small" not in path.with_suffix(".log").read_text().lower() or step == steps[-1]:
-                raise
-            print(f"{path.name}: time step too small at {step}, running again at {steps[steps.index(step) + 1]}",
-                  file=sys.stderr)
-    raise MeasurementError("no step to run")

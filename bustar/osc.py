@@ -4,9 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-import sys
 
-from bustar.waves import MeasurementError, crossings, mean_frequency, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, crossings, mean_frequency, read_wrdata, run_with_retry
 
 LEAVES = ["ring_stage", "ring_tap", "ring_select", "ring_bias", "ring_gm", "ring_header"]
 
@@ -165,15 +164,11 @@ def simulate_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, sto
     """Run one ring deck and return its waveform, running a stalled step once more at the finer step."""
     deck = Path(folder) / f"{name}.sp"
     waveform = f"{name}.txt"
-    for step in steps:
+
+    def build(step):
         deck.write_text(ring_deck(name, header, netlist, assembly, vdd, band, vctrl, waveform, step, stop,
                                   release))
-        try:
-            run_ngspice(deck)
-            break
-        except MeasurementError:
-            # Any other failure stands
-            if "timestep too small" not in deck.with_suffix(".log").read_text().lower() or step == steps[-1]:
-                raise
-            print(f"{name}: time step stalled at {step}, running again at {steps[-1]}", file=sys.stderr)
+        return deck
+
+    run_with_retry(build, list(steps))
     return read_wrdata(Path(folder) / waveform)

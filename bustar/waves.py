@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -83,6 +84,23 @@ def run_ngspice(deck, timeout=3600):
     log.write_text(result.stdout)
     check_log(result.stdout, deck.name, result.returncode)
     return result.stdout
+
+
+def run_with_retry(build, steps):
+    """Run the deck that build(step) writes, once more at the next step whenever the solver stalls."""
+    for step in steps:
+        path = build(step)
+        print(f"running {path.name}, step up to {step}", file=sys.stderr)
+        try:
+            return run_ngspice(path)
+        except MeasurementError:
+            # Any other failure stands
+            log = path.with_suffix(".log")
+            if step == steps[-1] or not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
+            print(f"{path.name}: time step too small at {step}, running again at {steps[steps.index(step) + 1]}",
+                  file=sys.stderr)
+    raise MeasurementError("no step to run")
 
 
 def check_log(text, name="run", returncode=0):

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from bustar import waves
 from bustar.waves import MeasurementError, check_log, crossings, mean_frequency, read_wrdata
 
 
@@ -75,3 +76,48 @@ def test_log_checks():
         check_log("run cut short\n")
     with pytest.raises(MeasurementError):
         check_log("BUSTAR_DONE\n", returncode=1)
+
+
+def stalling_runner(stalls, message="doAnalyses: TRAN:  Timestep too small; time = 1e-9"):
+    """Stand-in for run_ngspice that fails the first runs with the given log line."""
+    calls = []
+
+    def run(path):
+        calls.append(path.read_text())
+        if len(calls) <= stalls:
+            path.with_suffix(".log").write_text(message + "\n")
+            raise MeasurementError(f"{path.name}: {message}")
+        path.with_suffix(".log").write_text("BUSTAR_DONE\n")
+        return "BUSTAR_DONE"
+    return run, calls
+
+
+def deck_builder(folder):
+    def build(step):
+        path = folder / "bench.sp"
+        path.write_text(f".tran 1p 1n 0 {step}\n")
+        return path
+    return build
+
+
+def test_stalled_run_goes_again_at_the_finer_step(tmp_path, monkeypatch):
+    run, calls = stalling_runner(1)
+    monkeypatch.setattr(waves, "run_ngspice", run)
+    waves.run_with_retry(deck_builder(tmp_path), ["3p", "1p"])
+    assert calls == [".tran 1p 1n 0 3p\n", ".tran 1p 1n 0 1p\n"]
+
+
+def test_run_that_stalls_at_every_step_fails(tmp_path, monkeypatch):
+    run, calls = stalling_runner(2)
+    monkeypatch.setattr(waves, "run_ngspice", run)
+    with pytest.raises(MeasurementError):
+        waves.run_with_retry(deck_builder(tmp_path), ["3p", "1p"])
+    assert len(calls) == 2
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    run, calls = stalling_runner(1, message="Error: unknown subckt")
+    monkeypatch.setattr(waves, "run_ngspice", run)
+    with pytest.raises(MeasurementError):
+        waves.run_with_retry(deck_builder(tmp_path), ["3p", "1p"])
+    assert len(calls) == 1
