@@ -197,9 +197,10 @@ that design, and is entered here with its fix and the run that covers it.
      - serious
      - Lean divider (127 FinFETs) and detector (36) and lock window (26) from gate leaves,
        static controls through resistors, no powered standby, KLU and a 2.5 ps step.
-     - Bench loop prints cpu_min: 20.5 at wires 1 and 20.1 at wires 2 (schematic, tt, run
-       outside CI), within the plan's 25. Rows loop_count, loop_correction and power. The
-       ten-cycle runs are not built yet. The CI run's wall and CPU minutes are in the README.
+     - Bench loop prints cpu_min: 20.9 at wires 1 and 19.6 at wires 2 (schematic, tt, in the
+       CI run), within the plan's 25. Rows loop_count, loop_correction and power, met in CI.
+       The ten-cycle runs are not built yet. The CI run took 56 minutes and 280 CPU minutes
+       on 8 cores, within the plan's 60 minutes, but would not fit CI's 120 minutes on 2.
    * - Q2
      - Kvco/f falls to 0.28 per volt at ss against 0.55 at tt, so the highest pump code gives
        0.88 MHz at ss, below the 1.125 MHz floor.

@@ -23,48 +23,81 @@ The control logic is synthesisable SystemVerilog in `rtl/` (top `bustar_ctrl`, s
 
 ## Results
 
-Every figure below is from the schematic (transistor benches with estimated wire loads), from the full `signoff run` made at the end of the first session in a clean clone of revision ba5dddc. The benches were only refactored after it, and the pump, buffer, pfd, lockwin and osc benches gave the same figures at tt when run again. Rows named `_wires2` are the same benches with every wire load doubled. A blank corner is one where the row is not judged. Where a figure says "no figure", the bench gave none at that corner (see the pending list), or the run had not reached it when the session ended. The rows of the loop model, the control logic and its flow are not built yet and stand on the pending list.
+Every figure below comes from the one full `signoff run` of `.ci/run` in a clean clone of revision c8787ee (empty HOME, 8 cores). Figures of transistor benches are from the schematic with estimated wire loads, and rows named `_wires2` are the same benches with every wire load doubled. The logic rows come from the behavioural loop with the control logic in d_cosim (`logic`) and from Icarus (`reset`). A blank corner is one where the row is not judged. "no figure" means the bench gave none at that corner, and "not built" means the bench or model behind the row does not exist yet. Every row that is not met stands on the pending list with its reason.
 
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| range_low | <= 1.6 GHz | 1.2390 | 1.0550 | 1.9842 | pending |
+| range_low | <= 1.6 GHz | 1.239 | 1.055 | 1.9842 | pending |
 | range_high | >= 3.2 GHz | 3.9625 | 3.0813 | 6.0822 | pending |
-| band_overlap | >= 20 % | 57.60 | 4.10 | 63.36 | pending |
+| band_overlap | >= 20 % | 57.6 | 4.1 | 63.36 | pending |
 | modulator_count | <= 0 | 0 | 0 | 0 | met |
 | modulator_reset | <= 1 cycles | 0 | 0 | 0 | met |
 | modulator_mismatch | <= 0 | 0 |  |  | met |
 | modulator_mismatch_seeds | >= 10 | 10 |  |  | met |
-| supply_jitter | <= 15 ps | 7.456 | 12.380 | 28.394 | pending |
-| loop_count | <= 0 | no figure |  |  | pending |
-| loop_correction | >= 50 ps | no figure |  |  | pending |
-| loop_agreement | <= 20 % | no figure |  |  | pending |
-| power | <= 44 mW | no figure |  |  | pending |
+| supply_jitter | <= 15 ps | 7.456 | 12.38 | 28.394 | pending |
+| loop_count | <= 0 | 0 |  |  | met |
+| loop_correction | >= 50 ps | 157.93 |  |  | met |
+| loop_agreement | <= 20 % | not built |  |  | not built |
+| power | <= 44 mW | 3.749 |  |  | met |
+| lock_settle | <= 100 ppm | not built | not built | not built | not built |
+| lock_flag | >= 1 | not built | not built | not built | not built |
+| lock_count | <= 0 | not built | not built | not built | not built |
+| lock_correction | >= 10 ps | not built | not built | not built | not built |
+| agreement | <= 20 % | not built | not built | not built | not built |
+| bw_low | >= 1.125 MHz | not built | not built | not built | not built |
+| bw_high | <= 1.875 MHz | not built | not built | not built | not built |
+| phase_margin | >= 55 deg | not built | not built | not built | not built |
+| band_search | <= 0 | not built | not built | not built | not built |
+| relock | <= 1.0 us | not built | not built | not built | not built |
+| jitter | <= 12 ps |  | not built |  | not built |
+| spur | <= -30 dBc | not built |  |  | not built |
+| logic_bench | <= 0 | 0 |  |  | met |
+| logic_cases | >= 8 | 13 |  |  | met |
+| logic_reset | <= 0 | 0 |  |  | met |
+| flow_violations | <= 0 | not built |  |  | not built |
+| flow_setup | >= 0 ns | not built |  |  | not built |
+| flow_hold | >= 0 ns | not built |  |  | not built |
 | range_low_wires2 | <= 1.6 GHz | 1.2387 | 1.0548 | 1.9838 | pending |
 | range_high_wires2 | >= 3.2 GHz | 3.9548 | 3.0761 | 6.0697 | pending |
-| band_overlap_wires2 | >= 20 % | 57.80 | 4.50 | 63.15 | pending |
+| band_overlap_wires2 | >= 20 % | 57.8 | 4.5 | 63.15 | pending |
 | modulator_count_wires2 | <= 0 | 0 | 0 | 0 | met |
 | modulator_reset_wires2 | <= 1 cycles | 0 | 0 | 0 | met |
 | modulator_mismatch_wires2 | <= 0 | 0 |  |  | met |
 | supply_jitter_wires2 | <= 15 ps | 7.583 | 12.419 | 28.352 | pending |
-| loop_count_wires2 | <= 0 | no figure |  |  | pending |
-| loop_correction_wires2 | >= 50 ps | no figure |  |  | pending |
-| loop_agreement_wires2 | <= 20 % | no figure |  |  | pending |
-| power_wires2 | <= 44 mW | no figure |  |  | pending |
+| loop_count_wires2 | <= 0 | 0 |  |  | met |
+| loop_correction_wires2 | >= 50 ps | 157.05 |  |  | met |
+| loop_agreement_wires2 | <= 20 % | not built |  |  | not built |
+| power_wires2 | <= 44 mW | 3.755 |  |  | met |
+| lock_settle_wires2 | <= 100 ppm | not built | not built | not built | not built |
+| lock_flag_wires2 | >= 1 | not built | not built | not built | not built |
+| lock_count_wires2 | <= 0 | not built | not built | not built | not built |
+| lock_correction_wires2 | >= 10 ps | not built | not built | not built | not built |
+| agreement_wires2 | <= 20 % | not built | not built | not built | not built |
+| bw_low_wires2 | >= 1.125 MHz | not built | not built | not built | not built |
+| bw_high_wires2 | <= 1.875 MHz | not built | not built | not built | not built |
+| phase_margin_wires2 | >= 55 deg | not built | not built | not built | not built |
+| band_search_wires2 | <= 0 | not built | not built | not built | not built |
+| relock_wires2 | <= 1.0 us | not built | not built | not built | not built |
+| jitter_wires2 | <= 12 ps |  | not built |  | not built |
+| spur_wires2 | <= -30 dBc | not built |  |  | not built |
 | modulator_mismatch_seeds_wires2 | >= 10 | 10 |  |  | met |
+| restart_error | >= -20 <= 20 ps | 11.925 | -177.587 | 89.332 | pending |
+| ring_power | <= 3.5 mW | 2.2181 |  |  | met |
+| tuning_pole | >= 14.5 MHz | 22.7 | 10.5 | 43.6 | pending |
+| divider_ratio | <= 0 | 0 | 0 | 0 | met |
+| divider_first_edge | <= 0 | 0 | 0 | 0 | met |
+| divider_first_window | <= 0 | 0 | 0 | 0 | met |
+| modulator_settle | <= 150 ps | 49 | 64.7 | 38.9 | met |
+| pfd_sign | <= 0 | 0 | 0 | 0 | met |
+| pfd_enable | <= 0 | 0 | 0 | 0 | met |
+| lockwin_cycles | <= 0 | 0 | 0 | 0 | met |
+| lockwin_window | >= 0.9 <= 1.8 ns | 1.1594 | 1.4774 | 1.0369 | met |
 | pump_mismatch | <= 5 % | 2.708 | 5.171 | no figure | pending |
 | pump_hold_leak | <= 2.5 nA | 0.1191 | 4.369 | no figure | pending |
 | ladder_error | >= -10 <= 10 mV | -6.555 | -8.556 | no figure | pending |
 | buffer_swing | >= 90 % | 99.37 | 93.62 | 100.7 | met |
-| divider_ratio | <= 0 | no figure | 0 | no figure | pending |
-| divider_first_edge | <= 0 | no figure | 0 | no figure | pending |
-| restart_error | >= -20 <= 20 ps | 11.925 | -177.587 | 89.332 | pending |
-| ring_power | <= 3.5 mW | 2.2181 |  |  | met |
-| tuning_pole | >= 14.5 MHz | 22.7 | 10.5 | 43.6 | pending |
-| pfd_sign | <= 0 | 0 | 0 | 0 | met |
-| pfd_enable | <= 0 | 0 | 0 | 0 | met |
-| lockwin_cycles | <= 0 | 0 | 0 | 0 | met |
-| lockwin_window | >= 0.9 <= 1.8 ns | 1.3129 | 1.5036 | 1.2737 | met |
-| modulator_settle | <= 150 ps | 49.0 | 64.7 | 38.9 | met |
+
+The run took 56 minutes of wall time and 280 CPU minutes on 8 cores: the spec check 43 minutes and the planted fault (the logic bench again on the patched copy) 12. The largest benches are the mismatch seeds of the modulator (85 CPU minutes at wires 1 and 2), the modulator over all fractions (48), the transistor loop (41), the oscillator (30), the logic bench and its fault (25) and the divider benches (27). On a machine of 2 cores this comes to well over CI's 120 minutes, so CI needs cheaper modulator benches before it fits there.
 
 ## What you need
 
@@ -100,7 +133,7 @@ The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F =
 | `pump_bias_drift_mv` | largest move of the pump's reference and source bias nodes over the run, averaged over each reference period |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
-The core holds 606 FinFETs: divider 127, modulator 196, pump 93, oscillator 78, detector 36, ladder 36, lock window 26, buffer 12. With a step limit of 2.5 ps, KLU and a 1 Gohm shunt on every node, the run costs about 7 CPU seconds a simulated nanosecond, and the whole bench about 20 CPU minutes at each wire load (schematic, tt: 20.5 minutes at wires 1 and 20.1 at wires 2), within the plan's 25. A step of 5 ps stops the divider's TSPC stages at ff, so the step stays at 2.5 ps. Edges move by under 5 ps over the 40 cycles against a 2 ps step.
+The core holds 606 FinFETs: divider 127, modulator 196, pump 93, oscillator 78, detector 36, ladder 36, lock window 26, buffer 12. With a step limit of 2.5 ps, KLU and a 1 Gohm shunt on every node, the run costs about 7 CPU seconds a simulated nanosecond, and the whole bench about 20 CPU minutes at each wire load (schematic, tt, CI run: 20.9 minutes at wires 1 and 19.6 at wires 2), within the plan's 25. A step of 5 ps stops the divider's TSPC stages at ff, so the step stays at 2.5 ps. Edges move by under 5 ps over the 40 cycles against a 2 ps step.
 
 The lock transient plot `doc/plots/lock.png` is drawn by `bustar/plots.py` from the `loop` bench at tt (schematic, wires 1), and the tuning plot `doc/plots/tuning.png` from the `osc` bench at tt (schematic, wires 1).
 
