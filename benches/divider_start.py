@@ -114,8 +114,8 @@ def main():
     # Count long cycles in every 16-cycle window from the first fdiv edge on
     first = divider.first_edge_count(inputs, outputs, releases[0])
     counts = divider.counts_per_period(inputs, outputs)
-    runs = divider.long_cycles(counts, MODULUS, WINDOW)
-    errors = divider.window_errors(counts, MODULUS, FRACTION, WINDOW)
+    runs = loop.long_cycles(counts, MODULUS, WINDOW)
+    errors = loop.window_errors(counts, MODULUS, FRACTION, WINDOW)
     print(f"counts {[int(count) for count in counts]}", file=sys.stderr)
     print(f"long cycles per window {[int(run) for run in runs]}", file=sys.stderr)
 

@@ -67,27 +67,6 @@ def first_edge_count(input_edges, output_edges, release):
     return int(np.count_nonzero(inside))
 
 
-def long_cycles(counts, modulus, window=16):
-    """Periods of N+1 in every run of `window` consecutive periods, the first run first.
-
-    A run that holds a period of neither N nor N+1 gets -1.
-    """
-    counts = np.asarray(counts)
-    if counts.ndim != 1 or len(counts) < window:
-        raise MeasurementError(f"{len(np.atleast_1d(counts))} periods, a window needs {window}")
-    long = (counts == modulus + 1).astype(int)
-    wrong = ((counts != modulus) & (counts != modulus + 1)).astype(int)
-    kernel = np.ones(window, dtype=int)
-    runs = np.convolve(long, kernel, mode="valid")
-    runs[np.convolve(wrong, kernel, mode="valid") > 0] = -1
-    return runs
-
-
-def window_errors(counts, modulus, fraction, window=16):
-    """Windows of `window` periods whose count of N+1 periods is not the fraction."""
-    return int(np.count_nonzero(long_cycles(counts, modulus, window) != fraction))
-
-
 def carry_delays(time, fdiv_edges, carry, threshold):
     """Time from each fdiv edge to the carry's first change before the next edge, where it changes."""
     fdiv_edges = _edges("fdiv", fdiv_edges)

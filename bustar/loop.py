@@ -17,18 +17,25 @@ def cycle_counts(vco_edges, fdiv_edges):
     return np.diff(below)
 
 
-def window_errors(counts, modulus, fraction, window=16):
-    """Sliding windows of divider periods whose long-period count differs from the fraction."""
+def long_cycles(counts, modulus, window=16):
+    """Periods of N+1 in every run of `window` consecutive periods, the first run first.
+
+    A run that holds a period of neither N nor N+1 gets -1.
+    """
     counts = np.asarray(counts)
-    if len(counts) < window:
-        raise MeasurementError(f"{len(counts)} divider periods, a window needs {window}")
-    long_periods = counts - modulus
-    errors = 0
-    for start in range(len(counts) - window + 1):
-        part = long_periods[start:start + window]
-        if np.any((part != 0) & (part != 1)) or part.sum() != fraction:
-            errors += 1
-    return errors
+    if counts.ndim != 1 or len(counts) < window:
+        raise MeasurementError(f"{len(np.atleast_1d(counts))} periods, a window needs {window}")
+    long = (counts == modulus + 1).astype(int)
+    wrong = ((counts != modulus) & (counts != modulus + 1)).astype(int)
+    kernel = np.ones(window, dtype=int)
+    runs = np.convolve(long, kernel, mode="valid")
+    runs[np.convolve(wrong, kernel, mode="valid") > 0] = -1
+    return runs
+
+
+def window_errors(counts, modulus, fraction, window=16):
+    """Windows of `window` periods whose count of N+1 periods is not the fraction."""
+    return int(np.count_nonzero(long_cycles(counts, modulus, window) != fraction))
 
 
 def phase_errors(ref_edges, fdiv_edges, period):

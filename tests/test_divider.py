@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bustar import divider
+from bustar import divider, loop
 from bustar.waves import MeasurementError, crossings, read_wrdata
 
 INPUT = 0.25e-9
@@ -157,40 +157,40 @@ def carries(fraction, count, preset=8):
 
 def test_every_window_of_the_pattern_holds_the_fraction():
     counts = [9 + bit for bit in carries(10, 24)]
-    runs = divider.long_cycles(counts, 9)
+    runs = loop.long_cycles(counts, 9)
     assert len(runs) == 9 and list(runs) == [10] * 9
-    assert divider.window_errors(counts, 9, 10) == 0
+    assert loop.window_errors(counts, 9, 10) == 0
 
 
 def test_a_carry_lost_after_release_shows_in_the_first_window():
     counts = [9] + [9 + bit for bit in carries(10, 23)]
-    runs = divider.long_cycles(counts, 9)
+    runs = loop.long_cycles(counts, 9)
     assert runs[0] == 9 and list(runs[1:]) == [10] * 8
-    assert divider.window_errors(counts, 9, 10) == 1
+    assert loop.window_errors(counts, 9, 10) == 1
 
 
 def test_extra_long_period_first_or_last():
     for place in (0, 15):
         counts = [9] * 16
         counts[place] = 10
-        assert list(divider.long_cycles(counts, 9)) == [1]
-        assert divider.window_errors(counts, 9, 10) == 1
-        assert divider.window_errors(counts, 9, 1) == 0
+        assert list(loop.long_cycles(counts, 9)) == [1]
+        assert loop.window_errors(counts, 9, 10) == 1
+        assert loop.window_errors(counts, 9, 1) == 0
 
 
 def test_a_period_of_neither_ratio_fails_its_windows():
     counts = [9 + bit for bit in carries(10, 20)]
     counts[17] = 11
-    runs = divider.long_cycles(counts, 9)
+    runs = loop.long_cycles(counts, 9)
     assert list(runs[:2]) == [10, 10] and list(runs[2:]) == [-1, -1, -1]
-    assert divider.window_errors(counts, 9, 10) == 3
+    assert loop.window_errors(counts, 9, 10) == 3
 
 
 def test_too_few_or_garbled_periods_fail():
     with pytest.raises(MeasurementError):
-        divider.long_cycles([9, 10] * 7, 9)
+        loop.long_cycles([9, 10] * 7, 9)
     with pytest.raises(MeasurementError):
-        divider.long_cycles([[9] * 16, [10] * 16], 9)
+        loop.long_cycles([[9] * 16, [10] * 16], 9)
 
 
 def carry_wave(edges, delays, levels):
