@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from bustar.osc import edges, simulate_ring, step_time_constant
+from bustar.osc import bias_drift, edges, settle_bias, simulate_ring, step_time_constant
 from bustar.waves import MeasurementError, cpu_minutes
 
 ROOT = Path.cwd().resolve()
@@ -26,17 +26,22 @@ def main():
     if not Path(netlist).is_file():
         raise MeasurementError("SIGNOFF_NETLIST names no file")
 
+    # Settle the switched-capacitor bias from power-up
+    bias, settle = settle_bias(folder, os.environ["SIGNOFF_HEADER"], netlist, ASSEMBLY, vdd)
+    print(f"bias settled in {settle * 1e9:.0f} ns", file=sys.stderr)
+
     # Step vctrl by 10 mV about mid-rail once the restart has settled
     low = vdd / 2 - STEP_V / 2
     control = f"pwl(0 {low} {STEP_AT} {low} {STEP_AT + 10e-12} {low + STEP_V})"
     print(f"stepping vctrl at band {BAND}", file=sys.stderr)
     wave = simulate_ring(folder, "step", os.environ["SIGNOFF_HEADER"], netlist, ASSEMBLY, vdd, BAND, control,
-                         f"{STOP}")
+                         f"{STOP}", bias, start_vctrl=low)
     rising = edges(wave, "v(out_div)", vdd / 2)
     tau = step_time_constant(rising, STEP_AT, STOP - 5e-9, (STEP_AT - 5e-9, STEP_AT),
                              (STOP - 5e-9, STOP))
     print(f"tau_ns = {tau * 1e9:.2f}")
     print(f"pole_mhz = {1 / (2 * np.pi * tau) / 1e6:.1f}")
+    print(f"bias_drift_mv = {bias_drift(wave) * 1e3:.3f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
 
 

@@ -7,43 +7,47 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
-from bustar.osc import edges, frequency, ring_deck, tie_pp, vctrl_for
-from bustar.waves import MeasurementError, cpu_minutes, read_wrdata, run_with_retry
+from bustar.osc import bias_drift, edges, frequency, settle_bias, simulate_ring, tie_pp, vctrl_for
+from bustar.waves import MeasurementError, cpu_minutes
 
 ROOT = Path.cwd().resolve()
 ASSEMBLY = ROOT / "build/netlist/vco.sp"
 TARGET = 2406.25e6
 RIPPLE = (0.01, 100e6)
+# The ring rail recovers from the release within about 4 ns
+SETTLED = 4e-9
+
+
+DRIFT = []
 
 
 def run(folder, name, vdd, band, vctrl, step, stop, ripple=None):
     """Simulate one band at one control voltage and return its waveform."""
-    deck = folder / f"{name}.sp"
-    waveform = f"{name}.txt"
-
-    def build(attempt):
-        deck.write_text(ring_deck(name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ASSEMBLY,
-                                  vdd, band, vctrl, waveform, attempt, stop, 0.1e-9, ripple=ripple))
-        return deck
-
-    run_with_retry(build, [step, "1p"])
-    return read_wrdata(folder / waveform)
+    wave = simulate_ring(folder, name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ASSEMBLY,
+                         vdd, band, vctrl, stop, BIAS, steps=(step, "1p"), ripple=ripple)
+    DRIFT.append(bias_drift(wave))
+    return wave
 
 
 def main():
+    global BIAS
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if not Path(os.environ["SIGNOFF_NETLIST"]).is_file():
         raise MeasurementError("SIGNOFF_NETLIST names no file")
 
+    # Settle the switched-capacitor bias from power-up
+    BIAS, settle = settle_bias(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ASSEMBLY, vdd)
+    print(f"bias settled in {settle * 1e9:.0f} ns", file=sys.stderr)
+
     # Search the band nearest 2406.25 MHz at mid-rail
     middle = {}
 
     def measure(band):
         if band not in middle:
-            wave = run(folder, f"band{band}", vdd, band, vdd / 2, "2p", "4n")
-            middle[band] = frequency(wave, "v(out_div)", vdd / 2, 1.2e-9)
+            wave = run(folder, f"band{band}", vdd, band, vdd / 2, "2p", "7.5n")
+            middle[band] = frequency(wave, "v(out_div)", vdd / 2, SETTLED)
             print(f"band {band}: {middle[band] / 1e9:.3f} GHz at {vdd / 2:.3f} V", file=sys.stderr)
         return middle[band]
 
@@ -63,8 +67,8 @@ def main():
         if vctrl == vdd / 2:
             curve.append(middle[band])
             continue
-        wave = run(folder, f"curve{vctrl:.3f}", vdd, band, vctrl, "2p", "3n")
-        curve.append(frequency(wave, "v(out_div)", vdd / 2, 1.2e-9))
+        wave = run(folder, f"curve{vctrl:.3f}", vdd, band, vctrl, "2p", "6.5n")
+        curve.append(frequency(wave, "v(out_div)", vdd / 2, SETTLED))
     vctrl = vctrl_for(TARGET, window, curve)
     print(f"band {band}, vctrl {vctrl:.4f} V", file=sys.stderr)
 
@@ -78,6 +82,7 @@ def main():
     print(f"frequency_ghz = {mean / 1e9:.4f}")
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
+    print(f"bias_drift_mv = {max(DRIFT) * 1e3:.3f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
 
 

@@ -37,15 +37,25 @@ def sample_bits(time, value, instants, vdd):
     return [int(level > 0.5 * vdd) for level in levels]
 
 
-def count_error(bits, fraction, repeat=True):
-    """True where 16 cycles do not hold exactly F carries, or with repeat, the next 16 differ."""
-    needed = 2 * MODULUS if repeat else MODULUS
-    if len(bits) < needed:
-        raise MeasurementError(f"{len(bits)} cycles sampled, {needed} needed")
-    first = list(bits[:MODULUS])
-    if sum(first) != fraction:
-        return True
-    return repeat and first != list(bits[MODULUS:2 * MODULUS])
+def sample_words(time, bits, instants, vdd):
+    """Accumulator word at each instant from its bit waveforms, least significant bit first."""
+    if len(bits) == 0:
+        raise MeasurementError("no accumulator bits")
+    columns = [sample_bits(time, wave, instants, vdd) for wave in bits]
+    return [sum(column[index] << bit for bit, column in enumerate(columns)) for index in range(len(columns[0]))]
+
+
+def count_error(bits, fraction, words):
+    """True where 16 cycles do not hold exactly F carries, or the accumulator does not end where it began.
+
+    words holds the accumulator before the first cycle and after the 16th. A register that comes back to
+    its start repeats the same 16 carries from then on, so this stands in for running a second 16 cycles.
+    """
+    if len(bits) < MODULUS:
+        raise MeasurementError(f"{len(bits)} cycles sampled, {MODULUS} needed")
+    if len(words) != 2:
+        raise MeasurementError(f"{len(words)} accumulator words, 2 expected")
+    return sum(bits[:MODULUS]) != fraction or words[0] != words[1]
 
 
 def reset_cycles(bits, ideal):

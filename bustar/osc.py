@@ -7,7 +7,8 @@ import numpy as np
 
 from bustar.waves import MeasurementError, crossings, mean_frequency, read_wrdata, run_with_retry
 
-LEAVES = ["ring_stage", "ring_tap", "ring_select", "ring_bias", "ring_gm", "ring_header"]
+LEAVES = ["ring_stage", "ring_tap", "ring_select", "ring_bias", "ring_gm", "ring_header", "inv",
+          "div_tspc23", "tspc_aoi21", "tspc_nor2"]
 
 
 def edges(wave, node, level, start=0.0):
@@ -73,6 +74,13 @@ def restart_error(times, release, period, count=20):
     return float(after[count - 1] - after[0] - (count - 1) * period)
 
 
+def share_pct(value, nominal):
+    """A figure as a share of its nominal, in per cent."""
+    if not (np.isfinite(value) and np.isfinite(nominal)) or value <= 0 or nominal <= 0:
+        raise MeasurementError(f"share of {value!r} against {nominal!r} needs two positive figures")
+    return float(value / nominal * 100)
+
+
 def vctrl_for(target, vctrl, freq):
     """Control voltage that gives target, by interpolation along one band's tuning curve."""
     vctrl = np.asarray(vctrl, dtype=float)
@@ -84,26 +92,148 @@ def vctrl_for(target, vctrl, freq):
     return float(np.interp(target, freq, vctrl))
 
 
+REF_PERIOD = 4e-9
+# The deck's t = 0 sits 1.5 ns after a falling reference edge, as every settling run ends
+REF_DELAY = 0.5e-9
+# The bias filter settles in about 4 us from power-up at ss; the run goes on long enough to show its end
+BIAS_RUN = 6e-6
+# The switched-capacitor source nodes settle within a few reference cycles, but the p half's
+# filtered supply has no DC current at the operating point and takes about 150 ns at ss
+TUNE_RUN = 200e-9
+# Nodes that hold the switched-capacitor state between decks
+BIAS_NODES = {"v(nbias)": "xvco.nbias", "v(xbias.nraw)": "xvco.xbias.nraw"}
+TUNE_NODES = {"v(xgm.ns)": "xvco.xgm.ns", "v(xgm.ps)": "xvco.xgm.ps", "v(xgm.vddp)": "xvco.xgm.vddp"}
+# The finer time step that a ring deck has needed in this process
+FINER_STEP = []
+
+
+def ref_source(vdd, name="ref"):
+    """The 250 MHz reference as a pulse with 20 ps edges through 100 ohm."""
+    width = REF_PERIOD / 2 - 20e-12
+    return (f"vrefsource {name}source 0 pulse(0 {vdd} {REF_DELAY:.4g} 20p 20p {width:.4g} {REF_PERIOD:.4g})\n"
+            f"rrefsource {name}source {name} 100")
+
+
+def includes(header, netlist, assembly):
+    lines = [f".include {header}", f".include {netlist}"]
+    listed = Path(netlist).read_text()
+    for leaf in LEAVES:
+        if f"/{leaf}.sp" not in listed:
+            lines.append(f".include {Path(assembly).parent / leaf}.sp")
+    return lines
+
+
+def settled(wave, nodes, start, stop):
+    """Mean of each node over a window, keyed by its name inside the oscillator."""
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no samples between {start:g} s and {stop:g} s")
+    values = {}
+    for vector, node in nodes.items():
+        if vector not in wave:
+            raise MeasurementError(f"waveform lacks {vector}")
+        values[node] = float(np.mean(wave[vector][inside]))
+    return values
+
+
+def settling_time(time, value, tolerance, tail=20e-9):
+    """Time after which value stays within tolerance of its mean over the last tail seconds."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 3 or time.shape != value.shape or time[-1] - time[0] <= 2 * tail:
+        raise MeasurementError("settling needs a run longer than twice its tail")
+    final = np.mean(value[time >= time[-1] - tail])
+    outside = np.nonzero(np.abs(value - final) > tolerance)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    if time[outside[-1]] >= time[-1] - 2 * tail:
+        raise MeasurementError("the node had not settled by the end of the run")
+    return float(time[outside[-1] + 1])
+
+
+def settle_bias(folder, header, netlist, assembly, vdd, steps=("20p", "5p")):
+    """Run the ring bias alone from power-up; return its end state and its settling time.
+
+    The bias draws its current through a capacitor switched at the reference, so it has no DC
+    solution of its own; every ring deck starts from the end state of this run.
+    """
+    deck = Path(folder) / "bias.sp"
+    stop = np.ceil(BIAS_RUN / REF_PERIOD) * REF_PERIOD
+    probes = " ".join(BIAS_NODES)
+
+    def build(step):
+        deck.write_text("\n".join([
+            "* ring bias from power-up", *includes(header, netlist, assembly), "",
+            f"vsupply vdd 0 pwl(0 0 1n {vdd})",
+            ref_source(vdd),
+            "xbias vdd 0 ref nbias ring_bias", "",
+            "* The switches stall trap at the reference edges",
+            ".option method=gear",
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 1p {stop:.6g} 0 {step}",
+            f"wrdata bias.txt {probes}", "echo BUSTAR_DONE", ".endc", ".end", ""]))
+        return deck
+
+    run_with_retry(build, list(steps))
+    wave = read_wrdata(Path(folder) / "bias.txt")
+    state = settled(wave, BIAS_NODES, stop - 20e-9, stop)
+    # 0.25 mV on the mirror gate in weak inversion is under 1 % of the header current
+    settle = settling_time(wave["time"], wave["v(nbias)"], 0.25e-3)
+    return state, settle
+
+
+def settle_tuning(folder, name, header, netlist, assembly, vdd, vctrl, bias, steps=("20p", "5p")):
+    """Run bias, transconductor and header gate at one control voltage; return the source nodes."""
+    deck = Path(folder) / f"{name}_tune.sp"
+    waveform = f"{name}_tune.txt"
+    probes = " ".join(TUNE_NODES)
+    start = {node.replace("xvco.", ""): value for node, value in bias.items()}
+
+    def build(step):
+        deck.write_text("\n".join([
+            f"* transconductor settling for {name}", *includes(header, netlist, assembly), "",
+            f"vsupply vdd 0 {vdd}",
+            ref_source(vdd),
+            f"vctrlsource ctrlsource 0 {vctrl}",
+            "rctrl ctrlsource vctrl 10k",
+            "xbias vdd 0 ref nbias ring_bias",
+            "xgm vdd 0 ref vctrl nbias ptune ring_gm",
+            "* The header gate loads ptune, its rail held near the running voltage",
+            f"vrail vr 0 {0.55 * vdd:.4g}",
+            "vrunb runb 0 0",
+            "xheader vdd 0 ptune vr runb ring_header", "",
+            ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()),
+            ".option method=trap rshunt=1e9",
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran {step} {TUNE_RUN:.6g} 0 {step}",
+            f"wrdata {waveform} {probes}", "echo BUSTAR_DONE", ".endc", ".end", ""]))
+        return deck
+
+    run_with_retry(build, list(steps))
+    wave = read_wrdata(Path(folder) / waveform)
+    return settled(wave, TUNE_NODES, TUNE_RUN - 0.2e-9, TUNE_RUN)
+
+
 def ring_deck(title, header, netlist, assembly, vdd, band, vctrl, waveform, step, stop, release,
-              ripple=None):
+              ripple=None, initial=None):
     """Deck for the ring at one band and control voltage, released from its stopped state.
 
-    ripple is an optional supply ripple given as (amplitude, frequency).
+    ripple is an optional supply ripple given as (amplitude, frequency), and initial the settled
+    state of the bias and transconductor nodes, by their names inside the oscillator.
     """
     supply = f"{vdd}" if ripple is None else f"sin({vdd} {ripple[0]} {ripple[1]})"
     bits = "\n".join(f"vband{bit} bandb{bit} 0 {vdd * (1 - ((band >> bit) & 1))}\n"
                      f"Nband{bit}p band{bit} bandb{bit} vddlogic vddlogic pmos_lvt l=20n nfin=2\n"
                      f"Nband{bit}n band{bit} bandb{bit} 0 0 nmos_lvt l=20n nfin=2" for bit in range(4))
-    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
-    listed = Path(netlist).read_text()
-    for leaf in LEAVES:
-        if f"/{leaf}.sp" not in listed:
-            lines.append(f".include {Path(assembly).parent / leaf}.sp")
-    lines += [f".include {assembly}", "",
+    if not initial:
+        raise MeasurementError(f"{title}: no settled bias state for the deck")
+    lines = [f"* {title}", *includes(header, netlist, assembly), f".include {assembly}", "",
              "* Supplies",
              f"vsupply vdd 0 {supply}",
              f"vload vddload 0 {supply}",
              f"vlogic vddlogic 0 {vdd}", "",
+             "* Reference, as from the reference clock tree",
+             ref_source(vdd), "",
              "* Band bits through kit inverters",
              bits, "",
              "* Control voltage through a resistor, as from the filter",
@@ -113,23 +243,33 @@ def ring_deck(title, header, netlist, assembly, vdd, band, vctrl, waveform, step
              f"vrunsource runb 0 pwl(0 {vdd} {release} {vdd} {release + 20e-12} 0)",
              "Nrunp run runb vddlogic vddlogic pmos_lvt l=20n nfin=4",
              "Nrunn run runb 0 0 nmos_lvt l=20n nfin=4", "",
-             "xvco vdd 0 vctrl band0 band1 band2 band3 run out_div out_buf vco", "",
-             "* Divider and buffer inputs",
-             "Ndivp divin out_div vddload vddload pmos_lvt l=20n nfin=4",
-             "Ndivn divin out_div 0 0 nmos_lvt l=20n nfin=4",
+             "xvco vdd 0 ref vctrl band0 band1 band2 band3 run out_div out_buf vco", "",
+             "* The divider's first 2/3 cell, running, and the buffer's input",
+             "xdivload vddload 0 out_div 0 0 0 vddload div_clock div_mod div_tspc23",
              "Nbufp bufin out_buf vddload vddload pmos_lvt l=20n nfin=4",
              "Nbufn bufin out_buf 0 0 nmos_lvt l=20n nfin=4", "",
-             ".option method=trap",
+             "* The switched-capacitor nodes start from their settled state. A 1 Gohm shunt",
+             "* lets gmin stepping find the operating point, which keeps the .ic values.",
+             ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()),
+             ".option method=trap rshunt=1e9",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
              f"tran {step} {stop}",
-             f"wrdata {waveform} v(out_div) v(xvco.vr) i(vsupply)",
+             f"wrdata {waveform} v(out_div) v(xvco.vr) i(vsupply) v(xvco.nbias)",
              "echo BUSTAR_DONE",
              ".endc",
              ".end",
              ""]
     return "\n".join(lines)
+
+
+def bias_drift(wave):
+    """Largest move of the bias node from its starting value over one run."""
+    if "v(xvco.nbias)" not in wave:
+        raise MeasurementError("waveform lacks the bias node")
+    node = np.asarray(wave["v(xvco.nbias)"], dtype=float)
+    return float(np.max(np.abs(node - node[0])))
 
 
 def step_time_constant(times, step, settle, before, after):
@@ -159,16 +299,29 @@ def step_time_constant(times, step, settle, before, after):
     return float(max(instant, step) - step)
 
 
-def simulate_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, release=0.1e-9,
-                  steps=("2p", "1p")):
-    """Run one ring deck and return its waveform, running a stalled step once more at the finer step."""
+def simulate_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, bias, release=0.1e-9,
+                  steps=("2p", "1p"), ripple=None, start_vctrl=None):
+    """Run one ring deck from the settled bias and return its waveform.
+
+    A stalled step runs once more at the finer step. start_vctrl is the control voltage at time zero
+    where vctrl is a source description rather than a number.
+    """
     deck = Path(folder) / f"{name}.sp"
     waveform = f"{name}.txt"
+    initial = dict(bias)
+    initial.update(settle_tuning(folder, name, header, netlist, assembly, vdd,
+                                 vctrl if start_vctrl is None else start_vctrl, bias))
 
     def build(step):
         deck.write_text(ring_deck(name, header, netlist, assembly, vdd, band, vctrl, waveform, step, stop,
-                                  release))
+                                  release, ripple=ripple, initial=initial))
         return deck
 
-    run_with_retry(build, list(steps))
+    # Once a deck has needed the finer step, start every later deck there
+    steps = list(steps)
+    if FINER_STEP and FINER_STEP[-1] in steps:
+        steps = steps[steps.index(FINER_STEP[-1]):]
+    run_with_retry(build, steps)
+    if f"tran {steps[-1]} " in deck.read_text() and len(steps) > 1:
+        FINER_STEP.append(steps[-1])
     return read_wrdata(Path(folder) / waveform)

@@ -1,5 +1,8 @@
 """Charge pump, ladder and buffer figures."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from bustar.waves import MeasurementError, crossings
@@ -66,21 +69,54 @@ def worst_leak(currents):
     return abs(worst_abs(currents))
 
 
-def ladder_tap(data, target):
-    """Tap error at no load and forcing resistance from a two-point current step."""
-    if "v(tapout)" not in data or len(data["v(tapout)"]) < 2:
-        raise MeasurementError("ladder sweep needs two points of v(tapout)")
-    current = data["i-sweep"] if "i-sweep" in data else None
-    if current is None:
+def forcing_resistance(data, name):
+    """Source resistance of a forced node from a rising test current step."""
+    if name not in data or len(data[name]) < 2:
+        raise MeasurementError(f"ladder sweep needs two points of {name}")
+    if "i-sweep" not in data:
         raise MeasurementError("ladder sweep has no current scale")
-    voltage = data["v(tapout)"]
+    current, voltage = data["i-sweep"], data[name]
     step = current[-1] - current[0]
     if step <= 0:
         raise MeasurementError("ladder test current does not rise")
     resistance = (voltage[-1] - voltage[0]) / step
     if resistance <= 0:
         raise MeasurementError(f"ladder resistance not positive: {resistance}")
-    return voltage[0] - target, resistance
+    return float(resistance)
+
+
+def trim_cycles(path):
+    """Settle and count cycles of the gain trim, read from its RTL parameters."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    text = path.read_text()
+    cycles = []
+    for name in ("SETTLE_CYCLES", "WINDOW_CYCLES"):
+        found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
+        if not found:
+            raise MeasurementError(f"{path}: no {name} parameter")
+        cycles.append(int(found.group(1)))
+    if min(cycles) <= 0:
+        raise MeasurementError(f"{path}: trim cycles must be positive: {cycles}")
+    return tuple(cycles)
+
+
+def window_error(time, value, start, stop, target):
+    """Time-weighted mean of value over [start, stop], less target."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasurementError("trace needs matching time and value columns")
+    if not stop > start:
+        raise MeasurementError(f"empty window {start:g} to {stop:g} s")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasurementError(f"trace from {time[0]:g} to {time[-1]:g} s misses the window {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"too few points between {start:g} and {stop:g} s")
+    edges = np.concatenate(([start], time[inside], [min(stop, time[-1])]))
+    levels = np.interp(edges, time, value)
+    return float(np.trapezoid(levels, edges) / (edges[-1] - edges[0]) - target)
 
 
 def swing_pct(time, value, vdd, start):

@@ -22,8 +22,8 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - serious
      - The target count is 128 for every N and F, counted with the modulator running.
      - Logic bench cases cold_1609, cold_2406 and cold_3203 search against the behavioural
-       loop with the target of 128. Row band_search over every grid target needs the fitted
-       model and is not built yet.
+       loop with the target of 128. Row band_search (bench model) runs the RTL's own search in
+       Icarus over the 103 grid targets against the corner's fitted curves.
    * - R2
      - A four-step binary search keeps the band on one fixed side of the target
        (2859.375 MHz needed -9.1 % of tuning on the upper band) and never counts band 0.
@@ -32,15 +32,16 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
        checked at the outer taps. An end band that fails sets calibration failed.
      - Logic bench cases beyond_band_0 (band 0 counted fifth) and beyond_band_15, both
        ending in calibration failed, and the loop bench's band choice by the same search.
-       Row band_search needs the fitted model and is not built yet.
+       Row band_search (bench model) over every grid target.
    * - R3
      - With C1/C2 of 30 and the third pole at 4.5 times the bandwidth, the phase margin was
        50.6 degrees at ss with a perfect trim.
      - serious
      - C1/C2 about 80, zero at 0.08 and third pole at 6 times the bandwidth, target 1.45 MHz,
        trim error within 15 %.
-     - The filter values are in the lf cell. Rows phase_margin, bw_low and bw_high need the
-       model and are not built yet.
+     - The filter values are in the lf cell. Rows phase_margin, bw_low and bw_high (bench
+       model, from the fitted blocks and the calibrated codes), and a budget test that sweeps
+       rscale and cscale from 0.8 to 1.2 against codes 0 and 15 (tests/test_budget.py).
    * - R4
      - Trim taps at 0.40 and 0.60 vdd over 512 cycles differ by 26 to 28 counts, so one count
        is 7.6 % and the bandwidth stack reached 27 to 31 %.
@@ -48,14 +49,15 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - Taps at 0.35 and 0.65 vdd, 2048 cycles per tap, pump code as 16 + code.
      - The ladder taps are checked in the pump bench (ladder_err_mv). Logic bench cases
        trim_code_0 and trim_code_15 trim at both ends of the code range. Rows bw_low and bw_high
-       need the fitted model and are not built yet.
+       (bench model).
    * - R5
      - A pump current from a threshold or constant-gm reference moves 1.5 to 1.7 times
        between ss and ff, which spans the whole bandwidth window.
      - serious
      - The pump's unit current is a fixed fraction of vdd across a resistor of the filter's
        kind, so Icp x R1 follows only the supply.
-     - Pump bench (icp8_ua at every corner). Rows bw_low and bw_high need the model.
+     - Pump bench (icp8_ua, icp_code0_ua and icp_code15_ua at every corner). Rows bw_low and
+       bw_high (bench model).
    * - R6
      - A starved ring with a supply-independent current swinging rail to rail has
        (df/f)/(dV/V) near 1, 45 ps peak-to-peak for 10 mV at 100 MHz.
@@ -79,7 +81,8 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
        on the falling reference edge after the restart.
      - Row loop_correction (bench loop, started at standby exit with this sequence), and
        logic bench cases standby_slow and standby_fast, which exit with both signs of error.
-       Rows lock_correction and relock are not built yet.
+       Rows lock_correction (bench lock, ten cycles from both signs of a 100 ps error) and
+       relock (bench model, both signs of the exit error at 1.6, 2.4 and 3.2 GHz).
    * - R9
      - Ideal band capacitors and an R-referenced bias move the ring by up to 1.44 between
        corners, needing a 3.5 to 1 bank where 2.8 to 1 was possible.
@@ -87,15 +90,17 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - Kvco/f about 0.55 per volt, bank sized at the ss window, tt coverage 1.3 to 4.0 GHz,
        bias that tracks the band capacitors.
      - Rows range_low, range_high and band_overlap (bench osc) at every corner, with wires 1
-       and 2. The slow-cold and fast-hot crossings are not run yet.
+       and 2, and own row ring_spread. The bias now tracks the band capacitors (finding Q3).
+       band_overlap still misses at ss (finding Q2). The slow-cold and fast-hot crossings are
+       not run yet.
    * - R10
      - The settling run was not budgeted, and the whole CI came to about 740 CPU minutes.
      - serious
      - Settling run from the model's locked vctrl, at most 0.5 us, longest runs first, CI at
        60 minutes.
-     - The loop bench prints its CPU time (cpu_min). Its 40-cycle transistor run took over
-       50 CPU minutes without finishing, against 25 in the budget, so the case still holds for
-       that run. The settling run is not built yet.
+     - Every bench prints its CPU time (cpu_min). The loop bench's 40-cycle run takes about 25
+       CPU minutes (finding Q1). The lock bench's settling run takes about 10 CPU minutes and
+       each ten-cycle run about 5 at tt, within the plan's 20 and 8.
    * - R11
      - An accumulator reset to 0 starts at the edge of the quantisation pattern, 182 ps late at
        F = 10.
@@ -109,7 +114,7 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - Ring, divider and modulator are released on the same reference edge, the ring from
        its stopped state.
      - Bench loop releases all three on one edge, and the control logic does the same
-       (logic bench standby cases). Row relock is not built yet.
+       (logic bench standby cases). Row relock (bench model) at 1.6, 2.4 and 3.2 GHz.
    * - R13
      - A write of N on an fdiv edge can divide once by a mixed word.
      - minor
@@ -121,7 +126,8 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - A starved ring at 1 mW gives about 10 ps of jitter at ss, and R3 adds about 3 ps.
      - minor
      - The ring gets about 3 mW and the budget counts both filter resistors.
-     - Row jitter needs the model and its budget, not built yet.
+     - Row jitter (bench model at ss): ring stages from charge kicks, the bias chain, pump and
+       both resistors from .noise, labelled an estimate.
 
 Second review
 -------------
@@ -144,9 +150,9 @@ A second reading of the plan found four more cases. Each is entered here with it
      - The rail is held at its running voltage in standby by a 252-fin diode load that runb
        switches in.
      - Own row restart_error (bench osc, the 20th edge after a release from the standby
-       operating point, within 20 ps). It holds at tt (+11.9 ps) and misses at ss (-177.6 ps)
-       and ff (+89.3 ps), because the diode matches the running rail at tt only. Feeding the
-       restart error to the relock model is not built yet.
+       operating point, within 20 ps). With the tracking bias and a 440-fin diode it gives
+       +32, -36 and +34 ps at tt, ss and ff (band 9, mid-rail, development runs), so it stands
+       on the pending list. The relock model does not hold the restart drift yet.
    * - S2
      - If fdiv stops, up sticks high, the AND in lockwin rises once, and an edge-capture
        flip-flop reports no wide pulse, so lock is declared with no feedback clock.
@@ -163,9 +169,10 @@ A second reading of the plan found four more cases. Each is entered here with it
      - Bench ring_step steps vctrl by 10 mV at band 8 about mid-rail and times 63 % of the
        frequency change (schematic, wires 1). It took 7.0 ns at tt, a pole near 23 MHz that
        costs about 3.7 degrees at 1.45 MHz, 15.2 ns at ss (10.5 MHz) and 3.7 ns at ff
-       (43.6 MHz), so the case holds. Own row tuning_pole keeps the pole above ten times the
-       bandwidth and misses at ss, which stands on the pending list. Putting the pole into the
-       model and the budget is not built yet.
+       (43.6 MHz), so the case held. With the tracking bias the pole is 55.5 MHz at tt (CI of
+       this revision has the corners), own row tuning_pole keeps it above ten times the
+       bandwidth, and the model's fit measures it the same way and puts it into vco_model and
+       the phase-margin budget.
    * - S4
      - A new INT in auto mode keeps the old band and may never lock while STATUS shows
        calibration done, and INT and FRAC take effect separately.
@@ -199,23 +206,30 @@ that design, and is entered here with its fix and the run that covers it.
        static controls through resistors, no powered standby, KLU and a 2.5 ps step.
      - Bench loop prints cpu_min: 20.9 at wires 1 and 19.6 at wires 2 (schematic, tt, in the
        CI run), within the plan's 25. Rows loop_count, loop_correction and power, met in CI.
-       The ten-cycle runs are not built yet. The CI run took 56 minutes and 280 CPU minutes
-       on 8 cores, within the plan's 60 minutes, but would not fit CI's 120 minutes on 2.
+       The ten-cycle runs of bench lock take about 5 CPU minutes each at tt, within the plan's
+       8. The modulator benches were made three times cheaper (134 to 46 CPU minutes) with
+       every fraction, seed and cycle kept. The README gives the wall and CPU time of the
+       last CI run.
    * - Q2
      - Kvco/f falls to 0.28 per volt at ss against 0.55 at tt, so the highest pump code gives
        0.88 MHz at ss, below the 1.125 MHz floor.
      - serious
-     - Not fixed yet.
-     - Bench osc prints kvco_per_v at every corner. Its own row and rows bw_low, bw_high and
-       phase_margin (fitted model) are not built yet.
+     - Not fixed. Five attempts are recorded in doc/failures.md: switched-capacitor
+       degeneration of 290 to 420 fF, three headers, and followers widened from 16 to 96
+       fins. Kvco/f stays at 0.27 per volt at ss against 0.58 at tt.
+     - Own row kvco_spread (bench osc, kvco_ratio_pct) and rows bw_low, bw_high and
+       phase_margin (bench model), which stand on the pending list at ss.
    * - Q3
      - At a fixed band and vctrl the ring runs at 0.77 of tt at ss and 1.6 times tt at ff,
        because the bias does not track the band capacitors.
      - serious
-     - Not fixed yet: a bias drawn by a capacitor of the band bank's kind switched at the
-       reference, which needs a reference input on the oscillator.
-     - Rows range_low, range_high and band_overlap (bench osc), which miss at ss and ff and
-       stand on the pending list.
+     - The ring bias is a 195 fF capacitor of the band bank's kind switched at the reference
+       into a weak-inversion diode, and the transconductor's followers are degenerated by
+       switched capacitors. The oscillator has a ref input. Every ring deck starts from the
+       bias's settled state.
+     - Own row ring_spread (bench osc): band 8 at mid-rail runs at 81 % of tt at ss and 116 % at
+       ff. Rows range_low and range_high are met at every corner. band_overlap misses at ss
+       (finding Q2).
    * - Q4
      - The loop bench powered the core up from 0 V about 14 ns before releasing the pump, while
        its amplifiers and the ring bias were still settling.
@@ -240,17 +254,24 @@ that design, and is entered here with its fix and the run that covers it.
        drift after release, and the ladder error is measured at no load.
      - minor
      - The loop bench measures the ring's drift in its open run and prints
-       correction_less_drift_ps beside correction_ps. The osc bench's load and the ladder's
-       loaded error are not changed yet.
-     - Bench loop (ring_drift_ps 11.9 at tt).
+       correction_less_drift_ps beside correction_ps. The osc bench loads out_div with the
+       divider's first 2/3 cell, running. The pump bench forces the filter's input through the
+       ladder with the lf cell behind it.
+     - Bench loop (ring_drift_ps), bench osc, and row ladder_error (bench pump), met at every
+       corner.
    * - Q7
      - Supply jitter is 28.4 ps at ff against 15 ps.
      - serious
-     - Not found yet.
+     - Cause found by quieting each part's supply in turn at ff: the transconductor's p half,
+       whose resistor ran from vdd. That half now runs from vdd through 1 kohm and 20 pF,
+       which brings ff from 28.4 to 19.0 ps, still over the limit.
      - Row supply_jitter, which stands on the pending list at ff.
    * - Q8
      - pump_mismatch is 5.17 % at ss, where the up path stacks source, cascode, steering and
        hold gates in about 150 mV, and hold leakage is 4.37 nA at ss.
      - minor
-     - Not fixed yet: steer to the dummy in hold instead of a series hold gate.
-     - Rows pump_mismatch and pump_hold_leak, on the pending list at ss.
+     - In hold both currents steer to the dummy through NOR-gated switches, with no series
+       hold gate. The replica amplifier's halves each drive an output device into the sink's
+       diode, the code bits switch the units' gates, and the released ladder rests at vss.
+     - Rows pump_mismatch (0.12 % at ss), pump_hold_leak (0.78 nA at ss) and ladder_error,
+       met at tt, ss and ff with wires 1 and 2 in development runs of bench pump.

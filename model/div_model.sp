@@ -1,5 +1,5 @@
 * Behavioural dual-modulus divider
-.subckt div_model vdd vss in n0 n1 n2 n3 mod rst out
+.subckt div_model vdd vss in n0 n1 n2 n3 mod rst out delay=40p
 Cin in vss 0.3f
 
 * Sense inputs at mid-rail
@@ -8,7 +8,7 @@ Asense [rst mod n3 n2 n1 n0 in] [drst dmod dn3 dn2 dn1 dn0 din] sense
 
 * Count in Verilog
 Acore [drst dmod dn3 dn2 dn1 dn0 din] [dout] core
-.model core d_cosim simulation="@MODELDIR@/div_model.so" delay=40p
+.model core d_cosim simulation="@MODELDIR@/div_model.so" delay={delay}
 
 * Drive the output with real edges
 Adrive [dout] [out] drive

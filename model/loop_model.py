@@ -47,7 +47,7 @@ Rhold holdsource hold 1k
 Xpfd vdd 0 ref fdiv en up upb dn dnb pfd_model
 Xcp vdd 0 up upb dn dnb code0 code1 code2 code3 hold pump cp_model
 Xlf 0 pump vctrl lf_model
-Xvco vdd 0 vctrl band0 band1 band2 band3 run ring tap vco_model
+Xvco vdd 0 ref vctrl band0 band1 band2 band3 run ring tap vco_model
 Xdiv vdd 0 ring n0 n1 n2 n3 carry rst fdiv div_model
 Xsdm vdd 0 fdiv f0 f1 f2 f3 rst carry sdm_model
 Ctap tap 0 2f

@@ -1,5 +1,5 @@
 * Behavioural tri-state detector
-.subckt pfd_model vdd vss ref fb en up upb dn dnb
+.subckt pfd_model vdd vss ref fb en up upb dn dnb reset_delay=60p
 Cref ref vss 0.3f
 Cfb fb vss 0.3f
 
@@ -14,9 +14,9 @@ Aup one dref null reset dup dupb flop
 Adn one dfb null reset ddn ddnb flop
 .model flop d_dff clk_delay=20p set_delay=20p reset_delay=20p rise_delay=1p fall_delay=1p
 
-* The AND carries 40 ps of the 60 ps reset delay against the dead zone
+* The AND carries all of the reset path against the dead zone but the flip-flop's 20 ps
 Aboth [dup ddn] both both_high
-.model both_high d_and rise_delay=40p fall_delay=1p
+.model both_high d_and rise_delay={reset_delay-20p} fall_delay=1p
 Aoff den denb off
 .model off d_inverter rise_delay=1p fall_delay=1p
 Areset [both denb] reset any

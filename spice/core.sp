@@ -13,7 +13,7 @@ xladder vdd vss force0 force1 vcp ladder
 xlf vss vcp vctrl lf
 
 * oscillator and output buffer
-xvco vdd vss vctrl band0 band1 band2 band3 run ring_div ring_buf vco
+xvco vdd vss ref vctrl band0 band1 band2 band3 run ring_div ring_buf vco
 xbuf vdd vss ring_buf clk_out buf
 
 * divider and modulator

@@ -1,8 +1,8 @@
 * Ring oscillator with bias
 
-.subckt vco vdd vss vctrl band0 band1 band2 band3 run out_div out_buf
-xbias vdd vss nbias ring_bias
-xgm vdd vss vctrl nbias ptune ring_gm
+.subckt vco vdd vss ref vctrl band0 band1 band2 band3 run out_div out_buf
+xbias vdd vss ref nbias ring_bias
+xgm vdd vss ref vctrl nbias ptune ring_gm
 xheader vdd vss ptune vr runb ring_header
 xselect vdd vss band0 band1 band2 band3 run sel0 sel1 sel2 sel3 runb ring_select
 

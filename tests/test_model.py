@@ -158,3 +158,129 @@ def test_worst_window_is_found_in_both_orders(order):
     worst = measure.worst_ppm(ref, fdiv, 400e-9)
     assert worst == pytest.approx(order * 60, rel=0.01)
     assert measure.worst_ppm(ref, fdiv, 80e-9) == pytest.approx(0, abs=1e-6)
+
+
+# Fitted ring, pump, detector and divider
+FREE_DECK = """{title}
+.param vdd=0.7 rscale=1 cscale=1 wires=1
+.include {models}
+.option method=trap
+Vdd vdd 0 {{vdd}}
+Vhigh high 0 {{vdd}}
+{body}
+.control
+tran 1p {stop} 0 {step}
+set wr_singlescale
+set wr_vecnames
+wrdata free.txt {vectors}
+echo BUSTAR_DONE
+.endc
+.end
+"""
+TABLE = "v0=0.15 v1=0.35 v2=0.55 f5_0=1.6e9 f5_1=2.0e9 f5_2=2.3e9 f6_0=2.5e9 f6_1=3.0e9 f6_2=3.4e9"
+
+
+def run_free(models, name, body, stop, vectors, step="1p"):
+    folder = RUNS / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "free.sp"
+    deck.write_text(FREE_DECK.format(title=name, models=models, body=body, stop=stop, vectors=vectors, step=step))
+    print(f"test_model: running {name}", flush=True)
+    run_ngspice(deck, timeout=120)
+    return read_wrdata(folder / "free.txt")
+
+
+def ring_body(band, control, card):
+    levels = " ".join("high" if band >> bit & 1 else "0" for bit in range(4))
+    return (f"Vctrl vctrl 0 {control}\n"
+            f"Vrun run 0 pwl(0 0 1n 0 1.02n {{vdd}})\n"
+            f"Nring vdd 0 0 vctrl {levels} run out tap ringcard\n"
+            f".model ringcard vco_model {card}\n")
+
+
+def ring_frequency(waves, start):
+    edges = crossings(waves["time"], waves["v(out)"], 0.35, "rise")
+    edges = edges[edges > start]
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+# Band 5 at 0.25 V lies on the parabola through its table, at 0.65 V on its end slope
+@pytest.mark.parametrize("band, vctrl, expected", [(5, 0.25, 1.8125e9), (5, 0.65, 2.425e9), (6, 0.35, 3.0e9)])
+def test_ring_follows_its_table(models, band, vctrl, expected):
+    from bustar.fit import curve
+    values = {5: [1.6e9, 2.0e9, 2.3e9], 6: [2.5e9, 3.0e9, 3.4e9]}[band]
+    assert curve([0.15, 0.35, 0.55], values, vctrl)[0] == pytest.approx(expected)
+    waves = run_free(models, f"ring_b{band}_{vctrl}", ring_body(band, vctrl, TABLE), "12n", "v(out)")
+    measured = ring_frequency(waves, 3e-9)
+    print(f"test_model: band {band} at {vctrl} V: {measured / 1e9:.4f} GHz against {expected / 1e9:.4f} GHz")
+    assert measured == pytest.approx(expected, rel=2e-3)
+
+
+def test_ring_without_a_table_keeps_its_geometric_curve(models):
+    waves = run_free(models, "ring_geometric", ring_body(8, 0.35, "kvco=0.55"), "12n", "v(out)")
+    expected = 1.45e9 * (3.6 / 1.45) ** (8 / 15)
+    assert ring_frequency(waves, 3e-9) == pytest.approx(expected, rel=2e-3)
+
+
+def test_ring_pole_lags_the_control(models):
+    from bustar.osc import step_time_constant
+    control = "pwl(0 0.3 10n 0.3 10.01n 0.4)"
+    waves = run_free(models, "ring_pole", ring_body(5, control, TABLE + " pole=20e6"), "60n", "v(out)")
+    edges = crossings(waves["time"], waves["v(out)"], 0.35, "rise")
+    tau = step_time_constant(edges, 10e-9, 55e-9, (5e-9, 10e-9), (55e-9, 60e-9))
+    print(f"test_model: ring lag {tau * 1e9:.2f} ns against 7.96 ns")
+    assert tau == pytest.approx(1 / (2 * np.pi * 20e6), rel=0.1)
+
+
+def test_trapezoidal_step_is_prewarped(models):
+    card = TABLE + " step_edge=35p"
+    plain = run_free(models, "ring_warped", ring_body(6, 0.35, card), "30n", "v(out)", step="35p")
+    prewarped = run_free(models, "ring_prewarped", ring_body(6, 0.35, card + " trap_step=35p"), "30n", "v(out)",
+                         step="35p")
+    slow, right = ring_frequency(plain, 3e-9), ring_frequency(prewarped, 3e-9)
+    print(f"test_model: 3 GHz at a 35 ps step: {slow / 1e9:.4f} GHz plain, {right / 1e9:.4f} GHz pre-warped")
+    assert slow < 0.98 * 3e9
+    assert right == pytest.approx(3e9, rel=3e-3)
+
+
+def test_pump_takes_its_fitted_units_and_leakage(models):
+    # Pins up upb dn dnb code0 code1 code2 code3 hold, each through its own resistor
+    settings = {"up": "100110000", "dn": "011001000", "held": "100110001"}
+    lines = [".model pumpcard cp_model iunit=1e-7 iunit_up=1.2e-7 iunit_dn=0.9e-7 leak=-2e-9"]
+    for name, levels in settings.items():
+        pins = [f"{name}{index}" for index in range(9)]
+        lines += [f"R{pin} {pin} {'high' if level == '1' else '0'} 1k" for pin, level in zip(pins, levels)]
+        lines += [f"N{name} vdd 0 {' '.join(pins)} {name}out pumpcard", f"V{name} {name}out 0 0.35"]
+    waves = run_free(models, "pump_units", "\n".join(lines), "1n", "i(vup) i(vdn) i(vheld)")
+
+    # Code 1 sourcing, code 2 sinking, then held; the holding source's current is positive when the pump sources
+    assert waves["i(vup)"][-1] == pytest.approx(1.2e-7 * 17 - 2e-9, rel=1e-3)
+    assert waves["i(vdn)"][-1] == pytest.approx(-0.9e-7 * 18 - 2e-9, rel=1e-3)
+    assert waves["i(vheld)"][-1] == pytest.approx(-2e-9, rel=1e-2)
+
+
+@pytest.mark.parametrize("reset", [60e-12, 110e-12])
+def test_detector_reset_follows_its_parameter(models, reset):
+    from bustar.detector import least_width, pulses
+    body = (f"Xpfd vdd 0 clock clock high up upb dn dnb pfd_model reset_delay={reset:g}\n")
+    waves = run_free(models, f"pfd_reset_{reset:g}", body + CLOCK, "10n", "v(up) v(dn)")
+    width = least_width(pulses(waves["time"], waves["v(up)"], 0.35, 2e-9), pulses(waves["time"], waves["v(dn)"], 0.35, 2e-9))
+    print(f"test_model: reset {reset * 1e12:.0f} ps gives pulses of {width * 1e12:.1f} ps")
+    assert width == pytest.approx(reset, abs=5e-12)
+
+
+CLOCK = "Vclock clocksource 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)\nRclock clocksource clock 100\n"
+
+
+@pytest.mark.parametrize("delay", [40e-12, 90e-12])
+def test_divider_delay_follows_its_parameter(models, delay):
+    from bustar.fit import DIVIDER_BRIDGES, divider_edge_delay
+    body = (f"Vclock clocksource 0 pulse(0 {{vdd}} 1n 20p 20p 180p 400p)\nRclock clocksource clock 100\n"
+            f"Vrst rstsource 0 pwl(0 {{vdd}} 2n {{vdd}} 2.02n 0)\nRrst rstsource rst 1k\n"
+            f"Xdiv vdd 0 clock high 0 0 high 0 rst out div_model delay={delay:g}\n")
+    waves = run_free(models, f"div_delay_{delay:g}", body, "20n", "v(clock) v(out)")
+    inputs = crossings(waves["time"], waves["v(clock)"], 0.35, "rise")
+    outputs = crossings(waves["time"], waves["v(out)"], 0.35, "rise")
+    measured = divider_edge_delay(inputs, outputs)
+    print(f"test_model: core delay {delay * 1e12:.0f} ps gives {measured * 1e12:.1f} ps")
+    assert measured == pytest.approx(delay + DIVIDER_BRIDGES, abs=3e-12)

@@ -36,30 +36,41 @@ def test_fraction_out_of_range_fails():
 
 def test_count_error():
     print("checking count errors")
-    good = modulator.ideal_carries(5, 32)
-    assert not modulator.count_error(good, 5)
-    assert modulator.count_error(good, 10)
+    good = modulator.ideal_carries(5, 16)
+    assert not modulator.count_error(good, 5, [8, 8])
+    assert modulator.count_error(good, 6, [8, 8])
+    assert modulator.count_error(modulator.ideal_carries(6, 16), 5, [8, 8])
     extra = list(good)
     extra[0] = 1 - extra[0]
-    extra[16] = 1 - extra[16]
-    assert modulator.count_error(extra, 5)
-    drifting = good[:16] + good[17:32] + [good[0]]
-    assert sum(drifting[16:]) == 5 and modulator.count_error(drifting, 5)
+    assert modulator.count_error(extra, 5, [8, 8])
     with pytest.raises(MeasurementError):
-        modulator.count_error(good[:31], 5)
+        modulator.count_error(good[:15], 5, [8, 8])
 
 
-def test_count_error_without_repeat():
-    print("checking single counts")
+def test_count_error_needs_the_accumulator_back_at_its_start():
+    print("checking that the accumulator must come back")
     good = modulator.ideal_carries(5, 16)
-    assert not modulator.count_error(good, 5, repeat=False)
-    assert modulator.count_error(good, 6, repeat=False)
-    assert modulator.count_error(modulator.ideal_carries(6, 16), 5, repeat=False)
-    drifting = modulator.ideal_carries(5, 32)
-    drifting = drifting[:16] + drifting[17:32] + [drifting[0]]
-    assert not modulator.count_error(drifting, 5, repeat=False)
+    assert not modulator.count_error(good, 5, [3, 3])
+    assert modulator.count_error(good, 5, [8, 9])
+    assert modulator.count_error(good, 5, [9, 8])
     with pytest.raises(MeasurementError):
-        modulator.count_error(good[:15], 5, repeat=False)
+        modulator.count_error(good, 5, [8])
+    with pytest.raises(MeasurementError):
+        modulator.count_error(good, 5, [])
+
+
+def test_sampled_words_put_bit_0_lowest():
+    print("checking accumulator words")
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    low, high = np.zeros(4), np.full(4, VDD)
+    assert modulator.sample_words(time, [high, low, low, low], [0.5, 2.5], VDD) == [1, 1]
+    assert modulator.sample_words(time, [low, low, low, high], [0.5], VDD) == [8]
+    rising = np.array([0.0, 0.0, VDD, VDD])
+    assert modulator.sample_words(time, [rising, high, low, rising], [0.5, 2.5], VDD) == [2, 11]
+    with pytest.raises(MeasurementError):
+        modulator.sample_words(time, [np.full(4, 0.5 * VDD), low, low, low], [0.5], VDD)
+    with pytest.raises(MeasurementError):
+        modulator.sample_words(time, [], [0.5], VDD)
 
 
 def test_reset_cycles():
@@ -130,31 +141,49 @@ def test_sampling_rejects_a_level_between_rails():
         modulator.sample_bits(time, np.array([0.0, 0.7, 0.7]), [2.5], VDD)
 
 
-def ideal_run(bench, path, late=False, stuck=None, mode="nominal"):
+def ideal_run(bench, path, mode="nominal", late=False, stuck=None, drift=None, columns=None):
     """Waveform file of an ideal modulator driven as the bench drives it."""
-    step = 5e-12
     period = bench.PERIOD
+    stop = bench.stop_time(mode)
     segment = bench.SEGMENT[mode]
-    stop = bench.START + segment * len(bench.ORDER) * period
-    time = np.arange(0, stop, step)
+    phase, width = bench.RESET[mode]
+    first_edge = int(phase + width) + 1
+
+    # Place two points 1 ps apart around every clock, reset and carry edge
+    halves = bench.START + period / 2 * np.arange(int((stop - bench.START) / (period / 2)) + 1)
+    resets = bench.START + (segment * np.arange(len(bench.ORDER)) + phase) * period
+    events = np.concatenate([halves, halves + 50e-12, resets, resets + width * period, resets + 20e-12])
+    time = np.unique(np.concatenate([np.arange(0, stop, 25e-12), events - 0.5e-12, events + 0.5e-12]))
+    time = time[(time >= 0) & (time < stop)]
     clock = VDD * (np.mod(time - bench.START, period) < period / 2) * (time >= bench.START)
     reset = np.zeros_like(time)
     carry = np.zeros_like(time)
+    accumulator = np.full_like(time, modulator.PRESET)
     for index, fraction in enumerate(bench.ORDER):
         first = segment * index
-        rise = bench.START + (first + bench.PHASE) * period
-        reset[(time >= rise) & (time < rise + period)] = VDD
-        bits = modulator.ideal_carries(fraction, segment - 2)
+        rise = bench.START + (first + phase) * period
+        reset[(time >= rise) & (time < rise + width * period)] = VDD
+        accumulator[time >= rise + 20e-12] = modulator.PRESET
+        bits = modulator.ideal_carries(fraction, bench.OBSERVED)
         if late:
             bits = [0] + bits[:-1]
         if stuck is not None and fraction == stuck:
             bits = [1] * len(bits)
         for cycle, bit in enumerate(bits):
-            edge = bench.START + (first + 2 + cycle) * period + 50e-12
+            edge = bench.START + (first + first_edge + cycle) * period + 50e-12
             carry[(time >= edge) & (time < edge + period)] = VDD * bit
+            word = (modulator.PRESET + (cycle + 1) * fraction) % 16
+            if drift is not None and fraction == drift and cycle == len(bits) - 1:
+                word = (word + 1) % 16
+            accumulator[time >= edge] = word
     current = np.full_like(time, -10e-6)
-    lines = [" time v(clk) v(rst) v(carry) i(vsdm)"]
-    lines += [f"{a:.6e} {b:.4f} {c:.4f} {d:.4f} {e:.3e}" for a, b, c, d, e in zip(time, clock, reset, carry, current)]
+    waves = {"v(clk)": clock, "v(rst)": reset, "v(carry)": carry, "i(vsdm)": current}
+    for bit in range(4):
+        waves[f"v(xdut.q{bit})"] = VDD * ((accumulator.astype(int) >> bit) & 1)
+    names = columns or list(waves)
+    lines = [" time " + " ".join(names)]
+    lines += [f"{moment:.6e} " + " ".join(f"{waves[name][row]:.4g}" for name in names)
+              for row, moment in enumerate(time)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -165,18 +194,21 @@ def test_bench_reads_an_ideal_modulator(tmp_path):
     ideal_run(bench, path)
     errors, cycles, settle, power = bench.measure(path, VDD)
     assert (errors, cycles) == (0, 0)
-    assert settle == pytest.approx(50e-12, abs=6e-12)
+    assert settle == pytest.approx(50e-12, abs=2e-12)
     assert power == pytest.approx(7e-6, rel=0.01)
 
 
-def test_seed_runs_read_one_count(tmp_path):
-    print("measuring a mismatch seed's short run")
+def test_seed_runs_spend_no_edge_on_the_reset(tmp_path):
+    print("measuring a mismatch seed's run")
     bench = load_bench()
+    assert bench.SEGMENT["seed"] == bench.OBSERVED
     path = tmp_path / "seed.txt"
     ideal_run(bench, path, mode="seed")
-    assert bench.measure(path, VDD, "seed")[:2] == (0, 0)
+    errors, cycles, settle, _ = bench.measure(path, VDD)
+    assert (errors, cycles) == (0, 0)
+    assert settle == pytest.approx(50e-12, abs=2e-12)
     ideal_run(bench, path, mode="seed", stuck=3)
-    assert bench.measure(path, VDD, "seed")[0] == 1
+    assert bench.measure(path, VDD)[0] == 1
 
 
 def test_bench_sees_a_late_reset_and_a_stuck_carry(tmp_path):
@@ -191,9 +223,22 @@ def test_bench_sees_a_late_reset_and_a_stuck_carry(tmp_path):
     assert errors == 1
 
 
+def test_bench_sees_an_accumulator_that_does_not_come_back(tmp_path):
+    print("measuring a modulator whose accumulator drifts")
+    bench = load_bench()
+    path = tmp_path / "drift.txt"
+    ideal_run(bench, path, drift=7)
+    errors, cycles, _, _ = bench.measure(path, VDD)
+    assert (errors, cycles) == (1, 0)
+
+
 def test_bench_fails_on_a_garbled_or_missing_file(tmp_path):
     bench = load_bench()
     with pytest.raises(MeasurementError):
         bench.measure(ROOT / "tests/cases/sdm_garbled.txt", VDD)
     with pytest.raises(MeasurementError):
         bench.measure(tmp_path / "none.txt", VDD)
+    path = tmp_path / "short.txt"
+    ideal_run(bench, path, columns=["v(clk)", "v(rst)", "v(carry)", "i(vsdm)"])
+    with pytest.raises(MeasurementError):
+        bench.measure(path, VDD)

@@ -144,3 +144,74 @@ def test_step_time_constant_needs_a_step():
         step_time_constant(edges_in, 20e-9, 55e-9, (10e-9, 20e-9), (55e-9, 60e-9))
     with pytest.raises(MeasurementError):
         step_time_constant([1e-9, 0.5e-9, 2e-9], 0, 1, (0, 1), (1, 2))
+
+
+def test_share_of_nominal():
+    print("spread and gain ratio against a nominal, both ways")
+    from bustar.osc import share_pct
+    assert share_pct(1.76e9, 2.2e9) == pytest.approx(80.0)
+    assert share_pct(2.2e9, 1.76e9) == pytest.approx(125.0)
+    for value, nominal in ((0.0, 2.2e9), (2.2e9, -1.0), (np.nan, 2.2e9), (2.2e9, np.inf)):
+        with pytest.raises(MeasurementError):
+            share_pct(value, nominal)
+
+
+def settling_wave(tau=100e-9, stop=1e-6, final=0.18):
+    time = np.linspace(0, stop, 20001)
+    return time, final * (1 - np.exp(-time / tau))
+
+
+def test_settling_time_of_a_known_exponential():
+    print("settling of a 100 ns and a 200 ns exponential to 0.25 mV")
+    from bustar.osc import settling_time
+    for tau in (100e-9, 200e-9):
+        time, value = settling_wave(tau, stop=2e-6)
+        expected = tau * np.log(0.18 / 0.25e-3)
+        assert settling_time(time, value, 0.25e-3) == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_time_of_a_falling_node_and_an_unsettled_one():
+    print("a node that falls, then one still moving at the end")
+    from bustar.osc import settling_time
+    time, value = settling_wave(100e-9)
+    assert settling_time(time, 0.5 - value, 0.25e-3) == pytest.approx(100e-9 * np.log(720), rel=0.01)
+    time, value = settling_wave(1e-6)
+    with pytest.raises(MeasurementError):
+        settling_time(time, value, 0.25e-3)
+    with pytest.raises(MeasurementError):
+        settling_time(time[:2], value[:2], 0.25e-3)
+
+
+def test_settled_state_names_and_missing_node():
+    print("end state of the bias run under the oscillator's node names")
+    from bustar.osc import BIAS_NODES, settled
+    time = np.linspace(0, 1e-6, 1001)
+    wave = {"time": time, "v(nbias)": np.full_like(time, 0.18), "v(xbias.nraw)": np.where(time > 0.9e-6, 0.2, 0.1)}
+    state = settled(wave, BIAS_NODES, 0.95e-6, 1e-6)
+    assert state == {"xvco.nbias": pytest.approx(0.18), "xvco.xbias.nraw": pytest.approx(0.2)}
+    del wave["v(xbias.nraw)"]
+    with pytest.raises(MeasurementError):
+        settled(wave, BIAS_NODES, 0.95e-6, 1e-6)
+    with pytest.raises(MeasurementError):
+        settled({"time": time, "v(nbias)": time, "v(xbias.nraw)": time}, BIAS_NODES, 2e-6, 3e-6)
+
+
+def test_bias_drift_either_way():
+    print("largest move of the bias node, up and down")
+    from bustar.osc import bias_drift
+    time = np.linspace(0, 30e-9, 301)
+    up = 0.18 + 0.3e-3 * time / time[-1]
+    down = 0.18 - 0.5e-3 * np.sin(np.pi * time / time[-1])
+    assert bias_drift({"time": time, "v(xvco.nbias)": up}) == pytest.approx(0.3e-3)
+    assert bias_drift({"time": time, "v(xvco.nbias)": down}) == pytest.approx(0.5e-3, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        bias_drift({"time": time})
+
+
+def test_ring_deck_needs_a_settled_bias(tmp_path):
+    print("a ring deck without the bias state")
+    from bustar.osc import ring_deck
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n")
+    with pytest.raises(MeasurementError):
+        ring_deck("t", tmp_path / "h.sp", netlist, tmp_path / "vco.sp", 0.7, 8, 0.35, "t.txt", "2p", "4n", 0.1e-9)

@@ -107,17 +107,79 @@ def test_worst_abs_keeps_sign():
         pump.worst_abs([])
 
 
-def test_ladder_tap_known_answer():
-    data = {"i-sweep": np.array([0.0, 1e-6]), "v(tapout)": np.array([0.248, 0.253])}
-    error, resistance = pump.ladder_tap(data, 0.245)
-    assert error == pytest.approx(0.003)
-    assert resistance == pytest.approx(5000)
+def test_forcing_resistance_known_answer():
+    data = {"i-sweep": np.array([0.0, 1e-6]), "v(vcp)": np.array([0.248, 0.253])}
+    assert pump.forcing_resistance(data, "v(vcp)") == pytest.approx(5000)
 
 
-def test_ladder_tap_rejects_falling_voltage():
-    data = {"i-sweep": np.array([0.0, 1e-6]), "v(tapout)": np.array([0.253, 0.248])}
+def test_forcing_resistance_rejects_falling_voltage():
+    data = {"i-sweep": np.array([0.0, 1e-6]), "v(vcp)": np.array([0.253, 0.248])}
     with pytest.raises(MeasurementError):
-        pump.ladder_tap(data, 0.245)
+        pump.forcing_resistance(data, "v(vcp)")
+
+
+def test_forcing_resistance_needs_its_column():
+    data = {"i-sweep": np.array([0.0, 1e-6]), "v(tapout)": np.array([0.248, 0.253])}
+    with pytest.raises(MeasurementError):
+        pump.forcing_resistance(data, "v(vcp)")
+
+
+# Tap error into the filter
+def settling(time, target, step, tau):
+    return target + step * np.exp(-time / tau)
+
+
+def test_window_error_known_settling():
+    print("checking tap error over a count window")
+    time = np.linspace(0, 12e-6, 24001)
+    tau, step, start, stop = 2e-6, -0.2, 3e-6, 11e-6
+    value = settling(time, 0.455, step, tau)
+    expected = step * tau / (stop - start) * (np.exp(-start / tau) - np.exp(-stop / tau))
+    assert pump.window_error(time, value, start, stop, 0.455) == pytest.approx(expected, rel=1e-4)
+    assert expected < 0
+
+
+def test_window_error_weights_by_time():
+    # Dense points at 1 V in the first half and two points at 0 V in the second half average to 0.5 V
+    time = np.concatenate((np.linspace(0, 1e-6, 1001), [1.000001e-6, 2e-6]))
+    value = np.concatenate((np.ones(1001), [0.0, 0.0]))
+    assert pump.window_error(time, value, 0, 2e-6, 0.0) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_window_error_outside_trace_fails():
+    time = np.linspace(0, 5e-6, 501)
+    with pytest.raises(MeasurementError):
+        pump.window_error(time, np.zeros_like(time), 3e-6, 8e-6, 0.0)
+    with pytest.raises(MeasurementError):
+        pump.window_error(time, np.zeros_like(time), 2e-6, 2e-6, 0.0)
+    with pytest.raises(MeasurementError):
+        pump.window_error(time, np.zeros(10), 1e-6, 2e-6, 0.0)
+
+
+def test_trim_cycles_from_rtl():
+    root = Path(__file__).resolve().parents[1]
+    assert pump.trim_cycles(root / "rtl/ctrl_gain_trim.sv") == (768, 2048)
+
+
+def test_trim_cycles_garbled_fails():
+    with pytest.raises(MeasurementError):
+        pump.trim_cycles(CASES / "trim_garbled.sv")
+    with pytest.raises(MeasurementError):
+        pump.trim_cycles(CASES / "trim_no_such_file.sv")
+
+
+# Trim deck sources
+def test_force_steps_keep_their_order():
+    from benches import pump as pump_bench
+
+    print("checking force step times")
+    late = 11.776e-6
+    text = pump_bench.pwl([0, late, late + pump_bench.EDGE, 23e-6], [0, 0, 0.7, 0.7])
+    numbers = [float(field) for field in text[4:-1].split()]
+    times, levels = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(times) > 0)
+    assert levels[np.argmin(np.abs(times - late))] == pytest.approx(0)
+    assert levels[np.argmin(np.abs(times - late - pump_bench.EDGE))] == pytest.approx(0.7)
 
 
 # Buffer swing, delay and power

@@ -4,51 +4,58 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
-C {opin.sym} -200 80 0 0 {name=p3 lab=nbias}
-C {pfet.sym} 0 0 0 0 {name=NP1 model=pmos_lvt l=40n nfin=4}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {mirror, long for output resistance} -20 45 0 0 0.15 0.15 {}
-C {pfet.sym} 200 0 0 0 {name=NP2 model=pmos_lvt l=40n nfin=4}
-C {lab_pin.sym} 220 30 0 0 {name=l5 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 220 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {mirror diode} 180 45 0 0 0.15 0.15 {}
-C {nfet.sym} 400 0 0 0 {name=NN1 model=nmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {unit device, about 10 uA} 380 45 0 0 0.15 0.15 {}
-C {nfet.sym} 600 0 0 0 {name=NN2 model=nmos_lvt l=40n nfin=8}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=source}
-C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {K = 4 against NN1} 580 45 0 0 0.15 0.15 {}
-C {res.sym} 800 0 0 0 {name=R1 value=\{8k*rscale\} m=1}
-C {lab_pin.sym} 800 -30 0 0 {name=l17 sig_type=std_logic lab=source}
-C {lab_pin.sym} 800 30 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {pfet.sym} 1000 0 0 0 {name=NP3 model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1020 30 0 0 {name=l19 sig_type=std_logic lab=start}
-C {lab_pin.sym} 980 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {weak pull-up, loses to NN3 once biased} 980 45 0 0 0.15 0.15 {}
-C {nfet.sym} 0 200 0 0 {name=NN3 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 20 170 0 0 {name=l23 sig_type=std_logic lab=start}
-C {lab_pin.sym} -20 200 0 0 {name=l24 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 200 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {turns the start-up off} -20 245 0 0 0.15 0.15 {}
-C {nfet.sym} 200 200 0 0 {name=NN4 model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 220 170 0 0 {name=l27 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 180 200 0 0 {name=l28 sig_type=std_logic lab=start}
-C {lab_pin.sym} 220 230 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 200 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {kicks the loop out of the zero-current state} 180 245 0 0 0.15 0.15 {}
+N -240 -200 20 -200 {lab=vdd}
+N 20 -200 20 -130 {lab=vdd}
+N 20 -70 20 -50 {lab=cb}
+N 20 -50 20 -30 {lab=cb}
+N 20 -50 100 -50 {lab=cb}
+N 100 -50 100 80 {lab=cb}
+N -240 0 -60 0 {lab=ref}
+N -60 0 -20 0 {lab=ref}
+N -60 0 -60 -100 {lab=ref}
+N -60 -100 -20 -100 {lab=ref}
+N 20 30 20 60 {lab=nraw}
+N 20 60 160 60 {lab=nraw}
+N 160 60 200 60 {lab=nraw}
+N 200 60 200 70 {lab=nraw}
+N 160 60 160 100 {lab=nraw}
+N 200 60 300 60 {lab=nraw}
+N 300 60 300 80 {lab=nraw}
+N 300 60 370 60 {lab=nraw}
+N 430 60 480 60 {lab=nbias}
+N 480 60 480 80 {lab=nbias}
+N 480 60 560 60 {lab=nbias}
+N 100 140 100 200 {lab=vss}
+N 200 130 200 200 {lab=vss}
+N 300 140 300 200 {lab=vss}
+N 480 140 480 200 {lab=vss}
+N -240 200 100 200 {lab=vss}
+N 100 200 200 200 {lab=vss}
+N 200 200 300 200 {lab=vss}
+N 300 200 480 200 {lab=vss}
+C {iopin.sym} -240 -200 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -240 200 0 1 {name=p2 lab=vss}
+C {ipin.sym} -240 0 0 0 {name=p3 lab=ref}
+C {opin.sym} 560 60 0 0 {name=p4 lab=nbias}
+C {pfet.sym} 0 -100 0 0 {name=NSa model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 20 -100 0 1 {name=l1 lab=vdd}
+T {charges Cb to vdd while ref is low,
+8 fins settle it well inside the half period at ss} -260 -170 0 0 0.15 0.15 {}
+C {nfet.sym} 0 0 0 0 {name=NSb model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 20 0 0 1 {name=l2 lab=vss}
+T {dumps Cb into the diode while ref is high} -260 30 0 0 0.15 0.15 {}
+C {capa.sym} 100 110 0 0 {name=Cb value=\{195f*cscale\} m=1}
+T {a capacitor of the band bank's kind, so that
+Cb x vdd x fref (about 30 uA) follows the ring's load} 40 -120 0 0 0.15 0.15 {}
+C {nfet.sym} 180 100 0 0 {name=NN0 model=nmos_slvt l=40n nfin=64}
+C {lab_pin.sym} 200 100 0 1 {name=l3 lab=vss}
+T {deep weak inversion holds the diode near 0.18 V,
+lower when hot, so Cb sees nearly all of vdd} 130 230 0 0 0.15 0.15 {}
+C {capa.sym} 300 110 0 0 {name=Craw value=\{4p*cscale\} m=1}
+C {res.sym} 400 60 1 0 {name=Rf value=\{5k*rscale\} m=1}
+C {capa.sym} 480 110 0 0 {name=Cnb value=\{80p*cscale\} m=1}
+T {Craw and the 400 ns Rf-Cnb filter hold the 1:4 mirror gate
+to under 0.1 mV of ripple at 250 MHz, and put Rf's thermal
+noise, which the mirrors carry into the rail, below the loop bandwidth} 280 -20 0 0 0.15 0.15 {}
+C {lab_pin.sym} 100 -50 0 1 {name=l4 lab=cb}
+C {lab_pin.sym} 300 60 0 1 {name=l5 lab=nraw}

@@ -4,75 +4,42 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=band0}
-C {ipin.sym} -200 120 0 0 {name=p4 lab=band1}
-C {ipin.sym} -200 160 0 0 {name=p5 lab=band2}
-C {ipin.sym} -200 200 0 0 {name=p6 lab=band3}
-C {ipin.sym} -200 240 0 0 {name=p7 lab=run}
-C {opin.sym} -200 280 0 0 {name=p8 lab=sel0}
-C {opin.sym} -200 320 0 0 {name=p9 lab=sel1}
-C {opin.sym} -200 360 0 0 {name=p10 lab=sel2}
-C {opin.sym} -200 400 0 0 {name=p11 lab=sel3}
-C {opin.sym} -200 440 0 0 {name=p12 lab=runb}
-C {pfet.sym} 0 0 0 0 {name=NP1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=sel0}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=band0}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {static select, minimum drive} -20 45 0 0 0.15 0.15 {}
-C {nfet.sym} 200 0 0 0 {name=NN1 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=sel0}
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=band0}
-C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {static select, minimum drive} 180 45 0 0 0.15 0.15 {}
-C {pfet.sym} 400 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=sel1}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 420 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {static select, minimum drive} 380 45 0 0 0.15 0.15 {}
-C {nfet.sym} 600 0 0 0 {name=NN2 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=sel1}
-C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {static select, minimum drive} 580 45 0 0 0.15 0.15 {}
-C {pfet.sym} 800 0 0 0 {name=NP3 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 30 0 0 {name=l17 sig_type=std_logic lab=sel2}
-C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 820 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {static select, minimum drive} 780 45 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 0 0 0 {name=NN3 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=sel2}
-C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {static select, minimum drive} 980 45 0 0 0.15 0.15 {}
-C {pfet.sym} 0 200 0 0 {name=NP4 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=sel3}
-C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=band3}
-C {lab_pin.sym} 20 170 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {static select, minimum drive} -20 245 0 0 0.15 0.15 {}
-C {nfet.sym} 200 200 0 0 {name=NN4 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 170 0 0 {name=l29 sig_type=std_logic lab=sel3}
-C {lab_pin.sym} 180 200 0 0 {name=l30 sig_type=std_logic lab=band3}
-C {lab_pin.sym} 220 230 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 200 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {static select, minimum drive} 180 245 0 0 0.15 0.15 {}
-C {pfet.sym} 400 200 0 0 {name=NP5 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 230 0 0 {name=l33 sig_type=std_logic lab=runb}
-C {lab_pin.sym} 380 200 0 0 {name=l34 sig_type=std_logic lab=run}
-C {lab_pin.sym} 420 170 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 200 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {replica switch gate, slow edge is harmless} 380 245 0 0 0.15 0.15 {}
-C {nfet.sym} 600 200 0 0 {name=NN5 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 620 170 0 0 {name=l37 sig_type=std_logic lab=runb}
-C {lab_pin.sym} 580 200 0 0 {name=l38 sig_type=std_logic lab=run}
-C {lab_pin.sym} 620 230 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 200 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {replica switch gate, slow edge is harmless} 580 245 0 0 0.15 0.15 {}
+N -160 0 -40 0 {lab=band0}
+N 40 0 160 0 {lab=sel0}
+N -160 120 -40 120 {lab=band1}
+N 40 120 160 120 {lab=sel1}
+N -160 240 -40 240 {lab=band2}
+N 40 240 160 240 {lab=sel2}
+N -160 360 -40 360 {lab=band3}
+N 40 360 160 360 {lab=sel3}
+N -160 480 -40 480 {lab=run}
+N 40 480 160 480 {lab=runb}
+C {iopin.sym} -160 -100 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -160 -70 0 1 {name=p2 lab=vss}
+C {ipin.sym} -160 0 0 0 {name=p3 lab=band0}
+C {ipin.sym} -160 120 0 0 {name=p4 lab=band1}
+C {ipin.sym} -160 240 0 0 {name=p5 lab=band2}
+C {ipin.sym} -160 360 0 0 {name=p6 lab=band3}
+C {ipin.sym} -160 480 0 0 {name=p7 lab=run}
+C {opin.sym} 160 0 0 0 {name=p8 lab=sel0}
+C {opin.sym} 160 120 0 0 {name=p9 lab=sel1}
+C {opin.sym} 160 240 0 0 {name=p10 lab=sel2}
+C {opin.sym} 160 360 0 0 {name=p11 lab=sel3}
+C {opin.sym} 160 480 0 0 {name=p12 lab=runb}
+C {inv.sym} 0 0 0 0 {name=xsel0 wn=2 wp=2}
+C {lab_pin.sym} 0 -40 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 40 0 1 {name=l2 lab=vss}
+C {inv.sym} 0 120 0 0 {name=xsel1 wn=2 wp=2}
+C {lab_pin.sym} 0 80 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 0 160 0 1 {name=l4 lab=vss}
+C {inv.sym} 0 240 0 0 {name=xsel2 wn=2 wp=2}
+C {lab_pin.sym} 0 200 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 0 280 0 1 {name=l6 lab=vss}
+C {inv.sym} 0 360 0 0 {name=xsel3 wn=2 wp=2}
+C {lab_pin.sym} 0 320 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 0 400 0 1 {name=l8 lab=vss}
+T {2/2: static selects, minimum drive} 60 20 0 0 0.15 0.15 {}
+C {inv.sym} 0 480 0 0 {name=xrun wn=2 wp=2}
+C {lab_pin.sym} 0 440 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 0 520 0 1 {name=l10 lab=vss}
+T {2/2: replica switch gate, a slow edge is harmless} 60 500 0 0 0.15 0.15 {}

@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+"""Settling run, ten-cycle transistor runs and the model beside them."""
+
+import importlib.util
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import numpy as np
+
+from bustar import agreement, loop
+from bustar.core_deck import (MAX_STEP, REF_DELAY, REF_FREQUENCY, REF_PERIOD, RELEASE, bits, choose_band,
+                              driven_pwl, first_edges, lock_vctrl, loop_deck, placed_release, static_bits)
+from bustar.fit import characterise, model_cards
+from bustar.waves import (MeasurementError, bench_environment, cpu_minutes, crossings, mean_frequency,
+                          read_wrdata, run_with_retry)
+
+MODULUS, FRACTION = 9, 10
+TARGET = REF_FREQUENCY * (MODULUS + FRACTION / 16)
+STEP_ERROR = 100e-12
+STEP_CYCLES = 10
+SETTLE_ERROR = 200e-12
+SETTLE_TIME = 0.5e-6
+SETTLE_WINDOW = 16
+# Long enough for the first divider edge after the release
+LATENCY_RUN = 6e-9
+# The lock detector's d_cosim instance; the divider and modulator models hold 1 and 2
+LOCK_INSTANCE = 4
+
+
+def loop_bench():
+    """The loop bench's own oscillator deck and ring state, which the band and vctrl search share."""
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class Ledger:
+    """CPU minutes of the simulations of each part of the bench."""
+
+    def __init__(self):
+        self.parts = {}
+
+    def run(self, part, action, *arguments):
+        before = cpu_minutes()
+        try:
+            return action(*arguments)
+        finally:
+            self.parts[part] = self.parts.get(part, 0.0) + cpu_minutes() - before
+
+
+# Ten cycles on transistors
+
+def transistor_steps(env, settings, ring, ledger):
+    """Ten transistor cycles from a step of each sign, released as the loop bench releases.
+
+    The step is of the residual error, so the release sits the modulator pattern's own offset
+    away from the step.
+    """
+    folder, header, netlist, vdd = env["dir"], env["header"], env["netlist"], env["vdd"]
+    wave = ledger.run("step_latency", loop_deck, folder, header, netlist, vdd, settings, "step_open", RELEASE, None,
+                      RELEASE + LATENCY_RUN, ring)
+    latency, ref_lag = first_edges(wave, vdd, RELEASE)
+    print(f"first divider edge {latency * 1e12:.1f} ps after release", flush=True)
+    offset = agreement.pattern_offset(MODULUS, FRACTION, REF_FREQUENCY)
+    results = {}
+    for label, sign in (("late", 1), ("early", -1)):
+        plan = placed_release(latency, ref_lag, sign * STEP_ERROR + offset, STEP_CYCLES)
+        wave = ledger.run(f"step_{label}", loop_deck, folder, header, netlist, vdd, settings, f"step_{label}",
+                          plan["release"], plan["hold_fall"], plan["stop"], ring)
+        results[label] = run = agreement.response(wave, vdd, plan["release"], STEP_CYCLES, "v(xcore.ring_div)",
+                                                  MODULUS, FRACTION)
+        counts, residual = run["counts"], run["residual"]
+        print(f"{label}: divider cycle counts {' '.join(str(count) for count in counts)}", flush=True)
+        print(f"{label}: residual error ps {' '.join(f'{value * 1e12:.1f}' for value in residual)}", flush=True)
+    return results
+
+
+def model_steps(env, fit, settings, measured, ledger):
+    """The same ten cycles in the fitted behavioural loop, from the transistors' own first error."""
+    results = {}
+    for label, run in measured.items():
+        results[label] = ledger.run("model", agreement.model_twin, env["dir"], env["header"], fit, settings,
+                                    run["errors"][0], STEP_CYCLES, f"model_{label}")
+        residual = results[label]["residual"]
+        print(f"{label}: model residual error ps {' '.join(f'{value * 1e12:.1f}' for value in residual)}",
+              flush=True)
+    return results
+
+
+# Lock detector of the control logic
+
+LOCK_WRAPPER = """// Lock detector of the control logic, alone, for d_cosim
+module lock_flag(pins, outs);
+   input wire [3:0] pins;
+   output wire [0:0] outs;
+   ctrl_lock detector(.clk(pins[0]), .wide(pins[1]), .enable(pins[2]), .reset_n(pins[3]), .clear(1'b0),
+                      .lock(outs[0]));
+endmodule
+"""
+
+
+def build_lock_flag(folder):
+    """Compile the RTL's lock block through Verilator into a d_cosim library of its own."""
+    build = Path(folder) / "lock_flag"
+    build.mkdir(parents=True, exist_ok=True)
+    wrapper = build / "lock_flag.v"
+    wrapper.write_text(LOCK_WRAPPER)
+    sources = [str(wrapper), str(ROOT / "rtl/ctrl_lock.sv"), str(ROOT / "rtl/ctrl_sync.sv")]
+    log = build / "vlnggen.log"
+    with log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", "-q", "vlnggen", *sources], cwd=build, stdout=stream,
+                                stderr=subprocess.STDOUT, timeout=600)
+    objects = build / "lock_flag_obj_dir"
+    if result.returncode != 0 or not (objects / "Vlng__ALL.a").is_file():
+        raise MeasurementError(f"the lock block did not build, see {log}")
+
+    # Every vlnggen library names its class Vlng; export only the entry, as model/Makefile does
+    library = build / "lock_flag_only.so"
+    link = subprocess.run(["g++", "--shared", f"-Wl,--version-script={ROOT / 'model/exports.map'}",
+                           str(objects / "verilator_shim.o"), str(objects / "verilated.o"),
+                           str(objects / "verilated_threads.o"), str(objects / "Vlng__ALL.a"), "-pthread",
+                           "-o", str(library)], capture_output=True, text=True, timeout=600)
+    if link.returncode != 0 or not library.is_file():
+        raise MeasurementError(f"the lock block did not link: {link.stderr.strip()}")
+    return library
+
+
+# Settling run
+
+SHUNT_SUFFIX = "_shunted"
+
+
+def shunted_cells(netlist, folder):
+    """Copies of the bench's cells, renamed, with 1 Gohm from every port and local net to ground.
+
+    These shunts stand in for ngspice's rshunt, which lets gmin stepping find the standby
+    operating point of the transistor blocks. A global rshunt would also load the fitted ring's
+    internal tuning node, whose equation is scaled by 1e-12, and pull it to a thousandth of vctrl.
+    """
+    listed = Path(netlist)
+    if not listed.is_file():
+        raise MeasurementError(f"{listed}: no cell netlist")
+    texts = []
+    for line in listed.read_text().splitlines():
+        if line.lower().startswith(".include"):
+            path = Path(line.split(None, 1)[1].strip().strip('"'))
+            if not path.is_file():
+                raise MeasurementError(f"{path}: cell netlist missing")
+            texts.append(path.read_text())
+    names = set()
+    for text in texts:
+        names |= {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")}
+    if not names:
+        raise MeasurementError(f"{listed}: no subcircuit")
+
+    lines = []
+    for text in texts:
+        nodes = []
+        for line in text.splitlines():
+            words = line.split()
+            lowered = line.lower()
+            if lowered.startswith(".subckt"):
+                nodes = [word for word in words[2:] if "=" not in word]
+                line = f"{words[0]} {words[1]}{SHUNT_SUFFIX} " + " ".join(words[2:])
+            elif lowered.startswith("x"):
+                # The subcircuit is the last word before the parameters
+                plain = [index for index, word in enumerate(words) if "=" not in word]
+                if words[plain[-1]] in names:
+                    words[plain[-1]] += SHUNT_SUFFIX
+                line = " ".join(words)
+            elif lowered.startswith("cwire_"):
+                nodes.append(words[1])
+            elif lowered.startswith(".ends"):
+                lines += [f"rshunt_{index} {node} 0 1e9" for index, node in enumerate(dict.fromkeys(nodes))
+                          if node != "0"]
+            lines.append(line)
+    path = Path(folder) / "cells_shunted.sp"
+    path.write_text("* cells of the settling run, with shunts to ground\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def settling_deck(env, fit, settings, library, name, release, hold_fall, stop, step):
+    """Transistor detector, pump, filter and lock window with the fitted ring, divider and modulator.
+
+    hold_fall of None keeps the loop open. The RTL's lock block reads wide on the reference.
+    """
+    folder, vdd = env["dir"], env["vdd"]
+    vctrl = settings["vctrl"]
+    levels = (bits(settings["band"], "band") | bits(settings["code"], "code")
+              | bits(settings["modulus"], "n") | bits(settings["fraction"], "f"))
+    hold = [(0, 1), (hold_fall, 1), (hold_fall + 20e-12, 0)] if hold_fall else [(0, 1), (1e-9, 1)]
+
+    # The ring model bounds its step across each edge; here the transistors set the step anyway
+    cards = model_cards(fit, step)
+    if "trap_step=" not in cards:
+        raise MeasurementError("the fitted ring card has no trap_step to bound its edge step beside")
+    cards = cards.replace("trap_step=", f"step_edge={step:.3g} trap_step=", 1)
+    probes = "v(ref) v(fdiv) v(ring) v(vctrl) v(wide) v(lock)"
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(f"""* settling run: transistor detector, pump and filter, fitted ring and divider
+.include {env['header']}
+.include {env['netlist']}
+.include {shunted_cells(env['netlist'], folder)}
+.include {ROOT}/build/model/models.sp
+{cards}
+
+vdd vdd 0 {vdd}
+{static_bits(levels, vdd)}
+
+* reference through two driver inverters
+bref ref_src 0 v={vdd / 2}*(1+tanh(70*sin({2 * np.pi * REF_FREQUENCY}*(time-{REF_DELAY}))))
+xrefa vdd 0 ref_src ref_mid core_inv{SHUNT_SUFFIX}
+xrefb vdd 0 ref_mid ref core_inv{SHUNT_SUFFIX}
+
+* standby exit
+{shunted(driven_pwl("run", [(0, 0), (release, 0), (release + 20e-12, 1)], vdd))}
+{shunted(driven_pwl("restart", [(0, 1), (release, 1), (release + 20e-12, 0)], vdd))}
+{shunted(driven_pwl("hold", hold, vdd))}
+
+* detector, lock window, pump and filter on transistors
+xhold vdd 0 hold pfd_en core_inv{SHUNT_SUFFIX}
+xpfd vdd 0 ref fdiv pfd_en up upb dn dnb pfd{SHUNT_SUFFIX}
+xlockwin vdd 0 ref up dn wide lockwin{SHUNT_SUFFIX}
+xcp vdd 0 up upb dn dnb code0 code1 code2 code3 hold vcp cp{SHUNT_SUFFIX}
+xlf 0 vcp vctrl lf{SHUNT_SUFFIX}
+
+* fitted ring, divider and modulator
+xvco vdd 0 ref vctrl band0 band1 band2 band3 run ring ring_buf vco_fit
+cring_buf ring_buf 0 2f
+xdiv vdd 0 ring n0 n1 n2 n3 carry restart fdiv div_fit
+xsdm vdd 0 fdiv f0 f1 f2 f3 restart carry sdm_model
+
+* input gates of the control logic
+xfdiv_load vdd 0 fdiv fdiv_logic core_inv{SHUNT_SUFFIX}
+xwide_load vdd 0 wide wide_logic core_inv{SHUNT_SUFFIX}
+cfdiv_logic fdiv_logic 0 {{0.15f*wires}}
+cwide_logic wide_logic 0 {{0.15f*wires}}
+
+* The control logic's lock block, enabled with the ring as the sequencer enables it. Verilator
+* starts every register at zero, so reset is pulsed from high.
+vreset reset_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0 0.2n 0 0.22n {vdd})
+alock_sense [reset_src run wide ref] [dreset denable dwide dref] lock_sense
+.model lock_sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+alock [dreset denable dwide dref] [dlock] lock_core
+.model lock_core d_cosim simulation="{library}" delay=50p irreversible={LOCK_INSTANCE}
+alock_drive [dlock] [lock] lock_drive
+.model lock_drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p input_load=1e-15
+
+* The run starts from the standby operating point, with the filter at the model's locked voltage
+.ic v(vcp)={vctrl} v(vctrl)={vctrl} v(xlf.zero)={vctrl}
+.option method=trap klu
+.tran 1p {stop:.6g} 0 {step:.3g}
+.save {probes}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.txt {probes}
+echo BUSTAR_DONE
+.endc
+.end
+""")
+    return deck
+
+
+def shunted(lines):
+    """Control sources whose driver inverters are the shunted copies."""
+    return re.sub(r" core_inv$", f" core_inv{SHUNT_SUFFIX}", lines, flags=re.M)
+
+
+def settling_run(env, fit, settings, library, name, release, hold_fall, stop, ledger, part):
+    """Run a settling deck, once more at a finer step where the solver stalls."""
+    def build(step):
+        return settling_deck(env, fit, settings, library, name, release, hold_fall, stop, float(step))
+
+    ledger.run(part, run_with_retry, build, [MAX_STEP, 1.5e-12])
+    wave = read_wrdata(Path(env["dir"]) / f"{name}.txt")
+    if abs(wave["v(vctrl)"][0] - settings["vctrl"]) > 1e-4:
+        raise MeasurementError(f"{name}: the operating point put vctrl at {wave['v(vctrl)'][0]:.5f} V, "
+                               f"not at its preset {settings['vctrl']:.5f} V")
+    return wave
+
+
+def check_ring(wave, vdd, expected, limit=1e-3):
+    """Fail where the fitted ring, loop open at its preset, runs away from its fitted frequency.
+
+    An operating point that ngspice finds only by its fallback leaves gmin on every node, which
+    loads the ring model's tuning node and pulls its frequency down.
+    """
+    ring = crossings(wave["time"], wave["v(ring)"], vdd / 2, "rise")
+    ring = ring[ring > RELEASE + 1e-9]
+    frequency = mean_frequency(ring)
+    if abs(frequency / expected - 1) > limit:
+        raise MeasurementError(f"the fitted ring ran at {frequency / 1e9:.4f} GHz at its preset, "
+                               f"{(frequency / expected - 1) * 1e6:.0f} ppm from its fit")
+    return frequency
+
+
+def settle_ppm(ring_edges, stop, target, cycles=SETTLE_WINDOW):
+    """Ring frequency error against the target over the last whole reference cycles, in ppm."""
+    start = stop - cycles * REF_PERIOD
+    return (mean_frequency(ring_edges, start, stop) / target - 1) * 1e6
+
+
+def flag_figures(time_axis, flag, vdd, release):
+    """Whether the lock flag is set at the end, and when it last rose after the release."""
+    rises = crossings(time_axis, flag, vdd / 2, "rise")
+    rises = rises[rises > release]
+    flag_set = int(flag[-1] > vdd / 2)
+    return flag_set, (rises[-1] - release if flag_set and len(rises) else None)
+
+
+def settle(env, fit, settings, ledger):
+    """Settling run from the model's locked vctrl with the reference leading by 200 ps."""
+    vdd = env["vdd"]
+    library = ledger.run("lock_build", build_lock_flag, env["dir"])
+    print(f"lock block built into {library}", flush=True)
+    wave = settling_run(env, fit, settings, library, "settle_open", RELEASE, None, RELEASE + LATENCY_RUN, ledger,
+                        "settle_latency")
+    latency, ref_lag = first_edges(wave, vdd, RELEASE)
+    check_ring(wave, vdd, fit.frequency(settings["band"], settings["vctrl"]))
+    plan = placed_release(latency, ref_lag, SETTLE_ERROR, 0)
+    stop = plan["release"] + SETTLE_TIME
+    wave = settling_run(env, fit, settings, library, "settle", plan["release"], plan["hold_fall"], stop, ledger,
+                        "settle")
+    ring = crossings(wave["time"], wave["v(ring)"], vdd / 2, "rise")
+    ppm = settle_ppm(ring, wave["time"][-1], TARGET)
+    flag, rose = flag_figures(wave["time"], wave["v(lock)"], vdd, plan["release"])
+    ref = crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
+    fdiv = crossings(wave["time"], wave["v(fdiv)"], vdd / 2, "rise")
+    fdiv = fdiv[fdiv > plan["release"]]
+    errors = loop.phase_errors(ref, fdiv, REF_PERIOD)
+    np.savetxt(Path(env["dir"]) / "settle_phase.csv", np.column_stack([fdiv[:len(errors)], errors]),
+               delimiter=",", header="fdiv_edge_s,error_s", comments="")
+    return {"ppm": ppm, "flag": flag, "rose": rose, "first_error": errors[0], "vctrl_end": wave["v(vctrl)"][-1]}
+
+
+def worst_sign(signs):
+    """Most count errors, least correction and widest disagreement over the signs of the step."""
+    if not signs:
+        raise MeasurementError("no step run")
+    return {"count_errors": max(figures["count_errors"] for figures in signs.values()),
+            "correction": min(figures["correction"] for figures in signs.values()),
+            "agreement": max(figures["agreement"] for figures in signs.values())}
+
+
+def main():
+    env = bench_environment("lock")
+    folder, header, netlist, vdd = env["dir"], env["header"], env["netlist"], env["vdd"]
+    started = time.time()
+    ledger = Ledger()
+
+    # Pick band and control voltage on the transistor ring, as the loop bench does
+    bench = loop_bench()
+    oscillator_deck = bench.oscillator_deck
+
+    def oscillator(band, vctrl):
+        return oscillator_deck(folder, header, netlist, vdd, band, vctrl)
+
+    band, frequency = ledger.run("search", choose_band, oscillator, TARGET, vdd)
+    vctrl = ledger.run("search", lock_vctrl, oscillator, TARGET, vdd, band, frequency)
+    print(f"band {band}, vctrl {vctrl:.5f} V", flush=True)
+    ring = ledger.run("search", bench.oscillator_state, folder, header, netlist, vdd, vctrl)
+
+    # Fit the blocks that the model needs at this band
+    fit = ledger.run("fit", characterise, env, Path(folder) / "fit", [band], (0, 8, 15))
+    code = agreement.trim_code(fit, band, TARGET, vdd)
+    model_vctrl = agreement.locked_vctrl(fit, band, TARGET)
+    print(f"pump code {code} from the trim on the fitted ring", flush=True)
+    print(f"model vctrl {model_vctrl:.5f} V, transistor vctrl {vctrl:.5f} V", flush=True)
+    settings = {"band": band, "code": code, "modulus": MODULUS, "fraction": FRACTION, "vctrl": vctrl}
+    model_settings = settings | {"vctrl": model_vctrl}
+
+    # Ten transistor cycles from each sign of a 100 ps step, and the model from the same start
+    measured = transistor_steps(env, settings, ring, ledger)
+    modelled = model_steps(env, fit, model_settings, measured, ledger)
+    signs = {label: {"count_errors": agreement.count_errors(run["counts"], MODULUS, FRACTION),
+                     "correction": agreement.step_correction(run["residual"]),
+                     "agreement": agreement.agreement_pct(run["residual"], modelled[label]["residual"])}
+             for label, run in measured.items()}
+
+    # Settling run from the model's locked vctrl
+    settled = settle(env, fit, model_settings, ledger)
+
+    print(f"pump_code = {code}")
+    for label, figures in signs.items():
+        print(f"count_errors_{label} = {figures['count_errors']}")
+        print(f"correction_{label}_ps = {figures['correction'] * 1e12:.2f}")
+        print(f"start_error_{label}_ps = {measured[label]['residual'][0] * 1e12:.2f}")
+        print(f"agreement_{label}_pct = {figures['agreement']:.2f}")
+    worst = worst_sign(signs)
+    print(f"count_errors = {worst['count_errors']}")
+    print(f"correction_ps = {worst['correction'] * 1e12:.2f}")
+    print(f"agreement_pct = {worst['agreement']:.2f}")
+    print(f"settle_first_error_ps = {settled['first_error'] * 1e12:.2f}")
+    print(f"settle_vctrl_end_v = {settled['vctrl_end']:.5f}")
+    print(f"settle_ppm = {abs(settled['ppm']):.3f}")
+    print(f"flag = {settled['flag']}")
+    if settled["rose"] is not None:
+        print(f"flag_rose_ns = {settled['rose'] * 1e9:.1f}")
+    for part, minutes in ledger.parts.items():
+        print(f"{part}_cpu_min = {minutes:.2f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
+    print(f"wall_min = {(time.time() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"lock bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

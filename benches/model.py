@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Fitted loop model bench"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bustar import budget, jitter, relock, spur
+from bustar.fit import characterise
+from bustar.model_deck import calibrate
+from bustar.waves import MeasurementError, bench_environment, cpu_minutes
+
+
+def main():
+    env = bench_environment("model")
+    folder = Path(env["dir"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = {}
+
+    # Fit the blocks at this corner
+    fit = characterise(env, folder / "blocks")
+    spent = cpu_minutes()
+    print(f"model: block fit took {spent:.2f} CPU min", flush=True)
+    middle = env["vdd"] / 2
+    print(f"model: fitted at {fit.corner}: pole {fit.pole_hz / 1e6:.2f} MHz, units {fit.iunit_up * 1e9:.2f} nA up "
+          f"and {fit.iunit_dn * 1e9:.2f} nA down, hold leakage {fit.hold_leak * 1e9:.3f} nA, "
+          f"detector reset {fit.pfd_reset * 1e12:.1f} ps, divider delay {fit.divider_delay * 1e12:.1f} ps",
+          flush=True)
+    figures["pole_mhz"] = fit.pole_hz / 1e6
+    figures["f_low_ghz"] = fit.tuning[0, 0] / 1e9
+    figures["f_high_ghz"] = fit.tuning[15, -1] / 1e9
+    figures["kvco_mid_per_v"] = fit.kvco(8, middle) / fit.frequency(8, middle)
+
+    # Calibrate the fitted loop with the logic
+    failures = {}
+    calibration = calibrate(fit, folder / "calibration", failures=failures)
+    print(f"model: calibration took {cpu_minutes() - spent:.2f} CPU min", flush=True)
+    for frequency, point in calibration.items():
+        name = budget.end_label(frequency)
+        print(f"model: calibration at {frequency / 1e6:.3f} MHz: band {point['band']}, code {point['code']}, "
+              f"vctrl {point['vctrl']:.4f} V, counts {point['count_low']:.1f} and {point['count_high']:.1f}, "
+              f"lock {point['cold_start_us']:.2f} us after release", flush=True)
+        figures[f"band_{name}"] = point["band"]
+        figures[f"code_{name}"] = point["code"]
+        figures[f"vctrl_{name}_v"] = point["vctrl"]
+        # The fitted curve's own vctrl for the locked frequency shows how closely the model follows it
+        expected = budget.locking_voltage(fit, point["band"], frequency, env["vdd"])
+        figures[f"vctrl_{name}_error_mv"] = (point["vctrl"] - expected) * 1e3
+
+    # Bandwidth and phase margin, whole only where every end calibrated
+    parts = {name: value * (fit.rscale if name.startswith("r") else fit.cscale)
+             for name, value in fit.extra["filter"].items()}
+    if failures:
+        ends = {output: grid for output, grid in budget.ENDS.items() if grid in calibration}
+        figures.update(budget.end_figures(fit, calibration, parts, ends))
+    else:
+        figures.update(budget.figures(fit, calibration, parts))
+
+    # Band search over every grid target
+    misses, searched = budget.band_search(fit, folder / "search", env["vdd"])
+    for integer, fraction, frequency, band in misses:
+        print(f"model: band search: {frequency / 1e6:.3f} MHz (N {integer}, F {fraction}) "
+              f"lands on band {band}, which does not hold it", flush=True)
+    figures["search_misses"] = len(misses)
+    figures["search_targets"] = len(searched)
+
+    # Relock at every corner, jitter at ss and the spur at tt, where their rows are judged
+    runs = [("relock", relock.figures)]
+    if fit.corner == "ss":
+        runs.append(("jitter", lambda *arguments: jitter.figures(*arguments, plot=folder / "phase_noise.png")))
+    if fit.corner == "tt":
+        runs.append(("spur", spur.figures))
+    for name, function in runs:
+        spent = cpu_minutes()
+        try:
+            figures.update(function(env, folder / name, fit, calibration))
+        except MeasurementError as error:
+            print(f"model: {name}: {error}", flush=True)
+            failures[name] = str(error)
+        print(f"model: {name} took {cpu_minutes() - spent:.2f} CPU min", flush=True)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
+    if failures:
+        reasons = "; ".join(f"{f'{key / 1e6:.3f} MHz' if isinstance(key, float) else key}: {reason}"
+                            for key, reason in failures.items())
+        sys.exit(f"model: failed: {reasons}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"model: {error}")

@@ -1,0 +1,220 @@
+"""Loop budget and band search"""
+
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from bustar.waves import MeasurementError
+
+REF_FREQUENCY = 250e6
+# Output frequencies of the bandwidth rows and the grid points whose calibration serves each
+ENDS = {1.6e9: 1609.375e6, 2406.25e6: 2406.25e6, 3.2e9: 3203.125e6}
+FILTER_PARTS = ("R1", "C1", "C2", "R3", "C3")
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+@dataclass
+class Loop:
+    """Linear loop at one setting: pump current, filter, ring gain, divider and delays."""
+
+    icp: float
+    kvco: float
+    n: float
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+    pole_hz: float = np.inf
+    delay: float = 0.5 / REF_FREQUENCY
+
+    def __post_init__(self):
+        values = [self.icp, self.kvco, self.n, self.r1, self.c1, self.c2, self.r3, self.c3, self.pole_hz]
+        if not all(np.isfinite(value) or value == np.inf for value in values) or min(values) <= 0:
+            raise MeasurementError(f"loop figures must be positive: {values}")
+        if self.delay < 0:
+            raise MeasurementError("loop delay must not be negative")
+
+    def gain(self, frequency):
+        """Open-loop gain at frequencies in Hz."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        # Pump node: C2 beside the R1 C1 branch and the R3 C3 branch
+        admittance = s * self.c2 + 1 / (self.r1 + 1 / (s * self.c1)) + 1 / (self.r3 + 1 / (s * self.c3))
+        control = 1 / admittance / (1 + s * self.r3 * self.c3)
+        ring = self.kvco / (self.n * s) / (1 + s / (2 * np.pi * self.pole_hz))
+        return self.icp * control * ring * np.exp(-s * self.delay)
+
+    def phase(self, frequency):
+        """Open-loop phase in degrees, summed term by term so that it never wraps."""
+        s = 2j * np.pi * frequency
+        admittance = s * self.c2 + 1 / (self.r1 + 1 / (s * self.c1)) + 1 / (self.r3 + 1 / (s * self.c3))
+        terms = (-np.angle(admittance) - np.arctan(2 * np.pi * frequency * self.r3 * self.c3) - np.pi / 2
+                 - np.arctan(frequency / self.pole_hz) - 2 * np.pi * frequency * self.delay)
+        return float(np.degrees(terms))
+
+
+def crossover(loop, low=1e3, high=1e9):
+    """Unity-gain frequency in Hz and phase margin in degrees."""
+    def excess(logf):
+        return np.log(abs(loop.gain(10 ** logf)))
+
+    if excess(np.log10(low)) <= 0 or excess(np.log10(high)) >= 0:
+        raise MeasurementError("the loop gain does not cross unity between "
+                               f"{low:g} and {high:g} Hz")
+    bandwidth = 10 ** brentq(excess, np.log10(low), np.log10(high), xtol=1e-9)
+    return float(bandwidth), 180 + loop.phase(bandwidth)
+
+
+def filter_values(text, rscale=1.0, cscale=1.0):
+    """R1, C1, C2, R3 and C3 of the filter subcircuit lf in a netlist, at the corner's scales."""
+    body = re.search(r"^\.subckt\s+lf\b.*?^\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise MeasurementError("no subcircuit lf in the netlist")
+    values = {}
+    for part in FILTER_PARTS:
+        line = re.search(rf"^{part}\s+\S+\s+\S+\s+\{{?\s*([0-9.]+)([a-z]*)\s*\*\s*([rc])scale\s*}}?",
+                         body.group(0), re.I | re.M)
+        if not line:
+            raise MeasurementError(f"filter part {part} not found or not scaled")
+        unit = line.group(2).lower()
+        if unit and unit not in UNITS:
+            raise MeasurementError(f"filter part {part}: unknown unit {unit}")
+        scale = rscale if line.group(3).lower() == "r" else cscale
+        values[part.lower()] = float(line.group(1)) * UNITS.get(unit, 1.0) * scale
+    return values
+
+
+def read_filter(path, rscale, cscale):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no filter netlist")
+    return filter_values(path.read_text(), rscale, cscale)
+
+
+def locking_voltage(fit, band, frequency, vdd):
+    """Control voltage at which a band's fitted curve gives a frequency, searched from 0 to vdd."""
+    def excess(vctrl):
+        return fit.frequency(band, vctrl) - frequency
+
+    if excess(0.0) > 0 or excess(vdd) < 0:
+        raise MeasurementError(f"band {band} does not reach {frequency / 1e6:.3f} MHz between 0 and {vdd} V")
+    return float(brentq(excess, 0.0, vdd, xtol=1e-7))
+
+
+def loops(fit, calibration, filter_parts, ends=ENDS):
+    """Loop at each end of the range, from the trimmed code and the ring's gain at the locked vctrl."""
+    found = {}
+    for output, grid in ends.items():
+        point = calibration.get(grid)
+        if point is None:
+            raise MeasurementError(f"no calibration at {grid / 1e6:.3f} MHz")
+        band, code, vctrl = point["band"], point["code"], point["vctrl"]
+        if not 0 <= code <= 15 or not 0 <= band <= 15:
+            raise MeasurementError(f"calibration at {grid / 1e6:.3f} MHz: band {band}, code {code}")
+        found[output] = Loop(icp=fit.icp(code), kvco=fit.kvco(band, vctrl), n=output / REF_FREQUENCY,
+                             pole_hz=fit.pole_hz, **filter_parts)
+    return found
+
+
+def end_label(output):
+    return f"{output / 1e9:.1f}".replace(".", "g")
+
+
+def end_figures(fit, calibration, filter_parts, ends=ENDS):
+    """Bandwidth in MHz and phase margin in degrees at each end, keyed as bw_1g6_mhz and pm_1g6_deg."""
+    result = {}
+    for output, loop in loops(fit, calibration, filter_parts, ends).items():
+        bandwidth, margin = crossover(loop)
+        result[f"bw_{end_label(output)}_mhz"] = bandwidth / 1e6
+        result[f"pm_{end_label(output)}_deg"] = margin
+    return result
+
+
+def figures(fit, calibration, filter_parts):
+    """Least and greatest bandwidth and least phase margin over the three ends, with each end's own."""
+    result = end_figures(fit, calibration, filter_parts)
+    bandwidths = [value for name, value in result.items() if name.startswith("bw_")]
+    margins = [value for name, value in result.items() if name.startswith("pm_")]
+    result["bw_min_mhz"] = min(bandwidths)
+    result["bw_max_mhz"] = max(bandwidths)
+    result["pm_min_deg"] = min(margins)
+    return result
+
+
+# Band search over the grid
+
+SEARCH_WINDOW = 128
+WINDOW_MARGIN = 0.15
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def grid_targets(low=1609.375e6, high=3203.125e6):
+    """Grid settings (N, F, frequency) from low to high; the defaults are the points nearest 1.6 and 3.2 GHz."""
+    found = []
+    for integer in range(6, 13):
+        for fraction in range(16):
+            frequency = REF_FREQUENCY * (integer + fraction / 16)
+            if low <= frequency <= high:
+                found.append((integer, fraction, frequency))
+    return found
+
+
+def search_count(fit, band, frequency, vdd):
+    """fdiv count over the search window at the middle tap, truncated as the counter holds it."""
+    ring = fit.frequency(band, vdd / 2)
+    if not np.isfinite(ring) or ring <= 0:
+        raise MeasurementError(f"band {band} has no fitted frequency")
+    return int(np.floor(SEARCH_WINDOW * ring / frequency))
+
+
+def parse_search(log, targets):
+    """Band that the search kept for each target, from the testbench log."""
+    bands = {}
+    for line in log.splitlines():
+        if line.startswith("error"):
+            raise MeasurementError(f"band search testbench: {line}")
+        if line.startswith("target "):
+            found = re.fullmatch(r"target (\d+) band (\d+) end ([01]) windows (\d+)", line.strip())
+            if not found:
+                raise MeasurementError(f"line not understood: {line!r}")
+            bands[int(found.group(1))] = int(found.group(2))
+    done = re.findall(r"^searched (\d+)$", log, re.M)
+    if not done or int(done[-1]) != targets or sorted(bands) != list(range(targets)):
+        raise MeasurementError(f"the band search testbench reported {len(bands)} of {targets} targets")
+    return [bands[index] for index in range(targets)]
+
+
+def holds(fit, band, frequency, vdd):
+    """Whether a band reaches a frequency inside the control window."""
+    return fit.frequency(band, WINDOW_MARGIN) <= frequency <= fit.frequency(band, vdd - WINDOW_MARGIN)
+
+
+def band_search(fit, folder, vdd):
+    """Run the RTL band search in Icarus on counts from the fitted curves; returns misses and details."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    targets = grid_targets()
+    rows = []
+    for _, _, frequency in targets:
+        rows += [f"{min(search_count(fit, band, frequency, vdd), 2 ** 14 - 1):04x}" for band in range(16)]
+    (folder / "counts.hex").write_text("\n".join(rows) + "\n")
+
+    image = folder / "band_search.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "band_search_tb",
+                               str(ROOT / "benches/band_search_tb.sv"), str(ROOT / "rtl/ctrl_band_search.sv")],
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if compiled.returncode != 0:
+        raise MeasurementError(f"iverilog failed: {compiled.stdout.strip()}")
+    ran = subprocess.run(["vvp", "-n", str(image), f"+targets={len(targets)}"], cwd=folder,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+    (folder / "band_search.log").write_text(ran.stdout)
+    if ran.returncode != 0:
+        raise MeasurementError(f"vvp exit code {ran.returncode}")
+    bands = parse_search(ran.stdout, len(targets))
+    misses = [(integer, fraction, frequency, band) for (integer, fraction, frequency), band in zip(targets, bands)
+              if not holds(fit, band, frequency, vdd)]
+    return misses, list(zip(targets, bands))

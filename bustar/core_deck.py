@@ -1,0 +1,204 @@
+"""Transistor core decks from the standby operating point."""
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+REF_FREQUENCY = 250e6
+REF_PERIOD = 1 / REF_FREQUENCY
+# Earliest standby exit after the standby operating point
+RELEASE = 0.3e-9
+# Phase of the reference source; the reference is low at time zero in every run, so that each run
+# starts from the same operating point
+REF_DELAY = 1e-9
+# Edges move by under 5 ps over the 40 cycles against a 2 ps step; longer steps stop on the divider's stack nodes
+MAX_STEP = 2.5e-12
+# Pump bias nodes whose drift over the run is printed; the replica and dummy nodes follow vctrl
+PUMP_BIAS = ["nbias", "pbias"]
+BEHAVIOURAL = [name for name in os.environ.get("BUSTAR_MODEL_BLOCKS", "").split(",") if name]
+
+
+def bits(value, prefix, count=4):
+    return {f"{prefix}{index}": (value >> index) & 1 for index in range(count)}
+
+
+def block(name):
+    return f"{name}_model" if name in BEHAVIOURAL else name
+
+
+def includes(header, netlist, folder):
+    """Model, cells and assemblies, with any block swapped for its behavioural twin."""
+    lines = [f".include {header}", f".include {netlist}"]
+    for name in ["vco", "div", "sdm"]:
+        lines.append(f".include {ROOT}/build/netlist/{name}.sp")
+    core = (ROOT / "build/netlist/core.sp").read_text()
+    if BEHAVIOURAL:
+        lines.append(f".include {ROOT}/build/model/models.sp")
+        for name in BEHAVIOURAL:
+            core, swaps = re.subn(rf" {name}$", f" {name}_model", core, flags=re.M)
+            if swaps != 1:
+                raise MeasurementError(f"core has {swaps} instances of {name}")
+    (folder / "core.sp").write_text(core)
+    lines.append(f".include {folder / 'core.sp'}")
+    return "\n".join(lines)
+
+
+def driven_pwl(name, points, vdd):
+    """One control edge sequence through an inverter; points are (time, level) of the output."""
+    wave = " ".join(f"{time:.6g} {(1 - level) * vdd:.6g}" for time, level in points)
+    return f"v{name}_src {name}_src 0 pwl({wave})\nx{name}_drive vdd 0 {name}_src {name} core_inv"
+
+
+def static_bits(levels, vdd):
+    """Static control bits through 1 kohm, as the control logic's register outputs would hold them."""
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"v{name}_src {name}_src 0 {level * vdd}")
+        lines.append(f"r{name}_src {name}_src {name} 1k")
+    return "\n".join(lines)
+
+
+def tile_load():
+    return "cload1 clk_out 0 0.5p\nrload clk_out clk_far 50\ncload2 clk_far 0 0.5p"
+
+
+def choose_band(oscillator, target, vdd):
+    """Binary search on band at mid-rail, then keep the nearer neighbour.
+
+    oscillator(band, vctrl) gives the ring's settled frequency.
+    """
+    low, high = 0, 15
+    tried = {}
+
+    def measure(band):
+        if band not in tried:
+            tried[band] = oscillator(band, vdd / 2)
+            print(f"band {band}: {tried[band] / 1e9:.4f} GHz at vctrl {vdd / 2:.3f} V", flush=True)
+        return tried[band]
+
+    while low < high:
+        middle = (low + high + 1) // 2
+        if measure(middle) > target:
+            high = middle - 1
+        else:
+            low = middle
+    candidates = (low, min(low + 1, 15))
+    band = min(candidates, key=lambda code: abs(measure(code) - target))
+    return band, tried[band]
+
+
+def lock_vctrl(oscillator, target, vdd, band, frequency):
+    """Secant search for the control voltage that gives the target, from the band's mid-rail frequency."""
+    points = [(vdd / 2, frequency)]
+    vctrl = vdd / 2 + 0.03
+    for _ in range(5):
+        frequency = oscillator(band, vctrl)
+        points.append((vctrl, frequency))
+        print(f"vctrl {vctrl:.5f} V: {frequency / 1e9:.6f} GHz", flush=True)
+        if abs(frequency / target - 1) < 20e-6:
+            return vctrl
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if f1 == f0:
+            break
+        vctrl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+        if not 0.1 < vctrl < vdd - 0.1:
+            raise MeasurementError(f"band {band} needs vctrl {vctrl:.3f} V")
+    raise MeasurementError("control voltage search did not reach 20 ppm")
+
+
+def loop_deck(folder, header, netlist, vdd, settings, name, release, hold_fall, stop, ring_state=""):
+    """The whole core from its standby operating point; hold_fall of None keeps the loop open.
+
+    settings holds band, code, modulus, fraction and the preset vctrl. ring_state holds .ic lines
+    for nodes of the oscillator (xvco), for a ring bias that has no DC solution of its own.
+    """
+    vctrl = settings["vctrl"]
+    levels = (bits(settings["band"], "band") | bits(settings["code"], "code")
+              | bits(settings["modulus"], "n") | bits(settings["fraction"], "f"))
+    levels |= {"force0": 0, "force1": 0}
+    hold = [(0, 1), (hold_fall, 1), (hold_fall + 20e-12, 0)] if hold_fall else [(0, 1), (1e-9, 1)]
+    bias = " ".join(f"v(xcore.xcp.{node})" for node in PUMP_BIAS) if "cp" not in BEHAVIOURAL else ""
+    probes = f"v(ref) v(fdiv) v(xcore.ring_div) v(xcore.vctrl) v(wide) i(vdd) {bias}"
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"""* loop from standby exit
+{includes(header, netlist, folder)}
+
+vdd vdd 0 {vdd}
+{static_bits(levels, vdd)}
+
+* reference through two driver inverters
+* A smooth source sets no breakpoints, which otherwise collapse the step where they meet edges
+bref ref_src 0 v={vdd / 2}*(1+tanh(70*sin({2 * np.pi * REF_FREQUENCY}*(time-{REF_DELAY}))))
+xrefa vdd 0 ref_src ref_mid core_inv
+xrefb vdd 0 ref_mid ref core_inv
+
+* standby exit
+{driven_pwl("run", [(0, 0), (release, 0), (release + 20e-12, 1)], vdd)}
+{driven_pwl("restart", [(0, 1), (release, 1), (release + 20e-12, 0)], vdd)}
+{driven_pwl("hold", hold, vdd)}
+
+xcore vdd 0 ref band0 band1 band2 band3 code0 code1 code2 code3 hold force0 force1
++ run restart n0 n1 n2 n3 f0 f1 f2 f3 clk_out fdiv wide bustar_core
+{tile_load()}
+
+* input gates of the control logic
+xfdiv_load vdd 0 fdiv fdiv_logic core_inv
+xwide_load vdd 0 wide wide_logic core_inv
+cfdiv_logic fdiv_logic 0 {{0.15f*wires}}
+cwide_logic wide_logic 0 {{0.15f*wires}}
+
+* The run starts from the standby operating point, with the held filter at its locked voltage.
+* A 1 Gohm shunt on every node, under 0.4 nA, lets gmin stepping find that point. With a weaker
+* shunt ngspice falls back to its transient operating point, which drops the .ic on the filter.
+.ic v(xcore.vcp)={vctrl} v(xcore.vctrl)={vctrl} v(xcore.xlf.zero)={vctrl}
+{ring_state.replace("v(xvco.", "v(xcore.xvco.")}
+.option method=trap rshunt=1e9 klu
+.tran 1p {stop:.6g} 0 {MAX_STEP}
+.save {probes}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.txt {probes}
+echo BUSTAR_DONE
+.endc
+.end
+""")
+    run_ngspice(deck)
+    wave = read_wrdata(folder / f"{name}.txt")
+    if abs(wave["v(xcore.vctrl)"][0] - vctrl) > 1e-4:
+        raise MeasurementError(f"{name}: the operating point put vctrl at {wave['v(xcore.vctrl)'][0]:.5f} V, "
+                               f"not at its preset {vctrl:.5f} V")
+    return wave
+
+
+def first_edges(wave, vdd, release):
+    """Latency from the release to the first divider edge, and the lag of the first reference edge."""
+    fdiv = crossings(wave["time"], wave["v(fdiv)"], vdd / 2, "rise")
+    ref = crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
+    fdiv = fdiv[fdiv > release]
+    if len(fdiv) == 0 or len(ref) == 0:
+        raise MeasurementError("no divider or reference edge after release")
+    return fdiv[0] - release, ref[0] - REF_DELAY
+
+
+def placed_release(latency, ref_lag, start_error, cycles):
+    """Release, hold release and stop that put the first divider edge start_error after a reference edge.
+
+    A positive start_error has the divider edge late. The detector and pump are released on the
+    falling reference edge before that pair, which must come after the release.
+    """
+    if latency - start_error < REF_PERIOD / 2 + 100e-12:
+        raise MeasurementError("first divider edge too soon for a falling reference edge between")
+    first_ref = REF_DELAY + ref_lag
+    periods = np.ceil((RELEASE + latency - start_error - first_ref) / REF_PERIOD)
+    pair = first_ref + periods * REF_PERIOD
+    release = pair + start_error - latency
+    return {"release": release, "hold_fall": pair - REF_PERIOD / 2, "pair": pair,
+            "stop": pair + (cycles + 0.5) * REF_PERIOD}

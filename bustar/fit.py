@@ -1,0 +1,499 @@
+"""Block figures that the behavioural loop is fitted to."""
+
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from bustar import budget, detector, osc, pump
+from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice, run_with_retry
+
+REF_FREQUENCY = 250e6
+BANDS = 16
+
+
+def curve(knots, values, vctrl):
+    """Frequency and slope at vctrl along a tuning curve.
+
+    Three points give the parabola through them, carried on outside them by its end slopes,
+    exactly as vco_model computes it. Any other count is joined by straight lines.
+    """
+    knots = np.asarray(knots, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("tuning curve not measured")
+    if len(knots) != 3:
+        index = int(np.clip(np.searchsorted(knots, vctrl) - 1, 0, len(knots) - 2))
+        slope = (values[index + 1] - values[index]) / (knots[index + 1] - knots[index])
+        return float(values[index] + slope * (vctrl - knots[index])), float(slope)
+    (v0, v1, v2), (low, middle, high) = knots, values
+    slope0 = (middle - low) / (v1 - v0)
+    slope1 = (high - middle) / (v2 - v1)
+    bend = (slope1 - slope0) / (v2 - v0)
+    if vctrl < v0:
+        slope = slope0 + bend * (v0 - v1)
+        value = low + slope * (vctrl - v0)
+    elif vctrl > v2:
+        slope = slope0 + bend * (2 * v2 - v0 - v1)
+        value = high + slope * (vctrl - v2)
+    else:
+        slope = slope0 + bend * (2 * vctrl - v0 - v1)
+        value = low + slope0 * (vctrl - v0) + bend * (vctrl - v0) * (vctrl - v1)
+    return float(value), float(slope)
+
+
+@dataclass
+class Fit:
+    """Figures of one corner's block runs, and the loop model they give."""
+
+    corner: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    wires: float
+    # Ring: frequency in Hz at each band (rows) and control voltage (columns)
+    vctrl: np.ndarray
+    tuning: np.ndarray
+    # Ring tuning pole between vctrl and frequency
+    pole_hz: float
+    # Pump unit currents, Icp = unit x (16 + code), up and down
+    iunit_up: float
+    iunit_dn: float
+    # Worst leakage into the held filter, positive toward vdd
+    hold_leak: float
+    # Detector reset pulse and divider clock-to-output delay
+    pfd_reset: float
+    divider_delay: float
+    extra: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.vctrl = np.asarray(self.vctrl, dtype=float)
+        self.tuning = np.asarray(self.tuning, dtype=float)
+        if self.tuning.ndim != 2 or self.tuning.shape[1] != len(self.vctrl):
+            raise MeasurementError("tuning table does not match its control voltages")
+        if np.any(np.diff(self.vctrl) <= 0):
+            raise MeasurementError("control voltages must rise")
+
+    def frequency(self, band, vctrl):
+        """Ring frequency of one band along its fitted curve, as vco_model follows it."""
+        return float(curve(self.vctrl, self.tuning[band], vctrl)[0])
+
+    def kvco(self, band, vctrl):
+        """Slope of one band's fitted curve in Hz per volt at a control voltage."""
+        return float(curve(self.vctrl, self.tuning[band], vctrl)[1])
+
+    def icp(self, code):
+        """Mean of the up and down currents at a pump code."""
+        return 0.5 * (self.iunit_up + self.iunit_dn) * (16 + code)
+
+
+# Characterisation at one corner
+
+ROOT = Path(__file__).resolve().parents[1]
+VCO_ASSEMBLY = ROOT / "build/netlist/vco.sp"
+DIV_ASSEMBLY = ROOT / "build/netlist/div.sp"
+WINDOW_MARGIN = 0.15
+# The ring rail recovers from the release within about 4 ns (bench osc), so each tuning
+# point is read from then on over at least three periods
+READ_AFTER = 4e-9
+READ_PERIODS = 3.3
+# Long enough for band 0 at ss, about 1.1 GHz
+FIRST_STOP = 7.5e-9
+RING_STEPS = ("2p", "1p")
+POLE_BAND = 8
+POLE_STEP = 0.01
+POLE_AT = 15e-9
+POLE_STOP = 50e-9
+DIVIDER_RATIO = 9
+DIVIDER_INPUT = 2406.25e6
+# Model delays that the fitted delays replace: the divider's bridges add 11 ps to its core delay
+DIVIDER_BRIDGES = 11e-12
+PFD_FLOP_RESET = 20e-12
+# With a divider core delay under 40 ps, the logic and modulator cores in the same deck report
+# their XSPICE time behind their own (ngspice 45), so the fitted delay is held at 40 ps or more
+DIVIDER_CORE_LEAST = 40e-12
+
+
+def ring_stop(slowest):
+    """Run length for a tuning point that gives at least three periods after the read starts.
+
+    slowest is a frequency known to lie at or below the point's own, or None for the first point.
+    """
+    if slowest is None:
+        return FIRST_STOP
+    return READ_AFTER + READ_PERIODS / slowest
+
+
+def corner_figures(env):
+    """Corner name, temperature and passive and wire scales, from signoff's variables or its header."""
+    header = Path(env["header"])
+    if not header.is_file():
+        raise MeasurementError(f"{header}: no corner header")
+    text = header.read_text()
+
+    def value(variable, pattern):
+        if variable in os.environ:
+            return float(os.environ[variable])
+        found = re.search(pattern, text, re.I | re.M)
+        if not found:
+            raise MeasurementError(f"{header}: {variable} not set and not in the header")
+        return float(found.group(1))
+
+    # signoff's header names its corner on the title line
+    title = text.splitlines()[0].lstrip("* ").split() if text.strip() else []
+    corner = os.environ.get("SIGNOFF_CORNER") or (title[0] if title else "corner")
+    return {
+        "corner": corner,
+        "temp": value("SIGNOFF_TEMP", r"^\.temp\s+([-+0-9.eE]+)"),
+        "rscale": value("SIGNOFF_RSCALE", r"^\.param\s+rscale\s*=\s*([-+0-9.eE]+)"),
+        "cscale": value("SIGNOFF_CSCALE", r"^\.param\s+cscale\s*=\s*([-+0-9.eE]+)"),
+        "wires": value("SIGNOFF_WIRES", r"^\.param\s+wires\s*=\s*([-+0-9.eE]+)"),
+    }
+
+
+def ring_bias(env, folder):
+    """Settled state of the ring's switched-capacitor bias, from which every ring deck starts."""
+    bias, settle = osc.settle_bias(folder, env["header"], env["netlist"], VCO_ASSEMBLY, env["vdd"])
+    print(f"fit: ring bias settled in {settle * 1e9:.0f} ns", file=sys.stderr, flush=True)
+    return bias
+
+
+def tuning_table(env, folder, bands, window, bias):
+    """Ring frequency of each band at each control voltage; bands left out stay NaN."""
+    folder = Path(folder)
+    header, netlist, vdd = env["header"], env["netlist"], env["vdd"]
+
+    # The transconductor's state depends on vctrl alone, so each column settles it once
+    states = []
+    for column, vctrl in enumerate(window):
+        state = dict(bias)
+        state.update(osc.settle_tuning(folder, f"tune_v{column}", header, netlist, VCO_ASSEMBLY, vdd, vctrl, bias))
+        states.append(state)
+
+    table = np.full((BANDS, len(window)), np.nan)
+    steps = RING_STEPS
+    stalls = 0
+    for band in bands:
+        for column, vctrl in enumerate(window):
+            # The band below at the same vctrl, or this band at the vctrl below, is slower
+            if column == 0:
+                below = [table[lower, 0] for lower in bands if lower < band]
+                slowest = below[-1] if below else None
+            else:
+                slowest = table[band, column - 1]
+            name = f"tune_b{band}_{column}"
+            deck = folder / f"{name}.sp"
+
+            def build(step, name=name, deck=deck, band=band, column=column, vctrl=vctrl, slowest=slowest):
+                deck.write_text(osc.ring_deck(name, header, netlist, VCO_ASSEMBLY, vdd, band, vctrl, f"{name}.txt",
+                                              step, f"{ring_stop(slowest):.4g}", 0.1e-9, initial=states[column]))
+                return deck
+
+            run_with_retry(build, list(steps))
+            wave = read_wrdata(folder / f"{name}.txt")
+            table[band, column] = osc.frequency(wave, "v(out_div)", vdd / 2, READ_AFTER)
+
+            # Where two points in a row have needed the finer step, as at ff, start every later point there
+            stalls = stalls + 1 if f"tran {RING_STEPS[-1]} " in deck.read_text() else 0
+            if stalls >= 2:
+                steps = RING_STEPS[-1:]
+        print(f"fit: band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in table[band]) + " GHz",
+              file=sys.stderr, flush=True)
+    return table
+
+
+def tuning_pole(env, folder, bias, steps=RING_STEPS):
+    """Pole between vctrl and frequency from a 10 mV step about mid-rail, as bench ring_step runs it."""
+    vdd = env["vdd"]
+    low = vdd / 2 - POLE_STEP / 2
+    control = f"pwl(0 {low} {POLE_AT} {low} {POLE_AT + 10e-12} {low + POLE_STEP})"
+    wave = osc.simulate_ring(folder, "pole", env["header"], env["netlist"], VCO_ASSEMBLY, vdd, POLE_BAND,
+                             control, f"{POLE_STOP}", bias, steps=steps, start_vctrl=low)
+    rising = osc.edges(wave, "v(out_div)", vdd / 2)
+    tau = osc.step_time_constant(rising, POLE_AT, POLE_STOP - 5e-9, (POLE_AT - 5e-9, POLE_AT),
+                                 (POLE_STOP - 5e-9, POLE_STOP))
+    return 1 / (2 * np.pi * tau)
+
+
+def unit_current(currents):
+    """Least-squares unit of I = unit x (16 + code) over (code, current) pairs."""
+    pairs = list(currents)
+    if not pairs:
+        raise MeasurementError("no pump current to fit")
+    weight = np.array([16 + code for code, _ in pairs], dtype=float)
+    current = np.array([value for _, value in pairs], dtype=float)
+    if not np.all(np.isfinite(current)) or np.any(current <= 0):
+        raise MeasurementError(f"pump currents must be positive: {current}")
+    return float(weight @ current / (weight @ weight))
+
+
+def pump_figures(env, folder, codes):
+    """Up and down unit currents at mid-rail and the signed worst hold leakage, from the pump DC deck."""
+    from benches import pump as pump_bench
+
+    missing = set(codes) - set(pump_bench.CODES)
+    if missing or not codes:
+        raise MeasurementError(f"pump codes {sorted(missing) or codes} are not swept by the pump deck")
+    path = folder / "pump_dc.sp"
+    path.write_text(pump_bench.sweep_deck(env))
+    run_ngspice(path, timeout=600)
+    currents = {}
+    for code in codes:
+        for direction in ("up", "dn"):
+            data = pump.window_points(read_wrdata(folder / f"{direction}{code}.txt"))
+            # The middle window point is mid-rail, where the loop locks
+            currents[direction, code] = float(pump.pump_current(data, direction)[1])
+    # Held with the detector idle and with either current asked for
+    leaks = [pump.window_points(read_wrdata(folder / f"{name}.txt"))["i(vout)"]
+             for name in ("hold", "hold_up", "hold_dn")]
+    return {
+        "iunit_up": unit_current((code, currents["up", code]) for code in codes),
+        "iunit_dn": unit_current((code, currents["dn", code]) for code in codes),
+        "hold_leak": pump.worst_abs(np.concatenate(leaks)),
+        "currents": {f"{direction}{code}": value for (direction, code), value in currents.items()},
+    }
+
+
+def pfd_reset(env, folder, step="2p"):
+    """Narrowest up or dn pulse with reference and feedback edges together: the detector's reset path."""
+    period, first, count = 2e-9, 0.5e-9, 4
+    stop = first + count * period
+    points = [(0.0, "0")]
+    for cycle in range(count):
+        rise = first + cycle * period
+        points += [(rise, "0"), (rise + 20e-12, "vdd"), (rise + period / 2, "vdd"), (rise + period / 2 + 20e-12, "0")]
+    points.append((stop + 1e-9, "0"))
+    clock = ", ".join(f"{time:.6e}, {value}" for time, value in points)
+
+    def build(longest):
+        path = folder / "pfd_reset.sp"
+        path.write_text("".join([
+            "* detector reset path\n", f".include {env['header']}\n", f".include {env['netlist']}\n",
+            detector.BENCH_CELLS, detector.RAMP, "vvss vss 0 0\n", "vmid mid 0 {vdd/2}\n",
+            f"bclock clock_ideal 0 v=pwl(time, {clock})\n",
+            "ven en_ideal 0 {vdd}\n",
+            "xref clock_ideal ref vdd vss detector_drive\n",
+            "xfb clock_ideal fb vdd vss detector_drive\n",
+            "xen en_ideal en vdd vss detector_drive\n",
+            "xdut vdd vss ref fb en up upb dn dnb pfd\n",
+            *[f"xload_{pin} {pin} vdd vss mid detector_pump\n" for pin in ("up", "upb", "dn", "dnb")],
+            ".option method=trap\n", f".tran 1p {stop:.6e} 0 {longest}\n", ".control\n", "run\n",
+            "set wr_singlescale\n", "set wr_vecnames\n", "wrdata pfd_reset.txt v(up) v(dn)\n",
+            "echo BUSTAR_DONE\n", ".endc\n", ".end\n"]))
+        return path
+
+    run_with_retry(build, [step, "1p"])
+    wave = read_wrdata(folder / "pfd_reset.txt")
+    level = env["vdd"] / 2
+    # The first cycle still carries the supply ramp
+    start = first + period / 2
+    return detector.least_width(detector.pulses(wave["time"], wave["v(up)"], level, start, stop),
+                                detector.pulses(wave["time"], wave["v(dn)"], level, start, stop))
+
+
+def divider_edge_delay(input_edges, output_edges):
+    """Mean time from the last input rising edge before each output rising edge to that edge."""
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if len(output_edges) == 0:
+        raise MeasurementError("no output edge")
+    delays = []
+    for edge in output_edges:
+        before = input_edges[input_edges < edge]
+        if len(before) == 0:
+            raise MeasurementError(f"no input edge before the output edge at {edge:g} s")
+        delays.append(edge - before[-1])
+    delays = np.array(delays)
+    period = np.median(np.diff(input_edges)) if len(input_edges) > 1 else np.inf
+    if np.any(delays >= period):
+        raise MeasurementError("an output edge lags its input edge by a whole input period")
+    return float(np.mean(delays))
+
+
+def divider_delay(env, folder, step="2p"):
+    """Delay from the input edge that ends a divider cycle to the rising fdiv edge, N = 9 at 2406.25 MHz."""
+    from benches import divider as divider_bench
+
+    period = 1 / DIVIDER_INPUT
+    ramp, hold, edge = 0.2e-9, 0.5e-9, 15e-12
+    edges = 3 * DIVIDER_RATIO + 2
+    clock = [(0, "0")]
+    for index in range(edges):
+        rise = hold + (index + 0.5) * period
+        clock += [(rise, "0"), (rise + edge, "{vdd}"), (rise + period / 2, "{vdd}"),
+                  (rise + period / 2 + edge, "0")]
+    stop = hold + (edges + 0.5) * period
+    clock_text = " ".join(f"{time:.6g} {value}" for time, value in clock)
+    bits = "\n".join(f"vn{bit} nsrc{bit} 0 {'{vdd}' if DIVIDER_RATIO >> bit & 1 else 0}\n"
+                     f"rn{bit} nsrc{bit} n{bit} 1k" for bit in range(4))
+
+    def build(longest):
+        path = folder / "divider_delay.sp"
+        path.write_text(f"""* divider delay
+.include {env['header']}
+.include {env['netlist']}
+.include {DIV_ASSEMBLY}
+.option method=trap
+
+* Supplies ramp under reset, as in the divider bench
+vdut vdut 0 pwl(0 0 {ramp:.3g} {{vdd}})
+vdrv vdrive 0 pwl(0 0 {ramp:.3g} {{vdd}})
+
+* Input clock through its source resistance, mod low, reset released at {hold:.3g} s
+vclk clk 0 pwl({clock_text})
+rclk clk in 500
+cin in 0 {{0.15f*wires}}
+vmod modsrc 0 0
+rmod modsrc mod 2k
+vrst rstsrc 0 pwl(0 {{vdd}} {hold:.6g} {{vdd}} {hold + edge:.6g} 0)
+rrst rstsrc rst 100
+{bits}
+
+xdut vdut 0 in n0 n1 n2 n3 mod rst out div
+{divider_bench.LOADS}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(in) v(out)
+tran 1p {stop:.6g} 0 {longest}
+wrdata divider_delay.txt v(in) v(out)
+echo BUSTAR_DONE
+.endc
+.end
+""")
+        return path
+
+    run_with_retry(build, [step, "1p"])
+    wave = read_wrdata(folder / "divider_delay.txt")
+    level = env["vdd"] / 2
+    inputs = crossings(wave["time"], wave["v(in)"], level, "rise")
+    outputs = crossings(wave["time"], wave["v(out)"], level, "rise")
+    return divider_edge_delay(inputs, outputs[outputs > hold])
+
+
+def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15)):
+    """Run the block decks at the corner in folder and return their figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bands = sorted(set(bands))
+    if not bands or any(not 0 <= band < BANDS for band in bands):
+        raise MeasurementError(f"bands must lie in 0 to {BANDS - 1}: {bands}")
+    for name in ("header", "netlist"):
+        if not Path(env[name]).is_file():
+            raise MeasurementError(f"{env[name]}: no {name}")
+    vdd = env["vdd"]
+    figures = corner_figures(env)
+
+    # Filter as drawn, unscaled
+    listed = Path(env["netlist"]).read_text()
+    filter_parts = budget.filter_values(listed if re.search(r"^\.subckt\s+lf\b", listed, re.I | re.M)
+                                        else (ROOT / "build/netlist/lf.sp").read_text())
+    window = np.array([WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN])
+
+    # Ring tuning table and pole
+    print(f"fit: {figures['corner']}: tuning {len(bands)} bands at {len(window)} control voltages",
+          file=sys.stderr, flush=True)
+    bias = ring_bias(env, folder)
+    table = tuning_table(env, folder, bands, window, bias)
+    finer = f"tran {RING_STEPS[-1]} " in (folder / f"tune_b{bands[-1]}_{len(window) - 1}.sp").read_text()
+    pole = tuning_pole(env, folder, bias, RING_STEPS[-1:] if finer else RING_STEPS)
+    print(f"fit: tuning pole {pole / 1e6:.2f} MHz", file=sys.stderr, flush=True)
+
+    # Pump units and hold leakage
+    pumped = pump_figures(env, folder, codes)
+    print(f"fit: pump units {pumped['iunit_up'] * 1e9:.2f} nA up, {pumped['iunit_dn'] * 1e9:.2f} nA down, "
+          f"hold leakage {pumped['hold_leak'] * 1e9:.3f} nA", file=sys.stderr, flush=True)
+
+    # Detector reset and divider delay
+    reset = pfd_reset(env, folder)
+    delay = divider_delay(env, folder)
+    print(f"fit: detector reset {reset * 1e12:.1f} ps, divider delay {delay * 1e12:.1f} ps",
+          file=sys.stderr, flush=True)
+
+    return Fit(corner=figures["corner"], vdd=vdd, temp=figures["temp"], rscale=figures["rscale"],
+               cscale=figures["cscale"], wires=figures["wires"], vctrl=window, tuning=table, pole_hz=pole,
+               iunit_up=pumped["iunit_up"], iunit_dn=pumped["iunit_dn"], hold_leak=pumped["hold_leak"],
+               pfd_reset=reset, divider_delay=delay,
+               extra={"bands": bands, "codes": list(codes), "pump_currents": pumped["currents"],
+                      "filter": filter_parts})
+
+
+# Model cards
+
+def model_cards(fit, trap_step=0.0):
+    """SPICE lines, included after build/model/models.sp, that define the fitted blocks.
+
+    They define vco_fit, cp_fit, pfd_fit, div_fit and lf_fit, each with the ports of its model twin.
+    trap_step pre-warps the ring for a deck whose step is held at that value. A fit without
+    filter values takes the drawn filter from build/netlist/lf.sp.
+    """
+    figures = [fit.pole_hz, fit.iunit_up, fit.iunit_dn, fit.hold_leak, fit.pfd_reset, fit.divider_delay]
+    if not all(np.isfinite(figures)) or min(fit.pole_hz, fit.iunit_up, fit.iunit_dn, fit.pfd_reset,
+                                            fit.divider_delay) <= 0:
+        raise MeasurementError(f"fitted figures must be finite and positive: {figures}")
+    ring = "\n".join(f"+ {line}" for line in ring_parameters(fit, trap_step).splitlines())
+    parts = fit.extra.get("filter") or budget.read_filter(ROOT / "build/netlist/lf.sp", 1.0, 1.0)
+    if set(parts) != {"r1", "c1", "c2", "r3", "c3"}:
+        raise MeasurementError(f"the fit's filter has parts {sorted(parts)}")
+    delays = block_parameters(fit)
+    return f"""* Blocks fitted at {fit.corner}: vdd {fit.vdd:g} V, {fit.temp:g} C, rscale {fit.rscale:g}, cscale {fit.cscale:g}, wires {fit.wires:g}
+.model vco_fit_card vco_model
+{ring}
+.subckt vco_fit vdd vss ref vctrl band0 band1 band2 band3 run out_div out_buf
+Nring vdd vss ref vctrl band0 band1 band2 band3 run out_div out_buf vco_fit_card
+.ends vco_fit
+
+.model cp_fit_card cp_model iunit_up={fit.iunit_up:.6g} iunit_dn={fit.iunit_dn:.6g} leak={fit.hold_leak:.6g}
+.subckt cp_fit vdd vss up upb dn dnb code0 code1 code2 code3 hold out
+Npump vdd vss up upb dn dnb code0 code1 code2 code3 hold out cp_fit_card
+.ends cp_fit
+
+.subckt pfd_fit vdd vss ref fb en up upb dn dnb
+Xpfd vdd vss ref fb en up upb dn dnb pfd_model {delays['pfd']}
+.ends pfd_fit
+
+.subckt div_fit vdd vss in n0 n1 n2 n3 mod rst out
+Xdiv vdd vss in n0 n1 n2 n3 mod rst out div_model {delays['div']}
+.ends div_fit
+
+.subckt lf_fit vss in out
+R1 in zero {{{parts['r1']:.6g}*rscale}}
+C1 zero vss {{{parts['c1']:.6g}*cscale}}
+C2 in vss {{{parts['c2']:.6g}*cscale}}
+R3 in out {{{parts['r3']:.6g}*rscale}}
+C3 out vss {{{parts['c3']:.6g}*cscale}}
+.ends lf_fit
+"""
+
+
+def block_parameters(fit):
+    """Instance parameters of pfd_model and div_model for the fitted delays."""
+    # The detector's flip-flop holds 20 ps of its reset path, so the AND takes the rest
+    reset = max(fit.pfd_reset, PFD_FLOP_RESET + 1e-12)
+    # A divider core faster than DIVIDER_CORE_LEAST sets off the other d_cosim instances in a deck
+    core = max(fit.divider_delay - DIVIDER_BRIDGES, DIVIDER_CORE_LEAST)
+    return {"pfd": f"reset_delay={reset:.4g}", "div": f"delay={core:.4g}"}
+
+
+def ring_parameters(fit, trap_step=0.0):
+    """Parameters of vco_model for the fitted curves and pole, one group a line."""
+    if len(fit.vctrl) != 3:
+        raise MeasurementError(f"the ring model takes three control voltages, not {len(fit.vctrl)}")
+    table = []
+    for band in range(BANDS):
+        row = fit.tuning[band]
+        if np.all(np.isfinite(row)):
+            if np.any(np.diff(row) <= 0):
+                raise MeasurementError(f"band {band} does not rise with vctrl")
+            table.append(" ".join(f"f{band}_{column}={value:.7g}" for column, value in enumerate(row)))
+    if not table:
+        raise MeasurementError("the tuning table holds no band")
+    if not np.isfinite(fit.pole_hz) or fit.pole_hz <= 0:
+        raise MeasurementError(f"tuning pole must be positive: {fit.pole_hz}")
+    voltages = " ".join(f"v{column}={value:.6g}" for column, value in enumerate(fit.vctrl))
+    return "\n".join([voltages] + table + [f"pole={fit.pole_hz:.6g} trap_step={trap_step:.4g}"])

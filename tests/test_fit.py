@@ -1,0 +1,194 @@
+"""Block fit and model cards"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bustar import fit
+from bustar.fit import Fit
+from bustar.waves import MeasurementError
+
+CASES = ROOT / "tests/cases"
+WINDOW = [0.15, 0.35, 0.55]
+FILTER = {"r1": 27e3, "c1": 50e-12, "c2": 0.58e-12, "r3": 80e3, "c3": 0.18e-12}
+
+
+def parabola(vctrl, band=8):
+    """A known curve: 2 GHz at mid-rail, 1.1 GHz/V and 0.4 GHz/V^2, shifted by band."""
+    return 2e9 + 0.1e9 * (band - 8) + 1.1e9 * (vctrl - 0.35) - 0.4e9 * (vctrl - 0.35) ** 2
+
+
+def known_fit(**changes):
+    table = np.array([[parabola(v, band) for v in WINDOW] for band in range(16)])
+    figures = dict(corner="tt", vdd=0.7, temp=25, rscale=1.0, cscale=1.0, wires=1.0, vctrl=WINDOW,
+                   tuning=table, pole_hz=22e6, iunit_up=110e-9, iunit_dn=100e-9, hold_leak=-0.2e-9,
+                   pfd_reset=60e-12, divider_delay=30e-12, extra={"filter": dict(FILTER)})
+    figures.update(changes)
+    return Fit(**figures)
+
+
+# Tuning curve and its slope
+@pytest.mark.parametrize("vctrl", [0.2, 0.35, 0.5])
+def test_curve_is_the_parabola_inside_the_window(vctrl):
+    print(f"checking the fitted curve at {vctrl} V")
+    ring = known_fit()
+    assert ring.frequency(8, vctrl) == pytest.approx(parabola(vctrl), rel=1e-12)
+    slope = 1.1e9 - 0.8e9 * (vctrl - 0.35)
+    assert ring.kvco(8, vctrl) == pytest.approx(slope, rel=1e-9)
+    assert ring.frequency(3, vctrl) == pytest.approx(parabola(vctrl, 3), rel=1e-12)
+
+
+def test_curve_carries_on_by_its_end_slopes():
+    print("checking the curve outside the window")
+    ring = known_fit()
+    low_slope = 1.1e9 + 0.8e9 * 0.2
+    high_slope = 1.1e9 - 0.8e9 * 0.2
+    assert ring.kvco(8, 0.05) == pytest.approx(low_slope)
+    assert ring.frequency(8, 0.05) == pytest.approx(parabola(0.15) - 0.1 * low_slope)
+    assert ring.kvco(8, 0.65) == pytest.approx(high_slope)
+    assert ring.frequency(8, 0.65) == pytest.approx(parabola(0.55) + 0.1 * high_slope)
+
+
+def test_pump_current_is_the_mean_of_up_and_down():
+    assert known_fit().icp(8) == pytest.approx(105e-9 * 24)
+
+
+def test_unmeasured_band_fails():
+    table = known_fit().tuning
+    table[4] = np.nan
+    ring = known_fit(tuning=table)
+    with pytest.raises(MeasurementError):
+        ring.frequency(4, 0.35)
+
+
+def test_table_of_the_wrong_shape_fails():
+    with pytest.raises(MeasurementError):
+        known_fit(vctrl=[0.15, 0.35])
+    with pytest.raises(MeasurementError):
+        known_fit(vctrl=[0.55, 0.35, 0.15])
+
+
+# Pump unit current
+def test_unit_current_of_known_codes():
+    print("checking the pump unit fit")
+    assert fit.unit_current([(0, 16e-6), (8, 24e-6), (15, 31e-6)]) == pytest.approx(1e-6)
+    assert fit.unit_current([(8, 2.4e-6)]) == pytest.approx(0.1e-6)
+
+
+@pytest.mark.parametrize("pairs", [[], [(8, -2.4e-6)], [(8, float("nan"))]])
+def test_unit_current_of_bad_input_fails(pairs):
+    with pytest.raises(MeasurementError):
+        fit.unit_current(pairs)
+
+
+# Divider delay
+def test_divider_delay_of_known_edges():
+    print("checking the divider delay")
+    inputs = 1e-9 + 0.4e-9 * np.arange(30)
+    outputs = inputs[[8, 17, 26]] + 25e-12
+    assert fit.divider_edge_delay(inputs, outputs) == pytest.approx(25e-12)
+    # Each output edge goes with the input edge before it, never the one after
+    assert fit.divider_edge_delay(inputs, inputs[[8, 17]] + 380e-12) == pytest.approx(380e-12)
+
+
+def test_divider_delay_without_edges_fails():
+    inputs = 1e-9 + 0.4e-9 * np.arange(30)
+    with pytest.raises(MeasurementError):
+        fit.divider_edge_delay(inputs, [])
+    with pytest.raises(MeasurementError):
+        fit.divider_edge_delay(inputs, [0.5e-9])
+    with pytest.raises(MeasurementError):
+        fit.divider_edge_delay(inputs[:5], [20e-9])
+
+
+def test_ring_run_holds_three_periods_after_the_rail_settles():
+    assert fit.ring_stop(1e9) == pytest.approx(4e-9 + 3.3e-9)
+    assert fit.ring_stop(2e9) == pytest.approx(4e-9 + 1.65e-9)
+    assert fit.ring_stop(None) == fit.FIRST_STOP
+
+
+# Corner from the header
+def test_corner_from_the_header(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_TEMP", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_WIRES", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 125\n.param vdd=0.665\n.param rscale=1.2\n.param cscale=1.2\n.param wires=2\n")
+    figures = fit.corner_figures({"header": str(header)})
+    assert figures == {"corner": "ss", "temp": 125.0, "rscale": 1.2, "cscale": 1.2, "wires": 2.0}
+    monkeypatch.setenv("SIGNOFF_RSCALE", "0.8")
+    assert fit.corner_figures({"header": str(header)})["rscale"] == 0.8
+
+
+def test_header_without_a_scale_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_TEMP", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_WIRES"):
+        monkeypatch.delenv(name, raising=False)
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "fit_header_garbled.spice").read_text())
+    with pytest.raises(MeasurementError):
+        fit.corner_figures({"header": str(header)})
+    with pytest.raises(MeasurementError):
+        fit.corner_figures({"header": str(tmp_path / "missing.spice")})
+
+
+def test_characterise_without_a_netlist_fails(tmp_path):
+    env = {"vdd": 0.7, "dir": tmp_path, "header": str(tmp_path / "header.spice"),
+           "netlist": str(tmp_path / "cells.spice")}
+    with pytest.raises(MeasurementError):
+        fit.characterise(env, tmp_path, bands=[8], codes=(8,))
+    with pytest.raises(MeasurementError):
+        fit.characterise(env, tmp_path, bands=[16], codes=(8,))
+
+
+# Model cards
+def test_cards_carry_the_fitted_figures():
+    print("checking the model cards")
+    cards = fit.model_cards(known_fit(), trap_step=35e-12)
+    assert f"f8_1={parabola(0.35):.7g}" in cards
+    assert f"f15_2={parabola(0.55, 15):.7g}" in cards
+    assert "v0=0.15 v1=0.35 v2=0.55" in cards
+    assert "pole=2.2e+07 trap_step=3.5e-11" in cards
+    assert "iunit_up=1.1e-07 iunit_dn=1e-07 leak=-2e-10" in cards
+    assert "pfd_model reset_delay=6e-11" in cards
+    # The divider core is held at 40 ps or more
+    assert "div_model delay=4e-11" in cards
+    assert "R3 in out {80000*rscale}" in cards and "C1 zero vss {5e-11*cscale}" in cards
+    # The divider's bridges carry 11 ps of its delay
+    slow = fit.block_parameters(known_fit(divider_delay=71e-12))
+    assert slow == {"pfd": "reset_delay=6e-11", "div": "delay=6e-11"}
+    for block in ("vco_fit", "cp_fit", "pfd_fit", "div_fit", "lf_fit"):
+        assert f".subckt {block} " in cards and f".ends {block}" in cards
+
+
+def test_cards_without_filter_take_the_drawn_one():
+    cards = fit.model_cards(known_fit(extra={}))
+    drawn = fit.budget.read_filter(ROOT / "build/netlist/lf.sp", 1.0, 1.0)
+    assert f"R3 in out {{{drawn['r3']:.6g}*rscale}}" in cards
+
+
+def test_cards_leave_out_unmeasured_bands():
+    table = known_fit().tuning
+    table[[0, 1]] = np.nan
+    cards = fit.model_cards(known_fit(tuning=table))
+    assert "f0_1=" not in cards and "f1_1=" not in cards and "f2_1=" in cards
+
+
+def test_cards_of_a_bad_fit_fail():
+    table = known_fit().tuning
+    table[5] = table[5][::-1]
+    with pytest.raises(MeasurementError):
+        fit.model_cards(known_fit(tuning=table))
+    with pytest.raises(MeasurementError):
+        fit.model_cards(known_fit(tuning=np.full((16, 3), np.nan)))
+    with pytest.raises(MeasurementError):
+        fit.model_cards(known_fit(pole_hz=float("nan")))
+    with pytest.raises(MeasurementError):
+        fit.model_cards(known_fit(iunit_dn=0.0))
+    with pytest.raises(MeasurementError):
+        fit.model_cards(known_fit(extra={"filter": {"r1": 27e3, "c1": 50e-12}}))
+    with pytest.raises(MeasurementError):
+        fit.model_cards(known_fit(vctrl=[0.15, 0.25, 0.35, 0.45, 0.55], tuning=np.ones((16, 5)) * 2e9))

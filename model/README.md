@@ -6,7 +6,7 @@ The behavioural loop closes the PLL in ngspice on models of every block, so that
 
 | Subckt | Ports | Built from |
 |---|---|---|
-| `vco_model` | vdd vss vctrl band0 band1 band2 band3 run out_div out_buf | Verilog-A quadrature resonator (vco_model.va) |
+| `vco_model` | vdd vss ref vctrl band0 band1 band2 band3 run out_div out_buf | Verilog-A quadrature resonator (vco_model.va) |
 | `div_model` | vdd vss in n0 n1 n2 n3 mod rst out | Verilator module (div_model.v) in d_cosim |
 | `sdm_model` | vdd vss clk f0 f1 f2 f3 rst carry | Verilator module (sdm_model.v) in d_cosim |
 | `pfd_model` | vdd vss ref fb en up upb dn dnb | XSPICE d_dff, d_and, d_or |
@@ -16,15 +16,28 @@ The behavioural loop closes the PLL in ngspice on models of every block, so that
 | `lockwin_model` | vdd vss ref up dn wide | XSPICE d_or, d_buffer, d_and, d_dff |
 | `ctrl_model` | the ports of `bustar_ctrl` (see below) | the RTL under rtl/ through Verilator, in d_cosim |
 
-The oscillator integrates a quadrature pair whose rotation rate is 2π f(band, vctrl), with f = f_mid(band) x (1 + 0.55 x (vctrl - vdd/2)) and f_mid geometric from 1.45 GHz (band 0) to 3.6 GHz (band 15). Its output is a tanh of the in-phase state, so the edge timing comes from the resonator state and not from a thresholded waveform. When `run` is low the state is pulled to the bottom of the cycle and both outputs sit low. The first rising edge after `run` rises comes a quarter period later.
+The oscillator integrates a quadrature pair whose rotation rate is 2π f(band, vctrl). Its output is a tanh of the in-phase state, so the edge timing comes from the resonator state and not from a thresholded waveform. When `run` is low the state is pulled to the bottom of the cycle and both outputs sit low. The first rising edge after `run` rises comes a quarter period later. The `ref` pin matches the transistor oscillator's port list and is not connected inside the model.
+
+The tuning curve of each band is given by its frequency at three control voltages (`f<band>_0` to `f<band>_2` at `v0`, `v1` and `v2`). Between them the frequency follows the parabola through the three points, and outside them it carries on along the parabola's end slope, so both the frequency and its slope are continuous. `bustar.fit.curve` computes the same curve for the budget. A band whose three values are left at zero follows the geometric curve f = f_mid(band) x (1 + kvco x (vctrl - vdd/2)), with f_mid geometric from `f_low` (band 0) to `f_high` (band 15). With no table at all, the defaults (1.45 GHz, 3.6 GHz and 0.55 per volt) give the curve that the logic bench is built around.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `f_low`, `f_high`, `kvco` | 1.45 GHz, 3.6 GHz, 0.55 /V | geometric curve for bands without a table |
+| `v0`, `v1`, `v2` | 0.15, 0.35, 0.55 V | control voltages of the table |
+| `f0_0` to `f15_2` | 0 | frequency of each band at each table voltage |
+| `pole` | 0 | tuning pole in Hz, a first-order lag from vctrl to the frequency; 0 leaves it out |
+| `trap_step` | 0 | step in s at which the resonator is pre-warped |
+| `step_edge` | 0.5 ps | step bound across each output edge |
+
+The trapezoidal rule turns the resonator by 2 atan(ωh/2) in a step h instead of ωh, so at a 35 ps step a 3.2 GHz ring runs about 4 % slow. A deck whose step is held at h can set `trap_step` to h, and the model then integrates at (2/h) tan(ωh/2), which restores the frequency to within about 0.3 %. Steps shorter than h then run slightly fast, so leave it at 0 in decks with a fine step.
 
 The divider rises on the input edge that ends a cycle of N + mod input periods and falls after N/2 periods. It samples `mod` on that falling edge and applies it to the rest of the same cycle, so a carry raised on fdiv rising edge k lengthens the interval that ends at edge k + 1. With the modulator preset to 8, the first fdiv edge then sits near the centre of the quantisation pattern. `rst` high holds the output low and restarts the count, and the first output edge after release comes N input edges later.
 
 The modulator adds F to a 4-bit accumulator on every rising `clk` and raises `carry` for the cycle after each overflow. `rst` high presets the accumulator to 8 and clears `carry`.
 
-The detector has two flip-flops with a common reset through an AND gate. The reset path is 60 ps (40 ps in the AND and 20 ps in the flip-flop). `en` low holds both flip-flops in reset.
+The detector has two flip-flops with a common reset through an AND gate. The reset path is `reset_delay` (60 ps by default), of which 20 ps is in the flip-flop and the rest in the AND, so the narrowest up and dn pulses are that long. `en` low holds both flip-flops in reset. The divider's core delay is `delay` (40 ps by default), and its bridges add 11 ps to it between the input and output mid-rail crossings.
 
-The pump sources Iunit x (16 + code) while up is above upb and sinks it while dn is above dnb. Iunit is 2.5 uA / 24 at tt and follows vdd / (0.7 V x rscale), as the real pump's reference does. `hold` high turns both currents off. Both currents fold back within about 50 mV of their rail.
+The pump sources Iunit x (16 + code) while up is above upb and sinks it while dn is above dnb. Iunit is 2.5 uA / 24 at tt and follows vdd / (0.7 V x rscale), as the real pump's reference does. The card's `iunit_up` and `iunit_dn`, where they are not zero, set the two directions apart, and `leak` is a constant current into `out` (positive toward vdd) that flows whether or not the pump is held. `hold` high turns both pump currents off. All currents fold back within about 50 mV of their rail.
 
 The ladder forces `out` to 0.35, 0.50 or 0.65 of the supply for force codes 1, 2 and 3, each tap behind its string's Thevenin resistance (12 kohm x rscale in all) and 1 kohm for its gate. Code 0 releases it. It stands in for the transistor ladder in long runs, where that cell's 40 FinFETs would cost more than the rest of the loop.
 
@@ -32,7 +45,40 @@ The lock window ANDs up or dn with its own copy delayed by `tw` (1.3 ns by defau
 
 `ctrl_model` is the control logic itself. Its ports are those of `bustar_ctrl` in the core's names (ref, reset_n, reg_addr0 to 2, reg_wdata0 to 7, reg_we, standby, fdiv, wide, reg_rdata0 to 7, lock, band0 to 3, code0 to 3, hold, force0, force1, run, restart, n0 to 3, f0 to 3). The register port, reset_n, standby and lock face the tile's logic, so they are XSPICE digital nodes that a deck drives with a `d_source` and reads with `eprvcd`. Only ref, fdiv and wide are sensed and only the core's controls are driven through bridges, because every bridge port costs time at every iteration.
 
-The filter copy has R1 = 27 kohm, C1 = 50 pF, C2 = 0.6 pF, R3 = 36.6 kohm and C3 = 0.5 pF (third pole 8.7 MHz), each scaled by rscale or cscale. C3 was kept small beside C2 to avoid pulling the second pole in. A linear model of the loop with this filter gives 1.37 MHz and 62 degrees of phase margin at tt.
+The filter copy `lf_model` has R1 = 27 kohm, C1 = 50 pF, C2 = 0.6 pF, R3 = 36.6 kohm and C3 = 0.5 pF, each scaled by rscale or cscale. It is the filter that the logic bench was built around and differs from the drawn filter (xschem/lf.sch, R3 = 80 kohm, C2 = 0.58 pF, C3 = 0.18 pF). The fitted loop uses `lf_fit`, which holds the drawn values.
+
+## Fitted blocks
+
+`bustar.fit.characterise` runs the transistor blocks at one corner and returns their figures, and `bustar.fit.model_cards` turns them into SPICE lines that a deck includes after `build/model/models.sp`. These lines define the fitted blocks under their own names, each with the ports of its twin, so that you swap a block by its name alone:
+
+| Subckt | Built from | Fitted figures |
+|---|---|---|
+| `vco_fit` | `vco_model` | tuning table of every band at 0.15 V, vdd/2 and vdd - 0.15 V; tuning pole |
+| `cp_fit` | `cp_model` | up and down unit currents at mid-rail; hold leakage with its sign |
+| `pfd_fit` | `pfd_model` | narrowest up and dn pulse with both inputs together |
+| `div_fit` | `div_model` | delay from the input edge that ends a cycle to the fdiv edge, N = 9 at 2406.25 MHz |
+| `lf_fit` | R and C | the drawn filter's values, scaled by the deck's rscale and cscale |
+
+The decks behind each figure follow the block benches: the ring as bench osc runs it, from its settled bias and transconductor state, read from 4 ns after its release over at least three periods, and the tuning pole from the 10 mV step of bench ring_step. The pump figures come from the pump bench's DC deck, and the detector and divider figures from short transients of their leaves and assemblies. The model bench (`benches/model.py`) runs them, calibrates the fitted loop with the logic at 1609.375, 2406.25 and 3203.125 MHz and prints the budget and the band search.
+
+## Calibration and budget
+
+The model bench (`signoff sim signoff/bustar.toml model --corner tt`) fits the blocks at its corner, then runs the fitted loop with the control logic from a cold start in auto mode at 1609.375, 2406.25 and 3203.125 MHz, exactly as the logic bench runs its cold starts (`bustar/model_deck.py` holds the deck for both). The ring is pre-warped for the deck's 35 ps step, so the locked vctrl lies within 2 mV of the fitted curve's own. Each calibration gives the band, the pump code, the locked vctrl and the two trim counts.
+
+`bustar/budget.py` then builds the linear loop at 1.6, 2.4 and 3.2 GHz (N = 6.4, 9.625 and 12.8) from the trimmed code, the ring's gain at the locked vctrl on the fitted curve, the drawn filter at the corner's rscale and cscale, the ring's tuning pole and the reference's half-cycle sampling delay. The band search runs `rtl/ctrl_band_search.sv` itself in Icarus (`benches/band_search_tb.sv`) on the counts that the fitted curves give at the middle tap for each of the 103 grid targets from 1609.375 to 3203.125 MHz, and counts the targets whose chosen band does not reach them between 0.15 V and vdd - 0.15 V.
+
+| Figure | Meaning |
+|---|---|
+| `bw_min_mhz`, `bw_max_mhz` | least and greatest unity-gain bandwidth over the three ends |
+| `pm_min_deg` | least phase margin over the three ends |
+| `bw_1g6_mhz`, `pm_1g6_deg` and the like | each end's own bandwidth and margin |
+| `band_1g6`, `code_1g6`, `vctrl_1g6_v` and the like | each calibration's band, pump code and locked vctrl |
+| `vctrl_1g6_error_mv` and the like | locked vctrl less the fitted curve's vctrl for the same frequency |
+| `search_misses`, `search_targets` | grid targets whose searched band cannot hold them, and targets searched |
+| `pole_mhz`, `f_low_ghz`, `f_high_ghz`, `kvco_mid_per_v` | fitted tuning pole, band 0 at 0.15 V, band 15 at vdd - 0.15 V, and Kvco/f of band 8 at mid-rail |
+| `cpu_min` | CPU minutes of the bench's simulations |
+
+Where a calibration fails (at ss the ring does not reach 3203.125 MHz), the bench still prints the ends that calibrated and the band search, and then exits with an error, so that the bandwidth and margin rows have no figure.
 
 ## Building
 
@@ -47,6 +93,7 @@ Note the following hazards when you use the models in your own decks:
 - Every d_cosim instance in one deck must have its own `irreversible` number, or ngspice crashes. `div_model` uses 1, `sdm_model` 2 and `ctrl_model` 3, so a deck can hold one of each. Any other d_cosim instance must use 4 or above.
 - Verilator starts every register at zero, so an asynchronous reset that is already low at time zero never fires. Drive reset_n high at time zero and then low.
 - vlnggen names the class of every library Vlng, and d_cosim opens libraries with RTLD_GLOBAL. A second library would then silently run the first one's logic. The Makefile therefore relinks each library with only `Cosim_setup` exported (exports.map).
+- With `div_model` given a core delay under 40 ps, the logic and modulator cores in the same deck report their XSPICE time behind their own at every divider edge (34,000 messages in a 35 us run at 9 ps, 1,700 in 1.5 us at 30 ps, none at 40 ps). The fitted divider therefore keeps a core delay of at least 40 ps, 51 ps from input to output, where the transistor divider takes 20 ps at tt and 26 ps at ss.
 - adc_bridge senses an input only at analog time points. The loop deck bounds the step to 4 ps, and the oscillator bounds it to 0.5 ps around each output edge, so the divider edges are timed to about 0.5 ps.
 
 ## Running the loop
@@ -84,4 +131,4 @@ The single-cycle error swings about +-180 ps around its mean because of the firs
 
 ## Tests
 
-`tests/test_model.py` compiles both Verilog-A files, checks that `div_model` divides by N and then N + 1 when `mod` rises (N = 6, 9, 11, 12), that `sdm_model` gives exactly F carries in 16 clocks from its preset (F = 0, 1, 10, 15), and checks the edge measurements on known, missing and garbled inputs. It runs in about 10 s.
+`tests/test_model.py` compiles both Verilog-A files, checks that `div_model` divides by N and then N + 1 when `mod` rises (N = 6, 9, 11, 12), that `sdm_model` gives exactly F carries in 16 clocks from its preset (F = 0, 1, 10, 15), and checks the edge measurements on known, missing and garbled inputs. It also runs the ring on a table (inside the window, on an end slope, and with no table), checks its tuning pole against a 20 MHz card, the pre-warp at a 35 ps step, the pump's fitted units and leakage, and the detector's and divider's delay parameters. It runs in about 20 s. `tests/test_fit.py` and `tests/test_budget.py` cover the fit, the cards, the budget and the band search.
