@@ -151,8 +151,8 @@ A second reading of the plan found four more cases. Each is entered here with it
        switches in.
      - Own row restart_error (bench osc, the 20th edge after a release from the standby
        operating point, within 20 ps). With the tracking bias and a 440-fin diode it gives
-       +32, -36 and +34 ps at tt, ss and ff (band 9, mid-rail, development runs), so it stands
-       on the pending list. The relock model does not hold the restart drift yet.
+       +0.1, -84.8 and +47.4 ps at tt, ss and ff (CI run of 29be81d), so it stands on the
+       pending list. The relock model does not hold the restart drift yet.
    * - S2
      - If fdiv stops, up sticks high, the AND in lockwin rises once, and an edge-capture
        flip-flop reports no wide pulse, so lock is declared with no feedback clock.
@@ -208,8 +208,9 @@ that design, and is entered here with its fix and the run that covers it.
        CI run), within the plan's 25. Rows loop_count, loop_correction and power, met in CI.
        The ten-cycle runs of bench lock take about 5 CPU minutes each at tt, within the plan's
        8. The modulator benches were made three times cheaper (134 to 46 CPU minutes) with
-       every fraction, seed and cycle kept. The README gives the wall and CPU time of the
-       last CI run.
+       every fraction, seed and cycle kept. With the model and lock benches the whole CI holds
+       about 600 CPU minutes, over the plan's 60 minutes on 8 cores, so the case is open for
+       CI as a whole.
    * - Q2
      - Kvco/f falls to 0.28 per volt at ss against 0.55 at tt, so the highest pump code gives
        0.88 MHz at ss, below the 1.125 MHz floor.
@@ -264,7 +265,7 @@ that design, and is entered here with its fix and the run that covers it.
      - serious
      - Cause found by quieting each part's supply in turn at ff: the transconductor's p half,
        whose resistor ran from vdd. That half now runs from vdd through 1 kohm and 20 pF,
-       which brings ff from 28.4 to 19.0 ps, still over the limit.
+       which brings ff from 28.4 to 18.1 ps (CI run of 29be81d), still over the limit.
      - Row supply_jitter, which stands on the pending list at ff.
    * - Q8
      - pump_mismatch is 5.17 % at ss, where the up path stacks source, cascode, steering and

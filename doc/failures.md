@@ -15,9 +15,12 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Both bias switches on at once.** With the PMOS switch gated by ref and the NMOS switch by its complement, both conducted while ref was low. Both are now gated by ref.
 - **250 MHz ripple on the mirror gate.** A 4 to 10 pF hold capacitor left 2.4 to 4.8 mV of ripple on nbias. A 5 kohm and 20 pF filter after the diode brings it to about 0.1 mV.
 - **Tuning read during the rail's recovery.** A window from 1.2 to 4 ns after the release mostly measured the standby diode's rail: band 0 at ss spanned 8 % there against 11.9 % after 4 ns, and the model's fit read Kvco/f as 0.37 instead of 0.51 at tt. Every tuning point is now read from 4 ns.
-- **Supply jitter at ff, cause found.** Quieting each part of the oscillator's supply in turn at ff (band 8, mid-rail) showed that the transconductor's p half, whose resistor ran from vdd, carried the ripple (19.3 ps, 13.4 ps with that half on a quiet supply). A 1 kohm and 20 pF filter on that half's supply gives 13.9 ps in the same deck, but the bench picks band 6 and still reads 19.0 ps (was 28.4). Open.
-- **Kvco/f at ss, open after five attempts.** Kvco/f is 0.27 per volt at ss against 0.58 at tt and 0.89 at ff. Switched-capacitor degeneration of 290, 360 and 420 fF, and a header of l = 40 nm with 792 and 1584 fins and of l = 80 nm with 3168 fins, all left the ss to tt ratio between 0.45 and 0.6. Widening the transconductor's followers from 16 to 96 fins moved Kvco/f by under 2 % at every corner, so their gm is not the limit. An ideal current fed into the rail shows that the ring's own d ln f / d ln I falls from 0.53 at tt to 0.42 at ss (0.61 and 0.41 through the header). The band overlap at ss is -7.4 % (best 14.2 % with a 160 fF bias capacitor and no p-half filter), and the trim cannot reach the bandwidth there.
-- **Restart error, open after five attempts.** The standby diode was slvt 252 fins, then lvt 580, 500, 450 and 480. The rail dips about 9 mV at the release, and one diode matches the running rail at one current only: +53 ps at tt with 500 fins, -100 at tt and -92 at ss with 450, and +86 (tt), -7.7 (ss) and +120 ps (ff) with 480.
+- **Supply jitter at ff, cause found.** Quieting each part of the oscillator's supply in turn at ff (band 8, mid-rail) showed that the transconductor's p half, whose resistor ran from vdd, carried the ripple (19.3 ps, 13.4 ps with that half on a quiet supply). A 1 kohm and 20 pF filter on that half's supply gives 13.9 ps in the same deck, but the bench picks band 6 and still reads 18.1 ps in the CI run of 29be81d (was 28.4). Open.
+- **Kvco/f at ss, open after five attempts.** Kvco/f is 0.27 per volt at ss against 0.58 at tt and 0.89 at ff. Switched-capacitor degeneration of 290, 360 and 420 fF, and a header of l = 40 nm with 792 and 1584 fins and of l = 80 nm with 3168 fins, all left the ss to tt ratio between 0.45 and 0.6. Widening the transconductor's followers from 16 to 96 fins moved Kvco/f by under 2 % at every corner, so their gm is not the limit. An ideal current fed into the rail shows that the ring's own d ln f / d ln I falls from 0.53 at tt to 0.42 at ss (0.61 and 0.41 through the header). The band overlap at ss is -7.4 % (best 14.2 % with a 160 fF bias capacitor and no p-half filter), and the trim cannot reach the bandwidth there. Runs of bias, transconductor and header into a rail held at 0.55 vdd give a header current of 3.71 mA at tt, 4.27 at ss and 3.14 at ff, with d ln I / dV of 1.22, 0.93 and 1.38 per volt: the follower sources move 0.82, 0.74 and 0.89 of vctrl on the n side and 0.75, 0.63 and 0.83 on the p side, and the mirrors pass about 0.84 (tt) and 0.70 (ss) of the followers' current change to the header. A ring whose rail voltage moves with its current cannot hold d ln f / d ln I over corners; a regulated rail with current-starved stages is the next candidate.
+- **Restart error, open after five attempts.** The standby diode was slvt 252 fins, then lvt 580, 500, 450 and 480. The rail dips about 9 mV at the release, and one diode matches the running rail at one current only: +53 ps at tt with 500 fins, -100 at tt and -92 at ss with 450, and +86 (tt), -7.7 (ss) and +120 ps (ff) with 480. A sweep of 440, 480 and 600 fins at band 9, mid-rail, moved the error by about 1.3 ps a fin at every corner, with ss about 50 fins away from tt and ff, so 440 fins is kept: +0.1, -84.8 and +47.4 ps at the 2406.25 MHz setting in the CI run of 29be81d.
+- **Transconductor supply unsettled at every release.** The p half's 1 kohm and 20 pF supply filter carries no current at the operating point, where the switched capacitors are open, so every ring deck started with that supply at vdd and let it fall by 12 to 16 mV over about 100 ns. Band 8 then ran 0.3 % slow where the search read it and sped up through the loop run, which drove the 40-cycle loop's phase error through zero to -137 ps. The settling run of the transconductor now lasts 200 ns and carries that node into `.ic` with the others.
+- **Random jitter estimate of 166 ps at ss in CI, open.** In the CI run of 29be81d the estimate at ss came out at 166 ps, nearly all from the ring stages' term, with the kicked edges moving 5.9 ps rms for 2 fC kicks, about twenty times what a kick of that size can move an edge. The stage noise spectra match the development run that gave 12.1 ps in all, so the kick measurement is the suspect; it is not explained yet.
+- **Random jitter of 12.1 ps at ss with the tracking bias.** The 5 kohm resistor of the bias filter gave 74 % of the variance, because its 1.1 MHz corner sat above the loop bandwidth and the mirrors carry its noise into the rail with a gain of about 130. The filter capacitor is now 80 pF (8.2 ps in .noise runs of a copy), which slows the bias's settling from power-up to 4.6 us at ss.
 - **Ring decks stall at a 2 ps step at ff.** Every ring deck at ff stops with a time step too small at 2 ps and runs again at 1 ps, which doubles the cost of the osc bench there (20 CPU minutes) and of the model's fit. A smooth reference through two inverters, gear, and a ring without the divider load all stall the same way. Open.
 
 ## Divider
@@ -84,6 +87,15 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Trapezoidal warp of the resonator.** At a 35 ps step the behavioural ring ran up to 4 % slow, which put the calibrated vctrl tens of millivolts off the fitted curve. The fitted ring is pre-warped for its step, which brings it within 2 mV; a 50 ps step gave code 3 instead of 8 at 3203.125 MHz.
 - **Charge kicks that stayed on.** A PULSE source with zero width acted as if on for the whole run, and the ring went to 2.8 GHz. The kicks are PWL triangles.
 - **Random jitter of 54 ps at ss, open.** With the first ring bias, mirrored into the ring current with a gain of about 300, the bias devices and their resistor gave 98 % of the control-referred noise from 0.1 to 20 MHz, which the loop passes. The stages, pump, R1 and R3 together gave about 3.9 ps.
+
+## Lock bench
+
+- **A global rshunt stalled the fitted ring.** The behavioural oscillator's state nodes have a 1e-12 scale, so a 1 Gohm rshunt pulled them toward zero and the ring ran at 1.91 GHz. The settling deck gives its transistor cells 1 Gohm on every port and local net instead, with no global rshunt.
+- **Fallback operating point at ff.** Where gmin and source stepping failed, the fallback left a conductance on the ring's tuning node and the ring ran 12.9 % low. The bench now fails a run whose ring is more than 1000 ppm from its fit.
+- **Asymmetric start error.** A raw start error of +-100 ps left residuals of +126 and -74 ps once the modulator's pattern was taken out. The release is placed at the step plus the pattern's offset (-26 ps at F = 10).
+- **Relock from an unsettled loop.** With standby requested 8 us after the loop closed, the loop was still 149 to 275 ppm off on the slow tail of C1, and 3203.125 MHz never came within 100 ppm. Standby is requested at 16 us, and a run that is not within 100 ppm before standby fails.
+- **Core operating point with the tracking bias.** The switched-capacitor bias has no DC solution of its own, so the core's operating point failed at tt and ss. Every core deck takes the ring's settled state as `.ic`.
+- **Ring restart drift against the loop's correction, open.** Over ten cycles the ring's own drift after a restart is as large as the loop's correction of a 100 ps step, and the model has no such drift, so lock_correction is 11.8 ps and agreement 22 % at tt (development run before the transconductor supply fix).
 
 ## Control logic
 
