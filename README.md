@@ -25,7 +25,7 @@ The oscillator's bias current is drawn by a 195 fF capacitor of the band bank's 
 
 ## Results
 
-The figures below come from the one `.ci/run` of this revision's circuits, in a clean clone of revision 29be81d (empty HOME, 8 cores), read from its benches' own logs. That run was still running its wires 2 runs of the loop, model and lock benches and the short block benches when this table was written, so those cells say "running". Cells marked † come from the CI run of c8787ee, whose circuits and benches these rows have not changed since. Cells marked * come from development runs of this revision's final circuits: the pump bench run by `signoff sim` at each corner, the ring_step bench run at each corner before the transconductor's supply was carried into `.ic`, and the loop bench at wires 2 by `signoff sim --at wires=2`. Figures of transistor benches are from the schematic with estimated wire loads, rows named `_wires2` are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank corner is one where the row is not judged, and "no figure" means the bench gave none there. Every row that is not met stands on the pending list with its reason.
+The figures below come from the one `.ci/run` of this revision's circuits, in a clean clone of revision 29be81d (empty HOME, 8 cores), read from its benches' own logs. That run was still running its wires 2 runs of the loop, model and lock benches and had not reached the short block benches when this table was written; cells of runs that had not finished say "running". Cells marked † come from the CI run of c8787ee, whose circuits and benches these rows have not changed since. Cells marked * come from development runs of this revision's final circuits: the pump bench run by `signoff sim` at each corner, and the loop bench at wires 2 by `signoff sim --at wires=2`. Figures of transistor benches are from the schematic with estimated wire loads, rows named `_wires2` are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank corner is one where the row is not judged, and "no figure" means the bench gave none there. Every row that is not met stands on the pending list with its reason.
 
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
@@ -66,10 +66,10 @@ The figures below come from the one `.ci/run` of this revision's circuits, in a 
 | modulator_reset_wires2 | <= 1 cycles | 0 | 0 | 0 | met |
 | modulator_mismatch_wires2 | <= 0 | 0 |  |  | met |
 | supply_jitter_wires2 | <= 15 ps | 8.499 | 9.733 | 18.123 | pending |
-| loop_count_wires2 | <= 0 | running |  |  | running |
-| loop_correction_wires2 | >= 50 ps | running |  |  | running |
-| loop_agreement_wires2 | <= 20 % | running |  |  | pending |
-| power_wires2 | <= 44 mW | running |  |  | running |
+| loop_count_wires2 | <= 0 | 0 * |  |  | met |
+| loop_correction_wires2 | >= 50 ps | 202.99 * |  |  | met |
+| loop_agreement_wires2 | <= 20 % | 21.77 * |  |  | pending |
+| power_wires2 | <= 44 mW | 4.207 * |  |  | met |
 | lock_settle_wires2 | <= 100 ppm | running | running | running | running |
 | lock_flag_wires2 | >= 1 | running | running | running | running |
 | lock_count_wires2 | <= 0 | running | running | running | running |
@@ -87,9 +87,9 @@ The figures below come from the one `.ci/run` of this revision's circuits, in a 
 | ring_spread | >= 80 <= 120 % | 100.00 | 81.42 | 115.94 | met |
 | kvco_spread | >= 85 <= 115 % | 99.96 | 47.66 | 157.78 | pending |
 | ring_power | <= 3.5 mW | 2.6462 |  |  | met |
-| tuning_pole | >= 14.5 MHz | 56.6 | 47.4 * | 75.2 * | met |
-| divider_ratio | <= 0 | 0 † | 0 † | 0 † | met |
-| divider_first_edge | <= 0 | 0 † | 0 † | 0 † | met |
+| tuning_pole | >= 14.5 MHz | 56.6 | 49.0 | 73.2 | met |
+| divider_ratio | <= 0 | 0 | 0 † | 0 † | met |
+| divider_first_edge | <= 0 | 0 | 0 † | 0 † | met |
 | divider_first_window | <= 0 | 0 † | 0 † | 0 † | met |
 | modulator_settle | <= 150 ps | 49.5 | 65.7 | 39.5 | met |
 | pfd_sign | <= 0 | 0 † | 0 † | 0 † | met |
