@@ -138,7 +138,7 @@ The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F =
 | `agreement_pct` | largest difference between the transistor and fitted-model phase-error trajectories over the 40 cycles, as a share of the start error |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
-The core holds 603 FinFETs: divider 127, modulator 196, pump 90, oscillator 80, detector 36, ladder 34, lock window 26, buffer 12, control inverter 2. With a step limit of 2.5 ps, KLU and a 1 Gohm shunt on every node, the run costs about 7 CPU seconds a simulated nanosecond, and the whole bench about 20 CPU minutes at each wire load (schematic, tt, CI run: 20.9 minutes at wires 1 and 19.6 at wires 2), within the plan's 25. A step of 5 ps stops the divider's TSPC stages at ff, so the step stays at 2.5 ps. Edges move by under 5 ps over the 40 cycles against a 2 ps step.
+The core holds 603 FinFETs: divider 127, modulator 196, pump 90, oscillator 80, detector 36, ladder 34, lock window 26, buffer 12, control inverter 2. With a step limit of 2.5 ps, KLU and a 1 Gohm shunt on every node, the run costs about 7 CPU seconds a simulated nanosecond, and the whole bench, which now also fits the model for its agreement figure, about 27 CPU minutes at each wire load (schematic, tt: 27.2 minutes at wires 1 in the CI run of 29be81d, 29.7 at wires 2 in a development run), over the plan's 25. A step of 5 ps stops the divider's TSPC stages at ff, so the step stays at 2.5 ps. Edges move by under 5 ps over the 40 cycles against a 2 ps step.
 
 The lock transient plot `doc/plots/lock.png` is drawn by `bustar/plots.py` from the `loop` bench at tt (schematic, wires 1), and the tuning plot `doc/plots/tuning.png` from the `osc` bench at tt (schematic, wires 1).
 
