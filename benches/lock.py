@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Settling run, ten-cycle transistor runs and the model beside them."""
 
-import importlib.util
 import re
 import subprocess
 import sys
@@ -15,7 +14,8 @@ import numpy as np
 
 from bustar import agreement, loop
 from bustar.core_deck import (MAX_STEP, REF_DELAY, REF_FREQUENCY, REF_PERIOD, RELEASE, bits, choose_band,
-                              driven_pwl, first_edges, lock_vctrl, loop_deck, placed_release, static_bits)
+                              driven_pwl, first_edges, lock_vctrl, loop_deck, oscillator_deck, oscillator_state,
+                              placed_release, static_bits)
 from bustar.fit import characterise, model_cards
 from bustar.waves import (MeasurementError, bench_environment, cpu_minutes, crossings, mean_frequency,
                           read_wrdata, run_with_retry)
@@ -31,14 +31,6 @@ SETTLE_WINDOW = 16
 LATENCY_RUN = 6e-9
 # The lock detector's d_cosim instance; the divider and modulator models hold 1 and 2
 LOCK_INSTANCE = 4
-
-
-def loop_bench():
-    """The loop bench's own oscillator deck and ring state, which the band and vctrl search share."""
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 class Ledger:
@@ -358,16 +350,13 @@ def main():
     ledger = Ledger()
 
     # Pick band and control voltage on the transistor ring, as the loop bench does
-    bench = loop_bench()
-    oscillator_deck = bench.oscillator_deck
-
     def oscillator(band, vctrl):
         return oscillator_deck(folder, header, netlist, vdd, band, vctrl)
 
     band, frequency = ledger.run("search", choose_band, oscillator, TARGET, vdd)
     vctrl = ledger.run("search", lock_vctrl, oscillator, TARGET, vdd, band, frequency)
     print(f"band {band}, vctrl {vctrl:.5f} V", flush=True)
-    ring = ledger.run("search", bench.oscillator_state, folder, header, netlist, vdd, vctrl)
+    ring = ledger.run("search", oscillator_state, folder, header, netlist, vdd, vctrl)
 
     # Fit the blocks that the model needs at this band
     fit = ledger.run("fit", characterise, env, Path(folder) / "fit", [band], (0, 8, 15))

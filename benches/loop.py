@@ -11,15 +11,10 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from bustar import agreement, loop
-from bustar.core_deck import (MAX_STEP, REF_PERIOD, RELEASE, block, bits, choose_band, driven_pwl,
-                              first_edges, includes, lock_vctrl, loop_deck, placed_release, static_bits,
-                              tile_load)
-from bustar.core_deck import REF_FREQUENCY
-from bustar.core_deck import BEHAVIOURAL
+from bustar.core_deck import (REF_FREQUENCY, REF_PERIOD, RELEASE, choose_band, first_edges, lock_vctrl, loop_deck,
+                              oscillator_deck, oscillator_state, placed_release)
 from bustar.fit import characterise
-from bustar.osc import ref_source, settle_bias, settle_tuning
-from bustar.waves import (MeasurementError, bench_environment, cpu_minutes, crossings, mean_frequency,
-                          read_wrdata, run_ngspice)
+from bustar.waves import MeasurementError, bench_environment, cpu_minutes, crossings
 
 MODULUS, FRACTION = 9, 10
 TARGET = REF_FREQUENCY * (MODULUS + FRACTION / 16)
@@ -28,64 +23,6 @@ START_ERROR = 200e-12
 CYCLES = 40
 # The ring's rail settles for about 10 ns after a restart; the open run measures its drift until here
 DRIFT_RUN = 20e-9
-# Settled frequency of the open-loop oscillator runs, after the rail's restart transient
-SEARCH_WINDOW = (12e-9, 18e-9)
-# Settled ring bias at each supply, shared by the oscillator runs
-OSCILLATOR_BIAS = {}
-
-
-def oscillator_state(folder, header, netlist, vdd, vctrl):
-    """Settled bias and transconductor nodes of the transistor oscillator, as .ic values."""
-    if "vco" in BEHAVIOURAL:
-        return ""
-    assembly = ROOT / "build/netlist/vco.sp"
-    if vdd not in OSCILLATOR_BIAS:
-        OSCILLATOR_BIAS[vdd] = settle_bias(folder, header, netlist, assembly, vdd)[0]
-    state = dict(OSCILLATOR_BIAS[vdd])
-    state.update(settle_tuning(folder, f"osc_{vctrl:.5f}", header, netlist, assembly, vdd, vctrl, state))
-    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items())
-
-
-def oscillator_deck(folder, header, netlist, vdd, band, vctrl):
-    """Open-loop oscillator, loaded by the divider's input gates and the buffer, for band and vctrl choice."""
-    levels = bits(band, "band")
-    initial = oscillator_state(folder, header, netlist, vdd, vctrl)
-    deck = folder / f"osc_b{band}_{vctrl:.5f}.sp"
-    deck.write_text(f"""* oscillator at band {band}
-{includes(header, netlist, folder)}
-vdd vdd 0 {vdd}
-vctrl vctrl_src 0 {vctrl}
-rctrl vctrl_src vctrl 10k
-cctrl vctrl 0 1p
-{static_bits(levels, vdd)}
-{driven_pwl("run", [(0, 0), (0.5e-9, 0), (0.52e-9, 1)], vdd)}
-{ref_source(vdd)}
-xvco vdd 0 ref vctrl band0 band1 band2 band3 run ring_div ring_buf {block('vco')}
-* The clock gates of the divider's first cell stand in for the divider itself to keep this run short
-Nloadp loadp ring_div vdd vdd pmos_lvt l=20n nfin=8
-Nloadn loadn ring_div 0 0 nmos_lvt l=20n nfin=12
-xbuf vdd 0 ring_buf clk_out {block('buf')}
-{tile_load()}
-* The ring's switched-capacitor bias starts settled; a 1 Gohm shunt keeps the .ic through gmin stepping
-{initial}
-.option method=trap rshunt=1e9
-.tran 1p {SEARCH_WINDOW[1]:.4g} 0 {MAX_STEP}
-.save v(ring_div)
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {deck.with_suffix('.txt').name} v(ring_div)
-echo BUSTAR_DONE
-.endc
-.end
-""")
-    run_ngspice(deck)
-    wave = read_wrdata(deck.with_suffix(".txt"))
-    edges = crossings(wave["time"], wave["v(ring_div)"], vdd / 2, "rise")
-    return mean_frequency(edges, *SEARCH_WINDOW)
-
-
 def main():
     env = bench_environment("loop")
     folder, header, netlist, vdd = env["dir"], env["header"], env["netlist"], env["vdd"]
