@@ -27,6 +27,46 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@if grep -qi "error\|not found" build/xschem/$*.log; then cat build/xschem/$*.log; exit 1; fi
 	@test -s $@
 
+# Render every leaf to SVG, framed on its own drawing
+# The selection box leaves out free text, so the size comments are framed from the file's T lines,
+# at a generous 30 units a character and 55 a line for size 1.
+SCHEMATICS := $(patsubst xschem/%.sch,build/schematics/%.svg,$(wildcard xschem/*.sch))
+SVG_MARGIN := 40
+SVG_SIZE := 1600
+SVG_FRAME := set fd [open [xschem get schname]]; set sch [read $$fd]; close $$fd; set problems {}; \
+	if {![string match "v \{xschem version=*" $$sch]} {lappend problems "not an xschem schematic"}; \
+	foreach {all symbol} [regexp -all -inline {\nC \{([^\}]+)\}} $$sch] { \
+		if {![file exists [abs_sym_path $$symbol]]} {lappend problems "symbol $$symbol not found"} \
+	}; \
+	xschem select_all; lassign [xschem get bbox_selected] x1 y1 x2 y2; xschem unselect_all; \
+	foreach {all body tx ty rot hs vs} [regexp -all -inline {\nT \{((?:[^\\{}]|\\.)*)\} (\S+) (\S+) (\d) \d (\S+) (\S+)} $$sch] { \
+		set lines [split $$body \n]; set chars 0; \
+		foreach line $$lines {set chars [expr {max($$chars, [string length $$line])}]}; \
+		set tall [expr {[llength $$lines] * $$vs * 55}]; set reach [expr {max($$chars * $$hs * 30, $$tall)}]; \
+		set x1 [expr {min($$x1, $$tx - ($$rot == 0 ? 0 : $$reach))}]; set x2 [expr {max($$x2, $$tx + $$reach)}]; \
+		set y1 [expr {min($$y1, $$ty - ($$rot == 0 ? 0 : $$reach))}]; set y2 [expr {max($$y2, $$ty + ($$rot == 0 ? $$tall : $$reach))}] \
+	}; \
+	set w [expr {$$x2 - $$x1 + 2 * $(SVG_MARGIN)}]; set h [expr {$$y2 - $$y1 + 2 * $(SVG_MARGIN)}]; \
+	set scale [expr {$(SVG_SIZE).0 / max($$w, $$h)}]; \
+	if {[llength $$problems]} { \
+		set fd [open [file rootname $$env(SVG_OUT)].log a]; puts $$fd [join $$problems \n]; close $$fd \
+	} else { \
+		xschem print svg $$env(SVG_OUT) [expr {round($$w * $$scale)}] [expr {round($$h * $$scale)}] \
+		[expr {$$x1 - $(SVG_MARGIN)}] [expr {$$y1 - $(SVG_MARGIN)}] [expr {$$x2 + $(SVG_MARGIN)}] [expr {$$y2 + $(SVG_MARGIN)}] \
+	}
+
+.PHONY: schematics
+schematics: $(SCHEMATICS)
+
+build/schematics/%.svg: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/schematics $(XSCHEM_HOME)
+	@rm -f $@
+	@echo "render $<"
+	@SVG_OUT=$@ xschem --rcfile xschem/xschemrc -x -q --tcl 'set undo_type memory; set dark_colorscheme 0' \
+		--command '$(SVG_FRAME)' $< > build/schematics/$*.log 2>&1
+	@if grep -qi "error\|not found" build/schematics/$*.log || ! test -s $@; then \
+		cat build/schematics/$*.log; echo "$<: no SVG written"; rm -f $@; exit 1; fi
+
 # Add wire loads
 build/netlist/%.sp: build/xschem/%.spice bustar/netlist.py
 	@mkdir -p build/netlist
@@ -62,6 +102,26 @@ check: setup netlist model
 SIM := build/signoff
 plots:
 	$(PYTHON) -m bustar.plots --tuning $(SIM)/bustar.sim.osc/spec/osc/tt/tuning.csv --loop $(SIM)/bustar.sim.loop/spec/loop/tt
+
+# Run each block's shortest bench at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: netlist
+	$(PYTHON) -m bustar.crossings --config $(CONFIG) --out build/crossings --doc doc/crossings.md
+
+# Take the control logic through the stock OpenROAD flow
+.PHONY: flow
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=build/flow $(PYTHON) benches/flow.py
+
+# Tabulate the last signoff run's margins, and build the datasheet from it
+REPORT := build/signoff/bustar
+.PHONY: margins datasheet
+margins:
+	$(PYTHON) -m bustar.margins --report $(REPORT) --out doc/margins.md
+
+datasheet:
+	$(PYTHON) -m bustar.datasheet --report $(REPORT) --out doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -68,6 +68,10 @@ def main():
                 figures["swing_pct"] = pump.swing_pct(data["time"], data["v(far)"], vdd, start)
                 figures["delay_ps"] = pump.delay(data["time"], data["v(drive)"], data["v(far)"],
                                                  vdd / 2, start) * 1e12
+                figures["duty_pct"] = pump.duty_pct(data["time"], data["v(far)"], vdd / 2, start)
+                rise, fall = pump.edge_times(data["time"], data["v(far)"], 0.2 * vdd, 0.8 * vdd, start)
+                figures["rise_ps"] = rise * 1e12
+                figures["fall_ps"] = fall * 1e12
             else:
                 figures["power_mw"] = pump.mean_power(data["time"], supply, vdd, start,
                                                       start + 8 * period) * 1e3

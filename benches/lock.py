@@ -343,6 +343,26 @@ def worst_sign(signs):
             "agreement": max(figures["agreement"] for figures in signs.values())}
 
 
+def step_figures(measured, modelled):
+    """Correction and agreement of the loop's own response, half the difference of the two signs.
+
+    After its restart the ring drifts by about as much as the loop corrects in ten cycles, and the
+    drift is the same for both signs of the step. The rows judge the loop's correction of the step,
+    so the drift is cancelled in the difference rather than counted for one sign and against the
+    other. The model is differenced the same way.
+    """
+    for runs in (measured, modelled):
+        if set(runs) != {"late", "early"}:
+            raise MeasurementError(f"step runs {sorted(runs)}, a late and an early one needed")
+    response = agreement.step_difference(measured["late"]["residual"], measured["early"]["residual"])
+    model = agreement.step_difference(modelled["late"]["residual"], modelled["early"]["residual"])
+    return {"response": response, "model": model,
+            "correction": agreement.step_correction(response),
+            "model_correction": agreement.step_correction(model),
+            "agreement": agreement.agreement_pct(response, model),
+            "drift": agreement.common_drift(measured["late"]["residual"], measured["early"]["residual"])}
+
+
 def main():
     env = bench_environment("lock")
     folder, header, netlist, vdd = env["dir"], env["header"], env["netlist"], env["vdd"]
@@ -374,6 +394,9 @@ def main():
                      "correction": agreement.step_correction(run["residual"]),
                      "agreement": agreement.agreement_pct(run["residual"], modelled[label]["residual"])}
              for label, run in measured.items()}
+    steady = step_figures(measured, modelled)
+    print(f"step response ps {' '.join(f'{value * 1e12:.1f}' for value in steady['response'])}", flush=True)
+    print(f"model step response ps {' '.join(f'{value * 1e12:.1f}' for value in steady['model'])}", flush=True)
 
     # Settling run from the model's locked vctrl
     settled = settle(env, fit, model_settings, ledger)
@@ -381,13 +404,17 @@ def main():
     print(f"pump_code = {code}")
     for label, figures in signs.items():
         print(f"count_errors_{label} = {figures['count_errors']}")
-        print(f"correction_{label}_ps = {figures['correction'] * 1e12:.2f}")
         print(f"start_error_{label}_ps = {measured[label]['residual'][0] * 1e12:.2f}")
-        print(f"agreement_{label}_pct = {figures['agreement']:.2f}")
+        print(f"correction_with_drift_{label}_ps = {figures['correction'] * 1e12:.2f}")
+        print(f"agreement_with_drift_{label}_pct = {figures['agreement']:.2f}")
     worst = worst_sign(signs)
     print(f"count_errors = {worst['count_errors']}")
-    print(f"correction_ps = {worst['correction'] * 1e12:.2f}")
-    print(f"agreement_pct = {worst['agreement']:.2f}")
+    print(f"correction_with_drift_ps = {worst['correction'] * 1e12:.2f}")
+    print(f"agreement_with_drift_pct = {worst['agreement']:.2f}")
+    print(f"common_drift_ps = {steady['drift'] * 1e12:.2f}")
+    print(f"model_correction_ps = {steady['model_correction'] * 1e12:.2f}")
+    print(f"correction_ps = {steady['correction'] * 1e12:.2f}")
+    print(f"agreement_pct = {steady['agreement']:.2f}")
     print(f"settle_first_error_ps = {settled['first_error'] * 1e12:.2f}")
     print(f"settle_vctrl_end_v = {settled['vctrl_end']:.5f}")
     print(f"settle_ppm = {abs(settled['ppm']):.3f}")

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bustar import detector  # noqa: E402
-from bustar.detector import delay, wide_errors  # noqa: E402
+from bustar.detector import cycle_power, delay, wide_errors  # noqa: E402
 from bustar.netlist import add_wire_loads  # noqa: E402
 from bustar.waves import MeasurementError, cpu_minutes, crossings, read_wrdata, run_with_retry  # noqa: E402
 
@@ -86,13 +86,15 @@ def cases_deck(folder, header, netlist, window, longest):
         clock_source("fb", [phase for _, phase, _ in rows], FB_HIGH, stop_time),
         "xref ref_ideal ref vdd vss detector_drive\n",
         "xfb fb_ideal fb vdd vss detector_drive\n",
+        "* lock window on its own supply for its power\n",
+        "vvdut vdut 0 pwl(0 0 100p {vdd})\n",
         "xpfd vdd vss ref fb vdd up upb dn dnb pfd\n",
-        "xdut vdd vss ref up dn wide lockwin\n",
+        "xdut vdut vss ref up dn wide lockwin\n",
         "xwide wide vdd vss detector_flop\n"]
     for pin in ("up", "upb", "dn", "dnb"):
         text.append(f"xload_{pin} {pin} vdd vss mid detector_pump\n")
     text += [".option method=trap\n", f".tran 1p {stop_time:.6e} 0 {longest}\n", ".control\n", "run\n",
-             "set wr_singlescale\n", "set wr_vecnames\n", "wrdata cases_waves.txt v(ref) v(fb) v(up) v(dn) v(wide) v(xdut.clear_b)\n",
+             "set wr_singlescale\n", "set wr_vecnames\n", "wrdata cases_waves.txt v(ref) v(fb) v(up) v(dn) v(wide) v(xdut.clear_b) i(vvdut)\n",
              "echo BUSTAR_DONE\n", ".endc\n", ".end\n"]
     path = folder / "cases.sp"
     path.write_text("".join(text))
@@ -103,7 +105,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    level = vdd / 2
     folder.mkdir(parents=True, exist_ok=True)
 
     # Time the delay line
@@ -137,8 +140,13 @@ def main():
     if after:
         print(f"clear pulse starts {min(after) * 1e12:.0f} ps after the reference edge", file=sys.stderr)
 
+    # Take the supply power from the last cycle at zero phase error, because the one before it still clears wide
+    last = max(index for index, (kind, _, _) in enumerate(rows) if kind == "stopping")
+    power = cycle_power(time, -waves["i(vvdut)"], vdd, edges, [last])
+
     print(f"errors = {errors}")
     print(f"tw_ns = {window * 1e9:.4f}")
+    print(f"power_uw = {power * 1e6:.3f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
 
 

@@ -58,12 +58,18 @@ def main():
     release = plan["release"]
     wave = loop_deck(folder, header, netlist, vdd, settings, "loop", release, plan["hold_fall"], plan["stop"],
                      ring)
-    errors, residual = figures(wave, vdd, folder, release, drift_times + release - RELEASE, drift)
+    errors, residual, lag = figures(wave, vdd, folder, release, drift_times + release - RELEASE, drift)
 
     # Run the fitted model from the same first error and compare the two responses
     model = agreement.model_twin(folder, header, fit, model_settings, errors[0], CYCLES, "model")
     print(f"model_correction_ps = {loop.correction(model['residual']) * 1e12:.2f}")
-    print(f"agreement_pct = {agreement.agreement_pct(residual, model['residual']):.2f}")
+    print(f"agreement_without_drift_pct = {agreement.agreement_pct(residual, model['residual']):.2f}")
+
+    # The fitted ring has no restart drift, so add the measured one through the model's own step
+    # response. Taking it out of the transistor run instead would leave the loop's answer to it in.
+    drifted = agreement.with_drift(model["residual"][:len(lag)], lag)
+    print(f"model_correction_with_drift_ps = {loop.correction(drifted) * 1e12:.2f}")
+    print(f"agreement_pct = {agreement.agreement_pct(residual, drifted):.2f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     print(f"wall_min = {(time.time() - started) / 60:.2f}")
 
@@ -79,7 +85,8 @@ def figures(wave, vdd, folder, release, drift_times, drift):
     counts = loop.cycle_counts(vco, fdiv)
     errors = loop.phase_errors(ref, fdiv, REF_PERIOD)
     residual = loop.phase_residual(errors, counts, MODULUS, FRACTION, REF_FREQUENCY)
-    steady = loop.drift_removed(residual, fdiv, drift_times, drift)
+    lag = loop.drift_at_edges(fdiv[:len(residual)], drift_times, drift)
+    steady = residual - lag
     np.savetxt(folder / "phase.csv", np.column_stack([fdiv[:len(residual)], residual, steady]),
                delimiter=",", header="fdiv_edge_s,residual_s,drift_removed_s", comments="")
     power = loop.average_power(time_axis, wave["i(vdd)"], vdd, fdiv[-17], fdiv[-1])
@@ -94,7 +101,7 @@ def figures(wave, vdd, folder, release, drift_times, drift):
     if nodes:
         shift = max(loop.settled_drift(time_axis, wave[name], REF_PERIOD) for name in nodes)
         print(f"pump_bias_drift_mv = {shift * 1e3:.3f}")
-    return errors, residual
+    return errors, residual, lag
 
 
 if __name__ == "__main__":

@@ -18,10 +18,11 @@ def main():
     folder = Path(env["dir"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
+    costs = {}
 
     # Fit the blocks at this corner
     fit = characterise(env, folder / "blocks")
-    spent = cpu_minutes()
+    spent = costs["fit"] = cpu_minutes()
     print(f"model: block fit took {spent:.2f} CPU min", flush=True)
     middle = env["vdd"] / 2
     print(f"model: fitted at {fit.corner}: pole {fit.pole_hz / 1e6:.2f} MHz, units {fit.iunit_up * 1e9:.2f} nA up "
@@ -36,7 +37,8 @@ def main():
     # Calibrate the fitted loop with the logic
     failures = {}
     calibration = calibrate(fit, folder / "calibration", failures=failures)
-    print(f"model: calibration took {cpu_minutes() - spent:.2f} CPU min", flush=True)
+    costs["calibration"] = cpu_minutes() - spent
+    print(f"model: calibration took {costs['calibration']:.2f} CPU min", flush=True)
     for frequency, point in calibration.items():
         name = budget.end_label(frequency)
         print(f"model: calibration at {frequency / 1e6:.3f} MHz: band {point['band']}, code {point['code']}, "
@@ -59,7 +61,9 @@ def main():
         figures.update(budget.figures(fit, calibration, parts))
 
     # Band search over every grid target
+    spent = cpu_minutes()
     misses, searched = budget.band_search(fit, folder / "search", env["vdd"])
+    costs["search"] = cpu_minutes() - spent
     for integer, fraction, frequency, band in misses:
         print(f"model: band search: {frequency / 1e6:.3f} MHz (N {integer}, F {fraction}) "
               f"lands on band {band}, which does not hold it", flush=True)
@@ -79,10 +83,13 @@ def main():
         except MeasurementError as error:
             print(f"model: {name}: {error}", flush=True)
             failures[name] = str(error)
-        print(f"model: {name} took {cpu_minutes() - spent:.2f} CPU min", flush=True)
+        costs[name] = cpu_minutes() - spent
+        print(f"model: {name} took {costs[name]:.2f} CPU min", flush=True)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for name, minutes in costs.items():
+        print(f"{name}_cpu_min = {minutes:.2f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     if failures:
         reasons = "; ".join(f"{f'{key / 1e6:.3f} MHz' if isinstance(key, float) else key}: {reason}"

@@ -7,8 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bustar import detector  # noqa: E402
-from bustar.detector import (held_low_errors, least_width, net_widths, pulses, sign_errors,  # noqa: E402
-                             cycle_windows)
+from bustar.detector import (cycle_power, cycle_windows, held_low_errors, least_width, net_widths,  # noqa: E402
+                             pulses, sign_errors)
 from bustar.waves import MeasurementError, cpu_minutes, crossings, read_wrdata, run_with_retry  # noqa: E402
 
 PERIOD = 4e-9
@@ -60,18 +60,19 @@ def deck(folder, header, netlist, longest):
     stop = edge_time(len(SCHEDULE) - 1) + 0.1e-9
     text = ["* pfd bench\n", f".include {header}\n", f".include {netlist}\n", detector.BENCH_CELLS,
             detector.RAMP, "vvss vss 0 0\n", "vmid mid 0 {vdd/2}\n",
+            "* detector on its own supply for its power\n", "vvdut vdut 0 pwl(0 0 100p {vdd})\n",
             source("ref", clock_points([0.0] * len(SCHEDULE)), stop),
             source("fb", clock_points([phase for _, phase in SCHEDULE]), stop),
             source("en", enable_points(), stop),
             "xref ref_ideal ref vdd vss detector_drive\n",
             "xfb fb_ideal fb vdd vss detector_drive\n",
             "xen en_ideal en vdd vss detector_drive\n",
-            "xdut vdd vss ref fb en up upb dn dnb pfd\n"]
+            "xdut vdut vss ref fb en up upb dn dnb pfd\n"]
     for pin in ("up", "upb", "dn", "dnb"):
         text.append(f"xload_{pin} {pin} vdd vss mid detector_pump\n")
     text += [".option method=trap\n", f".tran {STEP} {stop:.6e} 0 {longest}\n", ".control\n", "run\n",
              "set wr_singlescale\n", "set wr_vecnames\n",
-             "wrdata pfd_waves.txt v(ref) v(fb) v(en) v(up) v(upb) v(dn) v(dnb)\n",
+             "wrdata pfd_waves.txt v(ref) v(fb) v(en) v(up) v(upb) v(dn) v(dnb) i(vvdut)\n",
              "echo BUSTAR_DONE\n", ".endc\n", ".end\n"]
     path = folder / "pfd.sp"
     path.write_text("".join(text))
@@ -82,7 +83,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    level = vdd / 2
     folder.mkdir(parents=True, exist_ok=True)
 
     # Run the schedule
@@ -110,6 +112,10 @@ def main():
     reset = least_width(pulses(time, up, level, zero[0][0], zero[-1][1]),
                         pulses(time, dn, level, zero[0][0], zero[-1][1]))
 
+    # Supply power at zero phase error
+    chosen = [index for index, (kind, _) in enumerate(SCHEDULE) if kind == "zero"]
+    power = cycle_power(time, -waves["i(vvdut)"], vdd, edges, chosen)
+
     # Held in reset while edges come, then released on a falling reference edge
     held = [window for kind, window in zip(kinds, windows) if kind == "held"]
     held_errors = held_low_errors(time, up, dn, level / 2, held)
@@ -118,6 +124,7 @@ def main():
     print(f"sign_errors = {errors}")
     print(f"reset_ps = {reset * 1e12:.2f}")
     print(f"en_errors = {held_errors}")
+    print(f"power_uw = {power * 1e6:.3f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
 
 

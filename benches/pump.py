@@ -63,14 +63,14 @@ def sweep_deck(env):
         ".option method=trap rshunt=1e11 itl1=500 itl2=500",
         *start_up(vdd),
         "",
-        "* supply and inputs",
-        f"vdd vdd 0 {vdd}",
+        "* pump and ladder supply, and inputs",
+        f"vdut vdut 0 {vdd}",
         *held_inputs(vdd, INPUTS, {}),
         "",
         "* pump with its filter and the released ladder, output held by the bench",
-        "xcp vdd 0 up upb dn dnb code0 code1 code2 code3 hold pumpout cp",
+        "xcp vdut 0 up upb dn dnb code0 code1 code2 code3 hold pumpout cp",
         "xlf 0 pumpout vctrl lf",
-        "xladder vdd 0 force0 force1 pumpout ladder",
+        "xladder vdut 0 force0 force1 pumpout ladder",
         f"vout pumpout 0 {vdd / 2}",
         "",
         ".control",
@@ -90,7 +90,7 @@ def sweep_deck(env):
         for direction, up, dn in (("up", 1, 0), ("dn", 0, 1)):
             lines += levels(up, dn, code, 0)
             lines += [f"dc vout {low:.4f} {high + 1e-4:.4f} {step:.4f}",
-                      f"wrdata {direction}{code}.txt i(vout)"]
+                      f"wrdata {direction}{code}.txt i(vout) i(vdut)"]
 
     # Hold with the detector still asking for either current, so that only hold keeps them off the output
     for name, up, dn in (("hold", 0, 0), ("hold_up", 1, 0), ("hold_dn", 0, 1)):
@@ -190,6 +190,8 @@ def main():
             for direction in ("up", "dn"):
                 data = pump.window_points(read_wrdata(folder / f"{direction}{code}.txt"))
                 currents[direction, code] = pump.pump_current(data, direction)
+        power = pump.dc_power([-read_wrdata(folder / f"{direction}8.txt")["i(vdut)"] for direction in ("up", "dn")],
+                              env["vdd"])
         leaks = [pump.worst_leak(pump.window_points(read_wrdata(folder / f"{name}.txt"))["i(vout)"])
                  for name in ("hold", "hold_up", "hold_dn")]
 
@@ -222,6 +224,7 @@ def main():
             "hold_leak_na": max(leaks) * 1e9,
             "ladder_err_mv": pump.worst_abs(list(errors.values())) * 1e3,
             "ladder_res_kohm": max(resistances.values()) / 1e3,
+            "power_uw": power * 1e6,
         }
     except MeasurementError as error:
         sys.exit(f"pump: {error}")

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
 from bustar.osc import bias_drift, edges, frequency, settle_bias, simulate_ring, tie_pp, vctrl_for
+from bustar.ripple import supply_tie_pp
 from bustar.waves import MeasurementError, cpu_minutes
 
 ROOT = Path.cwd().resolve()
@@ -78,7 +79,13 @@ def main():
     wave = run(folder, "ripple", vdd, band, vctrl, "1p", f"{stop:.4e}", ripple=RIPPLE)
     rising = edges(wave, "v(out_div)", vdd / 2)
     mean = frequency(wave, "v(out_div)", vdd / 2, settle)
-    print(f"tie_pp_ps = {tie_pp(rising, settle, stop) * 1e12:.3f}")
+
+    # Repeat on a quiet supply. The reference's switched capacitors move the ring's edges by
+    # several picoseconds with no ripple at all, so the supply's share is the edge-by-edge difference.
+    quiet = edges(run(folder, "quiet", vdd, band, vctrl, "1p", f"{stop:.4e}"), "v(out_div)", vdd / 2)
+    print(f"tie_pp_ps = {supply_tie_pp(rising, quiet, settle, stop) * 1e12:.3f}")
+    print(f"tie_pp_with_ripple_ps = {tie_pp(rising, settle, stop) * 1e12:.3f}")
+    print(f"tie_pp_quiet_ps = {tie_pp(quiet, settle, stop) * 1e12:.3f}")
     print(f"frequency_ghz = {mean / 1e9:.4f}")
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")

@@ -101,6 +101,62 @@ def agreement_pct(measured, modelled):
     return float(100 * np.max(np.abs(gap)) / abs(start))
 
 
+def responses(*runs):
+    """Residual responses as equal-length float arrays, refusing one that is short or not finite."""
+    arrays = [np.asarray(run, dtype=float) for run in runs]
+    if any(array.ndim != 1 or len(array) < 2 for array in arrays):
+        raise MeasurementError("a response needs at least two edges")
+    if len({len(array) for array in arrays}) != 1:
+        raise MeasurementError(f"responses of {', '.join(str(len(array)) for array in arrays)} edges")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasurementError("response value not finite")
+    return arrays
+
+
+def step_difference(late, early):
+    """Half the difference of the responses to a late and an early step of the same size.
+
+    The ring's restart drift, and any other error that does not depend on the step, is common to
+    both runs and cancels. What is left is the loop's own response to a late step.
+    """
+    late, early = responses(late, early)
+    if not (late[0] > 0 > early[0]):
+        raise MeasurementError(f"a late run starting at {late[0] * 1e12:.1f} ps and an early one at "
+                               f"{early[0] * 1e12:.1f} ps are not a step of each sign")
+    return (late - early) / 2
+
+
+def common_drift(late, early, tail=4):
+    """Move of the error that both signs share, from the first edge to the mean of the last `tail`.
+
+    Positive where the divider edges fall later, as they do behind a ring that restarts slow.
+    """
+    late, early = responses(late, early)
+    if len(late) < tail + 1:
+        raise MeasurementError(f"{len(late)} edges, need more than {tail}")
+    common = (late + early) / 2
+    return float(common[-tail:].mean() - common[0])
+
+
+def with_drift(modelled, drift):
+    """A model response with a measured drift added as the model's own loop answers it.
+
+    drift[k] is the ring's open-loop lag at divider edge k since the first one. Each increment of
+    lag is a phase step that the loop corrects as it corrects the start error, so it is added
+    through the model's step response normalised to its start.
+    """
+    modelled, drift = responses(modelled, drift)
+    if modelled[0] == 0:
+        raise MeasurementError("no starting phase error")
+    if drift[0] != 0:
+        raise MeasurementError("drift must be taken from the first divider edge")
+    shape = modelled / modelled[0]
+    added = np.zeros_like(modelled)
+    for edge, increment in enumerate(np.diff(drift), start=1):
+        added[edge:] += increment * shape[:len(modelled) - edge]
+    return modelled + added
+
+
 def locked_vctrl(fit, band, target):
     """Control voltage at which the fitted ring of one band runs at the target."""
     low, high = fit.vctrl[0] - 0.1, fit.vctrl[-1] + 0.1

@@ -3,6 +3,7 @@
 import numpy as np
 
 from bustar.netlist import add_wire_loads
+from bustar.pump import window_error
 from bustar.waves import MeasurementError, crossings
 
 # Tolerance on the net pulse width against the phase error
@@ -130,6 +131,33 @@ def wide_errors(time, wide, level, edges, expected):
         raise MeasurementError("no cycle to judge")
     values = sample(time, wide, edges[:len(expected)])
     return sum(int((value >= level) != want) for value, want in zip(values, expected) if want is not None)
+
+
+def cycle_power(time, current, vdd, edges, chosen):
+    """Mean supply power over chosen reference periods; current is into the circuit.
+
+    Each period starts a quarter period before its rising edge, so that neither clock edge
+    falls on a window boundary.
+    """
+    time, current = _checked(time, current)
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasurementError(f"only {len(edges)} reference edges")
+    period = np.median(np.diff(edges))
+    if period <= 0:
+        raise MeasurementError("reference edges out of order")
+    if len(chosen) == 0:
+        raise MeasurementError("no period chosen")
+    powers = []
+    for index in chosen:
+        if not 0 <= index < len(edges):
+            raise MeasurementError(f"no reference edge {index}")
+        start = edges[index] - period / 4
+        powers.append(window_error(time, current, start, start + period, 0.0) * vdd)
+    power = float(np.mean(powers))
+    if power <= 0:
+        raise MeasurementError(f"supply power not positive: {power:g} W")
+    return power
 
 
 # Each output drives two 2-fin switch gates in the pump; 4-fin gates here also cover the lock window's input

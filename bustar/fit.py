@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from bustar import budget, detector, osc, pump
-from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice, run_with_retry
+from bustar.waves import (MeasurementError, cpu_minutes, crossings, mean_frequency, read_wrdata, run_ngspice,
+                          run_with_retry)
 
 REF_FREQUENCY = 250e6
 BANDS = 16
@@ -128,6 +129,16 @@ def ring_stop(slowest):
     return READ_AFTER + READ_PERIODS / slowest
 
 
+def whole_steps(stop, step):
+    """stop rounded up to a whole number of steps, step given in ps as in RING_STEPS."""
+    if not step.endswith("p"):
+        raise MeasurementError(f"ring step {step!r} is not in ps")
+    picoseconds = float(step[:-1])
+    if not stop > 0 or not picoseconds > 0:
+        raise MeasurementError(f"stop {stop!r} and step {step!r} must be positive")
+    return np.ceil(round(stop / (picoseconds * 1e-12), 6)) * picoseconds * 1e-12
+
+
 def corner_figures(env):
     """Corner name, temperature and passive and wire scales, from signoff's variables or its header."""
     header = Path(env["header"])
@@ -187,15 +198,20 @@ def tuning_table(env, folder, bands, window, bias):
                 slowest = table[band, column - 1]
             name = f"tune_b{band}_{column}"
             deck = folder / f"{name}.sp"
+            stop = float(f"{ring_stop(slowest):.4g}")
 
-            def build(step, name=name, deck=deck, band=band, column=column, vctrl=vctrl, slowest=slowest):
+            # Run on to a whole number of steps, because ngspice stops with a time step too small where
+            # the last step is a fraction of one. The read still ends at stop. The lumped loads keep the
+            # deck at 2 ps at ff and halve its cost, and move the table by under 0.1 %.
+            def build(step, name=name, deck=deck, band=band, vctrl=vctrl, stop=stop, state=states[column]):
                 deck.write_text(osc.ring_deck(name, header, netlist, VCO_ASSEMBLY, vdd, band, vctrl, f"{name}.txt",
-                                              step, f"{ring_stop(slowest):.4g}", 0.1e-9, initial=states[column]))
+                                              step, f"{whole_steps(stop, step):.6g}", 0.1e-9, initial=state,
+                                              lumped=True))
                 return deck
 
             run_with_retry(build, list(steps))
             wave = read_wrdata(folder / f"{name}.txt")
-            table[band, column] = osc.frequency(wave, "v(out_div)", vdd / 2, READ_AFTER)
+            table[band, column] = mean_frequency(osc.edges(wave, "v(out_div)", vdd / 2), READ_AFTER, stop)
 
             # Where two points in a row have needed the finer step, as at ff, start every later point there
             stalls = stalls + 1 if f"tran {RING_STEPS[-1]} " in deck.read_text() else 0
@@ -212,7 +228,7 @@ def tuning_pole(env, folder, bias, steps=RING_STEPS):
     low = vdd / 2 - POLE_STEP / 2
     control = f"pwl(0 {low} {POLE_AT} {low} {POLE_AT + 10e-12} {low + POLE_STEP})"
     wave = osc.simulate_ring(folder, "pole", env["header"], env["netlist"], VCO_ASSEMBLY, vdd, POLE_BAND,
-                             control, f"{POLE_STOP}", bias, steps=steps, start_vctrl=low)
+                             control, f"{POLE_STOP}", bias, steps=steps, start_vctrl=low, lumped=True)
     rising = osc.edges(wave, "v(out_div)", vdd / 2)
     tau = osc.step_time_constant(rising, POLE_AT, POLE_STOP - 5e-9, (POLE_AT - 5e-9, POLE_AT),
                                  (POLE_STOP - 5e-9, POLE_STOP))
@@ -376,6 +392,13 @@ echo BUSTAR_DONE
     return divider_edge_delay(inputs, outputs[outputs > hold])
 
 
+def cost(part, since):
+    """Print the CPU minutes spent on one part of the fit and return the running total."""
+    now = cpu_minutes()
+    print(f"fit: {part} took {now - since:.2f} CPU min", file=sys.stderr, flush=True)
+    return now
+
+
 def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15)):
     """Run the block decks at the corner in folder and return their figures."""
     folder = Path(folder)
@@ -398,22 +421,28 @@ def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15)):
     # Ring tuning table and pole
     print(f"fit: {figures['corner']}: tuning {len(bands)} bands at {len(window)} control voltages",
           file=sys.stderr, flush=True)
+    spent = cpu_minutes()
     bias = ring_bias(env, folder)
+    spent = cost("ring bias", spent)
     table = tuning_table(env, folder, bands, window, bias)
+    spent = cost("tuning table", spent)
     finer = f"tran {RING_STEPS[-1]} " in (folder / f"tune_b{bands[-1]}_{len(window) - 1}.sp").read_text()
     pole = tuning_pole(env, folder, bias, RING_STEPS[-1:] if finer else RING_STEPS)
     print(f"fit: tuning pole {pole / 1e6:.2f} MHz", file=sys.stderr, flush=True)
+    spent = cost("tuning pole", spent)
 
     # Pump units and hold leakage
     pumped = pump_figures(env, folder, codes)
     print(f"fit: pump units {pumped['iunit_up'] * 1e9:.2f} nA up, {pumped['iunit_dn'] * 1e9:.2f} nA down, "
           f"hold leakage {pumped['hold_leak'] * 1e9:.3f} nA", file=sys.stderr, flush=True)
+    spent = cost("pump", spent)
 
     # Detector reset and divider delay
     reset = pfd_reset(env, folder)
     delay = divider_delay(env, folder)
     print(f"fit: detector reset {reset * 1e12:.1f} ps, divider delay {delay * 1e12:.1f} ps",
           file=sys.stderr, flush=True)
+    cost("detector and divider", spent)
 
     return Fit(corner=figures["corner"], vdd=vdd, temp=figures["temp"], rscale=figures["rscale"],
                cscale=figures["cscale"], wires=figures["wires"], vctrl=window, tuning=table, pole_hz=pole,

@@ -36,6 +36,14 @@ TAIL = 4e-9
 ORDER = 3
 TIME_CONSTANTS = np.geomspace(0.3e-9, 40e-9, 80)
 
+# Kick phases sweep 1.25 cycles in order, because kicks close in phase that follow each other keep
+# the fit's step and settling parts apart
+KICK_SWEEP = 1.25
+
+# Kicked runs at full and half charge
+KICK_RUNS = {"kicked": 1.0, "kicked_half": 0.5}
+LINEARITY_LIMIT = 0.2
+
 # Bias points over one ring period, and the noise sweep
 PHASE_POINTS = 16
 SWEEP = "dec 10 1k 10g"
@@ -252,16 +260,51 @@ def basis(phase, order=ORDER):
     return np.column_stack(columns)
 
 
+def kick_schedule(node_rises, start, count=KICKS, periods=KICK_PERIODS, sweep=KICK_SWEEP):
+    """Kick times after start whose phases on the kicked node cover the whole cycle.
+
+    The ring's own period is read from the node's last four periods before start, never taken
+    from the target, because a ring 1 % off its target would otherwise sweep only part of the
+    cycle. Successive kicks lie about periods cycles apart, and their phase steps evenly through
+    sweep cycles, so that a period that drifts by a fifth of a cycle over the run still leaves no
+    gap. Returns the times, the planned phases and the period.
+    """
+    rises = np.asarray(node_rises, dtype=float)
+    rises = rises[rises <= start]
+    if len(rises) < 5:
+        raise MeasurementError(f"only {len(rises)} rising crossings of the kicked node before {start:g} s")
+    period = (rises[-1] - rises[-5]) / 4
+    if not period > 0:
+        raise MeasurementError("the kicked node's crossings do not rise in time")
+    advance = sweep * np.arange(count) / count
+    times = rises[-1] + (1 + periods * np.arange(count) + advance) * period
+    return times, advance % 1.0, float(period)
+
+
 def kick_phases(kick_times, node_rises, period):
-    """Phase of each kick after the last rising crossing of the kicked node before it."""
+    """Phase of each kick after the last rising crossing of the kicked node before it.
+
+    Where the next crossing is known, the phase is read on that cycle's own length; period serves
+    only for a kick after the last crossing.
+    """
     node_rises = np.asarray(node_rises, dtype=float)
     phases = []
     for when in np.asarray(kick_times, dtype=float):
         before = node_rises[node_rises <= when]
+        after = node_rises[node_rises > when]
         if len(before) == 0:
             raise MeasurementError(f"no rising crossing of the kicked node before the kick at {when:g} s")
-        phases.append(((when - before[-1]) / period) % 1.0)
+        length = after[0] - before[-1] if len(after) else period
+        phases.append(((when - before[-1]) / length) % 1.0)
     return np.array(phases)
+
+
+def phase_gap(phases):
+    """Widest stretch of the cycle (0 to 1) that holds no kick."""
+    phases = np.sort(np.asarray(phases, dtype=float) % 1.0)
+    if len(phases) == 0:
+        return 1.0
+    return float(np.max(np.diff(np.append(phases, phases[0] + 1))))
 
 
 def edge_shift(reference, kicked, period):
@@ -289,6 +332,12 @@ def fit_kicks(edge_times, shift, kicks, rails, time_constants=TIME_CONSTANTS, or
     shift = np.asarray(shift, dtype=float)
     if len(kicks) < 2 * (2 * order + 1) or len(rails) < 1:
         raise MeasurementError(f"{len(kicks)} node and {len(rails)} rail kicks are too few for the fit")
+
+    # A Fourier series fitted on part of the cycle is unbounded on the rest
+    gap = phase_gap([kick[1] for kick in kicks])
+    if gap > 1 / (2 * order + 2):
+        raise MeasurementError(f"kicks leave {100 * gap:.0f} % of the cycle without a kick; the fit needs them "
+                               f"spread over the whole cycle")
     times = np.array([kick[0] for kick in kicks])
     charges = np.array([kick[2] for kick in kicks])
     columns = basis([kick[1] for kick in kicks], order) * charges[:, None]
@@ -335,6 +384,31 @@ def sensitivity(isf, phase, offsets, rail=False):
     return value
 
 
+def kick_linearity(full, half, points=64):
+    """Difference between the fits of two kick sizes, as a share of the full-size response.
+
+    Both fits are per unit charge, so a linear ring gives the same sensitivities. The node's
+    step and its whole response (step and settling part) are compared over the cycle, and the
+    rail's whole response beside them; the worst of the three is returned.
+    """
+    if full["order"] != half["order"]:
+        raise MeasurementError("kick fits of different orders")
+    columns = basis(np.arange(points) / points, full["order"])
+    shares = []
+    for part in (lambda isf: isf["step"], lambda isf: isf["step"] + isf["settling"]):
+        large, small = columns @ part(full), columns @ part(half)
+        scale = np.sqrt(np.mean(large ** 2))
+        if not scale > 0:
+            raise MeasurementError("kick fit gives no response")
+        shares.append(np.sqrt(np.mean((large - small) ** 2)) / scale)
+    rail_full = full["rail_step"] + full["rail_settling"]
+    rail_half = half["rail_step"] + half["rail_settling"]
+    if rail_full == 0:
+        raise MeasurementError("kick fit gives no rail response")
+    shares.append(abs(rail_half - rail_full) / abs(rail_full))
+    return float(max(shares))
+
+
 def ring_phase_density(offsets, carrier, advance, flicker, white, stages=STAGES):
     """Free-running phase density (rad^2/Hz, one-sided) from cyclostationary node noise.
 
@@ -352,6 +426,21 @@ def ring_phase_density(offsets, carrier, advance, flicker, white, stages=STAGES)
     white_part = np.mean(white[:, None] * np.abs(advance) ** 2, axis=0)
     flicker_part = np.abs(np.mean(np.sqrt(flicker)[:, None] * advance, axis=0)) ** 2 / offsets
     return stages * omega ** 2 * (white_part + flicker_part) / (2 * np.pi * offsets) ** 2
+
+
+def rail_phase_density(offsets, carrier, isf, density):
+    """Free-running phase density (rad^2/Hz, one-sided) from a noise current into the ring rail.
+
+    The rail kicks give the edge advance per charge, with the rail's own settling, so the ring's
+    gain to rail current is measured at its operating point and not taken from the tuning curve.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if offsets.shape != density.shape or np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise MeasurementError("rail noise density does not match its offsets")
+    lag = 1 / (1 + 2j * np.pi * offsets * isf["tau"])
+    advance = isf["rail_step"] + isf["rail_settling"] * lag
+    return (2 * np.pi * carrier) ** 2 * np.abs(advance) ** 2 * density / (2 * np.pi * offsets) ** 2
 
 
 def single_sideband_dbc(phase_density):
@@ -378,6 +467,8 @@ def kicked_assembly(folder):
 
 def triangles(times, charge, width=1e-12):
     """PWL current of one triangle of the given charge at each time."""
+    if len(times) == 0:
+        return "0"
     peak = charge / width
     points = ["0 0"]
     for when in times:
@@ -409,18 +500,36 @@ def kick_deck(env, folder, name, band, vctrl, node_times, rail_times, node_charg
 
 
 def kick_runs(env, folder, band, vctrl, initial, node_charge=KICK_CHARGE, rail_charge=RAIL_CHARGE):
-    """Reference and kicked transient of the ring from its settled bias; returns both waveforms and the kick times."""
-    period = 1 / TARGET
-    spacing = KICK_PERIODS * period + period / KICKS
-    node_times = RELEASE + SETTLE + spacing * np.arange(KICKS)
-    rail_times = node_times[-1] + RAIL_SPACING * (1 + np.arange(RAIL_KICKS))
-    stop = rail_times[-1] + TAIL
+    """Reference and kicked transients of the ring from its settled bias.
 
-    # Both runs take the same step, so that their edges differ by the kicks alone
+    A short probe run finds the ring's own period and node phase, from which the kicks are
+    placed. Returns the waveforms by run name, the node kick times and the rail kick times.
+    """
+    probe_stop = RELEASE + SETTLE
+
+    # Every run takes the same step, so that their edges differ by the kicks alone
     steps = ["2p", "1p"]
     for step in steps:
         try:
-            for name, scale in (("unkicked", 0.0), ("kicked", 1.0)):
+            path = kick_deck(env, folder, "probe", band, vctrl, [], [], 0.0, 0.0, step, probe_stop, initial)
+            print(f"running {path.name}, step up to {step}", file=sys.stderr, flush=True)
+            run_ngspice(path)
+            probe = read_wrdata(Path(folder) / "probe.txt")
+            for column in ("time", "v(kick)"):
+                if column not in probe:
+                    raise MeasurementError(f"probe run lacks {column}")
+            node = probe["v(kick)"]
+            running = probe["time"] > RELEASE + SETTLE / 2
+            if not np.any(running):
+                raise MeasurementError("probe run ended before the ring settled")
+            middle = (node[running].max() + node[running].min()) / 2
+            node_times, _, period = kick_schedule(crossings(probe["time"], node, middle, "rise"), probe_stop)
+            rail_times = node_times[-1] + RAIL_SPACING * (1 + np.arange(RAIL_KICKS))
+            stop = rail_times[-1] + TAIL
+            print(f"jitter: ring period {period * 1e12:.2f} ps in the probe, {len(node_times)} kicks from "
+                  f"{node_times[0] * 1e9:.3f} ns", file=sys.stderr, flush=True)
+
+            for name, scale in (("unkicked", 0.0), *KICK_RUNS.items()):
                 path = kick_deck(env, folder, name, band, vctrl, node_times, rail_times, scale * node_charge,
                                  scale * rail_charge, step, stop, initial)
                 print(f"running {path.name}, step up to {step}", file=sys.stderr, flush=True)
@@ -430,29 +539,36 @@ def kick_runs(env, folder, band, vctrl, initial, node_charge=KICK_CHARGE, rail_c
             log = path.with_suffix(".log")
             if step == steps[-1] or not log.is_file() or "timestep too small" not in log.read_text().lower():
                 raise
-            print(f"{path.name}: time step too small at {step}, running both again at {steps[steps.index(step) + 1]}",
-                  file=sys.stderr, flush=True)
-    waves = {name: read_wrdata(Path(folder) / f"{name}.txt") for name in ("unkicked", "kicked")}
+            print(f"{path.name}: time step too small at {step}, running every kick run again at "
+                  f"{steps[steps.index(step) + 1]}", file=sys.stderr, flush=True)
+    waves = {name: read_wrdata(Path(folder) / f"{name}.txt") for name in ("unkicked", *KICK_RUNS)}
     return waves, node_times, rail_times
 
 
-def ring_sensitivity(waves, node_times, rail_times, vdd, node_charge=KICK_CHARGE, rail_charge=RAIL_CHARGE):
-    """Kick fit and the ring's bias over one settled period, from the reference and kicked runs."""
-    reference, kicked = waves["unkicked"], waves["kicked"]
+def ring_sensitivity(waves, node_times, rail_times, vdd, node_charge=KICK_CHARGE, rail_charge=RAIL_CHARGE,
+                     run="kicked"):
+    """Kick fit and the ring's bias over one settled period, from the reference and one kicked run."""
+    if "unkicked" not in waves or run not in waves:
+        raise MeasurementError(f"no unkicked or {run} run")
+    reference, kicked = waves["unkicked"], waves[run]
     for wave in (reference, kicked):
         for column in ("time", "v(out_div)", "v(kick)", "v(xvco.node2)", "v(rail)"):
             if column not in wave:
                 raise MeasurementError(f"ring run lacks {column}")
     time = reference["time"]
     settled = (time > node_times[0] - 2e-9) & (time < node_times[0])
+    if not np.any(settled):
+        raise MeasurementError("the ring run holds no time before the first kick")
     node = reference["v(kick)"]
     middle = (node[settled].max() + node[settled].min()) / 2
     rises = crossings(time, node, middle, "rise")
     falls = crossings(time, node, middle, "fall")
     before = rises[(rises > RELEASE + SETTLE / 2) & (rises < node_times[0])]
-    if len(before) < 3:
+    if len(before) < 5:
         raise MeasurementError("the ring did not run before the first kick")
-    period = float(np.median(np.diff(before)))
+
+    # Mean over four periods, because the divider load makes alternate periods differ
+    period = float((before[-1] - before[-5]) / 4)
 
     # Move each tap edge back to the fall of node 3 that decides it
     out_rises = crossings(time, reference["v(out_div)"], vdd / 2, "rise")
@@ -465,8 +581,9 @@ def ring_sensitivity(waves, node_times, rail_times, vdd, node_charge=KICK_CHARGE
     # Phase each kick on the kicked ring, which runs behind the reference by the kicks before it
     behind = np.array([shift[edges - delay < when][-1] for when in node_times])
     phases = kick_phases(node_times - behind, rises, period)
-    isf = fit_kicks(edges[keep] - delay, shift[keep], [(t, x, node_charge) for t, x in zip(node_times, phases)],
-                    [(t, rail_charge) for t in rail_times])
+    # The settling part acts in the kicked run's own time, so fit at its edges
+    isf = fit_kicks(edges[keep] + shift[keep] - delay, shift[keep],
+                    [(t, x, node_charge) for t, x in zip(node_times, phases)], [(t, rail_charge) for t in rail_times])
 
     # Bias of stage 3 at evenly spaced phases of the last period before the kicks
     start = before[-2]
@@ -752,9 +869,22 @@ def figures(env, folder, fit, calibration, plot=None, label="model bench"):
     # Ring sensitivity from kicks
     print(f"jitter: kicking the ring at band {band}, vctrl {vctrl:.4f} V", file=sys.stderr, flush=True)
     waves, node_times, rail_times = kick_runs(env, folder, band, vctrl, initial)
-    isf, bias = ring_sensitivity(waves, node_times, rail_times, vdd)
-    print(f"jitter: kick fit residual {isf['residual'] * 1e15:.1f} fs of {isf['signal'] * 1e15:.1f} fs rms, "
-          f"settling {isf['tau'] * 1e9:.2f} ns", file=sys.stderr, flush=True)
+    fits = {}
+    for name, scale in KICK_RUNS.items():
+        fits[name], bias = ring_sensitivity(waves, node_times, rail_times, vdd, scale * KICK_CHARGE,
+                                            scale * RAIL_CHARGE, run=name)
+        found = fits[name]
+        print(f"jitter: {name}: kick fit residual {found['residual'] * 1e15:.1f} fs of {found['signal'] * 1e15:.1f} "
+              f"fs rms, settling {found['tau'] * 1e9:.2f} ns, widest phase gap {100 * phase_gap(found['phases']):.1f} %",
+              file=sys.stderr, flush=True)
+    isf = fits["kicked"]
+
+    # The edge shift must follow the charge, or the kicks are not small
+    linearity = kick_linearity(isf, fits["kicked_half"])
+    print(f"jitter: full and half kicks differ by {100 * linearity:.1f} % per unit charge", file=sys.stderr, flush=True)
+    if linearity > LINEARITY_LIMIT:
+        raise MeasurementError(f"full and half kicks differ by {100 * linearity:.0f} % per unit charge; "
+                               f"the ring's response is not linear in the kick")
 
     # Stage drain noise at the bias points
     print("jitter: stage noise at bias points", file=sys.stderr, flush=True)
@@ -767,15 +897,14 @@ def figures(env, folder, fit, calibration, plot=None, label="model bench"):
     ring_stage = (ring_phase_density(offsets, TARGET, pulldown, *coefficients["pulldown"].T)
                   + ring_phase_density(offsets, TARGET, pullup, *coefficients["pullup"].T))
 
-    # Bias chain noise into the rail, through the ring's tuning gain
+    # Bias chain noise into the rail, through the rail kicks' sensitivity
     print("jitter: bias chain noise", file=sys.stderr, flush=True)
     frequency, rail_density, referred, rail_current, bias_voltage, shares = bias_noise(
         env, folder, vctrl, float(np.mean(bias["vr"])))
-    referred_at = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(referred)))
-    lag = np.abs(1 / (1 + 1j * offsets / fit.pole_hz)) ** 2
-    ring_bias = loop.kvco ** 2 * referred_at * lag / offsets ** 2
+    rail_at = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(rail_density)))
+    ring_bias = rail_phase_density(offsets, TARGET, isf, rail_at)
 
-    # Compare the rail kicks with the ring's gain over the chain's current gain; 1 means they agree
+    # Compare the rail kicks with the fitted tuning gain over the chain's current gain; 1 means they agree
     conductance = np.sqrt(rail_density[0] / referred[0])
     rail_check = TARGET * (isf["rail_step"] + isf["rail_settling"]) * -conductance / loop.kvco
 
@@ -814,6 +943,8 @@ def figures(env, folder, fit, calibration, plot=None, label="model bench"):
     result["ring_stage_free_1mhz_dbc"] = float(single_sideband_dbc(ring_stage)[index])
     result["ring_bias_free_1mhz_dbc"] = float(single_sideband_dbc(ring_bias)[index])
     result["kick_fit_residual_pct"] = 100 * isf["residual"] / isf["signal"]
+    result["kick_linearity_pct"] = 100 * linearity
+    result["kick_phase_gap_pct"] = 100 * phase_gap(isf["phases"])
     result["kick_settling_ns"] = isf["tau"] * 1e9
     result["rail_gain_check"] = float(rail_check)
     result["pump_duty_pct"] = 100 * (duty_up + duty_down) / 2

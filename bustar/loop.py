@@ -101,16 +101,24 @@ def ring_drift(vco_edges, start, settled_from):
     return edges, edges - edges[0] - index * period
 
 
+def drift_at_edges(fdiv_edges, drift_times, drift):
+    """The ring's own lag at each divider edge since the first, held at its last value beyond the run."""
+    fdiv_edges = np.asarray(fdiv_edges, dtype=float)
+    if len(fdiv_edges) == 0:
+        raise MeasurementError("no divider edge")
+    if len(drift_times) < 2 or fdiv_edges[0] < drift_times[0]:
+        raise MeasurementError("the drift run does not cover the first divider edge")
+    lag = np.interp(fdiv_edges, drift_times, drift)
+    return lag - lag[0]
+
+
 def drift_removed(residual, fdiv_edges, drift_times, drift):
     """Residual less the ring's own drift since the first divider edge, held at its last value beyond."""
     residual = np.asarray(residual, dtype=float)
     fdiv_edges = np.asarray(fdiv_edges, dtype=float)[:len(residual)]
     if len(fdiv_edges) < len(residual):
         raise MeasurementError("fewer divider edges than residual points")
-    if len(drift_times) < 2 or fdiv_edges[0] < drift_times[0]:
-        raise MeasurementError("the drift run does not cover the first divider edge")
-    lag = np.interp(fdiv_edges, drift_times, drift)
-    return residual - (lag - lag[0])
+    return residual - drift_at_edges(fdiv_edges, drift_times, drift)
 
 
 def settled_drift(time, value, period):

@@ -1,5 +1,6 @@
 """Ring oscillator figures"""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -105,6 +106,8 @@ BIAS_NODES = {"v(nbias)": "xvco.nbias", "v(xbias.nraw)": "xvco.xbias.nraw"}
 TUNE_NODES = {"v(xgm.ns)": "xvco.xgm.ns", "v(xgm.ps)": "xvco.xgm.ps", "v(xgm.vddp)": "xvco.xgm.vddp"}
 # The finer time step that a ring deck has needed in this process
 FINER_STEP = []
+# End state and settling time of each bias run in this process, by header, netlist, assembly and supply
+SETTLED_BIAS = {}
 
 
 def ref_source(vdd, name="ref"):
@@ -155,8 +158,15 @@ def settle_bias(folder, header, netlist, assembly, vdd, steps=("20p", "5p")):
     """Run the ring bias alone from power-up; return its end state and its settling time.
 
     The bias draws its current through a capacitor switched at the reference, so it has no DC
-    solution of its own; every ring deck starts from the end state of this run.
+    solution of its own; every ring deck starts from the end state of this run. A second call with
+    the same header, netlist, assembly, supply and steps in one process returns the first run's result.
     """
+    key = (str(Path(header).resolve()), str(Path(netlist).resolve()), str(Path(assembly).resolve()), float(vdd),
+           tuple(steps))
+    if key in SETTLED_BIAS:
+        state, settle = SETTLED_BIAS[key]
+        print(f"ring bias at {vdd:g} V: end state of this run's earlier settling", file=sys.stderr, flush=True)
+        return dict(state), settle
     deck = Path(folder) / "bias.sp"
     stop = np.ceil(BIAS_RUN / REF_PERIOD) * REF_PERIOD
     probes = " ".join(BIAS_NODES)
@@ -179,6 +189,7 @@ def settle_bias(folder, header, netlist, assembly, vdd, steps=("20p", "5p")):
     state = settled(wave, BIAS_NODES, stop - 20e-9, stop)
     # 0.25 mV on the mirror gate in weak inversion is under 1 % of the header current
     settle = settling_time(wave["time"], wave["v(nbias)"], 0.25e-3)
+    SETTLED_BIAS[key] = (dict(state), settle)
     return state, settle
 
 
@@ -215,16 +226,31 @@ def settle_tuning(folder, name, header, netlist, assembly, vdd, vctrl, bias, ste
 
 
 def ring_deck(title, header, netlist, assembly, vdd, band, vctrl, waveform, step, stop, release,
-              ripple=None, initial=None):
+              ripple=None, initial=None, lumped=False):
     """Deck for the ring at one band and control voltage, released from its stopped state.
 
     ripple is an optional supply ripple given as (amplitude, frequency), and initial the settled
-    state of the bias and transconductor nodes, by their names inside the oscillator.
+    state of the bias and transconductor nodes, by their names inside the oscillator. lumped loads
+    out_div with the clock gates of the divider's first cell instead of the running cell, puts a
+    wire on each output net, and drives the band bits through 1 kohm instead of kit inverters.
     """
     supply = f"{vdd}" if ripple is None else f"sin({vdd} {ripple[0]} {ripple[1]})"
-    bits = "\n".join(f"vband{bit} bandb{bit} 0 {vdd * (1 - ((band >> bit) & 1))}\n"
-                     f"Nband{bit}p band{bit} bandb{bit} vddlogic vddlogic pmos_lvt l=20n nfin=2\n"
-                     f"Nband{bit}n band{bit} bandb{bit} 0 0 nmos_lvt l=20n nfin=2" for bit in range(4))
+    if lumped:
+        bits = "\n".join(f"vband{bit} bandsource{bit} 0 {vdd * ((band >> bit) & 1)}\n"
+                         f"rband{bit} bandsource{bit} band{bit} 1k" for bit in range(4))
+        divider = ["* Clock gates of the divider's first 2/3 cell, and the buffer's input",
+                   "Ndivp divin out_div vddload vddload pmos_lvt l=20n nfin=8",
+                   "Ndivn divin out_div 0 0 nmos_lvt l=20n nfin=12"]
+        # A gate output with no capacitance of its own sends Newton off at a 2 ps step at ff, so
+        # every net around the loads gets its wire
+        wires = [f"cwire_{net} {net} 0 {{0.15f*wires}}" for net in ("out_div", "out_buf", "divin", "bufin")]
+    else:
+        bits = "\n".join(f"vband{bit} bandb{bit} 0 {vdd * (1 - ((band >> bit) & 1))}\n"
+                         f"Nband{bit}p band{bit} bandb{bit} vddlogic vddlogic pmos_lvt l=20n nfin=2\n"
+                         f"Nband{bit}n band{bit} bandb{bit} 0 0 nmos_lvt l=20n nfin=2" for bit in range(4))
+        divider = ["* The divider's first 2/3 cell, running, and the buffer's input",
+                   "xdivload vddload 0 out_div 0 0 0 vddload div_clock div_mod div_tspc23"]
+        wires = []
     if not initial:
         raise MeasurementError(f"{title}: no settled bias state for the deck")
     lines = [f"* {title}", *includes(header, netlist, assembly), f".include {assembly}", "",
@@ -234,7 +260,7 @@ def ring_deck(title, header, netlist, assembly, vdd, band, vctrl, waveform, step
              f"vlogic vddlogic 0 {vdd}", "",
              "* Reference, as from the reference clock tree",
              ref_source(vdd), "",
-             "* Band bits through kit inverters",
+             "* Band bits through 1 kohm" if lumped else "* Band bits through kit inverters",
              bits, "",
              "* Control voltage through a resistor, as from the filter",
              f"vctrlsource ctrlsource 0 {vctrl}",
@@ -244,10 +270,9 @@ def ring_deck(title, header, netlist, assembly, vdd, band, vctrl, waveform, step
              "Nrunp run runb vddlogic vddlogic pmos_lvt l=20n nfin=4",
              "Nrunn run runb 0 0 nmos_lvt l=20n nfin=4", "",
              "xvco vdd 0 ref vctrl band0 band1 band2 band3 run out_div out_buf vco", "",
-             "* The divider's first 2/3 cell, running, and the buffer's input",
-             "xdivload vddload 0 out_div 0 0 0 vddload div_clock div_mod div_tspc23",
+             *divider,
              "Nbufp bufin out_buf vddload vddload pmos_lvt l=20n nfin=4",
-             "Nbufn bufin out_buf 0 0 nmos_lvt l=20n nfin=4", "",
+             "Nbufn bufin out_buf 0 0 nmos_lvt l=20n nfin=4", *wires, "",
              "* The switched-capacitor nodes start from their settled state. A 1 Gohm shunt",
              "* lets gmin stepping find the operating point, which keeps the .ic values.",
              ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()),
@@ -300,11 +325,11 @@ def step_time_constant(times, step, settle, before, after):
 
 
 def simulate_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, bias, release=0.1e-9,
-                  steps=("2p", "1p"), ripple=None, start_vctrl=None):
+                  steps=("2p", "1p"), ripple=None, start_vctrl=None, lumped=False):
     """Run one ring deck from the settled bias and return its waveform.
 
     A stalled step runs once more at the finer step. start_vctrl is the control voltage at time zero
-    where vctrl is a source description rather than a number.
+    where vctrl is a source description rather than a number, and lumped is passed to ring_deck.
     """
     deck = Path(folder) / f"{name}.sp"
     waveform = f"{name}.txt"
@@ -314,7 +339,7 @@ def simulate_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, sto
 
     def build(step):
         deck.write_text(ring_deck(name, header, netlist, assembly, vdd, band, vctrl, waveform, step, stop,
-                                  release, ripple=ripple, initial=initial))
+                                  release, ripple=ripple, initial=initial, lumped=lumped))
         return deck
 
     # Once a deck has needed the finer step, start every later deck there

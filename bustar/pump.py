@@ -164,3 +164,69 @@ def mean_power(time, current, vdd, start, stop):
     if power <= 0:
         raise MeasurementError(f"supply power not positive: {power}")
     return float(power)
+
+
+def duty_pct(time, value, level, start):
+    """Share of each whole period spent above level after start, as a percentage over all of them."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasurementError("trace needs matching time and value columns")
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    rises = rises[rises >= start]
+    if len(rises) < 3:
+        raise MeasurementError(f"only {len(rises)} rising edges after {start:g} s")
+    high = 0.0
+    for first, last in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < last)]
+        if len(inside) != 1:
+            raise MeasurementError(f"{len(inside)} falling edges in the period from {first:g} s")
+        high += inside[0] - first
+    return float(high / (rises[-1] - rises[0]) * 100)
+
+
+def edge_times(time, value, low, high, start):
+    """Mean rise and fall times between two levels, over every whole edge after start.
+
+    An edge that turns back before reaching the far level raises.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasurementError("trace needs matching time and value columns")
+    if not high > low:
+        raise MeasurementError(f"upper level {high:g} not above lower level {low:g}")
+    result = []
+    for edge, near, far, back in (("rise", low, high, "fall"), ("fall", high, low, "rise")):
+        begins = crossings(time, value, near, edge)
+        ends = crossings(time, value, far, edge)
+        returns = crossings(time, value, near, back)
+        begins = begins[begins >= start]
+        durations = []
+        for begin in begins:
+            later = ends[ends > begin]
+            if len(later) == 0:
+                # The trace may end during the last edge
+                if len(returns[returns > begin]) == 0:
+                    continue
+                raise MeasurementError(f"{edge} from {begin:g} s never reaches {far:g} V")
+            turned = returns[(returns > begin) & (returns < later[0])]
+            if len(turned):
+                raise MeasurementError(f"{edge} from {begin:g} s turns back before {far:g} V")
+            durations.append(later[0] - begin)
+        if len(durations) < 2:
+            raise MeasurementError(f"only {len(durations)} whole {edge} edges after {start:g} s")
+        result.append(float(np.mean(durations)))
+    return tuple(result)
+
+
+def dc_power(currents, vdd):
+    """Mean supply power over every point of one or more DC sweeps; currents are into the circuit."""
+    points = [np.asarray(current, dtype=float).ravel() for current in currents]
+    if not points or any(point.size == 0 for point in points):
+        raise MeasurementError("no supply current in a sweep")
+    current = np.concatenate(points)
+    if not np.all(np.isfinite(current)):
+        raise MeasurementError("supply current not finite")
+    if np.any(current <= 0):
+        raise MeasurementError(f"supply current not positive: {current.min():g} A")
+    return float(np.mean(current) * vdd)

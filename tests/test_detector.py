@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bustar.detector import (cycle_windows, delay, held_low_errors, least_width, net_widths, pulses, sign_errors,
-                             wide_errors, width_error)
+from bustar.detector import (cycle_power, cycle_windows, delay, held_low_errors, least_width, net_widths, pulses,
+                             sign_errors, wide_errors, width_error)
 from bustar.waves import MeasurementError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -164,3 +164,45 @@ def test_mismatched_arrays_fail():
         pulses([0, 1e-9, 2e-9], [0, 0.7], LEVEL)
     with pytest.raises(MeasurementError):
         pulses([0, 1e-9], [0, np.nan], LEVEL)
+
+
+def supply_current(charges, edges, leak=1e-6, width=40e-12):
+    """Leakage plus a triangular charge pulse after each rising and each falling edge."""
+    time = np.arange(0, edges[-1] + PERIOD, STEP)
+    current = np.full_like(time, leak)
+    for (rising, falling), edge in zip(charges, edges):
+        for charge, start in ((rising, edge + 10e-12), (falling, edge + PERIOD / 2 + 10e-12)):
+            current += 2 * charge / width * np.clip(1 - np.abs(time - start - width / 2) / (width / 2), 0, None)
+    return time, current
+
+
+def test_cycle_power_known_answer():
+    print("checking detector supply power")
+    edges = 1e-9 + PERIOD * np.arange(5)
+    charges = [(90e-15, 90e-15), (10e-15, 4e-15), (30e-15, 6e-15), (90e-15, 90e-15), (90e-15, 90e-15)]
+    time, current = supply_current(charges, edges)
+    expected = VDD * (1e-6 + (10e-15 + 4e-15 + 30e-15 + 6e-15) / 2 / PERIOD)
+    assert cycle_power(time, current, VDD, edges, [1, 2]) == pytest.approx(expected, rel=1e-6)
+    assert cycle_power(time, current, VDD, edges, [2]) == pytest.approx(VDD * (1e-6 + 36e-15 / PERIOD), rel=1e-6)
+
+
+def test_cycle_power_counts_the_falling_edge():
+    edges = 1e-9 + PERIOD * np.arange(3)
+    time, current = supply_current([(0, 0), (0, 20e-15), (0, 0)], edges, leak=0)
+    assert cycle_power(time, current, VDD, edges, [1]) == pytest.approx(VDD * 20e-15 / PERIOD, rel=1e-6)
+
+
+def test_cycle_power_bad_input_fails():
+    edges = 1e-9 + PERIOD * np.arange(3)
+    time, current = supply_current([(10e-15, 10e-15)] * 3, edges)
+    with pytest.raises(MeasurementError):
+        cycle_power(time, -current, VDD, edges, [1])
+    with pytest.raises(MeasurementError):
+        cycle_power(time, current, VDD, edges, [])
+    with pytest.raises(MeasurementError):
+        cycle_power(time, current, VDD, edges, [3])
+    with pytest.raises(MeasurementError):
+        cycle_power(time, current[:-1], VDD, edges, [1])
+    with pytest.raises(MeasurementError):
+        cycle_power(time, current, VDD, edges + [0, 0, 9e-9], [2])
+

@@ -112,6 +112,53 @@ def test_ring_run_holds_three_periods_after_the_rail_settles():
     assert fit.ring_stop(None) == fit.FIRST_STOP
 
 
+def test_tuning_table_reads_up_to_the_planned_stop(tmp_path, monkeypatch):
+    print("tuning table from synthetic ring runs with an edge past the planned stop")
+    from bustar import osc
+    rates = [1.8e9, 2.0e9, 2.2e9]
+    decks = []
+
+    def fake_run(build, steps):
+        path = build(steps[0])
+        text = path.read_text()
+        decks.append(text)
+        stop = float(text.split("\ntran ")[1].split()[1])
+        rate = rates[int(path.stem[-1])]
+        time = np.arange(0, stop + 0.05e-12, 0.1e-12)
+        level = np.where(np.sin(2 * np.pi * rate * time - 1e-6) > 0, 0.7, 0.0)
+        # A spurious edge after the planned stop, where only the rounded run reaches
+        if abs(stop - 5.834e-9) < 1e-15:
+            level[(time > 5.8334e-9) & (time < 5.8336e-9)] = 0.0
+            level[(time >= 5.8336e-9) & (time < 5.8338e-9)] = 0.7
+        rows = "\n".join(f"{a:.6e} {b:.4f}" for a, b in zip(time, level))
+        path.with_suffix(".txt").write_text(f"time v(out_div)\n{rows}\n")
+
+    monkeypatch.setattr(fit, "run_with_retry", fake_run)
+    monkeypatch.setattr(osc, "settle_tuning", lambda *arguments: {"xvco.xgm.ns": 0.02})
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n")
+    env = {"header": tmp_path / "h.sp", "netlist": netlist, "vdd": 0.7}
+    table = fit.tuning_table(env, tmp_path, [8], np.array(WINDOW), {"xvco.nbias": 0.18})
+    assert table[8] == pytest.approx(rates, rel=1e-4)
+    assert np.all(np.isnan(table[:8])) and np.all(np.isnan(table[9:]))
+
+    # 4 ns plus 3.3 periods at 1.8 GHz is 5.833 ns, run on to 5.834 ns
+    assert "\ntran 2p 5.834e-09\n" in decks[1]
+    assert "\ntran 2p 7.5e-09\n" in decks[0] and "\ntran 2p 5.65e-09\n" in decks[2]
+    assert all("\nNdivp divin out_div " in deck for deck in decks)
+
+
+def test_ring_run_ends_on_a_whole_step():
+    print("rounding a ring run up to whole steps")
+    assert fit.whole_steps(5.757e-9, "2p") == pytest.approx(5.758e-9, rel=1e-12)
+    assert fit.whole_steps(5.758e-9, "2p") == pytest.approx(5.758e-9, rel=1e-12)
+    assert fit.whole_steps(5.757e-9, "1p") == pytest.approx(5.757e-9, rel=1e-12)
+    assert fit.whole_steps(6.1361e-9, "1.5p") == pytest.approx(6.1365e-9, rel=1e-12)
+    for stop, step in [(5e-9, "2n"), (5e-9, "2"), (5e-9, "0p"), (0.0, "2p"), (-1e-9, "1p")]:
+        with pytest.raises(MeasurementError):
+            fit.whole_steps(stop, step)
+
+
 # Corner from the header
 def test_corner_from_the_header(tmp_path, monkeypatch):
     for name in ("SIGNOFF_TEMP", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_WIRES", "SIGNOFF_CORNER"):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from bustar import budget, jitter
-from bustar.waves import MeasurementError
+from bustar.waves import MeasurementError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 PARTS = {"r1": 27e3, "c1": 50e-12, "c2": 0.58e-12, "r3": 80e3, "c3": 0.18e-12}
@@ -100,7 +100,7 @@ def test_jitter_seconds_of_a_flat_density():
     print("flat phase density at 2406.25 MHz")
     frequency = np.geomspace(1e3, 1e9, 20)
     found = jitter.jitter_seconds(frequency, np.full(20, 1e-14), 2406.25e6)
-    assert found == pytest.approx(np.sqrt(1e-14 * (1e8 - 1e4)) / (2 * np.pi * 2406.25e6), rel=1e-3)
+    assert found == pytest.approx(np.sqrt(1e-14 * (1e8 - 1e4)) / (2 * np.pi * 2406.25e6), rel=1e-3, abs=0)
 
 
 def test_deterministic_jitter_through_the_loop():
@@ -108,9 +108,9 @@ def test_deterministic_jitter_through_the_loop():
     error = jitter.quantisation_error(10)
     carrier = 2406.25e6
     assert jitter.deterministic_jitter(FlatLoop(1.0 - 1e-12), error, carrier) == pytest.approx(
-        np.std(error) / carrier, rel=1e-6)
+        np.std(error) / carrier, rel=1e-6, abs=0)
     assert jitter.deterministic_jitter(FlatLoop(0.5), error, carrier) == pytest.approx(
-        0.5 * np.std(error) / carrier, rel=1e-6)
+        0.5 * np.std(error) / carrier, rel=1e-6, abs=0)
     with pytest.raises(MeasurementError):
         jitter.deterministic_jitter(FlatLoop(0.5), [np.nan, 0.1], carrier)
 
@@ -119,8 +119,8 @@ def test_flicker_and_white_parts():
     print("A/f + B recovered from a sweep")
     frequency = np.geomspace(1e3, 1e10, 71)
     flicker, white = jitter.flicker_white(frequency, 3e-17 / frequency + 2e-23)
-    assert flicker == pytest.approx(3e-17, rel=1e-3)
-    assert white == pytest.approx(2e-23, rel=1e-3)
+    assert flicker == pytest.approx(3e-17, rel=1e-3, abs=0)
+    assert white == pytest.approx(2e-23, rel=1e-3, abs=0)
     with pytest.raises(MeasurementError):
         jitter.flicker_white(frequency, 3e-17 / frequency + 2e-23 * (1 + 4 * (np.abs(frequency - 1e7) < 5e6)))
     with pytest.raises(MeasurementError):
@@ -177,12 +177,49 @@ def test_kick_phases_and_edge_shift():
     with pytest.raises(MeasurementError):
         jitter.kick_phases([0.5e-9], rises, period)
 
+    # Each phase is read on its own cycle's length
+    uneven = np.array([1e-9, 1.4e-9, 1.9e-9])
+    assert np.allclose(jitter.kick_phases([1.1e-9, 1.65e-9], uneven, period), [0.25, 0.5])
+
     edges, shift = jitter.edge_shift(rises, rises - 1e-13, period)
     assert np.allclose(shift, -1e-13)
     with pytest.raises(MeasurementError):
         jitter.edge_shift(rises, rises[:15], period)
     with pytest.raises(MeasurementError):
         jitter.edge_shift(rises, rises + period / 2, period)
+
+    # A kicked record with one extra edge in front pairs off by one cycle and must fail
+    with pytest.raises(MeasurementError):
+        jitter.edge_shift(rises[1:], rises, period)
+
+
+def test_phase_gap_is_circular():
+    print("widest empty stretch of the cycle")
+    assert jitter.phase_gap([0.0, 0.25, 0.5]) == pytest.approx(0.5)
+    assert jitter.phase_gap([0.9, 0.1]) == pytest.approx(0.8)
+    assert jitter.phase_gap([0.1, 0.9]) == pytest.approx(0.8)
+    assert jitter.phase_gap(np.arange(24) / 24) == pytest.approx(1 / 24)
+
+
+def test_kick_schedule_covers_the_cycle_off_target():
+    print("kick schedule on rings 3 % slow and 3 % fast, alternate periods unequal")
+    target = 1 / 2406.25e6
+    for scale in (1.03, 0.97):
+        period = scale * target
+        rises = 1e-9 + period * np.arange(100) + 2e-12 * (np.arange(100) % 2)
+        times, _, found = jitter.kick_schedule(rises, 9e-9)
+        assert found == pytest.approx(period, rel=1e-9, abs=0)
+        assert len(times) == jitter.KICKS
+        assert times[0] == pytest.approx(rises[rises <= 9e-9][-1] + period, rel=1e-9, abs=0)
+        assert np.all(np.diff(times) > jitter.KICK_PERIODS * period)
+        assert jitter.phase_gap(jitter.kick_phases(times, rises, period)) < 0.07
+
+        # A ring that drifts 0.5 % over the kicks still leaves no wide gap
+        drifting = 1e-9 + np.cumsum(period * (1 + 0.005 * np.arange(200) / 200) * np.ones(200))
+        times, _, _ = jitter.kick_schedule(drifting, 9e-9)
+        assert jitter.phase_gap(jitter.kick_phases(times, drifting, period)) < 0.1
+    with pytest.raises(MeasurementError):
+        jitter.kick_schedule(rises, rises[3])
 
 
 def synthetic_kicks(step, settling, rail_step, rail_settling, tau):
@@ -221,12 +258,180 @@ def test_fit_kicks_recovers_a_known_response():
         jitter.fit_kicks(edges, shift, kicks[:5], rails)
 
 
+def test_fit_kicks_refuses_kicks_on_part_of_the_cycle():
+    print("kicks that sweep a quarter of the cycle, as with a ring 1 % off its target")
+    edges, shift, kicks, rails = synthetic_kicks(lambda x: -80 * np.sin(2 * np.pi * x),
+                                                 lambda x: -150 + 0 * x, -30, -190, 3e-9)
+    crowded = [(when, 0.06 + 0.22 * index / len(kicks), charge) for index, (when, _, charge) in enumerate(kicks)]
+    with pytest.raises(MeasurementError):
+        jitter.fit_kicks(edges, shift, crowded, rails)
+
+
+VDD = 0.7
+RING_PERIOD = 419e-12
+TAP_DELAY = 60e-12
+
+
+def ring_record(node_times, rail_times, node_response, rail_response, tau, stop, step=0.5e-12):
+    """Waveforms of a ring whose edges move by known amounts per kick, as the ring decks write them.
+
+    node_response(phase) gives the step and the settling part of the edge delay (s) for one node
+    kick at that phase, and rail_response the same pair for a rail kick. The tap is node 3
+    inverted and delayed by TAP_DELAY. Each kick's delay builds up over 2 ps, so that no crossing
+    is cut.
+    """
+    time = np.arange(0, stop, step)
+    lag = np.zeros_like(time)
+
+    # Each node kick lands at the phase of the ring already moved by the kicks before it
+    for when in sorted(node_times) + sorted(rail_times):
+        phase = ((when - 1e-9 - np.interp(when, time, lag)) / RING_PERIOD) % 1
+        jump, settling = node_response(phase) if when in node_times else rail_response
+        since = time - when
+        lag += np.clip(since / 2e-12, 0, 1) * jump + np.where(since > 0, settling * (1 - np.exp(-since / tau)), 0)
+
+    def node(at, delay):
+        phase = (at - 1e-9 - delay) / RING_PERIOD
+        return VDD / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * phase)))
+
+    tapped = VDD - node(time - TAP_DELAY, np.interp(time - TAP_DELAY, time, lag))
+    return {"time": time, "v(out_div)": tapped, "v(kick)": node(time, lag),
+            "v(xvco.node2)": VDD - node(time + RING_PERIOD / 10, 0), "v(rail)": np.full_like(time, 0.44),
+            "v(xvco.nbias)": np.full_like(time, 0.17)}
+
+
+def ring_runs(step, settling, rail, tau=3e-9, scales=(1.0, 0.5), power=1.0):
+    """Unkicked and kicked records of the synthetic ring, kicks placed as the bench places them.
+
+    The delay of a kick goes as its charge to the given power, so power 1 is a linear ring.
+    """
+    rises = 1e-9 + RING_PERIOD * np.arange(40)
+    node_times, _, _ = jitter.kick_schedule(rises, jitter.RELEASE + jitter.SETTLE)
+    rail_times = node_times[-1] + jitter.RAIL_SPACING * (1 + np.arange(jitter.RAIL_KICKS))
+    stop = rail_times[-1] + jitter.TAIL
+    waves = {"unkicked": ring_record(node_times, rail_times, lambda x: (0.0, 0.0), (0.0, 0.0), tau, stop)}
+    for name, scale in zip(("kicked", "kicked_half"), scales):
+        node_charge = scale * jitter.KICK_CHARGE
+        rail_charge = scale * jitter.RAIL_CHARGE
+        size = scale ** power
+
+        def node_response(phase):
+            return size * jitter.KICK_CHARGE * step(phase), size * jitter.KICK_CHARGE * settling(phase)
+
+        rail_response = (size * jitter.RAIL_CHARGE * rail[0], size * jitter.RAIL_CHARGE * rail[1])
+        waves[name] = ring_record(node_times, rail_times, node_response, rail_response, tau, stop)
+    return waves, node_times, rail_times
+
+
+def whole(isf, phase):
+    return jitter.basis(phase, isf["order"]) @ (isf["step"] + isf["settling"])
+
+
+def test_ring_sensitivity_recovers_a_known_edge_record():
+    print("synthetic ring with 60 ps tap delay: known delay per kick, both kick sizes")
+    step = lambda x: 60 + 45 * np.sin(2 * np.pi * x)
+    settling = lambda x: 40 - 20 * np.cos(2 * np.pi * x)
+    waves, node_times, rail_times = ring_runs(step, settling, (-10.0, -200.0))
+    phase = np.arange(8) / 8
+    fits = {}
+    for name, scale in jitter.KICK_RUNS.items():
+        isf, bias = jitter.ring_sensitivity(waves, node_times, rail_times, VDD, scale * jitter.KICK_CHARGE,
+                                            scale * jitter.RAIL_CHARGE, run=name)
+        print(f"  {name}: residual {isf['residual'] * 1e15:.2f} fs of {isf['signal'] * 1e15:.1f} fs, "
+              f"tau {isf['tau'] * 1e9:.2f} ns, tap delay {isf['tap_delay'] * 1e12:.1f} ps")
+        assert isf["period"] == pytest.approx(RING_PERIOD, rel=1e-3, abs=0)
+        assert isf["tap_delay"] == pytest.approx(TAP_DELAY, rel=0.01, abs=0)
+        assert jitter.phase_gap(isf["phases"]) < 0.1
+
+        # Later edges for positive kicks, of the size given, at the right phase
+        assert np.allclose(jitter.basis(phase, isf["order"]) @ isf["step"], step(phase), atol=3)
+        assert np.allclose(whole(isf, phase), step(phase) + settling(phase), atol=4)
+        assert isf["rail_step"] + isf["rail_settling"] == pytest.approx(-210, rel=0.03)
+        assert isf["tau"] == pytest.approx(3e-9, rel=0.15)
+        fits[name] = isf
+    assert len(bias["phase"]) == jitter.PHASE_POINTS
+    assert jitter.kick_linearity(fits["kicked"], fits["kicked_half"]) < 0.05
+
+
+def test_a_nonlinear_kick_response_is_caught():
+    print("synthetic ring whose delay goes as the square of the charge")
+    waves, node_times, rail_times = ring_runs(lambda x: 60 + 45 * np.sin(2 * np.pi * x), lambda x: 40 + 0 * x,
+                                              (-10.0, -200.0), power=2.0)
+    fits = {name: jitter.ring_sensitivity(waves, node_times, rail_times, VDD, scale * jitter.KICK_CHARGE,
+                                          scale * jitter.RAIL_CHARGE, run=name)[0]
+            for name, scale in jitter.KICK_RUNS.items()}
+    assert jitter.kick_linearity(fits["kicked"], fits["kicked_half"]) == pytest.approx(0.5, rel=0.1)
+    assert jitter.kick_linearity(fits["kicked"], fits["kicked_half"]) > jitter.LINEARITY_LIMIT
+
+
+def test_ring_sensitivity_refuses_bad_records():
+    print("records with a missing column, no kicked run, and a ring that stops before the kicks")
+    waves, node_times, rail_times = ring_runs(lambda x: 50 + 0 * x, lambda x: 0 * x, (-10.0, -200.0))
+    broken = dict(waves)
+    broken["kicked"] = {key: value for key, value in waves["kicked"].items() if key != "v(out_div)"}
+    with pytest.raises(MeasurementError):
+        jitter.ring_sensitivity(broken, node_times, rail_times, VDD)
+    with pytest.raises(MeasurementError):
+        jitter.ring_sensitivity({"unkicked": waves["unkicked"]}, node_times, rail_times, VDD)
+
+    # A kicked run that stopped early has fewer edges than its reference
+    short = {key: value[waves["kicked"]["time"] < 30e-9] for key, value in waves["kicked"].items()}
+    with pytest.raises(MeasurementError):
+        jitter.ring_sensitivity({"unkicked": waves["unkicked"], "kicked": short}, node_times, rail_times, VDD)
+
+    # The ring of the case file stops after 3 ns
+    record = read_wrdata(CASES / "jitter_ring_stopped.txt")
+    with pytest.raises(MeasurementError):
+        jitter.ring_sensitivity({"unkicked": record, "kicked": record}, node_times, rail_times, VDD)
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "jitter_ring_garbled.txt")
+
+
+def test_kick_linearity_takes_the_worst_part():
+    print("two kick fits, the difference in the step, the settling part and the rail, in both orders")
+    full = {"order": 1, "step": np.array([1.0, 0.5, 0.0]), "settling": np.array([2.0, 0.0, 0.0]),
+            "rail_step": -1.0, "rail_settling": -3.0}
+    assert jitter.kick_linearity(full, dict(full)) == pytest.approx(0.0)
+
+    # A step 10 % larger in the half run
+    stepped = dict(full, step=1.1 * full["step"])
+    assert jitter.kick_linearity(full, stepped) == pytest.approx(0.1)
+
+    # A rail response 30 % larger beside it, then 5 % beside a step 20 % larger
+    assert jitter.kick_linearity(full, dict(stepped, rail_settling=-4.2)) == pytest.approx(0.3)
+    assert jitter.kick_linearity(full, dict(full, step=1.2 * full["step"], rail_settling=-3.2)) == pytest.approx(0.2)
+    with pytest.raises(MeasurementError):
+        jitter.kick_linearity(full, dict(full, order=2))
+    with pytest.raises(MeasurementError):
+        jitter.kick_linearity(dict(full, rail_step=0.0, rail_settling=0.0), full)
+
+
 def test_sensitivity_of_a_pull_up_takes_the_rail_away():
     print("node and rail sensitivities")
     isf = {"order": 1, "step": np.array([1.0, 0, 0]), "settling": np.zeros(3), "rail_step": -2.0,
            "rail_settling": 0.0, "tau": 1e-9}
     assert np.allclose(jitter.sensitivity(isf, [0.3], [1e6]), -1.0)
     assert np.allclose(jitter.sensitivity(isf, [0.3], [1e6], rail=True), -3.0)
+
+
+def test_rail_noise_through_the_rail_kicks():
+    print("rail current noise on a known rail sensitivity, against df/dI")
+    isf = {"rail_step": -20.0, "rail_settling": -100.0, "tau": 2.5e-9}
+    carrier = 2.4e9
+    corner = 1 / (2 * np.pi * isf["tau"])
+    offsets = np.array([1e5, 1e6, 1e3 * corner])
+    found = jitter.rail_phase_density(offsets, carrier, isf, np.full(3, 1e-22))
+
+    # Slow current moves the frequency by carrier x 120 s/C per ampere
+    gain = carrier * 120.0
+    assert found[:2] == pytest.approx(gain ** 2 * 1e-22 / offsets[:2] ** 2, rel=1e-3, abs=0)
+
+    # Far above the rail's corner only the step is left
+    assert found[2] == pytest.approx((carrier * 20.0) ** 2 * 1e-22 / offsets[2] ** 2, rel=1e-2, abs=0)
+    with pytest.raises(MeasurementError):
+        jitter.rail_phase_density(offsets, carrier, isf, np.full(2, 1e-22))
+    with pytest.raises(MeasurementError):
+        jitter.rail_phase_density(offsets, carrier, isf, np.full(3, -1e-22))
 
 
 def test_known_sensitivity_gives_hajimiri_phase_noise():
@@ -287,6 +492,15 @@ def test_kick_deck_starts_from_the_settled_bias(tmp_path, monkeypatch):
     assert "wrdata kicked.txt v(out_div) v(kick) v(xvco.node2) v(rail) v(xvco.nbias)" in text
     with pytest.raises(MeasurementError):
         jitter.kick_deck(env, tmp_path, "kicked", 10, 0.38, [1e-9], [3e-9], 2e-15, 20e-15, "2p", 4e-9, None)
+
+
+def test_kick_triangles_carry_their_charge():
+    print("triangle current sources of 2 fC at two times, and none")
+    text = jitter.triangles([1e-9, 2e-9], 2e-15)
+    values = np.array(text[len("pwl("):-1].split(), dtype=float).reshape(-1, 2)
+    assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(4e-15, rel=1e-6, abs=0)
+    assert values[np.argmax(values[:, 1]), 0] == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert jitter.triangles([], 2e-15) == "0"
 
 
 def resistance(expression, cscale=1.2, wires=1.0):

@@ -318,3 +318,106 @@ def test_check_ring_refuses_a_ring_away_from_its_fit():
         bench.check_ring(wave, 0.7, TARGET * 0.95)
     with pytest.raises(MeasurementError):
         bench.check_ring(wave, 0.7, TARGET * 1.05)
+
+
+# Step response free of the ring's restart drift
+
+def restart_drift(edges=11, size=13e-12):
+    """Lag of a ring that restarts slow, most of it in the first cycle."""
+    return size * (1 - np.exp(-np.arange(edges) / 0.8))
+
+
+def test_step_difference_cancels_a_drift_common_to_both_signs():
+    step = 100e-12 * (1 - 0.01 * np.arange(11))
+    drift = restart_drift() - 6e-12
+    response = agreement.step_difference(drift + step, drift - step)
+    # Half the difference, so the step and not twice the step
+    assert np.allclose(response, step, atol=1e-18)
+    assert agreement.step_correction(response) == pytest.approx(8.5e-12, rel=1e-9)
+    # The drift alone would turn the late run's correction negative
+    assert agreement.step_correction(drift + step) < 0 < agreement.step_correction(response)
+
+
+def test_step_difference_keeps_a_correction_of_the_wrong_sign():
+    growing = 100e-12 * (1 + 0.02 * np.arange(11))
+    response = agreement.step_difference(growing, -growing)
+    assert agreement.step_correction(response) == pytest.approx(-100e-12 * 0.02 * 8.5, rel=1e-9)
+
+
+def test_step_difference_refuses_swapped_or_garbled_runs():
+    late, early = np.full(11, 100e-12), np.full(11, -100e-12)
+    with pytest.raises(MeasurementError):
+        agreement.step_difference(early, late)
+    with pytest.raises(MeasurementError):
+        agreement.step_difference(late, late)
+    with pytest.raises(MeasurementError):
+        agreement.step_difference(late, early[:10])
+    with pytest.raises(MeasurementError):
+        agreement.step_difference(late, np.where(np.arange(11) == 5, np.nan, early))
+    with pytest.raises(MeasurementError):
+        agreement.step_difference(late[:1], early[:1])
+    with pytest.raises(MeasurementError):
+        agreement.step_difference([], [])
+
+
+def test_common_drift_of_a_slow_and_a_fast_restart():
+    step = 100e-12 * (1 - 0.02 * np.arange(11))
+    drift = restart_drift()
+    expected = drift[-4:].mean()
+    assert agreement.common_drift(drift + step, drift - step) == pytest.approx(expected, rel=1e-9)
+    assert agreement.common_drift(-drift + step, -drift - step) == pytest.approx(-expected, rel=1e-9)
+    # The step itself moves nothing in common
+    assert agreement.common_drift(step, -step) == pytest.approx(0, abs=1e-24)
+    with pytest.raises(MeasurementError):
+        agreement.common_drift(step[:4], -step[:4])
+    with pytest.raises(MeasurementError):
+        agreement.common_drift(step, -step[:10])
+
+
+def test_with_drift_adds_each_lag_step_through_the_step_response():
+    modelled = 200e-12 * 0.9 ** np.arange(8)
+    # A lag of 10 ps appearing before edge 3 decays from there as the start error does
+    drift = np.where(np.arange(8) >= 3, 10e-12, 0.0)
+    added = agreement.with_drift(modelled, drift) - modelled
+    assert np.allclose(added[:3], 0, rtol=0, atol=1e-24)
+    assert np.allclose(added[3:], 10e-12 * 0.9 ** np.arange(5), rtol=1e-9, atol=1e-18)
+    # The shape is the model's own, whatever the sign of its start
+    assert np.allclose(agreement.with_drift(-modelled, drift) + modelled, added, rtol=1e-9, atol=1e-18)
+    # A lead is added with its sign, and two increments add up
+    assert np.allclose(agreement.with_drift(modelled, -drift) - modelled, -added, rtol=1e-9, atol=1e-18)
+    twice = np.where(np.arange(8) >= 5, 20e-12, drift)
+    expected = added + np.where(np.arange(8) >= 5, 10e-12 * 0.9 ** (np.arange(8) - 5), 0.0)
+    assert np.allclose(agreement.with_drift(modelled, twice) - modelled, expected, rtol=1e-9, atol=1e-18)
+
+
+def test_with_drift_of_nothing_changes_nothing_and_refuses_garbled_input():
+    modelled = 200e-12 * 0.9 ** np.arange(8)
+    assert np.array_equal(agreement.with_drift(modelled, np.zeros(8)), modelled)
+    with pytest.raises(MeasurementError):
+        agreement.with_drift(modelled, np.full(8, 1e-12))
+    with pytest.raises(MeasurementError):
+        agreement.with_drift(modelled, np.zeros(7))
+    with pytest.raises(MeasurementError):
+        agreement.with_drift(np.zeros(8), np.zeros(8))
+    with pytest.raises(MeasurementError):
+        agreement.with_drift(modelled, np.where(np.arange(8) == 2, np.inf, 0.0))
+
+
+def test_step_figures_judge_the_difference_not_the_worse_sign():
+    bench = lock_bench()
+    step = 100e-12 * (1 - 0.015 * np.arange(11))
+    model = 100e-12 * (1 - 0.01 * np.arange(11))
+    drift = restart_drift()
+    measured = {"late": {"residual": drift + step}, "early": {"residual": drift - step}}
+    modelled = {"late": {"residual": model}, "early": {"residual": -model}}
+    for order in (measured, dict(reversed(list(measured.items())))):
+        figures = bench.step_figures(order, modelled)
+        assert figures["correction"] == pytest.approx(100e-12 * 0.015 * 8.5, rel=1e-9)
+        assert figures["model_correction"] == pytest.approx(100e-12 * 0.01 * 8.5, rel=1e-9)
+        # Largest gap 0.5 % a cycle over ten cycles
+        assert figures["agreement"] == pytest.approx(5.0, rel=1e-9)
+        assert figures["drift"] == pytest.approx(drift[-4:].mean(), rel=1e-9)
+    with pytest.raises(MeasurementError):
+        bench.step_figures({"late": measured["late"]}, modelled)
+    with pytest.raises(MeasurementError):
+        bench.step_figures(measured, {"late": modelled["late"], "both": modelled["early"]})

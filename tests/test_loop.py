@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from bustar.loop import (average_power, correction, cycle_counts, drift_removed, phase_errors, phase_residual,
-                         ring_drift, settled_drift, window_errors)
+from bustar.loop import (average_power, correction, cycle_counts, drift_at_edges, drift_removed, phase_errors,
+                         phase_residual, ring_drift, settled_drift, window_errors)
 from bustar.waves import MeasurementError
 
 REF = 250e6
@@ -132,6 +132,18 @@ def test_drift_is_taken_from_the_first_divider_edge_on():
     residual = np.array([200e-12, 150e-12, 120e-12])
     out = drift_removed(residual, fdiv, times, drift)
     assert list(np.round(out * 1e12, 6)) == [200.0, 120.0, 90.0]
+
+
+def test_drift_at_edges_starts_at_zero_and_holds_its_last_value():
+    times = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    drift = np.array([0.0, 40e-12, 60e-12, 70e-12])
+    lag = drift_at_edges([1e-9, 1.5e-9, 3e-9, 9e-9], times, drift)
+    assert list(np.round(lag * 1e12, 6)) == [0.0, 10.0, 30.0, 30.0]
+    assert list(np.round(drift_at_edges([1e-9, 3e-9], times, -drift) * 1e12, 6)) == [0.0, -30.0]
+    with pytest.raises(MeasurementError):
+        drift_at_edges([], times, drift)
+    with pytest.raises(MeasurementError):
+        drift_at_edges([0.5e-9, 1e-9], times[1:], drift[1:])
 
 
 def test_drift_run_must_cover_the_first_edge():

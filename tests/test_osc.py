@@ -215,3 +215,59 @@ def test_ring_deck_needs_a_settled_bias(tmp_path):
     netlist.write_text("* cells\n")
     with pytest.raises(MeasurementError):
         ring_deck("t", tmp_path / "h.sp", netlist, tmp_path / "vco.sp", 0.7, 8, 0.35, "t.txt", "2p", "4n", 0.1e-9)
+
+
+def test_lumped_ring_deck_loads(tmp_path):
+    print("ring deck with the divider's clock gates and resistor-driven band bits")
+    from bustar.osc import ring_deck
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n")
+    state = {"xvco.nbias": 0.18}
+    arguments = ("t", tmp_path / "h.sp", netlist, tmp_path / "vco.sp", 0.7, 5, 0.35, "t.txt", "2p", "4n", 0.1e-9)
+    cell = ring_deck(*arguments, initial=state)
+    lumped = ring_deck(*arguments, initial=state, lumped=True)
+    assert "\nxdivload " in cell and "\nNband0p " in cell
+    assert "\nxdivload " not in lumped and "\nNband" not in lumped
+    assert "Ndivp divin out_div vddload vddload pmos_lvt l=20n nfin=8" in lumped
+    assert "Ndivn divin out_div 0 0 nmos_lvt l=20n nfin=12" in lumped
+    for net in ("out_div", "out_buf", "divin", "bufin"):
+        assert f"\ncwire_{net} {net} 0 {{0.15f*wires}}\n" in lumped
+    assert "cwire_" not in cell
+
+    # Band 5 sets bits 0 and 2, high at the band pins, where the inverters take the complement
+    for bit, level in enumerate([0.7, 0.0, 0.7, 0.0]):
+        assert f"vband{bit} bandsource{bit} 0 {level}" in lumped
+        assert f"rband{bit} bandsource{bit} band{bit} 1k" in lumped
+        assert f"vband{bit} bandb{bit} 0 {round(0.7 - level, 3)}" in cell
+
+
+def test_bias_settles_once_a_run(tmp_path, monkeypatch):
+    print("a second bias settling at the same corner reuses the first")
+    from bustar import osc
+    runs = []
+
+    def fake_run(build, steps):
+        path = build(steps[0])
+        runs.append(path)
+        time = np.arange(0, 6.001e-6, 1e-9)
+        level = 0.18 + 0.02 * (len(runs) - 1)
+        node = level * (1 - np.exp(-time / 0.5e-6))
+        rows = "\n".join(f"{t:.6e} {v:.9e} {v:.9e}" for t, v in zip(time, node))
+        path.with_name("bias.txt").write_text(f"time v(nbias) v(xbias.nraw)\n{rows}\n")
+
+    monkeypatch.setattr(osc, "run_with_retry", fake_run)
+    monkeypatch.setattr(osc, "SETTLED_BIAS", {})
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n")
+    arguments = (tmp_path / "h.sp", netlist, tmp_path / "vco.sp")
+    first, settle = osc.settle_bias(tmp_path, *arguments, 0.7)
+    again, settle_again = osc.settle_bias(tmp_path / "elsewhere", *arguments, 0.7)
+    assert len(runs) == 1
+    assert again == first and settle_again == settle
+    assert first["xvco.nbias"] == pytest.approx(0.18, rel=1e-3)
+    assert 2e-6 < settle < 4e-6
+
+    # Another supply runs again
+    other, _ = osc.settle_bias(tmp_path, *arguments, 0.665)
+    assert len(runs) == 2
+    assert other["xvco.nbias"] == pytest.approx(0.20, rel=1e-3)

@@ -222,3 +222,24 @@ def test_power_known_answer():
     assert pump.mean_power(time, np.full_like(time, 2e-3), 0.7, 0, 1e-9) == pytest.approx(1.4e-3)
     with pytest.raises(MeasurementError):
         pump.mean_power(time, np.full_like(time, -2e-3), 0.7, 0, 1e-9)
+
+
+# Pump supply power from the DC sweeps
+def test_dc_power_known_answer():
+    print("checking pump supply power")
+    up = np.array([20e-6, 21e-6, 22e-6])
+    down = np.array([17e-6, 18e-6, 19e-6])
+    assert pump.dc_power([up, down], 0.7) == pytest.approx(0.7 * 19.5e-6)
+    assert pump.dc_power([down, up], 0.7) == pytest.approx(0.7 * 19.5e-6)
+    assert pump.dc_power([down], 0.7) == pytest.approx(0.7 * 18e-6)
+
+
+def test_dc_power_wrong_sign_or_missing_fails():
+    with pytest.raises(MeasurementError):
+        pump.dc_power([np.array([-20e-6, -21e-6])], 0.7)
+    with pytest.raises(MeasurementError):
+        pump.dc_power([np.array([20e-6]), np.array([])], 0.7)
+    with pytest.raises(MeasurementError):
+        pump.dc_power([], 0.7)
+    with pytest.raises(MeasurementError):
+        pump.dc_power([np.array([20e-6, np.nan])], 0.7)

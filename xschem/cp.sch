@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {Charge pump} -40 -560 0 0 0.4 0.4 {}
+T {Charge pump} -40 -680 0 0 0.4 0.4 {}
 T {Icp = Iunit x (16 + code). The reference sinks 0.4 vdd across RREF, 8 units, so Icp x R1 follows only the supply.
 The down sources take their gate from NDIODE, which the replica amplifier feeds so that the replica down current equals
 the replica up current with the replica midpoint at the output voltage. In hold, and between pulses, both currents go to
 the dummy node, which the buffer holds at the output. Code bits switch the gates of the binary units, never their drains,
-so that no node floats.} -40 -510 0 0 0.2 0.2 {}
+so that no node floats.} -40 -630 0 0 0.2 0.2 {}
 C {iopin.sym} -160 -400 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -160 -100 0 1 {name=p1 lab=vss}
 C {ipin.sym} 2900 -380 0 0 {name=p2 lab=up}
@@ -35,7 +35,7 @@ N -40 -250 0 -250 {lab=nb}
 N 0 -170 0 -100 {lab=vss}
 C {nfet.sym} -20 -200 0 0 {name=NBN model=nmos_lvt l=100n nfin=2}
 C {lab_pin.sym} 0 -200 0 1 {name=l1 lab=vss}
-T {about 1 uA for the amplifier tails} -150 -440 0 0 0.15 0.15 {}
+T {about 1 uA for the amplifier tails} 20 -292 0 0 0.15 0.15 {}
 N 0 -250 120 -250 {lab=nb}
 N 120 -250 120 -200 {lab=nb}
 N 120 -200 160 -200 {lab=nb}
@@ -52,7 +52,7 @@ N 160 -320 160 -260 {lab=pb}
 N 160 -260 200 -260 {lab=pb}
 N 200 -260 260 -260 {lab=pb}
 C {lab_pin.sym} 260 -260 0 1 {name=l5 lab=pb}
-T {copies 1 uA into the PMOS tails} 220 -180 0 0 0.15 0.15 {}
+T {copies 1 uA into the PMOS tails} 210 -160 0 0 0.15 0.15 {}
 
 T {Reference} 380 -460 0 0 0.3 0.3 {}
 N 380 -400 1340 -400 {lab=vdd}
@@ -60,17 +60,17 @@ C {lab_pin.sym} 380 -400 0 0 {name=l40 lab=vdd}
 N 400 -100 1000 -100 {lab=vss}
 C {lab_pin.sym} 400 -100 0 0 {name=l41 lab=vss}
 C {res.sym} 460 -330 0 0 {name=RREF value=\{336k*rscale\} m=1}
-T {0.4 vdd across it is 8 units} 470 -350 0 0 0.15 0.15 {}
+T {0.4 vdd across it is 8 units} 555 -345 0 0 0.15 0.15 {}
 N 460 -400 460 -360 {lab=vdd}
 N 460 -300 460 -250 {lab=refx}
 N 460 -250 460 -200 {lab=refx}
 C {lab_pin.sym} 460 -250 0 1 {name=l6 lab=refx}
 C {nfet.sym} 440 -170 0 0 {name=NREF model=nmos_lvt l=200n nfin=8}
 C {lab_pin.sym} 460 -170 0 1 {name=l7 lab=vss}
-T {8 units, long for low mismatch} 470 -140 0 0 0.15 0.15 {}
+T {8 units, long for low mismatch} 470 -130 0 0 0.15 0.15 {}
 N 460 -140 460 -100 {lab=vss}
 C {capa.sym} 380 -210 0 0 {name=CREF value=\{0.5p*cscale\} m=1}
-T {loop compensation} 280 -220 0 0 0.15 0.15 {}
+T {loop compensation} 305 -205 0 0 0.15 0.15 {}
 N 460 -250 380 -250 {lab=refx}
 N 380 -250 380 -240 {lab=refx}
 N 380 -180 380 -170 {lab=nbias}
@@ -108,7 +108,7 @@ N 890 -200 890 -180 {lab=refamp_tn}
 C {nfet.sym} 870 -150 0 0 {name=NRATN model=nmos_lvt l=100n nfin=1}
 C {lab_pin.sym} 850 -150 0 0 {name=l13 lab=nb}
 C {lab_pin.sym} 890 -150 0 1 {name=l14 lab=vss}
-T {0.5 uA tail} 900 -130 0 0 0.15 0.15 {}
+T {0.5 uA tail} 900 -116 0 0 0.15 0.15 {}
 N 890 -120 890 -100 {lab=vss}
 C {res.sym} 1100 -330 0 0 {name=RDIVH value=\{960k*rscale\} m=1}
 C {res.sym} 1100 -170 0 0 {name=RDIVL value=\{1.44Meg*rscale\} m=1}
@@ -126,12 +126,12 @@ N 1240 -60 1240 -170 {lab=nbias}
 N 1240 -170 1280 -170 {lab=nbias}
 C {nfet.sym} 1300 -170 0 0 {name=NPMN model=nmos_lvt l=200n nfin=8}
 C {lab_pin.sym} 1320 -170 0 1 {name=l16 lab=vss}
-T {copies the 8 reference units} 1330 -140 0 0 0.15 0.15 {}
+T {copies the 8 reference units} 1330 -116 0 0 0.15 0.15 {}
 N 1320 -140 1320 -100 {lab=vss}
 C {lab_pin.sym} 1320 -100 0 0 {name=l17 lab=vss}
 C {pfet.sym} 1300 -320 0 0 {name=NPM model=pmos_lvt l=200n nfin=8}
 C {lab_pin.sym} 1320 -320 0 1 {name=l18 lab=vdd}
-T {up master, 8 units} 1330 -350 0 0 0.15 0.15 {}
+T {up master, 8 units} 1330 -278 0 0 0.15 0.15 {}
 N 1320 -400 1320 -350 {lab=vdd}
 N 1320 -290 1320 -250 {lab=pbias}
 N 1320 -250 1320 -200 {lab=pbias}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1700 -400 0 0 {name=l50 lab=vdd}
 C {pfet.sym} 1800 -300 0 0 {name=NUP16 model=pmos_lvt l=200n nfin=16}
 C {lab_pin.sym} 1780 -300 0 0 {name=l51 lab=pbias}
 C {lab_pin.sym} 1820 -300 0 1 {name=l52 lab=vdd}
-T {16 base units, long for output resistance} 1700 -230 0 0 0.15 0.15 {}
+T {16 base units, long for output resistance} 1665 -245 0 0 0.15 0.15 {}
 N 1820 -400 1820 -330 {lab=vdd}
 N 1820 -270 1820 -160 {lab=upsrc}
 N 1820 -160 3020 -160 {lab=upsrc}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1960 -240 0 0 {name=l57 lab=codeb3}
 C {lab_pin.sym} 2000 -240 0 1 {name=l58 lab=vdd}
 N 2000 -300 2000 -270 {lab=pgate3}
 C {lab_pin.sym} 2000 -210 0 1 {name=l59 lab=pbias}
-T {8 units; the gate goes to pbias or vdd} 2000 -200 0 0 0.15 0.15 {}
+T {8 units; the gate goes to pbias or vdd} 1935 -190 0 0 0.15 0.15 {}
 C {pfet.sym} 2300 -300 0 0 {name=NUP2 model=pmos_lvt l=200n nfin=4}
 C {lab_pin.sym} 2320 -300 0 1 {name=l60 lab=vdd}
 N 2320 -400 2320 -330 {lab=vdd}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 2200 -240 0 0 {name=l63 lab=codeb2}
 C {lab_pin.sym} 2240 -240 0 1 {name=l64 lab=vdd}
 N 2240 -300 2240 -270 {lab=pgate2}
 C {lab_pin.sym} 2240 -210 0 1 {name=l65 lab=pbias}
-T {4 units} 2240 -200 0 0 0.15 0.15 {}
+T {4 units} 2245 -190 0 0 0.15 0.15 {}
 C {pfet.sym} 2540 -300 0 0 {name=NUP1 model=pmos_lvt l=200n nfin=2}
 C {lab_pin.sym} 2560 -300 0 1 {name=l66 lab=vdd}
 N 2560 -400 2560 -330 {lab=vdd}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 2440 -240 0 0 {name=l69 lab=codeb1}
 C {lab_pin.sym} 2480 -240 0 1 {name=l70 lab=vdd}
 N 2480 -300 2480 -270 {lab=pgate1}
 C {lab_pin.sym} 2480 -210 0 1 {name=l71 lab=pbias}
-T {2 units} 2480 -200 0 0 0.15 0.15 {}
+T {2 units} 2485 -190 0 0 0.15 0.15 {}
 C {pfet.sym} 2780 -300 0 0 {name=NUP0 model=pmos_lvt l=200n nfin=1}
 C {lab_pin.sym} 2800 -300 0 1 {name=l72 lab=vdd}
 N 2800 -400 2800 -330 {lab=vdd}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 2680 -240 0 0 {name=l75 lab=codeb0}
 C {lab_pin.sym} 2720 -240 0 1 {name=l76 lab=vdd}
 N 2720 -300 2720 -270 {lab=pgate0}
 C {lab_pin.sym} 2720 -210 0 1 {name=l77 lab=pbias}
-T {1 unit} 2720 -200 0 0 0.15 0.15 {}
+T {1 unit} 2725 -190 0 0 0.15 0.15 {}
 
 T {Down sources, 24 units at code 8} 1700 440 0 0 0.3 0.3 {}
 N 1700 400 2820 400 {lab=vss}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 1960 240 0 0 {name=l87 lab=code3}
 C {lab_pin.sym} 2000 240 0 1 {name=l88 lab=vss}
 N 2000 300 2000 270 {lab=ngate3}
 C {lab_pin.sym} 2000 210 0 1 {name=l89 lab=ndn}
-T {8 units; the gate goes to ndn or vss} 2000 190 0 0 0.15 0.15 {}
+T {8 units; the gate goes to ndn or vss} 1935 180 0 0 0.15 0.15 {}
 C {nfet.sym} 2300 300 0 0 {name=NDN2 model=nmos_rvt l=200n nfin=4}
 C {lab_pin.sym} 2320 300 0 1 {name=l90 lab=vss}
 N 2320 400 2320 330 {lab=vss}
@@ -405,7 +405,7 @@ C {nfet.sym} 3520 -230 0 0 {name=NBAI1 model=nmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 3540 -230 0 1 {name=l134 lab=vss}
 C {nfet.sym} 3740 -230 0 1 {name=NBAI2 model=nmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 3720 -230 0 0 {name=l135 lab=vss}
-T {wide pair for a small offset} 3600 -250 0 0 0.15 0.15 {}
+T {wide pair for a small offset} 3640 -195 0 0 0.15 0.15 {}
 N 3720 -290 3720 -275 {lab=dummy}
 N 3720 -275 3720 -260 {lab=dummy}
 N 3720 -275 3800 -275 {lab=dummy}
@@ -418,7 +418,7 @@ N 3630 -200 3630 -180 {lab=buf_tn}
 C {nfet.sym} 3610 -150 0 0 {name=NBATN model=nmos_lvt l=100n nfin=24}
 C {lab_pin.sym} 3590 -150 0 0 {name=l136 lab=nb}
 C {lab_pin.sym} 3630 -150 0 1 {name=l137 lab=vss}
-T {12 uA tails} 3640 -130 0 0 0.15 0.15 {}
+T {12 uA tails} 3745 -160 0 0 0.15 0.15 {}
 N 3630 -120 3630 -100 {lab=vss}
 C {lab_pin.sym} 3630 -100 0 1 {name=l138 lab=vss}
 N 3500 -230 3460 -230 {lab=out}
@@ -429,7 +429,7 @@ C {lab_pin.sym} 3460 0 0 0 {name=l139 lab=out}
 C {pfet.sym} 3610 150 0 0 {name=NBATP model=pmos_lvt l=100n nfin=24}
 C {lab_pin.sym} 3590 150 0 0 {name=l140 lab=pb}
 C {lab_pin.sym} 3630 150 0 1 {name=l141 lab=vdd}
-T {12 uA} 3640 110 0 0 0.15 0.15 {}
+T {12 uA} 3745 140 0 0 0.15 0.15 {}
 N 3630 100 3630 120 {lab=vdd}
 C {lab_pin.sym} 3630 100 0 1 {name=l142 lab=vdd}
 N 3540 200 3630 200 {lab=buf_tp}
@@ -439,7 +439,7 @@ C {pfet.sym} 3520 230 0 0 {name=NBAIP1 model=pmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 3540 230 0 1 {name=l143 lab=vdd}
 C {pfet.sym} 3740 230 0 1 {name=NBAIP2 model=pmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 3720 230 0 0 {name=l144 lab=vdd}
-T {PMOS pair for the low end of the window} 3560 250 0 0 0.15 0.15 {}
+T {PMOS pair for the low end of the window} 3640 185 0 0 0.15 0.15 {}
 N 3720 260 3720 275 {lab=dummy}
 N 3720 275 3720 290 {lab=dummy}
 N 3720 275 3800 275 {lab=dummy}
@@ -462,7 +462,7 @@ N 3880 0 3880 30 {lab=dummy}
 C {lab_pin.sym} 3800 0 0 0 {name=l147 lab=dummy}
 C {capa.sym} 3880 60 0 0 {name=CDUMMY value=\{0.5p*cscale\} m=1}
 C {lab_pin.sym} 3880 90 0 0 {name=l148 lab=vss}
-T {absorbs the steering steps} 3890 40 0 0 0.15 0.15 {}
+T {absorbs the steering steps} 3890 96 0 0 0.15 0.15 {}
 
 T {Replica} 4040 -460 0 0 0.3 0.3 {}
 T {Half of the code 8 path: 12 units each way through half-size switches that stay on} 4040 -440 0 0 0.15 0.15 {}
@@ -511,7 +511,7 @@ C {lab_pin.sym} 4200 -230 0 0 {name=l163 lab=out}
 C {lab_pin.sym} 4240 -230 0 1 {name=l164 lab=vss}
 C {nfet.sym} 4440 -230 0 1 {name=NPAI2 model=nmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 4420 -230 0 0 {name=l165 lab=vss}
-T {NMOS half works at the top of the window} 4250 -190 0 0 0.15 0.15 {}
+T {NMOS half works at the top of the window} 4200 -62 0 0 0.15 0.15 {}
 N 4420 -290 4420 -275 {lab=rep_a}
 N 4420 -275 4420 -260 {lab=rep_a}
 N 4240 -200 4330 -200 {lab=rep_tn}
@@ -535,7 +535,7 @@ C {lab_pin.sym} 4240 230 0 1 {name=l172 lab=vdd}
 C {pfet.sym} 4440 230 0 1 {name=NPAIP2 model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 4460 230 0 1 {name=l173 lab=out}
 C {lab_pin.sym} 4420 230 0 0 {name=l174 lab=vdd}
-T {PMOS half works at the bottom} 4250 170 0 0 0.15 0.15 {}
+T {PMOS half works at the bottom} 4200 70 0 0 0.15 0.15 {}
 N 4420 260 4420 275 {lab=rep_b}
 N 4420 275 4420 290 {lab=rep_b}
 C {nfet.sym} 4260 320 0 1 {name=NPALN1 model=nmos_lvt l=100n nfin=2}
@@ -591,13 +591,13 @@ N 4840 -290 4840 -280 {lab=rep_pd}
 N 4840 -280 4840 290 {lab=rep_pd}
 C {nfet.sym} 4540 320 0 0 {name=NDIODE model=nmos_rvt l=200n nfin=8}
 C {lab_pin.sym} 4560 320 0 1 {name=l181 lab=vss}
-T {8 down units: ndn is a diode level} 4580 350 0 0 0.15 0.15 {}
+T {8 down units: ndn is a diode level} 4580 356 0 0 0.15 0.15 {}
 N 4520 320 4520 280 {lab=ndn}
 N 4520 280 4560 280 {lab=ndn}
 N 4560 350 4560 400 {lab=vss}
 C {nfet.sym} 4820 320 0 0 {name=NSINK model=nmos_lvt l=100n nfin=8}
 C {lab_pin.sym} 4840 320 0 1 {name=l182 lab=vss}
-T {wide, so rep_b stays low enough for the PMOS half} 4760 370 0 0 0.15 0.15 {}
+T {wide, so rep_b stays low enough for the PMOS half} 4850 356 0 0 0.15 0.15 {}
 N 4840 350 4840 400 {lab=vss}
 C {lab_pin.sym} 1100 -230 0 1 {name=l42 lab=ref60}
 C {lab_pin.sym} 3200 -200 0 1 {name=l124 lab=ups}
@@ -606,18 +606,18 @@ C {lab_pin.sym} 3140 230 0 1 {name=l126 lab=dns}
 C {lab_pin.sym} 3340 100 0 1 {name=l127 lab=dnsb}
 C {lab_pin.sym} 4460 -275 0 1 {name=l183 lab=rep_a}
 C {lab_pin.sym} 4460 275 0 1 {name=l184 lab=rep_b}
-T {diode for the PMOS tails} 220 -340 0 0 0.15 0.15 {}
+T {diode for the PMOS tails} 210 -388 0 0 0.15 0.15 {}
 T {1-fin gate switches: they carry no DC current} 1700 -130 0 0 0.15 0.15 {}
 T {1-fin gate switches: they carry no DC current} 1700 120 0 0 0.15 0.15 {}
-T {wp=2 for the series PMOS} 3060 -240 0 0 0.15 0.15 {}
-T {wp=2 for the series PMOS} 3060 350 0 0 0.15 0.15 {}
+T {wp=2 for the series PMOS} 3060 -385 0 0 0.15 0.15 {}
+T {wp=2 for the series PMOS} 3060 385 0 0 0.15 0.15 {}
 T {4 fins} 3030 -60 0 0 0.15 0.15 {}
 T {4 fins} 3030 40 0 0 0.15 0.15 {}
-T {12 units, half of code 8} 4110 -320 0 0 0.15 0.15 {}
-T {half of NUSO, always on} 4110 -220 0 0 0.15 0.15 {}
-T {half of NDSO, always on} 4110 180 0 0 0.15 0.15 {}
-T {12 units, half of code 8} 4110 320 0 0 0.15 0.15 {}
-T {0.5 uA tails, 2-fin pairs and long loads as in the reference} 4200 -90 0 0 0.15 0.15 {}
-T {same fins as NPD: unity mirror} 4640 -370 0 0 0.15 0.15 {}
-T {8-fin pairs, 100 nm loads} 3460 -20 0 0 0.15 0.15 {}
-T {1 fin, 0.5 uA} 4340 140 0 0 0.15 0.15 {}
+T {12 units, half of code 8} 4110 -263 0 0 0.15 0.15 {}
+T {half of NUSO, always on} 4110 -160 0 0 0.15 0.15 {}
+T {half of NDSO, always on} 4110 240 0 0 0.15 0.15 {}
+T {12 units, half of code 8} 4110 362 0 0 0.15 0.15 {}
+T {0.5 uA tails, 2-fin pairs and long loads as in the reference} 4200 -80 0 0 0.15 0.15 {}
+T {same fins as NPD: unity mirror} 4710 -388 0 0 0.15 0.15 {}
+T {8-fin pairs, 100 nm loads} 3470 -20 0 0 0.15 0.15 {}
+T {1 fin, 0.5 uA} 4440 150 0 0 0.15 0.15 {}

@@ -19,4 +19,4 @@ B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
 B 5 -42.5 -2.5 -37.5 2.5 {name=a dir=in}
 B 5 37.5 -2.5 42.5 2.5 {name=y dir=out}
 T {@name} 8 -38 0 0 0.2 0.2 {}
-T {@wp/@wn} 8 18 0 0 0.15 0.15 {}
+T {@wp / @wn} 8 18 0 0 0.15 0.15 {}

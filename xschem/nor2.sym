@@ -21,6 +21,6 @@ B 5 -42.5 -12.5 -37.5 -7.5 {name=a dir=in}
 B 5 -42.5 7.5 -37.5 12.5 {name=b dir=in}
 B 5 37.5 -2.5 42.5 2.5 {name=y dir=out}
 T {@name} 8 -38 0 0 0.2 0.2 {}
-T {@wp/@wn} 8 24 0 0 0.15 0.15 {}
+T {@wp / @wn} 8 24 0 0 0.15 0.15 {}
 T {a} -36 -22 0 0 0.12 0.12 {}
 T {b} -36 -2 0 0 0.12 0.12 {}

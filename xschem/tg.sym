@@ -24,4 +24,4 @@ B 5 -2.5 37.5 2.5 42.5 {name=en dir=in}
 B 5 -2.5 -42.5 2.5 -37.5 {name=enb dir=in}
 B 5 37.5 -2.5 42.5 2.5 {name=y dir=out}
 T {@name} 8 -36 0 0 0.2 0.2 {}
-T {@wp/@wn} 8 22 0 0 0.15 0.15 {}
+T {@wp / @wn} 8 22 0 0 0.15 0.15 {}

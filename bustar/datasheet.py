@@ -1,0 +1,328 @@
+"""Datasheet from a sign-off run"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from bustar.margins import (CONFIG, PENDING, REPORT, ReportError, figure_text, limit_text, load_config,
+                            load_pending, load_report, log_values, row_cell, source, state, twins)
+
+OUTPUT = "doc/datasheet.md"
+RTL_README = "rtl/README.md"
+CORE = "spice/core.sp"
+PLOTS = "doc/plots"
+RIPPLE_MHZ = (1, 3, 10, 30, 100, 300)
+
+# Figures beyond the rows: (section, what, BENCH.NAME, unit, corners or None for every corner)
+EXTRA = [
+    ("output", "swing at the far end of the clock root, 3.2 GHz, share of vdd", "buffer.swing_pct", "%", None),
+    ("output", "swing at the far end of the clock root, 2.4 GHz, share of vdd", "buffer.swing_2g4_pct", "%", None),
+    ("output", "duty cycle at the far end of the clock root, 3.2 GHz", "buffer.duty_pct", "%", None),
+    ("output", "rise time at the far end, 20 to 80 %, 3.2 GHz", "buffer.rise_ps", "ps", None),
+    ("output", "fall time at the far end, 80 to 20 %, 3.2 GHz", "buffer.fall_ps", "ps", None),
+    ("output", "delay from the buffer input to the far end, 3.2 GHz", "buffer.delay_ps", "ps", None),
+    ("timing", "cold start to lock, calibration included, worst of 1.6, 2.4 and 3.2 GHz", "model.cold_start_us",
+     "us", None),
+    ("timing", "calibration, release to calibration done, worst of 1.6, 2.4 and 3.2 GHz", "model.calibration_us",
+     "us", None),
+    ("timing", "lock flag after a 200 ps phase step (settling run)", "lock.flag_rose_ns", "ns", None),
+    ("power", "standby supply current of the analog core", "lock.standby_ua", "uA", None),
+    ("power", "analog core at 2406.25 MHz, buffer loaded", "loop.power_mw", "mW", ["tt"]),
+    ("power", "ring, header and bias near 2406.25 MHz", "osc.power_mw", "mW", ["tt"]),
+    ("power", "divider at 2406.25 MHz (N = 9, F = 10)", "divider_start.power_uw", "uW", ["tt"]),
+    ("power", "modulator clocked at 600 MHz", "modulator.power_uw", "uW", ["tt"]),
+    ("power", "pump, filter and trim ladder at code 8", "pump.power_uw", "uW", ["tt"]),
+    ("power", "phase detector", "pfd.power_uw", "uW", ["tt"]),
+    ("power", "lock window", "lockwin.power_uw", "uW", ["tt"]),
+    ("power", "output buffer on the clock root at 2.4 GHz", "buffer.power_mw", "mW", ["tt"]),
+] + [
+    ("ripple", f"{frequency} MHz", f"model.ripple_tie_{frequency}mhz_ps", "ps", None) for frequency in RIPPLE_MHZ
+]
+
+PLOT_FILES = [
+    ("tuning.png", "Tuning curves of the 16 bands, osc bench at tt (schematic, wires 1)."),
+    ("lock.png", "Phase error and control voltage after a standby exit with a 200 ps error, "
+                 "loop bench at tt (schematic, wires 1)."),
+    ("phase_noise.png", "Phase noise by source, an estimate from the fitted model at ss. "
+                        "The plot's title names the run it was drawn from."),
+]
+
+# Analog core pins, grouped by name without the bit number
+CORE_PINS = {
+    "vdd": ("supply", "0.7 V supply"),
+    "vss": ("supply", "ground"),
+    "ref": ("in", "250 MHz reference"),
+    "band": ("in", "ring band, bit 0 first"),
+    "code": ("in", "pump code, Icp = Iunit x (16 + code)"),
+    "hold": ("in", "pump hold and detector reset"),
+    "force": ("in", "ladder tap forced onto the filter"),
+    "run": ("in", "ring running, low stops the ring in a known state"),
+    "restart": ("in", "divider and modulator held in reset, accumulator preset to 8"),
+    "n": ("in", "integer divide ratio N"),
+    "f": ("in", "fraction F in sixteenths"),
+    "clk_out": ("out", "tile clock through the output buffer"),
+    "fdiv": ("out", "divider output to the control logic"),
+    "wide": ("out", "lock window flag"),
+}
+
+DESCRIPTION = (
+    "BUSTAR is a fractional-N charge-pump PLL that clocks one tile of a many-tile accelerator. "
+    "From a 250 MHz reference it makes 1.6 to 3.2 GHz on a 15.625 MHz grid, "
+    "fout = 250 MHz x (N + F/16) with N from 6 to 12 and F from 0 to 15. "
+    "A first-order modulator of modulus 16, built from transmission-gate adders and flip-flops and clocked by the "
+    "divider, picks the larger divider modulus. The control logic searches the band, trims the pump code for a "
+    "bandwidth of about 1.5 MHz and flags lock. A standby state parks the loop with its band, pump code and filter "
+    "voltage held, so that a tile leaving idle relocks quickly.",
+    "The design is pre-layout on the ASAP7 predictive FinFET PDK. Figures marked schematic come from "
+    "transistor benches with estimated wire loads (0.15 fF on every local net, doubled at wires 2). Figures "
+    "marked model come from the behavioural loop fitted at that corner to the same corner's block runs. "
+    "Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's "
+    "devices are silent in transient.",
+)
+
+
+def markdown_table(path, heading):
+    """Header and rows of the first table under a '## heading' of a Markdown file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    try:
+        start = lines.index(f"## {heading}")
+    except ValueError:
+        raise ReportError(f"{path}: no section '{heading}'") from None
+    table = []
+    for line in lines[start + 1:]:
+        if line.startswith("## "):
+            break
+        if line.startswith("|"):
+            table.append(line)
+        elif table:
+            break
+    if len(table) < 3:
+        raise ReportError(f"{path}: no table under '{heading}'")
+    return table
+
+
+def core_ports(path):
+    """Pins of the analog core's subcircuit, grouped into buses, with their directions and descriptions."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such file")
+    text = path.read_text().replace("\n+", " ")
+    match = re.search(r"^\.subckt\s+bustar_core\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ReportError(f"{path}: no bustar_core subcircuit")
+    groups = {}
+    for pin in match.group(1).split():
+        bus = re.fullmatch(r"([a-z]+)(\d)", pin)
+        name = bus.group(1) if bus and bus.group(1) in CORE_PINS else pin
+        groups.setdefault(name, []).append(pin)
+    unknown = set(groups) - set(CORE_PINS)
+    unused = set(CORE_PINS) - set(groups)
+    if unknown or unused:
+        raise ReportError(f"{path}: pins without a description {sorted(unknown)}, "
+                          f"descriptions without a pin {sorted(unused)}")
+    rows = ["| Pin | Dir | Description |", "|---|---|---|"]
+    for name, pins in groups.items():
+        label = ", ".join(pins) if len(pins) < 3 else f"{pins[0]} to {pins[-1]}"
+        direction, about = CORE_PINS[name]
+        rows.append(f"| {label} | {direction} | {about} |")
+    return rows
+
+
+def extra_figures(config, report):
+    """Every figure of EXTRA at its corners at wires 1, and the list of those that no run printed."""
+    found, missing = {}, []
+    for section, about, figure, unit, corners in EXTRA:
+        bench, name = figure.split(".", 1)
+        for corner in corners or list(config.corners):
+            values = log_values(report, bench, name, corner, 1)
+            if values is None:
+                missing.append(f"{figure} at {corner}")
+            elif len(values) > 1:
+                raise ReportError(f"{figure} at {corner}: printed {len(values)} times")
+            else:
+                found[figure, corner] = values[0]
+    return found, missing
+
+
+def rows_table(config, report, pending, stretch):
+    corners = list(config.corners)
+    header = (["Row", "Meaning", "Limit", "Source", "Bench"] + corners
+              + [f"{corner} wires 2" for corner in corners] + ["State"])
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for first, second in twins(config):
+        main = first or second
+        if main.stretch != stretch:
+            continue
+        cells, states = [], []
+        for row in (first, second):
+            if row is not None:
+                states.append(state(report, row, pending))
+            for corner in corners:
+                if row is None or corner not in row.corners:
+                    cells.append("")
+                    continue
+                cell = row_cell(report, row, corner, pending)
+                cells.append(figure_text(cell.value) if cell.value is not None else cell.note)
+        # Stretch rows carry no words of their own, so take those of the binding row they tighten
+        plain = config.rows.get(main.name.removesuffix("_stretch"))
+        about = main.about or (plain.about if plain else "")
+        columns = [main.name, about, limit_text(main), source(config, main.figure), main.bench] + cells
+        if len(set(states)) == 2:
+            columns.append(f"{states[0]}, {states[1]} at wires 2")
+        else:
+            columns.append(states[0] if states else "")
+        lines.append("| " + " | ".join(columns) + " |")
+    return lines
+
+
+def extra_table(config, found, section):
+    chosen = [entry for entry in EXTRA if entry[0] == section]
+    corners = list(config.corners)
+    header = ["Figure", "Unit", "Source", "Bench"] + corners
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for _, about, figure, unit, _ in chosen:
+        cells = [figure_text(found[figure, corner]) if (figure, corner) in found else "" for corner in corners]
+        lines.append("| " + " | ".join([about, unit, source(config, figure), figure.split(".")[0]] + cells) + " |")
+    return lines
+
+
+def ripple_table(config, found):
+    corners = list(config.corners)
+    lines = ["| Ripple frequency | " + " | ".join(f"{corner} (ps)" for corner in corners) + " |",
+             "|" + "---|" * (len(corners) + 1)]
+    for frequency in RIPPLE_MHZ:
+        figure = f"model.ripple_tie_{frequency}mhz_ps"
+        lines.append(f"| {frequency} MHz | " + " | ".join(figure_text(found[figure, corner]) for corner in corners)
+                     + " |")
+    return lines
+
+
+def conditions_table(config):
+    lines = ["| Corner | Process | vdd (V) | Temperature (C) | R scale | C scale |", "|---|---|---|---|---|---|"]
+    for name, corner in config.corners.items():
+        params = corner.get("params", {})
+        lines.append(f"| {name} | {corner.get('process', '')} | {corner['vdd']} | {corner['temp']} | "
+                     f"{params.get('rscale', '')} | {params.get('cscale', '')} |")
+    return lines
+
+
+def plots(folder, target):
+    """Image lines for the committed plots, with paths relative to the datasheet."""
+    lines = []
+    for name, caption in PLOT_FILES:
+        path = Path(folder) / name
+        if not path.is_file():
+            raise ReportError(f"{path}: no such plot")
+        relative = os.path.relpath(path, Path(target).parent)
+        lines += [f"![{name}]({Path(relative).as_posix()})", "", caption, ""]
+    return lines
+
+
+def render(config, report, pending, found, paths, command):
+    lines = [
+        "# BUSTAR clock generator",
+        "",
+        f"Generated by `{command}` from {report.folder}/report.json and its run logs, do not edit.",
+        "",
+        *[paragraph + "\n" for paragraph in DESCRIPTION],
+        "## Operating conditions",
+        "",
+        "The reference is 250 MHz with a duty cycle of 50 +-5 % and 20 ps edges. The output drives the tile's "
+        "clock root, modelled as 0.5 pF, 50 ohm and 0.5 pF. Every figure is given at the three corners below, "
+        "where resistors and capacitors are ideal and scaled as shown.",
+        "",
+        *conditions_table(config),
+        "",
+        "## Ports",
+        "",
+        "The control logic's ports are listed below. `ref`, `int` and `force` are SystemVerilog keywords, so those "
+        "ports are named `ref_clk`, `int_n` and `force_tap`.",
+        "",
+        *markdown_table(paths["rtl"], "Ports"),
+        "",
+        "The analog core (`bustar_core`) takes its controls from the logic and returns `fdiv` and `wide`.",
+        "",
+        *core_ports(paths["core"]),
+        "",
+        "## Registers",
+        "",
+        "You set the output frequency with INT and FRAC, and a FRAC write reaches the divider only with the next "
+        "INT write. Setting MODE run starts the loop, and MODE auto calibrates the band and pump code first.",
+        "",
+        *markdown_table(paths["rtl"], "Registers"),
+        "",
+        "## Specification",
+        "",
+        "Each row is given with the figure its bench printed at each corner, with estimated wire loads and with "
+        "every wire load doubled. A blank cell is a corner where the row is not judged, and \"no figure\" means "
+        "that the bench ran there and gave none. Rows on the pending list say so.",
+        "",
+        *rows_table(config, report, pending, stretch=False),
+        "",
+        "Stretch rows are printed and gate nothing.",
+        "",
+        *rows_table(config, report, pending, stretch=True),
+        "",
+        "## Output clock",
+        "",
+        *extra_table(config, found, "output"),
+        "",
+        "## Start-up and lock",
+        "",
+        *extra_table(config, found, "timing"),
+        "",
+        "## Power",
+        "",
+        "Block powers are at tt from each block's own bench, and the standby current is given at every corner.",
+        "",
+        *extra_table(config, found, "power"),
+        "",
+        "## Supply ripple",
+        "",
+        "The table gives the peak-to-peak time error of the closed loop for 10 mV of peak supply ripple, from the "
+        "ring's supply sensitivity at each ripple frequency and the fitted loop's response (model).",
+        "",
+        *ripple_table(config, found),
+        "",
+        "## Plots",
+        "",
+        *plots(paths["plots"], paths["out"]),
+    ]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--report", default=REPORT, help="signoff run folder holding report.json")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--pending", default=PENDING)
+    parser.add_argument("--rtl", default=RTL_README)
+    parser.add_argument("--core", default=CORE)
+    parser.add_argument("--plots", default=PLOTS)
+    parser.add_argument("--out", default=OUTPUT)
+    arguments = parser.parse_args(argv)
+    paths = {"rtl": arguments.rtl, "core": arguments.core, "plots": arguments.plots, "out": arguments.out}
+    try:
+        print(f"datasheet: reading {arguments.config}, {arguments.pending} and {arguments.report}", flush=True)
+        config = load_config(arguments.config)
+        pending = load_pending(arguments.pending)
+        report = load_report(arguments.report)
+        print("datasheet: reading the run logs", flush=True)
+        found, missing = extra_figures(config, report)
+        if missing:
+            raise ReportError(f"{len(missing)} figures printed by no run: " + ", ".join(missing))
+        text = render(config, report, pending, found, paths, "python3 -m bustar.datasheet")
+    except ReportError as error:
+        sys.exit(f"datasheet: {error}")
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.out).write_text(text)
+    print(f"datasheet: wrote {arguments.out}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -17,7 +17,7 @@ BUSTAR is a fractional-N charge-pump PLL clock generator for the per-tile clocks
                  └── ring tap
 ```
 
-Every analog block is a transistor-level circuit: the leaf cells are xschem schematics in `xschem/`, and the assemblies (oscillator, divider, modulator and the analog core) are hand-written SPICE in `spice/`. The detector, lock window and divider are drawn from gate leaves (inverter, NAND, NOR, transmission gate, pass-gate AND, OR and XOR, and TSPC flip-flops with their logic merged into the first stage), each a schematic of its own. The other leaves were first placed on a grid by scripts that are not kept in the repository, with each device joined by net labels and its size reason written beside it; they are still to be redrawn. `make netlist` netlists every leaf, keeps each leaf's own subcircuit (a gate is a cell of its own) and adds a 0.15 fF x wires capacitor to ground on every local net of every leaf and assembly. Behavioural twins of the oscillator, divider, modulator, detector, pump, filter, ladder and lock window are in `model/`.
+Every analog block is a transistor-level circuit: the leaf cells are xschem schematics in `xschem/`, and the assemblies (oscillator, divider, modulator and the analog core) are hand-written SPICE in `spice/`. The detector, lock window, divider, modulator and buffer are drawn from gate leaves (inverter, NAND, NOR, transmission gate, pass-gate AND, OR and XOR, and TSPC flip-flops with their logic merged into the first stage), each a schematic of its own, and the analog leaves are drawn device by device with wires, each size's reason beside its device. `make schematics` renders every leaf to SVG in `build/schematics/`. `make netlist` netlists every leaf, keeps each leaf's own subcircuit (a gate is a cell of its own) and adds a 0.15 fF x wires capacitor to ground on every local net of every leaf and assembly. Behavioural twins of the oscillator, divider, modulator, detector, pump, filter, ladder and lock window are in `model/`.
 
 The control logic is synthesisable SystemVerilog in `rtl/` (top `bustar_ctrl`, see `rtl/README.md`): registers, start-up sequencer, band search, gain trim, lock detection, standby and the hand-over of N and F into the fdiv domain. Its self-checking bench (`logic`) runs it through Verilator in ngspice's d_cosim around the behavioural loop, and `reset` checks in Icarus that every output is known after reset. The `model` bench calibrates the fitted behavioural loop with this logic at three frequencies, and the `lock` bench's settling run takes its lock flag from the RTL's own lock block. The transistor benches drive the core's controls from sources through resistors or the project's own inverters.
 
@@ -113,6 +113,7 @@ The modulator benches now cost about 46 CPU minutes in all (134 in the CI run of
 | xschem | Netlisting the leaf cells |
 | Python 3 with numpy, scipy, matplotlib and pytest | Benches, measurements and tests (installed by `make setup`) |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models and cards |
+| Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | The control logic's flow on the PDK's asap7 platform |
 
 On a fresh machine of this kind, two commands do all the set-up and the work:
 
@@ -121,7 +122,17 @@ make loop     # the transistor loop bench at tt
 make check    # the tests, then signoff run over every bench and corner
 ```
 
-`make bench BENCH=osc CORNER=ss` runs one bench at one corner while you design, and `make plots` redraws the plots in `doc/plots/` from the last `osc` and `loop` runs at tt.
+`make bench BENCH=osc CORNER=ss` runs one bench at one corner while you design, and `make plots` redraws the plots in `doc/plots/` from the last `osc` and `loop` runs at tt. Outside CI, `make flow` takes the control logic through the flow, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges into `doc/crossings.md`, and after a `signoff run`, `make margins` writes `doc/margins.md` and `make datasheet` writes `doc/datasheet.md` from its report.
+
+## The supply bench
+
+The `supply` bench picks the band and control voltage nearest 2406.25 MHz on the oscillator alone, then runs it with 10 mV of 100 MHz ripple on its supply and once more on a quiet supply, from the same settled state. The reference's switched capacitors in the bias and transconductor move the ring's edges at 250 MHz with no ripple at all (about 11 ps peak to peak at ff), so the supply's share is taken edge by edge as the difference of the two runs.
+
+| Figure | Meaning |
+|---|---|
+| `tie_pp_ps` | peak-to-peak supply-induced time error over three ripple periods, the edge-by-edge difference of the rippled and quiet runs, mean frequency shift taken out |
+| `tie_pp_with_ripple_ps`, `tie_pp_quiet_ps` | peak-to-peak time error of the rippled and of the quiet run alone |
+| `band`, `vctrl_v`, `frequency_ghz` | the operating point of the runs |
 
 ## The loop bench
 
@@ -135,7 +146,8 @@ The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F =
 | `ring_drift_ps` | phase the ring loses after the first divider edge while its rail settles from the restart, loop open |
 | `power_mw` | supply power over the last 16 reference cycles, buffer driving the tile load (0.5 pF, 50 ohm, 0.5 pF) |
 | `pump_bias_drift_mv` | largest move of the pump's reference and source bias nodes over the run, averaged over each reference period |
-| `agreement_pct` | largest difference between the transistor and fitted-model phase-error trajectories over the 40 cycles, as a share of the start error |
+| `agreement_pct` | largest difference between the transistor and fitted-model phase-error trajectories over the 40 cycles, as a share of the start error, with the ring's restart drift from the open run added to the model's response |
+| `agreement_without_drift_pct` | the same against the model alone |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
 The core holds 603 FinFETs: divider 127, modulator 196, pump 90, oscillator 80, detector 36, ladder 34, lock window 26, buffer 12, control inverter 2. With a step limit of 2.5 ps, KLU and a 1 Gohm shunt on every node, the run costs about 7 CPU seconds a simulated nanosecond, and the whole bench, which now also fits the model for its agreement figure, about 27 CPU minutes at each wire load (schematic, tt: 27.2 minutes at wires 1 in the CI run of 29be81d, 29.7 at wires 2 in a development run), over the plan's 25. A step of 5 ps stops the divider's TSPC stages at ff, so the step stays at 2.5 ps. Edges move by under 5 ps over the 40 cycles against a 2 ps step.
@@ -153,9 +165,12 @@ The `model` bench fits the behavioural loop in `model/` to block runs at its cor
 | `relock_us` | standby exit to within 100 ppm over 16 cycles with the lock flag set, after 10 us of standby, worst over the three frequencies and both signs of the exit error, with the filter's droop from the fitted hold leakage (`bustar/relock.py`) |
 | `rj_ps` | random jitter estimate from 10 kHz to 100 MHz at 2406.25 MHz, at ss (`bustar/jitter.py`) |
 | `spur_dbc` | spur at 15.625 MHz offset at 2265.625 MHz (N = 9, F = 1), from the vctrl ripple of the fitted loop, at tt (`bustar/spur.py`) |
+| `fit_cpu_min`, `calibration_cpu_min`, `relock_cpu_min`, `spur_cpu_min`, `jitter_cpu_min` | CPU minutes of each part |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
-Random jitter is an estimate, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from 24 charge kicks of 2 fC into one ring node and 3 kicks into the ring rail, each against an unkicked twin run. The noise of the ring stages, of the bias chain and transconductor (with each switched capacitor replaced by its equivalent resistor, whose thermal noise is the sampled kT/C noise), of the pump and of R1 and R3 comes from `.noise` and passes through the closed loop. The modulator's quantisation error is deterministic and is shown apart, never added to `rj_ps`. The plot `doc/plots/phase_noise.png` shows the phase noise by source. It was drawn by `bustar/jitter.py` in a development run at ss on the first ring bias, with a fit built from ring runs and nominal pump and pole figures, as its title says. The model bench draws it again into its run folder at ss, which it cannot do until the calibration succeeds there.
+The fit's ring decks load `out_div` with the divider's first cell's clock gates and give every output net its wire load, and each runs to a whole number of 2 ps steps, so no deck needs a 1 ps step at tt or ff. In development runs the bench took 19.6 CPU minutes at tt (fit 6.0, calibration 4.0, relock 8.8, spur 0.8) and 10.9 at ff, over the plan's 15.
+
+Random jitter is an estimate, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from 24 charge kicks of 2 fC into one ring node and 3 kicks into the ring rail, each against an unkicked twin run. A short probe run first measures the ring's own period, so that the kicks' phases sweep 1.25 cycles in order, and a fit that leaves more than 12.5 % of the cycle without a kick fails. A second run at half the charge checks that the edges move in proportion (`kick_linearity_pct`, with the widest gap in phase as `kick_phase_gap_pct`). The bias chain's noise reaches the ring through the rail's own sensitivity from the rail kicks. The noise of the ring stages, of the bias chain and transconductor (with each switched capacitor replaced by its equivalent resistor, whose thermal noise is the sampled kT/C noise), of the pump and of R1 and R3 comes from `.noise` and passes through the closed loop. The modulator's quantisation error is deterministic and is shown apart, never added to `rj_ps`. The plot `doc/plots/phase_noise.png` shows the phase noise by source. It was drawn by `bustar/jitter.py` in a development run at ss on the first ring bias, with a fit built from ring runs and nominal pump and pole figures, as its title says. The model bench draws it again into its run folder at ss, which it cannot do until the calibration succeeds there.
 
 ## The lock bench
 
@@ -165,9 +180,44 @@ The `lock` bench gives the lock rows at every corner in two runs, as the specifi
 |---|---|
 | `settle_ppm`, `flag` | frequency error over the last 16 cycles of the settling run, and the lock flag at its end |
 | `count_errors` | long divider cycles against the modulator's sequence from its preset, worst of both signs |
-| `correction_ps` | phase error removed over the ten cycles toward lock, first edge to the mean of the last 4, the smaller of both signs |
-| `agreement_pct` | largest difference between the transistor and model trajectories over the ten cycles, as a share of the start error, worse of both signs |
+| `correction_ps` | phase error removed over the ten cycles toward lock, first edge to the mean of the last 4, taken from half the difference of the late and early runs, in which the ring's restart drift cancels |
+| `agreement_pct` | largest difference between the transistor and model trajectories over the ten cycles, as a share of the start error, both taken as half the difference of the two runs |
+| `correction_with_drift_ps`, `agreement_with_drift_pct` | the same from each run alone, restart drift included, the worse of both signs |
+| `common_drift_ps` | half the sum of the two runs' corrections, the ring's own drift after the restart |
 | `pump_code` | the code that the gain trim gives on the fitted ring |
+
+## The control logic flow
+
+`flow/run.sh` takes the control logic in `rtl/` through the stock OpenROAD flow on the PDK's asap7 platform: synthesis, floorplan, placement, clock tree and routing, with every tool on one thread. Synthesis maps to the slow library. The flow then repairs setup and hold at the slow and fast libraries together (SS at 0.63 V and 100 C, FF at 0.77 V and 0 C) against `flow/bustar_ctrl.sdc`, which carries a 5 % derate. Note that these library corners do not reach 125 C or -40 C, the ends of the specification's range.
+
+The reference has a 4 ns period and fdiv 1.875 ns, its shortest at 3.2 GHz divided by 6. The two domains are asynchronous and meet only at two-flop synchronisers, and the N, F and count buses that cross between them are left untimed, because the hand-over holds them still while the other side reads them. The controls of the analog core must settle 1 ns ahead of the next rising reference edge. N and F leave on the falling fdiv edge and must settle 200 ps ahead of the rising one. The clock tree reaches the `wide` synchroniser about 150 ps after `ref_clk` at slow, so the flow delays `wide` with hold buffers. The block holds about 2,000 cells, 318 of them flip-flops, in a core 26 um square at 40 % utilisation.
+
+The `flow` bench runs the script and reads the detailed router's report and log. It times the routed block with its extracted parasitics at each library corner alone, and takes its power at the typical library (TT, 0.70 V, 25 C) with both clocks at 250 MHz, the mean rate of fdiv in lock, and the default switching activity.
+
+| Figure | Meaning |
+|---|---|
+| `violations` | routing violations left by the detailed router |
+| `setup_slack_ns` | worst setup slack over the slow and fast libraries, 5 % derate |
+| `hold_slack_ns` | worst hold slack over the slow and fast libraries, 5 % derate |
+| `power_mw` | routed logic at 250 MHz, typical library |
+| `cpu_min` | CPU minutes of the flow on one thread |
+
+In a development run the routed logic drew 0.151 mW, under 4 % of the 4.2 mW that the analog core draws in the loop bench at tt, with 0 violations, 0.443 ns of setup slack and 0.018 ns of hold slack. Most of the flow's 14.5 CPU minutes go to the detailed router.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must fail its row on the copy while the product passes it.
+
+| Fault | Slip | Row that catches it | Development run on the patched copy |
+|---|---|---|---|
+| `search_sign` | the band search compares the count with the target the wrong way round | logic_bench | |
+| `pump_base_fins` | the pump's 16 base down units drawn with the replica sink's 12 fins | pump_mismatch | 18.12 % at tt |
+| `filter_c3_units` | the filter's third-pole capacitor entered in femtofarads | spur (model) | -25.5 dBc at tt |
+| `flow_no_hold_repair` | the flow's hold repair skipped at the clock tree and after global routing | flow_hold | -0.128 ns |
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, at the crossings that the specification's ranges allow: ss devices at 0.665 V and -40 C, ff devices at 0.665 V and 125 C, ss devices with R and C at 0.8, and ff devices with R and C at 1.2. `doc/crossings.md` holds the last run. Every row of the detector, lock window, pump, buffer, oscillator step, divider and modulator benches met its limit there; the narrowest margins were the lock window's Tw of 0.914 ns against 0.9 ns at slow and cold, and the pump's hold leakage of 1.55 nA against 2.5 nA at fast and hot. The osc and supply benches were not run at the crossings.
 
 ## Swapping blocks
 

@@ -15,13 +15,18 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Both bias switches on at once.** With the PMOS switch gated by ref and the NMOS switch by its complement, both conducted while ref was low. Both are now gated by ref.
 - **250 MHz ripple on the mirror gate.** A 4 to 10 pF hold capacitor left 2.4 to 4.8 mV of ripple on nbias. A 5 kohm and 20 pF filter after the diode brings it to about 0.1 mV.
 - **Tuning read during the rail's recovery.** A window from 1.2 to 4 ns after the release mostly measured the standby diode's rail: band 0 at ss spanned 8 % there against 11.9 % after 4 ns, and the model's fit read Kvco/f as 0.37 instead of 0.51 at tt. Every tuning point is now read from 4 ns.
-- **Supply jitter at ff, cause found.** Quieting each part of the oscillator's supply in turn at ff (band 8, mid-rail) showed that the transconductor's p half, whose resistor ran from vdd, carried the ripple (19.3 ps, 13.4 ps with that half on a quiet supply). A 1 kohm and 20 pF filter on that half's supply gives 13.9 ps in the same deck, but the bench picks band 6 and still reads 18.1 ps in the CI run of 29be81d (was 28.4). Open.
+- **Supply jitter at ff read a pattern that no ripple makes.** The p half's supply filter (1 kohm, 20 pF) took the ff figure from 28.4 to 18.1 ps, and quieting each part of the oscillator's supply in turn then moved it by under 1 ps. With every supply of the oscillator quiet the same deck still read 11.0 ps, and with no ripple at all 11.0 ps: the reference's switched capacitors in the bias and transconductor move the edges at 250 MHz (a 4.6 ps tone). The bench now repeats the ripple run on a quiet supply and takes the edge-by-edge difference as the supply's share (8.1 ps at ff in a development run), and prints the rippled and quiet figures beside it.
+- **Redrawn transconductor lost its node names.** The readable redraw of the transconductor left its switched-capacitor nodes without labels, so xschem named them net1 to net7, and every ring deck stopped on `.ic v(xgm.ns)`, which the settling runs carry. The nodes are labelled again (refb, cp, ps, ndiode, pdiode, ns, cn) and the netlist is the one it was before the redraw, names included.
+- **Reference-rate pattern on the ring, open.** The 11 ps peak-to-peak pattern at ff (no ripple) is periodic jitter at the reference rate. The loop does not see it, because the detector samples it at the same phase every cycle, but the output carries it. It is printed by the supply bench as tie_pp_quiet_ps and is not yet reduced.
 - **Kvco/f at ss, open after five attempts.** Kvco/f is 0.27 per volt at ss against 0.58 at tt and 0.89 at ff. Switched-capacitor degeneration of 290, 360 and 420 fF, and a header of l = 40 nm with 792 and 1584 fins and of l = 80 nm with 3168 fins, all left the ss to tt ratio between 0.45 and 0.6. Widening the transconductor's followers from 16 to 96 fins moved Kvco/f by under 2 % at every corner, so their gm is not the limit. An ideal current fed into the rail shows that the ring's own d ln f / d ln I falls from 0.53 at tt to 0.42 at ss (0.61 and 0.41 through the header). The band overlap at ss is -7.4 % (best 14.2 % with a 160 fF bias capacitor and no p-half filter), and the trim cannot reach the bandwidth there. Runs of bias, transconductor and header into a rail held at 0.55 vdd give a header current of 3.71 mA at tt, 4.27 at ss and 3.14 at ff, with d ln I / dV of 1.22, 0.93 and 1.38 per volt: the follower sources move 0.82, 0.74 and 0.89 of vctrl on the n side and 0.75, 0.63 and 0.83 on the p side, and the mirrors pass about 0.84 (tt) and 0.70 (ss) of the followers' current change to the header. A ring whose rail voltage moves with its current cannot hold d ln f / d ln I over corners; a regulated rail with current-starved stages is the next candidate.
 - **Restart error, open after five attempts.** The standby diode was slvt 252 fins, then lvt 580, 500, 450 and 480. The rail dips about 9 mV at the release, and one diode matches the running rail at one current only: +53 ps at tt with 500 fins, -100 at tt and -92 at ss with 450, and +86 (tt), -7.7 (ss) and +120 ps (ff) with 480. A sweep of 440, 480 and 600 fins at band 9, mid-rail, moved the error by about 1.3 ps a fin at every corner, with ss about 50 fins away from tt and ff, so 440 fins is kept: +0.1, -84.8 and +47.4 ps at the 2406.25 MHz setting in the CI run of 29be81d.
 - **Transconductor supply unsettled at every release.** The p half's 1 kohm and 20 pF supply filter carries no current at the operating point, where the switched capacitors are open, so every ring deck started with that supply at vdd and let it fall by 12 to 16 mV over about 100 ns. Band 8 then ran 0.3 % slow where the search read it and sped up through the loop run, which drove the 40-cycle loop's phase error through zero to -137 ps. The settling run of the transconductor now lasts 200 ns and carries that node into `.ic` with the others.
-- **Random jitter estimate of 166 ps at ss in CI, open.** In the CI run of 29be81d the estimate at ss came out at 166 ps, nearly all from the ring stages' term, with the kicked edges moving 5.9 ps rms for 2 fC kicks, about twenty times what a kick of that size can move an edge. The stage noise spectra match the development run that gave 12.1 ps in all, so the kick measurement is the suspect; it is not explained yet.
+- **Random jitter estimate of 166 ps at ss in CI.** The kicks were spaced by three target periods plus a 24th, so they swept the cycle only for a ring at exactly 2406.25 MHz. At ss the settled ring ran 1 % slow and every kick landed between 0.06 and 0.28 of the cycle. The third-order fit matched them to 4 fs but reached 17.7 ps/fC on the rest of the cycle, against about 0.2 ps/fC where kicks landed. A probe run now measures the ring's own period, the kick phases sweep 1.25 cycles in order, and the fit refuses kicks that leave more than 12.5 % of the cycle empty. The stage term fell to 1.2 ps.
+- **Kicks in golden-ratio phase order.** Fits at full and half charge differed by 13.7 %, because kicks of unrelated phase that follow each other inside the 2.5 ns rail settling cannot be told apart in the fit. Kicks now follow each other in phase order (1.7 %), and a second kicked run at half the charge checks that the response is linear.
+- **Bias chain term taken through the fitted tuning gain.** The ring's gain to rail current was the fitted Kvco over the chain's transconductance, 1.94 times below the rail kicks. A steady 10 uA into the rail gave 2.964e11 Hz/A against 2.966e11 from the kicks, and a 5 mV vctrl step gave 935 MHz/V against 513 MHz/V from the fitted curve (ss, band 12). The term now uses the rail kicks, which doubles it (7.3 to 14.3 ps), and the estimate at ss is 14.6 ps, 96 % of it from the bias chain and 59 % from the bias filter's 5 kohm resistor alone. Open: the row asks for 12 ps.
+- **Tuning read before the rail settles, open.** The standby diode holds the rail at one voltage, so after a release the rail moves to the ring's own running voltage with a time constant of about 4.5 ns, by -9 mV at the 0.35 vdd tap and +13 mV at the 0.65 vdd tap at tt. The osc bench and the model's fit read every tuning point from 4 ns after the release, before this settles, so they read Kvco/f low. Long runs of band 8 read between the taps (development runs, 40 ns): Kvco/f 0.59, 0.29 and 0.85 per volt at tt, ss and ff from 4 to 10 ns, and 0.73, 0.41 and 0.96 from 30 to 40 ns. Settled, ss is 0.56 of tt and ff 1.32, a spread of 2.3 to 1 against the trim's 1.94 to 1, so the trim would hold the bandwidth within about 10 % of its aim at every corner where the fitted loop now reads 0.79 MHz at ss. A 5 mV step at ss, band 12, gave the same picture (935 MHz/V settled against 513 fitted). The tuning points must be read after the rail settles (about 15 ns, or from a rail started at its running voltage); not yet done, so kvco_spread, band_overlap at ss and the model's rows at ss and ff still stand on readings taken too early.
 - **Random jitter of 12.1 ps at ss with the tracking bias.** The 5 kohm resistor of the bias filter gave 74 % of the variance, because its 1.1 MHz corner sat above the loop bandwidth and the mirrors carry its noise into the rail with a gain of about 130. The filter capacitor is now 80 pF (8.2 ps in .noise runs of a copy), which slows the bias's settling from power-up to 4.6 us at ss.
-- **Ring decks stall at a 2 ps step at ff.** Every ring deck at ff stops with a time step too small at 2 ps and runs again at 1 ps, which doubles the cost of the osc bench there (20 CPU minutes) and of the model's fit. A smooth reference through two inverters, gear, and a ring without the divider load all stall the same way. Open.
+- **Ring decks stall at a 2 ps step.** There were two causes. At tt the stall came at the stop time: where the stop was an odd number of picoseconds, the last 2 ps step left a fraction, and ngspice stopped with a time step too small. The fit now runs on to a whole number of steps and reads up to the planned stop. At ff, Newton diverged mid-run on nets without capacitance of their own, the bench's bare `bufin` node and the running TSPC divider cell on `out_div`. The fit's ring decks now load `out_div` with the cell's clock gates, give each output net its 0.15 fF wire, and drive the band bits through 1 kohm; they run at 2 ps at tt and ff, the table moves by under 0.1 %, and the fit costs 6 CPU minutes instead of 13 to 16. The osc, supply and jitter decks still hold the bare node and odd stops, so the osc bench still runs at 1 ps at ff.
 
 ## Divider
 
@@ -36,6 +41,8 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **A 5 ps step stops at ff.** The lean divider converges at 2.5 and 3 ps at every corner, at 5 ps at tt and ss only. No solver option cured it, so every deck that holds the divider keeps its step at 3 ps or less.
 
 ## Modulator
+
+- **Mismatch seeds found nothing to vary after the redraw.** The seed writer put offsets only on devices written inside the modulator's own cells, which now hold only gate instances. Each gate instance in a modulator cell now gets its own renamed copy of the gate, and the copies are varied, so the gates shared with other blocks stay nominal.
 
 - **Time step too small with 0.15 fF wire loads.** The default charge tolerance (1e-14 C) is far above the charge on a wire load, so the step doubled through edges. The bench runs gear with chgtol=1e-17.
 - **Settling read as 1279 ps.** A reset that clears carry mid-cycle was timed from the previous clock edge. Carry changes with a reset between them and their clock edge are now skipped.
@@ -95,7 +102,8 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Asymmetric start error.** A raw start error of +-100 ps left residuals of +126 and -74 ps once the modulator's pattern was taken out. The release is placed at the step plus the pattern's offset (-26 ps at F = 10).
 - **Relock from an unsettled loop.** With standby requested 8 us after the loop closed, the loop was still 149 to 275 ppm off on the slow tail of C1, and 3203.125 MHz never came within 100 ppm. Standby is requested at 16 us, and a run that is not within 100 ppm before standby fails.
 - **Core operating point with the tracking bias.** The switched-capacitor bias has no DC solution of its own, so the core's operating point failed at tt and ss. Every core deck takes the ring's settled state as `.ic`.
-- **Ring restart drift against the loop's correction, open.** Over ten cycles the ring's own drift after a restart is as large as the loop's correction of a 100 ps step, and the model has no such drift, so lock_correction is 11.8 ps and agreement 22 % at tt (development run before the transconductor supply fix).
+- **Ring restart drift against the loop's correction.** The ring restarts slow, and the divider edges drift 13 to 15 ps later in the first cycles at tt, the same for both signs of the step. Taking the worse sign counted that drift against the late step (-0.0 ps at tt), and the model, which has no drift, was compared with drift-laden runs. The lock bench now takes half the difference of the late and early runs, so the drift cancels: 15.3 ps and 8.7 % at tt and 22.3 ps and 11.5 % at ff in development runs. The loop bench adds the drift of its open run to the model's response.
+- **Fitted loop slower than the transistors, open.** With the drift out, the transistors correct faster than the fitted model, 15.3 against 8.8 ps over ten cycles at tt and 214 against 158 ps over forty, so loop_agreement rises from 19.5 to 22.7 % once the model holds the drift. The fitted band-9 curve gives about 1.1 GHz/V at the locked point, where the bench's own oscillator runs, read from 12 to 18 ns, give 1.78 GHz/V. This is the early tuning read of the note in the oscillator section.
 
 ## Control logic
 

@@ -67,7 +67,7 @@ With MODE standby enable set, `standby` holds the pump and resets the detector o
 
 An INT write hands N and F over together and clears lock. The fdiv domain loads them on a falling fdiv edge, half a divider cycle before the boundary at which the divider and modulator take them up. In auto mode the write also restarts calibration. In standby the write is kept until the exit, which then goes through a fresh start.
 
-Note that `wide` changes 45 to 90 ps after the rising reference edge, so the reference must reach the first flop of its synchroniser with less skew than that.
+Note that `wide` changes 45 to 90 ps after the rising reference edge. In the routed block the clock tree reaches the first flop of its synchroniser about 150 ps after `ref_clk` at the slow library, so the flow delays `wide` with hold buffers; a flow run without hold repair fails there.
 
 ## Parameters
 
