@@ -178,7 +178,7 @@ def shunted_cells(netlist, folder):
     return path
 
 
-def settling_deck(env, fit, settings, library, name, release, hold_fall, stop, step):
+def settling_deck(env, fit, settings, library, name, release, hold_fall, stop, step, method="trap"):
     """Transistor detector, pump, filter and lock window with the fitted ring, divider and modulator.
 
     hold_fall of None keeps the loop open. The RTL's lock block reads wide on the reference.
@@ -247,7 +247,7 @@ alock_drive [dlock] [lock] lock_drive
 
 * The run starts from the standby operating point, with the filter at the model's locked voltage
 .ic v(vcp)={vctrl} v(vctrl)={vctrl} v(xlf.zero)={vctrl}
-.option method=trap klu
+.option method={method} klu
 .tran 1p {stop:.6g} 0 {step:.3g}
 .save {probes}
 .control
@@ -268,11 +268,13 @@ def shunted(lines):
 
 
 def settling_run(env, fit, settings, library, name, release, hold_fall, stop, ledger, part):
-    """Run a settling deck, once more at a finer step where the solver stalls."""
-    def build(step):
-        return settling_deck(env, fit, settings, library, name, release, hold_fall, stop, float(step))
+    """Run a settling deck, again with gear and then at a finer step where the solver stalls."""
+    def build(rung):
+        step, method = rung
+        return settling_deck(env, fit, settings, library, name, release, hold_fall, stop, step, method)
 
-    ledger.run(part, run_with_retry, build, [MAX_STEP, 1.5e-12])
+    # Trap stalled on the pump's steering nodes at ff after 145 ns at both 2.5 and 1.5 ps, where gear ran on
+    ledger.run(part, run_with_retry, build, [(MAX_STEP, "trap"), (MAX_STEP, "gear"), (1.5e-12, "trap")])
     wave = read_wrdata(Path(env["dir"]) / f"{name}.txt")
     if abs(wave["v(vctrl)"][0] - settings["vctrl"]) > 1e-4:
         raise MeasurementError(f"{name}: the operating point put vctrl at {wave['v(vctrl)'][0]:.5f} V, "

@@ -18,7 +18,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Supply jitter at ff read a pattern that no ripple makes.** The p half's supply filter (1 kohm, 20 pF) took the ff figure from 28.4 to 18.1 ps, and quieting each part of the oscillator's supply in turn then moved it by under 1 ps. With every supply of the oscillator quiet the same deck still read 11.0 ps, and with no ripple at all 11.0 ps: the reference's switched capacitors in the bias and transconductor move the edges at 250 MHz (a 4.6 ps tone). The bench now repeats the ripple run on a quiet supply and takes the edge-by-edge difference as the supply's share (8.1 ps at ff in a development run), and prints the rippled and quiet figures beside it.
 - **Redrawn transconductor lost its node names.** The readable redraw of the transconductor left its switched-capacitor nodes without labels, so xschem named them net1 to net7, and every ring deck stopped on `.ic v(xgm.ns)`, which the settling runs carry. The nodes are labelled again (refb, cp, ps, ndiode, pdiode, ns, cn) and the netlist is the one it was before the redraw, names included.
 - **Reference-rate pattern on the ring, open.** The 11 ps peak-to-peak pattern at ff (no ripple) is periodic jitter at the reference rate. The loop does not see it, because the detector samples it at the same phase every cycle, but the output carries it. It is printed by the supply bench as tie_pp_quiet_ps and is not yet reduced.
-- **Kvco/f at ss, open after five attempts.** Kvco/f is 0.27 per volt at ss against 0.58 at tt and 0.89 at ff. Switched-capacitor degeneration of 290, 360 and 420 fF, and a header of l = 40 nm with 792 and 1584 fins and of l = 80 nm with 3168 fins, all left the ss to tt ratio between 0.45 and 0.6. Widening the transconductor's followers from 16 to 96 fins moved Kvco/f by under 2 % at every corner, so their gm is not the limit. An ideal current fed into the rail shows that the ring's own d ln f / d ln I falls from 0.53 at tt to 0.42 at ss (0.61 and 0.41 through the header). The band overlap at ss is -7.4 % (best 14.2 % with a 160 fF bias capacitor and no p-half filter), and the trim cannot reach the bandwidth there. Runs of bias, transconductor and header into a rail held at 0.55 vdd give a header current of 3.71 mA at tt, 4.27 at ss and 3.14 at ff, with d ln I / dV of 1.22, 0.93 and 1.38 per volt: the follower sources move 0.82, 0.74 and 0.89 of vctrl on the n side and 0.75, 0.63 and 0.83 on the p side, and the mirrors pass about 0.84 (tt) and 0.70 (ss) of the followers' current change to the header. A ring whose rail voltage moves with its current cannot hold d ln f / d ln I over corners; a regulated rail with current-starved stages is the next candidate.
+- **Kvco/f at ss, open after five attempts.** Kvco/f is 0.27 per volt at ss against 0.58 at tt and 0.89 at ff. Switched-capacitor degeneration of 290, 360 and 420 fF, and a header of l = 40 nm with 792 and 1584 fins and of l = 80 nm with 3168 fins, all left the ss to tt ratio between 0.45 and 0.6. Widening the transconductor's followers from 16 to 96 fins moved Kvco/f by under 2 % at every corner, so their gm is not the limit. An ideal current fed into the rail shows that the ring's own d ln f / d ln I falls from 0.53 at tt to 0.42 at ss (0.61 and 0.41 through the header). The band overlap at ss is -7.4 % (best 14.2 % with a 160 fF bias capacitor and no p-half filter), and the trim cannot reach the bandwidth there. Runs of bias, transconductor and header into a rail held at 0.55 vdd give a header current of 3.71 mA at tt, 4.27 at ss and 3.14 at ff, with d ln I / dV of 1.22, 0.93 and 1.38 per volt: the follower sources move 0.82, 0.74 and 0.89 of vctrl on the n side and 0.75, 0.63 and 0.83 on the p side, and the mirrors pass about 0.84 (tt) and 0.70 (ss) of the followers' current change to the header. A ring whose rail voltage moves with its current cannot hold d ln f / d ln I over corners; a regulated rail with current-starved stages is the next candidate. A study on copies of the leaves (development runs, band 8, read after the rail settles) found the cause in four places: the followers' gain is capped by Vs / (n UT), not by their width (0.82 to 0.74 n side, 0.75 to 0.63 p side from tt to ss); at ss the switched capacitors dump 10 to 20 % less than Cd x dV through their lvt 16-fin switches and 200 fF holds; the two l = 40 nm p-path mirrors each pass only 0.83 to 0.87 of the step; and the header keeps only 0.215 V with the rail at 0.45 V. A sixth candidate, not yet in the design, brings settled Kvco/f to 91 % of tt at ss and ff: ring devices at twice their fins (rail 0.33 V), C0 and the bank scaled by 1.11 (400, 50, 100, 200, 400 fF), a new 128-fin slvt sink NN5 that takes the bias current from the n follower's source, NN2 594 and NP1 275 fins, p mirrors at l = 160 nm and 16 fins, slvt 32-fin switches and 800 fF holds. It holds ring_spread (89 and 107 %), band 0 at 0.35 vdd at 1.59 GHz at ff and band 15 at 0.65 vdd at 3.45 GHz at ss, and 2.67 mW, but bends band 8's tuning at ss (0.55 per volt below mid-rail, 0.37 above), leaves 0.8 % on range at ff, moves the standby diode's match, and has not been run for supply jitter, restart, noise or at wires 2. A regulated rail with current-starved stages reached only 1.16 GHz at band 8 on a 0.45 V rail, with no headroom for more at the ss supply, and was dropped.
 - **Restart error, open after five attempts.** The standby diode was slvt 252 fins, then lvt 580, 500, 450 and 480. The rail dips about 9 mV at the release, and one diode matches the running rail at one current only: +53 ps at tt with 500 fins, -100 at tt and -92 at ss with 450, and +86 (tt), -7.7 (ss) and +120 ps (ff) with 480. A sweep of 440, 480 and 600 fins at band 9, mid-rail, moved the error by about 1.3 ps a fin at every corner, with ss about 50 fins away from tt and ff, so 440 fins is kept: +0.1, -84.8 and +47.4 ps at the 2406.25 MHz setting in the CI run of 29be81d.
 - **Transconductor supply unsettled at every release.** The p half's 1 kohm and 20 pF supply filter carries no current at the operating point, where the switched capacitors are open, so every ring deck started with that supply at vdd and let it fall by 12 to 16 mV over about 100 ns. Band 8 then ran 0.3 % slow where the search read it and sped up through the loop run, which drove the 40-cycle loop's phase error through zero to -137 ps. The settling run of the transconductor now lasts 200 ns and carries that node into `.ic` with the others.
 - **Random jitter estimate of 166 ps at ss in CI.** The kicks were spaced by three target periods plus a 24th, so they swept the cycle only for a ring at exactly 2406.25 MHz. At ss the settled ring ran 1 % slow and every kick landed between 0.06 and 0.28 of the cycle. The third-order fit matched them to 4 fs but reached 17.7 ps/fC on the rest of the cycle, against about 0.2 ps/fC where kicks landed. A probe run now measures the ring's own period, the kick phases sweep 1.25 cycles in order, and the fit refuses kicks that leave more than 12.5 % of the cycle empty. The stage term fell to 1.2 ps.
@@ -99,6 +99,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 
 - **A global rshunt stalled the fitted ring.** The behavioural oscillator's state nodes have a 1e-12 scale, so a 1 Gohm rshunt pulled them toward zero and the ring ran at 1.91 GHz. The settling deck gives its transistor cells 1 Gohm on every port and local net instead, with no global rshunt.
 - **Fallback operating point at ff.** Where gmin and source stepping failed, the fallback left a conductance on the ring's tuning node and the ring ran 12.9 % low. The bench now fails a run whose ring is more than 1000 ppm from its fit.
+- **Settling run stalled at ff.** In the CI run of d6e6a82 the settling run at ff stopped with a time step too small at 145 ns, at 2.5 ps and again at 1.5 ps, after singular-matrix warnings on the pump's steering nodes, where the CI run of 29be81d with a slightly different fit had run through. The same deck ran past that point with gear at 2.5 ps and with trap at 2 ps, so a stalled run now tries gear at 2.5 ps before trap at 1.5 ps.
 - **Asymmetric start error.** A raw start error of +-100 ps left residuals of +126 and -74 ps once the modulator's pattern was taken out. The release is placed at the step plus the pattern's offset (-26 ps at F = 10).
 - **Relock from an unsettled loop.** With standby requested 8 us after the loop closed, the loop was still 149 to 275 ppm off on the slow tail of C1, and 3203.125 MHz never came within 100 ppm. Standby is requested at 16 us, and a run that is not within 100 ppm before standby fails.
 - **Core operating point with the tracking bias.** The switched-capacitor bias has no DC solution of its own, so the core's operating point failed at tt and ss. Every core deck takes the ring's settled state as `.ic`.
