@@ -217,7 +217,11 @@ that design, and is entered here with its fix and the run that covers it.
      - serious
      - Not fixed. Five attempts are recorded in doc/failures.md: switched-capacitor
        degeneration of 290 to 420 fF, three headers, and followers widened from 16 to 96
-       fins. Kvco/f stays at 0.27 per volt at ss against 0.58 at tt.
+       fins. Kvco/f stays at 0.27 per volt at ss against 0.58 at tt as the benches read it,
+       4 ns after the ring's release. Read after the rail settles it is 0.41 against 0.73
+       (development runs), a 2.3 to 1 spread against the trim's 1.94 to 1, so part of the
+       case lies in the reading. A study on copies of the leaves found a sixth candidate at
+       91 % of tt at ss and ff, not yet in the design.
      - Own row kvco_spread (bench osc, kvco_ratio_pct) and rows bw_low, bw_high and
        phase_margin (bench model), which stand on the pending list at ss.
    * - Q3

@@ -25,83 +25,59 @@ The oscillator's bias current is drawn by a 195 fF capacitor of the band bank's 
 
 ## Results
 
-The figures below come from the one `.ci/run` of this revision's circuits, in a clean clone of revision 29be81d (empty HOME, 8 cores), read from its benches' own logs. That run was still running its wires 2 runs of the loop, model and lock benches and had not reached the short block benches when this table was written; cells of runs that had not finished say "running". Cells marked † come from the CI run of c8787ee, whose circuits and benches these rows have not changed since. Cells marked * come from development runs of this revision's final circuits: the pump bench run by `signoff sim` at each corner, and the loop bench at wires 2 by `signoff sim --at wires=2`. Figures of transistor benches are from the schematic with estimated wire loads, rows named `_wires2` are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank corner is one where the row is not judged, and "no figure" means the bench gave none there. Every row that is not met stands on the pending list with its reason.
+The figures below come from the `.ci/run` of revision 40048f2 in a clean clone (empty HOME, 8 cores), read from its benches' own logs. That run had not finished when this table was written: cells marked † come from the CI run of revision d6e6a82, stopped before its end because its lock bench's settling run stalled at ff (fixed in 40048f2, which changes nothing else that these benches run), and a dash marks a run that neither had finished. Cells marked * come from development runs by `signoff sim` of this revision's circuits, and cells marked ‡ from the CI run of 29be81d or earlier, whose circuits and benches these rows have not changed since. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged, and "no figure" means the bench ran and gave none there. Every row that is not met stands on the pending list with its reason.
 
-| Row | Limit | tt | ss | ff | State |
-|---|---|---|---|---|---|
-| range_low | <= 1.6 GHz | 1.4187 | 1.2063 | 1.5450 | met |
-| range_high | >= 3.2 GHz | 4.1680 | 3.2547 | 4.9772 | met |
-| band_overlap | >= 20 % | 52.68 | -8.04 | 74.48 | pending |
-| modulator_count | <= 0 | 0 | 0 | 0 | met |
-| modulator_reset | <= 1 cycles | 0 | 0 | 0 | met |
-| modulator_mismatch | <= 0 | 0 |  |  | met |
-| modulator_mismatch_seeds | >= 10 | 10 |  |  | met |
-| supply_jitter | <= 15 ps | 8.497 | 9.897 | 18.133 | pending |
-| loop_count | <= 0 | 0 |  |  | met |
-| loop_correction | >= 50 ps | 197.47 |  |  | met |
-| loop_agreement | <= 20 % | 19.53 |  |  | met |
-| power | <= 44 mW | 4.201 |  |  | met |
-| lock_settle | <= 100 ppm | 13.656 | 84.109 | 0.133 | met |
-| lock_flag | >= 1 | 1 | 1 | 1 | met |
-| lock_count | <= 0 | 0 | 0 | 0 | met |
-| lock_correction | >= 10 ps | -0.01 | 4.62 | 14.58 | pending |
-| agreement | <= 20 % | 23.21 | 4.43 | 18.63 | pending |
-| bw_low | >= 1.125 MHz | 1.44839 | no figure | no figure | pending |
-| bw_high | <= 1.875 MHz | 1.46853 | no figure | no figure | pending |
-| phase_margin | >= 55 deg | 64.8614 | no figure | no figure | pending |
-| band_search | <= 0 | 0 | 5 | 0 | pending |
-| relock | <= 1.0 us | 0.389 | no figure | no figure | pending |
-| jitter | <= 12 ps |  | 166.442 |  | pending |
-| spur | <= -30 dBc | -31.5829 |  |  | met |
-| logic_bench | <= 0 | 0 |  |  | met |
-| logic_cases | >= 8 | 13 |  |  | met |
-| logic_reset | <= 0 | 0 |  |  | met |
-| flow_violations | <= 0 | not built |  |  | pending |
-| flow_setup | >= 0 ns | not built |  |  | pending |
-| flow_hold | >= 0 ns | not built |  |  | pending |
-| range_low_wires2 | <= 1.6 GHz | 1.4191 | 1.2063 | 1.5460 | met |
-| range_high_wires2 | >= 3.2 GHz | 4.1633 | 3.2509 | 4.9717 | met |
-| band_overlap_wires2 | >= 20 % | 52.95 | -7.56 | 74.66 | pending |
-| modulator_count_wires2 | <= 0 | 0 | 0 | 0 | met |
-| modulator_reset_wires2 | <= 1 cycles | 0 | 0 | 0 | met |
-| modulator_mismatch_wires2 | <= 0 | 0 |  |  | met |
-| supply_jitter_wires2 | <= 15 ps | 8.499 | 9.733 | 18.123 | pending |
-| loop_count_wires2 | <= 0 | 0 * |  |  | met |
-| loop_correction_wires2 | >= 50 ps | 202.99 * |  |  | met |
-| loop_agreement_wires2 | <= 20 % | 21.77 * |  |  | pending |
-| power_wires2 | <= 44 mW | 4.207 * |  |  | met |
-| lock_settle_wires2 | <= 100 ppm | running | running | running | running |
-| lock_flag_wires2 | >= 1 | running | running | running | running |
-| lock_count_wires2 | <= 0 | running | running | running | running |
-| lock_correction_wires2 | >= 10 ps | running | running | running | pending |
-| agreement_wires2 | <= 20 % | running | running | running | pending |
-| bw_low_wires2 | >= 1.125 MHz | running | running | running | pending |
-| bw_high_wires2 | <= 1.875 MHz | running | running | running | pending |
-| phase_margin_wires2 | >= 55 deg | running | running | running | pending |
-| band_search_wires2 | <= 0 | running | running | running | pending |
-| relock_wires2 | <= 1.0 us | running | running | running | pending |
-| jitter_wires2 | <= 12 ps |  | running |  | pending |
-| spur_wires2 | <= -30 dBc | running |  |  | running |
-| modulator_mismatch_seeds_wires2 | >= 10 | 10 |  |  | met |
-| restart_error | >= -20 <= 20 ps | 0.119 | -84.753 | 47.394 | pending |
-| ring_spread | >= 80 <= 120 % | 100.00 | 81.42 | 115.94 | met |
-| kvco_spread | >= 85 <= 115 % | 99.96 | 47.66 | 157.78 | pending |
-| ring_power | <= 3.5 mW | 2.6462 |  |  | met |
-| tuning_pole | >= 14.5 MHz | 56.6 | 49.0 | 73.2 | met |
-| divider_ratio | <= 0 | 0 | 0 † | 0 † | met |
-| divider_first_edge | <= 0 | 0 | 0 † | 0 † | met |
-| divider_first_window | <= 0 | 0 † | 0 † | 0 † | met |
-| modulator_settle | <= 150 ps | 49.5 | 65.7 | 39.5 | met |
-| pfd_sign | <= 0 | 0 † | 0 † | 0 † | met |
-| pfd_enable | <= 0 | 0 † | 0 † | 0 † | met |
-| lockwin_cycles | <= 0 | 0 † | 0 † | 0 † | met |
-| lockwin_window | >= 0.9 <= 1.8 ns | 1.1594 † | 1.4774 † | 1.0369 † | met |
-| pump_mismatch | <= 5 % | 0.0429 * | 0.118 * | 0.0270 * | met |
-| pump_hold_leak | <= 2.5 nA | 0.142 * | 0.777 * | 0.187 * | met |
-| ladder_error | >= -10 <= 10 mV | -2.20 * | -4.54 * | 1.80 * | met |
-| buffer_swing | >= 90 % | 99.37 † | 93.62 † | 100.7 † | met |
+| Row | Limit | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 | State |
+|---|---|---|---|---|---|---|---|---|
+| range_low | <= 1.6 GHz | 1.4187 | 1.2063 | 1.5450 | 1.4191 † | 1.2063 † | – | met |
+| range_high | >= 3.2 GHz | 4.1680 | 3.2547 | 4.9772 | 4.1633 † | 3.2509 † | – | met |
+| band_overlap | >= 20 % | 52.68 | -8.04 | 74.48 | 52.95 † | -7.56 † | – | pending |
+| modulator_count | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| modulator_reset | <= 1 cycles | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| modulator_mismatch | <= 0 | 0 |  |  | – |  |  | met |
+| modulator_mismatch_seeds | >= 10 | 10 |  |  | – |  |  | met |
+| supply_jitter | <= 15 ps | 6.254 | 8.750 | 8.148 | 6.260 † | 8.801 † | 8.152 † | met |
+| loop_count | <= 0 | 0 |  |  | – |  |  | met |
+| loop_correction | >= 50 ps | 197.53 |  |  | – |  |  | met |
+| loop_agreement | <= 20 % | 22.85 |  |  | – |  |  | pending |
+| power | <= 44 mW | 4.201 |  |  | – |  |  | met |
+| lock_settle | <= 100 ppm | 16.203 | 85.144 | 28.537 | – | – | – | met |
+| lock_flag | >= 1 | 1 | 1 | 1 | – | – | – | met |
+| lock_count | <= 0 | 0 | 0 | 0 | – | – | – | met |
+| lock_correction | >= 10 ps | 15.76 | 5.53 | 23.36 | – | – | – | pending |
+| agreement | <= 20 % | 8.89 | 3.54 | 12.11 | – | – | – | met |
+| bw_low | >= 1.125 MHz | 1.4444 | no figure | no figure | – | – | – | pending |
+| bw_high | <= 1.875 MHz | 1.4721 | no figure | no figure | – | – | – | pending |
+| phase_margin | >= 55 deg | 64.8408 | no figure | no figure | – | – | – | pending |
+| band_search | <= 0 | 0 | 4 | 0 | – | – | – | pending |
+| relock | <= 1.0 us | 0.389 | no figure | no figure | – | – | – | pending |
+| jitter | <= 12 ps |  | 14.5134 |  |  | – |  | pending |
+| spur | <= -30 dBc | -31.5239 |  |  | – |  |  | met |
+| logic_bench | <= 0 | 0 |  |  |  |  |  | met |
+| logic_cases | >= 8 | 13 |  |  |  |  |  | met |
+| logic_reset | <= 0 | 0 |  |  |  |  |  | met |
+| flow_violations | <= 0 | 0 † |  |  |  |  |  | met |
+| flow_setup | >= 0 ns | 0.4426 † |  |  |  |  |  | met |
+| flow_hold | >= 0 ns | 0.0184 † |  |  |  |  |  | met |
+| restart_error | >= -20 <= 20 ps | 0.119 | -84.753 | 47.394 |  |  |  | pending |
+| ring_spread | >= 80 <= 120 % | 100.00 | 81.42 | 115.94 |  |  |  | met |
+| kvco_spread | >= 85 <= 115 % | 99.96 | 47.66 | 157.78 |  |  |  | pending |
+| ring_power | <= 3.5 mW | 2.6462 |  |  |  |  |  | met |
+| tuning_pole | >= 14.5 MHz | 56.6 ‡ | 49.0 ‡ | 73.2 ‡ |  |  |  | met |
+| divider_ratio | <= 0 | 0 ‡ | 0 ‡ | 0 ‡ |  |  |  | met |
+| divider_first_edge | <= 0 | 0 ‡ | 0 ‡ | 0 ‡ |  |  |  | met |
+| divider_first_window | <= 0 | 0 ‡ | 0 ‡ | 0 ‡ |  |  |  | met |
+| modulator_settle | <= 150 ps | 49.5 | 65.7 | 39.5 |  |  |  | met |
+| pfd_sign | <= 0 | 0 * | 0 * | 0 * |  |  |  | met |
+| pfd_enable | <= 0 | 0 * | 0 * | 0 * |  |  |  | met |
+| lockwin_cycles | <= 0 | 0 * | 0 * | 0 * |  |  |  | met |
+| lockwin_window | >= 0.9 <= 1.8 ns | 1.1594 * | 1.4774 * | 1.0369 * |  |  |  | met |
+| pump_mismatch | <= 5 % | 0.0429 * | 0.118 * | 0.0270 * |  |  |  | met |
+| pump_hold_leak | <= 2.5 nA | 0.142 * | 0.777 * | 0.187 * |  |  |  | met |
+| ladder_error | >= -10 <= 10 mV | -2.20 * | -4.54 * | 1.80 * |  |  |  | met |
+| buffer_swing | >= 90 % | 99.37 * | 93.62 * | 100.7 * |  |  |  | met |
 
-The modulator benches now cost about 46 CPU minutes in all (134 in the CI run of c8787ee), with every fraction, seed and counted cycle kept; their worker pool is one process unless `BUSTAR_MODULATOR_WORKERS` says otherwise. In the CI run of 29be81d a run of the model bench took about 28.5 CPU minutes (against the plan's 15, because ring decks need a 1 ps step), a run of the lock bench 27 to 30, the loop bench 27, the osc bench 12 at tt and ss and 20 at ff, and the logic bench 13. The whole CI now holds about 600 CPU minutes, which is over the plan's 60 minutes on 8 cores and far over CI's 120 minutes on 2.
+In these CI runs a run of the model bench took about 20 CPU minutes at tt (against the plan's 15; fit 6, calibration 4, relock 9), a run of the lock bench 28 to 30, the loop bench 28, the osc bench 13 at tt and ss and 22 at ff, the supply bench 6 to 8, the logic bench 14 and the flow 16. The modulator benches cost about 46 CPU minutes in all. The whole CI holds about 600 CPU minutes. The landing CI of revision 814db9b took 93 minutes, over the plan's 60 minutes on 8 cores, and it could not finish on 2 cores within CI's 120 minutes.
 
 ## What you need
 
