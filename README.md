@@ -25,57 +25,59 @@ The oscillator's bias current is drawn by a 195 fF capacitor of the band bank's 
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 40048f2 in a clean clone (empty HOME, 8 cores), read from its benches' own logs. That run had not finished when this table was written: cells marked † come from the CI run of revision d6e6a82, stopped before its end because its lock bench's settling run stalled at ff (fixed in 40048f2, which changes nothing else that these benches run), and a dash marks a run that neither had finished. Cells marked * come from development runs by `signoff sim` of this revision's circuits, and cells marked ‡ from the CI run of 29be81d or earlier, whose circuits and benches these rows have not changed since. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged, and "no figure" means the bench ran and gave none there. Every row that is not met stands on the pending list with its reason.
+The figures below come from the `.ci/run` of revision 40048f2 in a clean clone (empty HOME, 8 cores), read from its benches' own logs. Its spec check ended OPEN (51 of 71 items passed, every failure on the pending list) after 80 minutes; it was still running the planted faults, and had not printed its verdict, when this table was written. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged, and "no figure" means the bench ran and gave none there. Every row that is not met stands on the pending list with its reason.
 
 | Row | Limit | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 | State |
 |---|---|---|---|---|---|---|---|---|
-| range_low | <= 1.6 GHz | 1.4187 | 1.2063 | 1.5450 | 1.4191 † | 1.2063 † | – | met |
-| range_high | >= 3.2 GHz | 4.1680 | 3.2547 | 4.9772 | 4.1633 † | 3.2509 † | – | met |
-| band_overlap | >= 20 % | 52.68 | -8.04 | 74.48 | 52.95 † | -7.56 † | – | pending |
+| range_low | <= 1.6 GHz | 1.4187 | 1.2063 | 1.5450 | 1.4191 | 1.2063 | 1.5460 | met |
+| range_high | >= 3.2 GHz | 4.1680 | 3.2547 | 4.9772 | 4.1633 | 3.2509 | 4.9717 | met |
+| band_overlap | >= 20 % | 52.68 | -8.04 | 74.48 | 52.95 | -7.56 | 74.66 | pending |
 | modulator_count | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | modulator_reset | <= 1 cycles | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| modulator_mismatch | <= 0 | 0 |  |  | – |  |  | met |
-| modulator_mismatch_seeds | >= 10 | 10 |  |  | – |  |  | met |
-| supply_jitter | <= 15 ps | 6.254 | 8.750 | 8.148 | 6.260 † | 8.801 † | 8.152 † | met |
-| loop_count | <= 0 | 0 |  |  | – |  |  | met |
-| loop_correction | >= 50 ps | 197.53 |  |  | – |  |  | met |
-| loop_agreement | <= 20 % | 22.85 |  |  | – |  |  | pending |
-| power | <= 44 mW | 4.201 |  |  | – |  |  | met |
-| lock_settle | <= 100 ppm | 16.203 | 85.144 | 28.537 | – | – | – | met |
-| lock_flag | >= 1 | 1 | 1 | 1 | – | – | – | met |
-| lock_count | <= 0 | 0 | 0 | 0 | – | – | – | met |
-| lock_correction | >= 10 ps | 15.76 | 5.53 | 23.36 | – | – | – | pending |
-| agreement | <= 20 % | 8.89 | 3.54 | 12.11 | – | – | – | met |
-| bw_low | >= 1.125 MHz | 1.4444 | no figure | no figure | – | – | – | pending |
-| bw_high | <= 1.875 MHz | 1.4721 | no figure | no figure | – | – | – | pending |
-| phase_margin | >= 55 deg | 64.8408 | no figure | no figure | – | – | – | pending |
-| band_search | <= 0 | 0 | 4 | 0 | – | – | – | pending |
-| relock | <= 1.0 us | 0.389 | no figure | no figure | – | – | – | pending |
-| jitter | <= 12 ps |  | 14.5134 |  |  | – |  | pending |
-| spur | <= -30 dBc | -31.5239 |  |  | – |  |  | met |
+| modulator_mismatch | <= 0 | 0 |  |  | 0 |  |  | met |
+| modulator_mismatch_seeds | >= 10 | 10 |  |  | 10 |  |  | met |
+| supply_jitter | <= 15 ps | 6.254 | 8.750 | 8.148 | 6.260 | 8.801 | 8.152 | met |
+| loop_count | <= 0 | 0 |  |  | 0 |  |  | met |
+| loop_correction | >= 50 ps | 197.53 |  |  | 202.99 |  |  | met |
+| loop_agreement | <= 20 % | 22.85 |  |  | 25.04 |  |  | pending |
+| power | <= 44 mW | 4.201 |  |  | 4.207 |  |  | met |
+| lock_settle | <= 100 ppm | 16.203 | 85.144 | 28.537 | 15.692 | 87.799 | 30.625 | met |
+| lock_flag | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| lock_count | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| lock_correction | >= 10 ps | 15.76 | 5.53 | 23.36 | 15.81 | 5.56 | 23.19 | pending |
+| agreement | <= 20 % | 8.89 | 3.54 | 12.11 | 9.04 | 3.67 | 12.28 | met |
+| bw_low | >= 1.125 MHz | 1.4444 | no figure | no figure | 1.44454 | no figure | no figure | pending |
+| bw_high | <= 1.875 MHz | 1.4721 | no figure | no figure | 1.47154 | no figure | no figure | pending |
+| phase_margin | >= 55 deg | 64.8408 | no figure | no figure | 64.8484 | no figure | no figure | pending |
+| band_search | <= 0 | 0 | 4 | 0 | 0 | 4 | 0 | pending |
+| relock | <= 1.0 us | 0.389 | no figure | no figure | 0.385 | no figure | no figure | pending |
+| jitter | <= 12 ps |  | 14.5134 |  |  | no figure |  | pending |
+| spur | <= -30 dBc | -31.5239 |  |  | -31.5256 |  |  | met |
 | logic_bench | <= 0 | 0 |  |  |  |  |  | met |
 | logic_cases | >= 8 | 13 |  |  |  |  |  | met |
 | logic_reset | <= 0 | 0 |  |  |  |  |  | met |
-| flow_violations | <= 0 | 0 † |  |  |  |  |  | met |
-| flow_setup | >= 0 ns | 0.4426 † |  |  |  |  |  | met |
-| flow_hold | >= 0 ns | 0.0184 † |  |  |  |  |  | met |
+| flow_violations | <= 0 | 0 |  |  |  |  |  | met |
+| flow_setup | >= 0 ns | 0.4426 |  |  |  |  |  | met |
+| flow_hold | >= 0 ns | 0.0184 |  |  |  |  |  | met |
 | restart_error | >= -20 <= 20 ps | 0.119 | -84.753 | 47.394 |  |  |  | pending |
 | ring_spread | >= 80 <= 120 % | 100.00 | 81.42 | 115.94 |  |  |  | met |
 | kvco_spread | >= 85 <= 115 % | 99.96 | 47.66 | 157.78 |  |  |  | pending |
 | ring_power | <= 3.5 mW | 2.6462 |  |  |  |  |  | met |
-| tuning_pole | >= 14.5 MHz | 56.6 ‡ | 49.0 ‡ | 73.2 ‡ |  |  |  | met |
-| divider_ratio | <= 0 | 0 ‡ | 0 ‡ | 0 ‡ |  |  |  | met |
-| divider_first_edge | <= 0 | 0 ‡ | 0 ‡ | 0 ‡ |  |  |  | met |
-| divider_first_window | <= 0 | 0 ‡ | 0 ‡ | 0 ‡ |  |  |  | met |
+| tuning_pole | >= 14.5 MHz | 56.6 | 49.0 | 73.2 |  |  |  | met |
+| divider_ratio | <= 0 | 0 | 0 | 0 |  |  |  | met |
+| divider_first_edge | <= 0 | 0 | 0 | 0 |  |  |  | met |
+| divider_first_window | <= 0 | 0 | 0 | 0 |  |  |  | met |
 | modulator_settle | <= 150 ps | 49.5 | 65.7 | 39.5 |  |  |  | met |
-| pfd_sign | <= 0 | 0 * | 0 * | 0 * |  |  |  | met |
-| pfd_enable | <= 0 | 0 * | 0 * | 0 * |  |  |  | met |
-| lockwin_cycles | <= 0 | 0 * | 0 * | 0 * |  |  |  | met |
-| lockwin_window | >= 0.9 <= 1.8 ns | 1.1594 * | 1.4774 * | 1.0369 * |  |  |  | met |
-| pump_mismatch | <= 5 % | 0.0429 * | 0.118 * | 0.0270 * |  |  |  | met |
-| pump_hold_leak | <= 2.5 nA | 0.142 * | 0.777 * | 0.187 * |  |  |  | met |
-| ladder_error | >= -10 <= 10 mV | -2.20 * | -4.54 * | 1.80 * |  |  |  | met |
-| buffer_swing | >= 90 % | 99.37 * | 93.62 * | 100.7 * |  |  |  | met |
+| pfd_sign | <= 0 | 0 | 0 | 0 |  |  |  | met |
+| pfd_enable | <= 0 | 0 | 0 | 0 |  |  |  | met |
+| lockwin_cycles | <= 0 | 0 | 0 | 0 |  |  |  | met |
+| lockwin_window | >= 0.9 <= 1.8 ns | 1.1594 | 1.4774 | 1.0369 |  |  |  | met |
+| pump_mismatch | <= 5 % | 0.04283 | 0.118 | 0.02704 |  |  |  | met |
+| pump_hold_leak | <= 2.5 nA | 0.1427 | 0.7776 | 0.1868 |  |  |  | met |
+| ladder_error | >= -10 <= 10 mV | -2.199 | -4.542 | 1.802 |  |  |  | met |
+| buffer_swing | >= 90 % | 99.37 | 93.62 | 100.7 |  |  |  | met |
+
+At ss the model bench prints its figures (the jitter estimate among them) and then exits with an error, because the calibration at 3203.125 MHz fails there, so signoff takes no figure from that run; the table gives what the log printed.
 
 In these CI runs a run of the model bench took about 20 CPU minutes at tt (against the plan's 15; fit 6, calibration 4, relock 9), a run of the lock bench 28 to 30, the loop bench 28, the osc bench 13 at tt and ss and 22 at ff, the supply bench 6 to 8, the logic bench 14 and the flow 16. The modulator benches cost about 46 CPU minutes in all. The whole CI holds about 600 CPU minutes. The landing CI of revision 814db9b took 93 minutes, over the plan's 60 minutes on 8 cores, and it could not finish on 2 cores within CI's 120 minutes.
 
