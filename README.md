@@ -186,12 +186,12 @@ In a development run the routed logic drew 0.151 mW, under 4 % of the 4.2 mW tha
 
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must fail its row on the copy while the product passes it.
 
-| Fault | Slip | Row that catches it | Development run on the patched copy |
+| Fault | Slip | Row that catches it | Patched copy |
 |---|---|---|---|
-| `search_sign` | the band search compares the count with the target the wrong way round | logic_bench | |
-| `pump_base_fins` | the pump's 16 base down units drawn with the replica sink's 12 fins | pump_mismatch | 18.12 % at tt |
-| `filter_c3_units` | the filter's third-pole capacitor entered in femtofarads | spur (model) | -25.5 dBc at tt |
-| `flow_no_hold_repair` | the flow's hold repair skipped at the clock tree and after global routing | flow_hold | -0.128 ns |
+| `search_sign` | the band search compares the count with the target the wrong way round | logic_bench | 9 failures (CI run of 40048f2) |
+| `pump_base_fins` | the pump's 16 base down units drawn with the replica sink's 12 fins | pump_mismatch | 18.12 to 18.15 % at every corner (CI run of 40048f2) |
+| `filter_c3_units` | the filter's third-pole capacitor entered in femtofarads | spur (model) | -25.5 dBc at tt (development run; the CI run of 40048f2 was still running it when this was written) |
+| `flow_no_hold_repair` | the flow's hold repair skipped at the clock tree and after global routing | flow_hold | -0.128 ns (CI run of 40048f2) |
 
 ## Crossings
 
