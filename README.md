@@ -25,7 +25,7 @@ The oscillator's bias current is drawn by a 195 fF capacitor of the band bank's 
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 40048f2 in a clean clone (empty HOME, 8 cores), read from its benches' own logs. Its spec check ended OPEN (51 of 71 items passed, every failure on the pending list) after 80 minutes; it was still running the planted faults, and had not printed its verdict, when this table was written. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged, and "no figure" means the bench ran and gave none there. Every row that is not met stands on the pending list with its reason.
+The figures below come from the `.ci/run` of revision 40048f2 in a clean clone (empty HOME, 8 cores), read from its benches' own logs. It ended SIGNOFF OPEN (spec 51 of 71 items passed, every failure on the pending list; faults 4 of 4 caught) in 106 minutes of wall time and 642 CPU minutes. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged, and "no figure" means the bench ran and gave none there. Every row that is not met stands on the pending list with its reason.
 
 | Row | Limit | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 | State |
 |---|---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The figures below come from the `.ci/run` of revision 40048f2 in a clean clone (
 
 At ss the model bench prints its figures (the jitter estimate among them) and then exits with an error, because the calibration at 3203.125 MHz fails there, so signoff takes no figure from that run; the table gives what the log printed.
 
-In these CI runs a run of the model bench took about 20 CPU minutes at tt (against the plan's 15; fit 6, calibration 4, relock 9), a run of the lock bench 28 to 30, the loop bench 28, the osc bench 13 at tt and ss and 22 at ff, the supply bench 6 to 8, the logic bench 14 and the flow 16. The modulator benches cost about 46 CPU minutes in all. The whole CI holds about 600 CPU minutes. The landing CI of revision 814db9b took 93 minutes, over the plan's 60 minutes on 8 cores, and it could not finish on 2 cores within CI's 120 minutes.
+In these CI runs a run of the model bench took about 20 CPU minutes at tt (against the plan's 15; fit 6, calibration 4, relock 9), a run of the lock bench 28 to 30, the loop bench 28, the osc bench 13 at tt and ss and 22 at ff, the supply bench 6 to 8, the logic bench 14 and the flow 16. The modulator benches cost about 46 CPU minutes in all. The whole CI holds about 600 CPU minutes. The CI run of 40048f2 took 106 minutes and 642 CPU minutes on 8 cores, over the plan's 60 minutes, and it could not finish on 2 cores within CI's 120 minutes.
 
 ## What you need
 
@@ -190,7 +190,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 |---|---|---|---|
 | `search_sign` | the band search compares the count with the target the wrong way round | logic_bench | 9 failures (CI run of 40048f2) |
 | `pump_base_fins` | the pump's 16 base down units drawn with the replica sink's 12 fins | pump_mismatch | 18.12 to 18.15 % at every corner (CI run of 40048f2) |
-| `filter_c3_units` | the filter's third-pole capacitor entered in femtofarads | spur (model) | -25.5 dBc at tt (development run; the CI run of 40048f2 was still running it when this was written) |
+| `filter_c3_units` | the filter's third-pole capacitor entered in femtofarads | spur (model) | -25.44 dBc at tt (CI run of 40048f2) |
 | `flow_no_hold_repair` | the flow's hold repair skipped at the clock tree and after global routing | flow_hold | -0.128 ns (CI run of 40048f2) |
 
 ## Crossings
