@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Control logic bench around the behavioural loop."""
 
+import copy
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -13,9 +15,10 @@ import numpy as np
 from bustar import logic
 from bustar.model_deck import (
     ADDRESS, AUTO, BAND_END, BUSES, CAL_DONE, CAL_FAILED, Case, F_HIGH, F_LOW, F_REF, KVCO, LOCK, PERIOD,
-    RESET_CYCLES, RUN, Run, STANDBY, TAP_MID, TAP_OFF, after_reset, check_calibration, check_close,
-    check_locked, check_release, check_status, cold_case, cold_start_check, cycle_after, edge, first_after,
-    first_lock, mid_band_frequency, nearest_band, on_edge, status_reads, warp, write_deck)
+    RESET_CYCLES, RUN, Run, STANDBY, TAP_LOW, TAP_MID, TAP_OFF, TRIM_SLACK, TRIM_WINDOW, TW, after_reset,
+    check_calibration, check_close, check_locked, check_release, check_status, cold_case, cold_start_check,
+    cycle_after, edge, first_after, first_lock, mid_band_frequency, nearest_band, on_edge, status_reads, warp,
+    write_deck)
 from bustar.waves import MeasurementError, run_ngspice
 
 
@@ -44,14 +47,22 @@ def failed_calibration_check(end_band):
     return check
 
 
-def trim_end_check(code):
-    def check(run):
-        problems, facts = cold_start_check(run)
-        if facts.get("codes") is not None and facts["codes"] != {code}:
-            problems.append(f"the ring's gain should put the trim at code {code}, the counts allow "
-                            f"{sorted(facts['codes'])}")
-        return problems, facts
-    return check
+def beyond_tap_check(run):
+    """Calibration and lock on a band that reaches its target only below the low tap, parked there."""
+    problems, facts = cold_start_check(run)
+    low_count = facts.get("counts", {}).get(TAP_LOW)
+    if low_count is None or low_count <= TRIM_WINDOW + TRIM_SLACK:
+        problems.append(f"the target does not lie below the low tap (count {low_count} against {TRIM_WINDOW})")
+    if facts.get("band") != run.case.data["band"]:
+        problems.append(f"search kept band {facts.get('band')}, not {run.case.data['band']}")
+    if facts.get("park") != TAP_LOW:
+        problems.append(f"the filter was parked at tap {facts.get('park')}, not at the low tap")
+    vdd = run.case.data["vdd"]
+    locked = run.voltage(run.case.stop - PERIOD)
+    facts["locked_vctrl"] = locked
+    if not 0.15 < locked < 0.35 * vdd:
+        problems.append(f"the loop locked at {locked:.3f} V, not between 0.15 V and the low tap")
+    return problems, facts
 
 
 def manual_lock(run):
@@ -171,15 +182,27 @@ def standby_check(run):
     return problems, facts
 
 
-def int_write_check(run):
-    case = run.case
-    frac_write, int_write = case.data["frac_write"], case.data["int_write"]
-    lock_time, problems = manual_lock(run)
-    facts = {}
-    if lock_time is None or lock_time > edge(frac_write):
-        return problems + ["no lock before the INT write"], facts
-    old_n, old_f = case.data["old"]
-    new_n, new_f = case.integer, case.fraction
+def check_held(run, lock_time, until, window=64):
+    """Lock held from its first rise up to a time, with no wide cycle in the window before it."""
+    if lock_time is None:
+        return ["no lock"]
+    problems = []
+    falls = [time for time in run.falls("lock") if lock_time < time < until]
+    if falls:
+        problems.append(f"lock dropped at {falls[0] * 1e6:.3f} us")
+    errors = logic.phase_errors(run.rises("ref"), run.rises("fdiv"), until - window * PERIOD, until - 2 * PERIOD)
+    if len(errors) < window - 4:
+        problems.append(f"{len(errors)} fdiv edges in the {window} cycles before {until * 1e6:.3f} us")
+    elif np.max(np.abs(errors)) > TW:
+        problems.append(f"phase error reached {np.max(np.abs(errors)) * 1e9:.2f} ns while locked")
+    return problems
+
+
+def int_change_check(run, change, old, until):
+    """One INT write while locked in auto mode, up to a time; returns (problems, facts)."""
+    frac_write, int_write = change["frac_write"], change["int_write"]
+    (old_n, old_f), (new_n, new_f) = old, change["new"]
+    problems = []
 
     # FRAC alone changes nothing at the core
     if run.bus("f", edge(int_write) - PERIOD) != old_f or run.bus("n", edge(int_write) - PERIOD) != old_n:
@@ -189,7 +212,7 @@ def int_write_check(run):
     drop = first_after(run.falls("lock"), edge(int_write))
     if drop is None or drop - edge(int_write) > 3 * PERIOD:
         problems.append("lock was not cleared by the INT write")
-    n_change = sorted(set(np.concatenate([run.traces[name].changes(edge(int_write), case.stop)
+    n_change = sorted(set(np.concatenate([run.traces[name].changes(edge(int_write), until)
                                           for name in BUSES["n"] + BUSES["f"]])))
     if not n_change:
         problems.append("N and F never changed")
@@ -198,22 +221,47 @@ def int_write_check(run):
         if run.bus("n", first + 1e-12) != new_n or run.bus("f", first + 1e-12) != new_f:
             problems.append(f"N and F took {run.bus('n', first + 1e-12)} and {run.bus('f', first + 1e-12)} "
                             f"at their first change, not {new_n} and {new_f}")
-        fdiv_falls = run.falls("fdiv")
-        before = [time for time in fdiv_falls if time <= first]
+        before = [time for time in run.falls("fdiv") if time <= first]
         if not before or first - before[-1] > 150e-12:
             problems.append("N and F did not change at a falling fdiv edge")
         if first - edge(int_write) > 20 * PERIOD:
             problems.append(f"N and F took {(first - edge(int_write)) / PERIOD:.0f} cycles to arrive")
 
-    # Then a fresh calibration and lock at the new frequency
-    start = edge(int_write)
-    found, facts = check_calibration(run, start + 2 * PERIOD)
+    # Then a fresh calibration at the ring's new gain, judged up to the next write, and lock
+    window = copy.copy(run)
+    window.case = dataclasses.replace(run.case, stop=until)
+    found, facts = check_calibration(window, edge(int_write) + 2 * PERIOD)
     problems += found
+    if facts.get("codes") is not None and facts["codes"] != {change["code"]}:
+        problems.append(f"the ring's gain should put the trim at code {change['code']}, the counts allow "
+                        f"{sorted(facts['codes'])}")
     if "trim_end" in facts:
-        closed, found = check_close(run, facts["trim_end"], 8e-6)
+        closed, found = check_close(window, facts["trim_end"], 8e-6)
         problems += found
-        problems += check_locked(run, first_lock(run, closed) if closed else None)
-    problems += check_status(run, "status", LOCK | CAL_DONE | (BAND_END if facts.get("band") in (0, 15) else 0))
+        problems += check_held(run, first_lock(run, closed) if closed else None, until)
+    return problems, facts
+
+
+def int_write_check(run):
+    case = run.case
+    changes = case.data["changes"]
+    lock_time, problems = manual_lock(run)
+    if lock_time is None or lock_time > edge(changes[0]["frac_write"]):
+        return problems + ["no lock before the first INT write"], {}
+    facts = {}
+    old = case.data["start"]
+    for index, change in enumerate(changes):
+        until = edge(changes[index + 1]["frac_write"]) if index + 1 < len(changes) else case.stop
+        name = f"int_{old[0]}_to_{change['new'][0]}"
+        found, change_facts = int_change_check(run, change, old, until)
+        problems += [f"{name}: {problem}" for problem in found]
+        for key in ("band", "code", "cold_start_us"):
+            if key in change_facts:
+                facts[f"{name}_{key}"] = change_facts[key]
+        if "counts" in change_facts:
+            facts[f"{name}_counts"] = " ".join(f"tap{tap}:{count:.1f}" for tap, count in change_facts["counts"].items())
+        old = change["new"]
+    problems += check_status(run, "status", LOCK | CAL_DONE | (BAND_END if facts.get(f"{name}_band") in (0, 15) else 0))
     return problems, facts
 
 
@@ -241,36 +289,58 @@ def manual_writes(integer, fraction, mode):
 def cases(vdd):
     step = 35e-12
     found = []
+    # The judged window's ends lie this far from mid-rail
+    judged = (0.15 + logic.TRIM_EXTEND * 0.3) * vdd
 
     # Cold start and calibration near 1.6, 2.4 and 3.2 GHz
-    found.append(cold_case("cold_1609", 6, 7, "cold start and calibration at 1609.375 MHz"))
-    found.append(cold_case("cold_2406", 9, 10, "cold start and calibration at 2406.25 MHz"))
-    found.append(cold_case("cold_3203", 12, 13, "cold start and calibration at 3203.125 MHz"))
+    found.append(cold_case("cold_1609", 6, 7, "cold start and calibration at 1609.375 MHz", stop=33e-6))
+    found.append(cold_case("cold_2406", 9, 10, "cold start and calibration at 2406.25 MHz", stop=33e-6))
+    found.append(cold_case("cold_3203", 12, 13, "cold start and calibration at 3203.125 MHz", stop=33e-6))
+
+    # Band 8 reaches the target only below its low tap: bands 15 % apart, ring gain 0.35 per
+    # volt, target 5.2 % below band 8's middle after the step's own slowing, locked near 0.20 V
+    target = F_REF * (9 + 10 / 16)
+    spacing, gain = 1.15 ** 15, 0.35
+    middle = target / (1 - 0.052) / (1 - warp(target, step))
+    low = middle / 1.15 ** 8
+    found.append(cold_case("beyond_low_tap", 9, 10, "target below the low tap of band 8, inside the window",
+                           ring={"f_low": low, "f_high": low * spacing, "kvco": gain}, check=beyond_tap_check,
+                           stop=33.5e-6))
+    found[-1].data.update(band=8, vdd=vdd)
+
+    # Cases that judge only counts and run the ring below 2 GHz take twice the step. The ring
+    # then runs about 4 % slow, which each placement allows for; above 2 GHz the slowing at
+    # that step is not known well enough to place a band.
+    coarse = 2 * step
+
+    # Neither band 3 nor band 4 can hold 1796.875 MHz, which lies 3.0 % from the middle of each,
+    # while ring gain 0.06 per volt reaches 1.1 % over the judged window
+    target = F_REF * (7 + 3 / 16)
+    middle = target / (F_HIGH / F_LOW) ** (1 / 30) / (1 - warp(target, coarse))
+    low = middle / (F_HIGH / F_LOW) ** (3 / 15)
+    found.append(cold_case("window_miss", 7, 3, "no band holds the target inside the window, calibration fails",
+                           ring={"f_low": low, "f_high": low * F_HIGH / F_LOW, "kvco": 0.06},
+                           check=failed_calibration_check(None), stop=29e-6, max_step=coarse))
 
     # A ring held far below range cannot be calibrated
     found.append(cold_case("ring_below_range", 9, 10, "ring held below range, calibration fails at band 15",
                            ring={"f_low": 0.7e9, "f_high": 0.7e9 * F_HIGH / F_LOW},
-                           check=failed_calibration_check(15), stop=29e-6))
+                           check=failed_calibration_check(15), stop=29e-6, max_step=coarse))
 
-    # Just beyond band 0: band 0 at the low tap 2 % above 1500 MHz, after the step's own slowing
+    # Just beyond band 0: band 0 at the judged window's low end 2 % above 1500 MHz, with the
+    # slowing at the band's own frequency there
     target = F_REF * 6
-    bottom = target * 1.02 / (1 - warp(target, step)) / (1 - KVCO * 0.15 * 0.7)
+    bottom = target * 1.02 / (1 - warp(target * 1.02, coarse)) / (1 - KVCO * judged)
     found.append(cold_case("beyond_band_0", 6, 0, "target 2 % below band 0, calibration fails at band 0",
                            ring={"f_low": bottom, "f_high": bottom * F_HIGH / F_LOW},
-                           check=failed_calibration_check(0), stop=19e-6))
+                           check=failed_calibration_check(0), stop=29e-6, max_step=coarse))
 
-    # Just beyond band 15: band 15 at the high tap 2 % below 3234.375 MHz
+    # Just beyond band 15: band 15 at the judged window's high end 2 % below 3234.375 MHz
     target = F_REF * (12 + 15 / 16)
-    top = target * 0.98 / (1 + KVCO * 0.15 * 0.7)
+    top = target * 0.98 / (1 - warp(target, step)) / (1 + KVCO * judged)
     found.append(cold_case("beyond_band_15", 12, 15, "target 2 % above band 15, calibration fails at band 15",
                            ring={"f_high": top, "f_low": top * F_LOW / F_HIGH},
                            check=failed_calibration_check(15), stop=29e-6))
-
-    # Trim at both ends of the code range
-    found.append(cold_case("trim_code_15", 9, 10, "ring gain 0.38 per volt, trim at code 15",
-                           ring={"kvco": 0.38}, check=trim_end_check(15)))
-    found.append(cold_case("trim_code_0", 9, 10, "ring gain 0.88 per volt, trim at code 0",
-                           ring={"kvco": 0.88}, check=trim_end_check(0)))
 
     # Ring held 1.5 % fast after lock
     integer, fraction = 9, 10
@@ -306,21 +376,31 @@ def cases(vdd):
                           events=[(leave - 0.2e-6, stretch), (exit_edge + 40e-9, restore)],
                           data={"request": request, "leave": leave, "sign": sign}))
 
-    # INT written while locked in auto mode: FRAC waits for it, lock clears, calibration repeats
-    frac_write, int_write = 2250, 2260
-    writes = manual_writes(9, 10, RUN) + [(2240, ADDRESS["MODE"], RUN | AUTO),
-                                          (frac_write, ADDRESS["FRAC"], 3), (int_write, ADDRESS["INT"], 8)]
-    stop = 43e-6
-    found.append(Case("int_write", "INT written while locked in auto mode (9.625 to 8.1875)", 8, 3, stop,
-                      int_write_check, writes=writes, reads=status_reads(cycle_after(stop) - 3, ("status",)),
-                      data={"frac_write": frac_write, "int_write": int_write, "old": (9, 10)}))
+    # The largest INT changes each way, written while locked in auto mode: FRAC waits for INT,
+    # lock clears, and calibration repeats at the other end of the range. The ring's gain is
+    # changed at each INT write, to 1.0 and then 0.24 per volt, so that the two calibrations
+    # put the trim at code 0 and code 15 (D of about 2048 x 0.21 x gain against 2322 / 6.5 = 357
+    # and 2322 / 20.5 = 113).
+    first = {"frac_write": 2250, "int_write": 2260, "new": (12, 13), "code": 0, "gain": 1.0}
+    second = {"frac_write": 10500, "int_write": 10510, "new": (6, 7), "code": 15, "gain": 0.24}
+    writes = manual_writes(6, 7, RUN) + [(2240, ADDRESS["MODE"], RUN | AUTO)]
+    events = []
+    for change in (first, second):
+        writes += [(change["frac_write"], ADDRESS["FRAC"], change["new"][1]),
+                   (change["int_write"], ADDRESS["INT"], change["new"][0])]
+        events.append((edge(change["int_write"]), [f"altermod ringcard kvco = {change['gain']}"]))
+    stop = 75.5e-6
+    found.append(Case("int_extremes", "INT written while locked in auto mode, 6.4375 to 12.8125 and back, "
+                      "trim at codes 0 and 15", 6, 7, stop, int_write_check, writes=writes, events=events,
+                      reads=status_reads(cycle_after(stop) - 3, ("status",)),
+                      data={"start": (6, 7), "changes": [first, second]}))
 
     # Refused writes keep the old value
     sequence = [
         ("INT", 5, "int", 9), ("INT", 13, "int", 9), ("INT", 12, "int", 12), ("INT", 6, "int", 6),
         ("FRAC", 16, "frac", 10), ("FRAC", 15, "frac", 15),
-        ("MODE", AUTO, "mode", AUTO), ("BAND", 3, "band", 8), ("PUMP", 3, "pump", 8),
-        ("MODE", 0, "mode", 0), ("BAND", 3, "band", 3), ("BAND", 16, "band", 3), ("PUMP", 20, "pump", 8),
+        ("MODE", AUTO, "mode", AUTO), ("BAND", 3, "band", 8), ("PUMP", 3, "pump", 4),
+        ("MODE", 0, "mode", 0), ("BAND", 3, "band", 3), ("BAND", 16, "band", 3), ("PUMP", 20, "pump", 4),
         ("PUMP", 15, "pump", 15), ("MODE", 8, "mode", 0), ("MODE", 0x81, "mode", 0),
         ("STATUS", 0xFF, "status", 0),
     ]

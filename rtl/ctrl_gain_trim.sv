@@ -56,22 +56,24 @@ module ctrl_gain_trim #(
 
     state_t state;
     logic [9:0] settle;
-    logic high_early;
+    logic high_early, parked;
     logic [1:0] first_tap, last_tap;
     logic [COUNT_BITS-1:0] low_count, high_count, difference;
     logic [PRODUCT_BITS-1:0] product;
-    logic signed [JUDGE_BITS-1:0] gain, reach, low_excess, high_shortfall, quarter;
+    logic signed [JUDGE_BITS-1:0] gain, reach, low_excess, high_shortfall;
 
-    // Count the tap on the target's side last, so that the filter ends near the locked
-    // voltage; a band that ran fast at the middle tap locks below it
+    // Count the tap on the target's side last and hold the filter there, so that the loop
+    // closes at most 0.15 vdd from its locked voltage; a band that ran fast at the middle
+    // tap locks below it
     assign first_tap = high_early ? TAP_HIGH : TAP_LOW;
     assign last_tap = high_early ? TAP_LOW : TAP_HIGH;
+    assign park_tap = last_tap;
 
     always_comb begin
         case (state)
             FIRST_SETTLE, FIRST_COUNT: force_tap = first_tap;
-            SECOND_SETTLE, SECOND_COUNT, JUDGE: force_tap = last_tap;
-            default: force_tap = park_tap;
+            SECOND_SETTLE, SECOND_COUNT, JUDGE, SOLVE: force_tap = last_tap;
+            default: force_tap = parked ? last_tap : TAP_MID;
         endcase
     end
 
@@ -81,20 +83,17 @@ module ctrl_gain_trim #(
         reach = gain * JUDGE_BITS'(EXTEND);
         low_excess = (JUDGE_BITS'(low_count) - JUDGE_BITS'(WINDOW_CYCLES)) <<< 5;
         high_shortfall = (JUDGE_BITS'(WINDOW_CYCLES) - JUDGE_BITS'(high_count)) <<< 5;
-        quarter = gain <<< 3;
     end
 
     // Count at each outer tap after the filter settles. The band holds the target where
     // the counts, extended to the window's ends, lie either side of the window length.
-    // The filter is parked at the last tap where the target lies within a quarter of the
-    // tap span of it or beyond, and at the middle tap otherwise.
     // The code is the least one with (BASE + code + 1/2) D at or above the target.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state <= IDLE;
             settle <= '0;
             high_early <= 1'b0;
-            park_tap <= TAP_MID;
+            parked <= 1'b0;
             low_count <= '0;
             high_count <= '0;
             difference <= '0;
@@ -106,6 +105,7 @@ module ctrl_gain_trim #(
             out_of_range <= 1'b0;
         end else if (!enable) begin
             state <= IDLE;
+            parked <= 1'b0;
             window_start <= 1'b0;
             code_we <= 1'b0;
             done <= 1'b0;
@@ -118,7 +118,7 @@ module ctrl_gain_trim #(
                     if (start) begin
                         settle <= '0;
                         high_early <= high_first;
-                        park_tap <= TAP_MID;
+                        parked <= 1'b0;
                         out_of_range <= 1'b0;
                         state <= FIRST_SETTLE;
                     end
@@ -146,10 +146,7 @@ module ctrl_gain_trim #(
                         done <= 1'b1;
                         state <= IDLE;
                     end else begin
-                        // Within a quarter of the span: 32 (2048 - low) below 8 D, or
-                        // 32 (high - 2048) below 8 D
-                        if (high_early ? -low_excess < quarter : -high_shortfall < quarter)
-                            park_tap <= last_tap;
+                        parked <= 1'b1;
                         difference <= COUNT_BITS'(gain);
                         product <= PRODUCT_BITS'(gain) * PRODUCT_BITS'(2 * BASE + 1);
                         code <= 4'd0;

@@ -57,10 +57,10 @@
 Setting MODE run starts the ring, divider and modulator on one rising reference edge, with the ladder holding vctrl at the middle tap and the pump held. After 768 cycles, which cover the bias start-up and the filter's settling from a discharged start, manual mode closes the loop. Auto mode first calibrates:
 
 1. The band search counts fdiv over 128 reference cycles for each trial band, with the modulator running, so the target is 128 for every N and F. Four binary steps keep the bit of each band that counts below 128. The search keeps the band whose count lies nearest 128 of all that it counted, which covers both neighbours of the target, and counts band 0 fifth where the steps end there.
-2. The gain trim forces the 0.35 vdd tap, waits 768 cycles for the filter and counts fdiv over 2048 cycles, then does the same at 0.65 vdd. The difference D of the two counts is the ring's gain over the taps, wherever the target lies.
+2. The gain trim forces one outer tap, waits 768 cycles for the filter and counts fdiv over 2048 cycles, then does the same at the other. The tap on the target's side comes last, so that the filter ends near the locked voltage: where the kept band ran fast at the middle tap, the 0.65 vdd tap is counted first and the 0.35 vdd tap last. The difference D of the two counts is the ring's gain over the taps, wherever the target lies.
 3. The same counts judge the band over the range window, 0.15 V to vdd - 0.15 V. Each count is carried on by 13/32 of D away from the other tap, and the band holds the target where the low end lies at or below 2048 and the high end at or above it. The logic does not know vdd, so 13/32 is the largest extension in 32nds that keeps both ends inside the window from 0.665 to 0.735 V, as the comment on `EXTEND` derives. Where it does not, or D is not positive, calibration fails, the ring stops and STATUS shows calibration failed, with band at end of range if the band is 0 or 15.
 4. The pump code is the least one for which (6 + code + 1/2) D reaches 2322. That puts Icp x Kvco / N nearest its value for 1.45 MHz, as the comment on `TRIM_TARGET` derives.
-5. vctrl is parked at the middle tap for 256 cycles, then the ladder is released, and the pump and detector follow on the next falling edge.
+5. vctrl is held at the last tap for another 256 cycles, then the ladder is released, and the pump and detector follow on the next falling edge. The loop therefore closes at most 0.15 vdd from its locked voltage, and nearer where the target lies beyond the tap.
 
 Lock is set after 32 consecutive cycles without `wide` and cleared after 4 wide cycles in any 16. Leaving the closed loop clears it.
 
@@ -76,7 +76,7 @@ Note that `wide` changes 45 to 90 ps after the rising reference edge. In the rou
 |---|---|---|
 | START_CYCLES | 768 | bias start-up and filter settling at the middle tap before the search or the closed loop |
 | SETTLE_CYCLES | 768 | filter settling at a forced tap, 3.1 us, which is 2.0 time constants of (R1 + ladder) x C1 at tt and 1.4 at ss |
-| PARK_CYCLES | 256 | middle tap between the trim and the closed loop |
+| PARK_CYCLES | 256 | last tap held between the trim and the closed loop |
 | BASE | 6 | pump units at code 0 |
 | TRIM_TARGET | 2322 | (6 + code) x D for 1.45 MHz |
 | EXTEND | 13 | extension of each tap count in 32nds of D, to 0.152 V at 0.665 V and 0.168 V at 0.735 V |
@@ -88,19 +88,18 @@ Note that `wide` changes 45 to 90 ps after the rising reference edge. In the rou
 
 `make -C model` builds the RTL through Verilator into `build/model/ctrl_model.so`. `python3 benches/logic.py` runs the self-checking bench around the behavioural loop (every case, or the ones you name), and `python3 benches/logic_reset.py` runs the reset test in Icarus. Through signoff they are the `logic` and `reset` benches.
 
-The bench closes the loop on the behavioural pump, filter, ring, divider, modulator, detector, ladder and lock window, and checks each case against what the simulation itself shows, for example the search against its own fdiv counts at each trial band. Steps of up to 35 ps with reltol 1e-2 keep every case under 2 CPU minutes. The trapezoidal rule then runs the behavioural ring a few per cent slow, which the calibration absorbs like any other tuning error. Cases that judge only counts and the order of the controls (the failed calibrations and the trim at the ends of its range) run at steps of up to 70 ps, where the ring runs up to 8 % slow at 2.4 GHz, and each of them places its ring for that.
+The bench closes the loop on the behavioural pump, filter, ring, divider, modulator, detector, ladder and lock window, and checks each case against what the simulation itself shows, for example the search against its own fdiv counts at each trial band. Steps of up to 35 ps with reltol 1e-2 keep every case under 2 CPU minutes. The trapezoidal rule then runs the behavioural ring a few per cent slow, which the calibration absorbs like any other tuning error. Cases that judge only counts and the order of the controls with the ring below 2 GHz (window_miss, ring_below_range and beyond_band_0) run at steps of up to 70 ps, where the ring runs about 4 % slow, and each places its ring for that. Above 2 GHz the slowing at that step is not known well enough to place a band beyond its window, so beyond_band_15 keeps the finer step.
 
 | Case | Checks |
 |---|---|
-| cold_1609, cold_2406, cold_3203 | release order, search steps and kept band, outer-tap counts and judgement, trim code, park, release order, lock, registers |
+| cold_1609, cold_2406, cold_3203 | release order, search steps and kept band, order of the outer taps, their counts and judgement, trim code, park tap, release order, lock, registers |
 | beyond_low_tap | band 8 holds the target only below its low tap (bands 15 % apart, ring gain 0.35 per volt): it calibrates and locks between 0.15 V and the low tap |
-| window_miss | band 8 cannot hold the target over the judged window (ring gain 0.06 per volt, target 2.4 % above its middle): calibration fails without band at end of range |
+| window_miss | neither band next to 1796.875 MHz can hold it over the judged window (ring gain 0.06 per volt, target 3.0 % from the middle of bands 3 and 4): calibration fails without band at end of range |
 | ring_below_range | calibration fails at band 15 with the ring far below range |
 | beyond_band_0, beyond_band_15 | target 2 % beyond the end band's judged window: band 0 counted, calibration fails with band at end of range |
-| trim_code_15, trim_code_0 | ring gain of 0.24 and 1.0 per volt puts the trim at each end of the code range, run to the park |
 | held_fast | ring held 1.5 % fast after lock: lock drops within 16 cycles of the first wide cycle and never returns |
 | standby_slow, standby_fast | entry and exit order, ring stopped and codes and vctrl held in standby, relock within 1 us, exit errors of both signs |
-| int_6_to_12, int_12_to_6 | the largest INT change each way while locked in auto mode (6.4375 to 12.8125 and back): FRAC waits for INT, the INT write clears lock, N and F change together on a falling fdiv edge, calibration repeats and the loop locks again |
+| int_extremes | the largest INT change each way while locked in auto mode (6.4375 to 12.8125 and back): FRAC waits for INT, each INT write clears lock, N and F change together on a falling fdiv edge, calibration repeats and the loop locks again. The ring's gain is set to 1.0 and then 0.24 per volt at the writes, which puts the trim at code 0 and then code 15 |
 | refused_writes | out-of-range, manual-only and read-only writes keep the old value |
 
 The reset test drives every input, asserts reset with fdiv stopped and reads every address in reset and after it. It prints `unknown_outputs`, the output bits still unknown.
