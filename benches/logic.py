@@ -293,9 +293,9 @@ def cases(vdd):
     judged = (0.15 + logic.TRIM_EXTEND * 0.3) * vdd
 
     # Cold start and calibration near 1.6, 2.4 and 3.2 GHz
-    found.append(cold_case("cold_1609", 6, 7, "cold start and calibration at 1609.375 MHz", stop=33e-6))
-    found.append(cold_case("cold_2406", 9, 10, "cold start and calibration at 2406.25 MHz", stop=33e-6))
-    found.append(cold_case("cold_3203", 12, 13, "cold start and calibration at 3203.125 MHz", stop=33e-6))
+    found.append(cold_case("cold_1609", 6, 7, "cold start and calibration at 1609.375 MHz"))
+    found.append(cold_case("cold_2406", 9, 10, "cold start and calibration at 2406.25 MHz"))
+    found.append(cold_case("cold_3203", 12, 13, "cold start and calibration at 3203.125 MHz"))
 
     # Band 8 reaches the target only below its low tap: bands 15 % apart, ring gain 0.35 per
     # volt, target 5.2 % below band 8's middle after the step's own slowing, locked near 0.20 V
@@ -382,14 +382,14 @@ def cases(vdd):
     # put the trim at code 0 and code 15 (D of about 2048 x 0.21 x gain against 2322 / 6.5 = 357
     # and 2322 / 20.5 = 113).
     first = {"frac_write": 2250, "int_write": 2260, "new": (12, 13), "code": 0, "gain": 1.0}
-    second = {"frac_write": 10500, "int_write": 10510, "new": (6, 7), "code": 15, "gain": 0.24}
+    second = {"frac_write": 11000, "int_write": 11010, "new": (6, 7), "code": 15, "gain": 0.24}
     writes = manual_writes(6, 7, RUN) + [(2240, ADDRESS["MODE"], RUN | AUTO)]
     events = []
     for change in (first, second):
         writes += [(change["frac_write"], ADDRESS["FRAC"], change["new"][1]),
                    (change["int_write"], ADDRESS["INT"], change["new"][0])]
         events.append((edge(change["int_write"]), [f"altermod ringcard kvco = {change['gain']}"]))
-    stop = 75.5e-6
+    stop = 78e-6
     found.append(Case("int_extremes", "INT written while locked in auto mode, 6.4375 to 12.8125 and back, "
                       "trim at codes 0 and 15", 6, 7, stop, int_write_check, writes=writes, events=events,
                       reads=status_reads(cycle_after(stop) - 3, ("status",)),

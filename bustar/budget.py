@@ -200,14 +200,14 @@ def trim_counts(fit, band, frequency, vdd):
 
 
 def parse_search(log, targets):
-    """Band, the trimmed code or None where the trim failed, and the tap held after the trim, from the testbench log."""
+    """Band, the trimmed code or None where the trim failed, and the park tap of each target, from the testbench log."""
     found = {}
     for line in log.splitlines():
         if line.startswith("error"):
             raise MeasurementError(f"band search testbench: {line}")
         if line.startswith("target "):
             match = re.fullmatch(r"target (\d+) band (\d+) end ([01]) windows (\d+) code (\d+) failed ([01]) "
-                                 r"park ([13])", line.strip())
+                                 r"park ([123])", line.strip())
             if not match:
                 raise MeasurementError(f"line not understood: {line!r}")
             index, band, code, failed, park = (int(match.group(position)) for position in (1, 2, 5, 6, 7))

@@ -43,7 +43,7 @@ module ctrl_band_search #(
         sar_next = slow ? trial : sar;
         mask_next = mask >> 1;
         winner = error < best_error ? trial : best;
-        winner_fast = error < best_error ? !slow && error != '0 : best_fast;
+        winner_fast = error < best_error ? !slow : best_fast;
     end
 
     // Four binary steps keep the bit of every band found too slow. Both bands either

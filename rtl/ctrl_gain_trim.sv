@@ -60,20 +60,18 @@ module ctrl_gain_trim #(
     logic [1:0] first_tap, last_tap;
     logic [COUNT_BITS-1:0] low_count, high_count, difference;
     logic [PRODUCT_BITS-1:0] product;
-    logic signed [JUDGE_BITS-1:0] gain, reach, low_excess, high_shortfall;
+    logic signed [JUDGE_BITS-1:0] gain, reach, low_excess, high_shortfall, quarter;
 
-    // Count the tap on the target's side last and hold the filter there, so that the loop
-    // closes at most 0.15 vdd from its locked voltage; a band that ran fast at the middle
-    // tap locks below it
+    // Count the tap on the target's side last, so that the filter ends near the locked
+    // voltage; a band that ran fast at the middle tap locks at or below it
     assign first_tap = high_early ? TAP_HIGH : TAP_LOW;
     assign last_tap = high_early ? TAP_LOW : TAP_HIGH;
-    assign park_tap = last_tap;
 
     always_comb begin
         case (state)
             FIRST_SETTLE, FIRST_COUNT: force_tap = first_tap;
-            SECOND_SETTLE, SECOND_COUNT, JUDGE, SOLVE: force_tap = last_tap;
-            default: force_tap = parked ? last_tap : TAP_MID;
+            SECOND_SETTLE, SECOND_COUNT, JUDGE: force_tap = last_tap;
+            default: force_tap = parked ? park_tap : TAP_MID;
         endcase
     end
 
@@ -83,10 +81,13 @@ module ctrl_gain_trim #(
         reach = gain * JUDGE_BITS'(EXTEND);
         low_excess = (JUDGE_BITS'(low_count) - JUDGE_BITS'(WINDOW_CYCLES)) <<< 5;
         high_shortfall = (JUDGE_BITS'(WINDOW_CYCLES) - JUDGE_BITS'(high_count)) <<< 5;
+        quarter = gain <<< 3;
     end
 
     // Count at each outer tap after the filter settles. The band holds the target where
     // the counts, extended to the window's ends, lie either side of the window length.
+    // The filter is parked at the last tap where the target lies beyond it or within a
+    // quarter of the tap span of it, and at the middle tap otherwise.
     // The code is the least one with (BASE + code + 1/2) D at or above the target.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -94,6 +95,7 @@ module ctrl_gain_trim #(
             settle <= '0;
             high_early <= 1'b0;
             parked <= 1'b0;
+            park_tap <= TAP_MID;
             low_count <= '0;
             high_count <= '0;
             difference <= '0;
@@ -146,7 +148,13 @@ module ctrl_gain_trim #(
                         done <= 1'b1;
                         state <= IDLE;
                     end else begin
+                        // Within a quarter of the span: 32 (2048 - low) or 32 (high - 2048)
+                        // below 8 D
                         parked <= 1'b1;
+                        if (high_early ? -low_excess < quarter : -high_shortfall < quarter)
+                            park_tap <= last_tap;
+                        else
+                            park_tap <= TAP_MID;
                         difference <= COUNT_BITS'(gain);
                         product <= PRODUCT_BITS'(gain) * PRODUCT_BITS'(2 * BASE + 1);
                         code <= 4'd0;

@@ -2,7 +2,8 @@
 
 module ctrl_sequencer #(
     parameter int START_CYCLES = 768,
-    parameter int PARK_CYCLES = 256
+    parameter int PARK_CYCLES = 256,
+    parameter int MID_PARK_CYCLES = 768
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -139,7 +140,10 @@ module ctrl_sequencer #(
                                     end
                                 end
                                 PARK: begin
-                                    if (wait_count == 10'(PARK_CYCLES - 1)) begin
+                                    // A park at the middle tap moves the filter from an
+                                    // outer tap, so it lasts as long as a trim settle
+                                    if (wait_count == 10'((park_tap == TAP_MID ? MID_PARK_CYCLES
+                                                                            : PARK_CYCLES) - 1)) begin
                                         cal_done <= 1'b1;
                                         state <= CLOSED;
                                     end

@@ -198,7 +198,7 @@ def test_search_log_of_known_and_bad_runs():
     with pytest.raises(MeasurementError):
         budget.parse_search((CASES / "band_search_garbled.log").read_text(), 3)
     with pytest.raises(MeasurementError):
-        budget.parse_search(known.replace("park 3", "park 2"), 3)
+        budget.parse_search(known.replace("park 3", "park 0"), 3)
     # A log of the search alone, without the trim's decision
     with pytest.raises(MeasurementError):
         budget.parse_search((CASES / "band_search_no_trim.log").read_text(), 3)
@@ -241,8 +241,14 @@ def expected_code(low_count, high_count):
 
 
 def expected_park(fit, point):
-    """Tap the filter is held at after the trim: the low tap where the band ran fast at the middle tap."""
-    return 1 if budget.search_count(fit, point.band, point.frequency, 0.7) > 128 else 3
+    """Tap the filter parks at: the last tap counted, the low one where the band counted 128 or
+    more at the middle tap, where the target lies beyond it or within a quarter of the span of
+    it, and the middle tap otherwise."""
+    low_count, high_count = budget.trim_counts(fit, point.band, point.frequency, 0.7)
+    quarter = (high_count - low_count) / 4
+    if budget.search_count(fit, point.band, point.frequency, 0.7) >= 128:
+        return 1 if 2048 - low_count < quarter else 2
+    return 3 if high_count - 2048 < quarter else 2
 
 
 def outside_taps(fit, points):
@@ -306,7 +312,7 @@ def test_only_the_judged_window_accepts(tmp_path):
     assert misses == []
     for point in beyond:
         low_count, high_count = budget.trim_counts(fit, point.band, point.frequency, 0.7)
-        # The taps alone would have refused it, and the filter is held at the tap on its side
+        # The taps alone would have refused it, and the filter parks at the tap on its side
         assert low_count >= 2048 or high_count <= 2048
         assert point.code == expected_code(low_count, high_count)
         assert point.park == (1 if low_count >= 2048 else 3)

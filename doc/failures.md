@@ -114,3 +114,8 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Start settle of 512 cycles.** The filter's large capacitor was left further from its final voltage, and manual acquisition took about 6 us instead of 3.5 us. The settle stays at 768 cycles.
 - **Apparent standby droop of 11 mV.** The loop's slow settling tail left C1 12 mV below vctrl, and the two equalised at standby entry. The case now compares vctrl at exit with C1's voltage at entry (0.3 mV).
 - **Cold start over its budget, open.** Cold start and calibration take 31.3 to 33.0 us in the behavioural loop at tt against the 30 us budget. The two trim windows take 16.4 us and the three settles 9.2 us.
+- **Trim judged the band over its own taps.** The trim failed calibration for any band whose target lay outside 0.35 to 0.65 vdd, about half the range rows' window. Arithmetic on the osc bench's tuning tables of the CI run of d5a092e put 32 of 102 grid targets at ss and 6 at ff outside their band's taps, and at ff band 0 failed at 1609.375 MHz with 2147.8 counts at the low tap, although it holds the target from about 0.19 V. The trim now carries each tap count on by 13/32 of the count difference and judges the band over that window, which reaches 0.152 V at 0.665 V and never passes 0.15 V or vdd - 0.15 V. On the ring that the model bench fitted at ff, 5 grid targets lie outside their band's taps and every one calibrates (`tests/cases/fit_ff_tuning.txt`).
+- **Band search row blind to the trim.** The row ran the search alone in Icarus and judged its band against the fitted curve, so it could not see a target that the trim refused. It now runs the search and the trim, with the trim's own counts and decision, and a target that the trim refuses counts as a miss. On bands that tune 1 % between the taps and 3.85 % out to the window's ends, the search alone passes every target and the trim refuses 40 of 103.
+- **Code span of 1.94 to 1.** With Icp = Iunit x (16 + code) the trim could not reach the settled gain spread of 2.3 to 1 from ss to ff. With the pump's base of 6 and Iunit of 250 nA the target of the solve is 2322. The budget test at the ends of the span misses at one point: with R and C both at +20 %, a ring gain half a code above code 0 gives 54.6 degrees of margin, because code 0 serves a gain range of 6.5 to 5.5, 18 % wide. It stays in as a listed miss.
+- **Loop closed far from its locked voltage.** Once targets beyond the taps calibrated, band 0 at 1609.375 MHz at ff calibrated in the model bench but had not locked 35 us after release (copy of c1eddc8 with the checks of the model deck changed to match). The trim had ended at the 0.65 vdd tap, the 256-cycle park at the middle tap left C1 at 0.45 V, and the loop had to pull it to 0.19 V at about 30 mV/us. The trim now counts the tap on the target's side last, chosen from the kept band's count at the middle tap, and parks there where the target lies beyond it or within a quarter of the tap span of it.
+- **Lock flag set during a slow pull-in.** A first version parked at the middle tap for 256 cycles from the last tap counted. At 3203.125 MHz that left C1 27 mV below the locked voltage, the phase error took 44 cycles to pass Tw, and lock was set 35 cycles after the loop closed and cleared 19 cycles later. Holding the last tap in every case instead left cold_1609 118 mV from its locked voltage, and it did not lock within the run. A park at the middle tap now lasts 768 cycles, so that the filter settles there.

@@ -60,7 +60,7 @@ Setting MODE run starts the ring, divider and modulator on one rising reference 
 2. The gain trim forces one outer tap, waits 768 cycles for the filter and counts fdiv over 2048 cycles, then does the same at the other. The tap on the target's side comes last, so that the filter ends near the locked voltage: where the kept band ran fast at the middle tap, the 0.65 vdd tap is counted first and the 0.35 vdd tap last. The difference D of the two counts is the ring's gain over the taps, wherever the target lies.
 3. The same counts judge the band over the range window, 0.15 V to vdd - 0.15 V. Each count is carried on by 13/32 of D away from the other tap, and the band holds the target where the low end lies at or below 2048 and the high end at or above it. The logic does not know vdd, so 13/32 is the largest extension in 32nds that keeps both ends inside the window from 0.665 to 0.735 V, as the comment on `EXTEND` derives. Where it does not, or D is not positive, calibration fails, the ring stops and STATUS shows calibration failed, with band at end of range if the band is 0 or 15.
 4. The pump code is the least one for which (6 + code + 1/2) D reaches 2322. That puts Icp x Kvco / N nearest its value for 1.45 MHz, as the comment on `TRIM_TARGET` derives.
-5. vctrl is held at the last tap for another 256 cycles, then the ladder is released, and the pump and detector follow on the next falling edge. The loop therefore closes at most 0.15 vdd from its locked voltage, and nearer where the target lies beyond the tap.
+5. vctrl is parked, then the ladder is released, and the pump and detector follow on the next falling edge. Where the target lies beyond the last tap or within a quarter of the tap span of it, the park holds that tap for another 256 cycles. Otherwise it moves vctrl to the middle tap for 768 cycles, so that the filter settles there.
 
 Lock is set after 32 consecutive cycles without `wide` and cleared after 4 wide cycles in any 16. Leaving the closed loop clears it.
 
@@ -77,6 +77,7 @@ Note that `wide` changes 45 to 90 ps after the rising reference edge. In the rou
 | START_CYCLES | 768 | bias start-up and filter settling at the middle tap before the search or the closed loop |
 | SETTLE_CYCLES | 768 | filter settling at a forced tap, 3.1 us, which is 2.0 time constants of (R1 + ladder) x C1 at tt and 1.4 at ss |
 | PARK_CYCLES | 256 | last tap held between the trim and the closed loop |
+| MID_PARK_CYCLES | 768 | middle tap held between the trim and the closed loop, as long as a settle |
 | BASE | 6 | pump units at code 0 |
 | TRIM_TARGET | 2322 | (6 + code) x D for 1.45 MHz |
 | EXTEND | 13 | extension of each tap count in 32nds of D, to 0.152 V at 0.665 V and 0.168 V at 0.735 V |
