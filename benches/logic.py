@@ -293,9 +293,9 @@ def cases(vdd):
     judged = (0.15 + logic.TRIM_EXTEND * 0.3) * vdd
 
     # Cold start and calibration near 1.6, 2.4 and 3.2 GHz
-    found.append(cold_case("cold_1609", 6, 7, "cold start and calibration at 1609.375 MHz"))
-    found.append(cold_case("cold_2406", 9, 10, "cold start and calibration at 2406.25 MHz"))
-    found.append(cold_case("cold_3203", 12, 13, "cold start and calibration at 3203.125 MHz"))
+    found.append(cold_case("cold_1609", 6, 7, "cold start and calibration at 1609.375 MHz", stop=33e-6))
+    found.append(cold_case("cold_2406", 9, 10, "cold start and calibration at 2406.25 MHz", stop=33e-6))
+    found.append(cold_case("cold_3203", 12, 13, "cold start and calibration at 3203.125 MHz", stop=33e-6))
 
     # Band 8 reaches the target only below its low tap: bands 15 % apart, ring gain 0.35 per
     # volt, target 5.2 % below band 8's middle after the step's own slowing, locked near 0.20 V
@@ -305,7 +305,7 @@ def cases(vdd):
     low = middle / 1.15 ** 8
     found.append(cold_case("beyond_low_tap", 9, 10, "target below the low tap of band 8, inside the window",
                            ring={"f_low": low, "f_high": low * spacing, "kvco": gain}, check=beyond_tap_check,
-                           stop=33.5e-6))
+                           stop=32e-6))
     found[-1].data.update(band=8, vdd=vdd)
 
     # Cases that judge only counts and run the ring below 2 GHz take twice the step. The ring
@@ -389,7 +389,7 @@ def cases(vdd):
         writes += [(change["frac_write"], ADDRESS["FRAC"], change["new"][1]),
                    (change["int_write"], ADDRESS["INT"], change["new"][0])]
         events.append((edge(change["int_write"]), [f"altermod ringcard kvco = {change['gain']}"]))
-    stop = 78e-6
+    stop = 76.5e-6
     found.append(Case("int_extremes", "INT written while locked in auto mode, 6.4375 to 12.8125 and back, "
                       "trim at codes 0 and 15", 6, 7, stop, int_write_check, writes=writes, events=events,
                       reads=status_reads(cycle_after(stop) - 3, ("status",)),
