@@ -119,3 +119,6 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Code span of 1.94 to 1.** With Icp = Iunit x (16 + code) the trim could not reach the settled gain spread of 2.3 to 1 from ss to ff. With the pump's base of 6 and Iunit of 250 nA the target of the solve is 2322. The budget test at the ends of the span misses at one point: with R and C both at +20 %, a ring gain half a code above code 0 gives 54.6 degrees of margin, because code 0 serves a gain range of 6.5 to 5.5, 18 % wide. It stays in as a listed miss.
 - **Loop closed far from its locked voltage.** Once targets beyond the taps calibrated, band 0 at 1609.375 MHz at ff calibrated in the model bench but had not locked 35 us after release (copy of c1eddc8 with the checks of the model deck changed to match). The trim had ended at the 0.65 vdd tap, the 256-cycle park at the middle tap left C1 at 0.45 V, and the loop had to pull it to 0.19 V at about 30 mV/us. The trim now counts the tap on the target's side last, chosen from the kept band's count at the middle tap, and parks there where the target lies beyond it or within a quarter of the tap span of it.
 - **Lock flag set during a slow pull-in.** A first version parked at the middle tap for 256 cycles from the last tap counted. At 3203.125 MHz that left C1 27 mV below the locked voltage, the phase error took 44 cycles to pass Tw, and lock was set 35 cycles after the loop closed and cleared 19 cycles later. Holding the last tap in every case instead left cold_1609 118 mV from its locked voltage, and it did not lock within the run. A park at the middle tap now lasts 768 cycles, so that the filter settles there.
+- **Count-only cases placed wrongly at a 70 ps step above 2 GHz.** To keep the bench within its cost, cases that judge only counts were run at twice the step. At 2.4 and 3.2 GHz the ring then ran 2 % and about 7 % faster than the trapezoidal slowing predicts for a 70 ps step, because ring edges and reference breakpoints shorten many steps, so window_miss held its target and beyond_band_15 reached its target. Below 2 GHz the prediction held within 0.2 %. The coarse step is now kept to window_miss, ring_below_range and beyond_band_0, all below 2 GHz, and beyond_band_15 runs at 35 ps.
+- **Manual start with PUMP 4 locked too late.** With the new reset code of 4 in the manual starts, the behavioural pump, which still gives Iunit x (16 + code), had 17 % less current, and the standby cases were not locked when standby was requested at 8 us. The manual starts write PUMP 8 again. They lock at 7.94 us, so the margin to the request is only 60 ns.
+- **New cases against the bench's cost.** The trim now counts both taps before it can fail, which added 10 us to beyond_band_0, and three calibrations were added. To hold the cost, the largest INT change runs both ways in one case with the trim at codes 0 and 15 (the ring's gain is changed at each INT write), replacing int_write, trim_code_0 and trim_code_15; cases below 2 GHz that judge only counts run at 70 ps; and every case stops about a microsecond after lock. The 13 cases took 14.6 CPU minutes in a development run, against 14 for the 13 cases of the CI run of 40048f2 on another load.
