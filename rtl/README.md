@@ -57,8 +57,8 @@
 Setting MODE run starts the ring, divider and modulator on one rising reference edge, with the ladder holding vctrl at the middle tap and the pump held. After 768 cycles, which cover the bias start-up and the filter's settling from a discharged start, manual mode closes the loop. Auto mode first calibrates:
 
 1. The band search counts fdiv over 128 reference cycles for each trial band, with the modulator running, so the target is 128 for every N and F. Four binary steps keep the bit of each band that counts below 128. The search keeps the band whose count lies nearest 128 of all that it counted, which covers both neighbours of the target, and counts band 0 fifth where the steps end there.
-2. The gain trim forces one outer tap, waits 768 cycles for the filter and counts fdiv over 2048 cycles, then does the same at the other. The tap on the target's side comes last, so that the filter ends near the locked voltage: where the kept band ran fast at the middle tap, the 0.65 vdd tap is counted first and the 0.35 vdd tap last. The difference D of the two counts is the ring's gain over the taps, wherever the target lies.
-3. The same counts judge the band over the range window, 0.15 V to vdd - 0.15 V. Each count is carried on by 13/32 of D away from the other tap, and the band holds the target where the low end lies at or below 2048 and the high end at or above it. The logic does not know vdd, so 13/32 is the largest extension in 32nds that keeps both ends inside the window from 0.665 to 0.735 V, as the comment on `EXTEND` derives. Where it does not, or D is not positive, calibration fails, the ring stops and STATUS shows calibration failed, with band at end of range if the band is 0 or 15.
+2. The gain trim forces one outer tap, waits 768 cycles for the filter and counts fdiv over 2048 cycles, then does the same at the other. The tap on the target's side comes last, so that the filter ends near the locked voltage: where the kept band counted 128 or more at the middle tap, the 0.65 vdd tap is counted first and the 0.35 vdd tap last. The difference D of the two counts is the ring's gain over the taps, wherever the target lies.
+3. The same counts judge the band over the range window, 0.15 V to vdd - 0.15 V. Each count is carried on by 13/32 of D away from the other tap, and the band holds the target where the low end lies at or below 2048 and the high end at or above it. The logic does not know vdd, so 13/32 is the largest extension in 32nds that keeps both ends inside the window from 0.665 to 0.735 V, as the comment on `EXTEND` derives. Where the band does not hold the target, or D is not positive, calibration fails, the ring stops and STATUS shows calibration failed, with band at end of range if the band is 0 or 15.
 4. The pump code is the least one for which (6 + code + 1/2) D reaches 2322. That puts Icp x Kvco / N nearest its value for 1.45 MHz, as the comment on `TRIM_TARGET` derives.
 5. vctrl is parked, then the ladder is released, and the pump and detector follow on the next falling edge. Where the target lies beyond the last tap or within a quarter of the tap span of it, the park holds that tap for another 256 cycles. Otherwise it moves vctrl to the middle tap for 768 cycles, so that the filter settles there.
 
