@@ -89,7 +89,7 @@ Note that `wide` changes 45 to 90 ps after the rising reference edge. In the rou
 
 `make -C model` builds the RTL through Verilator into `build/model/ctrl_model.so`. `python3 benches/logic.py` runs the self-checking bench around the behavioural loop (every case, or the ones you name), and `python3 benches/logic_reset.py` runs the reset test in Icarus. Through signoff they are the `logic` and `reset` benches.
 
-The bench closes the loop on the behavioural pump, filter, ring, divider, modulator, detector, ladder and lock window, and checks each case against what the simulation itself shows, for example the search against its own fdiv counts at each trial band. Steps of up to 35 ps with reltol 1e-2 keep every case under 2 CPU minutes. The trapezoidal rule then runs the behavioural ring a few per cent slow, which the calibration absorbs like any other tuning error. Cases that judge only counts and the order of the controls with the ring below 2 GHz (window_miss, ring_below_range and beyond_band_0) run at steps of up to 70 ps, where the ring runs about 4 % slow, and each places its ring for that. Above 2 GHz the slowing at that step is not known well enough to place a band beyond its window, so beyond_band_15 keeps the finer step.
+The bench closes the loop on the behavioural pump, filter, ring, divider, modulator, detector, ladder and lock window, and checks each case against what the simulation itself shows, for example the search against its own fdiv counts at each trial band. Steps of up to 35 ps with reltol 1e-2 keep every case under 2 CPU minutes, except int_extremes, which calibrates twice (about 3.6). The trapezoidal rule then runs the behavioural ring a few per cent slow, which the calibration absorbs like any other tuning error. Cases that judge only counts and the order of the controls with the ring below 2 GHz (window_miss, ring_below_range and beyond_band_0) run at steps of up to 70 ps, where the ring runs about 4 % slow, and each places its ring for that. Above 2 GHz the slowing at that step is not known well enough to place a band beyond its window, so beyond_band_15 keeps the finer step.
 
 | Case | Checks |
 |---|---|
