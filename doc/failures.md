@@ -113,7 +113,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Logic bench too slow.** Each case first cost 2 to 3 CPU minutes. The register port through 14 PWL sources and 30 bridge ports made every iteration about 30 us, and at reltol 1e-3 the truncation check cut the step at every ring edge. The register port is now digital and the bench runs at reltol 1e-2, which halves the cost. Every expectation is taken from the run's own counts, so the slower behavioural ring at that tolerance biases no check.
 - **Start settle of 512 cycles.** The filter's large capacitor was left further from its final voltage, and manual acquisition took about 6 us instead of 3.5 us. The settle stays at 768 cycles.
 - **Apparent standby droop of 11 mV.** The loop's slow settling tail left C1 12 mV below vctrl, and the two equalised at standby entry. The case now compares vctrl at exit with C1's voltage at entry (0.3 mV).
-- **Cold start over its budget, open.** Cold start and calibration take 31.3 to 33.0 us in the behavioural loop at tt against the 30 us budget. The two trim windows take 16.4 us and the three settles 9.2 us. With the trim's park at the tap nearest the target, cold_1609, cold_2406 and cold_3203 lock 31.4 to 31.6 us after release, and beyond_low_tap 30.5 us (development run of 09d7917's bench).
+- **Cold start over its budget, open.** Cold start and calibration take 31.3 to 33.0 us in the behavioural loop at tt against the 30 us budget. The two trim windows take 16.4 us and the three settles 9.2 us. With the trim's park at the tap nearest the target, cold_1609, cold_2406 and cold_3203 lock 31.4 to 31.6 us after release, and beyond_low_tap 30.5 us (development run of 4832c58).
 - **Trim judged the band over its own taps.** The trim failed calibration for any band whose target lay outside 0.35 to 0.65 vdd, about half the range rows' window. Arithmetic on the osc bench's tuning tables of the CI run of d5a092e put 32 of 102 grid targets at ss and 6 at ff outside their band's taps, and at ff band 0 failed at 1609.375 MHz with 2147.8 counts at the low tap, although it holds the target from about 0.19 V. The trim now carries each tap count on by 13/32 of the count difference and judges the band over that window, which reaches 0.152 V at 0.665 V and never passes 0.15 V or vdd - 0.15 V. On the ring that the model bench fitted at ff, 5 grid targets lie outside their band's taps and every one calibrates (`tests/cases/fit_ff_tuning.txt`).
 - **Band search row blind to the trim.** The row ran the search alone in Icarus and judged its band against the fitted curve, so it could not see a target that the trim refused. It now runs the search and the trim, with the trim's own counts and decision, and a target that the trim refuses counts as a miss. On bands that tune 1 % between the taps and 3.85 % out to the window's ends, the search alone passes every target and the trim refuses 40 of 103.
 - **Code span of 1.94 to 1.** With Icp = Iunit x (16 + code) the trim could not reach the settled gain spread of 2.3 to 1 from ss to ff. With the pump's base of 6 and Iunit of 250 nA the target of the solve is 2322. The budget test at the ends of the span misses at one point: with R and C both at +20 %, a ring gain half a code above code 0 gives 54.6 degrees of margin, because code 0 serves a gain range of 6.5 to 5.5, 18 % wide. It stays in as a listed miss.
