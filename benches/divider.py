@@ -14,6 +14,11 @@ ROOT = Path.cwd()
 RUNS = [("fast", 3.6e9, [6, 7, 8, 9, 10, 11, 12]), ("slow", 1.3e9, [6, 7, 9, 11, 12])]
 # Carries after the first output edge, holding every change of mod: 0 to 1, 1 to 1, 1 to 0 and 0 to 0
 PATTERN = [1, 1, 0, 0, 1]
+# N and carry of each period after the first output edge of a hand-over segment, which moves between
+# the ends of the range: 13 to 6 at the top of the input range, 6 to 13 at the bottom
+HANDOVERS = {"fast": (12, [(12, 1), (6, 0), (6, 0)]), "slow": (6, [(6, 0), (12, 1), (12, 1)])}
+# Input edges past the plan, so that a hand-over period longer than planned still ends in the run
+SPARE = 14
 # Supplies ramp up under reset, so that the operating point is the unpowered one, because at ff
 # ngspice finds no operating point for the powered reset state
 RAMP = 0.2e-9
@@ -21,6 +26,8 @@ HOLD = 0.5e-9
 EDGE = 15e-12
 # The modulator's carry settles 65 ps after fdiv at ss, and fdiv follows its input edge by about 25 ps
 MOD_DELAY = 120e-12
+# The logic writes a new N on the falling fdiv edge, which comes one input edge after the rising one
+WRITE_DELAY = 120e-12
 RETRY_STEP = "1p"
 
 # The modulator's clock driver, with the clock gates of its five flip-flops as MOS loads on each
@@ -40,20 +47,26 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
 
 
-def plan(frequency, moduli):
-    """Reset segments, one modulus each: start, release, the input edge of every output edge, and end."""
+def segment(start, period, first, periods, handover=False):
+    """One reset segment: release, the input edge of every output edge, and end."""
+    release = start + HOLD
+    marks = [first]
+    for modulus, carry in periods:
+        marks.append(marks[-1] + modulus + carry)
+    rises = [release + (index + 0.5) * period for index in range(marks[-1] + 2 + (SPARE if handover else 0))]
+    return {"modulus": first, "periods": periods, "start": start, "release": release, "rises": rises,
+            "marks": marks, "end": rises[-1] + period, "handover": handover}
+
+
+def plan(frequency, moduli, handover):
+    """Reset segments, one modulus each with the carry pattern, then one hand-over segment."""
     period = 1 / frequency
     segments, time = [], 0.0
     for modulus in moduli:
-        release = time + HOLD
-        marks = [modulus]
-        for carry in PATTERN:
-            marks.append(marks[-1] + modulus + carry)
-        rises = [release + (index + 0.5) * period for index in range(marks[-1] + 2)]
-        end = rises[-1] + period
-        segments.append({"modulus": modulus, "start": time, "release": release, "rises": rises,
-                         "marks": marks, "end": end})
-        time = end
+        segments.append(segment(time, period, modulus, [(modulus, carry) for carry in PATTERN]))
+        time = segments[-1]["end"]
+    first, periods = handover
+    segments.append(segment(time, period, first, periods, True))
     return segments
 
 
@@ -76,9 +89,18 @@ def stimulus(segments, vdd):
             clock += [(edge, "0"), (edge + EDGE, high), (edge + period / 2, high), (edge + period / 2 + EDGE, "0")]
 
         # Step mod as the modulator would, after the input edge that makes each output edge
-        for mark, carry in zip(segment["marks"], PATTERN):
+        for mark, (_, carry) in zip(segment["marks"], segment["periods"]):
             change = segment["rises"][mark - 1] + MOD_DELAY
             mod += [(change, mod[-1][1]), (change + EDGE, high if carry else "0")]
+
+        # Write each new N as the logic does, after the falling output edge of the period before
+        ratios = [segment["modulus"]] + [modulus for modulus, _ in segment["periods"]]
+        for index in range(1, len(ratios) - 1):
+            if ratios[index + 1] != ratios[index]:
+                change = segment["rises"][segment["marks"][index - 1]] + WRITE_DELAY
+                for bit in range(4):
+                    new = high if ratios[index + 1] >> bit & 1 else "0"
+                    bits[bit] += [(change, bits[bit][-1][1]), (change + EDGE, new)]
     return clock, reset, bits, mod
 
 
@@ -117,9 +139,9 @@ xdut vdut 0 in n0 n1 n2 n3 mod rst out div
 .control
 set wr_singlescale
 set wr_vecnames
-save v(in) v(out) v(mod) v(rst)
+save v(in) v(out) v(mod) v(rst) v(n0) v(n1) v(n2) v(n3)
 tran 1p {stop:.6g} 0 {step}
-wrdata {name}.txt v(in) v(out) v(mod) v(rst)
+wrdata {name}.txt v(in) v(out) v(mod) v(rst) v(n0) v(n1) v(n2) v(n3)
 echo BUSTAR_DONE
 .endc
 .end
@@ -134,7 +156,7 @@ def simulate(folder, name, segments, env, step):
 
 
 def check(name, segments, data, vdd):
-    """Ratio errors and first-edge counts of every segment of one run."""
+    """Ratio and hand-over errors and first-edge counts of every segment of one run."""
     threshold = vdd / 2
     time = data["time"]
     releases = crossings(time, data["v(rst)"], threshold, "fall")
@@ -142,19 +164,33 @@ def check(name, segments, data, vdd):
         raise MeasurementError(f"{name}: {len(releases)} reset releases, {len(segments)} planned")
     inputs = crossings(time, data["v(in)"], threshold, "rise")
     outputs = crossings(time, data["v(out)"], threshold, "rise")
-    errors, first = 0, {}
+    falls = crossings(time, data["v(out)"], threshold, "fall")
+    errors, handover, first = 0, 0, {}
     for segment, release in zip(segments, releases):
         start, end, modulus = segment["start"], segment["end"], segment["modulus"]
         inside = inputs[(inputs > start) & (inputs < end)]
         edges = outputs[(outputs > release) & (outputs < end)]
         window = (time >= start) & (time <= end)
-        count, seen, wanted = divider.ratio_errors(modulus, inside, edges, time[window], data["v(mod)"][window],
-                                                   threshold, len(PATTERN))
+        mod = data["v(mod)"][window]
+        if segment["handover"]:
+            # Read N where the logic wrote it, from the release on
+            after = (time > release) & (time <= end)
+            bits = [data[f"v(n{bit})"][after] for bit in range(4)]
+            writes = divider.write_places(time[after], bits, edges, falls[(falls > release) & (falls < end)],
+                                          threshold)
+            count, seen, wanted = divider.handover_errors(inside, edges, time[after], bits, data["v(mod)"][after],
+                                                          threshold, len(segment["periods"]))
+            handover += count
+            print(f"{name}: hand-over from N {modulus}, {len(writes)} bit changes, "
+                  f"counts {[int(x) for x in seen]} wanted {[int(x) for x in wanted]}", file=sys.stderr)
+            continue
+        count, seen, wanted = divider.ratio_errors(modulus, inside, edges, time[window], mod, threshold,
+                                                   len(PATTERN))
         first[modulus] = divider.first_edge_count(inside, edges, release)
         errors += count
         print(f"{name}: N {modulus} first {first[modulus]} counts {[int(x) for x in seen]} "
               f"wanted {[int(x) for x in wanted]}", file=sys.stderr)
-    return errors, first
+    return errors, handover, first
 
 
 def main():
@@ -166,17 +202,19 @@ def main():
         raise MeasurementError("no cell netlist")
     print(f"divider bench, TMAX {args.tmax}", file=sys.stderr)
 
-    # Run the top of the input range through every modulus, then the bottom
-    errors, first_errors, shown = 0, 0, None
+    # Run the top of the input range through every modulus, then the bottom, each ending on a hand-over
+    errors, handover_errors, first_errors, shown = 0, 0, 0, None
     for name, frequency, moduli in RUNS:
-        segments = plan(frequency, moduli)
+        segments = plan(frequency, moduli, HANDOVERS[name])
         data = simulate(env["dir"], name, segments, env, args.tmax)
-        count, first = check(name, segments, data, env["vdd"])
+        count, handover, first = check(name, segments, data, env["vdd"])
         errors += count
+        handover_errors += handover
         first_errors += sum(edges != modulus for modulus, edges in first.items())
         shown = first[9] if shown is None and 9 in first else shown
 
     print(f"ratio_errors = {errors}")
+    print(f"handover_errors = {handover_errors}")
     print(f"first_edge_errors = {first_errors}")
     print(f"first_edge_count = {shown}")
     print(f"cpu_min = {cpu_minutes():.2f}")

@@ -84,3 +84,56 @@ def carry_delays(time, fdiv_edges, carry, threshold):
     if not delays:
         raise MeasurementError("the carry never changes between fdiv edges")
     return np.array(delays)
+
+
+def _level(name, time, value, moments, threshold):
+    """Logic level of a waveform at each moment; a level between the two fails."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or len(value) != len(time):
+        raise MeasurementError(f"{name} waveform and time axis do not match")
+    if np.any(moments < time[0]) or np.any(moments > time[-1]):
+        raise MeasurementError(f"{name} waveform does not cover the output edges")
+    levels = np.interp(moments, time, value)
+    if np.any(np.abs(levels - threshold) < 0.25 * threshold):
+        raise MeasurementError(f"{name} is between levels at an output edge")
+    return (levels > threshold).astype(int)
+
+
+def ratio_at_edges(output_edges, time, bits, threshold):
+    """N on the divider's pins at each output edge but the last, least significant bit first.
+
+    A new N written after one falling output edge belongs to the period that the next rising
+    edge starts, so each period takes the N present at its own first edge.
+    """
+    output_edges = _edges("output", output_edges)
+    if len(output_edges) < 2:
+        raise MeasurementError("no output period to read N for")
+    if len(bits) != 4:
+        raise MeasurementError(f"{len(bits)} N bits, 4 needed")
+    starts = output_edges[:-1]
+    return sum(_level(f"n{bit}", time, value, starts, threshold) << bit for bit, value in enumerate(bits))
+
+
+def write_places(time, bits, rises, falls, threshold):
+    """Times of every change of N, each of which must come after a falling output edge and before the next rise."""
+    rises = _edges("rising output", rises)
+    falls = _edges("falling output", falls)
+    changes = np.sort(np.concatenate([crossings(time, value, threshold, edge)
+                                      for value in bits for edge in ("rise", "fall")]))
+    for change in changes:
+        rise = rises[rises < change]
+        fall = falls[falls < change]
+        if len(fall) == 0 or (len(rise) and rise[-1] > fall[-1]):
+            raise MeasurementError(f"N changes at {change * 1e9:.3f} ns while the output is high")
+    return changes
+
+
+def handover_errors(input_edges, output_edges, time, bits, mod_level, threshold, periods):
+    """Output periods whose input count is not the N at their first edge plus the mod level inside them."""
+    counts = counts_per_period(input_edges, output_edges)
+    ratios = ratio_at_edges(output_edges, time, bits, threshold)
+    expected = expected_counts(0, output_edges, time, mod_level, threshold) + ratios
+    if len(counts) < periods:
+        raise MeasurementError(f"{len(counts)} output periods checked, {periods} needed")
+    return int(np.count_nonzero(counts != expected)), counts, expected

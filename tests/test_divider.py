@@ -277,3 +277,74 @@ def test_model_bench_without_a_model_fails(tmp_path):
     garbled.write_text("module div_model(pins, out);\n   input wire [6:0] pins;\n   always begin\nendmodule\n")
     with pytest.raises(MeasurementError):
         model_bench(garbled, tmp_path)
+
+
+# Hand-over of N between the ends of the range
+
+def n_waves(outputs, ratios, delay=150e-12):
+    """Bit waveforms of N, ratios[k] written delay after output edge k - 1, 10 ps edges."""
+    time = [0.0]
+    levels = [[0.7 * (ratios[0] >> bit & 1)] for bit in range(4)]
+    for edge, ratio in zip(outputs, ratios[1:]):
+        time += [edge + delay - 5e-12, edge + delay + 5e-12]
+        for bit in range(4):
+            levels[bit] += [levels[bit][-1], 0.7 * (ratio >> bit & 1)]
+    time.append(outputs[-1] + 1e-9)
+    for bit in range(4):
+        levels[bit].append(levels[bit][-1])
+    return np.array(time), [np.array(level) for level in levels]
+
+
+def handover_case(ratios, carries, written=None):
+    """Edges of a divider taking ratios plus carries, with the N of each period written during the one before."""
+    inputs, outputs = divided([ratio + carry for ratio, carry in zip(ratios, carries)])
+    n_time, n_bits = n_waves(outputs, written or ratios)
+    mod_time, mod = mod_wave(outputs, carries + [0])
+    time = np.union1d(n_time, mod_time)
+    return inputs, outputs, time, [np.interp(time, n_time, bit) for bit in n_bits], np.interp(time, mod_time, mod)
+
+
+def test_handover_of_known_ratios():
+    ratios, carries = [6, 6, 12, 12, 6, 6], [0, 0, 1, 1, 0, 0]
+    inputs, outputs, time, bits, mod = handover_case(ratios, carries)
+    assert list(divider.ratio_at_edges(outputs, time, bits, 0.35)) == ratios
+    errors, seen, wanted = divider.handover_errors(inputs, outputs, time, bits, mod, 0.35, 6)
+    assert errors == 0
+    assert list(seen) == [6, 6, 13, 13, 6, 6] and list(wanted) == list(seen)
+
+
+def test_a_mixed_word_or_a_late_ratio_is_counted():
+    ratios, carries = [6, 6, 12, 12, 6, 6], [0, 0, 1, 1, 0, 0]
+    inputs, outputs, time, bits, mod = handover_case([6, 6, 8, 12, 6, 6], carries, ratios)
+    errors, seen, _ = divider.handover_errors(inputs, outputs, time, bits, mod, 0.35, 6)
+    assert errors == 1 and seen[2] == 9
+    inputs, outputs, time, bits, mod = handover_case([6, 6, 6, 12, 12, 6], carries, ratios)
+    errors, seen, _ = divider.handover_errors(inputs, outputs, time, bits, mod, 0.35, 6)
+    assert errors == 2 and list(seen) == [6, 6, 7, 13, 12, 6]
+
+
+def test_bits_in_the_wrong_order_read_another_ratio():
+    ratios = [6, 6, 12, 12, 6, 6]
+    _, outputs, time, bits, _ = handover_case(ratios, [0] * 6)
+    assert list(divider.ratio_at_edges(outputs, time, bits[::-1], 0.35)) == [6, 6, 3, 3, 6, 6]
+
+
+def test_writes_after_the_fall_pass_and_while_high_fail():
+    _, outputs, time, bits, _ = handover_case([6, 6, 12, 12, 6, 6], [0] * 6)
+    falls = outputs + 100e-12
+    changes = divider.write_places(time, bits, outputs, falls, 0.35)
+    assert len(changes) == 4
+    with pytest.raises(MeasurementError):
+        divider.write_places(time, bits, outputs, outputs + 200e-12, 0.35)
+
+
+def test_n_between_levels_or_short_fails():
+    inputs, outputs, time, bits, mod = handover_case([6, 6, 12, 12, 6, 6], [0] * 6)
+    with pytest.raises(MeasurementError):
+        divider.handover_errors(inputs, outputs, time, bits[:3], mod, 0.35, 6)
+    bits[1] = np.full_like(bits[1], 0.35)
+    with pytest.raises(MeasurementError):
+        divider.handover_errors(inputs, outputs, time, bits, mod, 0.35, 6)
+    inputs, outputs, time, bits, mod = handover_case([6, 6, 12, 12, 6, 6], [0] * 6)
+    with pytest.raises(MeasurementError):
+        divider.handover_errors(inputs, outputs, time, bits, mod, 0.35, 7)
