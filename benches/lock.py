@@ -68,10 +68,32 @@ def transistor_steps(env, settings, ring, ledger):
                           plan["release"], plan["hold_fall"], plan["stop"], ring)
         results[label] = run = agreement.response(wave, vdd, plan["release"], STEP_CYCLES, "v(xcore.ring_div)",
                                                   MODULUS, FRACTION)
+        run["standby"] = standby_current(wave, vdd, plan["release"])
+        print(f"{label}: core supply {run['standby'] * 1e6:.2f} uA at the standby operating point", flush=True)
         counts, residual = run["counts"], run["residual"]
         print(f"{label}: divider cycle counts {' '.join(str(count) for count in counts)}", flush=True)
         print(f"{label}: residual error ps {' '.join(f'{value * 1e12:.1f}' for value in residual)}", flush=True)
     return results
+
+
+def standby_current(wave, vdd, release, margin=100e-12):
+    """Mean supply current of the analog core from its standby operating point, before anything moves.
+
+    The window ends a margin ahead of the release or the first reference edge, whichever comes first.
+    """
+    time_axis = np.asarray(wave["time"], dtype=float)
+    current = np.asarray(wave["i(vcore)"], dtype=float)
+    if len(current) != len(time_axis) or not np.all(np.isfinite(current)):
+        raise MeasurementError("core supply current and time axis do not match")
+    ref = crossings(time_axis, wave["v(ref)"], vdd / 2, "rise")
+    quiet = min(release, ref[0] if len(ref) else release) - margin
+    inside = time_axis <= quiet
+    if inside.sum() < 2 or time_axis[0] != 0:
+        raise MeasurementError("no quiet standby window at the start of the run")
+    drawn = np.trapezoid(current[inside], time_axis[inside]) / (time_axis[inside][-1] - time_axis[0])
+    if drawn <= 0:
+        raise MeasurementError(f"the core sources {-drawn * 1e6:.2f} uA in standby")
+    return float(drawn)
 
 
 def model_steps(env, fit, settings, measured, ledger):
@@ -305,6 +327,12 @@ def settle_ppm(ring_edges, stop, target, cycles=SETTLE_WINDOW):
 
 def flag_figures(time_axis, flag, vdd, release):
     """Whether the lock flag is set at the end, and when it last rose after the release."""
+    time_axis = np.asarray(time_axis, dtype=float)
+    flag = np.asarray(flag, dtype=float)
+    if len(flag) != len(time_axis) or len(flag) < 2 or not np.all(np.isfinite(flag)):
+        raise MeasurementError("lock flag and time axis do not match")
+    if time_axis[-1] <= release:
+        raise MeasurementError("the lock flag ends before the release")
     rises = crossings(time_axis, flag, vdd / 2, "rise")
     rises = rises[rises > release]
     flag_set = int(flag[-1] > vdd / 2)
@@ -343,6 +371,14 @@ def worst_sign(signs):
     return {"count_errors": max(figures["count_errors"] for figures in signs.values()),
             "correction": min(figures["correction"] for figures in signs.values()),
             "agreement": max(figures["agreement"] for figures in signs.values())}
+
+
+def worst_standby(runs):
+    """Largest standby supply current of the core over the runs."""
+    currents = [run["standby"] for run in runs.values() if "standby" in run]
+    if len(currents) != len(runs) or not currents:
+        raise MeasurementError("a step run has no standby current")
+    return max(currents)
 
 
 def step_figures(measured, modelled):
@@ -411,6 +447,7 @@ def main():
         print(f"agreement_with_drift_{label}_pct = {figures['agreement']:.2f}")
     worst = worst_sign(signs)
     print(f"count_errors = {worst['count_errors']}")
+    print(f"standby_ua = {worst_standby(measured) * 1e6:.3f}")
     print(f"correction_with_drift_ps = {worst['correction'] * 1e12:.2f}")
     print(f"agreement_with_drift_pct = {worst['agreement']:.2f}")
     print(f"common_drift_ps = {steady['drift'] * 1e12:.2f}")

@@ -125,12 +125,14 @@ def loop_deck(folder, header, netlist, vdd, settings, name, release, hold_fall, 
     levels |= {"force0": 0, "force1": 0}
     hold = [(0, 1), (hold_fall, 1), (hold_fall + 20e-12, 0)] if hold_fall else [(0, 1), (1e-9, 1)]
     bias = " ".join(f"v(xcore.xcp.{node})" for node in PUMP_BIAS) if "cp" not in BEHAVIOURAL else ""
-    probes = f"v(ref) v(fdiv) v(xcore.ring_div) v(xcore.vctrl) v(wide) i(vdd) {bias}"
+    probes = f"v(ref) v(fdiv) v(xcore.ring_div) v(xcore.vctrl) v(wide) i(vdd) i(vcore) {bias}"
     deck = folder / f"{name}.sp"
     deck.write_text(f"""* loop from standby exit
 {includes(header, netlist, folder)}
 
 vdd vdd 0 {vdd}
+* The core's own supply current, apart from the bench's drivers and loads
+vcore vdd vdd_core 0
 {static_bits(levels, vdd)}
 
 * reference through two driver inverters
@@ -144,7 +146,7 @@ xrefb vdd 0 ref_mid ref core_inv
 {driven_pwl("restart", [(0, 1), (release, 1), (release + 20e-12, 0)], vdd)}
 {driven_pwl("hold", hold, vdd)}
 
-xcore vdd 0 ref band0 band1 band2 band3 code0 code1 code2 code3 hold force0 force1
+xcore vdd_core 0 ref band0 band1 band2 band3 code0 code1 code2 code3 hold force0 force1
 + run restart n0 n1 n2 n3 f0 f1 f2 f3 clk_out fdiv wide bustar_core
 {tile_load()}
 

@@ -198,6 +198,65 @@ def test_lock_flag_at_the_end_and_its_last_rise():
     assert bench.flag_figures(time, dropped, 0.7, 10e-9) == (0, None)
 
 
+def test_lock_flag_refuses_garbled_input():
+    bench = lock_bench()
+    time = np.linspace(0, 500e-9, 5001)
+    flag = np.where(time > 100e-9, 0.7, 0.0)
+    assert bench.flag_figures(time, flag, 0.7, 10e-9)[1] == pytest.approx(90e-9, abs=0.2e-9)
+    with pytest.raises(MeasurementError):
+        bench.flag_figures(time[:-1], flag, 0.7, 10e-9)
+    flag[300] = np.nan
+    with pytest.raises(MeasurementError):
+        bench.flag_figures(time, flag, 0.7, 10e-9)
+    with pytest.raises(MeasurementError):
+        bench.flag_figures(time, np.zeros_like(time), 0.7, 600e-9)
+
+
+# Standby current
+
+def standby_wave(static=42e-6, release=1.4e-9, ref_edge=1.02e-9):
+    """A run whose core draws a static current until the reference's first edge, then 1 mA."""
+    time = np.linspace(0, 5e-9, 2501)
+    current = np.where(time < ref_edge, static, 1e-3)
+    ref = np.where(time < ref_edge, 0.0, 0.7)
+    return {"time": time, "i(vcore)": current, "v(ref)": ref}
+
+
+def test_standby_current_of_a_known_core():
+    bench = lock_bench()
+    assert bench.standby_current(standby_wave(), 0.7, 1.4e-9) == pytest.approx(42e-6, rel=1e-6)
+    # An early release ends the window first
+    assert bench.standby_current(standby_wave(release=0.5e-9), 0.7, 0.5e-9) == pytest.approx(42e-6, rel=1e-6)
+
+
+def test_standby_current_leaves_out_the_first_reference_edge():
+    bench = lock_bench()
+    wave = standby_wave(ref_edge=0.6e-9)
+    assert bench.standby_current(wave, 0.7, 1.4e-9) == pytest.approx(42e-6, rel=1e-6)
+    wave["v(ref)"] = np.zeros_like(wave["time"])
+    assert bench.standby_current(wave, 0.7, 1.4e-9) > 100e-6
+
+
+def test_standby_current_refuses_a_sourcing_core_or_no_window():
+    bench = lock_bench()
+    with pytest.raises(MeasurementError):
+        bench.standby_current(standby_wave(static=-42e-6), 0.7, 1.4e-9)
+    with pytest.raises(MeasurementError):
+        bench.standby_current(standby_wave(), 0.7, 0.05e-9)
+    wave = standby_wave()
+    wave["i(vcore)"] = wave["i(vcore)"][:-3]
+    with pytest.raises(MeasurementError):
+        bench.standby_current(wave, 0.7, 1.4e-9)
+
+
+def test_worst_standby_in_either_order():
+    bench = lock_bench()
+    assert bench.worst_standby({"late": {"standby": 40e-6}, "early": {"standby": 45e-6}}) == 45e-6
+    assert bench.worst_standby({"late": {"standby": 45e-6}, "early": {"standby": 40e-6}}) == 45e-6
+    with pytest.raises(MeasurementError):
+        bench.worst_standby({"late": {"standby": 40e-6}, "early": {}})
+
+
 # Relock
 
 def test_ring_frequency_from_the_resonator_phase():
@@ -421,3 +480,4 @@ def test_step_figures_judge_the_difference_not_the_worse_sign():
         bench.step_figures({"late": measured["late"]}, modelled)
     with pytest.raises(MeasurementError):
         bench.step_figures(measured, {"late": modelled["late"], "both": modelled["early"]})
+
