@@ -31,6 +31,39 @@ SETTLE_WINDOW = 16
 LATENCY_RUN = 6e-9
 # The lock detector's d_cosim instance; the divider and modulator models hold 1 and 2
 LOCK_INSTANCE = 4
+# The settling run holds no transistor divider, whose stack nodes need 2.5 ps. The fitted ring bounds
+# its edges to this step and is pre-warped for the run's root mean square step.
+SETTLE_STEP = 5e-12
+# A 5 ps step stops at the release and the hold's fall, so breakpoints hold MAX_STEP across each.
+# It also stops on the detector's and lock window's edges after a rising reference edge, so a
+# Verilog-A pacer bounds the step to MAX_STEP across every one of them.
+PACE_WINDOW = (-20e-12, 300e-12)
+REF_WINDOW = (-100e-12, 350e-12)
+
+PACER = """// Step pacer across the reference's rising edges
+
+`include "disciplines.vams"
+
+module pacer(p);
+inout p;
+electrical p;
+
+parameter real period = 4e-9 from (0:inf);
+parameter real first = 1e-9;
+parameter real before = 100e-12 from [0:inf);
+parameter real after = 350e-12 from [0:inf);
+parameter real fine = 2.5e-12 from (0:inf);
+
+real since;
+
+analog begin
+    since = $abstime - first - period * floor(($abstime - first) / period);
+    if (since < after || since > period - before)
+        $bound_step(fine);
+    I(p) <+ V(p) * 1e-9;
+end
+endmodule
+"""
 
 
 class Ledger:
@@ -146,6 +179,30 @@ def build_lock_flag(folder):
     return library
 
 
+def build_pacer(folder):
+    """Compile the step pacer through OpenVAF into the run folder."""
+    source = Path(folder) / "pacer.va"
+    source.write_text(PACER)
+    library = source.with_suffix(".osdi")
+    result = subprocess.run(["openvaf", str(source), "-o", str(library)], capture_output=True, text=True,
+                            timeout=600)
+    if result.returncode != 0 or not library.is_file():
+        raise MeasurementError(f"the step pacer did not build: {result.stdout.strip()} {result.stderr.strip()}")
+    return library
+
+
+def paced_trap_step(step, fine=MAX_STEP, window=REF_WINDOW):
+    """Step to pre-warp the ring for, where the pacer holds fine across each reference edge and step elsewhere.
+
+    The trapezoidal rule's phase error grows with the square of the step, so the ring is pre-warped
+    for the root mean square step over a reference period.
+    """
+    if step <= fine:
+        return step
+    share = (window[1] - window[0]) / REF_PERIOD
+    return float(np.sqrt(share * fine ** 2 + (1 - share) * step ** 2))
+
+
 # Settling run
 
 SHUNT_SUFFIX = "_shunted"
@@ -200,7 +257,8 @@ def shunted_cells(netlist, folder):
     return path
 
 
-def settling_deck(env, fit, settings, library, name, release, hold_fall, stop, step, method="trap"):
+def settling_deck(env, fit, settings, library, name, release, hold_fall, stop, step, method="trap",
+                  pacer_library=None):
     """Transistor detector, pump, filter and lock window with the fitted ring, divider and modulator.
 
     hold_fall of None keeps the loop open. The RTL's lock block reads wide on the reference.
@@ -212,11 +270,12 @@ def settling_deck(env, fit, settings, library, name, release, hold_fall, stop, s
     hold = [(0, 1), (hold_fall, 1), (hold_fall + 20e-12, 0)] if hold_fall else [(0, 1), (1e-9, 1)]
 
     # The ring model bounds its step across each edge; here the transistors set the step anyway
-    cards = model_cards(fit, step)
+    cards = model_cards(fit, paced_trap_step(step))
     if "trap_step=" not in cards:
         raise MeasurementError("the fitted ring card has no trap_step to bound its edge step beside")
     cards = cards.replace("trap_step=", f"step_edge={step:.3g} trap_step=", 1)
     probes = "v(ref) v(fdiv) v(ring) v(vctrl) v(wide) v(lock)"
+    events = [release] + ([hold_fall] if hold_fall else [])
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(f"""* settling run: transistor detector, pump and filter, fitted ring and divider
 .include {env['header']}
@@ -267,6 +326,8 @@ alock [dreset denable dwide dref] [dlock] lock_core
 alock_drive [dlock] [lock] lock_drive
 .model lock_drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p input_load=1e-15
 
+{pacer(events, step, pacer_library)}
+
 * The run starts from the standby operating point, with the filter at the model's locked voltage
 .ic v(vcp)={vctrl} v(vctrl)={vctrl} v(xlf.zero)={vctrl}
 .option method={method} klu
@@ -284,19 +345,41 @@ echo BUSTAR_DONE
     return deck
 
 
+def pacer(events, step, library=None, fine=MAX_STEP, window=PACE_WINDOW):
+    """A source into 1 Mohm whose corners, fine apart across each event, hold the step down there,
+    and the Verilog-A pacer across every rising reference edge."""
+    if step <= fine:
+        return ""
+    if library is None:
+        raise MeasurementError("a settling run above the fine step needs the step pacer")
+    corners = [(0.0, 0)]
+    for event in sorted(events):
+        start = max(event + window[0], corners[-1][0] + fine)
+        times = np.arange(start, event + window[1], fine)
+        corners += [(time, (len(corners) + index) % 2) for index, time in enumerate(times)]
+    wave = " ".join(f"{time:.12g} {level * 1e-3:g}" for time, level in corners)
+    return (f"* step pacer\nvpace pace 0 pwl({wave})\nrpace pace 0 1meg\n"
+            f".control\npre_osdi {library}\n.endc\n"
+            f".model pacer_edges pacer period={REF_PERIOD:.6g} first={REF_DELAY:.6g} before={-REF_WINDOW[0]:.6g} "
+            f"after={REF_WINDOW[1]:.6g} fine={fine:.6g}\n"
+            f"npace_edges pace_edges pacer_edges\nrpace_edges pace_edges 0 1meg")
+
+
 def shunted(lines):
     """Control sources whose driver inverters are the shunted copies."""
     return re.sub(r" core_inv$", f" core_inv{SHUNT_SUFFIX}", lines, flags=re.M)
 
 
-def settling_run(env, fit, settings, library, name, release, hold_fall, stop, ledger, part):
+def settling_run(env, fit, settings, library, name, release, hold_fall, stop, ledger, part, pacer_library):
     """Run a settling deck, again with gear and then at a finer step where the solver stalls."""
     def build(rung):
         step, method = rung
-        return settling_deck(env, fit, settings, library, name, release, hold_fall, stop, step, method)
+        return settling_deck(env, fit, settings, library, name, release, hold_fall, stop, step, method,
+                             pacer_library)
 
     # Trap stalled on the pump's steering nodes at ff after 145 ns at both 2.5 and 1.5 ps, where gear ran on
-    ledger.run(part, run_with_retry, build, [(MAX_STEP, "trap"), (MAX_STEP, "gear"), (1.5e-12, "trap")])
+    ledger.run(part, run_with_retry, build,
+               [(SETTLE_STEP, "trap"), (MAX_STEP, "trap"), (MAX_STEP, "gear"), (1.5e-12, "trap")])
     wave = read_wrdata(Path(env["dir"]) / f"{name}.txt")
     if abs(wave["v(vctrl)"][0] - settings["vctrl"]) > 1e-4:
         raise MeasurementError(f"{name}: the operating point put vctrl at {wave['v(vctrl)'][0]:.5f} V, "
@@ -344,14 +427,15 @@ def settle(env, fit, settings, ledger):
     vdd = env["vdd"]
     library = ledger.run("lock_build", build_lock_flag, env["dir"])
     print(f"lock block built into {library}", flush=True)
+    pacer_library = ledger.run("lock_build", build_pacer, env["dir"])
     wave = settling_run(env, fit, settings, library, "settle_open", RELEASE, None, RELEASE + LATENCY_RUN, ledger,
-                        "settle_latency")
+                        "settle_latency", pacer_library)
     latency, ref_lag = first_edges(wave, vdd, RELEASE)
     check_ring(wave, vdd, fit.frequency(settings["band"], settings["vctrl"]))
     plan = placed_release(latency, ref_lag, SETTLE_ERROR, 0)
     stop = plan["release"] + SETTLE_TIME
     wave = settling_run(env, fit, settings, library, "settle", plan["release"], plan["hold_fall"], stop, ledger,
-                        "settle")
+                        "settle", pacer_library)
     ring = crossings(wave["time"], wave["v(ring)"], vdd / 2, "rise")
     ppm = settle_ppm(ring, wave["time"][-1], TARGET)
     flag, rose = flag_figures(wave["time"], wave["v(lock)"], vdd, plan["release"])

@@ -481,3 +481,39 @@ def test_step_figures_judge_the_difference_not_the_worse_sign():
     with pytest.raises(MeasurementError):
         bench.step_figures(measured, {"late": modelled["late"], "both": modelled["early"]})
 
+
+# Step pacer of the settling run
+
+def pacer_corners(text):
+    words = text.split("pwl(")[1].split(")")[0].split()
+    return np.array([float(word) for word in words[0::2]])
+
+
+def test_pacer_holds_the_fine_step_across_each_event():
+    bench = lock_bench()
+    text = bench.pacer([1.7e-9, 3.0e-9], 5e-12, "pacer.osdi")
+    times = pacer_corners(text)
+    assert np.all(np.diff(times) > 0)
+    for event in (1.7e-9, 3.0e-9):
+        inside = times[(times >= event - 20e-12) & (times <= event + 290e-12)]
+        assert len(inside) > 100 and np.diff(inside).max() <= 2.5e-12 * 1.001
+    assert "pre_osdi pacer.osdi" in text and "before=1e-10 after=3.5e-10 fine=2.5e-12" in text
+    # Windows that overlap still give rising corners, and a fine step needs no pacer
+    assert np.all(np.diff(pacer_corners(bench.pacer([1.0e-9, 1.1e-9], 5e-12, "pacer.osdi"))) > 0)
+    assert bench.pacer([1.0e-9], 2.5e-12) == ""
+    with pytest.raises(MeasurementError):
+        bench.pacer([1.0e-9], 5e-12)
+
+
+def test_ring_is_prewarped_for_the_mean_square_step():
+    bench = lock_bench()
+    assert bench.paced_trap_step(5e-12) == pytest.approx(4.7844e-12, rel=1e-4)
+    assert bench.paced_trap_step(2.5e-12) == 2.5e-12
+    assert bench.paced_trap_step(5e-12, window=(0.0, 0.0)) == pytest.approx(5e-12)
+
+
+def test_pacer_builds(tmp_path):
+    bench = lock_bench()
+    library = bench.build_pacer(tmp_path)
+    print(f"test_lock: step pacer built into {library}")
+    assert library.stat().st_size > 0

@@ -107,6 +107,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Core operating point with the tracking bias.** The switched-capacitor bias has no DC solution of its own, so the core's operating point failed at tt and ss. Every core deck takes the ring's settled state as `.ic`.
 - **Ring restart drift against the loop's correction.** The ring restarts slow, and the divider edges drift 13 to 15 ps later in the first cycles at tt, the same for both signs of the step. Taking the worse sign counted that drift against the late step (-0.0 ps at tt), and the model, which has no drift, was compared with drift-laden runs. The lock bench now takes half the difference of the late and early runs, so the drift cancels: 15.3 ps and 8.7 % at tt and 22.3 ps and 11.5 % at ff in development runs. The loop bench adds the drift of its open run to the model's response.
 - **Fitted loop slower than the transistors, open.** With the drift out, the transistors correct faster than the fitted model, 15.3 against 8.8 ps over ten cycles at tt and 214 against 158 ps over forty, so loop_agreement rises from 19.5 to 22.7 % once the model holds the drift. The fitted band-9 curve gives about 1.1 GHz/V at the locked point, where the bench's own oscillator runs, read from 12 to 18 ns, give 1.78 GHz/V. This is the early tuning read of the note in the oscillator section.
+- **Settling run stopped at a 5 ps step.** The settling run holds no transistor divider, so its step was raised from 2.5 to 5 ps with the fitted ring pre-warped for it. At tt it stopped with a time step too small at the release (1.73 ns), and with breakpoints every 2.5 ps across the release and the hold's fall it stopped again at 145 ns, on a rising reference edge, after a singular-matrix warning on the lock window. A Verilog-A pacer, compiled by the bench, now bounds the step to 2.5 ps from 100 ps before to 350 ps after every rising reference edge, and the ring is pre-warped for the root mean square step over a reference period (4.78 ps), because the trapezoidal rule's phase error grows with the square of the step. Over its first 200 ns at tt this run kept the ring edges within 1.4 ps and vctrl within 0.03 mV of the 2.5 ps run, its ring frequency within 4 ppm over 16-cycle windows, and the lock flag's rise within 0.1 ps, at 58 % of the time points. A run that still stops goes on at 2.5 ps as before. Over the whole run settle_ppm moved from 16.20 to 12.24 at tt and from 85.14 (CI run of 40048f2) to 91.29 at ss, with vctrl's end 0.01 to 0.02 mV apart: pre-warped for the mean square step, the ring keeps a frequency offset of a few ppm, and the loop's slow tail still carries it at 500 ns. A uniform 5 ps run without the pacer gave 85.38 at ss.
 
 ## Control logic
 
