@@ -40,7 +40,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Output dip in the parked last cell.** While parked, the last cell's modout stays high through every clock edge, and the TSPC output stage dipped it by 357 mV at ff. `tspc_nand2` has 4-fin NMOS in its second stage and a 1-fin output pull-down, which leaves 95 mV.
 - **A 5 ps step stops at ff.** The lean divider converges at 2.5 and 3 ps at every corner, at 5 ps at tt and ss only. No solver option cured it, so every deck that holds the divider keeps its step at 3 ps or less.
 - **Behavioural divider hung after N moved from 6 to 12 or 13.** The model tested the end of a cycle before the half-way point that loaded the next length. After a change from 6 to 12 or 13 the new half (6) equalled the old cycle's length, so the count restarted at the half-way point in every cycle and fdiv stayed high. A run of the logic around the behavioural loop that wrote INT from 6 to 12 while locked lost fdiv 2 ns after the hand-over, and calibration failed. The model now takes a new N where a cycle ends and ends a cycle only after its own half-way point. Its bench in Icarus (`tests/div_model_tb.v`) changes N between every pair of ratios from 6 to 13 at every count of the cycle, with mod low and high, and checks every output edge. The model from before the mend is kept in `tests/cases/` and hangs there at every count of 6 to 12 and 6 to 13.
-- **A new N written after the falling fdiv edge misses the cycle boundary, open.** The logic writes N on the falling fdiv edge and expects the divider to take it at the next rising edge. The transistor divider's output is high for one input period only, and its cells read their p bits at different points of the cycle, so the write lands while the cells are still reading the running cycle. In the divider bench at tt (N written 120 ps after the input edge that makes the falling fdiv edge), 12 + carry to 6 at 3.6 GHz gave 7 in place of 13, because the new N took effect in the same cycle, and 6 to 12 + carry at 1.3 GHz gave 14, a mixed word. A study at 3.6 GHz and tt showed that a new N written while fdiv is high takes effect cleanly in the cycle that the rising edge starts, so a write on the rising fdiv edge would hand over at a boundary. Row divider_handover counts these periods.
+- **A new N written after the falling fdiv edge misses the cycle boundary, open.** The logic writes N on the falling fdiv edge and expects the divider to take it at the next rising edge. The transistor divider's output is high for one input period only, and its cells read their p bits at different points of the cycle, so the write lands while the cells are still reading the running cycle. In the divider bench at tt (N written 120 ps after the input edge that makes the falling fdiv edge), 12 + carry to 6 at 3.6 GHz gave 7 in place of 13, because the new N took effect in the same cycle, and 6 to 12 + carry at 1.3 GHz gave 14, a mixed word. The same hand-over segments at tt with N written 120 ps after the input edge that makes the rising fdiv edge, while fdiv is high, gave periods of 7, 6, 6 and 12, 13, 13: the cycle that the rising edge starts takes the new N with its own carry, both ways. A write on the rising fdiv edge would therefore hand over at a boundary. Row divider_handover counts these periods.
 
 ## Modulator
 
