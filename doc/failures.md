@@ -39,6 +39,8 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **No operating point for divider and modulator at ff.** The powered reset state of the two together did not converge under gmin or source stepping. Both divider benches ramp the supply from zero over 200 ps under a 0.5 ns reset.
 - **Output dip in the parked last cell.** While parked, the last cell's modout stays high through every clock edge, and the TSPC output stage dipped it by 357 mV at ff. `tspc_nand2` has 4-fin NMOS in its second stage and a 1-fin output pull-down, which leaves 95 mV.
 - **A 5 ps step stops at ff.** The lean divider converges at 2.5 and 3 ps at every corner, at 5 ps at tt and ss only. No solver option cured it, so every deck that holds the divider keeps its step at 3 ps or less.
+- **Behavioural divider hung after N moved from 6 to 12 or 13.** The model tested the end of a cycle before the half-way point that loaded the next length. After a change from 6 to 12 or 13 the new half (6) equalled the old cycle's length, so the count restarted at the half-way point in every cycle and fdiv stayed high. A run of the logic around the behavioural loop that wrote INT from 6 to 12 while locked lost fdiv 2 ns after the hand-over, and calibration failed. The model now takes a new N where a cycle ends and ends a cycle only after its own half-way point. Its bench in Icarus (`tests/div_model_tb.v`) changes N between every pair of ratios from 6 to 13 at every count of the cycle, with mod low and high, and checks every output edge. The model from before the mend is kept in `tests/cases/` and hangs there at every count of 6 to 12 and 6 to 13.
+- **A new N written after the falling fdiv edge misses the cycle boundary, open.** The logic writes N on the falling fdiv edge and expects the divider to take it at the next rising edge. The transistor divider's output is high for one input period only, and its cells read their p bits at different points of the cycle, so the write lands while the cells are still reading the running cycle. In the divider bench at tt (N written 120 ps after the input edge that makes the falling fdiv edge), 12 + carry to 6 at 3.6 GHz gave 7 in place of 13, because the new N took effect in the same cycle, and 6 to 12 + carry at 1.3 GHz gave 14, a mixed word. The same hand-over segments at tt with N written 120 ps after the input edge that makes the rising fdiv edge, while fdiv is high, gave periods of 7, 6, 6 and 12, 13, 13: the cycle that the rising edge starts takes the new N with its own carry, both ways. A write on the rising fdiv edge would therefore hand over at a boundary. Row divider_handover counts these periods.
 
 ## Modulator
 
@@ -105,6 +107,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Core operating point with the tracking bias.** The switched-capacitor bias has no DC solution of its own, so the core's operating point failed at tt and ss. Every core deck takes the ring's settled state as `.ic`.
 - **Ring restart drift against the loop's correction.** The ring restarts slow, and the divider edges drift 13 to 15 ps later in the first cycles at tt, the same for both signs of the step. Taking the worse sign counted that drift against the late step (-0.0 ps at tt), and the model, which has no drift, was compared with drift-laden runs. The lock bench now takes half the difference of the late and early runs, so the drift cancels: 15.3 ps and 8.7 % at tt and 22.3 ps and 11.5 % at ff in development runs. The loop bench adds the drift of its open run to the model's response.
 - **Fitted loop slower than the transistors, open.** With the drift out, the transistors correct faster than the fitted model, 15.3 against 8.8 ps over ten cycles at tt and 214 against 158 ps over forty, so loop_agreement rises from 19.5 to 22.7 % once the model holds the drift. The fitted band-9 curve gives about 1.1 GHz/V at the locked point, where the bench's own oscillator runs, read from 12 to 18 ns, give 1.78 GHz/V. This is the early tuning read of the note in the oscillator section.
+- **Settling run stopped at a 5 ps step.** The settling run holds no transistor divider, so its step was raised from 2.5 to 5 ps with the fitted ring pre-warped for it. At tt it stopped with a time step too small at the release (1.73 ns), and with breakpoints every 2.5 ps across the release and the hold's fall it stopped again at 145 ns, on a rising reference edge, after a singular-matrix warning on the lock window. A Verilog-A pacer, compiled by the bench, now bounds the step to 2.5 ps from 100 ps before to 350 ps after every rising reference edge, and the ring is pre-warped for the root mean square step over a reference period (4.78 ps), because the trapezoidal rule's phase error grows with the square of the step. Over its first 200 ns at tt this run kept the ring edges within 1.4 ps and vctrl within 0.03 mV of the 2.5 ps run, its ring frequency within 4 ppm over 16-cycle windows, and the lock flag's rise within 0.1 ps, at 58 % of the time points. A run that still stops goes on at 2.5 ps as before. Over the whole run settle_ppm moved from 16.20 to 12.24 at tt and from 85.14 (CI run of 40048f2) to 91.29 at ss, with vctrl's end 0.01 to 0.02 mV apart: pre-warped for the mean square step, the ring keeps a frequency offset of a few ppm, and the loop's slow tail still carries it at 500 ns. A uniform 5 ps run without the pacer gave 85.38 at ss.
 
 ## Control logic
 
