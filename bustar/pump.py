@@ -150,7 +150,7 @@ def seed_currents(env, folder, code=TT_CODE, seeds=SEEDS):
     """Window currents and held leakage of the pump at one code for each mismatch seed.
 
     Every transistor of the pump, gates included, gets a threshold offset of bustar.mismatch's sigma.
-    Each seed is one DC deck of three sweeps, run one after another on one thread (about 0.1 CPU
+    Each seed is one DC deck of three sweeps, run one after another on one thread (about 0.17 CPU
     minutes a seed at tt). The up and down unit currents at mid-rail are each Seed's up_unit and
     down_unit.
     """
