@@ -249,7 +249,7 @@ C {lab_pin.sym} 1700 400 0 0 {name=l80 lab=vss}
 C {nfet.sym} 1800 300 0 0 {name=NDN6[5:0] model=nmos_rvt l=400n nfin=1}
 C {lab_pin.sym} 1780 300 0 0 {name=l81 lab=ndn}
 C {lab_pin.sym} 1820 300 0 1 {name=l82 lab=vss}
-T {6 base units, one device each; rvt puts ndn where the replica amplifier can drive it} 1560 200 0 0 0.15 0.15 {}
+T {6 base units, one device each; rvt lifts ndn for the amplifier} 1560 200 0 0 0.15 0.15 {}
 N 1820 400 1820 330 {lab=vss}
 N 1820 270 1820 160 {lab=dnsrc}
 N 1820 160 3020 160 {lab=dnsrc}
