@@ -75,7 +75,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **High tap 11.6 mV low into the filter at ss.** The 24-fin header and footer of the ladder dropped 22 and 14 mV. They are now 96 and 64 fins (-4.5 mV).
 - **Trim run stopped with a time step too small.** The PWL times were printed to 6 digits, so a 20 ps edge and its 2 ps hold point merged into a vertical step. They are printed to 12 digits.
 - **Code span of 1.94 to 1 short of the ring's spread.** With Icp = Iunit x (16 + code) the trim could not follow the ring's settled Kvco/f from ss to ff (2.3 to 1). The pump now gives Iunit x (6 + code), 3.5 to 1, with Iunit 250 nA (1 uA, four units, through RREF of 280 kohm at 0.4 vdd). The pump bench reads 248.8 nA at tt, and Iunit x rscale / vdd stays within 0.7 % of 355 nA/V at tt, ss and ff, so Icp x R1 still follows the supply alone.
-- **Output compliance at 21 units.** A unit is now one fin at 250 nA where it was one fin at about 104 nA, so the up sources need more headroom. At code 15 the current at vdd - 0.15 V is 9.3 % below its mid-rail value at tt and 13.2 % below at ss (pump bench). The replica loop makes the down current follow, so the mismatch row stays met there (1.3 % at ss). Shorter up sources recover little: l = 200 nm gives -10.2 % at ss in a study deck and raises their gm/Id from about 13 to 18 per volt. A larger output switch gains under 1 %.
+- **Output compliance at 21 units.** A unit is now one fin at 250 nA where it was one fin at about 104 nA, so the up sources need more headroom. At code 15 the current at vdd - 0.15 V is 9.3 % below its mid-rail value at tt and 13.2 % below at ss (pump bench). The replica loop makes the down current follow, so the mismatch row stays met there (1.3 % at ss). At the crossing of slow devices with R and C at 0.8, where code 15 gives 6.0 uA, the top of the window is 17.6 % low and the mismatch 2.5 % (pump bench through `signoff sim` with `--at`). Shorter up sources recover little: l = 200 nm gives -10.2 % at ss in a study deck and raises their gm/Id from about 13 to 18 per volt. A larger output switch gains under 1 %.
 - **Mismatch seeds gave 9 to 89 % with one device a group.** Ten seeds of 10 mV threshold sigma at code 4 gave up against down differences of 9 to 89 % at tt (pump_mc bench) and a static phase offset up to 54 ps, with the base units and each replica source drawn as one multi-fin device. Each device instance gets one offset, so a multi-fin source averages nothing, and at 0.15 V from a rail every source runs at gm/Id of 13 to 21 per volt. A 10 mV offset on one device moved the output mismatch by 15.7 % (NRUP), 18.5 % (NRDN), 12.6 % (NDN6), 9.5 % (NUP6), 8.4 % (NDN2) and 6.3 % (NUP2), about 31 % rms in all (study runs at tt, code 4). The replica loop cancels the shared mirror chain (NREF, NPMN and NPM move up and down alike by 11 to 14 % per 10 mV) but adds its own two sources. The first pump (200 nm units at about 104 nA a fin) gave 4 to 115 % over the same seeds at code 8. The six base units and the five units of each replica source are now drawn one device a unit (18 more FinFETs), which gives 1.0 to 24.5 % and at most 15 ps of static offset over the ten seeds at tt.
 - **Mismatch seeds still 24.5 %, open.** By the same study the rms is now about 17 %, led by the replica sources (NRDN five times 4.1 %, NRUP five times 3.2 % per 10 mV) and the 4-unit bit (NDN2 8.4 %, NUP2 6.3 %). Drawing every code bit one device a unit and the replica at the whole code 4 path would bring it to about 12 % at 32 more FinFETs. A slow loop that trims the down sources against the up sources through the dummy path between pulses would remove the sources from the sum, but it would also hide the planted base-fins fault.
 - **Absolute current under mismatch.** The ten seeds move the up unit from 199 to 358 nA at tt, because the reference chain (NREF, NPMN, NPM, each 11 to 14 % per 10 mV) sets Icp ahead of the replica. The gain trim assumes Icp x R1, so a seed carries this straight into the bandwidth.
