@@ -59,7 +59,7 @@ The filter copy `lf_model` has R1 = 27 kohm, C1 = 50 pF, C2 = 0.6 pF, R3 = 36.6 
 | `div_fit` | `div_model` | delay from the input edge that ends a cycle to the fdiv edge, N = 9 at 2406.25 MHz |
 | `lf_fit` | R and C | the drawn filter's values, scaled by the deck's rscale and cscale |
 
-The decks behind each figure follow the block benches: the ring as bench osc runs it, from its settled bias and transconductor state, read from 4 ns after its release over at least three periods, and the tuning pole from the 10 mV step of bench ring_step. The pump figures come from the pump bench's DC deck, and the detector and divider figures from short transients of their leaves and assemblies. The model bench (`benches/model.py`) runs them, calibrates the fitted loop with the logic at 1609.375, 2406.25 and 3203.125 MHz and prints the budget and the band search.
+The decks behind each figure follow the block benches: the ring as bench osc runs it, from its settled bias and transconductor state, one run for each control voltage that steps through the bands, each band read once it has settled, and the tuning pole from the 10 mV step of bench ring_step. The pump figures come from the pump bench's DC deck, and the detector and divider figures from short transients of their leaves and assemblies. The model bench (`benches/model.py`) runs them, calibrates the fitted loop with the logic at 1609.375, 2406.25 and 3203.125 MHz and prints the budget and the band search.
 
 ## Calibration and budget
 
