@@ -14,7 +14,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Self-biased reference under the switched capacitor.** Its voltage fell when hot (0.209 V at ss against 0.257 at tt), and at ff the loop settled at a current that the capacitor did not set. Dropped.
 - **Both bias switches on at once.** With the PMOS switch gated by ref and the NMOS switch by its complement, both conducted while ref was low. Both are now gated by ref.
 - **250 MHz ripple on the mirror gate.** A 4 to 10 pF hold capacitor left 2.4 to 4.8 mV of ripple on nbias. A 5 kohm and 20 pF filter after the diode brings it to about 0.1 mV.
-- **Tuning read during the rail's recovery.** A window from 1.2 to 4 ns after the release mostly measured the standby diode's rail: band 0 at ss spanned 8 % there against 11.9 % after 4 ns, and the model's fit read Kvco/f as 0.37 instead of 0.51 at tt. Every tuning point is now read from 4 ns.
+- **Tuning read during the rail's recovery.** A window from 1.2 to 4 ns after the release mostly measured the standby diode's rail: band 0 at ss spanned 8 % there against 11.9 % after 4 ns, and the model's fit read Kvco/f as 0.37 instead of 0.51 at tt. Every tuning point was then read from 4 ns, which was still too early (the note on the settled read below).
 - **Supply jitter at ff read a pattern that no ripple makes.** The p half's supply filter (1 kohm, 20 pF) took the ff figure from 28.4 to 18.1 ps, and quieting each part of the oscillator's supply in turn then moved it by under 1 ps. With every supply of the oscillator quiet the same deck still read 11.0 ps, and with no ripple at all 11.0 ps: the reference's switched capacitors in the bias and transconductor move the edges at 250 MHz (a 4.6 ps tone). The bench now repeats the ripple run on a quiet supply and takes the edge-by-edge difference as the supply's share (8.1 ps at ff in a development run), and prints the rippled and quiet figures beside it.
 - **Redrawn transconductor lost its node names.** The readable redraw of the transconductor left its switched-capacitor nodes without labels, so xschem named them net1 to net7, and every ring deck stopped on `.ic v(xgm.ns)`, which the settling runs carry. The nodes are labelled again (refb, cp, ps, ndiode, pdiode, ns, cn) and the netlist is the one it was before the redraw, names included.
 - **Reference-rate pattern on the ring, open.** The 11 ps peak-to-peak pattern at ff (no ripple) is periodic jitter at the reference rate. The loop does not see it, because the detector samples it at the same phase every cycle, but the output carries it. It is printed by the supply bench as tie_pp_quiet_ps and is not yet reduced.
@@ -24,9 +24,13 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Random jitter estimate of 166 ps at ss in CI.** The kicks were spaced by three target periods plus a 24th, so they swept the cycle only for a ring at exactly 2406.25 MHz. At ss the settled ring ran 1 % slow and every kick landed between 0.06 and 0.28 of the cycle. The third-order fit matched them to 4 fs but reached 17.7 ps/fC on the rest of the cycle, against about 0.2 ps/fC where kicks landed. A probe run now measures the ring's own period, the kick phases sweep 1.25 cycles in order, and the fit refuses kicks that leave more than 12.5 % of the cycle empty. The stage term fell to 1.2 ps.
 - **Kicks in golden-ratio phase order.** Fits at full and half charge differed by 13.7 %, because kicks of unrelated phase that follow each other inside the 2.5 ns rail settling cannot be told apart in the fit. Kicks now follow each other in phase order (1.7 %), and a second kicked run at half the charge checks that the response is linear.
 - **Bias chain term taken through the fitted tuning gain.** The ring's gain to rail current was the fitted Kvco over the chain's transconductance, 1.94 times below the rail kicks. A steady 10 uA into the rail gave 2.964e11 Hz/A against 2.966e11 from the kicks, and a 5 mV vctrl step gave 935 MHz/V against 513 MHz/V from the fitted curve (ss, band 12). The term now uses the rail kicks, which doubles it (7.3 to 14.3 ps), and the estimate at ss is 14.6 ps, 96 % of it from the bias chain and 59 % from the bias filter's 5 kohm resistor alone. Open: the row asks for 12 ps.
-- **Tuning read before the rail settles, open.** The standby diode holds the rail at one voltage, so after a release the rail moves to the ring's own running voltage with a time constant of about 4.5 ns, by -9 mV at the 0.35 vdd tap and +13 mV at the 0.65 vdd tap at tt. The osc bench and the model's fit read every tuning point from 4 ns after the release, before this settles, so they read Kvco/f low. Long runs of band 8 read between the taps (development runs, 40 ns): Kvco/f 0.59, 0.29 and 0.85 per volt at tt, ss and ff from 4 to 10 ns, and 0.73, 0.41 and 0.96 from 30 to 40 ns. Settled, ss is 0.56 of tt and ff 1.32, a spread of 2.3 to 1 against the trim's 1.94 to 1, so the trim would hold the bandwidth within about 10 % of its aim at every corner where the fitted loop now reads 0.79 MHz at ss. A 5 mV step at ss, band 12, gave the same picture (935 MHz/V settled against 513 fitted). The tuning points must be read after the rail settles (about 15 ns, or from a rail started at its running voltage); not yet done, so kvco_spread, band_overlap at ss and the model's rows at ss and ff still stand on readings taken too early.
+- **Tuning read before the rail settles.** The standby diode holds the rail at one voltage, so after a release the rail moves to the ring's own running voltage with a time constant of about 4.5 ns, by -9 mV at the 0.35 vdd tap and +13 mV at the 0.65 vdd tap at tt. The osc bench and the model's fit read every tuning point from 4 ns after the release and so read Kvco/f low: 0.59, 0.29 and 0.85 per volt at tt, ss and ff against 0.73, 0.41 and 0.96 from 30 to 40 ns (development runs, band 8 between the taps). At ss, band 8 read from 4 to 7.5 ns came out 2.00 % high at 0.15 V, 0.21 % low at vdd/2 and 2.34 % low at vdd - 0.15 V against 40 ns runs of the same deck (1.75025, 1.86677 and 1.99914 GHz), so Kvco/f over the window read 0.246 per volt instead of 0.365. Every tuning point is now read by `settled_frequency` in `bustar/osc.py`: it counts cycles over whole reference periods, so that the 250 MHz pattern of the switched capacitors cancels, and it refuses a read whose steepest change between windows, carried on for a relaxation twice as slow as the rail's, could still move it by 0.1 %. A release settles by that rule in 29 to 30 ns at ss. The osc bench of this branch at ss reads band 8 as 1.7501, 1.8669 and 1.9992 GHz (within 0.01 % of the 40 ns runs), Kvco/f 0.366 per volt, a band overlap of 30.3 % (-8.0 % read early) and a range of 1.183 to 3.344 GHz.
+- **Band steps draw charge from the rail.** A settled read costs about 30 ns after a release, so the bench and the fit run one deck for each control voltage that steps the band bits through the bands once the first has settled. A first stepped run at ss with 8 ns for each band (development run, vdd/2) did not settle: the bank capacitor that a step switches on draws charge from the rail, which then relaxes with its own time constant, and the top bands run on a rail a few millivolts higher. Band 8, where bit 3 switches on, ran 3.2 % below its plateau's end 2.3 ns after its step, and band 15 was still moving by about 450 ppm a nanosecond when its plateau ended. A band is now held 13 ns, 16 ns where bit 2 switches on and in bands 12 to 15, and 20 ns where bit 3 switches on, which the plateaus of the ss runs met with at least 1 ns to spare (band 12 at 0.15 V settled after 15 ns). A band that its plateau cannot show settled runs again alone from a release. Stepped, band 8 at 0.15 V at ss read 1.75013 GHz against 1.75025 GHz from a 40 ns run from the release.
+- **Alternate periods made the settled read wobble.** The osc bench's former deck loads out_div with the divider's first cell, running, so alternate ring periods differ by about 1.7 ps. At 1.75 GHz, seven periods a reference period, the cycle count interpolated at the window ends wobbled by about 250 ppm. The count is now interpolated along the even and the odd edges apart and averaged.
+- **Rail started at its running voltage.** A development run of band 8 at ss, vdd/2, with the rail started at its settled 0.4498 V still dipped 6 mV at the release and took as long to settle, so the runs still start from the standby state.
+- **A 4 ps step.** The lumped deck runs at 4 ps, but band 8 at ss read 204 ppm low against 2 ps for a saving of a third, so the step stays at 2 ps.
 - **Random jitter of 12.1 ps at ss with the tracking bias.** The 5 kohm resistor of the bias filter gave 74 % of the variance, because its 1.1 MHz corner sat above the loop bandwidth and the mirrors carry its noise into the rail with a gain of about 130. The filter capacitor is now 80 pF (8.2 ps in .noise runs of a copy), which slows the bias's settling from power-up to 4.6 us at ss.
-- **Ring decks stall at a 2 ps step.** There were two causes. At tt the stall came at the stop time: where the stop was an odd number of picoseconds, the last 2 ps step left a fraction, and ngspice stopped with a time step too small. The fit now runs on to a whole number of steps and reads up to the planned stop. At ff, Newton diverged mid-run on nets without capacitance of their own, the bench's bare `bufin` node and the running TSPC divider cell on `out_div`. The fit's ring decks now load `out_div` with the cell's clock gates, give each output net its 0.15 fF wire, and drive the band bits through 1 kohm; they run at 2 ps at tt and ff, the table moves by under 0.1 %, and the fit costs 6 CPU minutes instead of 13 to 16. The osc, supply and jitter decks still hold the bare node and odd stops, so the osc bench still runs at 1 ps at ff.
+- **Ring decks stall at a 2 ps step.** There were two causes. At tt the stall came at the stop time: where the stop was an odd number of picoseconds, the last 2 ps step left a fraction, and ngspice stopped with a time step too small. The fit now runs on to a whole number of steps and reads up to the planned stop. At ff, Newton diverged mid-run on nets without capacitance of their own, the bench's bare `bufin` node and the running TSPC divider cell on `out_div`. The fit's ring decks now load `out_div` with the cell's clock gates, give each output net its 0.15 fF wire, and drive the band bits through 1 kohm; they run at 2 ps at tt and ff, the table moves by under 0.1 %, and the fit costs 6 CPU minutes instead of 13 to 16. The osc bench's tuning runs now use the same lumped decks. Its restart run and the supply and jitter decks still hold the bare node.
 
 ## Divider
 
@@ -82,7 +86,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Step collapse at the reference source.** A PULSE source's breakpoints met the detector's edges after 160 ns. The reference is a smooth B source through two driver inverters.
 - **Pump still settling at the release.** Powered up 12 ns before the release, the pump's reference and replica amplifiers (0.5 pF Miller capacitors, tails near 0.5 uA) were still settling when hold fell, and the correction fell to 52 to 69 ps in the swap runs. From the standby operating point the same swap run (divider and modulator behavioural) corrects 180 ps, and the pump's bias nodes move by under 0.04 mV over the run.
 - **Operating point dropped the filter preset.** Where gmin and source stepping failed, ngspice fell back to its transient operating point, which ignores .ic: vctrl started at 0.32 V instead of 0.373 V and one run lost 2.7 ns of phase over 40 cycles. A 1 Gohm shunt on every node (under 0.4 nA) lets dynamic gmin stepping converge, and the bench fails a run whose vctrl does not start at its preset. Both runs also start with the reference low, so that their operating points are the same.
-- **Search read the ring during its restart.** The band and vctrl search measured the ring from 5 to 10 ns after its release, while the rail was still settling (about 2 % slow at first, settled after about 10 ns), which put the preset about 1000 ppm off. It now measures from 12 to 18 ns.
+- **Search read the ring during its restart.** The band and vctrl search measured the ring from 5 to 10 ns after its release, while the rail was still settling (about 2 % slow at first), which put the preset about 1000 ppm off. A window from 12 to 18 ns was still 0.1 to 0.4 % off at ss (development runs of band 8). Each search run now lasts 32 ns from its release and is read by the settled read, and the control voltage search takes its first step from the plan's Kvco/f of 0.55 per volt.
 - **Loop bench over its CPU budget.** The first core held 969 FinFETs, and at a 2 ps step the 40-cycle run took 53 CPU minutes. With the lean divider and detector (606 FinFETs), static controls through resistors, no powered standby, KLU and a 2.5 ps step, the bench takes about 20 CPU minutes at each wire load.
 - **Band choice runs cost minutes.** The whole divider as the oscillator's load made each 14 ns frequency run take about 4 minutes. The divider's input gates stand in for it in those runs, because the tap isolates the ring from its load.
 
