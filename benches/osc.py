@@ -17,10 +17,11 @@ ASSEMBLY = ROOT / "build/netlist/vco.sp"
 TARGET = 2406.25e6
 BEND_BANDS = (0, 8, 15)
 
-# Nominal figures: band 8 at tt, wires 1, schematic, settled read (development run of the osc bench
-# at tt on the tuning read's branch, 195 fF bias capacitor and 440-fin standby diode)
-NOMINAL_BAND8_HZ = 2.2879e9
-NOMINAL_KVCO_PER_V = 0.565
+# Nominal figures: band 8 at tt, wires 1, schematic, settled read, from a development run of this
+# bench at revision 2c6480f (195 fF bias capacitor, 440-fin standby diode). They must be typed in
+# again whenever the ring changes; rows ring_nominal and kvco_nominal fail at tt until they are.
+NOMINAL_BAND8_HZ = 2.29936e9
+NOMINAL_KVCO_PER_V = 0.6431
 
 DRIFT = []
 
