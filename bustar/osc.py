@@ -139,6 +139,7 @@ REF_PERIOD = 4e-9
 SETTLED_TOLERANCE = 1e-3
 SLOWEST_SETTLING = 9e-9
 SETTLED_PERIODS = 2
+SHIFTS = 16
 # The deck's t = 0 sits 1.5 ns after a falling reference edge, as every settling run ends
 REF_DELAY = 0.5e-9
 # The bias filter settles in about 4 us from power-up at ss; the run goes on long enough to show its end
@@ -174,9 +175,9 @@ def settled_frequency(edges, start, stop, periods=SETTLED_PERIODS, tolerance=SET
                       slowest=SLOWEST_SETTLING):
     """Settled frequency of a tuning point from its rising edges between start and stop.
 
-    The read spans the whole reference periods that end at the last edge before stop. It is taken
-    over whole reference periods because the reference's switched capacitors move the ring's edges
-    at 250 MHz, and it is refused unless it has settled: the steepest change between reference
+    The read spans whole reference periods that end a ring period before the last edge before stop.
+    It is taken over whole reference periods because the reference's switched capacitors move the
+    ring's edges at 250 MHz, and it is refused unless it has settled: the steepest change between reference
     period windows, spaced half a period apart, carried on for a relaxation as slow as slowest,
     must stay within tolerance of the figure.
     """
@@ -189,16 +190,19 @@ def settled_frequency(edges, start, stop, periods=SETTLED_PERIODS, tolerance=SET
         raise MeasurementError(f"no read between {start!r} s and {stop!r} s over {periods!r} periods")
     inside = edges[(edges >= start) & (edges <= stop)]
     span = periods * REF_PERIOD
-    if len(inside) < 4 or inside[-2] - inside[1] < span:
+    period = float(np.median(np.diff(inside))) if len(inside) > 1 else np.inf
+    if len(inside) < 4 or inside[-1] - inside[0] < span + 2 * period:
         raise MeasurementError(f"a read over {span * 1e9:.0f} ns needs a longer run than {start:g} s to {stop:g} s")
 
-    # Count cycles at window ends half a reference period apart, back from the last edge but one. A
-    # running divider cell makes alternate periods differ, so the count is interpolated along the
-    # even and the odd edges apart and the two are averaged.
-    end = inside[-2]
+    # Count cycles at window ends half a reference period apart, back from a period before the last
+    # edge. Interpolating between edges leaves an error that follows the reference's pattern on the
+    # edges (up to 300 ppm a window at ff) and the alternate periods of a running divider cell, so
+    # each count is averaged over ends spread across two ring periods.
+    end = inside[-1] - period
     bounds = end - span + np.arange(2 * periods + 1) * REF_PERIOD / 2
+    shifts = np.linspace(-period, period, SHIFTS, endpoint=False)
     index = np.arange(len(inside))
-    count = np.mean([np.interp(bounds, inside[first::2], index[first::2]) for first in (0, 1)], axis=0)
+    count = np.mean([np.interp(bounds + shift, inside, index) for shift in shifts], axis=0)
     if count[2] - count[0] < 3:
         raise MeasurementError("under three cycles a reference period; the ring is not running")
     windows = (count[2:] - count[:-2]) / REF_PERIOD

@@ -451,3 +451,20 @@ def test_plateau_grows_with_the_capacitor_switched_on():
     assert band_plateau(12, 13) == WIDE_PLATEAU
     assert band_plateau(9, 8) == BAND_PLATEAU
     assert BAND_PLATEAU < WIDE_PLATEAU < WIDEST_PLATEAU
+
+
+def test_settled_read_near_a_half_reference_harmonic():
+    print("a settled 1.625 GHz ring, 6.5 periods a reference period, with 11 ps peak to peak of 250 MHz pattern")
+    edges = np.arange(1, 60) / 1.625e9
+    edges = edges + 5.5e-12 * np.sin(2 * np.pi * 250e6 * edges + 0.3)
+    assert settled_frequency(edges, 0, edges[-1] + 1e-12) == pytest.approx(1.625e9, rel=1e-4)
+
+
+def test_settled_read_of_a_ring_run_at_ff():
+    print("band 2 at ff, 0.15 V: a run whose 250 MHz pattern moved the windows by up to 300 ppm")
+    edges = np.loadtxt(CASES / "osc_ff_band2_edges.txt")
+    assert settled_frequency(edges, 0.1e-9, 36.1e-9) == pytest.approx(1.6301e9, rel=2e-4)
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 0.1e-9, 16e-9)
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges[::-1], 0.1e-9, 36.1e-9)
