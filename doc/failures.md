@@ -28,6 +28,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Band steps draw charge from the rail.** A settled read costs about 30 ns after a release, so the bench and the fit run one deck for each control voltage that steps the band bits through the bands once the first has settled. A first stepped run at ss with 8 ns for each band (development run, vdd/2) did not settle: the bank capacitor that a step switches on draws charge from the rail, which then relaxes with its own time constant, and the top bands run on a rail a few millivolts higher. Band 8, where bit 3 switches on, ran 3.2 % below its plateau's end 2.3 ns after its step, and band 15 was still moving by about 450 ppm a nanosecond when its plateau ended. A band is now held 13 ns, 16 ns where bit 2 switches on and in bands 12 to 15, and 20 ns where bit 3 switches on, which the plateaus of the ss runs met with at least 1 ns to spare (band 12 at 0.15 V settled after 15 ns). A band that its plateau cannot show settled runs again alone from a release. Stepped, band 8 at 0.15 V at ss read 1.75013 GHz against 1.75025 GHz from a 40 ns run from the release.
 - **Alternate periods made the settled read wobble.** The osc bench's former deck loads out_div with the divider's first cell, running, so alternate ring periods differ by about 1.7 ps. At 1.75 GHz, seven periods a reference period, the cycle count interpolated at the window ends wobbled by about 250 ppm. The count at each window end is now averaged over ends spread across two ring periods (next note).
 - **Settled read refused band 2 at ff.** The first osc bench run at ff stopped: band 2 at 0.15 V (1.630 GHz) was refused on its plateau and again in a 36 ns run alone, where it could still move by 0.11 %. The cycle count at a window end was interpolated linearly between edges 0.61 ns apart, and the reference's pattern on the edges (11 ps peak to peak at ff) bends the phase between them, which moved single windows by up to 300 ppm, read as drift. Each count is now averaged over 16 ends spread across two ring periods, the same at both ends of a window: the windows of that run scatter by about 50 ppm and the band reads 1.6301 GHz. Its edges are kept as a test case.
+- **Settled reads cost more, open for the fit and the search.** A copy of the osc bench that read each point from 24 ns of a 30 ns run took 39.5 to 42.5 CPU minutes (design review of the landed design, finding V1). Three changes hold it: the transconductor settles once for each control voltage instead of once a point, the tuning runs use the fit's lumped loads (2 ps at ff instead of 1 ps), and one run for each control voltage steps through the bands, with vdd/2 tuned only at bands 0, 8 and 15 and the four bands around 2406.25 MHz. Run beside the bench as it was, at tt on the same machine, the bench took 11.6 CPU minutes against 14.0, and 12.1 at ff against 19.7 in CI. The fit has no bands to leave out and its first points were already lumped: its tuning table took 12.9 CPU minutes at ss (whole fit 14.9) against a fit of about 6.4 before. The loop and lock benches' search took 4.6 CPU minutes at tt against 3.4 for the bench as it was (seven runs of 32 ns against eight of 18 ns), and their one-band fit runs three 32 ns points instead of three of about 7 ns.
 - **Rail started at its running voltage.** A development run of band 8 at ss, vdd/2, with the rail started at its settled 0.4498 V still dipped 6 mV at the release and took as long to settle, so the runs still start from the standby state.
 - **A 4 ps step.** The lumped deck runs at 4 ps, but band 8 at ss read 204 ppm low against 2 ps for a saving of a third, so the step stays at 2 ps.
 - **Random jitter of 12.1 ps at ss with the tracking bias.** The 5 kohm resistor of the bias filter gave 74 % of the variance, because its 1.1 MHz corner sat above the loop bandwidth and the mirrors carry its noise into the rail with a gain of about 130. The filter capacitor is now 80 pF (8.2 ps in .noise runs of a copy), which slows the bias's settling from power-up to 4.6 us at ss.
