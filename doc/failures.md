@@ -24,7 +24,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Random jitter estimate of 166 ps at ss in CI.** The kicks were spaced by three target periods plus a 24th, so they swept the cycle only for a ring at exactly 2406.25 MHz. At ss the settled ring ran 1 % slow and every kick landed between 0.06 and 0.28 of the cycle. The third-order fit matched them to 4 fs but reached 17.7 ps/fC on the rest of the cycle, against about 0.2 ps/fC where kicks landed. A probe run now measures the ring's own period, the kick phases sweep 1.25 cycles in order, and the fit refuses kicks that leave more than 12.5 % of the cycle empty. The stage term fell to 1.2 ps.
 - **Kicks in golden-ratio phase order.** Fits at full and half charge differed by 13.7 %, because kicks of unrelated phase that follow each other inside the 2.5 ns rail settling cannot be told apart in the fit. Kicks now follow each other in phase order (1.7 %), and a second kicked run at half the charge checks that the response is linear.
 - **Bias chain term taken through the fitted tuning gain.** The ring's gain to rail current was the fitted Kvco over the chain's transconductance, 1.94 times below the rail kicks. A steady 10 uA into the rail gave 2.964e11 Hz/A against 2.966e11 from the kicks, and a 5 mV vctrl step gave 935 MHz/V against 513 MHz/V from the fitted curve (ss, band 12). The term now uses the rail kicks, which doubles it (7.3 to 14.3 ps), and the estimate at ss is 14.6 ps, 96 % of it from the bias chain and 59 % from the bias filter's 5 kohm resistor alone. Open: the row asks for 12 ps.
-- **Tuning read before the rail settles.** The standby diode holds the rail at one voltage, so after a release the rail moves to the ring's own running voltage with a time constant of about 4.5 ns, by -9 mV at the 0.35 vdd tap and +13 mV at the 0.65 vdd tap at tt. The osc bench and the model's fit read every tuning point from 4 ns after the release and so read Kvco/f low: 0.59, 0.29 and 0.85 per volt at tt, ss and ff against 0.73, 0.41 and 0.96 from 30 to 40 ns (development runs, band 8 between the taps). At ss, band 8 read from 4 to 7.5 ns came out 2.00 % high at 0.15 V, 0.21 % low at vdd/2 and 2.34 % low at vdd - 0.15 V against 40 ns runs of the same deck (1.75025, 1.86677 and 1.99914 GHz), so Kvco/f over the window read 0.246 per volt instead of 0.365. Every tuning point is now read by `settled_frequency` in `bustar/osc.py`: it counts cycles over whole reference periods, so that the 250 MHz pattern of the switched capacitors cancels, and it refuses a read whose steepest change between windows, carried on for a relaxation twice as slow as the rail's, could still move it by 0.1 %. A release settles by that rule in 29 to 30 ns at ss. The osc bench of this branch at ss reads band 8 as 1.7501, 1.8669 and 1.9992 GHz (within 0.01 % of the 40 ns runs), Kvco/f 0.366 per volt, a band overlap of 30.3 % (-8.0 % read early) and a range of 1.183 to 3.344 GHz.
+- **Tuning read before the rail settles.** The standby diode holds the rail at one voltage, so after a release the rail moves to the ring's own running voltage with a time constant of about 4.5 ns, by -9 mV at the 0.35 vdd tap and +13 mV at the 0.65 vdd tap at tt. The osc bench and the model's fit read every tuning point from 4 ns after the release and so read Kvco/f low: 0.59, 0.29 and 0.85 per volt at tt, ss and ff against 0.73, 0.41 and 0.96 from 30 to 40 ns (development runs, band 8 between the taps). At ss, band 8 read from 4 to 7.5 ns came out 2.00 % high at 0.15 V, 0.21 % low at vdd/2 and 2.34 % low at vdd - 0.15 V against 40 ns runs of the same deck (1.75025, 1.86677 and 1.99914 GHz), so Kvco/f over the window read 0.246 per volt instead of 0.365. Every tuning point is now read by `settled_frequency` in `bustar/osc.py`: it counts cycles over whole reference periods, so that the 250 MHz pattern of the switched capacitors cancels, and it refuses a read whose steepest change between windows, carried on for a relaxation twice as slow as the rail's, could still move it by 0.1 %. A release settles by that rule in 29 to 30 ns at ss. The osc bench of this branch at ss reads band 8 as 1.7501, 1.8669 and 1.9992 GHz (within 0.01 % of the 40 ns runs), Kvco/f 0.366 per volt, a band overlap of 30.3 % (-8.0 % read early) and a range of 1.183 to 3.344 GHz. The model bench at ss on the settled fit (development run, wires 1) calibrated at all three targets, each at pump code 15, and gave a bandwidth of 1.247 to 1.340 MHz, a phase margin of 60.3 degrees, no band search misses in 103 targets, a relock of 0.593 us and a random jitter estimate of 10.27 ps.
 - **Band steps draw charge from the rail.** A settled read costs about 30 ns after a release, so the bench and the fit run one deck for each control voltage that steps the band bits through the bands once the first has settled. A first stepped run at ss with 8 ns for each band (development run, vdd/2) did not settle: the bank capacitor that a step switches on draws charge from the rail, which then relaxes with its own time constant, and the top bands run on a rail a few millivolts higher. Band 8, where bit 3 switches on, ran 3.2 % below its plateau's end 2.3 ns after its step, and band 15 was still moving by about 450 ppm a nanosecond when its plateau ended. A band is now held 13 ns, 16 ns where bit 2 switches on and in bands 12 to 15, and 20 ns where bit 3 switches on, which the plateaus of the ss runs met with at least 1 ns to spare (band 12 at 0.15 V settled after 15 ns). A band that its plateau cannot show settled runs again alone from a release. Stepped, band 8 at 0.15 V at ss read 1.75013 GHz against 1.75025 GHz from a 40 ns run from the release.
 - **Alternate periods made the settled read wobble.** The osc bench's former deck loads out_div with the divider's first cell, running, so alternate ring periods differ by about 1.7 ps. At 1.75 GHz, seven periods a reference period, the cycle count interpolated at the window ends wobbled by about 250 ppm. The count at each window end is now averaged over ends spread across two ring periods (next note).
 - **Settled read refused band 2 at ff.** The first osc bench run at ff stopped: band 2 at 0.15 V (1.630 GHz) was refused on its plateau and again in a 36 ns run alone, where it could still move by 0.11 %. The cycle count at a window end was interpolated linearly between edges 0.61 ns apart, and the reference's pattern on the edges (11 ps peak to peak at ff) bends the phase between them, which moved single windows by up to 300 ppm, read as drift. Each count is now averaged over 16 ends spread across two ring periods, the same at both ends of a window: the windows of that run scatter by about 50 ppm and the band reads 1.6301 GHz. Its edges are kept as a test case.
