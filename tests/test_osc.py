@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from bustar.osc import edges, frequency, overlap_pct, restart_error, slope, tie_pp, vctrl_for
-from bustar.waves import MeasurementError, read_wrdata
+from bustar.osc import edges, frequency, overlap_pct, restart_error, settled_frequency, slope, tie_pp, vctrl_for
+from bustar.waves import MeasurementError, mean_frequency, read_wrdata
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -271,3 +271,200 @@ def test_bias_settles_once_a_run(tmp_path, monkeypatch):
     other, _ = osc.settle_bias(tmp_path, *arguments, 0.665)
     assert len(runs) == 2
     assert other["xvco.nbias"] == pytest.approx(0.20, rel=1e-3)
+
+
+# Settled read of a tuning point
+SETTLED_HZ = 2.4e9
+
+
+def relaxing_edges(tau, stop, offset=0.034, release=0.1e-9, pattern=3e-12):
+    """Rising edges of a ring whose frequency relaxes to 2.4 GHz with one time constant after release.
+
+    offset is the starting error as a share of the settled frequency, and pattern the amplitude of
+    the 250 MHz time error that the reference's switched capacitors put on the edges.
+    """
+    step = 0.05e-12
+    time = np.arange(release, stop, step)
+    frequency = SETTLED_HZ * (1 + offset * np.exp(-(time - release) / tau))
+    cycles = np.cumsum(frequency) * step
+    edges = np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+    return edges + pattern * np.sin(2 * np.pi * 250e6 * edges)
+
+
+def frequency_at(tau, when, offset=0.034, release=0.1e-9):
+    return SETTLED_HZ * (1 + offset * np.exp(-(when - release) / tau))
+
+
+def test_early_read_of_a_relaxing_ring_is_off():
+    print("a read from 4 ns of a ring relaxing with 4.5 ns is about 1 % off")
+    edges = relaxing_edges(4.5e-9, 7.6e-9)
+    early = mean_frequency(edges, 4e-9, 7.5e-9) / frequency_at(4.5e-9, 40e-9) - 1
+    assert 0.008 < early < 0.013
+
+
+@pytest.mark.parametrize("offset", [0.034, -0.034])
+def test_settled_read_of_a_relaxing_ring(offset):
+    print(f"settled read of a ring relaxing with 4.5 ns from {offset * 100:+.1f} %")
+    edges = relaxing_edges(4.5e-9, 32e-9, offset)
+    found = settled_frequency(edges, 0.1e-9, 32e-9)
+    assert found == pytest.approx(frequency_at(4.5e-9, 40e-9, offset), rel=1e-3)
+    # The same ring cut off at 12 ns has not settled
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 0.1e-9, 12e-9)
+
+
+@pytest.mark.parametrize("offset", [0.034, -0.034])
+def test_slower_relaxation_is_read_late_or_refused(offset):
+    print(f"a ring relaxing with 9 ns from {offset * 100:+.1f} %")
+    edges = relaxing_edges(9e-9, 60e-9, offset)
+    for stop in np.arange(12e-9, 60e-9, 2e-9):
+        try:
+            found = settled_frequency(edges, 0.1e-9, stop)
+        except MeasurementError:
+            continue
+        assert found == pytest.approx(frequency_at(9e-9, 40e-9, offset), rel=1e-3)
+        assert stop > 30e-9
+    assert settled_frequency(edges, 0.1e-9, 60e-9) == pytest.approx(frequency_at(9e-9, 40e-9, offset), rel=1e-3)
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 0.1e-9, 30e-9)
+
+
+def test_settled_read_takes_out_the_reference_pattern():
+    print("a settled ring with 5 ps of 250 MHz time error and alternate periods 2 ps apart")
+    edges = relaxing_edges(4.5e-9, 20e-9, offset=0.0, pattern=5e-12)
+    edges[1::2] += 1e-12
+    assert settled_frequency(edges, 0.1e-9, 20e-9) == pytest.approx(SETTLED_HZ, rel=2e-5)
+
+
+def test_settled_read_of_a_step_reads_the_new_frequency():
+    print("a ring that steps from 2.0 to 2.4 GHz at 10 ns")
+    edges = np.concatenate([np.arange(1, 21) / 2.0e9, 10e-9 + np.arange(1, 60) / 2.4e9])
+    assert settled_frequency(edges, 10e-9, edges[-1] + 1e-12) == pytest.approx(2.4e9, rel=1e-6)
+    # A read across the step has not settled
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 0, 16e-9)
+
+
+def test_settled_read_of_short_or_garbled_edges_fails():
+    print("short, stopped, unordered and garbled edges")
+    edges = relaxing_edges(4.5e-9, 32e-9, offset=0.0)
+    for bad in (edges[:10], np.array([]), edges[::-1], np.where(np.arange(len(edges)) == 40, np.nan, edges),
+                edges[::12]):
+        with pytest.raises(MeasurementError):
+            settled_frequency(bad, 0.1e-9, 32e-9)
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 32e-9, 0.1e-9)
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 0.1e-9, 32e-9, periods=1)
+
+
+def test_ring_run_ends_on_a_whole_step():
+    print("rounding a ring run up to whole steps")
+    from bustar.osc import whole_steps
+    assert whole_steps(5.757e-9, "2p") == pytest.approx(5.758e-9, rel=1e-12)
+    assert whole_steps(5.758e-9, "2p") == pytest.approx(5.758e-9, rel=1e-12)
+    assert whole_steps(5.757e-9, "1p") == pytest.approx(5.757e-9, rel=1e-12)
+    assert whole_steps(6.1361e-9, "1.5p") == pytest.approx(6.1365e-9, rel=1e-12)
+    for stop, step in [(5e-9, "2n"), (5e-9, "2"), (5e-9, "0p"), (0.0, "2p"), (-1e-9, "1p")]:
+        with pytest.raises(MeasurementError):
+            whole_steps(stop, step)
+
+
+def test_bend_either_way():
+    print("bend of a curve steeper below mid-rail, then above")
+    from bustar.osc import bend
+    assert bend(0.55, 0.37) == pytest.approx(0.55 / 0.37)
+    assert bend(0.37, 0.55) == pytest.approx(0.55 / 0.37)
+    assert bend(0.5, 0.5) == pytest.approx(1.0)
+    for low, high in ((0.0, 0.5), (0.5, -0.1), (np.nan, 0.5)):
+        with pytest.raises(MeasurementError):
+            bend(low, high)
+
+
+def test_band_schedule_in_a_lumped_deck(tmp_path):
+    print("band bits of a deck stepped from band 7 to band 8 at 30 ns")
+    from bustar.osc import ring_deck
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n")
+    arguments = ("t", tmp_path / "h.sp", netlist, tmp_path / "vco.sp", 0.7)
+    deck = ring_deck(*arguments, [(0.0, 7), (30e-9, 8)], 0.35, "t.txt", "2p", "44n", 0.1e-9,
+                     initial={"xvco.nbias": 0.18}, lumped=True)
+    assert "vband0 bandsource0 0 pwl(0 0.7 3e-08 0.7 3.002e-08 0)" in deck
+    assert "vband3 bandsource3 0 pwl(0 0 3e-08 0 3.002e-08 0.7)" in deck
+    for schedule, lumped in (([(0.0, 7), (30e-9, 8)], False), ([(1e-9, 7)], True), ([(0.0, 16)], True)):
+        with pytest.raises(MeasurementError):
+            ring_deck(*arguments, schedule, 0.35, "t.txt", "2p", "44n", 0.1e-9, initial={"xvco.nbias": 0.18},
+                      lumped=lumped)
+
+
+def test_band_and_control_voltage_search_on_a_known_ring():
+    print("band search and secant search on a ring of known curves")
+    from bustar.core_deck import choose_band, lock_vctrl
+
+    def ring(band, vctrl):
+        return 1.5e9 + 0.1e9 * band + 0.9e9 * (vctrl - 0.35) - 0.5e9 * (vctrl - 0.35) ** 2
+
+    target = 2406.25e6
+    band, frequency = choose_band(ring, target, 0.7)
+    assert band == 9 and frequency == pytest.approx(2.4e9)
+    vctrl = lock_vctrl(ring, target, 0.7, band, frequency)
+    assert ring(band, vctrl) == pytest.approx(target, rel=20e-6)
+
+    # The nearer neighbour is kept, above as well as below
+    assert choose_band(ring, 2.49e9, 0.7)[0] == 10
+    assert choose_band(ring, 2.41e9, 0.7)[0] == 9
+
+    # A band that cannot reach the target fails
+    with pytest.raises(MeasurementError):
+        lock_vctrl(ring, 2.9e9, 0.7, 9, ring(9, 0.35))
+
+
+def test_nearest_band_among_those_measured():
+    print("nearest band at mid-rail, nearer above and nearer below, with bands left out")
+    from bustar.osc import nearest_band
+    middle = np.full(16, np.nan)
+    middle[[0, 7, 8, 9, 10, 15]] = [1.4e9, 2.2e9, 2.3e9, 2.4e9, 2.5e9, 3.1e9]
+    assert nearest_band(middle, 2.41e9) == 9
+    assert nearest_band(middle, 2.49e9) == 10
+    assert nearest_band(middle, 1.2e9) == 0
+    assert nearest_band(middle, 3.3e9) == 15
+
+    # An unmeasured band could be nearer, or the bands do not rise
+    with pytest.raises(MeasurementError):
+        nearest_band(middle, 2.16e9)
+    falling = middle.copy()
+    falling[9] = 2.25e9
+    with pytest.raises(MeasurementError):
+        nearest_band(falling, 2.41e9)
+    with pytest.raises(MeasurementError):
+        nearest_band(np.full(16, np.nan), 2.41e9)
+
+
+def test_plateau_grows_with_the_capacitor_switched_on():
+    print("plateaus after steps that switch on bank bits 0 to 3, and in the top bands")
+    from bustar.osc import BAND_PLATEAU, WIDE_PLATEAU, WIDEST_PLATEAU, band_plateau
+    assert band_plateau(0, 1) == BAND_PLATEAU
+    assert band_plateau(1, 2) == BAND_PLATEAU
+    assert band_plateau(3, 4) == WIDE_PLATEAU
+    assert band_plateau(7, 8) == WIDEST_PLATEAU
+    assert band_plateau(0, 8) == WIDEST_PLATEAU
+    assert band_plateau(12, 13) == WIDE_PLATEAU
+    assert band_plateau(9, 8) == BAND_PLATEAU
+    assert BAND_PLATEAU < WIDE_PLATEAU < WIDEST_PLATEAU
+
+
+def test_settled_read_near_a_half_reference_harmonic():
+    print("a settled 1.625 GHz ring, 6.5 periods a reference period, with 11 ps peak to peak of 250 MHz pattern")
+    edges = np.arange(1, 60) / 1.625e9
+    edges = edges + 5.5e-12 * np.sin(2 * np.pi * 250e6 * edges + 0.3)
+    assert settled_frequency(edges, 0, edges[-1] + 1e-12) == pytest.approx(1.625e9, rel=1e-4)
+
+
+def test_settled_read_of_a_ring_run_at_ff():
+    print("band 2 at ff, 0.15 V: a run whose 250 MHz pattern moved the windows by up to 300 ppm")
+    edges = np.loadtxt(CASES / "osc_ff_band2_edges.txt")
+    assert settled_frequency(edges, 0.1e-9, 36.1e-9) == pytest.approx(1.6301e9, rel=2e-4)
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 0.1e-9, 16e-9)
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges[::-1], 0.1e-9, 36.1e-9)
