@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bustar import budget, jitter, relock, spur
-from bustar.fit import characterise
+from bustar.fit import characterise, restart_fit
 from bustar.model_deck import calibrate
 from bustar.waves import MeasurementError, bench_environment, cpu_minutes
 
@@ -50,6 +50,25 @@ def main():
         # The fitted curve's own vctrl for the locked frequency shows how closely the model follows it
         expected = budget.locking_voltage(fit, point["band"], frequency, env["vdd"])
         figures[f"vctrl_{name}_error_mv"] = (point["vctrl"] - expected) * 1e3
+    if calibration:
+        figures["cold_start_us"] = max(point["cold_start_us"] for point in calibration.values())
+        figures["calibration_us"] = max(point["calibration_us"] for point in calibration.values())
+
+    # Fit the ring's restart to the transistor core's open run from standby
+    spent = cpu_minutes()
+    if 2406.25e6 in calibration:
+        try:
+            restart = restart_fit(env, folder / "restart", fit, calibration[2406.25e6])
+            figures["restart_periods"] = fit.restart
+            figures["first_edge_core_ps"] = restart["core_latency"] * 1e12
+            figures["exit_error_core_ps"] = restart["exit_error_core"] * 1e12
+        except MeasurementError as error:
+            print(f"model: restart: {error}", flush=True)
+            failures["restart"] = str(error)
+    else:
+        failures["restart"] = "no calibration at 2406.250 MHz to fit the restart at"
+    costs["restart"] = cpu_minutes() - spent
+    print(f"model: restart fit took {costs['restart']:.2f} CPU min", flush=True)
 
     # Bandwidth and phase margin, whole only where every end calibrated
     parts = {name: value * (fit.rscale if name.startswith("r") else fit.cscale)
@@ -71,7 +90,7 @@ def main():
     figures["search_targets"] = len(searched)
 
     # Relock at every corner, jitter at ss and the spur at tt, where their rows are judged
-    runs = [("relock", relock.figures)]
+    runs = [("relock", relock.figures)] if "restart" not in failures else []
     if fit.corner == "ss":
         runs.append(("jitter", lambda *arguments: jitter.figures(*arguments, plot=folder / "phase_noise.png")))
     if fit.corner == "tt":

@@ -70,6 +70,9 @@ class Fit:
     pfd_reset: float
     divider_delay: float
     extra: dict = field(default_factory=dict)
+    # Ring periods from the release to the ring's first rising edge; the model's own start is a
+    # quarter period, and restart_fit sets it from the transistor core's open run
+    restart: float = 0.25
 
     def __post_init__(self):
         self.vctrl = np.asarray(self.vctrl, dtype=float)
@@ -525,4 +528,78 @@ def ring_parameters(fit, trap_step=0.0):
     if not np.isfinite(fit.pole_hz) or fit.pole_hz <= 0:
         raise MeasurementError(f"tuning pole must be positive: {fit.pole_hz}")
     voltages = " ".join(f"v{column}={value:.6g}" for column, value in enumerate(fit.vctrl))
-    return "\n".join([voltages] + table + [f"pole={fit.pole_hz:.6g} trap_step={trap_step:.4g}"])
+    if not np.isfinite(fit.restart) or fit.restart < 0:
+        raise MeasurementError(f"ring restart must not be negative: {fit.restart}")
+    return "\n".join([voltages] + table + [f"pole={fit.pole_hz:.6g} trap_step={trap_step:.4g} "
+                                           f"restart={fit.restart:.6g}"])
+
+
+# Restart from standby
+
+RESTART_MODULUS, RESTART_FRACTION = 9, 10
+RESTART_TARGET = REF_FREQUENCY * (RESTART_MODULUS + RESTART_FRACTION / 16)
+CORE_FINFETS = 603
+CORE_STEP = 2.5e-12
+
+
+def core_cost_minutes(stop, finfets=CORE_FINFETS, step=CORE_STEP, iterations=3.4, evaluation=8e-6):
+    """Estimated CPU minutes of a transistor core run: FinFETs x time points x iterations x evaluation."""
+    return finfets * stop / step * iterations * evaluation / 60
+
+
+def restart_periods(core_latency, model_latency, model_restart, frequency):
+    """Restart in ring periods that moves the model's first divider edge onto the core's."""
+    if not (core_latency > 0 and model_latency > 0 and frequency > 0):
+        raise MeasurementError(f"latencies {core_latency:g} and {model_latency:g} s at {frequency:g} Hz "
+                               f"must be positive")
+    restart = model_restart + (core_latency - model_latency) * frequency
+    if restart < 0:
+        raise MeasurementError(f"the core's first divider edge comes {model_latency - core_latency:.3g} s "
+                               f"before the model's can")
+    return restart
+
+
+def restart_fit(env, folder, fit, point):
+    """Fit the ring's restart to the core's open run from standby at a calibrated point near 2406.25 MHz.
+
+    The transistor core and the fitted loop are both released from standby with the loop open at
+    point's band, code and locked vctrl, and the model's restart is set so that its first divider
+    edge comes as long after the release as the core's. Returns the latencies and the exit errors,
+    each the first divider edge less one reference period after the release.
+    """
+    from bustar import agreement, core_deck
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd, vctrl = env["vdd"], point["vctrl"]
+    settings = {"band": point["band"], "code": point["code"], "modulus": RESTART_MODULUS,
+                "fraction": RESTART_FRACTION, "vctrl": vctrl}
+    ring = fit.frequency(point["band"], vctrl)
+    release = core_deck.RELEASE
+    stop = release + (RESTART_MODULUS + 1) / ring
+
+    # Run the core from its standby operating point to its first divider edge
+    print(f"fit: core open run at band {point['band']}, vctrl {vctrl:.4f} V to {stop * 1e9:.2f} ns, "
+          f"about {core_cost_minutes(stop):.2f} CPU min estimated", file=sys.stderr, flush=True)
+    state = core_deck.oscillator_state(folder, env["header"], env["netlist"], vdd, vctrl)
+    spent = cpu_minutes()
+    wave = core_deck.loop_deck(folder, env["header"], env["netlist"], vdd, settings, "restart_core", release,
+                               None, stop, state)
+    core_latency, _ = core_deck.first_edges(wave, vdd, release)
+    print(f"fit: core open run took {cpu_minutes() - spent:.2f} CPU min", file=sys.stderr, flush=True)
+
+    # Run the model open from the same release, then again with the fitted restart
+    def model_latency(name):
+        wave = agreement.model_deck(folder, env["header"], fit, settings, name, release, None,
+                                    release + (RESTART_MODULUS + 2) / ring)
+        return core_deck.first_edges(wave, vdd, release)[0]
+
+    first = model_latency("restart_model_start")
+    fit.restart = restart_periods(core_latency, first, fit.restart, ring)
+    fitted = model_latency("restart_model")
+    period = core_deck.REF_PERIOD
+    print(f"fit: first divider edge {core_latency * 1e12:.1f} ps after the release in the core, "
+          f"{first * 1e12:.1f} ps in the model as it was, {fitted * 1e12:.1f} ps with the ring's restart at "
+          f"{fit.restart:.3f} periods", file=sys.stderr, flush=True)
+    return {"core_latency": core_latency, "model_latency": fitted, "model_latency_before": first,
+            "exit_error_core": core_latency - period, "exit_error_fitted": fitted - period}

@@ -40,6 +40,9 @@ TIME_CONSTANTS = np.geomspace(0.3e-9, 40e-9, 80)
 # the fit's step and settling parts apart
 KICK_SWEEP = 1.25
 
+# The rail kicks must give the fitted tuning gain to rail current within this share
+GAIN_AGREEMENT = 0.25
+
 # Kicked runs at full and half charge
 KICK_RUNS = {"kicked": 1.0, "kicked_half": 0.5}
 LINEARITY_LIMIT = 0.2
@@ -428,19 +431,59 @@ def ring_phase_density(offsets, carrier, advance, flicker, white, stages=STAGES)
     return stages * omega ** 2 * (white_part + flicker_part) / (2 * np.pi * offsets) ** 2
 
 
-def rail_phase_density(offsets, carrier, isf, density):
+def chain_conductance(rail_density, referred):
+    """Bias chain's rail current per volt of vctrl, from its noise and its noise referred to vctrl."""
+    rail_density = np.asarray(rail_density, dtype=float)
+    referred = np.asarray(referred, dtype=float)
+    if rail_density.shape != referred.shape or len(rail_density) == 0:
+        raise MeasurementError("rail noise and its referred noise differ in length")
+    if not (rail_density[0] > 0 and referred[0] > 0):
+        raise MeasurementError("bias chain noise is not positive")
+    return float(np.sqrt(rail_density[0] / referred[0]))
+
+
+def ring_gains(loop, conductance):
+    """The ring's gain to vctrl (Hz/V) and to rail current (Hz/A), both from the loop's fitted gain.
+
+    The loop and the rail noise take their gain from here, so the two never differ.
+    """
+    if not conductance > 0 or not np.isfinite(conductance):
+        raise MeasurementError(f"bias chain conductance {conductance:g} A/V is not positive")
+    return {"kvco": loop.kvco, "rail": loop.kvco / conductance}
+
+
+def kick_gain(isf, carrier):
+    """The ring's gain to a steady rail current in Hz/A, from the rail kicks."""
+    return float(carrier * abs(isf["rail_step"] + isf["rail_settling"]))
+
+
+def check_gains(kicked, fitted, limit=GAIN_AGREEMENT):
+    """Ratio of the rail kicks' gain to the fitted gain; raises where it lies outside 1 +- limit."""
+    ratio = kicked / fitted if fitted > 0 else np.inf
+    if not np.isfinite(ratio) or abs(ratio - 1) > limit:
+        raise MeasurementError(f"the rail kicks give {ratio:.3g} times the fitted tuning gain to rail current; "
+                               f"the loop and the ring noise must rest on one settled gain")
+    return float(ratio)
+
+
+def rail_phase_density(offsets, carrier, isf, density, gain):
     """Free-running phase density (rad^2/Hz, one-sided) from a noise current into the ring rail.
 
-    The rail kicks give the edge advance per charge, with the rail's own settling, so the ring's
-    gain to rail current is measured at its operating point and not taken from the tuning curve.
+    gain is the ring's gain to a steady rail current in Hz/A. The rail kicks give only how that
+    gain falls off with the rail's own settling.
     """
     offsets = np.asarray(offsets, dtype=float)
     density = np.asarray(density, dtype=float)
     if offsets.shape != density.shape or np.any(density < 0) or not np.all(np.isfinite(density)):
         raise MeasurementError("rail noise density does not match its offsets")
+    if not gain > 0:
+        raise MeasurementError(f"ring gain to rail current {gain:g} Hz/A is not positive")
+    whole = isf["rail_step"] + isf["rail_settling"]
+    if whole == 0:
+        raise MeasurementError("rail kicks give no response")
     lag = 1 / (1 + 2j * np.pi * offsets * isf["tau"])
-    advance = isf["rail_step"] + isf["rail_settling"] * lag
-    return (2 * np.pi * carrier) ** 2 * np.abs(advance) ** 2 * density / (2 * np.pi * offsets) ** 2
+    shape = (isf["rail_step"] + isf["rail_settling"] * lag) / whole
+    return (2 * np.pi * gain) ** 2 * np.abs(shape) ** 2 * density / (2 * np.pi * offsets) ** 2
 
 
 def single_sideband_dbc(phase_density):
@@ -902,11 +945,12 @@ def figures(env, folder, fit, calibration, plot=None, label="model bench"):
     frequency, rail_density, referred, rail_current, bias_voltage, shares = bias_noise(
         env, folder, vctrl, float(np.mean(bias["vr"])))
     rail_at = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(rail_density)))
-    ring_bias = rail_phase_density(offsets, TARGET, isf, rail_at)
-
-    # Compare the rail kicks with the fitted tuning gain over the chain's current gain; 1 means they agree
-    conductance = np.sqrt(rail_density[0] / referred[0])
-    rail_check = TARGET * (isf["rail_step"] + isf["rail_settling"]) * -conductance / loop.kvco
+    gains = ring_gains(loop, chain_conductance(rail_density, referred))
+    kicked = kick_gain(isf, TARGET)
+    print(f"jitter: ring gain to rail current {gains['rail']:.4g} Hz/A from the fit "
+          f"(Kvco {gains['kvco'] / 1e6:.1f} MHz/V), {kicked:.4g} Hz/A from the rail kicks", file=sys.stderr, flush=True)
+    rail_check = check_gains(kicked, gains["rail"])
+    ring_bias = rail_phase_density(offsets, TARGET, isf, rail_at, gains["rail"])
 
     # Pump noise, switched by the pattern's pulses and the reset
     print("jitter: pump noise", file=sys.stderr, flush=True)

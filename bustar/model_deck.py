@@ -160,6 +160,8 @@ class Case:
     ring: dict = field(default_factory=dict)
     max_step: float = 35e-12
     data: dict = field(default_factory=dict)
+    # Limit of the transient's own step where it differs from the ring's step
+    tran_step: float = None
 
 
 class Run:
@@ -252,7 +254,7 @@ def register_stimulus(case):
 def transient(case):
     """The transient, stopped at each event for its control lines."""
     events = sorted(case.events, key=lambda event: event[0])
-    command = f"tran 1n {case.stop:.6g} 0 {case.max_step:.3g}"
+    command = f"tran 1n {case.stop:.6g} 0 {case.tran_step or case.max_step:.3g}"
     if not events:
         return command
     lines = [f"stop when time > {events[0][0]:.6g}", command]
@@ -477,6 +479,10 @@ def cold_start_check(run):
         problems += check_locked(run, lock_time)
         if lock_time:
             facts["cold_start_us"] = (lock_time - start) * 1e6
+        # Calibration is done where the park ends and the ladder lets the filter go
+        released = [low for low, _, value in run.segments("force", facts["trim_end"], case.stop) if value == TAP_OFF]
+        if released:
+            facts["calibration_us"] = (released[0] - start) * 1e6
     band = facts.get("band")
     status = LOCK | CAL_DONE | (BAND_END if band in (0, 15) else 0)
     problems += check_status(run, "status", status)
@@ -564,12 +570,13 @@ def calibration_point(case, folder, deck):
     counts = facts.get("counts", {})
     if facts.get("code") is None or TAP_LOW not in counts or TAP_HIGH not in counts:
         raise MeasurementError(f"{case.name}: calibration did not finish: {'; '.join(problems)}")
-    if "cold_start_us" not in facts:
+    if "cold_start_us" not in facts or "calibration_us" not in facts:
         raise MeasurementError(f"{case.name}: the loop did not lock after calibration")
     locked = run.time >= case.stop - LOCKED_SPAN
     return {
         "integer": case.integer, "fraction": case.fraction, "band": int(facts["band"]), "code": int(facts["code"]),
         "vctrl": float(np.mean(run.vctrl[locked])),
         "count_low": float(counts[TAP_LOW]), "count_high": float(counts[TAP_HIGH]),
-        "cold_start_us": float(facts["cold_start_us"]), "problems": problems,
+        "cold_start_us": float(facts["cold_start_us"]), "calibration_us": float(facts["calibration_us"]),
+        "problems": problems,
     }

@@ -6,15 +6,12 @@ from pathlib import Path
 import numpy as np
 
 from bustar import logic, model_deck
-from bustar.model_deck import ADDRESS, PERIOD, RUN, STANDBY, Case, cycle_after, edge, fitted_blocks
+from bustar.model_deck import (ADDRESS, PERIOD, RUN, STANDBY, START_CYCLES, Case, cycle_after, edge,
+                               fitted_blocks)
 from bustar.waves import MeasurementError, read_wrdata, run_ngspice
 
 TARGETS = {1609.375e6: (6, 7), 2406.25e6: (9, 10), 3203.125e6: (12, 13)}
 STANDBY_TIME = 10e-6
-# Manual start: 768 cycles at the middle tap, then acquisition and lock by about 7 us. The
-# filter's large capacitor settles for several microseconds more, and standby is requested
-# only once the loop has held 100 ppm, so that the relock starts from a settled loop.
-REQUEST = 16e-6
 # Window after the exit in which relock is read
 AFTER_EXIT = 1.2e-6
 # Restart error of each sign, put on the ring as a frequency offset over its first cycles: the
@@ -23,13 +20,28 @@ EXIT_ERROR = 200e-12
 EXIT_SPAN = 40e-9
 PPM = 100.0
 WINDOW = 16
-# Every step is held at this length, and the ring is pre-warped for it
+# The ring is pre-warped for this step and holds every step to it while it runs. The deck's own
+# limit is far longer, so that the stopped ring in standby costs little.
 STEP = 20e-12
+IDLE_STEP = 2e-9
+
+# The logic's manual start holds the filter at the middle tap for START_CYCLES, with standby
+# already asked for, and parks the loop in a first standby. Through that start the ring runs at a
+# thousandth of its frequency and without its step bound, because nothing there is measured. In the
+# first standby the ring gets its own table back and the filter is preset to the calibrated locked
+# voltage. The loop then locks from that state and settles before the measured standby.
+LAST_WRITE = 14
+SLOW = 1e-3
+PRESET_CYCLES = (LAST_WRITE + START_CYCLES + 10, LAST_WRITE + START_CYCLES + 20)
+FIRST_EXIT = LAST_WRITE + START_CYCLES + 26
+SETTLE = 1.2e-6
+# Conductance that holds each filter node at its preset
+PRESET_CONDUCTANCE = 1.0
 
 
 def manual_writes(integer, fraction, band, code):
     return [(10, ADDRESS["FRAC"], fraction), (11, ADDRESS["INT"], integer), (12, ADDRESS["BAND"], band),
-            (13, ADDRESS["PUMP"], code), (14, ADDRESS["MODE"], RUN | STANDBY)]
+            (13, ADDRESS["PUMP"], code), (LAST_WRITE, ADDRESS["MODE"], RUN | STANDBY)]
 
 
 def ring_table(ring, band):
@@ -43,14 +55,48 @@ def ring_table(ring, band):
     return values
 
 
+def table_lines(table, band, scale):
+    return [f"altermod ringcard f{band}_{column} = {value * scale:.9g}" for column, value in enumerate(table)]
+
+
+def start_events(ring, band):
+    """Slow the ring through the logic's start and give it back its table in the first standby."""
+    table = ring_table(ring, band)
+    slow = table_lines(table, band, SLOW) + ["altermod ringcard trap_step = 0"]
+    restore = table_lines(table, band, 1.0) + [f"altermod ringcard trap_step = {STEP:.4g}"]
+    return [(edge(LAST_WRITE - 1), slow), (edge(PRESET_CYCLES[0]), restore)]
+
+
 def exit_events(ring, band, leave, sign):
     """Alter the ring for its first cycles after the exit so that it restarts sign x EXIT_ERROR late."""
     table = ring_table(ring, band)
-    scale = 1 - sign * EXIT_ERROR / EXIT_SPAN
     exit_edge = edge(cycle_after(leave) + 4)
-    stretch = [f"altermod ringcard f{band}_{column} = {value * scale:.9g}" for column, value in enumerate(table)]
-    restore = [f"altermod ringcard f{band}_{column} = {value:.9g}" for column, value in enumerate(table)]
-    return [(leave - 0.2e-6, stretch), (exit_edge + EXIT_SPAN, restore)]
+    stretch = table_lines(table, band, 1 - sign * EXIT_ERROR / EXIT_SPAN)
+    return [(leave - 0.2e-6, stretch), (exit_edge + EXIT_SPAN, table_lines(table, band, 1.0))]
+
+
+def preset_filter(parts, vctrl):
+    """Fitted filter, as lf_fit, with every node held at vctrl through the preset window.
+
+    parts are the drawn filter's unscaled values; the deck scales them by rscale and cscale.
+    """
+    if set(parts) != {"r1", "c1", "c2", "r3", "c3"}:
+        raise MeasurementError(f"the fit's filter has parts {sorted(parts)}")
+    start, stop = edge(PRESET_CYCLES[0]) + PERIOD / 4, edge(PRESET_CYCLES[1]) + PERIOD / 4
+    gate = f"pwl(0 0 {start:.9g} 0 {start + 1e-9:.9g} 1 {stop - 1e-9:.9g} 1 {stop:.9g} 0)"
+    holds = "\n".join(f"Bpreset_{node} {node} vss i={PRESET_CONDUCTANCE:g}*v(gate)*(v({node})-{vctrl:.9g})"
+                      for node in ("in", "zero", "out"))
+    return f"""
+.subckt lf_relock vss in out
+R1 in zero {{{parts['r1']:.6g}*rscale}}
+C1 zero vss {{{parts['c1']:.6g}*cscale}}
+C2 in vss {{{parts['c2']:.6g}*cscale}}
+R3 in out {{{parts['r3']:.6g}*rscale}}
+C3 out vss {{{parts['c3']:.6g}*cscale}}
+Vgate gate vss {gate}
+{holds}
+.ends lf_relock
+"""
 
 
 def phase_probes(deck):
@@ -97,24 +143,47 @@ def relock_time(window_ends, errors_ppm, lock_rises, lock_falls, exit_time, limi
     return max(settled, rises[-1]) - exit_time
 
 
-def relock_run(folder, fit, corner, fitted, frequency, point, sign):
-    """One standby and exit of the fitted loop.
+def schedule():
+    """Standby request and exit times: the first standby, the settled lock, and the measured standby."""
+    first_exit = edge(FIRST_EXIT) + PERIOD / 4
+    request = first_exit + SETTLE
+    # Leave two cycles late, so that the ring stands still for the whole standby time
+    leave = request + STANDBY_TIME + 2 * PERIOD
+    return {"first_exit": first_exit, "request": request, "leave": leave, "stop": leave + AFTER_EXIT}
 
-    Returns the relock time, the first divider edge's error after the exit, and the loop's
-    frequency error in ppm over the cycles before standby.
+
+def check_start(name, run_trace, times):
+    """The ring must stand still through the preset and run again before the first exit ends."""
+    preset = (edge(PRESET_CYCLES[0]), edge(PRESET_CYCLES[1]) + PERIOD / 2)
+    stops = [time for time in run_trace.edges(0) if time < preset[0]]
+    if not stops or run_trace.at(preset[0]) != 0 or run_trace.at(preset[1]) != 0 \
+            or any(preset[0] < time < preset[1] for time in run_trace.times):
+        raise MeasurementError(f"{name}: the ring was not stopped in the first standby when the filter was preset")
+    if not any(times["first_exit"] < time < times["request"] for time in run_trace.edges(1)):
+        raise MeasurementError(f"{name}: the ring was not released at the first standby exit")
+
+
+def relock_run(folder, fit, corner, fitted, frequency, point, sign):
+    """Standby and exit of the fitted loop from its calibrated locked state.
+
+    Returns the relock time, the first divider edge's error against the nearest reference edge and
+    against one reference period after the ring's release, and the loop's frequency error in ppm
+    over the cycles before standby.
     """
     integer, fraction = TARGETS[frequency]
-    # Leave two cycles late, so that the ring stands still for the whole standby time
-    leave = REQUEST + STANDBY_TIME + 2 * PERIOD
-    stop = leave + AFTER_EXIT
+    times = schedule()
+    request, leave, stop = times["request"], times["leave"], times["stop"]
     name = f"relock_{frequency / 1e6:.0f}_{'slow' if sign > 0 else 'fast'}"
+    events = start_events(fitted["ring"], point["band"]) + exit_events(fitted["ring"], point["band"], leave, sign)
     case = Case(name, f"relock at {frequency / 1e6:.3f} MHz", integer, fraction, stop, None,
                 writes=manual_writes(integer, fraction, point["band"], point["code"]),
-                standby=[(REQUEST, 1), (leave, 0)],
-                events=exit_events(fitted["ring"], point["band"], leave, sign), max_step=STEP)
+                standby=[(0.0, 1), (times["first_exit"], 0), (request, 1), (leave, 0)],
+                events=events, max_step=STEP, tran_step=IDLE_STEP)
     case_folder = Path(folder) / name
     case_folder.mkdir(parents=True, exist_ok=True)
-    deck = model_deck.write_deck(case, case_folder, corner, fitted, title=f"BUSTAR relock: {name}")
+    blocks = dict(fitted, cards=fitted["cards"] + preset_filter(fit.extra["filter"], point["vctrl"]),
+                  blocks=dict(fitted["blocks"], lf="lf_relock"))
+    deck = model_deck.write_deck(case, case_folder, corner, blocks, title=f"BUSTAR relock: {name}")
     phase_probes(deck)
     print(f"relock: {name}: running {deck}", flush=True)
     run_ngspice(deck, timeout=1800)
@@ -123,28 +192,32 @@ def relock_run(folder, fit, corner, fitted, frequency, point, sign):
     for signal in ("lock", "xctrl.drun", "xctrl.dref", "xctrl.dfdiv"):
         if signal not in traces:
             raise MeasurementError(f"{name}: {signal} not recorded")
+    check_start(name, traces["xctrl.drun"], times)
     lock_rises, lock_falls = traces["lock"].edges(1), traces["lock"].edges(0)
-    earlier = [time for time in lock_rises if time < REQUEST]
-    if not earlier or traces["lock"].at(REQUEST) != 1:
+    earlier = [time for time in lock_rises if times["first_exit"] < time < request]
+    if not earlier or traces["lock"].at(request) != 1:
         raise MeasurementError(f"{name}: the loop was not locked when standby was requested")
     released = [time for time in traces["xctrl.drun"].edges(1) if time > leave]
     if not released:
         raise MeasurementError(f"{name}: the ring was not released after standby")
-    stopped = [time for time in traces["xctrl.drun"].edges(0) if REQUEST < time < leave]
+    stopped = [time for time in traces["xctrl.drun"].edges(0) if request < time < leave]
     if not stopped or released[0] - stopped[0] < STANDBY_TIME:
         raise MeasurementError(f"{name}: the ring stood still for less than {STANDBY_TIME * 1e6:.0f} us")
 
     # The loop must have settled before standby
     wave = read_wrdata(case_folder / "phase.txt")
     target = 250e6 * (integer + fraction / 16)
-    before = (ring_frequency(wave["time"], wave["v(nvco#x)"], wave["v(nvco#y)"], REQUEST - WINDOW * PERIOD,
-                             REQUEST) / target - 1) * 1e6
+    before = (ring_frequency(wave["time"], wave["v(nvco#x)"], wave["v(nvco#y)"], request - WINDOW * PERIOD,
+                             request) / target - 1) * 1e6
     if abs(before) > PPM:
         raise MeasurementError(f"{name}: the loop was {before:.0f} ppm off its target when standby was requested")
 
     # Errors of the first edge and frequency windows after the exit
     errors = logic.phase_errors(traces["xctrl.dref"].edges(1), traces["xctrl.dfdiv"].edges(1), released[0],
                                 released[0] + 2 * PERIOD)
+    first_edges = [time for time in traces["xctrl.dfdiv"].edges(1) if time > released[0]]
+    if len(errors) == 0 or not first_edges:
+        raise MeasurementError(f"{name}: no divider edge after the exit")
     ends = edge(cycle_after(released[0] + WINDOW * PERIOD)) + PERIOD * np.arange(
         int((stop - released[0]) / PERIOD) - WINDOW - 1)
     ends = ends[ends < wave["time"][-1]]
@@ -153,27 +226,35 @@ def relock_run(folder, fit, corner, fitted, frequency, point, sign):
     relock = relock_time(ends, ppm, lock_rises, lock_falls, leave)
     if relock is None:
         raise MeasurementError(f"{name}: no relock within {AFTER_EXIT * 1e6:.1f} us of the exit")
-    return relock, errors[0], before
+    return relock, errors[0], first_edges[0] - released[0] - PERIOD, before
 
 
 def figures(env, folder, fit, calibration):
     """Worst relock time over the three targets and both signs of the exit error, and the first errors."""
     corner = {"vdd": fit.vdd, "temp": fit.temp, "rscale": fit.rscale, "cscale": fit.cscale}
+    if not fit.extra.get("filter"):
+        raise MeasurementError("the fit holds no filter values")
     fitted = fitted_blocks(fit, STEP)
     result = {}
     times = []
+    exits = []
     for frequency in TARGETS:
         if frequency not in calibration:
             raise MeasurementError(f"no calibration at {frequency / 1e6:.3f} MHz")
         point = calibration[frequency]
         for sign in (1, -1):
-            relock, first, before = relock_run(folder, fit, corner, fitted, frequency, point, sign)
+            relock, first, exit_error, before = relock_run(folder, fit, corner, fitted, frequency, point, sign)
             label = f"{frequency / 1e9:.1f}".replace(".", "g") + ("_slow" if sign > 0 else "_fast")
             result[f"relock_{label}_us"] = relock * 1e6
             result[f"first_error_{label}_ps"] = first * 1e12
             result[f"before_standby_{label}_ppm"] = before
             print(f"relock: {frequency / 1e6:.3f} MHz, restart {sign * EXIT_ERROR * 1e12:+.0f} ps: "
-                  f"first error {first * 1e12:.1f} ps, relock {relock * 1e6:.3f} us", flush=True)
+                  f"first error {first * 1e12:.1f} ps, {exit_error * 1e12:.1f} ps from one period after the "
+                  f"release, {before:.1f} ppm before standby, relock {relock * 1e6:.3f} us", flush=True)
             times.append(relock)
+            if frequency == 2406.25e6:
+                exits.append(exit_error)
     result["relock_us"] = max(times) * 1e6
+    # The two signs' restart errors are equal and opposite, so their mean is the model's own exit
+    result["exit_error_model_ps"] = float(np.mean(exits)) * 1e12
     return result

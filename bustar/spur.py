@@ -104,9 +104,9 @@ def spur_deck(folder, header, fit, point, stop):
     for prefix, value in (("band", point["band"]), ("code", point["code"]), ("n", INTEGER), ("f", FRACTION)):
         levels.update({f"{prefix}{bit}": (value >> bit) & 1 for bit in range(4)})
 
-    # The ring's first edge comes a quarter period after run, and the divider's N edges later
+    # The ring's first edge comes its restart after run, and the divider's N edges later
     period = 1 / TARGET
-    latency = (INTEGER - 0.75) * period + fit.divider_delay
+    latency = (INTEGER - 1 + fit.restart) * period + fit.divider_delay
     pair = REF_DELAY + 3 / REF_FREQUENCY
     release = pair - latency
     hold_fall = pair - 0.5 / REF_FREQUENCY

@@ -6,7 +6,7 @@
 module vco_model(vdd, vss, ref, vctrl, band0, band1, band2, band3, run, out_div, out_buf);
 inout vdd, vss, ref, vctrl, band0, band1, band2, band3, run, out_div, out_buf;
 electrical vdd, vss, ref, vctrl, band0, band1, band2, band3, run, out_div, out_buf;
-electrical x, y, tune;
+electrical x, y, tune, wake;
 
 // Geometric curve, used for every band that the table leaves at zero
 parameter real f_low = 1.45e9 from (0:inf);
@@ -37,15 +37,20 @@ parameter real f15_0 = 0 from [0:inf), f15_1 = 0 from [0:inf), f15_2 = 0 from [0
 // Tuning pole between vctrl and frequency; 0 leaves it out
 parameter real pole = 0 from [0:inf);
 
-// Fixed trapezoidal step to pre-warp for; 0 leaves the frequency as it is
+// Fixed trapezoidal step to pre-warp for; 0 leaves the frequency as it is. While the ring
+// runs, the step is held at or below it, so that a deck can take longer steps in standby.
 parameter real trap_step = 0 from [0:inf);
+
+// Ring periods from the rising run to the first rising output edge
+parameter real restart = 0.25 from [0:inf);
 
 parameter real sharpness = 8 from (0:inf);
 parameter real rout = 100 from (0:inf);
 parameter real step_edge = 0.5e-12 from (0:inf);
 parameter real window = 0.15 from (0:1);
 
-real supply, band, f_mid, f, omega, on, radius2, damping, level, tau, control;
+real supply, band, f_mid, f, omega, on, going, radius2, damping, level, tau, control;
+real idle, held, remaining;
 real low, middle, high, slope0, slope1, curve;
 integer index;
 
@@ -105,11 +110,26 @@ analog begin
     if (trap_step > 0)
         omega = 2 / trap_step * tan(min(omega * trap_step / 2, 1.4));
 
+    // The stopped resonator rests a quarter period before its first rising edge. A later first
+    // edge holds it there for the periods in between, and an earlier one rests it further on.
+    idle = max(restart - 0.25, 0);
+
+    // Count ring periods since run rose, up to one past the hold; wake rests at zero while stopped
+    I(wake) <+ 1e-12 * (ddt(V(wake)) - on * (V(wake) < idle + 1 ? f : 0) + (1 - on) * 5e10 * V(wake));
+    held = `M_PI + `M_TWO_PI * max(0.25 - restart, 0);
+    going = (on > 0 && V(wake) >= idle - 1e-6) ? 1 : 0;
+    if (on > 0 && going == 0) begin
+        remaining = (idle - V(wake)) / max(f, 1);
+        $bound_step(max(remaining, 0.1e-12));
+    end
+
     // Quadrature resonator with amplitude regulation toward radius 1
     radius2 = V(x) * V(x) + V(y) * V(y);
     damping = 0.02 * omega * (1 - radius2);
-    I(x) <+ 1e-12 * (ddt(V(x)) + on * (omega * V(y) - damping * V(x)) + (1 - on) * 5e10 * (V(x) + 1));
-    I(y) <+ 1e-12 * (ddt(V(y)) + on * (-omega * V(x) - damping * V(y)) + (1 - on) * 5e10 * V(y));
+    I(x) <+ 1e-12 * (ddt(V(x)) + going * (omega * V(y) - damping * V(x)) + (1 - going) * 5e10 * (V(x) - cos(held)));
+    I(y) <+ 1e-12 * (ddt(V(y)) + going * (-omega * V(x) - damping * V(y)) + (1 - going) * 5e10 * (V(y) - sin(held)));
+    if (going > 0 && trap_step > 0)
+        $bound_step(trap_step);
 
     // Square the phase into rail-to-rail taps
     level = supply * 0.5 * (1 + tanh(sharpness * V(x)));

@@ -415,23 +415,59 @@ def test_sensitivity_of_a_pull_up_takes_the_rail_away():
 
 
 def test_rail_noise_through_the_rail_kicks():
-    print("rail current noise on a known rail sensitivity, against df/dI")
+    print("rail current noise on a known gain, shaped by the rail kicks' settling")
     isf = {"rail_step": -20.0, "rail_settling": -100.0, "tau": 2.5e-9}
     carrier = 2.4e9
     corner = 1 / (2 * np.pi * isf["tau"])
     offsets = np.array([1e5, 1e6, 1e3 * corner])
-    found = jitter.rail_phase_density(offsets, carrier, isf, np.full(3, 1e-22))
 
-    # Slow current moves the frequency by carrier x 120 s/C per ampere
+    # Slow current moves the frequency by the gain given, here carrier x 120 s/C per ampere
     gain = carrier * 120.0
+    found = jitter.rail_phase_density(offsets, carrier, isf, np.full(3, 1e-22), gain)
     assert found[:2] == pytest.approx(gain ** 2 * 1e-22 / offsets[:2] ** 2, rel=1e-3, abs=0)
 
-    # Far above the rail's corner only the step is left
-    assert found[2] == pytest.approx((carrier * 20.0) ** 2 * 1e-22 / offsets[2] ** 2, rel=1e-2, abs=0)
+    # Far above the rail's corner only the step's share is left
+    assert found[2] == pytest.approx((gain / 6) ** 2 * 1e-22 / offsets[2] ** 2, rel=1e-2, abs=0)
+
+    # Twice the gain gives four times the density
+    doubled = jitter.rail_phase_density(offsets, carrier, isf, np.full(3, 1e-22), 2 * gain)
+    assert doubled == pytest.approx(4 * found, rel=1e-9)
     with pytest.raises(MeasurementError):
-        jitter.rail_phase_density(offsets, carrier, isf, np.full(2, 1e-22))
+        jitter.rail_phase_density(offsets, carrier, isf, np.full(2, 1e-22), gain)
     with pytest.raises(MeasurementError):
-        jitter.rail_phase_density(offsets, carrier, isf, np.full(3, -1e-22))
+        jitter.rail_phase_density(offsets, carrier, isf, np.full(3, -1e-22), gain)
+    with pytest.raises(MeasurementError):
+        jitter.rail_phase_density(offsets, carrier, isf, np.full(3, 1e-22), 0.0)
+
+
+def test_loop_and_rail_noise_take_one_gain():
+    print("loop Kvco and the ring's gain to rail current from one fitted gain")
+    loop = budget.Loop(icp=2.5e-6, kvco=1.3e9, n=9.625, r1=27e3, c1=50e-12, c2=0.6e-12, r3=80e3, c3=0.18e-12)
+    conductance = 3e-3
+    gains = jitter.ring_gains(loop, conductance)
+    assert gains["kvco"] == loop.kvco
+    assert gains["rail"] * conductance == pytest.approx(loop.kvco, rel=1e-12)
+    with pytest.raises(MeasurementError):
+        jitter.ring_gains(loop, 0.0)
+
+    # The chain's conductance is the root of its rail noise over the same noise referred to vctrl
+    assert jitter.chain_conductance([9e-24, 1e-24], [1e-18, 1e-18]) == pytest.approx(3e-3)
+    with pytest.raises(MeasurementError):
+        jitter.chain_conductance([9e-24], [1e-18, 1e-18])
+    with pytest.raises(MeasurementError):
+        jitter.chain_conductance([0.0], [1e-18])
+
+
+def test_rail_kicks_must_agree_with_the_fitted_gain():
+    print("rail kicks against the fitted gain, in both orders and at twice")
+    isf = {"rail_step": -20.0, "rail_settling": -100.0, "tau": 2.5e-9}
+    kicked = jitter.kick_gain(isf, 2.4e9)
+    assert kicked == pytest.approx(2.4e9 * 120.0)
+    assert jitter.check_gains(kicked, kicked * 1.1) == pytest.approx(1 / 1.1)
+    assert jitter.check_gains(kicked * 1.1, kicked) == pytest.approx(1.1)
+    for fitted in (kicked / 1.94, kicked * 1.94, kicked / 2, kicked * 2, 0.0):
+        with pytest.raises(MeasurementError):
+            jitter.check_gains(kicked, fitted)
 
 
 def test_known_sensitivity_gives_hajimiri_phase_noise():

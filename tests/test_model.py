@@ -243,6 +243,17 @@ def test_trapezoidal_step_is_prewarped(models):
     assert right == pytest.approx(3e9, rel=3e-3)
 
 
+@pytest.mark.parametrize("restart", [0.1, 0.25, 1.3])
+def test_ring_first_edge_follows_its_restart(models, restart):
+    waves = run_free(models, f"ring_restart_{restart}", ring_body(6, 0.35, TABLE + f" restart={restart}"), "4n",
+                     "v(run) v(out)")
+    released = crossings(waves["time"], waves["v(run)"], 0.35, "rise")[0]
+    first = crossings(waves["time"], waves["v(out)"], 0.35, "rise")[0]
+    print(f"test_model: restart {restart}: first edge {(first - released) * 1e12:.1f} ps after run, "
+          f"against {restart / 3e9 * 1e12:.1f} ps")
+    assert first - released == pytest.approx(restart / 3e9, abs=3e-12)
+
+
 def test_pump_takes_its_fitted_units_and_leakage(models):
     # Pins up upb dn dnb code0 code1 code2 code3 hold, each through its own resistor
     settings = {"up": "100110000", "dn": "011001000", "held": "100110001"}
@@ -284,3 +295,53 @@ def test_divider_delay_follows_its_parameter(models, delay):
     measured = divider_edge_delay(inputs, outputs)
     print(f"test_model: core delay {delay * 1e12:.0f} ps gives {measured * 1e12:.1f} ps")
     assert measured == pytest.approx(delay + DIVIDER_BRIDGES, abs=3e-12)
+
+
+# Restart fit and relock deck
+
+def test_restart_moves_the_first_edge_onto_the_core():
+    from bustar.fit import restart_periods
+    print("restart from a known pair of latencies, the core later and earlier than the model")
+    assert restart_periods(3723e-12, 3500e-12, 0.25, 2.4e9) == pytest.approx(0.25 + 223e-12 * 2.4e9)
+    assert restart_periods(3500e-12, 3723e-12, 0.8, 2.4e9) == pytest.approx(0.8 - 223e-12 * 2.4e9)
+    # A core edge earlier than the model can place it, or a missing latency, fails
+    with pytest.raises(MeasurementError):
+        restart_periods(3000e-12, 3723e-12, 0.25, 2.4e9)
+    with pytest.raises(MeasurementError):
+        restart_periods(0.0, 3723e-12, 0.25, 2.4e9)
+
+
+def test_core_cost_estimate():
+    from bustar.fit import core_cost_minutes
+    # 603 FinFETs over 5 ns at 2.5 ps, 3.4 iterations of 8 us
+    assert core_cost_minutes(5e-9) == pytest.approx(603 * 2000 * 3.4 * 8e-6 / 60)
+    assert core_cost_minutes(10e-9) == pytest.approx(2 * core_cost_minutes(5e-9))
+
+
+def test_relock_schedule_and_start_events():
+    from bustar import relock
+    from bustar.model_deck import edge
+    print("relock deck: standby times and the ring's slow start")
+    times = relock.schedule()
+    assert times["first_exit"] < times["request"] < times["leave"] < times["stop"]
+    assert times["leave"] - times["request"] > relock.STANDBY_TIME
+    assert times["first_exit"] > edge(relock.PRESET_CYCLES[1])
+    ring = "f8_0=2e9 f8_1=2.2e9 f8_2=2.4e9 trap_step=2e-11"
+    (slow_at, slow), (restore_at, restore) = relock.start_events(ring, 8)
+    assert slow_at < edge(relock.LAST_WRITE) and restore_at == edge(relock.PRESET_CYCLES[0])
+    assert slow[0] == f"altermod ringcard f8_0 = {2e9 * relock.SLOW:.9g}"
+    assert slow[-1] == "altermod ringcard trap_step = 0"
+    assert restore[:3] == [f"altermod ringcard f8_{column} = {value:.9g}"
+                           for column, value in enumerate((2e9, 2.2e9, 2.4e9))]
+    assert restore[-1] == f"altermod ringcard trap_step = {relock.STEP:.4g}"
+
+
+def test_relock_filter_preset_holds_every_node():
+    from bustar import relock
+    parts = {"r1": 27e3, "c1": 50e-12, "c2": 0.58e-12, "r3": 80e3, "c3": 0.18e-12}
+    card = relock.preset_filter(parts, 0.3912)
+    assert "R3 in out {80000*rscale}" in card and "C1 zero vss {5e-11*cscale}" in card
+    for node in ("in", "zero", "out"):
+        assert f"Bpreset_{node} {node} vss i=1*v(gate)*(v({node})-0.3912)" in card
+    with pytest.raises(MeasurementError):
+        relock.preset_filter({"r1": 27e3, "c1": 50e-12}, 0.39)

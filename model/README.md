@@ -16,7 +16,7 @@ The behavioural loop closes the PLL in ngspice on models of every block, so that
 | `lockwin_model` | vdd vss ref up dn wide | XSPICE d_or, d_buffer, d_and, d_dff |
 | `ctrl_model` | the ports of `bustar_ctrl` (see below) | the RTL under rtl/ through Verilator, in d_cosim |
 
-The oscillator integrates a quadrature pair whose rotation rate is 2π f(band, vctrl). Its output is a tanh of the in-phase state, so the edge timing comes from the resonator state and not from a thresholded waveform. When `run` is low the state is pulled to the bottom of the cycle and both outputs sit low. The first rising edge after `run` rises comes a quarter period later. The `ref` pin matches the transistor oscillator's port list and is not connected inside the model.
+The oscillator integrates a quadrature pair whose rotation rate is 2π f(band, vctrl). Its output is a tanh of the in-phase state, so the edge timing comes from the resonator state and not from a thresholded waveform. When `run` is low the state is pulled to the bottom of the cycle and both outputs sit low. The first rising edge after `run` rises comes `restart` periods later, a quarter period by default. A longer restart holds the stopped state for the periods in between (an internal node counts them at the ring's own frequency), and a shorter one parks the state nearer its first edge. The `ref` pin matches the transistor oscillator's port list and is not connected inside the model.
 
 The tuning curve of each band is given by its frequency at three control voltages (`f<band>_0` to `f<band>_2` at `v0`, `v1` and `v2`). Between them the frequency follows the parabola through the three points, and outside them it carries on along the parabola's end slope, so both the frequency and its slope are continuous. `bustar.fit.curve` computes the same curve for the budget. A band whose three values are left at zero follows the geometric curve f = f_mid(band) x (1 + kvco x (vctrl - vdd/2)), with f_mid geometric from `f_low` (band 0) to `f_high` (band 15). With no table at all, the defaults (1.45 GHz, 3.6 GHz and 0.55 per volt) give the curve that the logic bench is built around.
 
@@ -26,10 +26,11 @@ The tuning curve of each band is given by its frequency at three control voltage
 | `v0`, `v1`, `v2` | 0.15, 0.35, 0.55 V | control voltages of the table |
 | `f0_0` to `f15_2` | 0 | frequency of each band at each table voltage |
 | `pole` | 0 | tuning pole in Hz, a first-order lag from vctrl to the frequency; 0 leaves it out |
-| `trap_step` | 0 | step in s at which the resonator is pre-warped |
+| `trap_step` | 0 | step in s at which the resonator is pre-warped, and the step bound while the ring runs |
+| `restart` | 0.25 | ring periods from the rising `run` to the first rising output edge |
 | `step_edge` | 0.5 ps | step bound across each output edge |
 
-The trapezoidal rule turns the resonator by 2 atan(ωh/2) in a step h instead of ωh, so at a 35 ps step a 3.2 GHz ring runs about 4 % slow. A deck whose step is held at h can set `trap_step` to h, and the model then integrates at (2/h) tan(ωh/2), which restores the frequency to within about 0.3 %. Steps shorter than h then run slightly fast, so leave it at 0 in decks with a fine step.
+The trapezoidal rule turns the resonator by 2 atan(ωh/2) in a step h instead of ωh, so at a 35 ps step a 3.2 GHz ring runs about 4 % slow. A deck whose step is held at h can set `trap_step` to h, and the model then integrates at (2/h) tan(ωh/2), which restores the frequency to within about 0.3 %. Steps shorter than h then run slightly fast, so leave it at 0 in decks with a fine step. While the ring runs, the model itself bounds the step to `trap_step`, so a deck can give the transient a far longer limit and step quickly through standby, where the ring is stopped.
 
 The divider rises on the input edge that ends a cycle of N + mod input periods and falls after N/2 periods. It samples `mod` on that falling edge and applies it to the rest of the same cycle, so a carry raised on fdiv rising edge k lengthens the interval that ends at edge k + 1. With the modulator preset to 8, the first fdiv edge then sits near the centre of the quantisation pattern. `rst` high holds the output low and restarts the count, and the first output edge after release comes N input edges later.
 
