@@ -1,5 +1,7 @@
 """Divider count tests."""
 
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -224,3 +226,54 @@ def test_a_carry_that_never_changes_fails():
         divider.carry_delays(np.array([0.0, 20e-9]), edges, np.array([0.0, 0.0]), 0.35)
     with pytest.raises(MeasurementError):
         divider.carry_delays(np.array([0.0, 20e-9]), edges, np.array([0.0]), 0.35)
+
+
+# Behavioural divider over every change of N
+
+MODEL = Path(__file__).resolve().parents[1] / "model/div_model.v"
+MODEL_BENCH = Path(__file__).parent / "div_model_tb.v"
+CHANGES = 2 * 8 * sum(range(6, 14)) + 8 * 8
+
+
+def model_bench(model, folder):
+    """Run the ratio-change bench around one divider model in Icarus; its summary and missed cases."""
+    image = folder / "div_model_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(MODEL_BENCH), str(model)],
+                              capture_output=True, text=True, timeout=120)
+    if compiled.returncode != 0:
+        raise MeasurementError(f"iverilog failed: {compiled.stderr.strip()}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    summary = re.findall(r"^div_model_tb: (\d+) cases, (\d+) failures$", ran.stdout, re.M)
+    if ran.returncode != 0 or len(summary) != 1:
+        raise MeasurementError(f"the model bench gave no summary, exit code {ran.returncode}")
+    misses = re.findall(r"^miss: mod (\d), N (\d+) to (\d+) after (\d+) edges, (.*)$", ran.stdout, re.M)
+    cases, failures = (int(value) for value in summary[0])
+    if failures != len(misses):
+        raise MeasurementError(f"{failures} failures counted, {len(misses)} listed")
+    return cases, misses
+
+
+def test_model_keeps_every_period_over_every_change(tmp_path):
+    cases, misses = model_bench(MODEL, tmp_path)
+    print(f"test_divider: model over {cases} changes of N, {len(misses)} missed")
+    assert cases == CHANGES
+    assert misses == []
+
+
+def test_model_bench_finds_the_hang_of_the_old_model(tmp_path):
+    cases, misses = model_bench(CASES / "div_model_hang.v", tmp_path)
+    print(f"test_divider: old model over {cases} changes of N, {len(misses)} missed")
+    assert cases == CHANGES
+    # A hung output rises at most once after the change, so it stops by input edge 24
+    hung = {(int(old), int(new), int(at)) for carry, old, new, at, rest in misses
+            if rest.startswith("rises at") and int(rest.split()[-1]) <= 24}
+    assert hung == {(6, new, at) for new in (12, 13) for at in range(6)}
+
+
+def test_model_bench_without_a_model_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_bench(tmp_path / "absent.v", tmp_path)
+    garbled = tmp_path / "garbled.v"
+    garbled.write_text("module div_model(pins, out);\n   input wire [6:0] pins;\n   always begin\nendmodule\n")
+    with pytest.raises(MeasurementError):
+        model_bench(garbled, tmp_path)
