@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bustar import loop
+from bustar import logic, loop
 from bustar.core_deck import REF_DELAY, REF_FREQUENCY, REF_PERIOD, RELEASE, bits, first_edges, placed_release
 from bustar.fit import model_cards
 from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice
@@ -172,17 +172,17 @@ def locked_vctrl(fit, band, target):
     return (low + high) / 2
 
 
-def trim_code(fit, band, target, vdd, window=2048, goal=5573):
+def trim_code(fit, band, target, vdd, window=logic.TRIM_WINDOW, goal=logic.TRIM_TARGET, base=logic.TRIM_BASE):
     """Pump code that the gain trim picks from the fitted ring at the 0.35 and 0.65 vdd taps.
 
     The trim counts fdiv over `window` reference cycles at each tap and keeps the least code
-    for which (16 + code + 1/2) times the count difference reaches `goal`.
+    for which (base + code + 1/2) times the count difference reaches `goal`.
     """
     difference = window * (fit.frequency(band, 0.65 * vdd) - fit.frequency(band, 0.35 * vdd)) / target
     if not np.isfinite(difference) or difference <= 0:
         raise MeasurementError(f"band {band} gives no gain between the taps")
     for code in range(16):
-        if (16 + code + 0.5) * difference >= goal:
+        if (base + code + 0.5) * difference >= goal:
             return code
     return 15
 

@@ -145,11 +145,28 @@ def figures(fit, calibration, filter_parts):
     return result
 
 
-# Band search over the grid
+# Calibration over the grid
 
 SEARCH_WINDOW = 128
+TRIM_WINDOW = 2048
+TRIM_TAPS = (0.35, 0.65)
 WINDOW_MARGIN = 0.15
 ROOT = Path(__file__).resolve().parents[1]
+
+
+@dataclass
+class Calibrated:
+    """What the calibration decided for one grid target; code is None where the trim refused."""
+
+    integer: int
+    fraction: int
+    frequency: float
+    band: int
+    code: int | None
+
+    @property
+    def failed(self):
+        return self.code is None
 
 
 def grid_targets(low=1609.375e6, high=3203.125e6):
@@ -163,29 +180,43 @@ def grid_targets(low=1609.375e6, high=3203.125e6):
     return found
 
 
-def search_count(fit, band, frequency, vdd):
-    """fdiv count over the search window at the middle tap, truncated as the counter holds it."""
-    ring = fit.frequency(band, vdd / 2)
+def window_count(fit, band, vctrl, frequency, cycles):
+    """fdiv count over a window of reference cycles with vctrl forced, truncated as the counter holds it."""
+    ring = fit.frequency(band, vctrl)
     if not np.isfinite(ring) or ring <= 0:
-        raise MeasurementError(f"band {band} has no fitted frequency")
-    return int(np.floor(SEARCH_WINDOW * ring / frequency))
+        raise MeasurementError(f"band {band} has no fitted frequency at {vctrl:.3f} V")
+    return int(np.floor(cycles * ring / frequency))
+
+
+def search_count(fit, band, frequency, vdd):
+    """fdiv count over the search window at the middle tap."""
+    return window_count(fit, band, vdd / 2, frequency, SEARCH_WINDOW)
+
+
+def trim_counts(fit, band, frequency, vdd):
+    """fdiv counts over the trim window at the 0.35 and 0.65 vdd taps."""
+    return tuple(window_count(fit, band, tap * vdd, frequency, TRIM_WINDOW) for tap in TRIM_TAPS)
 
 
 def parse_search(log, targets):
-    """Band that the search kept for each target, from the testbench log."""
-    bands = {}
+    """Band, and the trimmed code or None where the trim failed, for each target from the testbench log."""
+    found = {}
     for line in log.splitlines():
         if line.startswith("error"):
             raise MeasurementError(f"band search testbench: {line}")
         if line.startswith("target "):
-            found = re.fullmatch(r"target (\d+) band (\d+) end ([01]) windows (\d+)", line.strip())
-            if not found:
+            match = re.fullmatch(r"target (\d+) band (\d+) end ([01]) windows (\d+) code (\d+) failed ([01])",
+                                 line.strip())
+            if not match:
                 raise MeasurementError(f"line not understood: {line!r}")
-            bands[int(found.group(1))] = int(found.group(2))
+            index, band, code, failed = (int(match.group(position)) for position in (1, 2, 5, 6))
+            if index in found:
+                raise MeasurementError(f"target {index} reported twice")
+            found[index] = (band, None if failed else code)
     done = re.findall(r"^searched (\d+)$", log, re.M)
-    if not done or int(done[-1]) != targets or sorted(bands) != list(range(targets)):
-        raise MeasurementError(f"the band search testbench reported {len(bands)} of {targets} targets")
-    return [bands[index] for index in range(targets)]
+    if not done or int(done[-1]) != targets or sorted(found) != list(range(targets)):
+        raise MeasurementError(f"the band search testbench reported {len(found)} of {targets} targets")
+    return [found[index] for index in range(targets)]
 
 
 def holds(fit, band, frequency, vdd):
@@ -194,18 +225,27 @@ def holds(fit, band, frequency, vdd):
 
 
 def band_search(fit, folder, vdd):
-    """Run the RTL band search in Icarus on counts from the fitted curves; returns misses and details."""
+    """Run the RTL band search and gain trim in Icarus on counts from the fitted curves.
+
+    Returns the misses as (N, F, frequency, band), a target being missed where the trim refuses
+    its band or the band does not hold it between 0.15 V and vdd - 0.15 V, and what the
+    calibration decided for every target.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     targets = grid_targets()
+    most = 2 ** 14 - 1
     rows = []
     for _, _, frequency in targets:
-        rows += [f"{min(search_count(fit, band, frequency, vdd), 2 ** 14 - 1):04x}" for band in range(16)]
+        for band in range(16):
+            counts = (search_count(fit, band, frequency, vdd),) + trim_counts(fit, band, frequency, vdd)
+            rows.append(" ".join(f"{min(count, most):04x}" for count in counts))
     (folder / "counts.hex").write_text("\n".join(rows) + "\n")
 
     image = folder / "band_search.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "band_search_tb",
-                               str(ROOT / "benches/band_search_tb.sv"), str(ROOT / "rtl/ctrl_band_search.sv")],
+    sources = [ROOT / "benches/band_search_tb.sv", ROOT / "rtl/ctrl_band_search.sv", ROOT / "rtl/ctrl_gain_trim.sv"]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "band_search_tb"]
+                              + [str(source) for source in sources],
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if compiled.returncode != 0:
         raise MeasurementError(f"iverilog failed: {compiled.stdout.strip()}")
@@ -214,7 +254,8 @@ def band_search(fit, folder, vdd):
     (folder / "band_search.log").write_text(ran.stdout)
     if ran.returncode != 0:
         raise MeasurementError(f"vvp exit code {ran.returncode}")
-    bands = parse_search(ran.stdout, len(targets))
-    misses = [(integer, fraction, frequency, band) for (integer, fraction, frequency), band in zip(targets, bands)
-              if not holds(fit, band, frequency, vdd)]
-    return misses, list(zip(targets, bands))
+    decided = [Calibrated(integer, fraction, frequency, band, code)
+               for (integer, fraction, frequency), (band, code) in zip(targets, parse_search(ran.stdout, len(targets)))]
+    misses = [(point.integer, point.fraction, point.frequency, point.band) for point in decided
+              if point.failed or not holds(fit, point.band, point.frequency, vdd)]
+    return misses, decided

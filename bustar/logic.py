@@ -9,6 +9,13 @@ from bustar.waves import MeasurementError
 TIMESCALES = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 LEVELS = {"0": 0, "1": 1, "x": None, "z": None, "u": None}
 
+# Gain trim (rtl/ctrl_gain_trim.sv): Icp = Iunit (TRIM_BASE + code), and the tap counts are
+# extended by 13/32 of their difference to judge the band
+TRIM_BASE = 6
+TRIM_TARGET = 2322
+TRIM_WINDOW = 2048
+TRIM_EXTEND = 13 / 32
+
 
 class Trace:
     """One digital signal: the times at which it changed and its level after each change."""
@@ -189,22 +196,34 @@ def check_search(trials, final, target=128, slack=1.0):
     return problems
 
 
-def trim_codes(low_count, high_count, target=5573, slack=3.0):
+def trim_codes(low_count, high_count, target=TRIM_TARGET, slack=3.0, base=TRIM_BASE):
     """Pump codes that a correct trim may pick from the two tap counts, counts known to slack."""
     difference = high_count - low_count
     if not np.isfinite(difference) or difference <= slack:
         raise MeasurementError(f"tap counts {low_count} and {high_count} give no gain")
     picks = []
     for trial in (difference - slack, difference + slack):
-        picks.append(min(range(16), key=lambda code: abs((16 + code) * trial - target)))
+        picks.append(min(range(16), key=lambda code: abs((base + code) * trial - target)))
     return set(range(min(picks), max(picks) + 1))
 
 
-def reaches(low_count, high_count, window=2048, slack=3.0):
-    """Whether a band reaches the target from its outer-tap counts: True, False, or None if too close."""
-    if low_count < window - slack and high_count > window + slack:
+def judged_counts(low_count, high_count, extend=TRIM_EXTEND):
+    """Tap counts carried on along their own slope to the ends of the judged window."""
+    difference = high_count - low_count
+    return low_count - extend * difference, high_count + extend * difference
+
+
+def reaches(low_count, high_count, window=TRIM_WINDOW, slack=3.0, extend=TRIM_EXTEND):
+    """Whether a band holds the target over the judged window from its tap counts.
+
+    True or False, or None where a count within slack of its value could go either way.
+    """
+    difference = high_count - low_count
+    bottom, top = judged_counts(low_count, high_count, extend)
+    margin = slack * (1 + 2 * extend)
+    if difference > 2 * slack and bottom < window - margin and top > window + margin:
         return True
-    if low_count > window + slack or high_count < window - slack:
+    if difference < -2 * slack or bottom > window + margin or top < window - margin:
         return False
     return None
 

@@ -4,7 +4,7 @@ module bustar_ctrl #(
     parameter int START_CYCLES = 768,
     parameter int SETTLE_CYCLES = 768,
     parameter int PARK_CYCLES = 256,
-    parameter int TRIM_TARGET = 5573
+    parameter int TRIM_TARGET = 2322
 ) (
     input  logic       ref_clk,
     input  logic       reset_n,

@@ -4,11 +4,20 @@ module ctrl_gain_trim #(
     parameter int COUNT_BITS = 14,
     parameter int SETTLE_CYCLES = 768,
     parameter int WINDOW_CYCLES = 2048,
+    // Icp = Iunit (BASE + code), code 0 to 15, a span of 3.5 to 1
+    parameter int BASE = 6,
     // Crossover fc = Icp R1 Kvco / (2 pi N). The pump reference gives
-    // Icp R1 = (16 + code) vdd 2.5 uA 27 kohm / (24 x 0.7 V) = (16 + code) vdd 4.018e-3,
+    // Icp R1 = (6 + code) vdd 250 nA 27 kohm / 0.7 V = (6 + code) vdd 9.643e-3,
     // and the tap counts give D = 2048 Kvco 0.3 vdd / (N fref), so vdd cancels and
-    // (16 + code) D = 2 pi fc 614.4 / (4.018e-3 x 250 MHz) = 5573 at fc = 1.45 MHz.
-    parameter int TRIM_TARGET = 5573
+    // (6 + code) D = 2 pi fc 614.4 / (9.643e-3 x 250 MHz) = 2322 at fc = 1.45 MHz.
+    parameter int TRIM_TARGET = 2322,
+    // The band is judged over 0.15 V to vdd - 0.15 V by extending the tap counts by
+    // EXTEND / 32 of D at each end. Reaching 0.15 V from the 0.35 vdd tap takes
+    // (0.35 vdd - 0.15 V) / (0.3 vdd) = 7/6 - 0.5 V / vdd of D, which is 0.415 at 0.665 V,
+    // 0.452 at 0.7 V and 0.486 at 0.735 V, and the top end is the same by symmetry.
+    // 13/32 = 0.406 stays inside the window at every supply: it reaches 0.152 V at
+    // 0.665 V and 0.168 V at 0.735 V.
+    parameter int EXTEND = 13
 ) (
     input  logic                  clk,
     input  logic                  reset_n,
@@ -31,6 +40,7 @@ module ctrl_gain_trim #(
     localparam logic [1:0] TAP_MID = 2'd2;
     localparam logic [1:0] TAP_HIGH = 2'd3;
     localparam int PRODUCT_BITS = COUNT_BITS + 7;
+    localparam int JUDGE_BITS = COUNT_BITS + 8;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -38,13 +48,15 @@ module ctrl_gain_trim #(
         LOW_COUNT,
         HIGH_SETTLE,
         HIGH_COUNT,
+        JUDGE,
         SOLVE
     } state_t;
 
     state_t state;
     logic [9:0] settle;
-    logic [COUNT_BITS-1:0] low_count, difference;
+    logic [COUNT_BITS-1:0] low_count, high_count, difference;
     logic [PRODUCT_BITS-1:0] product;
+    logic signed [JUDGE_BITS-1:0] gain, reach, low_excess, high_shortfall;
 
     always_comb begin
         case (state)
@@ -54,14 +66,23 @@ module ctrl_gain_trim #(
         endcase
     end
 
-    // Count at each outer tap after the filter settles; the same counts check that the
-    // band reaches the target, below it at 0.35 vdd and above it at 0.65 vdd.
-    // The code is the least one with (16 + code + 1/2) D at or above the target.
+    // Compare the tap counts with the window target, scaled by 32
+    always_comb begin
+        gain = JUDGE_BITS'(high_count) - JUDGE_BITS'(low_count);
+        reach = gain * JUDGE_BITS'(EXTEND);
+        low_excess = (JUDGE_BITS'(low_count) - JUDGE_BITS'(WINDOW_CYCLES)) <<< 5;
+        high_shortfall = (JUDGE_BITS'(WINDOW_CYCLES) - JUDGE_BITS'(high_count)) <<< 5;
+    end
+
+    // Count at each outer tap after the filter settles. The band holds the target where
+    // the counts, extended to the window's ends, lie either side of the window length.
+    // The code is the least one with (BASE + code + 1/2) D at or above the target.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state <= IDLE;
             settle <= '0;
             low_count <= '0;
+            high_count <= '0;
             difference <= '0;
             product <= '0;
             window_start <= 1'b0;
@@ -98,27 +119,25 @@ module ctrl_gain_trim #(
                     if (window_done) begin
                         low_count <= window_count;
                         settle <= '0;
-                        if (window_count >= COUNT_BITS'(WINDOW_CYCLES)) begin
-                            out_of_range <= 1'b1;
-                            done <= 1'b1;
-                            state <= IDLE;
-                        end else begin
-                            state <= HIGH_SETTLE;
-                        end
+                        state <= HIGH_SETTLE;
                     end
                 end
                 HIGH_COUNT: begin
                     if (window_done) begin
-                        if (window_count <= COUNT_BITS'(WINDOW_CYCLES)) begin
-                            out_of_range <= 1'b1;
-                            done <= 1'b1;
-                            state <= IDLE;
-                        end else begin
-                            difference <= window_count - low_count;
-                            product <= PRODUCT_BITS'(window_count - low_count) * PRODUCT_BITS'(33);
-                            code <= 4'd0;
-                            state <= SOLVE;
-                        end
+                        high_count <= window_count;
+                        state <= JUDGE;
+                    end
+                end
+                JUDGE: begin
+                    if (gain <= 0 || low_excess > reach || high_shortfall > reach) begin
+                        out_of_range <= 1'b1;
+                        done <= 1'b1;
+                        state <= IDLE;
+                    end else begin
+                        difference <= COUNT_BITS'(gain);
+                        product <= PRODUCT_BITS'(gain) * PRODUCT_BITS'(2 * BASE + 1);
+                        code <= 4'd0;
+                        state <= SOLVE;
                     end
                 end
                 SOLVE: begin

@@ -4,7 +4,7 @@ module ctrl_registers #(
     parameter logic [3:0] INT_RESET = 4'd9,
     parameter logic [3:0] FRAC_RESET = 4'd10,
     parameter logic [3:0] BAND_RESET = 4'd8,
-    parameter logic [3:0] PUMP_RESET = 4'd8
+    parameter logic [3:0] PUMP_RESET = 4'd4
 ) (
     input  logic       clk,
     input  logic       reset_n,

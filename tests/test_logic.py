@@ -1,5 +1,6 @@
 """Tests of the logic bench's traces and expected sequences."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -109,15 +110,16 @@ def test_search_with_too_few_trials_fails():
 # Gain trim
 
 def test_trim_code_from_known_counts():
-    # D = 232 gives 5573 / 232 = 24.0, code 8; half or double the gain moves it to an end
-    assert logic.trim_codes(1916.0, 2148.0, slack=0) == {8}
-    assert logic.trim_codes(1916.0, 2032.0, slack=0) == {15}
+    # D = 232 gives 2322 / 232 = 10.0 units, code 4; D = 105 needs 22 units, past code 15,
+    # and D = 464 needs 5, below code 0
+    assert logic.trim_codes(1916.0, 2148.0, slack=0) == {4}
+    assert logic.trim_codes(1916.0, 2021.0, slack=0) == {15}
     assert logic.trim_codes(1916.0, 2380.0, slack=0) == {0}
 
 
 def test_trim_code_near_a_step_allows_both():
-    # D from 233 to 239 spans the step between codes 8 and 7
-    assert logic.trim_codes(1966.0, 2202.0, slack=3) == {7, 8}
+    # Code 3 serves D from 2322 / 10.5 = 221.1 up to 2322 / 9.5 = 244.4, so D of 241 to 247 spans the step
+    assert logic.trim_codes(1966.0, 2210.0, slack=3) == {3, 4}
 
 
 def test_trim_with_swapped_taps_fails():
@@ -125,11 +127,57 @@ def test_trim_with_swapped_taps_fails():
         logic.trim_codes(2202.0, 1966.0)
 
 
-def test_band_reach_from_the_outer_taps():
+def test_judged_counts_extend_by_13_32_of_the_difference():
+    assert logic.judged_counts(2000.0, 2320.0) == pytest.approx((1870.0, 2450.0))
+
+
+def test_judged_window_stays_inside_the_range_window():
+    # The taps sit at 0.35 and 0.65 vdd; the judged ends must stay within 0.15 V of each rail
+    for vdd in (0.665, 0.7, 0.735):
+        bottom = 0.35 * vdd - logic.TRIM_EXTEND * 0.3 * vdd
+        top = 0.65 * vdd + logic.TRIM_EXTEND * 0.3 * vdd
+        print(f"vdd {vdd} V: judged window {bottom:.4f} to {top:.4f} V")
+        assert bottom >= 0.15 and top <= vdd - 0.15
+    # At the lowest supply it reaches within 2 mV of 0.15 V
+    assert 0.35 * 0.665 - logic.TRIM_EXTEND * 0.3 * 0.665 < 0.152
+
+
+def test_band_reach_over_the_judged_window():
+    # Target between the taps
     assert logic.reaches(1966.0, 2202.0) is True
-    assert logic.reaches(2100.0, 2300.0) is False
-    assert logic.reaches(1800.0, 2000.0) is False
-    assert logic.reaches(2047.0, 2300.0) is None
+    # Target below the low tap but inside the window: band 0 at ff at 1609.375 MHz, which
+    # counts 2147.8 at the low tap and holds the target from about 0.19 V
+    assert logic.reaches(2147.8, 2476.0) is True
+    assert logic.reaches(1700.0, 2000.0) is True
+    # Target beyond the judged window at either end
+    assert logic.reaches(2100.0, 2200.0) is False
+    assert logic.reaches(1800.0, 1950.0) is False
+    # No gain, or the taps the wrong way round
+    assert logic.reaches(2202.0, 1966.0) is False
+    # The low end lands on the target itself
+    assert logic.reaches(2100.0, 2228.0) is None
+
+
+def test_rtl_trim_constants_match():
+    trim = (ROOT / "rtl/ctrl_gain_trim.sv").read_text()
+    top = (ROOT / "rtl/bustar_ctrl.sv").read_text()
+
+    def parameter(text, name):
+        found = re.findall(rf"parameter int {name} = (\d+)", text)
+        assert len(found) == 1, f"parameter {name} not found once"
+        return int(found[0])
+
+    assert parameter(trim, "BASE") == logic.TRIM_BASE
+    assert parameter(trim, "TRIM_TARGET") == logic.TRIM_TARGET == parameter(top, "TRIM_TARGET")
+    assert parameter(trim, "WINDOW_CYCLES") == logic.TRIM_WINDOW
+    assert parameter(trim, "EXTEND") / 32 == logic.TRIM_EXTEND
+
+
+def test_trim_target_for_1g45():
+    # Icp R1 per unit and volt of supply, 250 nA x 27 kohm / 0.7 V, against D per Kvco / N
+    icp_r1 = 250e-9 * 27e3 / 0.7
+    target = 2 * np.pi * 1.45e6 * 2048 * 0.3 / (icp_r1 * 250e6)
+    assert round(target) == logic.TRIM_TARGET
 
 
 # Phase errors

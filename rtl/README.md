@@ -30,7 +30,7 @@
 | standby | in | 1 | | standby request, asynchronous |
 | lock | out | 1 | | lock flag |
 | band | out | 4 | band0 to band3 | ring band |
-| code | out | 4 | code0 to code3 | pump code, Icp = Iunit x (16 + code) |
+| code | out | 4 | code0 to code3 | pump code, Icp = Iunit x (6 + code) |
 | hold | out | 1 | hold | pump hold and detector reset, changes on the falling ref_clk edge |
 | force_tap | out | 2 | force0, force1 | ladder tap: 0 released, 1 is 0.35 vdd, 2 is 0.50 vdd, 3 is 0.65 vdd |
 | run | out | 1 | run | ring running |
@@ -47,7 +47,7 @@
 | 0 | INT | N in 3:0 | 9 | 6 to 12; any other value is refused and the old one kept |
 | 1 | FRAC | F in 3:0 | 10 | 0 to 15; reaches the divider only with the next INT write |
 | 2 | BAND | band in 3:0 | 8 | 0 to 15, in manual mode only; calibration writes it in auto mode |
-| 3 | PUMP | code in 3:0 | 8 | as BAND |
+| 3 | PUMP | code in 3:0 | 4 | as BAND |
 | 4 | MODE | run 0, auto 1, standby enable 2 | 0 | refused if any of bits 7:3 is set |
 | 5 | STATUS | lock 0, calibration done 1, calibration failed 2, band at end of range 3 | 0 | read only |
 | 6, 7 | | | 0 | ignored |
@@ -57,9 +57,10 @@
 Setting MODE run starts the ring, divider and modulator on one rising reference edge, with the ladder holding vctrl at the middle tap and the pump held. After 768 cycles, which cover the bias start-up and the filter's settling from a discharged start, manual mode closes the loop. Auto mode first calibrates:
 
 1. The band search counts fdiv over 128 reference cycles for each trial band, with the modulator running, so the target is 128 for every N and F. Four binary steps keep the bit of each band that counts below 128. The search keeps the band whose count lies nearest 128 of all that it counted, which covers both neighbours of the target, and counts band 0 fifth where the steps end there.
-2. The gain trim forces the 0.35 vdd tap, waits 768 cycles for the filter and counts fdiv over 2048 cycles, then does the same at 0.65 vdd. These counts also check the band: the count must be below 2048 at 0.35 vdd and above it at 0.65 vdd. Where it is not, calibration fails, the ring stops and STATUS shows calibration failed, with band at end of range if the band is 0 or 15.
-3. The pump code is the least one for which (16 + code + 1/2) D reaches 5573, where D is the difference of the two counts. That puts Icp x Kvco / N nearest its value for 1.45 MHz, as the comment on `TRIM_TARGET` derives.
-4. vctrl is parked at the middle tap for 256 cycles, then the ladder is released, and the pump and detector follow on the next falling edge.
+2. The gain trim forces the 0.35 vdd tap, waits 768 cycles for the filter and counts fdiv over 2048 cycles, then does the same at 0.65 vdd. The difference D of the two counts is the ring's gain over the taps, wherever the target lies.
+3. The same counts judge the band over the range window, 0.15 V to vdd - 0.15 V. Each count is carried on by 13/32 of D away from the other tap, and the band holds the target where the low end lies at or below 2048 and the high end at or above it. The logic does not know vdd, so 13/32 is the largest extension in 32nds that keeps both ends inside the window from 0.665 to 0.735 V, as the comment on `EXTEND` derives. Where it does not, or D is not positive, calibration fails, the ring stops and STATUS shows calibration failed, with band at end of range if the band is 0 or 15.
+4. The pump code is the least one for which (6 + code + 1/2) D reaches 2322. That puts Icp x Kvco / N nearest its value for 1.45 MHz, as the comment on `TRIM_TARGET` derives.
+5. vctrl is parked at the middle tap for 256 cycles, then the ladder is released, and the pump and detector follow on the next falling edge.
 
 Lock is set after 32 consecutive cycles without `wide` and cleared after 4 wide cycles in any 16. Leaving the closed loop clears it.
 
@@ -76,7 +77,9 @@ Note that `wide` changes 45 to 90 ps after the rising reference edge. In the rou
 | START_CYCLES | 768 | bias start-up and filter settling at the middle tap before the search or the closed loop |
 | SETTLE_CYCLES | 768 | filter settling at a forced tap, 3.1 us, which is 2.0 time constants of (R1 + ladder) x C1 at tt and 1.4 at ss |
 | PARK_CYCLES | 256 | middle tap between the trim and the closed loop |
-| TRIM_TARGET | 5573 | (16 + code) x D for 1.45 MHz |
+| BASE | 6 | pump units at code 0 |
+| TRIM_TARGET | 2322 | (6 + code) x D for 1.45 MHz |
+| EXTEND | 13 | extension of each tap count in 32nds of D, to 0.152 V at 0.665 V and 0.168 V at 0.735 V |
 | search window | 128 cycles | target count 128 |
 | trim window | 2048 cycles | one count is under 0.5 % of D |
 | handshake time-out | 64 cycles | a stopped fdiv reads as a count of 0 |
