@@ -15,24 +15,25 @@ module band_search_tb;
     logic search_window, trim_window;
     logic window_done = 1'b0;
     logic [13:0] window_count = '0;
-    logic band_we, search_done, at_end;
+    logic band_we, search_done, at_end, fast;
     logic code_we, trim_done, out_of_range;
     logic [3:0] band, code;
-    logic [1:0] force_tap;
+    logic [1:0] force_tap, park_tap;
     logic [13:0] counts [0:MOST * BANDS * COUNTS - 1];
     integer targets, target, finished, windows, slot, written;
 
     ctrl_band_search search (
         .clk(clk), .reset_n(reset_n), .enable(search_enable), .start(search_start),
         .window_start(search_window), .window_done(window_done), .window_count(window_count),
-        .band_we(band_we), .band(band), .done(search_done), .at_end(at_end)
+        .band_we(band_we), .band(band), .done(search_done), .at_end(at_end),
+        .fast(fast)
     );
 
     // Settling has no bearing on the counts here, so it is cut to a few cycles
     ctrl_gain_trim #(.SETTLE_CYCLES(4)) trim (
-        .clk(clk), .reset_n(reset_n), .enable(trim_enable), .start(trim_start),
+        .clk(clk), .reset_n(reset_n), .enable(trim_enable), .start(trim_start), .high_first(fast),
         .window_start(trim_window), .window_done(window_done), .window_count(window_count),
-        .force_tap(force_tap), .code_we(code_we), .code(code), .done(trim_done),
+        .force_tap(force_tap), .park_tap(park_tap), .code_we(code_we), .code(code), .done(trim_done),
         .out_of_range(out_of_range)
     );
 
@@ -103,8 +104,8 @@ module band_search_tb;
                 $display("error: target %0d trim wrote code %0d and failed %0d", target, written, out_of_range);
                 $finish;
             end
-            $display("target %0d band %0d end %0d windows %0d code %0d failed %0d",
-                     target, band, at_end, windows, code, out_of_range);
+            $display("target %0d band %0d end %0d windows %0d code %0d failed %0d park %0d",
+                     target, band, at_end, windows, code, out_of_range, park_tap);
         end
         $display("searched %0d", targets);
         $finish;

@@ -163,6 +163,7 @@ class Calibrated:
     frequency: float
     band: int
     code: int | None
+    park: int
 
     @property
     def failed(self):
@@ -199,20 +200,20 @@ def trim_counts(fit, band, frequency, vdd):
 
 
 def parse_search(log, targets):
-    """Band, and the trimmed code or None where the trim failed, for each target from the testbench log."""
+    """Band, the trimmed code or None where the trim failed, and the park tap of each target, from the testbench log."""
     found = {}
     for line in log.splitlines():
         if line.startswith("error"):
             raise MeasurementError(f"band search testbench: {line}")
         if line.startswith("target "):
-            match = re.fullmatch(r"target (\d+) band (\d+) end ([01]) windows (\d+) code (\d+) failed ([01])",
-                                 line.strip())
+            match = re.fullmatch(r"target (\d+) band (\d+) end ([01]) windows (\d+) code (\d+) failed ([01]) "
+                                 r"park ([123])", line.strip())
             if not match:
                 raise MeasurementError(f"line not understood: {line!r}")
-            index, band, code, failed = (int(match.group(position)) for position in (1, 2, 5, 6))
+            index, band, code, failed, park = (int(match.group(position)) for position in (1, 2, 5, 6, 7))
             if index in found:
                 raise MeasurementError(f"target {index} reported twice")
-            found[index] = (band, None if failed else code)
+            found[index] = (band, None if failed else code, park)
     done = re.findall(r"^searched (\d+)$", log, re.M)
     if not done or int(done[-1]) != targets or sorted(found) != list(range(targets)):
         raise MeasurementError(f"the band search testbench reported {len(found)} of {targets} targets")
@@ -254,8 +255,8 @@ def band_search(fit, folder, vdd):
     (folder / "band_search.log").write_text(ran.stdout)
     if ran.returncode != 0:
         raise MeasurementError(f"vvp exit code {ran.returncode}")
-    decided = [Calibrated(integer, fraction, frequency, band, code)
-               for (integer, fraction, frequency), (band, code) in zip(targets, parse_search(ran.stdout, len(targets)))]
+    decided = [Calibrated(integer, fraction, frequency, *found)
+               for (integer, fraction, frequency), found in zip(targets, parse_search(ran.stdout, len(targets)))]
     misses = [(point.integer, point.fraction, point.frequency, point.band) for point in decided
               if point.failed or not holds(fit, point.band, point.frequency, vdd)]
     return misses, decided

@@ -15,6 +15,7 @@ TRIM_BASE = 6
 TRIM_TARGET = 2322
 TRIM_WINDOW = 2048
 TRIM_EXTEND = 13 / 32
+TAP_LOW, TAP_MID, TAP_HIGH = 1, 2, 3
 
 
 class Trace:
@@ -226,6 +227,34 @@ def reaches(low_count, high_count, window=TRIM_WINDOW, slack=3.0, extend=TRIM_EX
     if difference < -2 * slack or bottom > window + margin or top < window - margin:
         return False
     return None
+
+
+def park_taps(low_count, high_count, last_tap, window=TRIM_WINDOW, slack=3.0):
+    """Taps at which a correct trim may park the filter: the last tap counted where the target
+    lies within a quarter of the tap span of it or beyond it, the middle tap otherwise."""
+    difference = high_count - low_count
+    if last_tap not in (TAP_LOW, TAP_HIGH) or not difference > 0:
+        raise MeasurementError(f"no park from tap {last_tap} with counts {low_count} and {high_count}")
+    beyond = window - low_count if last_tap == TAP_LOW else high_count - window
+    found = set()
+    if beyond < difference / 4 + slack:
+        found.add(last_tap)
+    if beyond > difference / 4 - slack:
+        found.add(TAP_MID)
+    return found
+
+
+def tap_orders(search_count, target=128, slack=1.0):
+    """Orders in which the trim may count the outer taps, from the kept band's count at the middle tap.
+
+    A band that ran fast there locks below it, so the high tap is counted first and the low tap last.
+    """
+    found = []
+    if search_count > target - slack:
+        found.append((TAP_HIGH, TAP_LOW))
+    if search_count < target + slack:
+        found.append((TAP_LOW, TAP_HIGH))
+    return found
 
 
 def phase_errors(ref_edges, fdiv_edges, start, stop):

@@ -44,9 +44,9 @@ module bustar_ctrl #(
     logic cfg_req, cfg_ack, snap_req, snap_ack;
     logic [COUNT_BITS-1:0] snap_count, window_count;
     logic window_done;
-    logic search_enable, search_start, search_done, search_at_end, search_window;
+    logic search_enable, search_start, search_done, search_at_end, search_window, search_fast;
     logic trim_enable, trim_start, trim_done, trim_fail, trim_window;
-    logic [1:0] trim_force;
+    logic [1:0] trim_force, park_tap;
     logic lock_enable;
 
     // Assert reset at once, release it on ref
@@ -101,7 +101,8 @@ module bustar_ctrl #(
     ) band_search (
         .clk(ref_clk), .reset_n(ref_reset_n), .enable(search_enable), .start(search_start),
         .window_start(search_window), .window_done(window_done), .window_count(window_count),
-        .band_we(cal_band_we), .band(cal_band), .done(search_done), .at_end(search_at_end)
+        .band_we(cal_band_we), .band(cal_band), .done(search_done), .at_end(search_at_end),
+        .fast(search_fast)
     );
 
     ctrl_gain_trim #(
@@ -110,8 +111,9 @@ module bustar_ctrl #(
         .TRIM_TARGET(TRIM_TARGET)
     ) gain_trim (
         .clk(ref_clk), .reset_n(ref_reset_n), .enable(trim_enable), .start(trim_start),
+        .high_first(search_fast),
         .window_start(trim_window), .window_done(window_done), .window_count(window_count),
-        .force_tap(trim_force), .code_we(cal_code_we), .code(cal_code),
+        .force_tap(trim_force), .park_tap(park_tap), .code_we(cal_code_we), .code(cal_code),
         .done(trim_done), .out_of_range(trim_fail)
     );
 
@@ -125,7 +127,7 @@ module bustar_ctrl #(
         .search_enable(search_enable), .search_start(search_start), .search_done(search_done),
         .search_at_end(search_at_end),
         .trim_enable(trim_enable), .trim_start(trim_start), .trim_done(trim_done),
-        .trim_fail(trim_fail), .trim_force(trim_force),
+        .trim_fail(trim_fail), .trim_force(trim_force), .park_tap(park_tap),
         .run(run), .restart(restart), .hold(hold), .force_tap(force_tap), .lock_enable(lock_enable),
         .cal_done(cal_done), .cal_failed(cal_failed), .band_end(band_end)
     );

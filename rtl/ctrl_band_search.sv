@@ -18,7 +18,8 @@ module ctrl_band_search #(
     output logic                  band_we,
     output logic [3:0]            band,
     output logic                  done,
-    output logic                  at_end
+    output logic                  at_end,
+    output logic                  fast
 );
 
     typedef enum logic [1:0] {
@@ -33,6 +34,7 @@ module ctrl_band_search #(
     logic [3:0] gap;
     logic slow;
     logic [3:0] sar_next, mask_next, winner;
+    logic best_fast, winner_fast;
 
     // Distance of the count from the target, and the successive approximation step
     always_comb begin
@@ -41,6 +43,7 @@ module ctrl_band_search #(
         sar_next = slow ? trial : sar;
         mask_next = mask >> 1;
         winner = error < best_error ? trial : best;
+        winner_fast = error < best_error ? !slow && error != '0 : best_fast;
     end
 
     // Four binary steps keep the bit of every band found too slow. Both bands either
@@ -53,6 +56,7 @@ module ctrl_band_search #(
             mask <= '0;
             trial <= '0;
             best <= '0;
+            best_fast <= 1'b0;
             best_error <= '1;
             gap <= '0;
             band_we <= 1'b0;
@@ -60,6 +64,7 @@ module ctrl_band_search #(
             window_start <= 1'b0;
             done <= 1'b0;
             at_end <= 1'b0;
+            fast <= 1'b0;
         end else if (!enable) begin
             state <= IDLE;
             band_we <= 1'b0;
@@ -94,6 +99,7 @@ module ctrl_band_search #(
                 MEASURE: begin
                     if (window_done) begin
                         best <= winner;
+                        best_fast <= winner_fast;
                         if (error < best_error) best_error <= error;
                         sar <= sar_next;
                         mask <= mask_next;
@@ -112,6 +118,7 @@ module ctrl_band_search #(
                             band <= winner;
                             band_we <= 1'b1;
                             at_end <= winner == 4'd0 || winner == 4'd15;
+                            fast <= winner_fast;
                             done <= 1'b1;
                             state <= IDLE;
                         end

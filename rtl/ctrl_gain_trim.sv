@@ -23,6 +23,7 @@ module ctrl_gain_trim #(
     input  logic                  reset_n,
     input  logic                  enable,
     input  logic                  start,
+    input  logic                  high_first,
 
     // Count window
     output logic                  window_start,
@@ -30,6 +31,7 @@ module ctrl_gain_trim #(
     input  logic [COUNT_BITS-1:0] window_count,
 
     output logic [1:0]            force_tap,
+    output logic [1:0]            park_tap,
     output logic                  code_we,
     output logic [3:0]            code,
     output logic                  done,
@@ -44,25 +46,32 @@ module ctrl_gain_trim #(
 
     typedef enum logic [2:0] {
         IDLE,
-        LOW_SETTLE,
-        LOW_COUNT,
-        HIGH_SETTLE,
-        HIGH_COUNT,
+        FIRST_SETTLE,
+        FIRST_COUNT,
+        SECOND_SETTLE,
+        SECOND_COUNT,
         JUDGE,
         SOLVE
     } state_t;
 
     state_t state;
     logic [9:0] settle;
+    logic high_early;
+    logic [1:0] first_tap, last_tap;
     logic [COUNT_BITS-1:0] low_count, high_count, difference;
     logic [PRODUCT_BITS-1:0] product;
-    logic signed [JUDGE_BITS-1:0] gain, reach, low_excess, high_shortfall;
+    logic signed [JUDGE_BITS-1:0] gain, reach, low_excess, high_shortfall, quarter;
+
+    // Count the tap on the target's side last, so that the filter ends near the locked
+    // voltage; a band that ran fast at the middle tap locks below it
+    assign first_tap = high_early ? TAP_HIGH : TAP_LOW;
+    assign last_tap = high_early ? TAP_LOW : TAP_HIGH;
 
     always_comb begin
         case (state)
-            LOW_SETTLE, LOW_COUNT: force_tap = TAP_LOW;
-            HIGH_SETTLE, HIGH_COUNT: force_tap = TAP_HIGH;
-            default: force_tap = TAP_MID;
+            FIRST_SETTLE, FIRST_COUNT: force_tap = first_tap;
+            SECOND_SETTLE, SECOND_COUNT, JUDGE: force_tap = last_tap;
+            default: force_tap = park_tap;
         endcase
     end
 
@@ -72,15 +81,20 @@ module ctrl_gain_trim #(
         reach = gain * JUDGE_BITS'(EXTEND);
         low_excess = (JUDGE_BITS'(low_count) - JUDGE_BITS'(WINDOW_CYCLES)) <<< 5;
         high_shortfall = (JUDGE_BITS'(WINDOW_CYCLES) - JUDGE_BITS'(high_count)) <<< 5;
+        quarter = gain <<< 3;
     end
 
     // Count at each outer tap after the filter settles. The band holds the target where
     // the counts, extended to the window's ends, lie either side of the window length.
+    // The filter is parked at the last tap where the target lies within a quarter of the
+    // tap span of it or beyond, and at the middle tap otherwise.
     // The code is the least one with (BASE + code + 1/2) D at or above the target.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state <= IDLE;
             settle <= '0;
+            high_early <= 1'b0;
+            park_tap <= TAP_MID;
             low_count <= '0;
             high_count <= '0;
             difference <= '0;
@@ -103,29 +117,27 @@ module ctrl_gain_trim #(
                 IDLE: begin
                     if (start) begin
                         settle <= '0;
+                        high_early <= high_first;
+                        park_tap <= TAP_MID;
                         out_of_range <= 1'b0;
-                        state <= LOW_SETTLE;
+                        state <= FIRST_SETTLE;
                     end
                 end
-                LOW_SETTLE, HIGH_SETTLE: begin
+                FIRST_SETTLE, SECOND_SETTLE: begin
                     settle <= settle + 1'b1;
                     if (settle == 10'(SETTLE_CYCLES - 1)) begin
                         window_start <= 1'b1;
-                        if (state == LOW_SETTLE) state <= LOW_COUNT;
-                        else state <= HIGH_COUNT;
+                        if (state == FIRST_SETTLE) state <= FIRST_COUNT;
+                        else state <= SECOND_COUNT;
                     end
                 end
-                LOW_COUNT: begin
+                FIRST_COUNT, SECOND_COUNT: begin
                     if (window_done) begin
-                        low_count <= window_count;
+                        if ((state == FIRST_COUNT) == high_early) high_count <= window_count;
+                        else low_count <= window_count;
                         settle <= '0;
-                        state <= HIGH_SETTLE;
-                    end
-                end
-                HIGH_COUNT: begin
-                    if (window_done) begin
-                        high_count <= window_count;
-                        state <= JUDGE;
+                        if (state == FIRST_COUNT) state <= SECOND_SETTLE;
+                        else state <= JUDGE;
                     end
                 end
                 JUDGE: begin
@@ -134,6 +146,10 @@ module ctrl_gain_trim #(
                         done <= 1'b1;
                         state <= IDLE;
                     end else begin
+                        // Within a quarter of the span: 32 (2048 - low) below 8 D, or
+                        // 32 (high - 2048) below 8 D
+                        if (high_early ? -low_excess < quarter : -high_shortfall < quarter)
+                            park_tap <= last_tap;
                         difference <= COUNT_BITS'(gain);
                         product <= PRODUCT_BITS'(gain) * PRODUCT_BITS'(2 * BASE + 1);
                         code <= 4'd0;

@@ -24,6 +24,7 @@ module ctrl_sequencer #(
     input  logic       trim_done,
     input  logic       trim_fail,
     input  logic [1:0] trim_force,
+    input  logic [1:0] park_tap,
 
     // Core controls
     output logic       run,
@@ -192,8 +193,9 @@ module ctrl_sequencer #(
         restart_next = !run_next;
         hold_next = state != CLOSED;
         case (state)
-            START, SEARCH, PARK: force_next = TAP_MID;
+            START, SEARCH: force_next = TAP_MID;
             TRIM: force_next = trim_force;
+            PARK: force_next = park_tap;
             default: force_next = TAP_OFF;
         endcase
     end

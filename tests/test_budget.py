@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bustar import budget
+from bustar import budget, fit
 from bustar.budget import Loop
 from bustar.waves import MeasurementError
 
@@ -23,6 +23,8 @@ TRIM_BASE = 6
 TRIM_TARGET = 2322
 TRIM_WINDOW = 2048
 TAP_SPAN = 0.3
+# Grid targets outside their band's trim taps on the ring fitted at ff, which the taps alone refused
+BEYOND_FF = 5
 # Least ring pole that bench ring_step's row allows
 RING_POLE = 14.5e6
 
@@ -190,11 +192,13 @@ def test_trim_counts_at_the_taps():
 
 def test_search_log_of_known_and_bad_runs():
     known = (CASES / "band_search_known.log").read_text()
-    assert budget.parse_search(known, 3) == [(4, 4), (9, None), (15, 15)]
+    assert budget.parse_search(known, 3) == [(4, 4, 2), (9, None, 2), (15, 15, 1)]
     with pytest.raises(MeasurementError):
         budget.parse_search(known, 4)
     with pytest.raises(MeasurementError):
         budget.parse_search((CASES / "band_search_garbled.log").read_text(), 3)
+    with pytest.raises(MeasurementError):
+        budget.parse_search(known.replace("park 1", "park 0"), 3)
     # A log of the search alone, without the trim's decision
     with pytest.raises(MeasurementError):
         budget.parse_search((CASES / "band_search_no_trim.log").read_text(), 3)
@@ -236,6 +240,16 @@ def expected_code(low_count, high_count):
     return 15
 
 
+def expected_park(fit, point):
+    """Tap the filter parks at: the last tap counted, on the side where the band ran fast or slow
+    at the middle tap, where the target lies within a quarter of the span of it, else the middle."""
+    low_count, high_count = budget.trim_counts(fit, point.band, point.frequency, 0.7)
+    quarter = (high_count - low_count) / 4
+    if budget.search_count(fit, point.band, point.frequency, 0.7) > 128:
+        return 1 if 2048 - low_count < quarter else 2
+    return 3 if high_count - 2048 < quarter else 2
+
+
 def outside_taps(fit, points):
     """Targets that their band reaches only outside the trim taps, at 0.7 V."""
     return [point for point in points
@@ -254,7 +268,8 @@ def test_rtl_calibration_holds_every_target(tmp_path):
     codes = [point.code for point in decided]
     for point in decided:
         assert point.code == expected_code(*budget.trim_counts(fit, point.band, point.frequency, 0.7))
-    print(f"codes from {min(codes)} to {max(codes)}")
+        assert point.park == expected_park(fit, point)
+    print(f"codes from {min(codes)} to {max(codes)}, parks {sorted(set(point.park for point in decided))}")
     assert set(codes) == {4, 5}
 
 
@@ -296,6 +311,34 @@ def test_only_the_judged_window_accepts(tmp_path):
     assert misses == []
     for point in beyond:
         low_count, high_count = budget.trim_counts(fit, point.band, point.frequency, 0.7)
-        # The taps alone would have refused it
+        # The taps alone would have refused it, and the filter parks at the tap on its side
         assert low_count >= 2048 or high_count <= 2048
         assert point.code == expected_code(low_count, high_count)
+        assert point.park == (1 if low_count >= 2048 else 3)
+
+
+def fitted_ring(path, vctrl):
+    """A ring that follows a fitted tuning table as the model does."""
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    assert [int(row[0]) for row in rows] == list(range(16))
+    table = np.array([[float(value) for value in row[1:]] for row in rows])
+    assert table.shape == (16, 3)
+    return SimpleNamespace(frequency=lambda band, control: fit.curve(vctrl, table[band], control)[0])
+
+
+def test_calibration_on_the_fitted_ff_ring(tmp_path):
+    print("running the band search and trim in Icarus on the ring fitted at ff")
+    ring = fitted_ring(CASES / "fit_ff_tuning.txt", (0.15, 0.3675, 0.585))
+    misses, decided = budget.band_search(ring, tmp_path, 0.735)
+    beyond = [point for point in decided
+              if not ring.frequency(point.band, 0.35 * 0.735) <= point.frequency <= ring.frequency(point.band, 0.65 * 0.735)]
+    print(f"{len(misses)} misses, {len(beyond)} targets outside their band's taps, codes "
+          f"{min(point.code for point in decided if not point.failed)} to "
+          f"{max(point.code for point in decided if not point.failed)}")
+    # Band 0 holds 1609.375 MHz from about 0.19 V, below its low tap, where it counts 2147
+    first = decided[0]
+    assert (first.integer, first.fraction, first.band) == (6, 7, 0)
+    assert budget.trim_counts(ring, 0, first.frequency, 0.735) == (2147, 2501)
+    assert not first.failed and first.park == 1
+    assert misses == []
+    assert len(beyond) == BEYOND_FF

@@ -158,6 +158,31 @@ def test_band_reach_over_the_judged_window():
     assert logic.reaches(2100.0, 2228.0) is None
 
 
+def test_park_at_the_last_tap_near_the_target():
+    # D = 300: the low tap parks where 2048 - low is under 75, the high tap where high - 2048 is
+    assert logic.park_taps(2100.0, 2400.0, logic.TAP_LOW, slack=0) == {logic.TAP_LOW}
+    assert logic.park_taps(2000.0, 2300.0, logic.TAP_LOW, slack=0) == {logic.TAP_LOW}
+    assert logic.park_taps(1900.0, 2200.0, logic.TAP_LOW, slack=0) == {logic.TAP_MID}
+    assert logic.park_taps(1700.0, 2000.0, logic.TAP_HIGH, slack=0) == {logic.TAP_HIGH}
+    assert logic.park_taps(1800.0, 2100.0, logic.TAP_HIGH, slack=0) == {logic.TAP_HIGH}
+    assert logic.park_taps(1900.0, 2200.0, logic.TAP_HIGH, slack=0) == {logic.TAP_MID}
+    # A quarter of the span away either may be right
+    assert logic.park_taps(1973.0, 2273.0, logic.TAP_LOW) == {logic.TAP_LOW, logic.TAP_MID}
+
+
+def test_park_from_bad_counts_fails():
+    with pytest.raises(MeasurementError):
+        logic.park_taps(2200.0, 1900.0, logic.TAP_LOW)
+    with pytest.raises(MeasurementError):
+        logic.park_taps(1900.0, 2200.0, logic.TAP_MID)
+
+
+def test_tap_order_follows_the_search():
+    assert logic.tap_orders(133.0) == [(logic.TAP_HIGH, logic.TAP_LOW)]
+    assert logic.tap_orders(124.0) == [(logic.TAP_LOW, logic.TAP_HIGH)]
+    assert logic.tap_orders(128.4) == [(logic.TAP_HIGH, logic.TAP_LOW), (logic.TAP_LOW, logic.TAP_HIGH)]
+
+
 def test_rtl_trim_constants_match():
     trim = (ROOT / "rtl/ctrl_gain_trim.sv").read_text()
     top = (ROOT / "rtl/bustar_ctrl.sv").read_text()

@@ -88,17 +88,19 @@ Note that `wide` changes 45 to 90 ps after the rising reference edge. In the rou
 
 `make -C model` builds the RTL through Verilator into `build/model/ctrl_model.so`. `python3 benches/logic.py` runs the self-checking bench around the behavioural loop (every case, or the ones you name), and `python3 benches/logic_reset.py` runs the reset test in Icarus. Through signoff they are the `logic` and `reset` benches.
 
-The bench closes the loop on the behavioural pump, filter, ring, divider, modulator, detector, ladder and lock window, and checks each case against what the simulation itself shows, for example the search against its own fdiv counts at each trial band. Steps of up to 35 ps with reltol 1e-2 keep every case under 2 CPU minutes; the cost is set mostly by the ring's edges, so the 3.2 GHz case is the dearest. The trapezoidal rule then runs the behavioural ring a few per cent slow, which the calibration absorbs like any other tuning error.
+The bench closes the loop on the behavioural pump, filter, ring, divider, modulator, detector, ladder and lock window, and checks each case against what the simulation itself shows, for example the search against its own fdiv counts at each trial band. Steps of up to 35 ps with reltol 1e-2 keep every case under 2 CPU minutes. The trapezoidal rule then runs the behavioural ring a few per cent slow, which the calibration absorbs like any other tuning error. Cases that judge only counts and the order of the controls (the failed calibrations and the trim at the ends of its range) run at steps of up to 70 ps, where the ring runs up to 8 % slow at 2.4 GHz, and each of them places its ring for that.
 
 | Case | Checks |
 |---|---|
-| cold_1609, cold_2406, cold_3203 | release order, search steps and kept band, outer-tap check, trim code, park, release order, lock, registers |
+| cold_1609, cold_2406, cold_3203 | release order, search steps and kept band, outer-tap counts and judgement, trim code, park, release order, lock, registers |
+| beyond_low_tap | band 8 holds the target only below its low tap (bands 15 % apart, ring gain 0.35 per volt): it calibrates and locks between 0.15 V and the low tap |
+| window_miss | band 8 cannot hold the target over the judged window (ring gain 0.06 per volt, target 2.4 % above its middle): calibration fails without band at end of range |
 | ring_below_range | calibration fails at band 15 with the ring far below range |
-| beyond_band_0, beyond_band_15 | target 2 % beyond the end band: band 0 counted, calibration fails with band at end of range |
-| trim_code_15, trim_code_0 | ring gain of 0.38 and 0.88 per volt puts the trim at each end of the code range |
+| beyond_band_0, beyond_band_15 | target 2 % beyond the end band's judged window: band 0 counted, calibration fails with band at end of range |
+| trim_code_15, trim_code_0 | ring gain of 0.24 and 1.0 per volt puts the trim at each end of the code range, run to the park |
 | held_fast | ring held 1.5 % fast after lock: lock drops within 16 cycles of the first wide cycle and never returns |
 | standby_slow, standby_fast | entry and exit order, ring stopped and codes and vctrl held in standby, relock within 1 us, exit errors of both signs |
-| int_write | FRAC waits for INT, the INT write clears lock, N and F change together on a falling fdiv edge, calibration repeats and the loop locks again |
+| int_6_to_12, int_12_to_6 | the largest INT change each way while locked in auto mode (6.4375 to 12.8125 and back): FRAC waits for INT, the INT write clears lock, N and F change together on a falling fdiv edge, calibration repeats and the loop locks again |
 | refused_writes | out-of-range, manual-only and read-only writes keep the old value |
 
 The reset test drives every input, asserts reset with fdiv stopped and reads every address in reset and after it. It prints `unknown_outputs`, the output bits still unknown.
