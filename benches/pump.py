@@ -1,5 +1,6 @@
 """Charge pump, filter and trim ladder bench."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -10,7 +11,9 @@ from bustar.waves import (MeasurementError, bench_environment, cpu_minutes, read
                           run_with_retry)
 
 ROOT = Path(__file__).resolve().parents[1]
-CODES = (0, 8, 15)
+# Both ends of the span, the tt code and the code the fit and the loop bench use
+CODES = (0, pump.TT_CODE, 8, 15)
+HOLDS = ("hold", "hold_up", "hold_dn")
 TAPS = {"mid": (0, 1, 0.50), "low": (1, 0, 0.35), "high": (1, 1, 0.65)}
 REF_PERIOD = 4e-9
 # The first trim window starts from the mid tap, as after the band search
@@ -38,7 +41,7 @@ def start_up(vdd):
     return [
         f".nodeset v(xcp.nb)={0.45 * vdd:.4f} v(xcp.pb)={0.55 * vdd:.4f}",
         f".nodeset v(xcp.ref60)={0.6 * vdd:.4f} v(xcp.refx)={0.6 * vdd:.4f}",
-        f".nodeset v(xcp.nbias)=0.3 v(xcp.pbias)={vdd - 0.26:.4f} v(xcp.ndn)=0.33",
+        f".nodeset v(xcp.nbias)=0.4 v(xcp.pbias)={vdd - 0.33:.4f} v(xcp.ndn)=0.36",
     ]
 
 
@@ -50,7 +53,7 @@ def held_inputs(vdd, names, levels):
     return lines
 
 
-def sweep_deck(env):
+def sweep_deck(env, codes=CODES, holds=HOLDS, hold_code=8):
     vdd = env["vdd"]
     low, high = pump.WINDOW_MARGIN, vdd - pump.WINDOW_MARGIN
     step = (high - low) / (2 * pump.SWEEP_SUBSTEPS)
@@ -86,7 +89,7 @@ def sweep_deck(env):
         return out
 
     # Sweep the held output for each code and direction
-    for code in CODES:
+    for code in codes:
         for direction, up, dn in (("up", 1, 0), ("dn", 0, 1)):
             lines += levels(up, dn, code, 0)
             lines += [f"dc vout {low:.4f} {high + 1e-4:.4f} {step:.4f}",
@@ -94,7 +97,9 @@ def sweep_deck(env):
 
     # Hold with the detector still asking for either current, so that only hold keeps them off the output
     for name, up, dn in (("hold", 0, 0), ("hold_up", 1, 0), ("hold_dn", 0, 1)):
-        lines += levels(up, dn, 8, 1)
+        if name not in holds:
+            continue
+        lines += levels(up, dn, hold_code, 1)
         lines += [f"dc vout {low:.4f} {high + 1e-4:.4f} {step:.4f}", f"wrdata {name}.txt i(vout)"]
 
     lines += ["echo BUSTAR_DONE", ".endc", ".end"]
@@ -173,61 +178,43 @@ def trim_deck(env, settle, window, max_step):
     return "\n".join(lines) + "\n", windows
 
 
-def main():
-    env = bench_environment("pump")
-    folder = env["dir"] / "pump"
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        settle, window = pump.trim_cycles(ROOT / "rtl/ctrl_gain_trim.sv")
+def nominal(env, folder):
+    """Currents over codes, hold leakage and the trim taps into the filter, at nominal devices."""
+    settle, window = pump.trim_cycles(ROOT / "rtl/ctrl_gain_trim.sv")
+    rscale = pump.header_param(env["header"], "rscale")
 
-        # Sweep the pump currents and the hold leakage
-        path = folder / "pump_dc.sp"
-        path.write_text(sweep_deck(env))
-        print("pump: running the DC sweeps", flush=True)
-        run_ngspice(path, timeout=600)
-        currents = {}
-        for code in CODES:
-            for direction in ("up", "dn"):
-                data = pump.window_points(read_wrdata(folder / f"{direction}{code}.txt"))
-                currents[direction, code] = pump.pump_current(data, direction)
-        power = pump.dc_power([-read_wrdata(folder / f"{direction}8.txt")["i(vdut)"] for direction in ("up", "dn")],
-                              env["vdd"])
-        leaks = [pump.worst_leak(pump.window_points(read_wrdata(folder / f"{name}.txt"))["i(vout)"])
-                 for name in ("hold", "hold_up", "hold_dn")]
+    # Sweep the pump currents and the hold leakage
+    path = folder / "pump_dc.sp"
+    path.write_text(sweep_deck(env))
+    print("pump: running the DC sweeps", flush=True)
+    run_ngspice(path, timeout=600)
+    currents = {}
+    for code in CODES:
+        for direction in ("up", "dn"):
+            data = pump.window_points(read_wrdata(folder / f"{direction}{code}.txt"))
+            currents[direction, code] = pump.pump_current(data, direction)
+    power = pump.dc_power([-read_wrdata(folder / f"{direction}{pump.TT_CODE}.txt")["i(vdut)"]
+                           for direction in ("up", "dn")], env["vdd"])
+    leaks = [pump.worst_leak(pump.window_points(read_wrdata(folder / f"{name}.txt"))["i(vout)"])
+             for name in HOLDS]
 
-        # Force the filter through the trim's taps, at a shorter step if the run stalls
-        windows = {}
+    # Force the filter through the trim's taps, at a shorter step if the run stalls
+    windows = {}
 
-        def build(max_step):
-            text, windows["trim"] = trim_deck(env, settle, window, max_step)
-            path = folder / "trim.sp"
-            path.write_text(text)
-            return path
+    def build(max_step):
+        text, windows["trim"] = trim_deck(env, settle, window, max_step)
+        path = folder / "trim.sp"
+        path.write_text(text)
+        return path
 
-        print(f"pump: running the trim taps into the filter, {settle} + {window} cycles a tap", flush=True)
-        run_with_retry(build, TRIM_STEPS)
-        trace = read_wrdata(folder / "trim.txt")
-        errors, resistances = {}, {}
-        for name, (force0, force1, share) in TAPS.items():
-            start, stop = windows["trim"][name]
-            errors[name] = pump.window_error(trace["time"], trace["v(vctrl)"], start, stop, share * env["vdd"])
-            resistances[name] = pump.forcing_resistance(read_wrdata(folder / f"res_{name}.txt"), "v(vcp)")
-
-        figures = {
-            "icp8_ua": currents["up", 8][1] * 1e6,
-            "icp8_dn_ua": currents["dn", 8][1] * 1e6,
-            "icp_code0_ua": currents["up", 0][1] * 1e6,
-            "icp_code15_ua": currents["up", 15][1] * 1e6,
-            "mismatch_pct": pump.mismatch_pct(currents["up", 8], currents["dn", 8]),
-            "code_ratio": pump.code_ratio(currents["up", 15][1], currents["up", 0][1]),
-            "code_ratio_dn": pump.code_ratio(currents["dn", 15][1], currents["dn", 0][1]),
-            "hold_leak_na": max(leaks) * 1e9,
-            "ladder_err_mv": pump.worst_abs(list(errors.values())) * 1e3,
-            "ladder_res_kohm": max(resistances.values()) / 1e3,
-            "power_uw": power * 1e6,
-        }
-    except MeasurementError as error:
-        sys.exit(f"pump: {error}")
+    print(f"pump: running the trim taps into the filter, {settle} + {window} cycles a tap", flush=True)
+    run_with_retry(build, TRIM_STEPS)
+    trace = read_wrdata(folder / "trim.txt")
+    errors, resistances = {}, {}
+    for name, (force0, force1, share) in TAPS.items():
+        start, stop = windows["trim"][name]
+        errors[name] = pump.window_error(trace["time"], trace["v(vctrl)"], start, stop, share * env["vdd"])
+        resistances[name] = pump.forcing_resistance(read_wrdata(folder / f"res_{name}.txt"), "v(vcp)")
 
     for code in CODES:
         for direction in ("up", "dn"):
@@ -236,6 +223,62 @@ def main():
     for name in TAPS:
         print(f"pump: {name} tap into the filter: {errors[name] * 1e3:+.2f} mV over its count window, "
               f"{resistances[name] / 1e3:.2f} kohm")
+
+    mismatch, worst_code = pump.worst_mismatch(currents)
+    unit = pump.unit_current(currents["up", pump.TT_CODE][1], pump.TT_CODE)
+    return {
+        "icp_code0_ua": currents["up", 0][1] * 1e6,
+        f"icp{pump.TT_CODE}_ua": currents["up", pump.TT_CODE][1] * 1e6,
+        f"icp{pump.TT_CODE}_dn_ua": currents["dn", pump.TT_CODE][1] * 1e6,
+        "icp8_ua": currents["up", 8][1] * 1e6,
+        "icp_code15_ua": currents["up", 15][1] * 1e6,
+        "iunit_na": unit * 1e9,
+        # Iunit x rscale / vdd stays put where Icp x R1 follows only the supply
+        "unit_per_volt_na": unit * rscale / env["vdd"] * 1e9,
+        "mismatch_pct": mismatch,
+        "mismatch_code": worst_code,
+        "code_ratio": pump.code_ratio(currents["up", 15][1], currents["up", 0][1]),
+        "code_ratio_dn": pump.code_ratio(currents["dn", 15][1], currents["dn", 0][1]),
+        "compliance_up_pct": pump.compliance_pct(currents["up", 15]),
+        "compliance_dn_pct": pump.compliance_pct(currents["dn", 15]),
+        "hold_leak_na": max(leaks) * 1e9,
+        "ladder_err_mv": pump.worst_abs(list(errors.values())) * 1e3,
+        "ladder_res_kohm": max(resistances.values()) / 1e3,
+        "power_uw": power * 1e6,
+    }
+
+
+def seeded(env, folder, seeds):
+    """Up and down currents at the tt code over mismatch seeds, and the static phase offset they give."""
+    print(f"pump: running {seeds} mismatch seeds at code {pump.TT_CODE}", flush=True)
+    results = pump.seed_currents(env, folder, seeds=seeds)
+    for seed in results:
+        print(f"pump: seed {seed.seed}: units {seed.up_unit * 1e9:.2f} nA up, {seed.down_unit * 1e9:.2f} nA down, "
+              f"mismatch {seed.mismatch_pct:.2f} %, held leakage {seed.leak * 1e9:+.3f} nA, "
+              f"offset {seed.offset * 1e12:.2f} ps", flush=True)
+    worst = pump.worst_seed(results)
+    return {
+        "seeds": len(results),
+        "seed_mismatch_pct": worst.mismatch_pct,
+        "worst_seed": worst.seed,
+        "worst_up_unit_na": worst.up_unit * 1e9,
+        "worst_dn_unit_na": worst.down_unit * 1e9,
+        "static_offset_ps": max(seed.offset for seed in results) * 1e12,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds at the tt code; 0 runs the nominal bench")
+    args = parser.parse_args()
+    env = bench_environment("pump")
+    folder = env["dir"] / "pump"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        figures = seeded(env, folder, args.seeds) if args.seeds > 0 else nominal(env, folder)
+    except MeasurementError as error:
+        sys.exit(f"pump: {error}")
+
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_min = {cpu_minutes():.2f}")

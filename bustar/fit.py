@@ -61,7 +61,7 @@ class Fit:
     tuning: np.ndarray
     # Ring tuning pole between vctrl and frequency
     pole_hz: float
-    # Pump unit currents, Icp = unit x (16 + code), up and down
+    # Pump unit currents, Icp = unit x (pump.BASE_UNITS + code), up and down
     iunit_up: float
     iunit_dn: float
     # Worst leakage into the held filter, positive toward vdd
@@ -92,7 +92,7 @@ class Fit:
 
     def icp(self, code):
         """Mean of the up and down currents at a pump code."""
-        return 0.5 * (self.iunit_up + self.iunit_dn) * (16 + code)
+        return 0.5 * (self.iunit_up + self.iunit_dn) * (pump.BASE_UNITS + code)
 
 
 # Characterisation at one corner

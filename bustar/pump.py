@@ -1,14 +1,23 @@
 """Charge pump, ladder and buffer figures."""
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from bustar.waves import MeasurementError, crossings
+from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice
 
 WINDOW_MARGIN = 0.15
 SWEEP_SUBSTEPS = 5
+
+# Icp = Iunit x (BASE_UNITS + code); the gain trim picks about TT_CODE at tt
+BASE_UNITS = 6
+TT_CODE = 4
+SEEDS = 10
+# Detector reset pulse at tt (pfd bench) and the reference period
+RESET_PULSE = 60e-12
+REF_PERIOD = 4e-9
 
 
 def window_points(data):
@@ -47,6 +56,120 @@ def mismatch_pct(up, down):
     if np.any(up <= 0) or np.any(down <= 0):
         raise MeasurementError("pump current not positive")
     return float(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
+
+
+def worst_mismatch(currents):
+    """Worst mismatch_pct over codes, and its code, from {(direction, code): window currents}."""
+    codes = sorted({code for _, code in currents})
+    if not codes:
+        raise MeasurementError("no pump currents")
+    for code in codes:
+        if ("up", code) not in currents or ("dn", code) not in currents:
+            raise MeasurementError(f"code {code} lacks its up or down sweep")
+    worst = max(codes, key=lambda code: mismatch_pct(currents["up", code], currents["dn", code]))
+    return mismatch_pct(currents["up", worst], currents["dn", worst]), worst
+
+
+def compliance_pct(current):
+    """Departure of the current at either end of the window from its mid-rail value, largest first, in percent."""
+    current = np.asarray(current, dtype=float)
+    if current.size != 3 or not np.all(np.isfinite(current)) or np.any(current <= 0):
+        raise MeasurementError(f"compliance needs three positive window currents, not {current}")
+    return worst_abs((current[[0, 2]] / current[1] - 1) * 100)
+
+
+def unit_current(current, code, base=BASE_UNITS):
+    """Current of one unit from the pump's current at a code."""
+    if not 0 <= code <= 15 or int(code) != code:
+        raise MeasurementError(f"pump code {code} is not 0 to 15")
+    if not current > 0:
+        raise MeasurementError(f"pump current not positive: {current}")
+    return current / (base + code)
+
+
+def header_param(path, name):
+    """A .param value from a corner header."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such header")
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(), re.M)
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} values of {name}")
+    return float(found[0])
+
+
+def static_offset(up, down, leak, reset=RESET_PULSE, period=REF_PERIOD):
+    """Worst static phase offset over the window in seconds.
+
+    The reset pulse times the relative mismatch, plus the leakage over the mean current times the
+    reference period, both taken at their magnitude so that they add.
+    """
+    up, down = np.asarray(up, dtype=float), np.asarray(down, dtype=float)
+    mismatch_pct(up, down)
+    if not np.isfinite(leak):
+        raise MeasurementError(f"leakage not finite: {leak}")
+    mean = (up + down) / 2
+    return float(np.max(reset * np.abs(up - down) / mean + abs(leak) / mean * period))
+
+
+@dataclass
+class Seed:
+    """One mismatch seed of the pump: window currents at one code and the held leakage."""
+    seed: int
+    code: int
+    up: np.ndarray
+    down: np.ndarray
+    leak: float
+
+    @property
+    def up_unit(self):
+        return unit_current(float(self.up[1]), self.code)
+
+    @property
+    def down_unit(self):
+        return unit_current(float(self.down[1]), self.code)
+
+    @property
+    def mismatch_pct(self):
+        return mismatch_pct(self.up, self.down)
+
+    @property
+    def offset(self):
+        return static_offset(self.up, self.down, self.leak)
+
+
+def worst_seed(seeds):
+    """The seed with the largest up and down mismatch over the window."""
+    seeds = list(seeds)
+    if not seeds:
+        raise MeasurementError("no mismatch seed ran")
+    return max(seeds, key=lambda seed: seed.mismatch_pct)
+
+
+def seed_currents(env, folder, code=TT_CODE, seeds=SEEDS):
+    """Window currents and held leakage of the pump at one code for each mismatch seed.
+
+    Every transistor of the pump, gates included, gets a threshold offset of bustar.mismatch's sigma.
+    Each seed is one DC deck of three sweeps, run one after another on one thread (about 0.1 CPU
+    minutes a seed at tt). The up and down unit currents at mid-rail are each Seed's up_unit and
+    down_unit.
+    """
+    from benches import pump as pump_bench
+    from bustar import mismatch
+
+    results = []
+    for sample in range(seeds):
+        run = Path(folder).resolve() / f"seed{sample}"
+        netlist = mismatch.write_seed_netlist(env["netlist"], sample, run, prefix="cp")
+        deck = run / "pump_seed.sp"
+        deck.write_text(pump_bench.sweep_deck({**env, "netlist": str(netlist)}, codes=(code,), holds=("hold",),
+                                              hold_code=code))
+        run_ngspice(deck, timeout=600)
+        currents = [pump_current(window_points(read_wrdata(run / f"{direction}{code}.txt")), direction)
+                    for direction in ("up", "dn")]
+        leak = worst_abs(window_points(read_wrdata(run / "hold.txt"))["i(vout)"])
+        results.append(Seed(sample, code, *currents, leak))
+    return results
 
 
 def code_ratio(high, low):

@@ -6,7 +6,8 @@ module cp_model(vdd, vss, up, upb, dn, dnb, code0, code1, code2, code3, hold, ou
 inout vdd, vss, up, upb, dn, dnb, code0, code1, code2, code3, hold, out;
 electrical vdd, vss, up, upb, dn, dnb, code0, code1, code2, code3, hold, out;
 
-parameter real iunit = 2.5e-6 / 24 from (0:inf);
+parameter real iunit = 250e-9 from (0:inf);
+parameter integer base = 6 from [0:inf);
 // Fitted up and down units, each 0 to take iunit, and the held leakage into out
 parameter real iunit_up = 0 from [0:inf);
 parameter real iunit_dn = 0 from [0:inf);
@@ -23,8 +24,8 @@ analog begin
     // Current code from the bit voltages
     code = (V(code0, vss) > supply / 2 ? 1 : 0) + (V(code1, vss) > supply / 2 ? 2 : 0)
          + (V(code2, vss) > supply / 2 ? 4 : 0) + (V(code3, vss) > supply / 2 ? 8 : 0);
-    icp_up = (iunit_up > 0 ? iunit_up : iunit) * (16 + code);
-    icp_dn = (iunit_dn > 0 ? iunit_dn : iunit) * (16 + code);
+    icp_up = (iunit_up > 0 ? iunit_up : iunit) * (base + code);
+    icp_dn = (iunit_dn > 0 ? iunit_dn : iunit) * (base + code);
 
     // Steer by the differential switch drive
     source = 0.5 * (1 + tanh(slope * V(up, upb) / supply));

@@ -55,7 +55,7 @@ def test_curve_carries_on_by_its_end_slopes():
 
 
 def test_pump_current_is_the_mean_of_up_and_down():
-    assert known_fit().icp(8) == pytest.approx(105e-9 * 24)
+    assert known_fit().icp(8) == pytest.approx(105e-9 * 14)
 
 
 def test_unmeasured_band_fails():

@@ -265,8 +265,8 @@ def test_pump_takes_its_fitted_units_and_leakage(models):
     waves = run_free(models, "pump_units", "\n".join(lines), "1n", "i(vup) i(vdn) i(vheld)")
 
     # Code 1 sourcing, code 2 sinking, then held; the holding source's current is positive when the pump sources
-    assert waves["i(vup)"][-1] == pytest.approx(1.2e-7 * 17 - 2e-9, rel=1e-3)
-    assert waves["i(vdn)"][-1] == pytest.approx(-0.9e-7 * 18 - 2e-9, rel=1e-3)
+    assert waves["i(vup)"][-1] == pytest.approx(1.2e-7 * 7 - 2e-9, rel=1e-3)
+    assert waves["i(vdn)"][-1] == pytest.approx(-0.9e-7 * 8 - 2e-9, rel=1e-3)
     assert waves["i(vheld)"][-1] == pytest.approx(-2e-9, rel=1e-2)
 
 

@@ -87,6 +87,119 @@ def test_mismatch_rejects_unequal_lengths():
         pump.mismatch_pct([2e-6, 2e-6], [2e-6])
 
 
+def test_worst_mismatch_picks_the_code():
+    print("checking worst mismatch over codes")
+    even = [2.0e-6, 2.0e-6, 2.0e-6]
+    currents = {("up", 0): even, ("dn", 0): [2.0e-6, 2.1e-6, 2.0e-6],
+                ("up", 15): even, ("dn", 15): [2.0e-6, 2.0e-6, 1.6e-6]}
+    assert pump.worst_mismatch(currents) == pytest.approx((0.4 / 1.8 * 100, 15))
+    swapped = {("up", 0): currents["dn", 15], ("dn", 0): even, ("up", 15): even, ("dn", 15): currents["dn", 0]}
+    assert pump.worst_mismatch(swapped) == pytest.approx((0.4 / 1.8 * 100, 0))
+
+
+def test_worst_mismatch_needs_both_directions():
+    with pytest.raises(MeasurementError):
+        pump.worst_mismatch({("up", 4): [2e-6, 2e-6, 2e-6]})
+    with pytest.raises(MeasurementError):
+        pump.worst_mismatch({})
+
+
+def test_compliance_known_answer():
+    print("checking compliance")
+    assert pump.compliance_pct([5.3e-6, 5.0e-6, 4.5e-6]) == pytest.approx(-10)
+    assert pump.compliance_pct([4.5e-6, 5.0e-6, 5.3e-6]) == pytest.approx(-10)
+    assert pump.compliance_pct([5.6e-6, 5.0e-6, 4.9e-6]) == pytest.approx(12)
+
+
+def test_compliance_garbled_fails():
+    with pytest.raises(MeasurementError):
+        pump.compliance_pct([5.0e-6, 4.5e-6])
+    with pytest.raises(MeasurementError):
+        pump.compliance_pct([5.3e-6, -5.0e-6, 4.5e-6])
+
+
+def test_unit_current_known_answer():
+    assert pump.BASE_UNITS == 6
+    assert pump.unit_current(2.5e-6, 4) == pytest.approx(250e-9)
+    assert pump.unit_current(5.25e-6, 15) == pytest.approx(250e-9)
+    assert pump.unit_current(1.5e-6, 0) == pytest.approx(250e-9)
+    with pytest.raises(MeasurementError):
+        pump.unit_current(2.5e-6, 16)
+    with pytest.raises(MeasurementError):
+        pump.unit_current(-2.5e-6, 4)
+
+
+def test_header_param_known_and_missing():
+    assert pump.header_param(CASES / "pump_header_ss.spice", "rscale") == pytest.approx(1.2)
+    assert pump.header_param(CASES / "pump_header_ss.spice", "vdd") == pytest.approx(0.665)
+    with pytest.raises(MeasurementError):
+        pump.header_param(CASES / "fit_header_garbled.spice", "cscale")
+    with pytest.raises(MeasurementError):
+        pump.header_param(CASES / "pump_no_such_header.spice", "rscale")
+
+
+# Static phase offset and seeds
+def test_static_offset_known_answer():
+    print("checking static phase offset")
+    up, down = [2.5e-6, 2.5e-6, 2.5e-6], [2.5e-6, 2.25e-6, 2.5e-6]
+    mismatch_only = 60e-12 * 0.25 / 2.375
+    assert pump.static_offset(up, down, 0.0) == pytest.approx(mismatch_only)
+    assert pump.static_offset(down, up, 0.0) == pytest.approx(mismatch_only)
+    leak_only = 1e-9 / 2.375e-6 * 4e-9
+    assert pump.static_offset(up, down, 1e-9) == pytest.approx(mismatch_only + leak_only)
+    assert pump.static_offset(up, down, -1e-9) == pytest.approx(mismatch_only + leak_only)
+    assert pump.static_offset(up, up, 1e-9) == pytest.approx(1e-9 / 2.5e-6 * 4e-9)
+
+
+def test_static_offset_garbled_fails():
+    with pytest.raises(MeasurementError):
+        pump.static_offset([2.5e-6, 2.5e-6], [2.5e-6], 0.0)
+    with pytest.raises(MeasurementError):
+        pump.static_offset([2.5e-6], [2.5e-6], float("nan"))
+    with pytest.raises(MeasurementError):
+        pump.static_offset([2.5e-6], [-2.5e-6], 0.0)
+
+
+def seed(number, up, down, leak=-1e-10):
+    return pump.Seed(number, 4, np.array(up), np.array(down), leak)
+
+
+def test_seed_units_at_mid_rail():
+    result = seed(0, [2.6e-6, 2.5e-6, 2.3e-6], [2.7e-6, 2.0e-6, 2.2e-6])
+    assert result.up_unit == pytest.approx(250e-9)
+    assert result.down_unit == pytest.approx(200e-9)
+    assert result.mismatch_pct == pytest.approx(0.5 / 2.25 * 100)
+
+
+def test_worst_seed_either_order():
+    print("checking worst seed")
+    mild = seed(0, [2.5e-6] * 3, [2.4e-6] * 3)
+    wide = seed(1, [2.5e-6] * 3, [1.5e-6] * 3)
+    assert pump.worst_seed([mild, wide]).seed == 1
+    assert pump.worst_seed([wide, mild]).seed == 1
+    with pytest.raises(MeasurementError):
+        pump.worst_seed([])
+
+
+def test_seed_deck_sweeps_one_code_and_one_hold():
+    from benches import pump as pump_bench
+
+    env = {"vdd": 0.7, "header": "header.spice", "netlist": str(CASES / "pump_cells.spice")}
+    text = pump_bench.sweep_deck(env, codes=(4,), holds=("hold",), hold_code=4)
+    assert text.count("\ndc vout") == 3
+    assert "wrdata up4.txt" in text and "wrdata dn4.txt" in text and "wrdata hold.txt" in text
+    assert "hold_up" not in text and "up8.txt" not in text
+    # Code 4 sets code2 alone
+    assert "alter vcode2 dc=0.7" in text and "alter vcode3 dc=0" in text
+
+
+def test_seed_currents_without_netlist_fails(tmp_path):
+    env = {"vdd": 0.7, "header": str(CASES / "pump_header_ss.spice"),
+           "netlist": str(CASES / "pump_no_such_netlist.sp")}
+    with pytest.raises(MeasurementError):
+        pump.seed_currents(env, tmp_path, seeds=1)
+
+
 def test_code_ratio():
     assert pump.code_ratio(3.1e-6, 1.6e-6) == pytest.approx(1.9375)
     with pytest.raises(MeasurementError):

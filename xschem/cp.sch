@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Charge pump} -40 -680 0 0 0.4 0.4 {}
-T {Icp = Iunit x (16 + code). The reference sinks 0.4 vdd across RREF, 8 units, so Icp x R1 follows only the supply.
+T {Icp = Iunit x (6 + code). The reference sinks 0.4 vdd across RREF, 4 units, so Icp x R1 follows only the supply.
 The down sources take their gate from NDIODE, which the replica amplifier feeds so that the replica down current equals
 the replica up current with the replica midpoint at the output voltage. In hold, and between pulses, both currents go to
 the dummy node, which the buffer holds at the output. Code bits switch the gates of the binary units, never their drains,
@@ -59,15 +59,15 @@ N 380 -400 1340 -400 {lab=vdd}
 C {lab_pin.sym} 380 -400 0 0 {name=l40 lab=vdd}
 N 400 -100 1000 -100 {lab=vss}
 C {lab_pin.sym} 400 -100 0 0 {name=l41 lab=vss}
-C {res.sym} 460 -330 0 0 {name=RREF value=\{336k*rscale\} m=1}
-T {0.4 vdd across it is 8 units} 555 -345 0 0 0.15 0.15 {}
+C {res.sym} 460 -330 0 0 {name=RREF value=\{280k*rscale\} m=1}
+T {0.4 vdd across it is 4 units, 1 uA} 555 -345 0 0 0.15 0.15 {}
 N 460 -400 460 -360 {lab=vdd}
 N 460 -300 460 -250 {lab=refx}
 N 460 -250 460 -200 {lab=refx}
 C {lab_pin.sym} 460 -250 0 1 {name=l6 lab=refx}
-C {nfet.sym} 440 -170 0 0 {name=NREF model=nmos_lvt l=200n nfin=8}
+C {nfet.sym} 440 -170 0 0 {name=NREF model=nmos_lvt l=1.6u nfin=4}
 C {lab_pin.sym} 460 -170 0 1 {name=l7 lab=vss}
-T {8 units, long for low mismatch} 470 -130 0 0 0.15 0.15 {}
+T {4 units, long: gm/Id near 10 per volt for matching} 470 -130 0 0 0.15 0.15 {}
 N 460 -140 460 -100 {lab=vss}
 C {capa.sym} 380 -210 0 0 {name=CREF value=\{0.5p*cscale\} m=1}
 T {loop compensation} 305 -205 0 0 0.15 0.15 {}
@@ -124,14 +124,14 @@ T {Up master} 1240 -460 0 0 0.3 0.3 {}
 N 1040 -60 1240 -60 {lab=nbias}
 N 1240 -60 1240 -170 {lab=nbias}
 N 1240 -170 1280 -170 {lab=nbias}
-C {nfet.sym} 1300 -170 0 0 {name=NPMN model=nmos_lvt l=200n nfin=8}
+C {nfet.sym} 1300 -170 0 0 {name=NPMN model=nmos_lvt l=1.6u nfin=4}
 C {lab_pin.sym} 1320 -170 0 1 {name=l16 lab=vss}
-T {copies the 8 reference units} 1330 -116 0 0 0.15 0.15 {}
+T {copies the 4 reference units} 1330 -116 0 0 0.15 0.15 {}
 N 1320 -140 1320 -100 {lab=vss}
 C {lab_pin.sym} 1320 -100 0 0 {name=l17 lab=vss}
-C {pfet.sym} 1300 -320 0 0 {name=NPM model=pmos_lvt l=200n nfin=8}
+C {pfet.sym} 1300 -320 0 0 {name=NPM model=pmos_lvt l=400n nfin=4}
 C {lab_pin.sym} 1320 -320 0 1 {name=l18 lab=vdd}
-T {up master, 8 units} 1330 -278 0 0 0.15 0.15 {}
+T {up master, 4 units, long as the up units} 1330 -278 0 0 0.15 0.15 {}
 N 1320 -400 1320 -350 {lab=vdd}
 N 1320 -290 1320 -250 {lab=pbias}
 N 1320 -250 1320 -200 {lab=pbias}
@@ -167,18 +167,18 @@ C {lab_pin.sym} 1420 -420 0 1 {name=l37 lab=code1}
 C {lab_pin.sym} 1420 -390 0 1 {name=l38 lab=code2}
 C {lab_pin.sym} 1420 -360 0 1 {name=l39 lab=code3}
 
-T {Up sources, 24 units at code 8} 1700 -460 0 0 0.3 0.3 {}
+T {Up sources, 10 units at code 4} 1700 -460 0 0 0.3 0.3 {}
 N 1700 -400 2820 -400 {lab=vdd}
 C {lab_pin.sym} 1700 -400 0 0 {name=l50 lab=vdd}
-C {pfet.sym} 1800 -300 0 0 {name=NUP16 model=pmos_lvt l=200n nfin=16}
+C {pfet.sym} 1800 -300 0 0 {name=NUP6 model=pmos_lvt l=400n nfin=6}
 C {lab_pin.sym} 1780 -300 0 0 {name=l51 lab=pbias}
 C {lab_pin.sym} 1820 -300 0 1 {name=l52 lab=vdd}
-T {16 base units, long for output resistance} 1665 -245 0 0 0.15 0.15 {}
+T {6 base units, one fin each: 400 nm keeps gm/Id near 13 per volt} 1665 -245 0 0 0.15 0.15 {}
 N 1820 -400 1820 -330 {lab=vdd}
 N 1820 -270 1820 -160 {lab=upsrc}
 N 1820 -160 3020 -160 {lab=upsrc}
 C {lab_pin.sym} 1900 -160 0 1 {name=l53 lab=upsrc}
-C {pfet.sym} 2060 -300 0 0 {name=NUP3 model=pmos_lvt l=200n nfin=8}
+C {pfet.sym} 2060 -300 0 0 {name=NUP3 model=pmos_lvt l=400n nfin=8}
 C {lab_pin.sym} 2080 -300 0 1 {name=l54 lab=vdd}
 N 2080 -400 2080 -330 {lab=vdd}
 N 2080 -270 2080 -160 {lab=upsrc}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 2000 -240 0 1 {name=l58 lab=vdd}
 N 2000 -300 2000 -270 {lab=pgate3}
 C {lab_pin.sym} 2000 -210 0 1 {name=l59 lab=pbias}
 T {8 units; the gate goes to pbias or vdd} 1935 -190 0 0 0.15 0.15 {}
-C {pfet.sym} 2300 -300 0 0 {name=NUP2 model=pmos_lvt l=200n nfin=4}
+C {pfet.sym} 2300 -300 0 0 {name=NUP2 model=pmos_lvt l=400n nfin=4}
 C {lab_pin.sym} 2320 -300 0 1 {name=l60 lab=vdd}
 N 2320 -400 2320 -330 {lab=vdd}
 N 2320 -270 2320 -160 {lab=upsrc}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 2240 -240 0 1 {name=l64 lab=vdd}
 N 2240 -300 2240 -270 {lab=pgate2}
 C {lab_pin.sym} 2240 -210 0 1 {name=l65 lab=pbias}
 T {4 units} 2245 -190 0 0 0.15 0.15 {}
-C {pfet.sym} 2540 -300 0 0 {name=NUP1 model=pmos_lvt l=200n nfin=2}
+C {pfet.sym} 2540 -300 0 0 {name=NUP1 model=pmos_lvt l=400n nfin=2}
 C {lab_pin.sym} 2560 -300 0 1 {name=l66 lab=vdd}
 N 2560 -400 2560 -330 {lab=vdd}
 N 2560 -270 2560 -160 {lab=upsrc}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 2480 -240 0 1 {name=l70 lab=vdd}
 N 2480 -300 2480 -270 {lab=pgate1}
 C {lab_pin.sym} 2480 -210 0 1 {name=l71 lab=pbias}
 T {2 units} 2485 -190 0 0 0.15 0.15 {}
-C {pfet.sym} 2780 -300 0 0 {name=NUP0 model=pmos_lvt l=200n nfin=1}
+C {pfet.sym} 2780 -300 0 0 {name=NUP0 model=pmos_lvt l=400n nfin=1}
 C {lab_pin.sym} 2800 -300 0 1 {name=l72 lab=vdd}
 N 2800 -400 2800 -330 {lab=vdd}
 N 2800 -270 2800 -160 {lab=upsrc}
@@ -243,18 +243,18 @@ N 2720 -300 2720 -270 {lab=pgate0}
 C {lab_pin.sym} 2720 -210 0 1 {name=l77 lab=pbias}
 T {1 unit} 2725 -190 0 0 0.15 0.15 {}
 
-T {Down sources, 24 units at code 8} 1700 440 0 0 0.3 0.3 {}
+T {Down sources, 10 units at code 4} 1700 440 0 0 0.3 0.3 {}
 N 1700 400 2820 400 {lab=vss}
 C {lab_pin.sym} 1700 400 0 0 {name=l80 lab=vss}
-C {nfet.sym} 1800 300 0 0 {name=NDN16 model=nmos_rvt l=200n nfin=16}
+C {nfet.sym} 1800 300 0 0 {name=NDN6 model=nmos_rvt l=400n nfin=6}
 C {lab_pin.sym} 1780 300 0 0 {name=l81 lab=ndn}
 C {lab_pin.sym} 1820 300 0 1 {name=l82 lab=vss}
-T {16 base units; rvt puts ndn where the replica amplifier can drive it} 1560 200 0 0 0.15 0.15 {}
+T {6 base units; rvt puts ndn where the replica amplifier can drive it} 1560 200 0 0 0.15 0.15 {}
 N 1820 400 1820 330 {lab=vss}
 N 1820 270 1820 160 {lab=dnsrc}
 N 1820 160 3020 160 {lab=dnsrc}
 C {lab_pin.sym} 1900 160 0 1 {name=l83 lab=dnsrc}
-C {nfet.sym} 2060 300 0 0 {name=NDN3 model=nmos_rvt l=200n nfin=8}
+C {nfet.sym} 2060 300 0 0 {name=NDN3 model=nmos_rvt l=400n nfin=8}
 C {lab_pin.sym} 2080 300 0 1 {name=l84 lab=vss}
 N 2080 400 2080 330 {lab=vss}
 N 2080 270 2080 160 {lab=dnsrc}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 2000 240 0 1 {name=l88 lab=vss}
 N 2000 300 2000 270 {lab=ngate3}
 C {lab_pin.sym} 2000 210 0 1 {name=l89 lab=ndn}
 T {8 units; the gate goes to ndn or vss} 1935 180 0 0 0.15 0.15 {}
-C {nfet.sym} 2300 300 0 0 {name=NDN2 model=nmos_rvt l=200n nfin=4}
+C {nfet.sym} 2300 300 0 0 {name=NDN2 model=nmos_rvt l=400n nfin=4}
 C {lab_pin.sym} 2320 300 0 1 {name=l90 lab=vss}
 N 2320 400 2320 330 {lab=vss}
 N 2320 270 2320 160 {lab=dnsrc}
@@ -286,7 +286,7 @@ C {lab_pin.sym} 2240 240 0 1 {name=l94 lab=vss}
 N 2240 300 2240 270 {lab=ngate2}
 C {lab_pin.sym} 2240 210 0 1 {name=l95 lab=ndn}
 T {4 units} 2240 190 0 0 0.15 0.15 {}
-C {nfet.sym} 2540 300 0 0 {name=NDN1 model=nmos_rvt l=200n nfin=2}
+C {nfet.sym} 2540 300 0 0 {name=NDN1 model=nmos_rvt l=400n nfin=2}
 C {lab_pin.sym} 2560 300 0 1 {name=l96 lab=vss}
 N 2560 400 2560 330 {lab=vss}
 N 2560 270 2560 160 {lab=dnsrc}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 2480 240 0 1 {name=l100 lab=vss}
 N 2480 300 2480 270 {lab=ngate1}
 C {lab_pin.sym} 2480 210 0 1 {name=l101 lab=ndn}
 T {2 units} 2480 190 0 0 0.15 0.15 {}
-C {nfet.sym} 2780 300 0 0 {name=NDN0 model=nmos_rvt l=200n nfin=1}
+C {nfet.sym} 2780 300 0 0 {name=NDN0 model=nmos_rvt l=400n nfin=1}
 C {lab_pin.sym} 2800 300 0 1 {name=l102 lab=vss}
 N 2800 400 2800 330 {lab=vss}
 N 2800 270 2800 160 {lab=dnsrc}
@@ -465,12 +465,12 @@ C {lab_pin.sym} 3880 90 0 0 {name=l148 lab=vss}
 T {absorbs the steering steps} 3890 96 0 0 0.15 0.15 {}
 
 T {Replica} 4040 -460 0 0 0.3 0.3 {}
-T {Half of the code 8 path: 12 units each way through half-size switches that stay on} 4040 -440 0 0 0.15 0.15 {}
+T {Half of the code 4 path: 5 units each way through half-size switches that stay on} 4040 -440 0 0 0.15 0.15 {}
 N 4060 -400 4900 -400 {lab=vdd}
 C {lab_pin.sym} 4060 -400 0 0 {name=l150 lab=vdd}
 N 4060 400 4900 400 {lab=vss}
 C {lab_pin.sym} 4060 400 0 0 {name=l151 lab=vss}
-C {pfet.sym} 4080 -300 0 0 {name=NRUP model=pmos_lvt l=200n nfin=12}
+C {pfet.sym} 4080 -300 0 0 {name=NRUP model=pmos_lvt l=400n nfin=5}
 C {lab_pin.sym} 4060 -300 0 0 {name=l152 lab=pbias}
 C {lab_pin.sym} 4100 -300 0 1 {name=l153 lab=vdd}
 N 4100 -400 4100 -330 {lab=vdd}
@@ -485,7 +485,7 @@ C {nfet.sym} 4080 200 0 0 {name=NRDO model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 4060 200 0 0 {name=l157 lab=vdd}
 C {lab_pin.sym} 4100 200 0 1 {name=l158 lab=vss}
 N 4100 230 4100 270 {lab=repdn}
-C {nfet.sym} 4080 300 0 0 {name=NRDN model=nmos_rvt l=200n nfin=12}
+C {nfet.sym} 4080 300 0 0 {name=NRDN model=nmos_rvt l=400n nfin=5}
 C {lab_pin.sym} 4060 300 0 0 {name=l159 lab=ndn}
 C {lab_pin.sym} 4100 300 0 1 {name=l160 lab=vss}
 N 4100 330 4100 400 {lab=vss}
@@ -589,9 +589,9 @@ N 4800 -320 4800 -280 {lab=rep_pd}
 N 4800 -280 4840 -280 {lab=rep_pd}
 N 4840 -290 4840 -280 {lab=rep_pd}
 N 4840 -280 4840 290 {lab=rep_pd}
-C {nfet.sym} 4540 320 0 0 {name=NDIODE model=nmos_rvt l=200n nfin=8}
+C {nfet.sym} 4540 320 0 0 {name=NDIODE model=nmos_rvt l=400n nfin=4}
 C {lab_pin.sym} 4560 320 0 1 {name=l181 lab=vss}
-T {8 down units: ndn is a diode level} 4580 356 0 0 0.15 0.15 {}
+T {4 down units: ndn is a diode level} 4580 356 0 0 0.15 0.15 {}
 N 4520 320 4520 280 {lab=ndn}
 N 4520 280 4560 280 {lab=ndn}
 N 4560 350 4560 400 {lab=vss}
@@ -613,10 +613,10 @@ T {wp=2 for the series PMOS} 3060 -385 0 0 0.15 0.15 {}
 T {wp=2 for the series PMOS} 3060 385 0 0 0.15 0.15 {}
 T {4 fins} 3030 -60 0 0 0.15 0.15 {}
 T {4 fins} 3030 40 0 0 0.15 0.15 {}
-T {12 units, half of code 8} 4110 -263 0 0 0.15 0.15 {}
+T {5 units, half of code 4} 4110 -263 0 0 0.15 0.15 {}
 T {half of NUSO, always on} 4110 -160 0 0 0.15 0.15 {}
 T {half of NDSO, always on} 4110 240 0 0 0.15 0.15 {}
-T {12 units, half of code 8} 4110 362 0 0 0.15 0.15 {}
+T {5 units, half of code 4} 4110 362 0 0 0.15 0.15 {}
 T {0.5 uA tails, 2-fin pairs and long loads as in the reference} 4200 -80 0 0 0.15 0.15 {}
 T {same fins as NPD: unity mirror} 4710 -388 0 0 0.15 0.15 {}
 T {8-fin pairs, 100 nm loads} 3470 -20 0 0 0.15 0.15 {}
