@@ -60,14 +60,14 @@ C {lab_pin.sym} 380 -400 0 0 {name=l40 lab=vdd}
 N 400 -100 1000 -100 {lab=vss}
 C {lab_pin.sym} 400 -100 0 0 {name=l41 lab=vss}
 C {res.sym} 460 -330 0 0 {name=RREF value=\{280k*rscale\} m=1}
-T {0.4 vdd across it is 4 units, 1 uA} 555 -345 0 0 0.15 0.15 {}
+T {0.4 vdd across it is 4 units} 555 -345 0 0 0.15 0.15 {}
 N 460 -400 460 -360 {lab=vdd}
 N 460 -300 460 -250 {lab=refx}
 N 460 -250 460 -200 {lab=refx}
 C {lab_pin.sym} 460 -250 0 1 {name=l6 lab=refx}
 C {nfet.sym} 440 -170 0 0 {name=NREF model=nmos_lvt l=1.6u nfin=4}
 C {lab_pin.sym} 460 -170 0 1 {name=l7 lab=vss}
-T {4 units, long: gm/Id near 10 per volt for matching} 470 -130 0 0 0.15 0.15 {}
+T {4 units, 1.6 um for matching} 470 -130 0 0 0.15 0.15 {}
 N 460 -140 460 -100 {lab=vss}
 C {capa.sym} 380 -210 0 0 {name=CREF value=\{0.5p*cscale\} m=1}
 T {loop compensation} 305 -205 0 0 0.15 0.15 {}
@@ -131,7 +131,7 @@ N 1320 -140 1320 -100 {lab=vss}
 C {lab_pin.sym} 1320 -100 0 0 {name=l17 lab=vss}
 C {pfet.sym} 1300 -320 0 0 {name=NPM model=pmos_lvt l=400n nfin=4}
 C {lab_pin.sym} 1320 -320 0 1 {name=l18 lab=vdd}
-T {up master, 4 units, long as the up units} 1330 -278 0 0 0.15 0.15 {}
+T {up master, 4 units, 400 nm} 1330 -278 0 0 0.15 0.15 {}
 N 1320 -400 1320 -350 {lab=vdd}
 N 1320 -290 1320 -250 {lab=pbias}
 N 1320 -250 1320 -200 {lab=pbias}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1700 -400 0 0 {name=l50 lab=vdd}
 C {pfet.sym} 1800 -300 0 0 {name=NUP6 model=pmos_lvt l=400n nfin=6}
 C {lab_pin.sym} 1780 -300 0 0 {name=l51 lab=pbias}
 C {lab_pin.sym} 1820 -300 0 1 {name=l52 lab=vdd}
-T {6 base units, one fin each: 400 nm keeps gm/Id near 13 per volt} 1665 -245 0 0 0.15 0.15 {}
+T {6 base units, 400 nm for matching} 1665 -245 0 0 0.15 0.15 {}
 N 1820 -400 1820 -330 {lab=vdd}
 N 1820 -270 1820 -160 {lab=upsrc}
 N 1820 -160 3020 -160 {lab=upsrc}

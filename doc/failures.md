@@ -74,6 +74,10 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Hold leakage of 4.4 nA at ss.** The released ladder string floated to 0.63 V through its off header, so each tap switch's PMOS leaked about 1 nA at 125 C. The footer is now always on, and the tap switches are sram NMOS with rvt PMOS: 0.78 nA for pump and ladder together.
 - **High tap 11.6 mV low into the filter at ss.** The 24-fin header and footer of the ladder dropped 22 and 14 mV. They are now 96 and 64 fins (-4.5 mV).
 - **Trim run stopped with a time step too small.** The PWL times were printed to 6 digits, so a 20 ps edge and its 2 ps hold point merged into a vertical step. They are printed to 12 digits.
+- **Code span of 1.94 to 1 short of the ring's spread.** With Icp = Iunit x (16 + code) the trim could not follow the ring's settled Kvco/f from ss to ff (2.3 to 1). The pump now gives Iunit x (6 + code), 3.5 to 1, with Iunit 250 nA (1 uA, four units, through RREF of 280 kohm at 0.4 vdd). The pump bench reads 248.8 nA at tt, and Iunit x rscale / vdd stays within 0.7 % of 355 nA/V at tt, ss and ff, so Icp x R1 still follows the supply alone.
+- **Output compliance at 21 units.** A unit is now one fin at 250 nA where it was one fin at about 104 nA, so the up sources need more headroom. At code 15 the current at vdd - 0.15 V is 9.3 % below its mid-rail value at tt and 13.2 % below at ss (pump bench). The replica loop makes the down current follow, so the mismatch row stays met there (1.3 % at ss). Shorter up sources recover little: l = 200 nm gives -10.2 % at ss in a study deck and raises their gm/Id from about 13 to 18 per volt. A larger output switch gains under 1 %.
+- **Mismatch seeds give 9 to 89 %, open.** Ten seeds of 10 mV threshold sigma at code 4 give up against down differences of 9 to 89 % at tt (pump_mc bench), and a static phase offset up to 54 ps. With one offset per device instance, no current source can average its fins, and at 0.15 V from a rail every source runs at gm/Id of 13 to 21 per volt. A 10 mV offset on one device moves the output mismatch by 15.7 % (NRUP), 18.5 % (NRDN), 12.6 % (NDN6), 9.5 % (NUP6), 8.4 % (NDN2) and 6.3 % (NUP2), about 31 % rms in all (study runs at tt, code 4). The replica loop cancels the shared mirror chain (NREF, NPMN and NPM move up and down alike by 11 to 14 % per 10 mV) but adds its own two devices. The first pump (200 nm units at about 104 nA a fin) gave 4 to 115 % over the same seeds at code 8. Two candidates remain. Drawing every unit and the replica as separate one-fin instances would bring the rms to about 14 % by the same sensitivities, at about 40 more FinFETs in every core run. A slow loop that trims the down sources against the up sources through the dummy path between pulses would remove the sources from the sum, but it would also hide the planted base-fins fault.
+- **Absolute current under mismatch.** The same seeds move the up unit from 189 to 374 nA, because the reference chain (NREF, NPMN, NPM, each 11 to 14 % per 10 mV) sets Icp ahead of the replica. The gain trim assumes Icp x R1, so a seed carries this straight into the bandwidth.
 
 ## Loop
 
