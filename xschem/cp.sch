@@ -170,10 +170,10 @@ C {lab_pin.sym} 1420 -360 0 1 {name=l39 lab=code3}
 T {Up sources, 10 units at code 4} 1700 -460 0 0 0.3 0.3 {}
 N 1700 -400 2820 -400 {lab=vdd}
 C {lab_pin.sym} 1700 -400 0 0 {name=l50 lab=vdd}
-C {pfet.sym} 1800 -300 0 0 {name=NUP6 model=pmos_lvt l=400n nfin=6}
+C {pfet.sym} 1800 -300 0 0 {name=NUP6[5:0] model=pmos_lvt l=400n nfin=1}
 C {lab_pin.sym} 1780 -300 0 0 {name=l51 lab=pbias}
 C {lab_pin.sym} 1820 -300 0 1 {name=l52 lab=vdd}
-T {6 base units, 400 nm for matching} 1665 -245 0 0 0.15 0.15 {}
+T {6 base units, one device each to average offsets} 1665 -245 0 0 0.15 0.15 {}
 N 1820 -400 1820 -330 {lab=vdd}
 N 1820 -270 1820 -160 {lab=upsrc}
 N 1820 -160 3020 -160 {lab=upsrc}
@@ -246,10 +246,10 @@ T {1 unit} 2725 -190 0 0 0.15 0.15 {}
 T {Down sources, 10 units at code 4} 1700 440 0 0 0.3 0.3 {}
 N 1700 400 2820 400 {lab=vss}
 C {lab_pin.sym} 1700 400 0 0 {name=l80 lab=vss}
-C {nfet.sym} 1800 300 0 0 {name=NDN6 model=nmos_rvt l=400n nfin=6}
+C {nfet.sym} 1800 300 0 0 {name=NDN6[5:0] model=nmos_rvt l=400n nfin=1}
 C {lab_pin.sym} 1780 300 0 0 {name=l81 lab=ndn}
 C {lab_pin.sym} 1820 300 0 1 {name=l82 lab=vss}
-T {6 base units; rvt puts ndn where the replica amplifier can drive it} 1560 200 0 0 0.15 0.15 {}
+T {6 base units, one device each; rvt puts ndn where the replica amplifier can drive it} 1560 200 0 0 0.15 0.15 {}
 N 1820 400 1820 330 {lab=vss}
 N 1820 270 1820 160 {lab=dnsrc}
 N 1820 160 3020 160 {lab=dnsrc}
@@ -470,7 +470,7 @@ N 4060 -400 4900 -400 {lab=vdd}
 C {lab_pin.sym} 4060 -400 0 0 {name=l150 lab=vdd}
 N 4060 400 4900 400 {lab=vss}
 C {lab_pin.sym} 4060 400 0 0 {name=l151 lab=vss}
-C {pfet.sym} 4080 -300 0 0 {name=NRUP model=pmos_lvt l=400n nfin=5}
+C {pfet.sym} 4080 -300 0 0 {name=NRUP[4:0] model=pmos_lvt l=400n nfin=1}
 C {lab_pin.sym} 4060 -300 0 0 {name=l152 lab=pbias}
 C {lab_pin.sym} 4100 -300 0 1 {name=l153 lab=vdd}
 N 4100 -400 4100 -330 {lab=vdd}
@@ -485,7 +485,7 @@ C {nfet.sym} 4080 200 0 0 {name=NRDO model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 4060 200 0 0 {name=l157 lab=vdd}
 C {lab_pin.sym} 4100 200 0 1 {name=l158 lab=vss}
 N 4100 230 4100 270 {lab=repdn}
-C {nfet.sym} 4080 300 0 0 {name=NRDN model=nmos_rvt l=400n nfin=5}
+C {nfet.sym} 4080 300 0 0 {name=NRDN[4:0] model=nmos_rvt l=400n nfin=1}
 C {lab_pin.sym} 4060 300 0 0 {name=l159 lab=ndn}
 C {lab_pin.sym} 4100 300 0 1 {name=l160 lab=vss}
 N 4100 330 4100 400 {lab=vss}
@@ -613,10 +613,10 @@ T {wp=2 for the series PMOS} 3060 -385 0 0 0.15 0.15 {}
 T {wp=2 for the series PMOS} 3060 385 0 0 0.15 0.15 {}
 T {4 fins} 3030 -60 0 0 0.15 0.15 {}
 T {4 fins} 3030 40 0 0 0.15 0.15 {}
-T {5 units, half of code 4} 4110 -263 0 0 0.15 0.15 {}
+T {5 units, one device each} 4110 -263 0 0 0.15 0.15 {}
 T {half of NUSO, always on} 4110 -160 0 0 0.15 0.15 {}
 T {half of NDSO, always on} 4110 240 0 0 0.15 0.15 {}
-T {5 units, half of code 4} 4110 362 0 0 0.15 0.15 {}
+T {5 units, one device each} 4110 362 0 0 0.15 0.15 {}
 T {0.5 uA tails, 2-fin pairs and long loads as in the reference} 4200 -80 0 0 0.15 0.15 {}
 T {same fins as NPD: unity mirror} 4710 -388 0 0 0.15 0.15 {}
 T {8-fin pairs, 100 nm loads} 3470 -20 0 0 0.15 0.15 {}
