@@ -94,6 +94,11 @@ def vctrl_for(target, vctrl, freq):
 
 
 REF_PERIOD = 4e-9
+# A tuning point must be within 0.1 % of its frequency 40 ns after the release. After a release the
+# rail relaxes with about 4.5 ns at tt, and the read allows twice that for what is left.
+SETTLED_TOLERANCE = 1e-3
+SLOWEST_SETTLING = 9e-9
+SETTLED_PERIODS = 2
 # The deck's t = 0 sits 1.5 ns after a falling reference edge, as every settling run ends
 REF_DELAY = 0.5e-9
 # The bias filter settles in about 4 us from power-up at ss; the run goes on long enough to show its end
@@ -108,6 +113,49 @@ TUNE_NODES = {"v(xgm.ns)": "xvco.xgm.ns", "v(xgm.ps)": "xvco.xgm.ps", "v(xgm.vdd
 FINER_STEP = []
 # End state and settling time of each bias run in this process, by header, netlist, assembly and supply
 SETTLED_BIAS = {}
+
+
+def settled_frequency(edges, start, stop, periods=SETTLED_PERIODS, tolerance=SETTLED_TOLERANCE,
+                      slowest=SLOWEST_SETTLING):
+    """Settled frequency of a tuning point from its rising edges between start and stop.
+
+    The read spans the whole reference periods that end at the last edge before stop. It is taken
+    over whole reference periods because the reference's switched capacitors move the ring's edges
+    at 250 MHz, and it is refused unless it has settled: the steepest change between reference
+    period windows, spaced half a period apart, carried on for a relaxation as slow as slowest,
+    must stay within tolerance of the figure.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasurementError("edges must be a list of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edges out of order")
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start or periods < 2:
+        raise MeasurementError(f"no read between {start!r} s and {stop!r} s over {periods!r} periods")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    span = periods * REF_PERIOD
+    if len(inside) < 4 or inside[-2] - inside[1] < span:
+        raise MeasurementError(f"a read over {span * 1e9:.0f} ns needs a longer run than {start:g} s to {stop:g} s")
+
+    # Count cycles at window ends half a reference period apart, back from the last edge but one. A
+    # running divider cell makes alternate periods differ, so the count is interpolated along the
+    # even and the odd edges apart and the two are averaged.
+    end = inside[-2]
+    bounds = end - span + np.arange(2 * periods + 1) * REF_PERIOD / 2
+    index = np.arange(len(inside))
+    count = np.mean([np.interp(bounds, inside[first::2], index[first::2]) for first in (0, 1)], axis=0)
+    if count[2] - count[0] < 3:
+        raise MeasurementError("under three cycles a reference period; the ring is not running")
+    windows = (count[2:] - count[:-2]) / REF_PERIOD
+    frequency = (count[-1] - count[0]) / span
+
+    # Refuse a read that could still move by more than the tolerance
+    rate = np.max(np.abs(np.diff(windows))) / (REF_PERIOD / 2)
+    remaining = rate * slowest / frequency
+    if remaining > tolerance:
+        raise MeasurementError(f"not settled by {end * 1e9:.1f} ns: {frequency / 1e9:.5f} GHz could still move "
+                               f"by {remaining * 100:.2f} %")
+    return float(frequency)
 
 
 def ref_source(vdd, name="ref"):

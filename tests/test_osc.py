@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from bustar.osc import edges, frequency, overlap_pct, restart_error, slope, tie_pp, vctrl_for
-from bustar.waves import MeasurementError, read_wrdata
+from bustar.osc import edges, frequency, overlap_pct, restart_error, settled_frequency, slope, tie_pp, vctrl_for
+from bustar.waves import MeasurementError, mean_frequency, read_wrdata
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -271,3 +271,88 @@ def test_bias_settles_once_a_run(tmp_path, monkeypatch):
     other, _ = osc.settle_bias(tmp_path, *arguments, 0.665)
     assert len(runs) == 2
     assert other["xvco.nbias"] == pytest.approx(0.20, rel=1e-3)
+
+
+# Settled read of a tuning point
+SETTLED_HZ = 2.4e9
+
+
+def relaxing_edges(tau, stop, offset=0.034, release=0.1e-9, pattern=3e-12):
+    """Rising edges of a ring whose frequency relaxes to 2.4 GHz with one time constant after release.
+
+    offset is the starting error as a share of the settled frequency, and pattern the amplitude of
+    the 250 MHz time error that the reference's switched capacitors put on the edges.
+    """
+    step = 0.05e-12
+    time = np.arange(release, stop, step)
+    frequency = SETTLED_HZ * (1 + offset * np.exp(-(time - release) / tau))
+    cycles = np.cumsum(frequency) * step
+    edges = np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+    return edges + pattern * np.sin(2 * np.pi * 250e6 * edges)
+
+
+def frequency_at(tau, when, offset=0.034, release=0.1e-9):
+    return SETTLED_HZ * (1 + offset * np.exp(-(when - release) / tau))
+
+
+def test_early_read_of_a_relaxing_ring_is_off():
+    print("a read from 4 ns of a ring relaxing with 4.5 ns is about 1 % off")
+    edges = relaxing_edges(4.5e-9, 7.6e-9)
+    early = mean_frequency(edges, 4e-9, 7.5e-9) / frequency_at(4.5e-9, 40e-9) - 1
+    assert 0.008 < early < 0.013
+
+
+@pytest.mark.parametrize("offset", [0.034, -0.034])
+def test_settled_read_of_a_relaxing_ring(offset):
+    print(f"settled read of a ring relaxing with 4.5 ns from {offset * 100:+.1f} %")
+    edges = relaxing_edges(4.5e-9, 32e-9, offset)
+    found = settled_frequency(edges, 0.1e-9, 32e-9)
+    assert found == pytest.approx(frequency_at(4.5e-9, 40e-9, offset), rel=1e-3)
+    # The same ring cut off at 12 ns has not settled
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 0.1e-9, 12e-9)
+
+
+@pytest.mark.parametrize("offset", [0.034, -0.034])
+def test_slower_relaxation_is_read_late_or_refused(offset):
+    print(f"a ring relaxing with 9 ns from {offset * 100:+.1f} %")
+    edges = relaxing_edges(9e-9, 60e-9, offset)
+    for stop in np.arange(12e-9, 60e-9, 2e-9):
+        try:
+            found = settled_frequency(edges, 0.1e-9, stop)
+        except MeasurementError:
+            continue
+        assert found == pytest.approx(frequency_at(9e-9, 40e-9, offset), rel=1e-3)
+        assert stop > 30e-9
+    assert settled_frequency(edges, 0.1e-9, 60e-9) == pytest.approx(frequency_at(9e-9, 40e-9, offset), rel=1e-3)
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 0.1e-9, 30e-9)
+
+
+def test_settled_read_takes_out_the_reference_pattern():
+    print("a settled ring with 5 ps of 250 MHz time error and alternate periods 2 ps apart")
+    edges = relaxing_edges(4.5e-9, 20e-9, offset=0.0, pattern=5e-12)
+    edges[1::2] += 1e-12
+    assert settled_frequency(edges, 0.1e-9, 20e-9) == pytest.approx(SETTLED_HZ, rel=2e-5)
+
+
+def test_settled_read_of_a_step_reads_the_new_frequency():
+    print("a ring that steps from 2.0 to 2.4 GHz at 10 ns")
+    edges = np.concatenate([np.arange(1, 21) / 2.0e9, 10e-9 + np.arange(1, 60) / 2.4e9])
+    assert settled_frequency(edges, 10e-9, edges[-1] + 1e-12) == pytest.approx(2.4e9, rel=1e-6)
+    # A read across the step has not settled
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 0, 16e-9)
+
+
+def test_settled_read_of_short_or_garbled_edges_fails():
+    print("short, stopped, unordered and garbled edges")
+    edges = relaxing_edges(4.5e-9, 32e-9, offset=0.0)
+    for bad in (edges[:10], np.array([]), edges[::-1], np.where(np.arange(len(edges)) == 40, np.nan, edges),
+                edges[::12]):
+        with pytest.raises(MeasurementError):
+            settled_frequency(bad, 0.1e-9, 32e-9)
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 32e-9, 0.1e-9)
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 0.1e-9, 32e-9, periods=1)
