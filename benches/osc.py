@@ -8,18 +8,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from bustar.osc import (bias_drift, edges, frequency, overlap_pct, restart_error, settle_bias, share_pct,
-                        simulate_ring, slope, vctrl_for)
+from bustar.osc import (bend, bias_drift, edges, frequency, overlap_pct, restart_error, settle_bias, settle_tuning,
+                        share_pct, simulate_ring, slope, tuning_column, vctrl_for)
 from bustar.waves import MeasurementError, cpu_minutes
 
 ROOT = Path.cwd().resolve()
 ASSEMBLY = ROOT / "build/netlist/vco.sp"
 TARGET = 2406.25e6
-# The ring rail recovers from the release within about 4 ns
-SETTLED = 4e-9
+GAIN_STEP = 0.05
+BEND_BANDS = (0, 8, 15)
 
-# Nominal figures: band 8 at tt, wires 1, schematic, from 4 ns after release with the transconductor's
-# supply filter settled (development run of the ring with the 195 fF bias capacitor and 440-fin standby diode)
+# Nominal figures: band 8 at tt, wires 1, schematic, settled read (development run of the osc bench
+# at tt on the tuning read's branch, 195 fF bias capacitor and 440-fin standby diode)
 NOMINAL_BAND8_HZ = 2.2879e9
 NOMINAL_KVCO_PER_V = 0.565
 
@@ -34,11 +34,14 @@ def run(folder, name, band, vctrl, stop, release=0.1e-9):
     return wave
 
 
-def tuning_point(folder, band, vctrl):
-    # Read after the rail has recovered from the release, with at least four edges in the low bands
-    stop = "7.5n" if band < 10 else "6.5n"
-    wave = run(folder, f"band{band}_{vctrl:.3f}", band, vctrl, stop)
-    return frequency(wave, "v(out_div)", VDD / 2, SETTLED)
+def column(folder, name, vctrl, bands):
+    """Settled frequency of each band at one control voltage, from one stepped run."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    state = dict(BIAS)
+    state.update(settle_tuning(folder, name, header, netlist, ASSEMBLY, VDD, vctrl, BIAS))
+    frequencies, waves = tuning_column(folder, name, header, netlist, ASSEMBLY, VDD, vctrl, bands, state)
+    DRIFT.extend(bias_drift(wave) for wave in waves)
+    return frequencies
 
 
 def main():
@@ -57,18 +60,27 @@ def main():
 
     # Tune every band at three control voltages
     table = np.zeros((16, 3))
+    for index, vctrl in enumerate(window):
+        spent = cpu_minutes()
+        frequencies = column(folder, f"column{index}", vctrl, range(16))
+        table[:, index] = [frequencies[band] for band in range(16)]
+        print(f"vctrl {vctrl:.4f} V: {cpu_minutes() - spent:.2f} CPU min", file=sys.stderr, flush=True)
     rows = ["band,vctrl,frequency"]
     for band in range(16):
-        for column, vctrl in enumerate(window):
-            table[band, column] = tuning_point(folder, band, vctrl)
-            rows.append(f"{band},{vctrl:.4f},{table[band, column]:.6e}")
-        print(f"band {band}: " + ", ".join(f"{f / 1e9:.3f}" for f in table[band]) + " GHz", file=sys.stderr)
+        rows += [f"{band},{vctrl:.4f},{table[band, index]:.6e}" for index, vctrl in enumerate(window)]
+        print(f"band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in table[band]) + " GHz", file=sys.stderr)
     (folder / "tuning.csv").write_text("\n".join(rows) + "\n")
 
     # Gain at band 8 around mid-rail
-    around = [VDD / 2 - 0.05, VDD / 2 + 0.05]
-    gain = slope(around, [tuning_point(folder, 8, vctrl) for vctrl in around])
+    around = [VDD / 2 - GAIN_STEP, VDD / 2 + GAIN_STEP]
+    gain = slope(around, [column(folder, f"gain{index}", vctrl, [8])[8] for index, vctrl in enumerate(around)])
     band8 = table[8, 1]
+
+    # Kvco/f below and above mid-rail
+    slopes = {}
+    for band in BEND_BANDS:
+        slopes[band] = [(table[band, index + 1] - table[band, index]) / (window[index + 1] - window[index])
+                        / table[band, 1] for index in (0, 1)]
 
     # Operating point for 2406.25 MHz
     middle = table[:, 1]
@@ -94,6 +106,10 @@ def main():
     print(f"band8_ghz = {band8 / 1e9:.4f}")
     print(f"spread_pct = {share_pct(band8, NOMINAL_BAND8_HZ):.2f}")
     print(f"kvco_ratio_pct = {share_pct(gain / band8, NOMINAL_KVCO_PER_V):.2f}")
+    for band, (low, high) in slopes.items():
+        print(f"kvco_low_b{band}_per_v = {low:.4f}")
+        print(f"kvco_high_b{band}_per_v = {high:.4f}")
+    print(f"bend_max = {max(bend(low, high) for low, high in slopes.values()):.4f}")
     print(f"bias_settle_ns = {settle * 1e9:.0f}")
     print(f"bias_drift_mv = {max(DRIFT) * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bustar.osc import ref_source, settle_bias, settle_tuning
-from bustar.waves import MeasurementError, crossings, mean_frequency, read_wrdata, run_ngspice
+from bustar.osc import FIRST_PLATEAU, ref_source, settle_bias, settle_tuning, settled_frequency
+from bustar.waves import MeasurementError, crossings, read_wrdata, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -69,6 +69,10 @@ def tile_load():
     return "cload1 clk_out 0 0.5p\nrload clk_out clk_far 50\ncload2 clk_far 0 0.5p"
 
 
+# Kvco/f of the plan, for the first step of the control voltage search
+KVCO_GUESS = 0.55
+
+
 def choose_band(oscillator, target, vdd):
     """Binary search on band at mid-rail, then keep the nearer neighbour.
 
@@ -95,9 +99,13 @@ def choose_band(oscillator, target, vdd):
 
 
 def lock_vctrl(oscillator, target, vdd, band, frequency):
-    """Secant search for the control voltage that gives the target, from the band's mid-rail frequency."""
+    """Secant search for the control voltage that gives the target, from the band's mid-rail frequency.
+
+    The first step assumes the plan's Kvco/f, so that the search usually ends in two more runs.
+    """
     points = [(vdd / 2, frequency)]
-    vctrl = vdd / 2 + 0.03
+    step = float(np.clip((target / frequency - 1) / KVCO_GUESS, -0.1, 0.1))
+    vctrl = vdd / 2 + (step if abs(step) >= 0.005 else np.copysign(0.005, step))
     for _ in range(5):
         frequency = oscillator(band, vctrl)
         points.append((vctrl, frequency))
@@ -205,8 +213,9 @@ def placed_release(latency, ref_lag, start_error, cycles):
             "stop": pair + (cycles + 0.5) * REF_PERIOD}
 
 
-# Settled frequency of the open-loop oscillator runs, after the rail's restart transient
-SEARCH_WINDOW = (12e-9, 18e-9)
+# Each open-loop oscillator run lasts long enough for its rail to relax from the release
+SEARCH_RELEASE = 0.5e-9
+SEARCH_STOP = SEARCH_RELEASE + FIRST_PLATEAU
 # Settled ring bias at each supply, shared by the oscillator runs
 OSCILLATOR_BIAS = {}
 
@@ -235,7 +244,7 @@ vctrl vctrl_src 0 {vctrl}
 rctrl vctrl_src vctrl 10k
 cctrl vctrl 0 1p
 {static_bits(levels, vdd)}
-{driven_pwl("run", [(0, 0), (0.5e-9, 0), (0.52e-9, 1)], vdd)}
+{driven_pwl("run", [(0, 0), (SEARCH_RELEASE, 0), (SEARCH_RELEASE + 20e-12, 1)], vdd)}
 {ref_source(vdd)}
 xvco vdd 0 ref vctrl band0 band1 band2 band3 run ring_div ring_buf {block('vco')}
 * The clock gates of the divider's first cell stand in for the divider itself to keep this run short
@@ -246,7 +255,7 @@ xbuf vdd 0 ring_buf clk_out {block('buf')}
 * The ring's switched-capacitor bias starts settled; a 1 Gohm shunt keeps the .ic through gmin stepping
 {initial}
 .option method=trap rshunt=1e9
-.tran 1p {SEARCH_WINDOW[1]:.4g} 0 {MAX_STEP}
+.tran 1p {SEARCH_STOP:.6g} 0 {MAX_STEP}
 .save v(ring_div)
 .control
 set wr_singlescale
@@ -260,4 +269,4 @@ echo BUSTAR_DONE
     run_ngspice(deck)
     wave = read_wrdata(deck.with_suffix(".txt"))
     edges = crossings(wave["time"], wave["v(ring_div)"], vdd / 2, "rise")
-    return mean_frequency(edges, *SEARCH_WINDOW)
+    return settled_frequency(edges, SEARCH_RELEASE, SEARCH_STOP)

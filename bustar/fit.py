@@ -9,8 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from bustar import budget, detector, osc, pump
-from bustar.waves import (MeasurementError, cpu_minutes, crossings, mean_frequency, read_wrdata, run_ngspice,
-                          run_with_retry)
+from bustar.waves import MeasurementError, cpu_minutes, crossings, read_wrdata, run_ngspice, run_with_retry
 
 REF_FREQUENCY = 250e6
 BANDS = 16
@@ -101,13 +100,7 @@ ROOT = Path(__file__).resolve().parents[1]
 VCO_ASSEMBLY = ROOT / "build/netlist/vco.sp"
 DIV_ASSEMBLY = ROOT / "build/netlist/div.sp"
 WINDOW_MARGIN = 0.15
-# The ring rail recovers from the release within about 4 ns (bench osc), so each tuning
-# point is read from then on over at least three periods
-READ_AFTER = 4e-9
-READ_PERIODS = 3.3
-# Long enough for band 0 at ss, about 1.1 GHz
-FIRST_STOP = 7.5e-9
-RING_STEPS = ("2p", "1p")
+RING_STEPS = osc.RING_STEPS
 POLE_BAND = 8
 POLE_STEP = 0.01
 POLE_AT = 15e-9
@@ -120,26 +113,6 @@ PFD_FLOP_RESET = 20e-12
 # With a divider core delay under 40 ps, the logic and modulator cores in the same deck report
 # their XSPICE time behind their own (ngspice 45), so the fitted delay is held at 40 ps or more
 DIVIDER_CORE_LEAST = 40e-12
-
-
-def ring_stop(slowest):
-    """Run length for a tuning point that gives at least three periods after the read starts.
-
-    slowest is a frequency known to lie at or below the point's own, or None for the first point.
-    """
-    if slowest is None:
-        return FIRST_STOP
-    return READ_AFTER + READ_PERIODS / slowest
-
-
-def whole_steps(stop, step):
-    """stop rounded up to a whole number of steps, step given in ps as in RING_STEPS."""
-    if not step.endswith("p"):
-        raise MeasurementError(f"ring step {step!r} is not in ps")
-    picoseconds = float(step[:-1])
-    if not stop > 0 or not picoseconds > 0:
-        raise MeasurementError(f"stop {stop!r} and step {step!r} must be positive")
-    return np.ceil(round(stop / (picoseconds * 1e-12), 6)) * picoseconds * 1e-12
 
 
 def corner_figures(env):
@@ -177,49 +150,19 @@ def ring_bias(env, folder):
 
 
 def tuning_table(env, folder, bands, window, bias):
-    """Ring frequency of each band at each control voltage; bands left out stay NaN."""
+    """Settled ring frequency of each band at each control voltage; bands left out stay NaN."""
     folder = Path(folder)
     header, netlist, vdd = env["header"], env["netlist"], env["vdd"]
-
-    # The transconductor's state depends on vctrl alone, so each column settles it once
-    states = []
+    table = np.full((BANDS, len(window)), np.nan)
     for column, vctrl in enumerate(window):
+        # The transconductor's state depends on vctrl alone, so each column settles it once
         state = dict(bias)
         state.update(osc.settle_tuning(folder, f"tune_v{column}", header, netlist, VCO_ASSEMBLY, vdd, vctrl, bias))
-        states.append(state)
-
-    table = np.full((BANDS, len(window)), np.nan)
-    steps = RING_STEPS
-    stalls = 0
+        frequencies, _ = osc.tuning_column(folder, f"tune_v{column}", header, netlist, VCO_ASSEMBLY, vdd, vctrl,
+                                           bands, state)
+        for band, value in frequencies.items():
+            table[band, column] = value
     for band in bands:
-        for column, vctrl in enumerate(window):
-            # The band below at the same vctrl, or this band at the vctrl below, is slower
-            if column == 0:
-                below = [table[lower, 0] for lower in bands if lower < band]
-                slowest = below[-1] if below else None
-            else:
-                slowest = table[band, column - 1]
-            name = f"tune_b{band}_{column}"
-            deck = folder / f"{name}.sp"
-            stop = float(f"{ring_stop(slowest):.4g}")
-
-            # Run on to a whole number of steps, because ngspice stops with a time step too small where
-            # the last step is a fraction of one. The read still ends at stop. The lumped loads keep the
-            # deck at 2 ps at ff and halve its cost, and move the table by under 0.1 %.
-            def build(step, name=name, deck=deck, band=band, vctrl=vctrl, stop=stop, state=states[column]):
-                deck.write_text(osc.ring_deck(name, header, netlist, VCO_ASSEMBLY, vdd, band, vctrl, f"{name}.txt",
-                                              step, f"{whole_steps(stop, step):.6g}", 0.1e-9, initial=state,
-                                              lumped=True))
-                return deck
-
-            run_with_retry(build, list(steps))
-            wave = read_wrdata(folder / f"{name}.txt")
-            table[band, column] = mean_frequency(osc.edges(wave, "v(out_div)", vdd / 2), READ_AFTER, stop)
-
-            # Where two points in a row have needed the finer step, as at ff, start every later point there
-            stalls = stalls + 1 if f"tran {RING_STEPS[-1]} " in deck.read_text() else 0
-            if stalls >= 2:
-                steps = RING_STEPS[-1:]
         print(f"fit: band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in table[band]) + " GHz",
               file=sys.stderr, flush=True)
     return table
@@ -429,8 +372,7 @@ def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15)):
     spent = cost("ring bias", spent)
     table = tuning_table(env, folder, bands, window, bias)
     spent = cost("tuning table", spent)
-    finer = f"tran {RING_STEPS[-1]} " in (folder / f"tune_b{bands[-1]}_{len(window) - 1}.sp").read_text()
-    pole = tuning_pole(env, folder, bias, RING_STEPS[-1:] if finer else RING_STEPS)
+    pole = tuning_pole(env, folder, bias)
     print(f"fit: tuning pole {pole / 1e6:.2f} MHz", file=sys.stderr, flush=True)
     spent = cost("tuning pole", spent)
 

@@ -75,6 +75,26 @@ def restart_error(times, release, period, count=20):
     return float(after[count - 1] - after[0] - (count - 1) * period)
 
 
+def whole_steps(stop, step):
+    """stop rounded up to a whole number of steps, step given in ps as in RING_STEPS.
+
+    ngspice stops with a time step too small where the last step of a ring run is a fraction of one.
+    """
+    if not step.endswith("p"):
+        raise MeasurementError(f"ring step {step!r} is not in ps")
+    picoseconds = float(step[:-1])
+    if not stop > 0 or not picoseconds > 0:
+        raise MeasurementError(f"stop {stop!r} and step {step!r} must be positive")
+    return np.ceil(round(stop / (picoseconds * 1e-12), 6)) * picoseconds * 1e-12
+
+
+def bend(low, high):
+    """Ratio of the tuning gains below and above mid-rail, inverted where under 1."""
+    if not (np.isfinite(low) and np.isfinite(high)) or low <= 0 or high <= 0:
+        raise MeasurementError(f"tuning gains {low!r} and {high!r} must be positive")
+    return float(max(low / high, high / low))
+
+
 def share_pct(value, nominal):
     """A figure as a share of its nominal, in per cent."""
     if not (np.isfinite(value) and np.isfinite(nominal)) or value <= 0 or nominal <= 0:
@@ -109,10 +129,20 @@ TUNE_RUN = 200e-9
 # Nodes that hold the switched-capacitor state between decks
 BIAS_NODES = {"v(nbias)": "xvco.nbias", "v(xbias.nraw)": "xvco.xbias.nraw"}
 TUNE_NODES = {"v(xgm.ns)": "xvco.xgm.ns", "v(xgm.ps)": "xvco.xgm.ps", "v(xgm.vddp)": "xvco.xgm.vddp"}
+# A stepped run holds its first band until the rail has relaxed from the release, and each later
+# band long enough to settle from the step and be read over two reference periods
+FIRST_PLATEAU = 32e-9
+BAND_PLATEAU = 16e-9
+BAND_EDGE = 20e-12
+# A point that a stepped run cannot show settled runs again alone, from the release, this long
+LONE_RUN = 44e-9
+RING_STEPS = ("2p", "1p")
 # The finer time step that a ring deck has needed in this process
 FINER_STEP = []
 # End state and settling time of each bias run in this process, by header, netlist, assembly and supply
 SETTLED_BIAS = {}
+# End state of each transconductor run in this process, by corner, bias and control voltage
+SETTLED_TUNING = {}
 
 
 def settled_frequency(edges, start, stop, periods=SETTLED_PERIODS, tolerance=SETTLED_TOLERANCE,
@@ -242,7 +272,15 @@ def settle_bias(folder, header, netlist, assembly, vdd, steps=("20p", "5p")):
 
 
 def settle_tuning(folder, name, header, netlist, assembly, vdd, vctrl, bias, steps=("20p", "5p")):
-    """Run bias, transconductor and header gate at one control voltage; return the source nodes."""
+    """Run bias, transconductor and header gate at one control voltage; return the source nodes.
+
+    The state depends on the control voltage alone, so a second call for the same corner, bias and
+    control voltage in one process returns the first run's result.
+    """
+    key = (str(Path(header).resolve()), str(Path(netlist).resolve()), str(Path(assembly).resolve()), float(vdd),
+           str(vctrl), tuple(sorted(bias.items())), tuple(steps))
+    if key in SETTLED_TUNING:
+        return dict(SETTLED_TUNING[key])
     deck = Path(folder) / f"{name}_tune.sp"
     waveform = f"{name}_tune.txt"
     probes = " ".join(TUNE_NODES)
@@ -270,21 +308,40 @@ def settle_tuning(folder, name, header, netlist, assembly, vdd, vctrl, bias, ste
 
     run_with_retry(build, list(steps))
     wave = read_wrdata(Path(folder) / waveform)
-    return settled(wave, TUNE_NODES, TUNE_RUN - 0.2e-9, TUNE_RUN)
+    SETTLED_TUNING[key] = settled(wave, TUNE_NODES, TUNE_RUN - 0.2e-9, TUNE_RUN)
+    return dict(SETTLED_TUNING[key])
+
+
+def band_bit(vdd, schedule, bit):
+    """Source for one band bit that follows a schedule of (time, band) pairs."""
+    if len(schedule) == 1:
+        return f"{vdd * ((schedule[0][1] >> bit) & 1)}"
+    points = [(0.0, (schedule[0][1] >> bit) & 1)]
+    for time, band in schedule[1:]:
+        points += [(time, points[-1][1]), (time + BAND_EDGE, (band >> bit) & 1)]
+    return "pwl(" + " ".join(f"{time:.12g} {vdd * level:g}" for time, level in points) + ")"
 
 
 def ring_deck(title, header, netlist, assembly, vdd, band, vctrl, waveform, step, stop, release,
               ripple=None, initial=None, lumped=False):
     """Deck for the ring at one band and control voltage, released from its stopped state.
 
-    ripple is an optional supply ripple given as (amplitude, frequency), and initial the settled
-    state of the bias and transconductor nodes, by their names inside the oscillator. lumped loads
-    out_div with the clock gates of the divider's first cell instead of the running cell, puts a
-    wire on each output net, and drives the band bits through 1 kohm instead of kit inverters.
+    band is a band or, with lumped, a list of (time, band) pairs from time zero that the band
+    bits step through. ripple is an optional supply ripple given as (amplitude, frequency), and
+    initial the settled state of the bias and transconductor nodes, by their names inside the
+    oscillator. lumped loads out_div with the clock gates of the divider's first cell instead of
+    the running cell, puts a wire on each output net, and drives the band bits through 1 kohm
+    instead of kit inverters.
     """
     supply = f"{vdd}" if ripple is None else f"sin({vdd} {ripple[0]} {ripple[1]})"
+    schedule = [(0.0, band)] if isinstance(band, int) else list(band)
+    if not schedule or schedule[0][0] != 0 or any(not 0 <= code <= 15 for _, code in schedule):
+        raise MeasurementError(f"{title}: band schedule {schedule} must start at time zero with bands 0 to 15")
+    if len(schedule) > 1 and not lumped:
+        raise MeasurementError(f"{title}: only a lumped deck steps its band")
+    band = schedule[0][1]
     if lumped:
-        bits = "\n".join(f"vband{bit} bandsource{bit} 0 {vdd * ((band >> bit) & 1)}\n"
+        bits = "\n".join(f"vband{bit} bandsource{bit} 0 {band_bit(vdd, schedule, bit)}\n"
                          f"rband{bit} bandsource{bit} band{bit} 1k" for bit in range(4))
         divider = ["* Clock gates of the divider's first 2/3 cell, and the buffer's input",
                    "Ndivp divin out_div vddload vddload pmos_lvt l=20n nfin=8",
@@ -373,17 +430,24 @@ def step_time_constant(times, step, settle, before, after):
 
 
 def simulate_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, bias, release=0.1e-9,
-                  steps=("2p", "1p"), ripple=None, start_vctrl=None, lumped=False):
+                  steps=RING_STEPS, ripple=None, start_vctrl=None, lumped=False):
     """Run one ring deck from the settled bias and return its waveform.
 
     A stalled step runs once more at the finer step. start_vctrl is the control voltage at time zero
     where vctrl is a source description rather than a number, and lumped is passed to ring_deck.
     """
-    deck = Path(folder) / f"{name}.sp"
-    waveform = f"{name}.txt"
     initial = dict(bias)
     initial.update(settle_tuning(folder, name, header, netlist, assembly, vdd,
                                  vctrl if start_vctrl is None else start_vctrl, bias))
+    return run_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, initial, release, steps,
+                    ripple, lumped)
+
+
+def run_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, initial, release=0.1e-9,
+             steps=RING_STEPS, ripple=None, lumped=False):
+    """Run one ring deck from a settled bias and transconductor state and return its waveform."""
+    deck = Path(folder) / f"{name}.sp"
+    waveform = f"{name}.txt"
 
     def build(step):
         deck.write_text(ring_deck(name, header, netlist, assembly, vdd, band, vctrl, waveform, step, stop,
@@ -398,3 +462,36 @@ def simulate_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, sto
     if f"tran {steps[-1]} " in deck.read_text() and len(steps) > 1:
         FINER_STEP.append(steps[-1])
     return read_wrdata(Path(folder) / waveform)
+
+
+def tuning_column(folder, name, header, netlist, assembly, vdd, vctrl, bands, initial, release=0.1e-9):
+    """Settled frequency of each band at one control voltage, and the waveforms that gave them.
+
+    One lumped run releases the ring at the first band and steps it through the others, because
+    the rail's running voltage moves little from one band to the next. initial holds the settled
+    bias and transconductor nodes at vctrl. A band that its plateau cannot show settled runs again
+    alone from the release.
+    """
+    bands = list(bands)
+    if not bands:
+        raise MeasurementError(f"{name}: no band to tune")
+    starts = [release] + [release + FIRST_PLATEAU + index * BAND_PLATEAU for index in range(len(bands) - 1)]
+    stop = whole_steps(starts[-1] + (FIRST_PLATEAU if len(bands) == 1 else BAND_PLATEAU), RING_STEPS[0])
+    schedule = [(0.0, bands[0])] + list(zip(starts[1:], bands[1:]))
+    wave = run_ring(folder, name, header, netlist, assembly, vdd, schedule, vctrl, f"{stop:.6g}", initial,
+                    release, lumped=True)
+    waves = [wave]
+    rising = edges(wave, "v(out_div)", vdd / 2)
+
+    # Read each plateau, or run its band alone where it has not settled
+    frequencies = {}
+    for band, start, end in zip(bands, starts, starts[1:] + [stop]):
+        try:
+            frequencies[band] = settled_frequency(rising, start, end)
+        except MeasurementError as error:
+            print(f"{name}: band {band} {error}; running it alone", file=sys.stderr, flush=True)
+            alone = run_ring(folder, f"{name}_b{band}", header, netlist, assembly, vdd, band, vctrl,
+                             f"{whole_steps(release + LONE_RUN, RING_STEPS[0]):.6g}", initial, release, lumped=True)
+            waves.append(alone)
+            frequencies[band] = settled_frequency(edges(alone, "v(out_div)", vdd / 2), release, release + LONE_RUN)
+    return frequencies, waves

@@ -106,57 +106,53 @@ def test_divider_delay_without_edges_fails():
         fit.divider_edge_delay(inputs[:5], [20e-9])
 
 
-def test_ring_run_holds_three_periods_after_the_rail_settles():
-    assert fit.ring_stop(1e9) == pytest.approx(4e-9 + 3.3e-9)
-    assert fit.ring_stop(2e9) == pytest.approx(4e-9 + 1.65e-9)
-    assert fit.ring_stop(None) == fit.FIRST_STOP
+def stepped_wave(schedule, stop, rates, first=0.03, later=0.004, release=0.1e-9):
+    """A ring that relaxes to each band's rate, from first after the release and later after each step."""
+    step = 2e-12
+    time = np.arange(0, stop + step / 2, step)
+    starts = [release] + [start for start, _ in schedule[1:]]
+    bands = [band for _, band in schedule]
+    frequency = np.full_like(time, rates[bands[0]])
+    for index, (start, band) in enumerate(zip(starts, bands)):
+        inside = time >= start
+        offset = first if index == 0 else later
+        frequency[inside] = rates[band] * (1 + offset * np.exp(-(time[inside] - start) / 4.5e-9))
+    frequency[time < release] = 0.0
+    phase = np.cumsum(frequency) * step
+    return {"time": time, "v(out_div)": 0.35 + 0.35 * np.sin(2 * np.pi * phase - np.pi / 2),
+            "v(xvco.nbias)": np.full_like(time, 0.18)}
 
 
-def test_tuning_table_reads_up_to_the_planned_stop(tmp_path, monkeypatch):
-    print("tuning table from synthetic ring runs with an edge past the planned stop")
+def test_tuning_table_reads_every_band_settled(tmp_path, monkeypatch):
+    print("tuning table from synthetic stepped runs, one band run again alone")
     from bustar import osc
-    rates = [1.8e9, 2.0e9, 2.2e9]
-    decks = []
+    rates = {band: 1.5e9 + 0.1e9 * band for band in range(16)}
+    calls = []
 
-    def fake_run(build, steps):
-        path = build(steps[0])
-        text = path.read_text()
-        decks.append(text)
-        stop = float(text.split("\ntran ")[1].split()[1])
-        rate = rates[int(path.stem[-1])]
-        time = np.arange(0, stop + 0.05e-12, 0.1e-12)
-        level = np.where(np.sin(2 * np.pi * rate * time - 1e-6) > 0, 0.7, 0.0)
-        # A spurious edge after the planned stop, where only the rounded run reaches
-        if abs(stop - 5.834e-9) < 1e-15:
-            level[(time > 5.8334e-9) & (time < 5.8336e-9)] = 0.0
-            level[(time >= 5.8336e-9) & (time < 5.8338e-9)] = 0.7
-        rows = "\n".join(f"{a:.6e} {b:.4f}" for a, b in zip(time, level))
-        path.with_suffix(".txt").write_text(f"time v(out_div)\n{rows}\n")
+    def fake_run(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, initial, release, lumped):
+        calls.append((name, band, stop))
+        schedule = [(0.0, band)] if isinstance(band, int) else band
+        # Band 9 is still moving at the end of its plateau in the stepped run
+        return stepped_wave(schedule, float(stop), rates, later=0.004 if isinstance(band, int) else 0.05)
 
-    monkeypatch.setattr(fit, "run_with_retry", fake_run)
+    monkeypatch.setattr(osc, "run_ring", lambda *arguments, **keywords: fake_run(*arguments, **keywords))
     monkeypatch.setattr(osc, "settle_tuning", lambda *arguments: {"xvco.xgm.ns": 0.02})
     netlist = tmp_path / "cells.sp"
     netlist.write_text("* cells\n")
     env = {"header": tmp_path / "h.sp", "netlist": netlist, "vdd": 0.7}
-    table = fit.tuning_table(env, tmp_path, [8], np.array(WINDOW), {"xvco.nbias": 0.18})
-    assert table[8] == pytest.approx(rates, rel=1e-4)
-    assert np.all(np.isnan(table[:8])) and np.all(np.isnan(table[9:]))
+    table = fit.tuning_table(env, tmp_path, [8, 9], np.array(WINDOW), {"xvco.nbias": 0.18})
+    assert table[8] == pytest.approx([rates[8]] * 3, rel=1e-3)
+    assert table[9] == pytest.approx([rates[9]] * 3, rel=1e-3)
+    assert np.all(np.isnan(table[:8])) and np.all(np.isnan(table[10:]))
 
-    # 4 ns plus 3.3 periods at 1.8 GHz is 5.833 ns, run on to 5.834 ns
-    assert "\ntran 2p 5.834e-09\n" in decks[1]
-    assert "\ntran 2p 7.5e-09\n" in decks[0] and "\ntran 2p 5.65e-09\n" in decks[2]
-    assert all("\nNdivp divin out_div " in deck for deck in decks)
-
-
-def test_ring_run_ends_on_a_whole_step():
-    print("rounding a ring run up to whole steps")
-    assert fit.whole_steps(5.757e-9, "2p") == pytest.approx(5.758e-9, rel=1e-12)
-    assert fit.whole_steps(5.758e-9, "2p") == pytest.approx(5.758e-9, rel=1e-12)
-    assert fit.whole_steps(5.757e-9, "1p") == pytest.approx(5.757e-9, rel=1e-12)
-    assert fit.whole_steps(6.1361e-9, "1.5p") == pytest.approx(6.1365e-9, rel=1e-12)
-    for stop, step in [(5e-9, "2n"), (5e-9, "2"), (5e-9, "0p"), (0.0, "2p"), (-1e-9, "1p")]:
-        with pytest.raises(MeasurementError):
-            fit.whole_steps(stop, step)
+    # One stepped run a column, 32 ns for the first band and 16 ns for the next, on whole 2 ps steps
+    stepped = [call for call in calls if not isinstance(call[1], int)]
+    assert len(stepped) == 3
+    assert stepped[0][1] == [(0.0, 8), (pytest.approx(32.1e-9), 9)]
+    assert float(stepped[0][2]) == pytest.approx(48.1e-9)
+    alone = [call for call in calls if isinstance(call[1], int)]
+    assert [call[1] for call in alone] == [9, 9, 9]
+    assert float(alone[0][2]) == pytest.approx(44.1e-9)
 
 
 # Corner from the header

@@ -356,3 +356,64 @@ def test_settled_read_of_short_or_garbled_edges_fails():
         settled_frequency(edges, 32e-9, 0.1e-9)
     with pytest.raises(MeasurementError):
         settled_frequency(edges, 0.1e-9, 32e-9, periods=1)
+
+
+def test_ring_run_ends_on_a_whole_step():
+    print("rounding a ring run up to whole steps")
+    from bustar.osc import whole_steps
+    assert whole_steps(5.757e-9, "2p") == pytest.approx(5.758e-9, rel=1e-12)
+    assert whole_steps(5.758e-9, "2p") == pytest.approx(5.758e-9, rel=1e-12)
+    assert whole_steps(5.757e-9, "1p") == pytest.approx(5.757e-9, rel=1e-12)
+    assert whole_steps(6.1361e-9, "1.5p") == pytest.approx(6.1365e-9, rel=1e-12)
+    for stop, step in [(5e-9, "2n"), (5e-9, "2"), (5e-9, "0p"), (0.0, "2p"), (-1e-9, "1p")]:
+        with pytest.raises(MeasurementError):
+            whole_steps(stop, step)
+
+
+def test_bend_either_way():
+    print("bend of a curve steeper below mid-rail, then above")
+    from bustar.osc import bend
+    assert bend(0.55, 0.37) == pytest.approx(0.55 / 0.37)
+    assert bend(0.37, 0.55) == pytest.approx(0.55 / 0.37)
+    assert bend(0.5, 0.5) == pytest.approx(1.0)
+    for low, high in ((0.0, 0.5), (0.5, -0.1), (np.nan, 0.5)):
+        with pytest.raises(MeasurementError):
+            bend(low, high)
+
+
+def test_band_schedule_in_a_lumped_deck(tmp_path):
+    print("band bits of a deck stepped from band 7 to band 8 at 30 ns")
+    from bustar.osc import ring_deck
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n")
+    arguments = ("t", tmp_path / "h.sp", netlist, tmp_path / "vco.sp", 0.7)
+    deck = ring_deck(*arguments, [(0.0, 7), (30e-9, 8)], 0.35, "t.txt", "2p", "44n", 0.1e-9,
+                     initial={"xvco.nbias": 0.18}, lumped=True)
+    assert "vband0 bandsource0 0 pwl(0 0.7 3e-08 0.7 3.002e-08 0)" in deck
+    assert "vband3 bandsource3 0 pwl(0 0 3e-08 0 3.002e-08 0.7)" in deck
+    for schedule, lumped in (([(0.0, 7), (30e-9, 8)], False), ([(1e-9, 7)], True), ([(0.0, 16)], True)):
+        with pytest.raises(MeasurementError):
+            ring_deck(*arguments, schedule, 0.35, "t.txt", "2p", "44n", 0.1e-9, initial={"xvco.nbias": 0.18},
+                      lumped=lumped)
+
+
+def test_band_and_control_voltage_search_on_a_known_ring():
+    print("band search and secant search on a ring of known curves")
+    from bustar.core_deck import choose_band, lock_vctrl
+
+    def ring(band, vctrl):
+        return 1.5e9 + 0.1e9 * band + 0.9e9 * (vctrl - 0.35) - 0.5e9 * (vctrl - 0.35) ** 2
+
+    target = 2406.25e6
+    band, frequency = choose_band(ring, target, 0.7)
+    assert band == 9 and frequency == pytest.approx(2.4e9)
+    vctrl = lock_vctrl(ring, target, 0.7, band, frequency)
+    assert ring(band, vctrl) == pytest.approx(target, rel=20e-6)
+
+    # The nearer neighbour is kept, above as well as below
+    assert choose_band(ring, 2.49e9, 0.7)[0] == 10
+    assert choose_band(ring, 2.41e9, 0.7)[0] == 9
+
+    # A band that cannot reach the target fails
+    with pytest.raises(MeasurementError):
+        lock_vctrl(ring, 2.9e9, 0.7, 9, ring(9, 0.35))
