@@ -52,10 +52,12 @@ C {lab_pin.sym} 200 100 0 1 {name=l3 lab=vss}
 T {deep weak inversion holds the diode near 0.18 V,
 lower when hot, so Cb sees nearly all of vdd} 130 230 0 0 0.15 0.15 {}
 C {capa.sym} 300 110 0 0 {name=Craw value=\{4p*cscale\} m=1}
-C {res.sym} 400 60 1 0 {name=Rf value=\{5k*rscale\} m=1}
-C {capa.sym} 480 110 0 0 {name=Cnb value=\{80p*cscale\} m=1}
-T {Craw and the 400 ns Rf-Cnb filter hold the 1:4 mirror gate
-to under 0.1 mV of ripple at 250 MHz, and put Rf's thermal
-noise, which the mirrors carry into the rail, below the loop bandwidth} 280 -20 0 0 0.15 0.15 {}
+C {res.sym} 400 60 1 0 {name=Rf value=\{2.5k*rscale\} m=1}
+C {capa.sym} 480 110 0 0 {name=Cnb value=\{130p*cscale\} m=1}
+T {Craw and the Rf-Cnb filter hold the mirror gate to under
+0.1 mV of ripple at 250 MHz. Rf is kept at 2.5 kohm because the
+mirrors carry its thermal noise into the rail; with the diode's
+own resistance in series, 130 pF keeps the corner near 300 kHz
+and the settling from power-up near 4.6 us at ss} 280 -20 0 0 0.15 0.15 {}
 C {lab_pin.sym} 100 -50 0 1 {name=l4 lab=cb}
 C {lab_pin.sym} 300 60 0 1 {name=l5 lab=nraw}
