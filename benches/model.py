@@ -88,6 +88,10 @@ def main():
               f"lands on band {band}, which does not hold it", flush=True)
     figures["search_misses"] = len(misses)
     figures["search_targets"] = len(searched)
+    trimmed = [point.code for point in searched if point.code is not None]
+    if trimmed:
+        figures["search_code_min"] = min(trimmed)
+        figures["search_code_max"] = max(trimmed)
 
     # Relock at every corner, jitter at ss and the spur at tt, where their rows are judged
     runs = [("relock", relock.figures)] if "restart" not in failures else []

@@ -24,7 +24,7 @@ F_LOW, F_HIGH, KVCO = 1.45e9, 3.6e9, 0.55
 # Logic constants (rtl/bustar_ctrl.sv and its blocks)
 START_CYCLES = 768
 SETTLE_CYCLES = 768
-TRIM_TARGET = 5573
+TRIM_TARGET = logic.TRIM_TARGET
 SEARCH_WINDOW = 128
 TRIM_WINDOW = 2048
 
@@ -367,14 +367,16 @@ def check_calibration(run, start, expect_success=True, end_band=None):
             continue
         counts[value] = run.count(high - (TRIM_WINDOW + 4) * PERIOD, high - 4 * PERIOD, TRIM_WINDOW)
     facts["counts"] = counts
-    if [value for _, _, value in taps] not in ([TAP_LOW], [TAP_LOW, TAP_HIGH]):
-        problems.append(f"outer taps forced in the order {[value for _, _, value in taps]}")
+    order = tuple(value for _, _, value in taps)
+    kept = [count for band, count in trials if band == final]
+    if kept and order not in logic.tap_orders(kept[-1], SEARCH_WINDOW, COUNT_SLACK):
+        problems.append(f"outer taps forced in the order {list(order)} after a search count of {kept[-1]:.1f}")
+    elif len(order) != 2:
+        problems.append(f"outer taps forced in the order {list(order)}")
     low_count = counts.get(TAP_LOW)
     high_count = counts.get(TAP_HIGH)
     reached = None
-    if low_count is not None and low_count > TRIM_WINDOW + TRIM_SLACK:
-        reached = False
-    elif low_count is not None and high_count is not None:
+    if low_count is not None and high_count is not None:
         reached = logic.reaches(low_count, high_count, TRIM_WINDOW, TRIM_SLACK)
     facts["reached"] = reached
     shown = " and ".join(f"{count:.1f}" for count in (low_count, high_count) if count is not None)
@@ -389,9 +391,12 @@ def check_calibration(run, start, expect_success=True, end_band=None):
         # The code is written once the trim has solved for it, in the park that follows
         codes = logic.trim_codes(low_count, high_count, TRIM_TARGET, TRIM_SLACK)
         park = [(low, high, value) for low, high, value in force if low >= trim_end - PERIOD]
-        if [value for _, _, value in park[:2]] != [TAP_MID, TAP_OFF]:
-            problems.append("the filter was not parked at the middle tap after the trim")
+        parks = logic.park_taps(low_count, high_count, order[-1], TRIM_WINDOW, TRIM_SLACK)
+        if len(park) < 2 or park[0][2] not in parks or park[1][2] != TAP_OFF:
+            problems.append(f"the filter was not parked at tap {' or '.join(str(tap) for tap in sorted(parks))} "
+                            f"after the trim")
             return problems, facts
+        facts["park"] = park[0][2]
         code = run.bus("code", park[0][1])
         facts["codes"] = codes
         facts["code"] = code
