@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bustar import budget, jitter, relock, spur
-from bustar.fit import characterise, restart_fit
+from bustar.fit import characterise, held_divider_excess, restart_fit
 from bustar.model_deck import calibrate
 from bustar.waves import MeasurementError, bench_environment, cpu_minutes
 
@@ -54,6 +54,20 @@ def main():
         figures["cold_start_us"] = max(point["cold_start_us"] for point in calibration.values())
         figures["calibration_us"] = max(point["calibration_us"] for point in calibration.values())
 
+    # Bandwidth and phase margin, whole only where every end calibrated
+    parts = {name: value * (fit.rscale if name.startswith("r") else fit.cscale)
+             for name, value in fit.extra["filter"].items()}
+    if any(grid not in calibration for grid in budget.ENDS.values()):
+        ends = {output: grid for output, grid in budget.ENDS.items() if grid in calibration}
+        figures.update(budget.end_figures(fit, calibration, parts, ends))
+    else:
+        figures.update(budget.figures(fit, calibration, parts))
+
+        # The model's divider is held slower than the fitted one; the margin that costs the linear loop
+        excess = held_divider_excess(fit)
+        figures["divider_held_excess_ps"] = excess * 1e12
+        figures["pm_min_held_divider_deg"] = budget.delayed_margin(fit, calibration, parts, excess)
+
     # Fit the ring's restart to the transistor core's open run from standby
     spent = cpu_minutes()
     if 2406.25e6 in calibration:
@@ -69,15 +83,6 @@ def main():
         failures["restart"] = "no calibration at 2406.250 MHz to fit the restart at"
     costs["restart"] = cpu_minutes() - spent
     print(f"model: restart fit took {costs['restart']:.2f} CPU min", flush=True)
-
-    # Bandwidth and phase margin, whole only where every end calibrated
-    parts = {name: value * (fit.rscale if name.startswith("r") else fit.cscale)
-             for name, value in fit.extra["filter"].items()}
-    if failures:
-        ends = {output: grid for output, grid in budget.ENDS.items() if grid in calibration}
-        figures.update(budget.end_figures(fit, calibration, parts, ends))
-    else:
-        figures.update(budget.figures(fit, calibration, parts))
 
     # Band search over every grid target
     spent = cpu_minutes()

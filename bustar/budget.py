@@ -120,6 +120,17 @@ def loops(fit, calibration, filter_parts, ends=ENDS):
     return found
 
 
+def delayed_margin(fit, calibration, filter_parts, extra, ends=ENDS):
+    """Least phase margin over the ends with extra seconds of delay added to every loop."""
+    if not extra >= 0:
+        raise MeasurementError(f"added loop delay {extra:g} s must not be negative")
+    margins = []
+    for loop in loops(fit, calibration, filter_parts, ends).values():
+        loop.delay += extra
+        margins.append(crossover(loop)[1])
+    return min(margins)
+
+
 def end_label(output):
     return f"{output / 1e9:.1f}".replace(".", "g")
 

@@ -445,6 +445,11 @@ C3 out vss {{{parts['c3']:.6g}*cscale}}
 """
 
 
+def held_divider_excess(fit):
+    """Time by which the model's divider, held at its least core delay, lags the fitted divider."""
+    return max(fit.divider_delay, DIVIDER_CORE_LEAST + DIVIDER_BRIDGES) - fit.divider_delay
+
+
 def block_parameters(fit):
     """Instance parameters of pfd_model and div_model for the fitted delays."""
     # The detector's flip-flop holds 20 ps of its reset path, so the AND takes the rest

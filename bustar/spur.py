@@ -1,11 +1,12 @@
 """Fractional spur of the fitted loop"""
 
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from bustar import budget, jitter
+from bustar import budget, jitter, pump
 from bustar.fit import model_cards
 from bustar.waves import MeasurementError, read_wrdata, run_ngspice
 
@@ -154,20 +155,12 @@ echo BUSTAR_DONE
     return deck
 
 
-def figures(env, folder, fit, calibration):
-    """Spur at 15.625 MHz offset at 2265.625 MHz from the fitted loop, with the linear model's figure."""
+def spur_run(folder, header, fit, point):
+    """Run the fitted loop until settled and return the control ripple at the offset, its settle and vctrl."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    point = operating_point(fit, calibration)
-    parts = jitter.filter_parts(fit)
-    loop = budget.Loop(icp=fit.icp(point["code"]), kvco=point["kvco"], n=TARGET / REF_FREQUENCY,
-                       pole_hz=fit.pole_hz, **parts)
-
-    # Run the loop until settled, then read whole pattern periods
     stop = SETTLE + READ_PATTERNS / OFFSET
-    print(f"spur: fitted loop at {TARGET / 1e6:.3f} MHz, band {point['band']}, vctrl {point['vctrl']:.4f} V, "
-          f"code {point['code']}, {stop * 1e6:.2f} us", file=sys.stderr, flush=True)
-    run_ngspice(spur_deck(folder, env["header"], fit, point, stop))
+    run_ngspice(spur_deck(folder, header, fit, point, stop))
     wave = read_wrdata(folder / "spur.txt")
     if "v(vctrl)" not in wave:
         raise MeasurementError("spur run lacks v(vctrl)")
@@ -178,10 +171,54 @@ def figures(env, folder, fit, calibration):
     half = time <= stop - READ_PATTERNS / 2 / OFFSET
     early = tone(time[half], vctrl[half], OFFSET, READ_PATTERNS // 2)
     late = tone(time, vctrl, OFFSET, READ_PATTERNS // 2)
-    return {
+    return ripple, float(20 * np.log10(late / early)), float(np.mean(vctrl[time > stop - READ_PATTERNS / OFFSET]))
+
+
+def seeded_fit(fit, seed):
+    """The fit with the pump's units and hold leakage of one mismatch seed."""
+    if not (seed.up_unit > 0 and seed.down_unit > 0 and np.isfinite(seed.leak)):
+        raise MeasurementError(f"pump seed {seed.seed} gives units {seed.up_unit:g} and {seed.down_unit:g} A")
+    return replace(fit, iunit_up=seed.up_unit, iunit_dn=seed.down_unit, hold_leak=seed.leak)
+
+
+def figures(env, folder, fit, calibration, seeds=True):
+    """Spur at 15.625 MHz offset at 2265.625 MHz from the fitted loop, with the linear model's figure.
+
+    With seeds, the loop runs again with the pump of the mismatch seed whose up and down currents
+    differ most at the calibrated code.
+    """
+    folder = Path(folder)
+    point = operating_point(fit, calibration)
+    parts = jitter.filter_parts(fit)
+    loop = budget.Loop(icp=fit.icp(point["code"]), kvco=point["kvco"], n=TARGET / REF_FREQUENCY,
+                       pole_hz=fit.pole_hz, **parts)
+
+    # Run the loop until settled, then read whole pattern periods
+    print(f"spur: fitted loop at {TARGET / 1e6:.3f} MHz, band {point['band']}, vctrl {point['vctrl']:.4f} V, "
+          f"code {point['code']}, {(SETTLE + READ_PATTERNS / OFFSET) * 1e6:.2f} us", file=sys.stderr, flush=True)
+    ripple, settle, locked = spur_run(folder, env["header"], fit, point)
+    result = {
         "spur_dbc": fm_spur_dbc(point["kvco"], ripple, OFFSET, fit.pole_hz),
         "spur_linear_dbc": linear_spur_dbc(loop),
         "spur_ripple_uv": ripple * 1e6,
-        "spur_settle_db": float(20 * np.log10(late / early)),
-        "spur_vctrl_v": float(np.mean(vctrl[time > stop - READ_PATTERNS / OFFSET])),
+        "spur_settle_db": settle,
+        "spur_vctrl_v": locked,
     }
+    if not seeds:
+        return result
+
+    # Pump seeds at the calibrated code, and the loop with the worst of them
+    found = pump.seed_currents(env, folder / "seeds", code=point["code"])
+    worst = pump.worst_seed(found)
+    print(f"spur: pump seed {worst.seed} of {len(found)} differs most, {worst.mismatch_pct:.3f} %: units "
+          f"{worst.up_unit * 1e9:.2f} nA up and {worst.down_unit * 1e9:.2f} nA down, leakage "
+          f"{worst.leak * 1e9:.3f} nA", file=sys.stderr, flush=True)
+    ripple, settle, _ = spur_run(folder / "worst_seed", env["header"], seeded_fit(fit, worst), point)
+    result.update({
+        "spur_worst_seed_dbc": fm_spur_dbc(point["kvco"], ripple, OFFSET, fit.pole_hz),
+        "spur_worst_seed_settle_db": settle,
+        "spur_worst_seed": worst.seed,
+        "spur_worst_seed_mismatch_pct": worst.mismatch_pct,
+        "spur_seeds": len(found),
+    })
+    return result

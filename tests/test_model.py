@@ -345,3 +345,27 @@ def test_relock_filter_preset_holds_every_node():
         assert f"Bpreset_{node} {node} vss i=1*v(gate)*(v({node})-0.3912)" in card
     with pytest.raises(MeasurementError):
         relock.preset_filter({"r1": 27e3, "c1": 50e-12}, 0.39)
+
+
+def test_held_divider_delay_and_its_margin():
+    from types import SimpleNamespace
+    from bustar import budget
+    from bustar.fit import held_divider_excess
+    print("held divider delay over the fitted one, and the margin that delay costs")
+    assert held_divider_excess(SimpleNamespace(divider_delay=20e-12)) == pytest.approx(31e-12)
+    assert held_divider_excess(SimpleNamespace(divider_delay=60e-12)) == 0.0
+
+    parts = {"r1": 27e3, "c1": 50e-12, "c2": 0.58e-12, "r3": 80e3, "c3": 0.18e-12}
+    fit = SimpleNamespace(icp=lambda code: 250e-9 * (6 + code), kvco=lambda band, vctrl: 1.3e9 * band / 9,
+                          pole_hz=50e6)
+    calibration = {grid: {"band": band, "code": 4, "vctrl": 0.35}
+                   for grid, band in zip(budget.ENDS.values(), (6, 9, 12))}
+    plain = budget.figures(fit, calibration, parts)
+    assert budget.delayed_margin(fit, calibration, parts, 0.0) == pytest.approx(plain["pm_min_deg"])
+    # A pure delay leaves the crossover and takes 360 f t degrees there
+    delayed = budget.delayed_margin(fit, calibration, parts, 1e-9)
+    worst = min((plain[f"pm_{name}_deg"] - 360 * plain[f"bw_{name}_mhz"] * 1e6 * 1e-9)
+                for name in ("1g6", "2g4", "3g2"))
+    assert delayed == pytest.approx(worst, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        budget.delayed_margin(fit, calibration, parts, -1e-12)

@@ -94,3 +94,18 @@ def test_operating_point_picks_the_nearest_band():
     assert point["code"] == 8
     with pytest.raises(MeasurementError):
         spur.operating_point(straight_fit(), {1609.375e6: {"band": 1, "code": 8, "vctrl": 0.35}})
+
+
+def test_seeded_fit_takes_the_seed_pump():
+    from bustar.pump import Seed
+    print("fit with the units and leakage of a mismatch seed")
+    window = np.array([2.0e-6, 2.4e-6, 2.8e-6])
+    seed = Seed(3, 4, window, window * 0.98, -0.3e-9)
+    seeded = spur.seeded_fit(straight_fit(), seed)
+    assert seeded.iunit_up == pytest.approx(2.4e-6 / 10)
+    assert seeded.iunit_dn == pytest.approx(2.4e-6 * 0.98 / 10)
+    assert seeded.hold_leak == -0.3e-9
+    # The fit itself keeps its own pump
+    assert straight_fit().iunit_up == 1e-7
+    with pytest.raises(MeasurementError):
+        spur.seeded_fit(straight_fit(), Seed(1, 4, window, -window, 0.0))

@@ -98,6 +98,10 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Trapezoidal warp of the resonator.** At a 35 ps step the behavioural ring ran up to 4 % slow, which put the calibrated vctrl tens of millivolts off the fitted curve. The fitted ring is pre-warped for its step, which brings it within 2 mV; a 50 ps step gave code 3 instead of 8 at 3203.125 MHz.
 - **Charge kicks that stayed on.** A PULSE source with zero width acted as if on for the whole run, and the ring went to 2.8 GHz. The kicks are PWL triangles.
 - **Random jitter of 54 ps at ss, open.** With the first ring bias, mirrored into the ring current with a gain of about 300, the bias devices and their resistor gave 98 % of the control-referred noise from 0.1 to 20 MHz, which the loop passes. The stages, pump, R1 and R3 together gave about 3.9 ps.
+- **Relock from a 16 us manual acquisition.** Each relock run acquired lock in manual mode from the middle tap and waited until 16 us for the filter's large capacitor to settle, then held 10 us of standby at the 20 ps step of the running ring, 27 us in all, and the six runs took 9 CPU minutes at tt in CI. The logic's manual start is now run with standby already requested and the ring slowed to a thousandth, the filter is preset to the calibrated locked vctrl in that first standby, and the loop locks from the first exit and runs 1.2 us before the measured standby. The ring bounds its own step while it runs, so the transient's limit is 2 ns and the stopped ring's standby costs little. On the same fit at tt (development runs) the old scheme and the new one both gave relock in 0.39 us, 25 to 38 ppm before standby, and the six runs took 2.3 CPU minutes on a loaded machine.
+- **First divider edge a ring period early after standby.** The resonator's first rising edge came a quarter period after `run`, where the transistor ring takes about 0.8 of a period from its stopped state, so the model's first divider edge led its reference edge by 346 to 626 ps at tt against 280 ps for the transistor core at 2406.25 MHz. The ring model has a `restart` parameter, fitted at each corner to the core's open run from standby: 0.799 periods at tt, which moves the model's first edge from 3492 to 3720 ps after the release against 3720 ps in the core (development run). The relock runs' first errors at tt are now -166 to -306 ps.
+- **Loop and ring noise on two gains.** The jitter estimate built its loop from the fitted curve's Kvco and took the ring's gain to rail current from the rail kicks, which read 1.94 times the fitted gain at ss while the tuning was read early. Both now come from the fitted Kvco at the locked point, the rail gain as Kvco over the bias chain's conductance from its .noise run, and the rail kicks give only the rail's settling shape. Where the kicks' own gain differs from the fitted one by more than 25 %, the estimate fails, because the two cannot then be one settled gain.
+- **Calibration check on the trim's new tap order.** The gain trim now counts the tap on the target's side last and may park there, and the calibration check still expected the low tap first and a park at the middle tap, so it refused the code of every calibration that did otherwise. The check takes the allowed orders and parks from `bustar.logic`.
 
 ## Lock bench
 
@@ -105,7 +109,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Fallback operating point at ff.** Where gmin and source stepping failed, the fallback left a conductance on the ring's tuning node and the ring ran 12.9 % low. The bench now fails a run whose ring is more than 1000 ppm from its fit.
 - **Settling run stalled at ff.** In the CI run of d6e6a82 the settling run at ff stopped with a time step too small at 145 ns, at 2.5 ps and again at 1.5 ps, after singular-matrix warnings on the pump's steering nodes, where the CI run of 29be81d with a slightly different fit had run through. The same deck ran past that point with gear at 2.5 ps and with trap at 2 ps, so a stalled run now tries gear at 2.5 ps before trap at 1.5 ps.
 - **Asymmetric start error.** A raw start error of +-100 ps left residuals of +126 and -74 ps once the modulator's pattern was taken out. The release is placed at the step plus the pattern's offset (-26 ps at F = 10).
-- **Relock from an unsettled loop.** With standby requested 8 us after the loop closed, the loop was still 149 to 275 ppm off on the slow tail of C1, and 3203.125 MHz never came within 100 ppm. Standby is requested at 16 us, and a run that is not within 100 ppm before standby fails.
+- **Relock from an unsettled loop.** With standby requested 8 us after the loop closed, the loop was still 149 to 275 ppm off on the slow tail of C1, and 3203.125 MHz never came within 100 ppm. Standby was then requested at 16 us, and a run that is not within 100 ppm before standby fails. The runs now start from the calibrated locked state (Fitted model and budget).
 - **Core operating point with the tracking bias.** The switched-capacitor bias has no DC solution of its own, so the core's operating point failed at tt and ss. Every core deck takes the ring's settled state as `.ic`.
 - **Ring restart drift against the loop's correction.** The ring restarts slow, and the divider edges drift 13 to 15 ps later in the first cycles at tt, the same for both signs of the step. Taking the worse sign counted that drift against the late step (-0.0 ps at tt), and the model, which has no drift, was compared with drift-laden runs. The lock bench now takes half the difference of the late and early runs, so the drift cancels: 15.3 ps and 8.7 % at tt and 22.3 ps and 11.5 % at ff in development runs. The loop bench adds the drift of its open run to the model's response.
 - **Fitted loop slower than the transistors, open.** With the drift out, the transistors correct faster than the fitted model, 15.3 against 8.8 ps over ten cycles at tt and 214 against 158 ps over forty, so loop_agreement rises from 19.5 to 22.7 % once the model holds the drift. The fitted band-9 curve gives about 1.1 GHz/V at the locked point, where the bench's own oscillator runs, read from 12 to 18 ns, give 1.78 GHz/V. This is the early tuning read of the note in the oscillator section.

@@ -54,19 +54,55 @@ The filter copy `lf_model` has R1 = 27 kohm, C1 = 50 pF, C2 = 0.6 pF, R3 = 36.6 
 
 | Subckt | Built from | Fitted figures |
 |---|---|---|
-| `vco_fit` | `vco_model` | tuning table of every band at 0.15 V, vdd/2 and vdd - 0.15 V; tuning pole |
+| `vco_fit` | `vco_model` | tuning table of every band at 0.15 V, vdd/2 and vdd - 0.15 V; tuning pole; restart from standby |
 | `cp_fit` | `cp_model` | up and down unit currents at mid-rail; hold leakage with its sign |
 | `pfd_fit` | `pfd_model` | narrowest up and dn pulse with both inputs together |
 | `div_fit` | `div_model` | delay from the input edge that ends a cycle to the fdiv edge, N = 9 at 2406.25 MHz |
 | `lf_fit` | R and C | the drawn filter's values, scaled by the deck's rscale and cscale |
 
-The decks behind each figure follow the block benches: the ring as bench osc runs it, from its settled bias and transconductor state, read from 4 ns after its release over at least three periods, and the tuning pole from the 10 mV step of bench ring_step. The pump figures come from the pump bench's DC deck, and the detector and divider figures from short transients of their leaves and assemblies. The model bench (`benches/model.py`) runs them, calibrates the fitted loop with the logic at 1609.375, 2406.25 and 3203.125 MHz and prints the budget and the band search.
+The decks behind each figure follow the block benches: the ring as bench osc runs it, from its settled bias and transconductor state, each tuning point read once it has settled (`bustar.osc.settled_frequency`), and the tuning pole from the 10 mV step of bench ring_step. The ring's restart is fitted after the calibration, because it needs the locked state at 2406.25 MHz (see Restart from standby). The pump figures come from the pump bench's DC deck, and the detector and divider figures from short transients of their leaves and assemblies. The model bench (`benches/model.py`) runs them, calibrates the fitted loop with the logic at 1609.375, 2406.25 and 3203.125 MHz and prints the budget and the band search.
+
+## Held parameters
+
+One figure of the model is held rather than fitted.
+
+| Parameter | Held at | Transistors | Reason |
+|---|---|---|---|
+| `div_model` core delay | at least 40 ps (51 ps from input to output with the bridges) | 20 ps at tt, 26 ps at ss (divider delay deck of the fit) | With a core delay under 40 ps the logic and modulator d_cosim instances in the same deck report their XSPICE time behind their own at every divider edge (34,000 messages in a 35 us run at 9 ps, 1,700 in 1.5 us at 30 ps, none at 40 ps). |
+
+The held delay adds about 31 ps to every divider edge. In lock the loop takes it out as a constant phase offset, and the fitted restart (next section) takes it out of the first edge after standby, so it is left only as extra delay inside the loop. The model bench gives its cost as `pm_min_held_divider_deg`, the least phase margin of the linear loop with that extra delay added (`bustar.budget.delayed_margin`), beside `pm_min_deg` without it. HELD_FIGURES
+
+## Restart from standby
+
+The transistor ring restarts from its stopped state more slowly than the resonator's quarter period, so the fitted ring's `restart` is set at each corner from the transistor core's own exit (`bustar.fit.restart_fit`). The model bench runs the whole core, open loop, from its standby operating point (filter held at the calibrated locked vctrl of 2406.25 MHz, N = 9, F = 10) to its first divider edge, as the loop bench's open run does. It then runs the fitted loop the same way and moves `restart` by the difference of the two latencies in ring periods. The restart is held in periods at 1609.375 and 3203.125 MHz, where no core run is made.
+
+| Figure | Meaning |
+|---|---|
+| `first_edge_core_ps` | release to the core's first divider edge |
+| `exit_error_core_ps` | that less one reference period, the core's exit error |
+| `restart_periods` | fitted ring periods from the rising run to the ring's first rising edge |
+| `exit_error_model_ps` | first divider edge less one reference period after the logic's release of the ring, in the model's relock runs at 2406.25 MHz, mean of both signs of the restart error |
+
+RESTART_FIGURES
+
+## Relock
+
+Each relock run (`bustar/relock.py`) starts the fitted loop with the logic in manual mode at the calibrated band and code, with standby already requested. Through the logic's 768-cycle start the ring runs at a thousandth of its fitted frequency, because nothing is read there, and the logic enters standby as soon as the loop closes. In that first standby the ring gets its table back and every filter node is held at the calibrated locked vctrl for 40 ns. The loop then locks from the first exit and runs 1.2 us locked, and a run that is not within 100 ppm over the 16 cycles before the second request fails. The second standby lasts 10 us, with the filter drooping under the fitted hold leakage, and relock is read over 1.2 us after its exit. Over the first 40 ns after that exit the ring's table is scaled so that it restarts 200 ps late or early, on top of its fitted restart.
+
+The ring bounds its step to its pre-warp step while it runs, and the transient's own limit is 2 ns. The stopped ring in standby then costs about a tenth of the running loop per microsecond.
+
+| Figure | Meaning |
+|---|---|
+| `relock_us` | worst time from the exit to within 100 ppm over 16 cycles with the lock flag set, over the three frequencies and both signs |
+| `relock_1g6_slow_us` and the like | each run's relock time |
+| `first_error_1g6_slow_ps` and the like | first divider edge after the exit less the nearest reference edge |
+| `before_standby_1g6_slow_ppm` and the like | frequency error over the 16 cycles before the measured standby |
 
 ## Calibration and budget
 
 The model bench (`signoff sim signoff/bustar.toml model --corner tt`) fits the blocks at its corner, then runs the fitted loop with the control logic from a cold start in auto mode at 1609.375, 2406.25 and 3203.125 MHz, exactly as the logic bench runs its cold starts (`bustar/model_deck.py` holds the deck for both). The ring is pre-warped for the deck's 35 ps step, so the locked vctrl lies within 2 mV of the fitted curve's own. Each calibration gives the band, the pump code, the locked vctrl and the two trim counts.
 
-`bustar/budget.py` then builds the linear loop at 1.6, 2.4 and 3.2 GHz (N = 6.4, 9.625 and 12.8) from the trimmed code, the ring's gain at the locked vctrl on the fitted curve, the drawn filter at the corner's rscale and cscale, the ring's tuning pole and the reference's half-cycle sampling delay. The band search runs `rtl/ctrl_band_search.sv` itself in Icarus (`benches/band_search_tb.sv`) on the counts that the fitted curves give at the middle tap for each of the 103 grid targets from 1609.375 to 3203.125 MHz, and counts the targets whose chosen band does not reach them between 0.15 V and vdd - 0.15 V.
+`bustar/budget.py` then builds the linear loop at 1.6, 2.4 and 3.2 GHz (N = 6.4, 9.625 and 12.8) from the trimmed code, the ring's gain at the locked vctrl on the fitted curve, the drawn filter at the corner's rscale and cscale, the ring's tuning pole and the reference's half-cycle sampling delay. The band search runs `rtl/ctrl_band_search.sv` and `rtl/ctrl_gain_trim.sv` themselves in Icarus (`benches/band_search_tb.sv`) on the counts that the fitted curves give at the middle tap and at the two trim taps for each of the 103 grid targets from 1609.375 to 3203.125 MHz. It counts the targets that the trim refuses or whose chosen band does not reach them between 0.15 V and vdd - 0.15 V.
 
 | Figure | Meaning |
 |---|---|
@@ -76,6 +112,8 @@ The model bench (`signoff sim signoff/bustar.toml model --corner tt`) fits the b
 | `band_1g6`, `code_1g6`, `vctrl_1g6_v` and the like | each calibration's band, pump code and locked vctrl |
 | `vctrl_1g6_error_mv` and the like | locked vctrl less the fitted curve's vctrl for the same frequency |
 | `search_misses`, `search_targets` | grid targets whose searched band cannot hold them, and targets searched |
+| `search_code_min`, `search_code_max` | least and greatest pump code that the trim gives over the grid targets it calibrates |
+| `cold_start_us`, `calibration_us` | release to lock, and release to calibration done, worst over the three calibrations |
 | `pole_mhz`, `f_low_ghz`, `f_high_ghz`, `kvco_mid_per_v` | fitted tuning pole, band 0 at 0.15 V, band 15 at vdd - 0.15 V, and Kvco/f of band 8 at mid-rail |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
