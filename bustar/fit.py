@@ -182,11 +182,11 @@ def tuning_pole(env, folder, bias, steps=RING_STEPS):
 
 
 def unit_current(currents):
-    """Least-squares unit of I = unit x (16 + code) over (code, current) pairs."""
+    """Least-squares unit of I = unit x (pump.BASE_UNITS + code) over (code, current) pairs."""
     pairs = list(currents)
     if not pairs:
         raise MeasurementError("no pump current to fit")
-    weight = np.array([16 + code for code, _ in pairs], dtype=float)
+    weight = np.array([pump.BASE_UNITS + code for code, _ in pairs], dtype=float)
     current = np.array([value for _, value in pairs], dtype=float)
     if not np.all(np.isfinite(current)) or np.any(current <= 0):
         raise MeasurementError(f"pump currents must be positive: {current}")

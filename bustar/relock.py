@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bustar import logic, model_deck
+from bustar import budget, logic, model_deck
 from bustar.model_deck import (ADDRESS, PERIOD, RUN, STANDBY, START_CYCLES, Case, cycle_after, edge,
                                fitted_blocks)
 from bustar.waves import MeasurementError, read_wrdata, run_ngspice
@@ -28,12 +28,14 @@ IDLE_STEP = 2e-9
 # The logic's manual start holds the filter at the middle tap for START_CYCLES, with standby
 # already asked for, and parks the loop in a first standby. Through that start the ring runs at a
 # thousandth of its frequency and without its step bound, because nothing there is measured. In the
-# first standby the ring gets its own table back and the filter is preset to the calibrated locked
-# voltage. The loop then locks from that state and settles before the measured standby.
+# first standby the ring gets its own table back and the filter is preset to the locked voltage.
+# The loop then locks from the first exit with its large capacitor still held, so that taking out
+# the exit's phase error leaves no slow tail, and runs free before the measured standby.
 LAST_WRITE = 14
 SLOW = 1e-3
 PRESET_CYCLES = (LAST_WRITE + START_CYCLES + 10, LAST_WRITE + START_CYCLES + 20)
 FIRST_EXIT = LAST_WRITE + START_CYCLES + 26
+HELD_AFTER_EXIT = 0.6e-6
 SETTLE = 1.2e-6
 # Conductance that holds each filter node at its preset
 PRESET_CONDUCTANCE = 1.0
@@ -76,16 +78,21 @@ def exit_events(ring, band, leave, sign):
 
 
 def preset_filter(parts, vctrl):
-    """Fitted filter, as lf_fit, with every node held at vctrl through the preset window.
+    """Fitted filter, as lf_fit, with every node held at vctrl in the first standby and its large
+    capacitor held on through the first relock.
 
     parts are the drawn filter's unscaled values; the deck scales them by rscale and cscale.
     """
     if set(parts) != {"r1", "c1", "c2", "r3", "c3"}:
         raise MeasurementError(f"the fit's filter has parts {sorted(parts)}")
     start, stop = edge(PRESET_CYCLES[0]) + PERIOD / 4, edge(PRESET_CYCLES[1]) + PERIOD / 4
-    gate = f"pwl(0 0 {start:.9g} 0 {start + 1e-9:.9g} 1 {stop - 1e-9:.9g} 1 {stop:.9g} 0)"
-    holds = "\n".join(f"Bpreset_{node} {node} vss i={PRESET_CONDUCTANCE:g}*v(gate)*(v({node})-{vctrl:.9g})"
-                      for node in ("in", "zero", "out"))
+    release = schedule()["first_exit"] + HELD_AFTER_EXIT
+
+    def window(end):
+        return f"pwl(0 0 {start:.9g} 0 {start + 1e-9:.9g} 1 {end - 1e-9:.9g} 1 {end:.9g} 0)"
+
+    holds = "\n".join(f"Bpreset_{node} {node} vss i={PRESET_CONDUCTANCE:g}*v({gate})*(v({node})-{vctrl:.9g})"
+                      for node, gate in (("in", "gate"), ("zero", "held"), ("out", "gate")))
     return f"""
 .subckt lf_relock vss in out
 R1 in zero {{{parts['r1']:.6g}*rscale}}
@@ -93,7 +100,8 @@ C1 zero vss {{{parts['c1']:.6g}*cscale}}
 C2 in vss {{{parts['c2']:.6g}*cscale}}
 R3 in out {{{parts['r3']:.6g}*rscale}}
 C3 out vss {{{parts['c3']:.6g}*cscale}}
-Vgate gate vss {gate}
+Vgate gate vss {window(stop)}
+Vheld held vss {window(release)}
 {holds}
 .ends lf_relock
 """
@@ -171,6 +179,7 @@ def relock_run(folder, fit, corner, fitted, frequency, point, sign):
     over the cycles before standby.
     """
     integer, fraction = TARGETS[frequency]
+    target = 250e6 * (integer + fraction / 16)
     times = schedule()
     request, leave, stop = times["request"], times["leave"], times["stop"]
     name = f"relock_{frequency / 1e6:.0f}_{'slow' if sign > 0 else 'fast'}"
@@ -181,7 +190,10 @@ def relock_run(folder, fit, corner, fitted, frequency, point, sign):
                 events=events, max_step=STEP, tran_step=IDLE_STEP)
     case_folder = Path(folder) / name
     case_folder.mkdir(parents=True, exist_ok=True)
-    blocks = dict(fitted, cards=fitted["cards"] + preset_filter(fit.extra["filter"], point["vctrl"]),
+    # The loop locks where the fitted curve gives the target, which the calibration's last
+    # microsecond, on the slow tail of its own closing, does not yet reach
+    locked = budget.locking_voltage(fit, point["band"], target, fit.vdd)
+    blocks = dict(fitted, cards=fitted["cards"] + preset_filter(fit.extra["filter"], locked),
                   blocks=dict(fitted["blocks"], lf="lf_relock"))
     deck = model_deck.write_deck(case, case_folder, corner, blocks, title=f"BUSTAR relock: {name}")
     phase_probes(deck)
@@ -206,7 +218,6 @@ def relock_run(folder, fit, corner, fitted, frequency, point, sign):
 
     # The loop must have settled before standby
     wave = read_wrdata(case_folder / "phase.txt")
-    target = 250e6 * (integer + fraction / 16)
     before = (ring_frequency(wave["time"], wave["v(nvco#x)"], wave["v(nvco#y)"], request - WINDOW * PERIOD,
                              request) / target - 1) * 1e6
     if abs(before) > PPM:
@@ -238,9 +249,11 @@ def figures(env, folder, fit, calibration):
     result = {}
     times = []
     exits = []
+    # Run every target that calibrated, so that the log shows them where another did not
+    missing = [frequency for frequency in TARGETS if frequency not in calibration]
     for frequency in TARGETS:
-        if frequency not in calibration:
-            raise MeasurementError(f"no calibration at {frequency / 1e6:.3f} MHz")
+        if frequency in missing:
+            continue
         point = calibration[frequency]
         for sign in (1, -1):
             relock, first, exit_error, before = relock_run(folder, fit, corner, fitted, frequency, point, sign)
@@ -254,6 +267,8 @@ def figures(env, folder, fit, calibration):
             times.append(relock)
             if frequency == 2406.25e6:
                 exits.append(exit_error)
+    if missing:
+        raise MeasurementError("no calibration at " + " and ".join(f"{frequency / 1e6:.3f} MHz" for frequency in missing))
     result["relock_us"] = max(times) * 1e6
     # The two signs' restart errors are equal and opposite, so their mean is the model's own exit
     result["exit_error_model_ps"] = float(np.mean(exits)) * 1e12

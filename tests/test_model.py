@@ -341,8 +341,12 @@ def test_relock_filter_preset_holds_every_node():
     parts = {"r1": 27e3, "c1": 50e-12, "c2": 0.58e-12, "r3": 80e3, "c3": 0.18e-12}
     card = relock.preset_filter(parts, 0.3912)
     assert "R3 in out {80000*rscale}" in card and "C1 zero vss {5e-11*cscale}" in card
-    for node in ("in", "zero", "out"):
-        assert f"Bpreset_{node} {node} vss i=1*v(gate)*(v({node})-0.3912)" in card
+    for node, gate in (("in", "gate"), ("zero", "held"), ("out", "gate")):
+        assert f"Bpreset_{node} {node} vss i=1*v({gate})*(v({node})-0.3912)" in card
+    # The large capacitor stays held after the first exit, the other nodes only through the first standby
+    ends = {name: float(card.split(f"V{name} {name} vss pwl(")[1].split(")")[0].split()[-2])
+            for name in ("gate", "held")}
+    assert ends["gate"] < relock.schedule()["first_exit"] < ends["held"] < relock.schedule()["request"]
     with pytest.raises(MeasurementError):
         relock.preset_filter({"r1": 27e3, "c1": 50e-12}, 0.39)
 
