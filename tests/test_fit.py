@@ -76,8 +76,8 @@ def test_table_of_the_wrong_shape_fails():
 # Pump unit current
 def test_unit_current_of_known_codes():
     print("checking the pump unit fit")
-    assert fit.unit_current([(0, 16e-6), (8, 24e-6), (15, 31e-6)]) == pytest.approx(1e-6)
-    assert fit.unit_current([(8, 2.4e-6)]) == pytest.approx(0.1e-6)
+    assert fit.unit_current([(0, 6e-6), (8, 14e-6), (15, 21e-6)]) == pytest.approx(1e-6)
+    assert fit.unit_current([(8, 1.4e-6)]) == pytest.approx(0.1e-6)
 
 
 @pytest.mark.parametrize("pairs", [[], [(8, -2.4e-6)], [(8, float("nan"))]])
