@@ -24,6 +24,7 @@ F_LOW, F_HIGH, KVCO = 1.45e9, 3.6e9, 0.55
 # Logic constants (rtl/bustar_ctrl.sv and its blocks)
 START_CYCLES = 768
 SETTLE_CYCLES = 768
+PARK_CYCLES = 256
 TRIM_TARGET = logic.TRIM_TARGET
 SEARCH_WINDOW = 128
 TRIM_WINDOW = 2048
@@ -392,6 +393,11 @@ def check_calibration(run, start, expect_success=True, end_band=None):
         codes = logic.trim_codes(low_count, high_count, TRIM_TARGET, TRIM_SLACK)
         park = [(low, high, value) for low, high, value in force if low >= trim_end - PERIOD]
         parks = logic.park_taps(low_count, high_count, order[-1], TRIM_WINDOW, TRIM_SLACK)
+        # A park at the last tap counted continues that tap's segment
+        last_low, last_high, last_tap = taps[-1]
+        if park and park[0][2] == TAP_OFF and last_tap in parks \
+                and last_high - last_low > (SETTLE_CYCLES + TRIM_WINDOW + PARK_CYCLES / 2) * PERIOD:
+            park = [(last_high - PARK_CYCLES * PERIOD, last_high, last_tap)] + park
         if len(park) < 2 or park[0][2] not in parks or park[1][2] != TAP_OFF:
             problems.append(f"the filter was not parked at tap {' or '.join(str(tap) for tap in sorted(parks))} "
                             f"after the trim")

@@ -83,11 +83,11 @@ The transistor ring restarts from its stopped state more slowly than the resonat
 | `restart_periods` | fitted ring periods from the rising run to the ring's first rising edge |
 | `exit_error_model_ps` | first divider edge less one reference period after the logic's release of the ring, in the model's relock runs at 2406.25 MHz, mean of both signs of the restart error |
 
-RESTART_FIGURES
+In the model bench at tt (schematic core, wires 1, run of revision 8b02d95) the core's first divider edge came 3725.9 ps after the release, an exit error of -274.1 ps, where the model's came at 3491.5 ps. A restart of 0.814 periods put the model's at 3725.5 ps.
 
 ## Relock
 
-Each relock run (`bustar/relock.py`) starts the fitted loop with the logic in manual mode at the calibrated band and code, with standby already requested. Through the logic's 768-cycle start the ring runs at a thousandth of its fitted frequency, because nothing is read there, and the logic enters standby as soon as the loop closes. In that first standby the ring gets its table back and every filter node is held at the calibrated locked vctrl for 40 ns. The loop then locks from the first exit and runs 1.2 us locked, and a run that is not within 100 ppm over the 16 cycles before the second request fails. The second standby lasts 10 us, with the filter drooping under the fitted hold leakage, and relock is read over 1.2 us after its exit. Over the first 40 ns after that exit the ring's table is scaled so that it restarts 200 ps late or early, on top of its fitted restart.
+Each relock run (`bustar/relock.py`) starts the fitted loop with the logic in manual mode at the calibrated band and code, with standby already requested. Through the logic's 768-cycle start the ring runs at a thousandth of its fitted frequency, because nothing is read there, and the logic enters standby as soon as the loop closes. In that first standby the ring gets its table back and every filter node is held for 40 ns at the vctrl where the calibrated band's fitted curve gives the target. That is where the deck's loop locks, within 0.2 mV in development runs at tt, while the calibration's own last microsecond still lies on the slow tail of its closing, 0.9 to 2.2 mV low. The loop then locks from the first exit. Its large capacitor stays held for the first 0.6 us, so that taking out the exit's phase error leaves no slow tail, and the loop runs free for 0.6 us more. A run that is not within 100 ppm over the 16 cycles before the second request fails. The second standby lasts 10 us, with the filter drooping under the fitted hold leakage, and relock is read over 1.2 us after its exit. Over the first 40 ns after that exit the ring's table is scaled so that it restarts 200 ps late or early, on top of its fitted restart.
 
 The ring bounds its step to its pre-warp step while it runs, and the transient's own limit is 2 ns. The stopped ring in standby then costs about a tenth of the running loop per microsecond.
 
