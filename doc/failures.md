@@ -101,7 +101,8 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Relock from a 16 us manual acquisition.** Each relock run acquired lock in manual mode from the middle tap and waited until 16 us for the filter's large capacitor to settle, then held 10 us of standby at the 20 ps step of the running ring, 27 us in all, and the six runs took 9 CPU minutes at tt in CI. The logic's manual start is now run with standby already requested and the ring slowed to a thousandth, the filter is preset to the calibrated locked vctrl in that first standby, and the loop locks from the first exit and runs 1.2 us before the measured standby. The ring bounds its own step while it runs, so the transient's limit is 2 ns and the stopped ring's standby costs little. On the same fit at tt (development runs) the old scheme and the new one both gave relock in 0.39 us, 25 to 38 ppm before standby, and the six runs took 2.3 CPU minutes on a loaded machine.
 - **First divider edge a ring period early after standby.** The resonator's first rising edge came a quarter period after `run`, where the transistor ring takes about 0.8 of a period from its stopped state, so the model's first divider edge led its reference edge by 346 to 626 ps at tt against 280 ps for the transistor core at 2406.25 MHz. The ring model has a `restart` parameter, fitted at each corner to the core's open run from standby: 0.799 periods at tt, which moves the model's first edge from 3492 to 3720 ps after the release against 3720 ps in the core (development run). The relock runs' first errors at tt are now -166 to -306 ps.
 - **Loop and ring noise on two gains.** The jitter estimate built its loop from the fitted curve's Kvco and took the ring's gain to rail current from the rail kicks, which read 1.94 times the fitted gain at ss while the tuning was read early. Both now come from the fitted Kvco at the locked point, the rail gain as Kvco over the bias chain's conductance from its .noise run, and the rail kicks give only the rail's settling shape. Where the kicks' own gain differs from the fitted one by more than 25 %, the estimate fails, because the two cannot then be one settled gain.
-- **Calibration check on the trim's new tap order.** The gain trim now counts the tap on the target's side last and may park there, and the calibration check still expected the low tap first and a park at the middle tap, so it refused the code of every calibration that did otherwise. The check takes the allowed orders and parks from `bustar.logic`.
+- **Calibration check on the trim's new tap order.** The gain trim now counts the tap on the target's side last and may park there, and the calibration check still expected the low tap first and a park at the middle tap, so it refused the code of every calibration that did otherwise. The check takes the allowed orders and parks from `bustar.logic`. A park at the last tap counted continues that tap's segment of the force bus, so the check at first found no park at all and refused the calibration at 3203.125 MHz at ss (model bench, revision 1fcb37a). It now splits the park's 256 cycles off the end of that segment; read again from the same run's record, that calibration gives band 15 and code 11, parked at the high tap.
+- **Pump units fitted on the old base.** After the pump's base moved from 16 to 6 units, the fit still took its unit current as I / (16 + code) over codes 0, 8 and 15. The units read 150 nA where the pump gives 248 nA, and the model bench at tt gave a bandwidth of 0.81 to 0.83 MHz (revision 8b02d95). The fit now divides by the pump's own base.
 
 ## Lock bench
 

@@ -70,7 +70,7 @@ One figure of the model is held rather than fitted.
 |---|---|---|---|
 | `div_model` core delay | at least 40 ps (51 ps from input to output with the bridges) | 20 ps at tt, 26 ps at ss (divider delay deck of the fit) | With a core delay under 40 ps the logic and modulator d_cosim instances in the same deck report their XSPICE time behind their own at every divider edge (34,000 messages in a 35 us run at 9 ps, 1,700 in 1.5 us at 30 ps, none at 40 ps). |
 
-The held delay adds about 31 ps to every divider edge. In lock the loop takes it out as a constant phase offset, and the fitted restart (next section) takes it out of the first edge after standby, so it is left only as extra delay inside the loop. The model bench gives its cost as `pm_min_held_divider_deg`, the least phase margin of the linear loop with that extra delay added (`bustar.budget.delayed_margin`), beside `pm_min_deg` without it. HELD_FIGURES
+The held delay adds about 31 ps to every divider edge. In lock the loop takes it out as a constant phase offset, and the fitted restart (next section) takes it out of the first edge after standby, so it is left only as extra delay inside the loop. The model bench gives its cost as `pm_min_held_divider_deg`, the least phase margin of the linear loop with that extra delay added (`bustar.budget.delayed_margin`), beside `pm_min_deg` without it. In the model bench at tt (wires 1, revision f831669) the held core lags the fitted divider by 30.7 ps, and the least phase margin falls from 66.209 to 66.194 degrees. At ss (revision 1fcb37a, recomputed with `bustar.budget` from that run's printed fit and calibrations) the excess is 24.8 ps and the margin falls from 59.379 to 59.367 degrees.
 
 ## Restart from standby
 
