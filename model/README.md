@@ -117,7 +117,7 @@ The model bench (`signoff sim signoff/bustar.toml model --corner tt`) fits the b
 | `pole_mhz`, `f_low_ghz`, `f_high_ghz`, `kvco_mid_per_v` | fitted tuning pole, band 0 at 0.15 V, band 15 at vdd - 0.15 V, and Kvco/f of band 8 at mid-rail |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
-Where a calibration fails (at ss the ring does not reach 3203.125 MHz), the bench still prints the ends that calibrated and the band search, and then exits with an error, so that the bandwidth and margin rows have no figure.
+Where a calibration fails, the bench still prints the ends that calibrated, the band search and the relock runs of the frequencies that calibrated, and then exits with an error, so that the bandwidth, margin and relock rows have no figure.
 
 ## Building
 
