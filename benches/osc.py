@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from bustar.osc import (bend, bias_drift, edges, frequency, overlap_pct, restart_error, settle_bias, settle_tuning,
-                        share_pct, simulate_ring, slope, tuning_column, vctrl_for)
+from bustar.osc import (bend, bias_drift, edges, frequency, nearest_band, overlap_pct, restart_error, settle_bias,
+                        settle_tuning, share_pct, simulate_ring, slope, tuning_column, vctrl_for)
 from bustar.waves import MeasurementError, cpu_minutes
 
 ROOT = Path.cwd().resolve()
@@ -44,6 +44,14 @@ def column(folder, name, vctrl, bands):
     return frequencies
 
 
+def tune(folder, index, vctrl, bands):
+    """One column of the tuning table, NaN where a band is not tuned."""
+    spent = cpu_minutes()
+    frequencies = column(folder, f"column{index}", vctrl, bands)
+    print(f"vctrl {vctrl:.4f} V: {cpu_minutes() - spent:.2f} CPU min", file=sys.stderr, flush=True)
+    return np.array([frequencies.get(band, np.nan) for band in range(16)])
+
+
 def main():
     global VDD, BIAS
     VDD = float(os.environ["SIGNOFF_VDD"])
@@ -58,16 +66,20 @@ def main():
     print(f"bias settled in {settle * 1e9:.0f} ns: " + ", ".join(f"{node} {value:.4f} V" for node, value
                                                                   in BIAS.items()), file=sys.stderr)
 
-    # Tune every band at three control voltages
-    table = np.zeros((16, 3))
-    for index, vctrl in enumerate(window):
-        spent = cpu_minutes()
-        frequencies = column(folder, f"column{index}", vctrl, range(16))
-        table[:, index] = [frequencies[band] for band in range(16)]
-        print(f"vctrl {vctrl:.4f} V: {cpu_minutes() - spent:.2f} CPU min", file=sys.stderr, flush=True)
+    # Tune every band at both ends of the window
+    table = np.full((16, 3), np.nan)
+    for index in (0, 2):
+        table[:, index] = tune(folder, index, window[index], range(16))
+
+    # At mid-rail, tune the bands that the figures below use and those around 2406.25 MHz
+    estimate = (table[:, 0] + table[:, 2]) / 2
+    near = int(np.searchsorted(estimate, TARGET))
+    chosen = sorted({*BEND_BANDS, *range(max(near - 2, 0), min(near + 2, 16))})
+    table[chosen, 1] = tune(folder, 1, window[1], chosen)[chosen]
     rows = ["band,vctrl,frequency"]
     for band in range(16):
-        rows += [f"{band},{vctrl:.4f},{table[band, index]:.6e}" for index, vctrl in enumerate(window)]
+        rows += [f"{band},{vctrl:.4f},{table[band, index]:.6e}" for index, vctrl in enumerate(window)
+                 if np.isfinite(table[band, index])]
         print(f"band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in table[band]) + " GHz", file=sys.stderr)
     (folder / "tuning.csv").write_text("\n".join(rows) + "\n")
 
@@ -83,8 +95,7 @@ def main():
                         / table[band, 1] for index in (0, 1)]
 
     # Operating point for 2406.25 MHz
-    middle = table[:, 1]
-    band = int(np.argmin(np.abs(middle - TARGET)))
+    band = nearest_band(table[:, 1], TARGET)
     vctrl = vctrl_for(TARGET, window, table[band])
     print(f"2406.25 MHz: band {band}, vctrl {vctrl:.4f} V", file=sys.stderr)
 

@@ -88,6 +88,26 @@ def whole_steps(stop, step):
     return np.ceil(round(stop / (picoseconds * 1e-12), 6)) * picoseconds * 1e-12
 
 
+def nearest_band(middle, target):
+    """Band whose mid-rail frequency is nearest target, where bands not measured hold NaN.
+
+    The bands rise with their code, so the answer stands only where measured neighbours bracket
+    the target, or the target lies beyond a measured end band.
+    """
+    middle = np.asarray(middle, dtype=float)
+    measured = np.flatnonzero(np.isfinite(middle))
+    if len(measured) == 0:
+        raise MeasurementError("no band measured at mid-rail")
+    if np.any(np.diff(middle[measured]) <= 0):
+        raise MeasurementError("bands measured at mid-rail do not rise with their code")
+    band = int(measured[np.argmin(np.abs(middle[measured] - target))])
+    below = middle[band] <= target
+    neighbour = band + 1 if below else band - 1
+    if 0 <= neighbour < len(middle) and not np.isfinite(middle[neighbour]):
+        raise MeasurementError(f"band {neighbour} beside band {band} is not measured at mid-rail")
+    return band
+
+
 def bend(low, high):
     """Ratio of the tuning gains below and above mid-rail, inverted where under 1."""
     if not (np.isfinite(low) and np.isfinite(high)) or low <= 0 or high <= 0:

@@ -417,3 +417,24 @@ def test_band_and_control_voltage_search_on_a_known_ring():
     # A band that cannot reach the target fails
     with pytest.raises(MeasurementError):
         lock_vctrl(ring, 2.9e9, 0.7, 9, ring(9, 0.35))
+
+
+def test_nearest_band_among_those_measured():
+    print("nearest band at mid-rail, nearer above and nearer below, with bands left out")
+    from bustar.osc import nearest_band
+    middle = np.full(16, np.nan)
+    middle[[0, 7, 8, 9, 10, 15]] = [1.4e9, 2.2e9, 2.3e9, 2.4e9, 2.5e9, 3.1e9]
+    assert nearest_band(middle, 2.41e9) == 9
+    assert nearest_band(middle, 2.49e9) == 10
+    assert nearest_band(middle, 1.2e9) == 0
+    assert nearest_band(middle, 3.3e9) == 15
+
+    # An unmeasured band could be nearer, or the bands do not rise
+    with pytest.raises(MeasurementError):
+        nearest_band(middle, 2.16e9)
+    falling = middle.copy()
+    falling[9] = 2.25e9
+    with pytest.raises(MeasurementError):
+        nearest_band(falling, 2.41e9)
+    with pytest.raises(MeasurementError):
+        nearest_band(np.full(16, np.nan), 2.41e9)
