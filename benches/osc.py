@@ -15,7 +15,6 @@ from bustar.waves import MeasurementError, cpu_minutes
 ROOT = Path.cwd().resolve()
 ASSEMBLY = ROOT / "build/netlist/vco.sp"
 TARGET = 2406.25e6
-GAIN_STEP = 0.05
 BEND_BANDS = (0, 8, 15)
 
 # Nominal figures: band 8 at tt, wires 1, schematic, settled read (development run of the osc bench
@@ -83,9 +82,9 @@ def main():
         print(f"band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in table[band]) + " GHz", file=sys.stderr)
     (folder / "tuning.csv").write_text("\n".join(rows) + "\n")
 
-    # Gain at band 8 around mid-rail
-    around = [VDD / 2 - GAIN_STEP, VDD / 2 + GAIN_STEP]
-    gain = slope(around, [column(folder, f"gain{index}", vctrl, [8])[8] for index, vctrl in enumerate(around)])
+    # Gain at band 8, mid-rail: the slope there of the parabola through the three points, as the
+    # fitted model takes it, which is the slope between the ends of the window
+    gain = slope([window[0], window[2]], [table[8, 0], table[8, 2]])
     band8 = table[8, 1]
 
     # Kvco/f below and above mid-rail

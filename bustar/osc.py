@@ -150,12 +150,17 @@ TUNE_RUN = 200e-9
 BIAS_NODES = {"v(nbias)": "xvco.nbias", "v(xbias.nraw)": "xvco.xbias.nraw"}
 TUNE_NODES = {"v(xgm.ns)": "xvco.xgm.ns", "v(xgm.ps)": "xvco.xgm.ps", "v(xgm.vddp)": "xvco.xgm.vddp"}
 # A stepped run holds its first band until the rail has relaxed from the release, and each later
-# band long enough to settle from the step and be read over two reference periods
+# band long enough to settle from the step and be read over two reference periods. A step that
+# switches on a larger bank capacitor draws more charge from the rail, and the top bands' running
+# rail sits a few millivolts higher, so those plateaus are longer.
 FIRST_PLATEAU = 32e-9
-BAND_PLATEAU = 16e-9
+BAND_PLATEAU = 13e-9
+WIDE_PLATEAU = 16e-9
+WIDEST_PLATEAU = 24e-9
+TOP_BANDS = 12
 BAND_EDGE = 20e-12
 # A point that a stepped run cannot show settled runs again alone, from the release, this long
-LONE_RUN = 44e-9
+LONE_RUN = 36e-9
 RING_STEPS = ("2p", "1p")
 # The finer time step that a ring deck has needed in this process
 FINER_STEP = []
@@ -484,6 +489,16 @@ def run_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, in
     return read_wrdata(Path(folder) / waveform)
 
 
+def band_plateau(previous, band):
+    """Time a stepped run holds band after stepping from previous."""
+    switched_on = band & ~previous
+    if switched_on >> 3:
+        return WIDEST_PLATEAU
+    if switched_on >> 2 or band >= TOP_BANDS:
+        return WIDE_PLATEAU
+    return BAND_PLATEAU
+
+
 def tuning_column(folder, name, header, netlist, assembly, vdd, vctrl, bands, initial, release=0.1e-9):
     """Settled frequency of each band at one control voltage, and the waveforms that gave them.
 
@@ -495,8 +510,10 @@ def tuning_column(folder, name, header, netlist, assembly, vdd, vctrl, bands, in
     bands = list(bands)
     if not bands:
         raise MeasurementError(f"{name}: no band to tune")
-    starts = [release] + [release + FIRST_PLATEAU + index * BAND_PLATEAU for index in range(len(bands) - 1)]
-    stop = whole_steps(starts[-1] + (FIRST_PLATEAU if len(bands) == 1 else BAND_PLATEAU), RING_STEPS[0])
+    starts = [release, release + FIRST_PLATEAU]
+    for previous, band in zip(bands[:-1], bands[1:]):
+        starts.append(starts[-1] + band_plateau(previous, band))
+    stop = whole_steps(starts.pop(), RING_STEPS[0])
     schedule = [(0.0, bands[0])] + list(zip(starts[1:], bands[1:]))
     wave = run_ring(folder, name, header, netlist, assembly, vdd, schedule, vctrl, f"{stop:.6g}", initial,
                     release, lumped=True)

@@ -145,14 +145,14 @@ def test_tuning_table_reads_every_band_settled(tmp_path, monkeypatch):
     assert table[9] == pytest.approx([rates[9]] * 3, rel=1e-3)
     assert np.all(np.isnan(table[:8])) and np.all(np.isnan(table[10:]))
 
-    # One stepped run a column, 32 ns for the first band and 16 ns for the next, on whole 2 ps steps
+    # One stepped run a column, 32 ns for the first band and 13 ns for the next, on whole 2 ps steps
     stepped = [call for call in calls if not isinstance(call[1], int)]
     assert len(stepped) == 3
     assert stepped[0][1] == [(0.0, 8), (pytest.approx(32.1e-9), 9)]
-    assert float(stepped[0][2]) == pytest.approx(48.1e-9)
+    assert float(stepped[0][2]) == pytest.approx(45.1e-9)
     alone = [call for call in calls if isinstance(call[1], int)]
     assert [call[1] for call in alone] == [9, 9, 9]
-    assert float(alone[0][2]) == pytest.approx(44.1e-9)
+    assert float(alone[0][2]) == pytest.approx(36.1e-9)
 
 
 # Corner from the header

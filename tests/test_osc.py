@@ -438,3 +438,16 @@ def test_nearest_band_among_those_measured():
         nearest_band(falling, 2.41e9)
     with pytest.raises(MeasurementError):
         nearest_band(np.full(16, np.nan), 2.41e9)
+
+
+def test_plateau_grows_with_the_capacitor_switched_on():
+    print("plateaus after steps that switch on bank bits 0 to 3, and in the top bands")
+    from bustar.osc import BAND_PLATEAU, WIDE_PLATEAU, WIDEST_PLATEAU, band_plateau
+    assert band_plateau(0, 1) == BAND_PLATEAU
+    assert band_plateau(1, 2) == BAND_PLATEAU
+    assert band_plateau(3, 4) == WIDE_PLATEAU
+    assert band_plateau(7, 8) == WIDEST_PLATEAU
+    assert band_plateau(0, 8) == WIDEST_PLATEAU
+    assert band_plateau(12, 13) == WIDE_PLATEAU
+    assert band_plateau(9, 8) == BAND_PLATEAU
+    assert BAND_PLATEAU < WIDE_PLATEAU < WIDEST_PLATEAU
