@@ -89,9 +89,9 @@ def main():
 
     # Kvco/f below and above mid-rail
     slopes = {}
-    for band in BEND_BANDS:
-        slopes[band] = [(table[band, index + 1] - table[band, index]) / (window[index + 1] - window[index])
-                        / table[band, 1] for index in (0, 1)]
+    for code in BEND_BANDS:
+        slopes[code] = [(table[code, index + 1] - table[code, index]) / (window[index + 1] - window[index])
+                        / table[code, 1] for index in (0, 1)]
 
     # Operating point for 2406.25 MHz
     band = nearest_band(table[:, 1], TARGET)
@@ -116,9 +116,9 @@ def main():
     print(f"band8_ghz = {band8 / 1e9:.4f}")
     print(f"spread_pct = {share_pct(band8, NOMINAL_BAND8_HZ):.2f}")
     print(f"kvco_ratio_pct = {share_pct(gain / band8, NOMINAL_KVCO_PER_V):.2f}")
-    for band, (low, high) in slopes.items():
-        print(f"kvco_low_b{band}_per_v = {low:.4f}")
-        print(f"kvco_high_b{band}_per_v = {high:.4f}")
+    for code, (low, high) in slopes.items():
+        print(f"kvco_low_b{code}_per_v = {low:.4f}")
+        print(f"kvco_high_b{code}_per_v = {high:.4f}")
     print(f"bend_max = {max(bend(low, high) for low, high in slopes.values()):.4f}")
     print(f"bias_settle_ns = {settle * 1e9:.0f}")
     print(f"bias_drift_mv = {max(DRIFT) * 1e3:.3f}")

@@ -156,7 +156,7 @@ TUNE_NODES = {"v(xgm.ns)": "xvco.xgm.ns", "v(xgm.ps)": "xvco.xgm.ps", "v(xgm.vdd
 FIRST_PLATEAU = 32e-9
 BAND_PLATEAU = 13e-9
 WIDE_PLATEAU = 16e-9
-WIDEST_PLATEAU = 24e-9
+WIDEST_PLATEAU = 20e-9
 TOP_BANDS = 12
 BAND_EDGE = 20e-12
 # A point that a stepped run cannot show settled runs again alone, from the release, this long
