@@ -103,6 +103,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Loop and ring noise on two gains.** The jitter estimate built its loop from the fitted curve's Kvco and took the ring's gain to rail current from the rail kicks, which read 1.94 times the fitted gain at ss while the tuning was read early. Both now come from the fitted Kvco at the locked point, the rail gain as Kvco over the bias chain's conductance from its .noise run, and the rail kicks give only the rail's settling shape. Where the kicks' own gain differs from the fitted one by more than 25 %, the estimate fails, because the two cannot then be one settled gain.
 - **Calibration check on the trim's new tap order.** The gain trim now counts the tap on the target's side last and may park there, and the calibration check still expected the low tap first and a park at the middle tap, so it refused the code of every calibration that did otherwise. The check takes the allowed orders and parks from `bustar.logic`. A park at the last tap counted continues that tap's segment of the force bus, so the check at first found no park at all and refused the calibration at 3203.125 MHz at ss (model bench, revision 1fcb37a). It now splits the park's 256 cycles off the end of that segment; read again from the same run's record, that calibration gives band 15 and code 11, parked at the high tap.
 - **Pump units fitted on the old base.** After the pump's base moved from 16 to 6 units, the fit still took its unit current as I / (16 + code) over codes 0, 8 and 15. The units read 150 nA where the pump gives 248 nA, and the model bench at tt gave a bandwidth of 0.81 to 0.83 MHz (revision 8b02d95). The fit now divides by the pump's own base.
+- **Fit refused at ff, open.** Twice at ff (model bench, revisions 5d762a2 and 07d4a3c) the settled tuning read refused band 2 at vdd - 0.15 V (2.3627 GHz could still move by 0.13 to 0.14 %, run alone to 43 ns), so the bench stopped before its calibration and gave no figure at ff.
 
 ## Lock bench
 
