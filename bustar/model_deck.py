@@ -24,7 +24,8 @@ F_LOW, F_HIGH, KVCO = 1.45e9, 3.6e9, 0.55
 # Logic constants (rtl/bustar_ctrl.sv and its blocks)
 START_CYCLES = 768
 SETTLE_CYCLES = 768
-TRIM_TARGET = 5573
+PARK_CYCLES = 256
+TRIM_TARGET = logic.TRIM_TARGET
 SEARCH_WINDOW = 128
 TRIM_WINDOW = 2048
 
@@ -160,6 +161,8 @@ class Case:
     ring: dict = field(default_factory=dict)
     max_step: float = 35e-12
     data: dict = field(default_factory=dict)
+    # Limit of the transient's own step where it differs from the ring's step
+    tran_step: float = None
 
 
 class Run:
@@ -252,7 +255,7 @@ def register_stimulus(case):
 def transient(case):
     """The transient, stopped at each event for its control lines."""
     events = sorted(case.events, key=lambda event: event[0])
-    command = f"tran 1n {case.stop:.6g} 0 {case.max_step:.3g}"
+    command = f"tran 1n {case.stop:.6g} 0 {case.tran_step or case.max_step:.3g}"
     if not events:
         return command
     lines = [f"stop when time > {events[0][0]:.6g}", command]
@@ -365,14 +368,16 @@ def check_calibration(run, start, expect_success=True, end_band=None):
             continue
         counts[value] = run.count(high - (TRIM_WINDOW + 4) * PERIOD, high - 4 * PERIOD, TRIM_WINDOW)
     facts["counts"] = counts
-    if [value for _, _, value in taps] not in ([TAP_LOW], [TAP_LOW, TAP_HIGH]):
-        problems.append(f"outer taps forced in the order {[value for _, _, value in taps]}")
+    order = tuple(value for _, _, value in taps)
+    kept = [count for band, count in trials if band == final]
+    if kept and order not in logic.tap_orders(kept[-1], SEARCH_WINDOW, COUNT_SLACK):
+        problems.append(f"outer taps forced in the order {list(order)} after a search count of {kept[-1]:.1f}")
+    elif len(order) != 2:
+        problems.append(f"outer taps forced in the order {list(order)}")
     low_count = counts.get(TAP_LOW)
     high_count = counts.get(TAP_HIGH)
     reached = None
-    if low_count is not None and low_count > TRIM_WINDOW + TRIM_SLACK:
-        reached = False
-    elif low_count is not None and high_count is not None:
+    if low_count is not None and high_count is not None:
         reached = logic.reaches(low_count, high_count, TRIM_WINDOW, TRIM_SLACK)
     facts["reached"] = reached
     shown = " and ".join(f"{count:.1f}" for count in (low_count, high_count) if count is not None)
@@ -387,9 +392,17 @@ def check_calibration(run, start, expect_success=True, end_band=None):
         # The code is written once the trim has solved for it, in the park that follows
         codes = logic.trim_codes(low_count, high_count, TRIM_TARGET, TRIM_SLACK)
         park = [(low, high, value) for low, high, value in force if low >= trim_end - PERIOD]
-        if [value for _, _, value in park[:2]] != [TAP_MID, TAP_OFF]:
-            problems.append("the filter was not parked at the middle tap after the trim")
+        parks = logic.park_taps(low_count, high_count, order[-1], TRIM_WINDOW, TRIM_SLACK)
+        # A park at the last tap counted continues that tap's segment
+        last_low, last_high, last_tap = taps[-1]
+        if park and park[0][2] == TAP_OFF and last_tap in parks \
+                and last_high - last_low > (SETTLE_CYCLES + TRIM_WINDOW + PARK_CYCLES / 2) * PERIOD:
+            park = [(last_high - PARK_CYCLES * PERIOD, last_high, last_tap)] + park
+        if len(park) < 2 or park[0][2] not in parks or park[1][2] != TAP_OFF:
+            problems.append(f"the filter was not parked at tap {' or '.join(str(tap) for tap in sorted(parks))} "
+                            f"after the trim")
             return problems, facts
+        facts["park"] = park[0][2]
         code = run.bus("code", park[0][1])
         facts["codes"] = codes
         facts["code"] = code
@@ -477,6 +490,10 @@ def cold_start_check(run):
         problems += check_locked(run, lock_time)
         if lock_time:
             facts["cold_start_us"] = (lock_time - start) * 1e6
+        # Calibration is done where the park ends and the ladder lets the filter go
+        released = [low for low, _, value in run.segments("force", facts["trim_end"], case.stop) if value == TAP_OFF]
+        if released:
+            facts["calibration_us"] = (released[0] - start) * 1e6
     band = facts.get("band")
     status = LOCK | CAL_DONE | (BAND_END if band in (0, 15) else 0)
     problems += check_status(run, "status", status)
@@ -564,12 +581,13 @@ def calibration_point(case, folder, deck):
     counts = facts.get("counts", {})
     if facts.get("code") is None or TAP_LOW not in counts or TAP_HIGH not in counts:
         raise MeasurementError(f"{case.name}: calibration did not finish: {'; '.join(problems)}")
-    if "cold_start_us" not in facts:
+    if "cold_start_us" not in facts or "calibration_us" not in facts:
         raise MeasurementError(f"{case.name}: the loop did not lock after calibration")
     locked = run.time >= case.stop - LOCKED_SPAN
     return {
         "integer": case.integer, "fraction": case.fraction, "band": int(facts["band"]), "code": int(facts["code"]),
         "vctrl": float(np.mean(run.vctrl[locked])),
         "count_low": float(counts[TAP_LOW]), "count_high": float(counts[TAP_HIGH]),
-        "cold_start_us": float(facts["cold_start_us"]), "problems": problems,
+        "cold_start_us": float(facts["cold_start_us"]), "calibration_us": float(facts["calibration_us"]),
+        "problems": problems,
     }

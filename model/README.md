@@ -16,7 +16,7 @@ The behavioural loop closes the PLL in ngspice on models of every block, so that
 | `lockwin_model` | vdd vss ref up dn wide | XSPICE d_or, d_buffer, d_and, d_dff |
 | `ctrl_model` | the ports of `bustar_ctrl` (see below) | the RTL under rtl/ through Verilator, in d_cosim |
 
-The oscillator integrates a quadrature pair whose rotation rate is 2π f(band, vctrl). Its output is a tanh of the in-phase state, so the edge timing comes from the resonator state and not from a thresholded waveform. When `run` is low the state is pulled to the bottom of the cycle and both outputs sit low. The first rising edge after `run` rises comes a quarter period later. The `ref` pin matches the transistor oscillator's port list and is not connected inside the model.
+The oscillator integrates a quadrature pair whose rotation rate is 2π f(band, vctrl). Its output is a tanh of the in-phase state, so the edge timing comes from the resonator state and not from a thresholded waveform. When `run` is low the state is pulled to the bottom of the cycle and both outputs sit low. The first rising edge after `run` rises comes `restart` periods later, a quarter period by default. A longer restart holds the stopped state for the periods in between (an internal node counts them at the ring's own frequency), and a shorter one parks the state nearer its first edge. The `ref` pin matches the transistor oscillator's port list and is not connected inside the model.
 
 The tuning curve of each band is given by its frequency at three control voltages (`f<band>_0` to `f<band>_2` at `v0`, `v1` and `v2`). Between them the frequency follows the parabola through the three points, and outside them it carries on along the parabola's end slope, so both the frequency and its slope are continuous. `bustar.fit.curve` computes the same curve for the budget. A band whose three values are left at zero follows the geometric curve f = f_mid(band) x (1 + kvco x (vctrl - vdd/2)), with f_mid geometric from `f_low` (band 0) to `f_high` (band 15). With no table at all, the defaults (1.45 GHz, 3.6 GHz and 0.55 per volt) give the curve that the logic bench is built around.
 
@@ -26,10 +26,11 @@ The tuning curve of each band is given by its frequency at three control voltage
 | `v0`, `v1`, `v2` | 0.15, 0.35, 0.55 V | control voltages of the table |
 | `f0_0` to `f15_2` | 0 | frequency of each band at each table voltage |
 | `pole` | 0 | tuning pole in Hz, a first-order lag from vctrl to the frequency; 0 leaves it out |
-| `trap_step` | 0 | step in s at which the resonator is pre-warped |
+| `trap_step` | 0 | step in s at which the resonator is pre-warped, and the step bound while the ring runs |
+| `restart` | 0.25 | ring periods from the rising `run` to the first rising output edge |
 | `step_edge` | 0.5 ps | step bound across each output edge |
 
-The trapezoidal rule turns the resonator by 2 atan(ωh/2) in a step h instead of ωh, so at a 35 ps step a 3.2 GHz ring runs about 4 % slow. A deck whose step is held at h can set `trap_step` to h, and the model then integrates at (2/h) tan(ωh/2), which restores the frequency to within about 0.3 %. Steps shorter than h then run slightly fast, so leave it at 0 in decks with a fine step.
+The trapezoidal rule turns the resonator by 2 atan(ωh/2) in a step h instead of ωh, so at a 35 ps step a 3.2 GHz ring runs about 4 % slow. A deck whose step is held at h can set `trap_step` to h, and the model then integrates at (2/h) tan(ωh/2), which restores the frequency to within about 0.3 %. Steps shorter than h then run slightly fast, so leave it at 0 in decks with a fine step. While the ring runs, the model itself bounds the step to `trap_step`, so a deck can give the transient a far longer limit and step quickly through standby, where the ring is stopped.
 
 The divider rises on the input edge that ends a cycle of N + mod input periods and falls after N/2 periods. It samples `mod` on that falling edge and applies it to the rest of the same cycle, so a carry raised on fdiv rising edge k lengthens the interval that ends at edge k + 1. With the modulator preset to 8, the first fdiv edge then sits near the centre of the quantisation pattern. `rst` high holds the output low and restarts the count, and the first output edge after release comes N input edges later.
 
@@ -53,19 +54,55 @@ The filter copy `lf_model` has R1 = 27 kohm, C1 = 50 pF, C2 = 0.6 pF, R3 = 36.6 
 
 | Subckt | Built from | Fitted figures |
 |---|---|---|
-| `vco_fit` | `vco_model` | tuning table of every band at 0.15 V, vdd/2 and vdd - 0.15 V; tuning pole |
+| `vco_fit` | `vco_model` | tuning table of every band at 0.15 V, vdd/2 and vdd - 0.15 V; tuning pole; restart from standby |
 | `cp_fit` | `cp_model` | up and down unit currents at mid-rail; hold leakage with its sign |
 | `pfd_fit` | `pfd_model` | narrowest up and dn pulse with both inputs together |
 | `div_fit` | `div_model` | delay from the input edge that ends a cycle to the fdiv edge, N = 9 at 2406.25 MHz |
 | `lf_fit` | R and C | the drawn filter's values, scaled by the deck's rscale and cscale |
 
-The decks behind each figure follow the block benches: the ring as bench osc runs it, from its settled bias and transconductor state, one run for each control voltage that steps through the bands, each band read once it has settled, and the tuning pole from the 10 mV step of bench ring_step. The pump figures come from the pump bench's DC deck, and the detector and divider figures from short transients of their leaves and assemblies. The model bench (`benches/model.py`) runs them, calibrates the fitted loop with the logic at 1609.375, 2406.25 and 3203.125 MHz and prints the budget and the band search.
+The decks behind each figure follow the block benches: the ring as bench osc runs it, from its settled bias and transconductor state, one run for each control voltage that steps through the bands, each band read once it has settled (`bustar.osc.settled_frequency`), and the tuning pole from the 10 mV step of bench ring_step. The ring's restart is fitted after the calibration, because it needs the locked state at 2406.25 MHz (see Restart from standby). The pump figures come from the pump bench's DC deck, and the detector and divider figures from short transients of their leaves and assemblies. The model bench (`benches/model.py`) runs them, calibrates the fitted loop with the logic at 1609.375, 2406.25 and 3203.125 MHz and prints the budget and the band search.
+
+## Held parameters
+
+One figure of the model is held rather than fitted.
+
+| Parameter | Held at | Transistors | Reason |
+|---|---|---|---|
+| `div_model` core delay | at least 40 ps (51 ps from input to output with the bridges) | 20 ps at tt, 26 ps at ss (divider delay deck of the fit) | With a core delay under 40 ps the logic and modulator d_cosim instances in the same deck report their XSPICE time behind their own at every divider edge (34,000 messages in a 35 us run at 9 ps, 1,700 in 1.5 us at 30 ps, none at 40 ps). |
+
+The held delay adds about 31 ps to every divider edge. In lock the loop takes it out as a constant phase offset, and the fitted restart (next section) takes it out of the first edge after standby, so it is left only as extra delay inside the loop. The model bench gives its cost as `pm_min_held_divider_deg`, the least phase margin of the linear loop with that extra delay added (`bustar.budget.delayed_margin`), beside `pm_min_deg` without it. In the model bench at tt (wires 1, revision f831669) the held core lags the fitted divider by 30.7 ps, and the least phase margin falls from 66.209 to 66.194 degrees. At ss (revision 1fcb37a, recomputed with `bustar.budget` from that run's printed fit and calibrations) the excess is 24.8 ps and the margin falls from 59.379 to 59.367 degrees.
+
+## Restart from standby
+
+The transistor ring restarts from its stopped state more slowly than the resonator's quarter period, so the fitted ring's `restart` is set at each corner from the transistor core's own exit (`bustar.fit.restart_fit`). The model bench runs the whole core, open loop, from its standby operating point (filter held at the calibrated locked vctrl of 2406.25 MHz, N = 9, F = 10) to its first divider edge, as the loop bench's open run does. It then runs the fitted loop the same way and moves `restart` by the difference of the two latencies in ring periods. The restart is held in periods at 1609.375 and 3203.125 MHz, where no core run is made.
+
+| Figure | Meaning |
+|---|---|
+| `first_edge_core_ps` | release to the core's first divider edge |
+| `exit_error_core_ps` | that less one reference period, the core's exit error |
+| `restart_periods` | fitted ring periods from the rising run to the ring's first rising edge |
+| `exit_error_model_ps` | first divider edge less one reference period after the logic's release of the ring, in the model's relock runs at 2406.25 MHz, mean of both signs of the restart error |
+
+In the model bench at tt (schematic core, wires 1, run of revision 8b02d95) the core's first divider edge came 3725.9 ps after the release, an exit error of -274.1 ps, where the model's came at 3491.5 ps. A restart of 0.814 periods put the model's at 3725.5 ps.
+
+## Relock
+
+Each relock run (`bustar/relock.py`) starts the fitted loop with the logic in manual mode at the calibrated band and code, with standby already requested. Through the logic's 768-cycle start the ring runs at a thousandth of its fitted frequency, because nothing is read there, and the logic enters standby as soon as the loop closes. In that first standby the ring gets its table back and every filter node is held for 40 ns at the vctrl where the calibrated band's fitted curve gives the target. That is where the deck's loop locks, within 0.2 mV in development runs at tt, while the calibration's own last microsecond still lies on the slow tail of its closing, 0.9 to 2.2 mV low. The loop then locks from the first exit. Its large capacitor stays held for the first 0.6 us, so that taking out the exit's phase error leaves no slow tail, and the loop runs free for 0.6 us more. A run that is not within 100 ppm over the 16 cycles before the second request fails. The second standby lasts 10 us, with the filter drooping under the fitted hold leakage, and relock is read over 1.2 us after its exit. Over the first 40 ns after that exit the ring's table is scaled so that it restarts 200 ps late or early, on top of its fitted restart.
+
+The ring bounds its step to its pre-warp step while it runs, and the transient's own limit is 2 ns. The stopped ring in standby then costs about a tenth of the running loop per microsecond.
+
+| Figure | Meaning |
+|---|---|
+| `relock_us` | worst time from the exit to within 100 ppm over 16 cycles with the lock flag set, over the three frequencies and both signs |
+| `relock_1g6_slow_us` and the like | each run's relock time |
+| `first_error_1g6_slow_ps` and the like | first divider edge after the exit less the nearest reference edge |
+| `before_standby_1g6_slow_ppm` and the like | frequency error over the 16 cycles before the measured standby |
 
 ## Calibration and budget
 
 The model bench (`signoff sim signoff/bustar.toml model --corner tt`) fits the blocks at its corner, then runs the fitted loop with the control logic from a cold start in auto mode at 1609.375, 2406.25 and 3203.125 MHz, exactly as the logic bench runs its cold starts (`bustar/model_deck.py` holds the deck for both). The ring is pre-warped for the deck's 35 ps step, so the locked vctrl lies within 2 mV of the fitted curve's own. Each calibration gives the band, the pump code, the locked vctrl and the two trim counts.
 
-`bustar/budget.py` then builds the linear loop at 1.6, 2.4 and 3.2 GHz (N = 6.4, 9.625 and 12.8) from the trimmed code, the ring's gain at the locked vctrl on the fitted curve, the drawn filter at the corner's rscale and cscale, the ring's tuning pole and the reference's half-cycle sampling delay. The band search runs `rtl/ctrl_band_search.sv` itself in Icarus (`benches/band_search_tb.sv`) on the counts that the fitted curves give at the middle tap for each of the 103 grid targets from 1609.375 to 3203.125 MHz, and counts the targets whose chosen band does not reach them between 0.15 V and vdd - 0.15 V.
+`bustar/budget.py` then builds the linear loop at 1.6, 2.4 and 3.2 GHz (N = 6.4, 9.625 and 12.8) from the trimmed code, the ring's gain at the locked vctrl on the fitted curve, the drawn filter at the corner's rscale and cscale, the ring's tuning pole and the reference's half-cycle sampling delay. The band search runs `rtl/ctrl_band_search.sv` and `rtl/ctrl_gain_trim.sv` themselves in Icarus (`benches/band_search_tb.sv`) on the counts that the fitted curves give at the middle tap and at the two trim taps for each of the 103 grid targets from 1609.375 to 3203.125 MHz. It counts the targets that the trim refuses or whose chosen band does not reach them between 0.15 V and vdd - 0.15 V.
 
 | Figure | Meaning |
 |---|---|
@@ -75,10 +112,12 @@ The model bench (`signoff sim signoff/bustar.toml model --corner tt`) fits the b
 | `band_1g6`, `code_1g6`, `vctrl_1g6_v` and the like | each calibration's band, pump code and locked vctrl |
 | `vctrl_1g6_error_mv` and the like | locked vctrl less the fitted curve's vctrl for the same frequency |
 | `search_misses`, `search_targets` | grid targets whose searched band cannot hold them, and targets searched |
+| `search_code_min`, `search_code_max` | least and greatest pump code that the trim gives over the grid targets it calibrates |
+| `cold_start_us`, `calibration_us` | release to lock, and release to calibration done, worst over the three calibrations |
 | `pole_mhz`, `f_low_ghz`, `f_high_ghz`, `kvco_mid_per_v` | fitted tuning pole, band 0 at 0.15 V, band 15 at vdd - 0.15 V, and Kvco/f of band 8 at mid-rail |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
-Where a calibration fails (at ss the ring does not reach 3203.125 MHz), the bench still prints the ends that calibrated and the band search, and then exits with an error, so that the bandwidth and margin rows have no figure.
+Where a calibration fails, the bench still prints the ends that calibrated, the band search and the relock runs of the frequencies that calibrated, and then exits with an error, so that the bandwidth, margin and relock rows have no figure.
 
 ## Building
 
