@@ -6,14 +6,14 @@ import re
 import sys
 from pathlib import Path
 
-from bustar.margins import (CONFIG, PENDING, REPORT, ReportError, figure_text, limit_text, load_config,
-                            load_pending, load_report, log_values, row_cell, source, state, twins)
+from bustar.margins import (CONFIG, REPORT, Cell, Notes, ReportError, cell_text, check_rows, figure_values,
+                            limit_text, load_config, load_report, row_cell, run_folder, source, state, twins)
 
 OUTPUT = "doc/datasheet.md"
 RTL_README = "rtl/README.md"
 CORE = "spice/core.sp"
 PLOTS = "doc/plots"
-RIPPLE_MHZ = (1, 3, 10, 30, 100, 300)
+RIPPLE_FIGURE = re.compile(r"ripple_tie_(\d+)mhz_ps")
 
 # Figures beyond the rows: (section, what, BENCH.NAME, unit, corners or None for every corner)
 EXTRA = [
@@ -23,12 +23,29 @@ EXTRA = [
     ("output", "rise time at the far end, 20 to 80 %, 3.2 GHz", "buffer.rise_ps", "ps", None),
     ("output", "fall time at the far end, 80 to 20 %, 3.2 GHz", "buffer.fall_ps", "ps", None),
     ("output", "delay from the buffer input to the far end, 3.2 GHz", "buffer.delay_ps", "ps", None),
+    ("output", "reference spur at 250 MHz offset, ring alone on a quiet supply", "supply.ref_spur_dbc", "dBc",
+     None),
+    ("output", "period jitter, peak to peak, ring alone on a quiet supply", "supply.period_jitter_pp_ps", "ps",
+     None),
     ("timing", "cold start to lock, calibration included, worst of 1.6, 2.4 and 3.2 GHz", "model.cold_start_us",
      "us", None),
     ("timing", "calibration, release to calibration done, worst of 1.6, 2.4 and 3.2 GHz", "model.calibration_us",
      "us", None),
     ("timing", "lock flag after a 200 ps phase step (settling run)", "lock.flag_rose_ns", "ns", None),
+    ("timing", "first divider edge against its reference edge at standby exit, model",
+     "model.exit_error_model_ps", "ps", None),
+    ("timing", "first divider edge against its reference edge at standby exit, transistor core",
+     "model.exit_error_core_ps", "ps", None),
+    ("tuning", "bend of the tuning curves, largest over the 16 bands", "osc.bend_max", "", None),
+    ("matching", "pump up and down current mismatch, worst of ten mismatch seeds", "pump.seed_mismatch_pct", "%",
+     ["tt"]),
+    ("matching", "static phase offset from the pump, worst of ten mismatch seeds", "pump.static_offset_ps", "ps",
+     ["tt"]),
+    ("matching", "fractional spur at 2265.625 MHz with the worst seed's pump currents", "model.spur_worst_seed_dbc",
+     "dBc", ["tt"]),
     ("power", "standby supply current of the analog core", "lock.standby_ua", "uA", None),
+    ("power", "oscillator supply current in standby", "osc.standby_ua", "uA", None),
+    ("power", "oscillator supply current running near 2406.25 MHz", "osc.running_ma", "mA", None),
     ("power", "analog core at 2406.25 MHz, buffer loaded", "loop.power_mw", "mW", ["tt"]),
     ("power", "ring, header and bias near 2406.25 MHz", "osc.power_mw", "mW", ["tt"]),
     ("power", "divider at 2406.25 MHz (N = 9, F = 10)", "divider_start.power_uw", "uW", ["tt"]),
@@ -37,8 +54,6 @@ EXTRA = [
     ("power", "phase detector", "pfd.power_uw", "uW", ["tt"]),
     ("power", "lock window", "lockwin.power_uw", "uW", ["tt"]),
     ("power", "output buffer on the clock root at 2.4 GHz", "buffer.power_mw", "mW", ["tt"]),
-] + [
-    ("ripple", f"{frequency} MHz", f"model.ripple_tie_{frequency}mhz_ps", "ps", None) for frequency in RIPPLE_MHZ
 ]
 
 PLOT_FILES = [
@@ -55,7 +70,7 @@ CORE_PINS = {
     "vss": ("supply", "ground"),
     "ref": ("in", "250 MHz reference"),
     "band": ("in", "ring band, bit 0 first"),
-    "code": ("in", "pump code, Icp = Iunit x (16 + code)"),
+    "code": ("in", "pump code, Icp = Iunit x (6 + code)"),
     "hold": ("in", "pump hold and detector reset"),
     "force": ("in", "ladder tap forced onto the filter"),
     "run": ("in", "ring running, low stops the ring in a known state"),
@@ -76,10 +91,10 @@ DESCRIPTION = (
     "bandwidth of about 1.5 MHz and flags lock. A standby state parks the loop with its band, pump code and filter "
     "voltage held, so that a tile leaving idle relocks quickly.",
     "The design is pre-layout on the ASAP7 predictive FinFET PDK. Figures marked schematic come from "
-    "transistor benches with estimated wire loads (0.15 fF on every local net, doubled at wires 2). Figures "
-    "marked model come from the behavioural loop fitted at that corner to the same corner's block runs. "
-    "Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's "
-    "devices are silent in transient.",
+    "transistor benches with estimated wire loads (0.15 fF on every local net), and the columns marked doubled "
+    "wire loads come from the same benches with every wire load doubled. Figures marked model come from the "
+    "behavioural loop fitted at that corner to the same corner's block runs. Random jitter and phase noise are "
+    "estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient.",
 )
 
 
@@ -133,26 +148,68 @@ def core_ports(path):
     return rows
 
 
-def extra_figures(config, report):
-    """Every figure of EXTRA at its corners at wires 1, and the list of those that no run printed."""
-    found, missing = {}, []
-    for section, about, figure, unit, corners in EXTRA:
-        bench, name = figure.split(".", 1)
-        for corner in corners or list(config.corners):
-            values = log_values(report, bench, name, corner, 1)
-            if values is None:
-                missing.append(f"{figure} at {corner}")
-            elif len(values) > 1:
+def figure_cells(config, report, figure, corners):
+    """A Cell at each corner for one figure at wires 1. A figure that no run printed fails."""
+    bench, name = figure.split(".", 1)
+    cells = {}
+    for corner in corners or list(config.corners):
+        values, cell = figure_values(report, bench, name, corner, 1)
+        if values is not None:
+            if len(values) > 1:
                 raise ReportError(f"{figure} at {corner}: printed {len(values)} times")
-            else:
-                found[figure, corner] = values[0]
-    return found, missing
+            cell.value = values[0]
+        cells[corner] = cell
+    if all(cell.value is None for cell in cells.values()):
+        raise ReportError(f"{figure}: printed by no run, " + "; ".join(
+            f"{cell.run}: {cell.reason}" for cell in cells.values()))
+    return cells
 
 
-def rows_table(config, report, pending, stretch):
+def extra_figures(config, report):
+    """Every figure of EXTRA as a Cell at each of its corners, failing once for all that cannot be read."""
+    found, problems = {}, []
+    for _, _, figure, _, corners in EXTRA:
+        try:
+            found[figure] = figure_cells(config, report, figure, corners)
+        except ReportError as error:
+            problems.append(str(error))
+    if problems:
+        raise ReportError(f"{len(problems)} figures cannot be read: " + "; ".join(problems))
+    return found
+
+
+def ripple_figures(config, report):
+    """The supply bench's ripple figures by frequency in MHz, from every one that any of its runs printed."""
+    names = set()
+    for corner in config.corners:
+        log = run_folder(report, "supply", corner, 1) / "command.log"
+        if log.is_file():
+            for line in log.read_text(errors="replace").splitlines():
+                match = re.match(r"\s*(ripple_tie_\w*)\s*=", line)
+                if match:
+                    if not RIPPLE_FIGURE.fullmatch(match.group(1)):
+                        raise ReportError(f"{log}: no frequency in MHz in '{match.group(1)}'")
+                    names.add(match.group(1))
+    if not names:
+        raise ReportError("no supply.ripple_tie_<f>mhz_ps figure in any run of the supply bench")
+    frequencies = sorted(names, key=lambda name: int(RIPPLE_FIGURE.fullmatch(name).group(1)))
+    return {int(RIPPLE_FIGURE.fullmatch(name).group(1)): figure_cells(config, report, f"supply.{name}", None)
+            for name in frequencies}
+
+
+def figure_list(config):
+    """Every BENCH.NAME figure that the datasheet reads, ripple figures apart."""
+    return sorted({row.figure for row in config.rows.values()} | {entry[2] for entry in EXTRA})
+
+
+def wire_heading(corner):
+    return f"{corner}, doubled wire loads"
+
+
+def rows_table(config, report, notes, stretch):
     corners = list(config.corners)
     header = (["Row", "Meaning", "Limit", "Source", "Bench"] + corners
-              + [f"{corner} wires 2" for corner in corners] + ["State"])
+              + [wire_heading(corner) for corner in corners] + ["State"])
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for first, second in twins(config):
         main = first or second
@@ -161,44 +218,43 @@ def rows_table(config, report, pending, stretch):
         cells, states = [], []
         for row in (first, second):
             if row is not None:
-                states.append(state(report, row, pending))
+                states.append(state(report, row))
             for corner in corners:
                 if row is None or corner not in row.corners:
                     cells.append("")
-                    continue
-                cell = row_cell(report, row, corner, pending)
-                cells.append(figure_text(cell.value) if cell.value is not None else cell.note)
+                else:
+                    cells.append(cell_text(row_cell(report, row, corner), notes))
         # Stretch rows carry no words of their own, so take those of the binding row they tighten
         plain = config.rows.get(main.name.removesuffix("_stretch"))
         about = main.about or (plain.about if plain else "")
         columns = [main.name, about, limit_text(main), source(config, main.figure), main.bench] + cells
         if len(set(states)) == 2:
-            columns.append(f"{states[0]}, {states[1]} at wires 2")
+            columns.append(f"{states[0]}, {states[1]} with doubled wire loads")
         else:
             columns.append(states[0] if states else "")
         lines.append("| " + " | ".join(columns) + " |")
     return lines
 
 
-def extra_table(config, found, section):
-    chosen = [entry for entry in EXTRA if entry[0] == section]
+def extra_table(config, found, section, notes):
     corners = list(config.corners)
     header = ["Figure", "Unit", "Source", "Bench"] + corners
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    for _, about, figure, unit, _ in chosen:
-        cells = [figure_text(found[figure, corner]) if (figure, corner) in found else "" for corner in corners]
+    for chosen, about, figure, unit, _ in EXTRA:
+        if chosen != section:
+            continue
+        cells = [cell_text(found[figure].get(corner, Cell(None)), notes) for corner in corners]
         lines.append("| " + " | ".join([about, unit, source(config, figure), figure.split(".")[0]] + cells) + " |")
     return lines
 
 
-def ripple_table(config, found):
+def ripple_table(config, ripple, notes):
     corners = list(config.corners)
-    lines = ["| Ripple frequency | " + " | ".join(f"{corner} (ps)" for corner in corners) + " |",
-             "|" + "---|" * (len(corners) + 1)]
-    for frequency in RIPPLE_MHZ:
-        figure = f"model.ripple_tie_{frequency}mhz_ps"
-        lines.append(f"| {frequency} MHz | " + " | ".join(figure_text(found[figure, corner]) for corner in corners)
-                     + " |")
+    lines = ["| Ripple frequency | Source | Bench | " + " | ".join(f"{corner} (ps)" for corner in corners) + " |",
+             "|" + "---|" * (len(corners) + 3)]
+    for frequency, cells in ripple.items():
+        lines.append(f"| {frequency} MHz | {source(config, 'supply.ripple')} | supply | "
+                     + " | ".join(cell_text(cells[corner], notes) for corner in corners) + " |")
     return lines
 
 
@@ -223,13 +279,23 @@ def plots(folder, target):
     return lines
 
 
-def render(config, report, pending, found, paths, command):
+def render(config, report, found, ripple, paths, command):
+    check_rows(config, report)
+    notes = Notes()
+    binding = rows_table(config, report, notes, stretch=False)
+    stretch = rows_table(config, report, notes, stretch=True)
+    sections = {section: extra_table(config, found, section, notes) for section, *_ in EXTRA}
+    ripples = ripple_table(config, ripple, notes)
     lines = [
         "# BUSTAR clock generator",
         "",
         f"Generated by `{command}` from {report.folder}/report.json and its run logs, do not edit.",
         "",
         *[paragraph + "\n" for paragraph in DESCRIPTION],
+        f"Every figure below comes from the sign-off run {report.run.words()}. Each figure was printed by the "
+        "run of the bench that its row names, at the corner of its column. Signoff "
+        f"{report.version} gave the run the verdict {report.verdict}.",
+        "",
         "## Operating conditions",
         "",
         "The reference is 250 MHz with a duty cycle of 50 +-5 % and 20 ps edges. The output drives the tile's "
@@ -258,41 +324,57 @@ def render(config, report, pending, found, paths, command):
         "",
         "## Specification",
         "",
-        "Each row is given with the figure its bench printed at each corner, with estimated wire loads and with "
-        "every wire load doubled. A blank cell is a corner where the row is not judged, and \"no figure\" means "
-        "that the bench ran there and gave none. Rows on the pending list say so.",
+        "Each row is given with the figure that its bench printed at each corner, with estimated wire loads and "
+        "with every wire load doubled. The state is signoff's verdict, and a row that signoff found on the "
+        "project's pending list is shown as pending. A blank cell is a corner where the row is not judged. "
+        "A number in brackets refers to a note at the end: \"no figure\" means that the bench stopped there before "
+        "it printed the figure, and a figure with a note was printed by a run that stopped afterwards, from which "
+        "signoff took no value.",
         "",
-        *rows_table(config, report, pending, stretch=False),
+        *binding,
         "",
         "Stretch rows are printed and gate nothing.",
         "",
-        *rows_table(config, report, pending, stretch=True),
+        *stretch,
         "",
         "## Output clock",
         "",
-        *extra_table(config, found, "output"),
+        *sections["output"],
         "",
         "## Start-up and lock",
         "",
-        *extra_table(config, found, "timing"),
+        *sections["timing"],
+        "",
+        "## Tuning",
+        "",
+        *sections["tuning"],
+        "",
+        "## Matching",
+        "",
+        "These figures come from ten fixed seeds of 10 mV sigma threshold mismatch at tt.",
+        "",
+        *sections["matching"],
         "",
         "## Power",
         "",
-        "Block powers are at tt from each block's own bench, and the standby current is given at every corner.",
+        "Block powers are at tt from each block's own bench, and the supply currents are given at every corner.",
         "",
-        *extra_table(config, found, "power"),
+        *sections["power"],
         "",
         "## Supply ripple",
         "",
-        "The table gives the peak-to-peak time error of the closed loop for 10 mV of peak supply ripple, from the "
-        "ring's supply sensitivity at each ripple frequency and the fitted loop's response (model).",
+        "The table gives the peak-to-peak time error that 10 mV of peak supply ripple puts on the ring alone, "
+        "near 2406.25 MHz, with the same run on a quiet supply taken out edge by edge. The loop's own correction "
+        "is not included, so the figures at low ripple frequencies overstate what a locked tile sees.",
         "",
-        *ripple_table(config, found),
+        *ripples,
         "",
         "## Plots",
         "",
         *plots(paths["plots"], paths["out"]),
     ]
+    if notes.numbers:
+        lines += ["## Notes", "", *notes.lines(), ""]
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -300,23 +382,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--report", default=REPORT, help="signoff run folder holding report.json")
     parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--pending", default=PENDING)
     parser.add_argument("--rtl", default=RTL_README)
     parser.add_argument("--core", default=CORE)
     parser.add_argument("--plots", default=PLOTS)
     parser.add_argument("--out", default=OUTPUT)
+    parser.add_argument("--list", action="store_true", help="print every figure that the datasheet reads, and stop")
     arguments = parser.parse_args(argv)
     paths = {"rtl": arguments.rtl, "core": arguments.core, "plots": arguments.plots, "out": arguments.out}
     try:
-        print(f"datasheet: reading {arguments.config}, {arguments.pending} and {arguments.report}", flush=True)
+        print(f"datasheet: reading {arguments.config}", flush=True)
         config = load_config(arguments.config)
-        pending = load_pending(arguments.pending)
+        if arguments.list:
+            print("\n".join(figure_list(config) + ["supply.ripple_tie_<f>mhz_ps"]))
+            return
+        print(f"datasheet: reading {arguments.report} and its run logs", flush=True)
         report = load_report(arguments.report)
-        print("datasheet: reading the run logs", flush=True)
-        found, missing = extra_figures(config, report)
-        if missing:
-            raise ReportError(f"{len(missing)} figures printed by no run: " + ", ".join(missing))
-        text = render(config, report, pending, found, paths, "python3 -m bustar.datasheet")
+        found = extra_figures(config, report)
+        ripple = ripple_figures(config, report)
+        text = render(config, report, found, ripple, paths, "python3 -m bustar.datasheet")
     except ReportError as error:
         sys.exit(f"datasheet: {error}")
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)

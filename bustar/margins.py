@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import fnmatch
 import json
 import math
 import re
@@ -12,15 +11,18 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 CONFIG = "signoff/bustar.toml"
-PENDING = "signoff/pending"
 REPORT = "build/signoff/bustar"
 OUTPUT = "doc/margins.md"
+RUN_RECORD = "run.txt"
+RUN_KEYS = ("revision", "changes", "run", "started")
 
 # Benches whose figures do not come from the transistor schematic. The lock bench's settling run
 # holds the fitted oscillator, divider and modulator, so its figures count as the model's. A bench
 # that holds cells and is not named here simulates transistors and counts as schematic.
 MODEL_BENCHES = {"model", "logic"}
 MODEL_FIGURES = {"lock.settle_ppm", "lock.flag", "lock.flag_rose_ns"}
+# The model bench also runs the transistor core once to place its standby exit
+SCHEMATIC_FIGURES = {"model.exit_error_core_ps"}
 OTHER_SOURCES = {"reset": "RTL", "flow": "layout"}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
@@ -59,6 +61,20 @@ class Config:
 
 
 @dataclass
+class Run:
+    revision: str
+    changes: str
+    command: str
+    started: str
+
+    def words(self):
+        """The run in a clause, for a document's heading."""
+        tree = ("with no change to the work tree" if self.changes == "none"
+                else f"with these files changed in the work tree: {self.changes}")
+        return f"made by `{self.command}` on revision {self.revision}, started {self.started}, {tree}"
+
+
+@dataclass
 class Report:
     folder: Path
     verdict: str
@@ -66,6 +82,7 @@ class Report:
     items: dict
     notes: list
     values: dict
+    run: Run
 
 
 def number(text, where):
@@ -122,26 +139,6 @@ def load_config(path, root="."):
     return Config(corners, rows, benches)
 
 
-def load_pending(path, name="bustar"):
-    """Row patterns of the pending list's spec keys, with their reasons."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path}: no pending list")
-    rows = {}
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        key, _, reason = line.strip().partition(" ")
-        parts = key.split(":")
-        if len(parts) == 3 and fnmatch.fnmatchcase(name, parts[0]) and parts[1] == "spec":
-            rows[parts[2].split("/")[0]] = reason.strip()
-    return rows
-
-
-def is_pending(pending, row):
-    return any(fnmatch.fnmatchcase(row, pattern) for pattern in pending)
-
-
 # Report and run logs
 
 def parse_where(text, where):
@@ -158,8 +155,28 @@ def parse_where(text, where):
     return fields[0], wires
 
 
+def load_run(path):
+    """Revision, work tree, command and start of the run that wrote a report, as the Makefile records them."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no record of the run, so the run that made the report is unknown")
+    fields = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in RUN_KEYS or match.group(1) in fields or not match.group(2):
+            raise ReportError(f"{path}: unreadable line '{line}'")
+        fields[match.group(1)] = match.group(2)
+    if missing := [key for key in RUN_KEYS if key not in fields]:
+        raise ReportError(f"{path}: no {', '.join(missing)}")
+    if not re.fullmatch(r"[0-9a-f]{7,40}", fields["revision"]):
+        raise ReportError(f"{path}: '{fields['revision']}' is not a git revision")
+    return Run(fields["revision"], fields["changes"], fields["run"], fields["started"])
+
+
 def load_report(folder):
-    """Verdict, row items and per-corner values of a signoff run folder."""
+    """Verdict, row items, per-corner values and run record of a signoff run folder."""
     folder = Path(folder)
     path = folder / "report.json"
     if not path.is_file():
@@ -185,7 +202,7 @@ def load_report(folder):
             where = f"{table}:{line}"
             corner, wires = parse_where(entry["where"] or "", where)
             values.setdefault((entry["row"], corner, wires), []).append(number(entry["value"], where))
-    return Report(folder, verdict, version, items, notes, values)
+    return Report(folder, verdict, version, items, notes, values, load_run(folder / RUN_RECORD))
 
 
 def read_log(path):
@@ -203,10 +220,28 @@ def run_folder(report, bench, corner, wires):
     return report.folder / "spec" / bench / name
 
 
+def run_label(bench, corner, wires):
+    return f"{bench} at {corner}" + (f", wires {wires}" if wires != 1 else "")
+
+
+def run_log(report, bench, corner, wires):
+    """A run's own log, or None where the bench never ran there."""
+    path = run_folder(report, bench, corner, wires) / "command.log"
+    return path if path.is_file() else None
+
+
+def stop_line(path):
+    """The last line of a run's log where it is no figure: the benches print why they stop there."""
+    lines = [line.strip() for line in Path(path).read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or FIGURE_LINE.match(lines[-1]):
+        return ""
+    return lines[-1]
+
+
 def log_values(report, bench, figure, corner, wires):
     """Values a bench printed under a name at one corner, or None where the run printed none."""
-    path = run_folder(report, bench, corner, wires) / "command.log"
-    if not path.is_file():
+    path = run_log(report, bench, corner, wires)
+    if path is None:
         return None
     texts = read_log(path).get(figure)
     if not texts:
@@ -214,12 +249,55 @@ def log_values(report, bench, figure, corner, wires):
     return [number(text, f"{path}: {figure}") for text in texts]
 
 
-def row_values(report, row, corner):
-    """The row's values at one corner, from values.csv or else from the bench's own log."""
-    key = (row.name, corner, row.wires)
-    if key in report.values:
-        return report.values[key]
-    return log_values(report, row.bench, row.figure_name, corner, row.wires)
+@dataclass
+class Cell:
+    value: float | None
+    margin: float | None = None
+    share: float | None = None
+    note: str = ""
+    reason: str = ""
+    run: str = ""
+
+
+def figure_values(report, bench, figure, corner, wires, values=None, signoff=""):
+    """A figure's values at one corner and a Cell with the reason that its run gives, or None and "no figure".
+
+    Values from signoff's own table need no reason. A value taken from the log of a run that then stopped
+    keeps the run's last line as its reason. A bench that never ran there takes signoff's own words where
+    there are any. A run that ended without a stop line and without the figure gives no reason, which fails.
+    """
+    if values is not None:
+        return values, Cell(None)
+    label = run_label(bench, corner, wires)
+    log = run_log(report, bench, corner, wires)
+    if log is None:
+        if not signoff:
+            raise ReportError(f"{bench}.{figure} at {corner}: {label} has no run folder")
+        return None, Cell(None, note="not run", reason=f"signoff says: {signoff}", run=label)
+    stopped = stop_line(log)
+    reason = f"the run stopped with: {stopped}" if stopped else ""
+    values = log_values(report, bench, figure, corner, wires)
+    if values is not None:
+        return values, Cell(None, reason=reason, run=label)
+    if not stopped:
+        raise ReportError(f"{bench}.{figure} at {corner}: {log} ends without the figure and without saying why")
+    return None, Cell(None, note="no figure", reason=reason, run=label)
+
+
+class Notes:
+    """Numbered notes on the runs behind a document's cells, one number for each run and reason."""
+
+    def __init__(self):
+        self.numbers = {}
+
+    def mark(self, cell):
+        if not cell.reason:
+            return ""
+        text = f"{cell.run}: {cell.reason}"
+        return f" [{self.numbers.setdefault(text, len(self.numbers) + 1)}]"
+
+    def lines(self):
+        return [f"{number}. {text}" for text, number in self.numbers.items()]
 
 
 # Margins
@@ -248,6 +326,8 @@ def worst(row, values):
 def source(config, figure):
     """Model, schematic, RTL or layout for a BENCH.NAME figure, decided from its bench."""
     bench = figure.split(".", 1)[0]
+    if figure in SCHEMATIC_FIGURES:
+        return "schematic"
     if bench in MODEL_BENCHES or figure in MODEL_FIGURES:
         return "model"
     if bench in OTHER_SOURCES:
@@ -259,37 +339,37 @@ def source(config, figure):
     return "schematic"
 
 
-@dataclass
-class Cell:
-    value: float | None
-    margin: float | None = None
-    share: float | None = None
-    note: str = ""
+def signoff_text(report, row):
+    """Signoff's own words on a row: its item's text, or the note that it prints for a stretch row."""
+    if row.name in report.items:
+        return str(report.items[row.name].get("text", ""))
+    prefix = f"stretch row {row.name}, "
+    return next((note.split(": ", 1)[-1] for note in report.notes if note.startswith(prefix)), "")
 
 
-def row_cell(report, row, corner, pending):
-    """One row at one corner. A row with no figure must be on the pending list."""
-    values = row_values(report, row, corner)
-    if values is None:
-        if not is_pending(pending, row.name) and not row.stretch:
-            raise ReportError(f"row {row.name} has no figure at {corner} and is not pending")
-        bench_ran = run_folder(report, row.bench, corner, row.wires).is_dir()
-        return Cell(None, note="no figure" if bench_ran else "not run")
-    value = worst(row, values)
-    distance, share = margin(row, value)
-    return Cell(value, distance, share)
+def row_cell(report, row, corner):
+    """One row at one corner, from values.csv or else from the bench's own log."""
+    values, cell = figure_values(report, row.bench, row.figure_name, corner, row.wires,
+                                 report.values.get((row.name, corner, row.wires)), signoff_text(report, row))
+    if values is not None:
+        cell.value = worst(row, values)
+        cell.margin, cell.share = margin(row, cell.value)
+    return cell
 
 
-def state(report, row, pending):
+def state(report, row):
+    """Signoff's verdict on a row, pending where signoff found the row on its pending list."""
     if row.stretch:
         return "stretch"
     item = report.items.get(row.name)
     if item is None:
         raise ReportError(f"row {row.name} is missing from the report")
-    if item.get("status") not in ("pass", "fail"):
-        raise ReportError(f"row {row.name}: unknown status {item.get('status')!r}")
-    word = "met" if item["status"] == "pass" else "missed"
-    return "pending" if word == "missed" and is_pending(pending, row.name) else word
+    status = item.get("status")
+    if status == "pass":
+        return "met"
+    if status in ("fail", "error"):
+        return "pending" if "pending" in item else "missed"
+    raise ReportError(f"row {row.name}: unknown status {status!r}")
 
 
 def twins(config):
@@ -310,8 +390,8 @@ def twins(config):
     return pairs
 
 
-def collect(config, report, pending):
-    """Every pair of rows at each of its corners, checked against the report."""
+def check_rows(config, report):
+    """Every configured row in the report and every row of the report configured."""
     for name in config.rows:
         if not config.rows[name].stretch and name not in report.items:
             raise ReportError(f"row {name} is missing from the report")
@@ -321,6 +401,11 @@ def collect(config, report, pending):
     for row in config.rows.values():
         if not set(row.corners) <= set(config.corners):
             raise ReportError(f"row {row.name} names a corner that is not configured: {row.corners}")
+
+
+def collect(config, report):
+    """Every pair of rows at each of its corners, checked against the report."""
+    check_rows(config, report)
     entries = []
     for first, second in twins(config):
         main = first or second
@@ -332,7 +417,7 @@ def collect(config, report, pending):
                 if row is None or corner not in row.corners:
                     cells.append(None)
                 else:
-                    cells.append((row_cell(report, row, corner, pending), state(report, row, pending)))
+                    cells.append((row_cell(report, row, corner), state(report, row)))
             entries.append((main, corner, cells))
     return entries
 
@@ -347,6 +432,11 @@ def figure_text(value):
     return f"{value:.6g}"
 
 
+def cell_text(cell, notes):
+    """A figure or its note, with the number of the note on its run."""
+    return (figure_text(cell.value) if cell.value is not None else cell.note) + notes.mark(cell)
+
+
 def limit_text(row):
     parts = []
     if row.low is not None:
@@ -356,17 +446,17 @@ def limit_text(row):
     return " ".join(parts) + (f" {row.unit}" if row.unit else "")
 
 
-def cell_columns(cell):
+def cell_columns(cell, notes):
     if cell is None:
         return ["no row", "", "", ""]
     figure, word = cell
     if figure.value is None:
-        return [figure.note, "", "", word]
+        return [cell_text(figure, notes), "", "", word]
     share = "" if figure.share is None else f"{figure.share:.1f}"
-    return [figure_text(figure.value), figure_text(round(figure.margin, 9)), share, word]
+    return [cell_text(figure, notes), figure_text(round(figure.margin, 9)), share, word]
 
 
-def table(config, entries):
+def table(config, entries, notes):
     lines = ["| Row | Bench | Source | Corner | Limit | Wires 1 | Margin | Share (%) | State "
              "| Wires 2 | Margin | Share (%) | State |",
              "|" + "---|" * 13]
@@ -374,41 +464,49 @@ def table(config, entries):
         columns = [row.name.removesuffix("_wires2") if row.wires == 2 else row.name, row.bench,
                    source(config, row.figure), corner, limit_text(row)]
         for cell in cells:
-            columns += cell_columns(cell)
+            columns += cell_columns(cell, notes)
         lines.append("| " + " | ".join(columns) + " |")
     return lines
 
 
-def render(config, report, pending, command):
-    entries = collect(config, report, pending)
-    binding = [entry for entry in entries if not entry[0].stretch]
-    stretch = [entry for entry in entries if entry[0].stretch]
+def render(config, report, command):
+    entries = collect(config, report)
+    notes = Notes()
+    binding = table(config, [entry for entry in entries if not entry[0].stretch], notes)
+    stretch = table(config, [entry for entry in entries if entry[0].stretch], notes)
     lines = [
         "# Margins",
         "",
         f"Generated by `{command}` from {report.folder}/report.json, do not edit.",
         "",
-        f"These are the margins of the sign-off run (signoff {report.version}, verdict {report.verdict}). "
-        "Each figure is the worst value that its bench printed at that corner, from the run's values table "
-        "or, where a row has no value at some corner, from the bench's own log at each corner. "
-        "The margin is the distance to the nearer limit in the row's unit, negative where the limit is missed, "
-        "and the share is that distance as a percentage of the limit, left blank for a limit of 0. "
-        "Wires 2 is the row's twin with every wire load doubled.",
+        f"These are the margins of the sign-off run {report.run.words()}. Signoff {report.version} gave it the "
+        f"verdict {report.verdict}. Each figure is the worst value that its bench "
+        "printed at that corner in that run, from the run's values table or, where signoff gave a row no value, "
+        "from the bench's own log. The margin is the distance to the nearer limit in the row's unit, negative "
+        "where the limit is missed, and the share is that distance as a percentage of the limit, left blank for "
+        "a limit of 0. The wires 1 columns are the schematic with estimated wire loads, and the wires 2 columns "
+        "are the same bench with every wire load doubled.",
         "",
         "A figure from a transistor bench is marked schematic. The `model` bench, the `logic` bench around the "
         "behavioural loop and the `lock` bench's settling run (`settle_ppm`, `flag`, `flag_rose_ns`), which "
         "holds the fitted oscillator, divider and modulator, are marked model. The reset test in Icarus is "
-        "marked RTL, and the stock flow of the control logic is marked layout. A missed row that stands on the "
-        "pending list is shown as pending.",
+        "marked RTL, and the stock flow of the control logic is marked layout. The state is signoff's verdict, "
+        "and a missed row that signoff found on the pending list is shown as pending.",
+        "",
+        "A cell with a number in brackets has a note below on its run. \"No figure\" means that the bench ran "
+        "at that corner and stopped before it printed the figure, and the note gives the line with which it "
+        "stopped. A figure with a note was printed by a run that stopped afterwards, so signoff took no value "
+        "from it. \"Not run\" means that the bench has no run there, and the note gives signoff's words.",
         "",
         "## Rows",
         "",
-        *table(config, binding),
+        *binding,
         "",
     ]
-    if stretch:
-        lines += ["## Stretch rows", "", "Stretch rows are printed and gate nothing.", "",
-                  *table(config, stretch), ""]
+    if len(stretch) > 2:
+        lines += ["## Stretch rows", "", "Stretch rows are printed and gate nothing.", "", *stretch, ""]
+    if notes.numbers:
+        lines += ["## Notes", "", *notes.lines(), ""]
     return "\n".join(lines)
 
 
@@ -416,16 +514,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--report", default=REPORT, help="signoff run folder holding report.json")
     parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--pending", default=PENDING)
     parser.add_argument("--out", default=OUTPUT)
     arguments = parser.parse_args(argv)
     try:
-        print(f"margins: reading {arguments.config} and {arguments.pending}", flush=True)
+        print(f"margins: reading {arguments.config}", flush=True)
         config = load_config(arguments.config)
-        pending = load_pending(arguments.pending)
         print(f"margins: reading {arguments.report}", flush=True)
         report = load_report(arguments.report)
-        text = render(config, report, pending, "python3 -m bustar.margins")
+        text = render(config, report, "python3 -m bustar.margins")
     except ReportError as error:
         sys.exit(f"margins: {error}")
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)

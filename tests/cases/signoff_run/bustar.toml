@@ -30,6 +30,11 @@ cell = ["ring_stage"]
 command = "python3 benches/osc.py"
 
 [[bench]]
+name = "supply"
+cell = ["ring_stage"]
+command = "python3 benches/supply.py"
+
+[[bench]]
 name = "loop"
 cell = ["core_inv"]
 command = "python3 benches/loop.py"
