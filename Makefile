@@ -93,10 +93,29 @@ test: model
 signoff: netlist
 	signoff run $(CONFIG)
 
-# Run the tests, then every bench at every corner
+# Run the tests, every bench at every corner, then the margins and the datasheet from that run
+# Signoff's exit status decides the check. The margins and the datasheet are built after it whatever
+# its verdict, and fail the check only where they cannot be built. Signoff empties its report folder
+# as it starts, so the record of the run is written there once it ends.
+RUN ?= make check
+REPORT := build/signoff/bustar
 check: setup netlist model
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	@revision=$$(git rev-parse --short HEAD) || { echo "check: not a git work tree"; exit 1; }; \
+	changes=$$(git status --porcelain -- . ':!doc/margins.md' ':!doc/datasheet.md' | cut -c4- | paste -sd, - | sed 's/,/, /g'); \
+	started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
+	echo "signoff run $(CONFIG) on revision $$revision"; \
+	signoff run $(CONFIG); verdict=$$?; \
+	echo "signoff run ended with exit status $$verdict"; \
+	built=1; \
+	if [ -d $(REPORT) ]; then \
+		printf 'revision = %s\nchanges = %s\nrun = %s\nstarted = %s\n' \
+			"$$revision" "$${changes:-none}" "$(RUN)" "$$started" > $(REPORT)/run.txt && \
+		$(MAKE) --no-print-directory margins datasheet && built=0; \
+	fi; \
+	if [ $$built -ne 0 ]; then echo "check: the margins or the datasheet cannot be built from this run"; fi; \
+	if [ $$verdict -ne 0 ]; then exit $$verdict; fi; \
+	exit $$built
 
 # Redraw the datasheet plots from the last osc and loop runs at tt
 SIM := build/signoff
@@ -115,13 +134,12 @@ flow:
 	SIGNOFF_DIR=build/flow $(PYTHON) benches/flow.py
 
 # Tabulate the last signoff run's margins, and build the datasheet from it
-REPORT := build/signoff/bustar
 .PHONY: margins datasheet
 margins:
-	$(PYTHON) -m bustar.margins --report $(REPORT) --out doc/margins.md
+	$(PYTHON) -m bustar.margins --report $(REPORT) --config $(CONFIG) --out doc/margins.md
 
 datasheet:
-	$(PYTHON) -m bustar.datasheet --report $(REPORT) --out doc/datasheet.md
+	$(PYTHON) -m bustar.datasheet --report $(REPORT) --config $(CONFIG) --out doc/datasheet.md
 
 clean:
 	rm -rf build
