@@ -122,10 +122,13 @@ SIM := build/signoff
 plots:
 	$(PYTHON) -m bustar.plots --tuning $(SIM)/bustar.sim.osc/spec/osc/tt/tuning.csv --loop $(SIM)/bustar.sim.loop/spec/loop/tt
 
-# Run each block's shortest bench at the crossings of the specification's ranges, outside CI
+# Run each block's shortest bench at the crossings of the specification's ranges, outside CI,
+# on a committed revision exported under build/crossings
+REVISION ?= HEAD
 .PHONY: crossings
-crossings: netlist
-	$(PYTHON) -m bustar.crossings --config $(CONFIG) --out build/crossings --doc doc/crossings.md
+crossings:
+	$(PYTHON) -m bustar.crossings --config $(CONFIG) --revision $(REVISION) --python $(PYTHON) \
+		--out build/crossings --doc doc/crossings.md
 
 # Take the control logic through the stock OpenROAD flow
 .PHONY: flow

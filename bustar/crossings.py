@@ -1,10 +1,13 @@
 """Short benches at the crossings of the specification's ranges"""
 
 import argparse
+import io
 import re
 import resource
+import shutil
 import subprocess
 import sys
+import tarfile
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -90,9 +93,8 @@ BENCHES = [
     Bench("pump", "pump, filter, trim ladder", "their only bench, under a CPU minute"),
     Bench("buffer", "output buffer", "its only bench, a few FinFETs on the clock root load"),
     Bench("ring_step", "oscillator: ring, bias, transconductor, header",
-          "about 1.2 CPU minutes against 4 to 5 for supply and 11 to 20 for osc, and it runs the "
-          "switched-capacitor bias from power-up and the transconductor, the parts that meet R, C and "
-          "devices together"),
+          "its shortest bench, about 1.2 CPU minutes, and it runs the switched-capacitor bias from power-up and "
+          "the transconductor, the parts that meet R, C and devices together"),
     Bench("divider_start", "divider (with the modulator at N = 9, F = 10)",
           "about 4 CPU minutes, and it counts every cycle from the release"),
     Bench("divider", "divider",
@@ -100,15 +102,19 @@ BENCHES = [
           "so that the divider is run even where divider_start cannot hold the modulator's leaves"),
     Bench("modulator", "modulator",
           "its shortest bench, about 2 CPU minutes, every fraction from 0 to 15"),
+    Bench("supply", "oscillator and its bias on a rippled supply",
+          "the supply-induced jitter row, 6 to 8 CPU minutes a run"),
+    Bench("osc", "oscillator: bands, range, restart and spread",
+          "the range, overlap, restart and spread rows, which the passive scales move most because the band "
+          "capacitors and the switched-capacitor bias follow C while the devices do not, 13 to 22 CPU minutes "
+          "a run"),
 ]
 
 LEFT_OUT = {
-    "osc": "11 to 20 CPU minutes a run, the oscillator is run by ring_step",
-    "supply": "4 to 5 CPU minutes a run, the oscillator is run by ring_step",
     "modulator_mc": "ten mismatch seeds, drawn at tt alone",
     "loop": "whole core, about 27 CPU minutes a run, its rows are set at tt alone",
     "lock": "whole core and settling run, 27 to 30 CPU minutes a run, not a block bench",
-    "model": "fitted loop, about 28 CPU minutes a run, not a block bench",
+    "model": "fitted loop, about 20 CPU minutes a run, not a block bench",
     "logic": "control logic around the behavioural loop, on which no corner bears",
     "reset": "zero-delay Icarus run, on which no corner bears",
 }
@@ -234,12 +240,13 @@ def command(config, crossing, bench, folder):
     return line
 
 
-def simulate(config, run, folder, rows):
-    """Run one bench at one crossing through signoff sim."""
+def simulate(tree, config, run, folder, rows):
+    """Run one bench at one crossing through signoff sim, in the exported tree."""
+    folder = Path(folder).resolve()
     line = command(config, run.crossing, run.bench, folder)
     print(" ".join(line), flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(line, capture_output=True, text=True)
+    result = subprocess.run(line, capture_output=True, text=True, cwd=tree)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     run.run_cpu_min = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     folder.mkdir(parents=True, exist_ok=True)
@@ -298,52 +305,80 @@ def crossing_table(crossing, runs, rows):
     return lines + [""]
 
 
-def tree_state():
-    """The revision and the circuit or configuration files changed on top of it."""
+def git(*words, cwd=None):
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--", "xschem", "spice", "signoff"],
-                                capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError):
-        return "The runs were made outside a git work tree."
-    changed = sorted(line[3:] for line in status.splitlines())
-    if not changed:
-        words = f"The run started on revision {head} with no change to its circuits or configuration."
-    else:
-        words = (f"The run started on revision {head} with these files changed in the work tree: "
-                 + ", ".join(f"`{name}`" for name in changed) + ".")
-    stale = stale_netlists()
-    if stale:
-        words += (" These leaf netlists were older than their schematics, and the benches ran them as they "
-                  "stood: " + ", ".join(f"`{name}`" for name in stale) + ".")
+        return subprocess.run(["git", *words], capture_output=True, text=True, check=True, cwd=cwd).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        detail = getattr(error, "stderr", "") or str(error)
+        raise MeasurementError(f"git {' '.join(words)} failed: {detail.strip()}") from None
+
+
+def export(revision, folder, cwd=None):
+    """Export a committed revision into a folder of its own with git archive, for the benches to run on.
+
+    The tree holds exactly what the revision holds, so an uncommitted change never reaches a run. A
+    folder exported earlier from the same commit is kept, with whatever it has built.
+    """
+    full = git("rev-parse", "--verify", f"{revision}^{{commit}}", cwd=cwd)
+    short = git("rev-parse", "--short", full, cwd=cwd)
+    tree = Path(folder) / f"tree_{short}"
+    mark = tree / ".revision"
+    if not (mark.is_file() and mark.read_text().strip() == full):
+        shutil.rmtree(tree, ignore_errors=True)
+        tree.mkdir(parents=True)
+        try:
+            archive = subprocess.run(["git", "archive", "--format=tar", full], capture_output=True, check=True,
+                                     cwd=cwd).stdout
+        except (OSError, subprocess.CalledProcessError) as error:
+            raise MeasurementError(f"git archive {short} failed: {error}") from None
+        with tarfile.open(fileobj=io.BytesIO(archive)) as bundle:
+            bundle.extractall(tree)
+        mark.write_text(full + "\n")
+    return short, tree
+
+
+def build_tree(tree, python="python3"):
+    """Netlists and models of the exported tree, built by its own Makefile."""
+    log = tree / "build/make.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    print(f"building netlists and models in {tree}", flush=True)
+    with log.open("w") as stream:
+        done = subprocess.run(["make", "netlist", "model", f"PYTHON={python}"], cwd=tree, stdout=stream,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise MeasurementError(f"make netlist model failed in {tree}; see {log}")
+
+
+def tree_state(short, tree, cwd=None):
+    """The revision that the runs were made on, and what the work tree held beyond it."""
+    words = (f"The runs were made on revision {short}, exported with git archive into `{tree}`, where its own "
+             "Makefile built the netlists and models.")
+    changed = sorted(line[3:] for line in git("status", "--porcelain", cwd=cwd).splitlines())
+    if git("rev-parse", "--short", "HEAD", cwd=cwd) != short:
+        words += f" The work tree stood at revision {git('rev-parse', '--short', 'HEAD', cwd=cwd)}."
+    if changed:
+        words += (" Files changed in the work tree and not committed are not in these runs: "
+                  + ", ".join(f"`{name}`" for name in changed) + ".")
     return words
 
 
-def stale_netlists():
-    """Leaf netlists in build/netlist older than their schematic."""
-    stale = []
-    for schematic in sorted(Path("xschem").glob("*.sch")):
-        netlist = Path("build/netlist") / f"{schematic.stem}.sp"
-        if netlist.is_file() and netlist.stat().st_mtime < schematic.stat().st_mtime:
-            stale.append(netlist.name)
-    return stale
-
-
-def write_doc(path, runs, rows, state=""):
+def write_doc(path, runs, rows, state="", root="."):
     total = sum(run.run_cpu_min or 0 for run in runs)
     lines = [
         "# Crossings of the specification's ranges", "",
         "The corners tt, ss and ff hold each process with one supply, temperature and passive scale. "
         "The specification's ranges also allow their crossings, and each block's shortest bench is run "
-        "once at each of them, outside CI, before the corners count as closed. `make crossings` runs "
-        "them through `signoff sim` with `--corner` and `--at`, reads the figures that each bench prints "
-        "in its own log, and holds them against the limits of the rows in `signoff/`. The readings in "
-        f"this file are the script's {VERDICT}. Every wire load stays at the schematic estimate "
-        "(wires = 1).", "", state, "",
+        "once at each of them, outside CI, before the corners count as closed. `make crossings` exports a "
+        "committed revision (HEAD unless `REVISION` names another) with git archive, builds its netlists and "
+        "models there, runs the benches through `signoff sim` with `--corner` and `--at`, reads the figures "
+        "that each bench prints in its own log, and holds them against the limits of the revision's rows. "
+        f"The readings in this file are the script's {VERDICT}. Every wire load stays at the schematic "
+        "estimate (wires = 1).", "", state, "",
         "| Crossing | Devices | vdd (V) | temp (C) | rscale, cscale |", "|---|---|---|---|---|"]
-    limits = tomllib.loads(Path("signoff/bustar.limits.toml").read_text()) \
-        if Path("signoff/bustar.limits.toml").is_file() else {}
+    limits_file = Path(root) / "signoff/bustar.limits.toml"
+    if not limits_file.is_file():
+        raise MeasurementError(f"{limits_file}: no locked limits, so the crossings' base corners are unknown")
+    limits = tomllib.loads(limits_file.read_text())
     corners = {corner["name"]: corner for corner in limits.get("corner", [])}
     for crossing in CROSSINGS:
         base = corners.get(crossing.corner, {})
@@ -381,7 +416,9 @@ def write_doc(path, runs, rows, state=""):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--config", default="signoff/bustar.toml")
+    parser.add_argument("--config", default="signoff/bustar.toml", help="configuration, inside the revision")
+    parser.add_argument("--revision", default="HEAD", help="committed revision to run on")
+    parser.add_argument("--python", default="python3", help="Python for the exported tree's Makefile")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.md")
     parser.add_argument("--benches", help="run only these benches, with commas between them")
@@ -394,13 +431,15 @@ def main(argv=None):
     if unknown := [name for name in chosen if name not in names]:
         raise MeasurementError(f"no such bench in the crossings: {', '.join(unknown)}")
 
-    # Read the rows before any run, so that a bad configuration costs nothing
-    rows = read_rows(args.config)
+    # Export the revision, and read its rows before any run, so that a bad configuration costs nothing
+    short, tree = export(args.revision, args.out)
+    rows = read_rows(tree / args.config)
     for bench in BENCHES:
         if not rows.get(bench.name):
             raise MeasurementError(f"no row reads bench {bench.name}")
+    build_tree(tree, args.python)
     runs = [Run(crossing, bench) for crossing in CROSSINGS for bench in BENCHES]
-    state = tree_state()
+    state = tree_state(short, tree)
     print(state, flush=True)
     Path(args.out).mkdir(parents=True, exist_ok=True)
     (Path(args.out) / "state.txt").write_text(state + "\n")
@@ -429,8 +468,9 @@ def main(argv=None):
     for bench in [bench for bench in BENCHES if bench.name in chosen]:
         for crossing in CROSSINGS:
             run = next(run for run in runs if run.bench == bench and run.crossing == crossing)
-            simulate(args.config, run, Path(args.out) / crossing.name / bench.name, rows[bench.name])
-            write_doc(args.doc, runs, rows, state)
+            simulate(tree, args.config, run, Path(args.out) / crossing.name / bench.name, rows[bench.name])
+            write_doc(args.doc, runs, rows, state, tree)
+    write_doc(args.doc, runs, rows, state, tree)
 
     # Report the readings
     for run in runs:
