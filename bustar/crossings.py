@@ -307,7 +307,7 @@ def crossing_table(crossing, runs, rows):
 
 def git(*words, cwd=None):
     try:
-        return subprocess.run(["git", *words], capture_output=True, text=True, check=True, cwd=cwd).stdout.strip()
+        return subprocess.run(["git", *words], capture_output=True, text=True, check=True, cwd=cwd).stdout.rstrip()
     except (OSError, subprocess.CalledProcessError) as error:
         detail = getattr(error, "stderr", "") or str(error)
         raise MeasurementError(f"git {' '.join(words)} failed: {detail.strip()}") from None

@@ -3,11 +3,15 @@
 import argparse
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
+from bustar import plots as drawing
 from bustar.margins import (CONFIG, REPORT, Cell, Notes, ReportError, cell_text, check_rows, figure_values,
-                            limit_text, load_config, load_report, row_cell, run_folder, source, state, twins)
+                            limit_text, load_config, load_report, row_cell, run_folder, run_label, run_log,
+                            source, state, stop_line, twins)
+from bustar.waves import MeasurementError
 
 OUTPUT = "doc/datasheet.md"
 RTL_README = "rtl/README.md"
@@ -56,12 +60,14 @@ EXTRA = [
     ("power", "output buffer on the clock root at 2.4 GHz", "buffer.power_mw", "mW", ["tt"]),
 ]
 
-PLOT_FILES = [
-    ("tuning.png", "Tuning curves of the 16 bands, osc bench at tt (schematic, wires 1)."),
-    ("lock.png", "Phase error and control voltage after a standby exit with a 200 ps error, "
-                 "loop bench at tt (schematic, wires 1)."),
-    ("phase_noise.png", "Phase noise by source, an estimate from the fitted model at ss. "
-                        "The plot's title names the run it was drawn from."),
+# Plots from the report's own runs: (file, bench, corner, what the run leaves, caption)
+PLOTS_DRAWN = [
+    ("tuning.png", "osc", "tt", "tuning.csv", "Tuning curves of the 16 bands, read from the osc bench at tt "
+                                              "(schematic, wires 1)."),
+    ("lock.png", "loop", "tt", "phase.csv", "Phase error and control voltage after a standby exit with a "
+                                            "200 ps error, from the loop bench at tt (schematic, wires 1)."),
+    ("phase_noise.png", "model", "ss", "phase_noise.png", "Phase noise by source at 2406.25 MHz, an estimate "
+                                                          "from the fitted model at ss, drawn by the model bench."),
 ]
 
 # Analog core pins, grouped by name without the bit number
@@ -267,15 +273,39 @@ def conditions_table(config):
     return lines
 
 
-def plots(folder, target):
-    """Image lines for the committed plots, with paths relative to the datasheet."""
+def draw(name, folder, output, title):
+    """Draw or copy one plot from its run's folder."""
+    try:
+        if name == "tuning.png":
+            drawing.tuning_plot(drawing.read_tuning(folder / "tuning.csv"), output,
+                                f"Oscillator tuning, 16 bands, bench osc\n{title}")
+        elif name == "lock.png":
+            drawing.lock_plot(folder, output, f"Loop from standby exit, 2406.25 MHz, bench loop\n{title}")
+        else:
+            shutil.copyfile(folder / name, output)
+    except (MeasurementError, OSError, ValueError, KeyError) as error:
+        raise ReportError(f"{name} from {folder}: {error}") from None
+
+
+def plots(report, folder, target, notes):
+    """Plots drawn from the report's own runs into folder, each captioned with its run, or a note on why not."""
     lines = []
-    for name, caption in PLOT_FILES:
-        path = Path(folder) / name
-        if not path.is_file():
-            raise ReportError(f"{path}: no such plot")
-        relative = os.path.relpath(path, Path(target).parent)
-        lines += [f"![{name}]({Path(relative).as_posix()})", "", caption, ""]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, bench, corner, left, caption in PLOTS_DRAWN:
+        source_folder = run_folder(report, bench, corner, 1)
+        if not (source_folder / left).is_file():
+            log = run_log(report, bench, corner, 1)
+            stopped = stop_line(log) if log else ""
+            if not stopped:
+                raise ReportError(f"{name}: {source_folder} holds no {left} and its run gives no reason")
+            cell = Cell(None, reason=f"the run stopped with: {stopped}", run=run_label(bench, corner, 1))
+            lines += [f"{caption} The run made no plot{notes.mark(cell)}.", ""]
+            continue
+        output = folder / name
+        draw(name, source_folder, output, f"schematic, {corner}, wires 1, sign-off run {report.run.label()}")
+        relative = Path(os.path.relpath(output, Path(target).parent)).as_posix()
+        lines += [f"![{name}]({relative})", "", f"{caption} Drawn from the run named above.", ""]
     return lines
 
 
@@ -286,6 +316,7 @@ def render(config, report, found, ripple, paths, command):
     stretch = rows_table(config, report, notes, stretch=True)
     sections = {section: extra_table(config, found, section, notes) for section, *_ in EXTRA}
     ripples = ripple_table(config, ripple, notes)
+    plotted = plots(report, paths["plots"], paths["out"], notes)
     lines = [
         "# BUSTAR clock generator",
         "",
@@ -371,7 +402,7 @@ def render(config, report, found, ripple, paths, command):
         "",
         "## Plots",
         "",
-        *plots(paths["plots"], paths["out"]),
+        *plotted,
     ]
     if notes.numbers:
         lines += ["## Notes", "", *notes.lines(), ""]

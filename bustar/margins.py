@@ -73,6 +73,10 @@ class Run:
                 else f"with these files changed in the work tree: {self.changes}")
         return f"made by `{self.command}` on revision {self.revision}, started {self.started}, {tree}"
 
+    def label(self):
+        """The run in a few words, for a plot's title."""
+        return f"{self.command} on {self.revision}" + ("" if self.changes == "none" else " with changes")
+
 
 @dataclass
 class Report:

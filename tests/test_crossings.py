@@ -1,5 +1,6 @@
 """Crossings script: reading bench logs and limits"""
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -189,3 +190,84 @@ def test_earlier_run_without_minutes_fails(tmp_path):
 def test_earlier_run_with_garbled_minutes_fails(tmp_path):
     with pytest.raises(MeasurementError):
         crossings.read_earlier(lockwin_run(), earlier_folder(tmp_path, "0.8 min"), [WINDOW])
+
+
+# Committed revision
+def make_repository(folder):
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=bustar-tests", "-c", "user.email=tests@localhost", *words],
+                       cwd=folder, check=True, capture_output=True)
+    folder.mkdir()
+    git("init", "-q")
+    (folder / "deck.sp").write_text("committed\n")
+    git("add", "deck.sp")
+    git("commit", "-q", "-m", "first")
+    return git
+
+
+def test_export_holds_the_committed_revision(tmp_path):
+    print("checking that the exported tree holds the commit, not the work tree's change")
+    repository = tmp_path / "repository"
+    git = make_repository(repository)
+    (repository / "deck.sp").write_text("changed\n")
+    (repository / "loose.sp").write_text("not committed\n")
+    short, tree = crossings.export("HEAD", tmp_path / "out", cwd=repository)
+    assert tree == tmp_path / "out" / f"tree_{short}"
+    assert (tree / "deck.sp").read_text() == "committed\n"
+    assert not (tree / "loose.sp").exists()
+    state = crossings.tree_state(short, tree, cwd=repository)
+    assert f"The runs were made on revision {short}" in state
+    assert "not in these runs: `deck.sp`, `loose.sp`." in state
+
+    print("checking that a later commit gets a tree of its own")
+    git("commit", "-q", "-a", "-m", "second")
+    later, other = crossings.export("HEAD", tmp_path / "out", cwd=repository)
+    assert later != short and other != tree
+    assert (other / "deck.sp").read_text() == "changed\n"
+    assert (tree / "deck.sp").read_text() == "committed\n"
+    assert "The work tree stood at" not in crossings.tree_state(later, other, cwd=repository)
+    assert f"The work tree stood at revision {later}." in crossings.tree_state(short, tree, cwd=repository)
+
+
+def test_export_of_an_unknown_revision_fails(tmp_path):
+    make_repository(tmp_path / "repository")
+    with pytest.raises(MeasurementError):
+        crossings.export("nokit", tmp_path / "out", cwd=tmp_path / "repository")
+
+
+def test_export_outside_git_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        crossings.export("HEAD", tmp_path / "out", cwd=tmp_path)
+
+
+def test_failed_build_fails(tmp_path):
+    (tmp_path / "Makefile").write_text("netlist:\n\tfalse\nmodel:\n\ttrue\n")
+    with pytest.raises(MeasurementError):
+        crossings.build_tree(tmp_path)
+
+
+# Benches
+def test_osc_and_supply_run_last():
+    names = [bench.name for bench in crossings.BENCHES]
+    assert names[-2:] == ["supply", "osc"]
+    assert "osc" not in crossings.LEFT_OUT and "supply" not in crossings.LEFT_OUT
+
+
+def test_document_without_limits_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        crossings.write_doc(tmp_path / "crossings.md", [], {}, "state", tmp_path)
+
+
+def test_document_gives_stopped_osc_rows(tmp_path):
+    print("checking that a stopped osc run stands in the document with its reason")
+    root = Path(__file__).parents[1]
+    folder = run_folder(tmp_path, "osc", "crossings_ring_step_stopped.log")
+    osc = next(bench for bench in crossings.BENCHES if bench.name == "osc")
+    run = crossings.Run(crossings.CROSSINGS[1], osc)
+    output = "osc ff temp=125.0 vdd=0.665 wires=1.0: command exited with code 1; see command.log\n"
+    crossings.read_run(run, output, folder, [POLE])
+    doc = tmp_path / "crossings.md"
+    crossings.write_doc(doc, [run], {"osc": [POLE]}, "The runs were made on revision abc1234.", root)
+    text = doc.read_text()
+    assert "The runs were made on revision abc1234." in text
+    assert "| osc | all | | | stopped: command exited with code 1 | none printed |" in text
