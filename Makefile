@@ -102,7 +102,7 @@ REPORT := build/signoff/bustar
 check: setup netlist model
 	$(PYTHON) -m pytest -q tests
 	@revision=$$(git rev-parse --short HEAD) || { echo "check: not a git work tree"; exit 1; }; \
-	changes=$$(git status --porcelain -- . ':!doc/margins.md' ':!doc/datasheet.md' | cut -c4- | paste -sd, - | sed 's/,/, /g'); \
+	changes=$$(git status --porcelain -- . ':!doc/margins.md' ':!doc/datasheet.md' ':!doc/plots' | cut -c4- | paste -sd, - | sed 's/,/, /g'); \
 	started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
 	echo "signoff run $(CONFIG) on revision $$revision"; \
 	signoff run $(CONFIG); verdict=$$?; \
