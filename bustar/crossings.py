@@ -354,8 +354,9 @@ def tree_state(short, tree, cwd=None):
     words = (f"The runs were made on revision {short}, exported with git archive into `{tree}`, where its own "
              "Makefile built the netlists and models.")
     changed = sorted(line[3:] for line in git("status", "--porcelain", cwd=cwd).splitlines())
-    if git("rev-parse", "--short", "HEAD", cwd=cwd) != short:
-        words += f" The work tree stood at revision {git('rev-parse', '--short', 'HEAD', cwd=cwd)}."
+    head = git("rev-parse", "--short", "HEAD", cwd=cwd)
+    if head != short:
+        words += f" The work tree stood at revision {head}."
     if changed:
         words += (" Files changed in the work tree and not committed are not in these runs: "
                   + ", ".join(f"`{name}`" for name in changed) + ".")

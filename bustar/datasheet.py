@@ -9,7 +9,7 @@ from pathlib import Path
 
 from bustar import plots as drawing
 from bustar.margins import (CONFIG, REPORT, Cell, Notes, ReportError, cell_text, check_rows, figure_values,
-                            limit_text, load_config, load_report, row_cell, run_folder, run_label, run_log,
+                            limit_text, load_config, load_report, read_log, row_cell, run_folder, run_label, run_log,
                             source, state, stop_line, twins)
 from bustar.waves import MeasurementError
 
@@ -186,21 +186,19 @@ def extra_figures(config, report):
 
 def ripple_figures(config, report):
     """The supply bench's ripple figures by frequency in MHz, from every one that any of its runs printed."""
-    names = set()
+    frequencies = {}
     for corner in config.corners:
-        log = run_folder(report, "supply", corner, 1) / "command.log"
-        if log.is_file():
-            for line in log.read_text(errors="replace").splitlines():
-                match = re.match(r"\s*(ripple_tie_\w*)\s*=", line)
-                if match:
-                    if not RIPPLE_FIGURE.fullmatch(match.group(1)):
-                        raise ReportError(f"{log}: no frequency in MHz in '{match.group(1)}'")
-                    names.add(match.group(1))
-    if not names:
+        log = run_log(report, "supply", corner, 1)
+        for name in read_log(log) if log else []:
+            if name.startswith("ripple_tie_"):
+                match = RIPPLE_FIGURE.fullmatch(name)
+                if not match:
+                    raise ReportError(f"{log}: no frequency in MHz in '{name}'")
+                frequencies[int(match.group(1))] = name
+    if not frequencies:
         raise ReportError("no supply.ripple_tie_<f>mhz_ps figure in any run of the supply bench")
-    frequencies = sorted(names, key=lambda name: int(RIPPLE_FIGURE.fullmatch(name).group(1)))
-    return {int(RIPPLE_FIGURE.fullmatch(name).group(1)): figure_cells(config, report, f"supply.{name}", None)
-            for name in frequencies}
+    return {frequency: figure_cells(config, report, f"supply.{frequencies[frequency]}", None)
+            for frequency in sorted(frequencies)}
 
 
 def figure_list(config):

@@ -488,8 +488,8 @@ def render(config, report, command):
         "printed at that corner in that run, from the run's values table or, where signoff gave a row no value, "
         "from the bench's own log. The margin is the distance to the nearer limit in the row's unit, negative "
         "where the limit is missed, and the share is that distance as a percentage of the limit, left blank for "
-        "a limit of 0. The wires 1 columns are the schematic with estimated wire loads, and the wires 2 columns "
-        "are the same bench with every wire load doubled.",
+        "a limit of 0. The wires 1 columns have estimated wire loads, and the wires 2 columns come from the same "
+        "bench with every wire load doubled, which for the model means a fit to block runs with doubled loads.",
         "",
         "A figure from a transistor bench is marked schematic. The `model` bench, the `logic` bench around the "
         "behavioural loop and the `lock` bench's settling run (`settle_ppm`, `flag`, `flag_rose_ns`), which "
