@@ -111,7 +111,7 @@ check: setup netlist model
 	if [ -d $(REPORT) ]; then \
 		printf 'revision = %s\nchanges = %s\nrun = %s\nstarted = %s\n' \
 			"$$revision" "$${changes:-none}" "$(RUN)" "$$started" > $(REPORT)/run.txt && \
-		$(MAKE) --no-print-directory margins datasheet && built=0; \
+		$(MAKE) --no-print-directory -k margins datasheet && built=0; \
 	fi; \
 	if [ $$built -ne 0 ]; then echo "check: the margins or the datasheet cannot be built from this run"; fi; \
 	if [ $$verdict -ne 0 ]; then exit $$verdict; fi; \
