@@ -117,10 +117,12 @@ check: setup netlist model
 	if [ $$verdict -ne 0 ]; then exit $$verdict; fi; \
 	exit $$built
 
-# Redraw the datasheet plots from the last osc and loop runs at tt
+# Draw the tuning and lock plots from the last osc and loop runs of signoff sim at tt, while designing
+# The datasheet draws its own into doc/plots from the sign-off run that it names.
 SIM := build/signoff
 plots:
-	$(PYTHON) -m bustar.plots --tuning $(SIM)/bustar.sim.osc/spec/osc/tt/tuning.csv --loop $(SIM)/bustar.sim.loop/spec/loop/tt
+	$(PYTHON) -m bustar.plots --tuning $(SIM)/bustar.sim.osc/spec/osc/tt/tuning.csv --loop $(SIM)/bustar.sim.loop/spec/loop/tt \
+		--out build/plots
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI,
 # on a committed revision exported under build/crossings
