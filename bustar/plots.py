@@ -1,4 +1,4 @@
-"""Datasheet plots from bench runs."""
+"""Tuning and lock plots from bench runs"""
 
 import argparse
 import csv
@@ -72,7 +72,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tuning", required=True, help="tuning.csv of an osc run")
     parser.add_argument("--loop", required=True, help="run folder of a loop run")
-    parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--out", default="build/plots")
     parser.add_argument("--label", default="schematic, tt, wires 1")
     arguments = parser.parse_args()
     out = Path(arguments.out)
