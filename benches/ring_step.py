@@ -15,8 +15,10 @@ ROOT = Path.cwd().resolve()
 ASSEMBLY = ROOT / "build/netlist/vco.sp"
 BAND = 8
 STEP_V = 0.01
-STEP_AT = 15e-9
-STOP = 50e-9
+# Step once the ring's restart has settled. A step at 15 ns read the rail's own recovery, which
+# still moved the frequency by about 0.25 % against the step, as part of the response.
+STEP_AT = 30e-9
+STOP = 70e-9
 
 
 def main():
@@ -36,7 +38,9 @@ def main():
     print(f"stepping vctrl at band {BAND}", file=sys.stderr)
     wave = simulate_ring(folder, "step", os.environ["SIGNOFF_HEADER"], netlist, ASSEMBLY, vdd, BAND, control,
                          f"{STOP}", bias, start_vctrl=low)
-    rising = edges(wave, "v(out_div)", vdd / 2)
+    # Read the step on pairs of periods. Consecutive periods of out_div alternate by about 0.3 %,
+    # which on single periods crosses 63 % of a 10 mV step long before the ring does.
+    rising = edges(wave, "v(out_div)", vdd / 2)[::2]
     tau = step_time_constant(rising, STEP_AT, STOP - 5e-9, (STEP_AT - 5e-9, STEP_AT),
                              (STOP - 5e-9, STOP))
     print(f"tau_ns = {tau * 1e9:.2f}")
