@@ -7,39 +7,70 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
-from bustar.osc import bias_drift, edges, frequency, settle_bias, simulate_ring, tie_pp, vctrl_for
-from bustar.ripple import supply_tie_pp
-from bustar.waves import MeasurementError, cpu_minutes
+from bustar.osc import bias_drift, edges, frequency, ring_deck, settle_bias, settle_tuning, tie_pp, vctrl_for
+from bustar.ripple import period_jitter_pp, spur_dbc, supply_tie_pp
+from bustar.waves import MeasurementError, cpu_minutes, read_wrdata, run_with_retry
 
 ROOT = Path.cwd().resolve()
 ASSEMBLY = ROOT / "build/netlist/vco.sp"
 TARGET = 2406.25e6
-RIPPLE = (0.01, 100e6)
+REFERENCE = 250e6
+AMPLITUDE = 0.01
+# 100 MHz is the supply_jitter row's own run. Slower ripple needs runs of 113 ns or more, which would
+# double the bench's cost, so the datasheet gets 300 MHz beside it.
+RIPPLE_MHZ = (100, 300)
+# Start of every edge window after the release
+SETTLE = 12e-9
 # The ring rail recovers from the release within about 4 ns
 SETTLED = 4e-9
-
+STEPS = ("2p", "1p")
 
 DRIFT = []
+TUNING = {}
 
 
-def run(folder, name, vdd, band, vctrl, step, stop, ripple=None):
-    """Simulate one band at one control voltage and return its waveform."""
-    wave = simulate_ring(folder, name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ASSEMBLY,
-                         vdd, band, vctrl, stop, BIAS, steps=(step, "1p"), ripple=ripple)
+def tuning_state(vctrl):
+    """Bias and transconductor end state at one control voltage, settled once for every run there."""
+    if vctrl not in TUNING:
+        state = dict(BIAS)
+        state.update(settle_tuning(FOLDER, f"tune{len(TUNING)}", HEADER, NETLIST, ASSEMBLY, VDD, vctrl, BIAS))
+        TUNING[vctrl] = state
+    return TUNING[vctrl]
+
+
+def run(name, band, vctrl, stop, ripple=None):
+    """Simulate one band at one control voltage from its settled state and return the waveform."""
+    deck = FOLDER / f"{name}.sp"
+    initial = tuning_state(vctrl)
+
+    def build(step):
+        deck.write_text(ring_deck(name, HEADER, NETLIST, ASSEMBLY, VDD, band, vctrl, f"{name}.txt", step,
+                                  f"{stop:.4e}", 0.1e-9, ripple=ripple, initial=initial, lumped=True))
+        return deck
+
+    run_with_retry(build, list(STEPS))
+    wave = read_wrdata(FOLDER / f"{name}.txt")
     DRIFT.append(bias_drift(wave))
     return wave
 
 
+def point_frequency(wave):
+    """Frequency of one tuning point for the operating-point pick."""
+    return frequency(wave, "v(out_div)", VDD / 2, SETTLED)
+
+
 def main():
-    global BIAS
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    if not Path(os.environ["SIGNOFF_NETLIST"]).is_file():
+    global BIAS, FOLDER, HEADER, NETLIST, VDD
+    VDD = float(os.environ["SIGNOFF_VDD"])
+    HEADER = os.environ["SIGNOFF_HEADER"]
+    NETLIST = os.environ["SIGNOFF_NETLIST"]
+    FOLDER = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    if not Path(NETLIST).is_file():
         raise MeasurementError("SIGNOFF_NETLIST names no file")
 
     # Settle the switched-capacitor bias from power-up
-    BIAS, settle = settle_bias(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ASSEMBLY, vdd)
+    BIAS, settle = settle_bias(FOLDER, HEADER, NETLIST, ASSEMBLY, VDD)
     print(f"bias settled in {settle * 1e9:.0f} ns", file=sys.stderr)
 
     # Search the band nearest 2406.25 MHz at mid-rail
@@ -47,9 +78,8 @@ def main():
 
     def measure(band):
         if band not in middle:
-            wave = run(folder, f"band{band}", vdd, band, vdd / 2, "2p", "7.5n")
-            middle[band] = frequency(wave, "v(out_div)", vdd / 2, SETTLED)
-            print(f"band {band}: {middle[band] / 1e9:.3f} GHz at {vdd / 2:.3f} V", file=sys.stderr)
+            middle[band] = point_frequency(run(f"band{band}", band, VDD / 2, 7.5e-9))
+            print(f"band {band}: {middle[band] / 1e9:.3f} GHz at {VDD / 2:.3f} V", file=sys.stderr)
         return middle[band]
 
     band = 0
@@ -62,30 +92,42 @@ def main():
     band = min(middle, key=lambda key: abs(middle[key] - TARGET))
 
     # Find vctrl on that band's curve
-    window = [0.15, vdd / 2, vdd - 0.15]
+    window = [0.15, VDD / 2, VDD - 0.15]
     curve = []
     for vctrl in window:
-        if vctrl == vdd / 2:
+        if vctrl == VDD / 2:
             curve.append(middle[band])
             continue
-        wave = run(folder, f"curve{vctrl:.3f}", vdd, band, vctrl, "2p", "6.5n")
-        curve.append(frequency(wave, "v(out_div)", vdd / 2, SETTLED))
+        curve.append(point_frequency(run(f"curve{vctrl:.3f}", band, vctrl, 6.5e-9)))
     vctrl = vctrl_for(TARGET, window, curve)
     print(f"band {band}, vctrl {vctrl:.4f} V", file=sys.stderr)
 
-    # Ripple run, edges over three ripple periods after settling
-    settle = 12e-9
-    stop = settle + 3 / RIPPLE[1] + 1e-9
-    wave = run(folder, "ripple", vdd, band, vctrl, "1p", f"{stop:.4e}", ripple=RIPPLE)
-    rising = edges(wave, "v(out_div)", vdd / 2)
-    mean = frequency(wave, "v(out_div)", vdd / 2, settle)
+    # Run on a quiet supply for as long as the slowest ripple needs
+    stops = {mhz: SETTLE + 3 / (mhz * 1e6) + 1e-9 for mhz in RIPPLE_MHZ}
+    longest = max(stops.values())
+    print(f"quiet run to {longest * 1e9:.1f} ns", file=sys.stderr)
+    quiet = edges(run("quiet", band, vctrl, longest), "v(out_div)", VDD / 2)
 
-    # Repeat on a quiet supply. The reference's switched capacitors move the ring's edges by
-    # several picoseconds with no ripple at all, so the supply's share is the edge-by-edge difference.
-    quiet = edges(run(folder, "quiet", vdd, band, vctrl, "1p", f"{stop:.4e}"), "v(out_div)", vdd / 2)
-    print(f"tie_pp_ps = {supply_tie_pp(rising, quiet, settle, stop) * 1e12:.3f}")
-    print(f"tie_pp_with_ripple_ps = {tie_pp(rising, settle, stop) * 1e12:.3f}")
-    print(f"tie_pp_quiet_ps = {tie_pp(quiet, settle, stop) * 1e12:.3f}")
+    # Ripple runs from the same settled state, edges over three ripple periods
+    # The reference's switched capacitors move the ring's edges with no ripple at all, so the
+    # supply's share is the edge-by-edge difference from the quiet run.
+    figures = {}
+    for mhz in RIPPLE_MHZ:
+        print(f"ripple of {AMPLITUDE * 1e3:.0f} mV at {mhz} MHz", file=sys.stderr)
+        wave = run(f"ripple{mhz}", band, vctrl, stops[mhz], ripple=(AMPLITUDE, mhz * 1e6))
+        rising = edges(wave, "v(out_div)", VDD / 2)
+        figures[mhz] = supply_tie_pp(rising, quiet, SETTLE, stops[mhz])
+        if mhz == 100:
+            with_ripple = tie_pp(rising, SETTLE, stops[mhz])
+            mean = frequency(wave, "v(out_div)", VDD / 2, SETTLE)
+
+    print(f"tie_pp_ps = {figures[100] * 1e12:.3f}")
+    for mhz in RIPPLE_MHZ:
+        print(f"ripple_tie_{mhz}mhz_ps = {figures[mhz] * 1e12:.3f}")
+    print(f"tie_pp_with_ripple_ps = {with_ripple * 1e12:.3f}")
+    print(f"tie_pp_quiet_ps = {tie_pp(quiet, SETTLE, stops[100]) * 1e12:.3f}")
+    print(f"ref_spur_dbc = {spur_dbc(quiet, SETTLE, longest, REFERENCE):.2f}")
+    print(f"period_jitter_pp_ps = {period_jitter_pp(quiet, SETTLE, longest) * 1e12:.3f}")
     print(f"frequency_ghz = {mean / 1e9:.4f}")
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
