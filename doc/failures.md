@@ -33,6 +33,23 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **A 4 ps step.** The lumped deck runs at 4 ps, but band 8 at ss read 204 ppm low against 2 ps for a saving of a third, so the step stays at 2 ps.
 - **Random jitter of 12.1 ps at ss with the tracking bias.** The 5 kohm resistor of the bias filter gave 74 % of the variance, because its 1.1 MHz corner sat above the loop bandwidth and the mirrors carry its noise into the rail with a gain of about 130. The filter capacitor is now 80 pF (8.2 ps in .noise runs of a copy), which slows the bias's settling from power-up to 4.6 us at ss.
 - **Ring decks stall at a 2 ps step.** There were two causes. At tt the stall came at the stop time: where the stop was an odd number of picoseconds, the last 2 ps step left a fraction, and ngspice stopped with a time step too small. The fit now runs on to a whole number of steps and reads up to the planned stop. At ff, Newton diverged mid-run on nets without capacitance of their own, the bench's bare `bufin` node and the running TSPC divider cell on `out_div`. The fit's ring decks now load `out_div` with the cell's clock gates, give each output net its 0.15 fF wire, and drive the band bits through 1 kohm; they run at 2 ps at tt and ff, the table moves by under 0.1 %, and the fit costs 6 CPU minutes instead of 13 to 16. The osc bench's tuning runs now use the same lumped decks. Its restart run and the supply and jitter decks still hold the bare node.
+- **Bias filter of 2.5 kohm and 160 pF settled in 5.2 us at ss.** Halving the filter resistor halves its in-band noise density, but the weak-inversion diode (about 1.6 kohm at ss) sits in series with it, so 160 pF slowed the bias from power-up to 5245 ns against 4593 ns with 5 kohm and 80 pF (bias runs alone at ss). The filter is 2.5 kohm and 130 pF, which settles in 4549 ns.
+- **Sixth candidate rebuilt, not kept.** The sixth candidate above was rebuilt from its description with the 130 pF bias filter and measured. In development runs on copies of the leaves (out_div loaded by the divider's first cell's clock gates, every point read from 24 to 30 ns after the release) Kvco/f at band 8 about mid-rail is 0.598, 0.549 and 0.538 per volt at tt, ss and ff, 91.8 and 89.9 % of tt. Band 8 at mid-rail runs at 2.286, 2.041 and 2.454 GHz (89.3 and 107.3 % of tt), band 0 at 0.15 V at 1.363, 1.273 and 1.419 GHz, and band 15 at vdd - 0.15 V at 3.924, 3.524 and 4.128 GHz. The ring's own d ln f / d ln I is 0.70, 0.60 and 0.77, the same within 2 % along each curve, against 0.53 and 0.42 at tt and ss for the first ring. Its transconductor adds one FinFET (NN5). It was not kept, because its tuning curves bend 1.8 to 2 to 1 (next note): the gain trim measures the slope between its taps, so a bend that large moves the loop bandwidth with the lock point inside the band by about 20 % each way, while the corner spread of the first ring is covered by the pump's code span of 3.5 to 1. The design keeps the first ring with the wider code span, and kvco_spread stays open.
+- **Tuning curve bent by the n follower's sink, open after seven attempts.** With the sixth candidate, Kvco/f from 0.15 V to mid-rail is 1.78, 1.36 and 1.96 to 2.00 times that from mid-rail to vdd - 0.15 V at tt, ss and ff (bands 0, 8 and 15 alike), against a goal of 1.5. NN5 stays in triode while the n follower's source is below about 0.1 V, so its current turns on over the lower half of the window and puts a hump into the header current's slope there. At ss the hump sits at mid-rail, and that is what brings ss to 92 % of tt. Header-current sweeps with the rail held at 0.32 V (bias, transconductor and header, development runs on copies) gave the figures below, where the predicted Kvco/f multiplies the slope's ratio to tt by the ring's own d ln f / d ln I (0.857 of tt at ss, 1.10 at ff). No change holds the slope ratio under 1.5 at every corner together with ss and ff within 15 % of tt. Without the hump (no NN5) the curve is straight but ss falls to 0.70 of tt, because the bias share grows with cscale and vdd while the followers' gain does not.
+
+| Change to the transconductor | d ln I / dV at mid-rail (tt, ss, ff) | lower to upper slope (tt, ss, ff) | predicted Kvco/f of tt (ss, ff) |
+|---|---|---|---|
+| sixth candidate | 0.886, 0.920, 0.739 | 1.97, 1.44, 2.27 | 0.89, 0.92 |
+| Cdn 560 fF, Cdp 315 fF | 0.917, 0.941, 0.768 | 1.81, 1.36, 2.06 | 0.88, 0.92 |
+| no NN5 | 0.556, 0.455, 0.608 | 1.05, 1.21, 1.06 | 0.70, 1.20 |
+| no NN5, Cdn 840 fF | 0.778, 0.632, 0.860 | 1.11, 1.23, 1.01 | 0.70, 1.22 |
+| 1 kohm in series with NN5 | 1.042, 0.907, 0.860 | 1.57, 1.05, 2.13 | 0.75, 0.91 |
+| 2 kohm in series with NN5 | 1.056, 0.826, 0.992 | 1.26, 1.11, 1.91 | 0.67, 1.03 |
+| NN1 nmos_lvt | 1.293, 1.046, 1.191 | 1.19, 1.23, 1.71 | 0.69, 1.01 |
+| NN1 nmos_rvt | 1.194, 0.819, 1.598 | 2.11, 2.68, 1.43 | 0.59, 1.47 |
+
+- **Reference spur from the transconductor's charge packets.** With the sixth candidate and no filter the 250 MHz tone in the quiet edge times is the same for every band at one vctrl, and grows toward both ends of the window, because the n half's and p half's packets cancel only near mid-rail: 1.3, 0.27 and 5.0 ps of amplitude at mid-rail at tt, ss and ff, and 7.7, 2.0 and 22 ps at vdd - 0.15 V (band 8 there at -24.4, -37.3 and -14.5 dBc). A resistor Rt between the transconductor's diode node and the header gate forms a pole with the header's 5 pF, and larger holds on ns and ps spread each packet. At ff, band 8 at mid-rail (read from 24 to 48 ns), Rt of 600 ohm gave -37.6 dBc, 900 ohm -40.3, 900 ohm with 1.6 pF holds -43.6, 1.8 kohm with 1.6 pF -48.6, and 4 kohm -52.3. The step response at ss, read on pairs of periods, set the limit: 20.0 MHz with 900 ohm and 800 fF holds, 23.6 MHz with 1.6 pF holds, 14.2 MHz with 1.8 kohm and 11.7 MHz with 2.5 kohm. In the candidate, Rt of 1 kohm with 1.6 pF holds gave -64.0, -70.8 and -49.8 dBc at tt, ss and ff at the supply bench's 2406.25 MHz point. The kept first ring takes the same filter: Rt of 1 kohm, 1.6 pF holds and slvt 32-fin switches give -41.6 dBc at ff and a tuning pole of 24.8 MHz at ss, where 1 kohm alone gave -32.8 dBc and the holds alone -36.2 dBc (supply bench at ff and ring_step bench at ss, wires 1, development runs on copies of the netlist).
+- **Tuning pole read on single periods.** The ring step bench took the first period whose frequency crossed 63 % of a 10 mV step. Consecutive periods of out_div alternate by about 0.3 % in these runs, more than half the step, so single periods crossed early and the bench read 42.4 MHz where pairs of periods give 20.0 MHz (ss, sixth candidate with 900 ohm). A step at 15 ns also read the rail's recovery from the restart, which still moved the frequency by 0.26 % from 10 to 15 ns. The bench now steps at 30 ns and reads pairs of periods.
 
 ## Divider
 
