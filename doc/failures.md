@@ -51,6 +51,9 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Reference spur from the transconductor's charge packets.** With the sixth candidate and no filter the 250 MHz tone in the quiet edge times is the same for every band at one vctrl, and grows toward both ends of the window, because the n half's and p half's packets cancel only near mid-rail: 1.3, 0.27 and 5.0 ps of amplitude at mid-rail at tt, ss and ff, and 7.7, 2.0 and 22 ps at vdd - 0.15 V (band 8 there at -24.4, -37.3 and -14.5 dBc). A resistor Rt between the transconductor's diode node and the header gate forms a pole with the header's 5 pF, and larger holds on ns and ps spread each packet. At ff, band 8 at mid-rail (read from 24 to 48 ns), Rt of 600 ohm gave -37.6 dBc, 900 ohm -40.3, 900 ohm with 1.6 pF holds -43.6, 1.8 kohm with 1.6 pF -48.6, and 4 kohm -52.3. The step response at ss, read on pairs of periods, set the limit: 20.0 MHz with 900 ohm and 800 fF holds, 23.6 MHz with 1.6 pF holds, 14.2 MHz with 1.8 kohm and 11.7 MHz with 2.5 kohm. In the candidate, Rt of 1 kohm with 1.6 pF holds gave -64.0, -70.8 and -49.8 dBc at tt, ss and ff at the supply bench's 2406.25 MHz point. The kept first ring takes the same filter: Rt of 1 kohm, 1.6 pF holds and slvt 32-fin switches give -41.6 dBc at ff and a tuning pole of 24.8 MHz at ss, where 1 kohm alone gave -32.8 dBc and the holds alone -36.2 dBc (supply bench at ff and ring_step bench at ss, wires 1, development runs on copies of the netlist).
 - **Tuning pole read on single periods.** The ring step bench took the first period whose frequency crossed 63 % of a 10 mV step. Consecutive periods of out_div alternate by about 0.3 % in these runs, more than half the step, so single periods crossed early and the bench read 42.4 MHz where pairs of periods give 20.0 MHz (ss, sixth candidate with 900 ohm). A step at 15 ns also read the rail's recovery from the restart, which still moved the frequency by 0.26 % from 10 to 15 ns. The bench now steps at 30 ns and reads pairs of periods.
 
+- **Standby diode left off the wider ring's rail.** The wider ring runs its rail at 0.321, 0.338 and 0.305 V at tt, ss and ff, well below the first ring's 0.4 V, and the 440-fin lvt standby diode holds it too high: the osc bench on this design reads a restart error of -683 ps at tt and -776 ps at ss. Restart runs on copies of the header (band 9 at 0.3293 V, tt) gave -126.8 ps with an slvt diode of 440 fins (standby rail 0.353 V), +229.9 ps with 700 (0.318 V) and +167.5 ps with an lvt diode of 2000 (0.323 V). An slvt diode of 530 fins gives +25.3 ps at tt, -234.7 ps at ss (band 10 at 0.3703 V, standby rail 0.391 V against 0.338 V running) and +238.8 ps at ff (band 8 at 0.3411 V). One diode cannot follow the running rail over corners, so the hold itself must follow it.
+- **Tuning step overshoots at ff.** In ring step runs of this design the frequency overshoots its final step by about 70 % within 6 ns at ff and settles back over about 25 ns, overshoots by about 14 % at tt, and rises without overshoot at ss with a 63 % time of 7.3 ns. The bench's 63 % crossing therefore reads 163 MHz at ff and 51.3 MHz at tt against 21.9 MHz at ss. The slow part has opposite signs at ff and ss, which points at the p half (its 1 kohm and 20 pF supply filter and its l = 160 nm mirrors); it has not been studied yet.
+
 ## Divider
 
 - **Wrong counts between ratios 7 and 8.** The third 2/3 cell ran free while unused. It is now parked with its mod output high while ext is low.
