@@ -49,7 +49,7 @@ so that supply ripple does not reach the tuning current} 500 -350 0 0 0.15 0.15 
 
 N 120 -460 120 -430 {lab=vddp}
 N -140 -400 80 -400 {lab=ref}
-C {pfet.sym} 100 -400 0 0 {name=NS4 model=pmos_lvt l=20n nfin=16}
+C {pfet.sym} 100 -400 0 0 {name=NS4 model=pmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 120 -400 0 1 {name=l4 lab=vddp}
 N 120 -370 120 -350 {lab=cp}
 N 120 -350 120 -330 {lab=cp}
@@ -58,14 +58,14 @@ N 240 -350 240 -370 {lab=cp}
 N 240 -430 240 -460 {lab=vddp}
 C {capa.sym} 240 -400 0 0 {name=Cdp value=\{420f*cscale\} m=1}
 N -200 -300 80 -300 {lab=refb}
-C {pfet.sym} 100 -300 0 0 {name=NS3 model=pmos_lvt l=20n nfin=16}
+C {pfet.sym} 100 -300 0 0 {name=NS3 model=pmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 120 -300 0 1 {name=l5 lab=vddp}
 N 120 -270 120 -250 {lab=ps}
 N 120 -250 120 -230 {lab=ps}
 N 120 -250 360 -250 {lab=ps}
 N 360 -250 360 -270 {lab=ps}
 N 360 -330 360 -460 {lab=vddp}
-C {capa.sym} 360 -300 0 0 {name=Chp value=\{200f*cscale\} m=1}
+C {capa.sym} 360 -300 0 0 {name=Chp value=\{1.6p*cscale\} m=1}
 T {the p half's resistor, mirror of the n half's} 380 -240 0 0 0.15 0.15 {}
 N -80 -200 80 -200 {lab=vctrl}
 C {pfet.sym} 100 -200 0 0 {name=NP2 model=pmos_slvt l=40n nfin=16}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l8 lab=vss}
 C {nfet.sym} 740 -60 0 0 {name=NN4 model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 760 -60 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 760 -30 0 1 {name=l10 lab=vss}
-T {unity mirrors fold the p half back into ptune} 770 -10 0 0 0.15 0.15 {}
+T {unity mirrors fold the p half back into psum} 770 -10 0 0 0.15 0.15 {}
 N 760 -90 760 -500 {lab=pdiode}
 N 760 -500 760 -530 {lab=pdiode}
 N 760 -640 760 -590 {lab=vdd}
@@ -101,24 +101,29 @@ N 900 -560 920 -560 {lab=pdiode}
 N 960 -640 960 -590 {lab=vdd}
 C {pfet.sym} 940 -560 0 0 {name=NP4 model=pmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 960 -560 0 1 {name=l12 lab=vdd}
-N 960 -530 960 -460 {lab=ptune}
-N 960 -460 1160 -460 {lab=ptune}
+N 960 -530 960 -460 {lab=psum}
+N 960 -460 1160 -460 {lab=psum}
 
 N 1160 -640 1160 -590 {lab=vdd}
 C {pfet.sym} 1140 -560 0 0 {name=NP1 model=pmos_slvt l=80n nfin=96}
 C {lab_pin.sym} 1160 -560 0 1 {name=l13 lab=vdd}
 T {header master, 1:33 to the header, same length} 1170 -515 0 0 0.15 0.15 {}
-N 1120 -560 1100 -560 {lab=ptune}
-N 1100 -560 1100 -500 {lab=ptune}
-N 1100 -500 1160 -500 {lab=ptune}
-N 1160 -530 1160 -500 {lab=ptune}
-N 1160 -500 1160 -460 {lab=ptune}
-N 1160 -460 1160 100 {lab=ptune}
-N 1160 100 1300 100 {lab=ptune}
+N 1120 -560 1100 -560 {lab=psum}
+N 1100 -560 1100 -500 {lab=psum}
+N 1100 -500 1160 -500 {lab=psum}
+N 1160 -530 1160 -500 {lab=psum}
+N 1160 -500 1160 -460 {lab=psum}
+N 1160 -460 1160 100 {lab=psum}
+N 1160 100 1200 100 {lab=psum}
+N 1260 100 1300 100 {lab=ptune}
+C {res.sym} 1230 100 1 0 {name=Rt value=\{1k*rscale\} m=1}
+T {with the header's 5 pF gate capacitor, a pole near 30 MHz
+that keeps the reference's charge packets off the header gate} 1140 130 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1160 0 0 0 {name=l47 lab=psum}
 
-N 120 100 660 100 {lab=ptune}
-N 660 100 1160 100 {lab=ptune}
-N 120 100 120 150 {lab=ptune}
+N 120 100 660 100 {lab=psum}
+N 660 100 1160 100 {lab=psum}
+N 120 100 120 150 {lab=psum}
 N -80 180 80 180 {lab=vctrl}
 C {nfet.sym} 100 180 0 0 {name=NN1 model=nmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 120 180 0 1 {name=l14 lab=vss}
@@ -127,12 +132,12 @@ source resistor, steep at high vctrl} 235 150 0 0 0.15 0.15 {}
 N 120 210 120 240 {lab=ns}
 N 120 240 120 270 {lab=ns}
 N 120 240 320 240 {lab=ns}
-C {capa.sym} 320 270 0 0 {name=Chn value=\{200f*cscale\} m=1}
+C {capa.sym} 320 270 0 0 {name=Chn value=\{1.6p*cscale\} m=1}
 C {lab_pin.sym} 320 300 0 1 {name=l15 lab=vss}
-T {holds ns between packets, small so that its
-zero with the resistor stays above 50 MHz} 340 322 0 0 0.15 0.15 {}
+T {holds ns between packets; 1.6 pF keeps each dump's
+step small, which spreads its charge packet over the cycle} 340 322 0 0 0.15 0.15 {}
 N -140 300 80 300 {lab=ref}
-C {nfet.sym} 100 300 0 0 {name=NS1 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 100 300 0 0 {name=NS1 model=nmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 120 300 0 1 {name=l16 lab=vss}
 N 120 330 120 360 {lab=cn}
 N 120 360 120 390 {lab=cn}
@@ -142,12 +147,13 @@ C {lab_pin.sym} 220 420 0 1 {name=l17 lab=vss}
 T {the bank's kind: 1/(Cdn fref), about 9.5 kohm,
 so that the gain follows the ring's load capacitors} 240 436 0 0 0.15 0.15 {}
 N -200 420 80 420 {lab=refb}
-C {nfet.sym} 100 420 0 0 {name=NS2 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 100 420 0 0 {name=NS2 model=nmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 120 420 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 120 450 0 1 {name=l19 lab=vss}
-T {16 fins settle 0.5 pF within the half period at ss} 130 470 0 0 0.15 0.15 {}
+T {slvt, 32 fins: the dump completes within the half period
+at ss, so the resistor stays 1/(Cd fref)} 130 470 0 0 0.15 0.15 {}
 
-N 660 100 660 150 {lab=ptune}
+N 660 100 660 150 {lab=psum}
 N -400 500 600 500 {lab=nbias}
 N 600 500 600 180 {lab=nbias}
 N 600 180 620 180 {lab=nbias}
