@@ -36,7 +36,7 @@ def main():
     vctrl = lock_vctrl(oscillator, TARGET, vdd, band, frequency)
     print(f"band {band}, vctrl {vctrl:.5f} V", flush=True)
     settings = {"band": band, "code": CODE, "modulus": MODULUS, "fraction": FRACTION, "vctrl": vctrl}
-    ring = oscillator_state(folder, header, netlist, vdd, vctrl)
+    ring = oscillator_state(folder, header, netlist, vdd, vctrl, band=band)
 
     # Fit the ring at this band, the pump, detector and divider for the model run beside the loop
     fit = characterise(env, Path(folder) / "fit", [band], (CODE,))

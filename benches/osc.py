@@ -8,8 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from bustar.osc import (bias_drift, edges, frequency, overlap_pct, restart_error, settle_bias, share_pct,
+from bustar.osc import (bias_drift, frequency, overlap_pct, settle_bias, share_pct,
                         simulate_ring, slope, vctrl_for)
+from bustar.restart import restart
 from bustar.waves import MeasurementError, cpu_minutes
 
 ROOT = Path.cwd().resolve()
@@ -76,15 +77,11 @@ def main():
     vctrl = vctrl_for(TARGET, window, table[band])
     print(f"2406.25 MHz: band {band}, vctrl {vctrl:.4f} V", file=sys.stderr)
 
-    # Restart, then the settled period and power
-    # The run starts from the DC solution with run low, which is the state after an unbounded stop.
-    release = 1e-9
-    wave = run(folder, "restart", band, vctrl, f"{release + 16e-9:.4e}", release=release)
-    rising = edges(wave, "v(out_div)", VDD / 2)
-    period = 1 / frequency(wave, "v(out_div)", VDD / 2, release + 10e-9)
-    error = restart_error(rising, release, period)
-    settled = wave["time"] >= release + 10e-9
-    power = -np.mean(wave["i(vsupply)"][settled]) * VDD
+    # Restart after 10 us of standby, held at the running rail less the hold's droop
+    held = restart(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ASSEMBLY, VDD, band, vctrl,
+                   BIAS, float(os.environ["SIGNOFF_CSCALE"]))
+    error = held["error"]
+    power = held["running_current"] * VDD
 
     print(f"f_low_ghz = {table[0, 0] / 1e9:.4f}")
     print(f"f_high_ghz = {table[15, 2] / 1e9:.4f}")
@@ -98,6 +95,11 @@ def main():
     print(f"bias_drift_mv = {max(DRIFT) * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"restart_err_ps = {error * 1e12:.3f}")
+    print(f"standby_ua = {held['standby_current'] * 1e6:.1f}")
+    print(f"running_ma = {held['running_current'] * 1e3:.4f}")
+    print(f"running_rail_v = {held['rail']:.5f}")
+    print(f"standby_rail_v = {held['standby_rail']:.5f}")
+    print(f"hold_droop_mv = {held['droop'] * 1e3:.5f}")
     print(f"band_2g4 = {band}")
     print(f"vctrl_2g4_v = {vctrl:.4f}")
     print(f"cpu_min = {cpu_minutes():.2f}")

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from bustar import restart
 from bustar.osc import ref_source, settle_bias, settle_tuning
 from bustar.waves import MeasurementError, crossings, mean_frequency, read_wrdata, run_ngspice
 
@@ -211,8 +212,16 @@ SEARCH_WINDOW = (12e-9, 18e-9)
 OSCILLATOR_BIAS = {}
 
 
-def oscillator_state(folder, header, netlist, vdd, vctrl):
-    """Settled bias and transconductor nodes of the transistor oscillator, as .ic values."""
+# Running rail of the oscillator by supply, band and control voltage
+RUNNING_RAIL = {}
+
+
+def oscillator_state(folder, header, netlist, vdd, vctrl, band=None):
+    """Settled bias and transconductor nodes of the transistor oscillator, as .ic values.
+
+    With a band, the header's held sample starts at the ring's running rail at that band and control
+    voltage, as a standby entered from lock leaves it; without one, at the settling run's rail.
+    """
     if "vco" in BEHAVIOURAL:
         return ""
     assembly = ROOT / "build/netlist/vco.sp"
@@ -220,6 +229,16 @@ def oscillator_state(folder, header, netlist, vdd, vctrl):
         OSCILLATOR_BIAS[vdd] = settle_bias(folder, header, netlist, assembly, vdd)[0]
     state = dict(OSCILLATOR_BIAS[vdd])
     state.update(settle_tuning(folder, f"osc_{vctrl:.5f}", header, netlist, assembly, vdd, vctrl, state))
+
+    # Run the ring alone until its rail settles, and hold the sample there
+    if band is not None:
+        key = (vdd, band, vctrl)
+        if key not in RUNNING_RAIL:
+            wave = restart.ring_run(folder, f"rail_b{band}_{vctrl:.5f}", header, netlist, assembly, vdd, band,
+                                    vctrl, restart.RUN, 0.1e-9, state)
+            RUNNING_RAIL[key] = restart.running_state(wave, vdd, *restart.SETTLED_WINDOW)["rail"]
+            print(f"running rail at band {band}, vctrl {vctrl:.5f} V: {RUNNING_RAIL[key]:.5f} V", flush=True)
+        state[restart.SAMPLE] = RUNNING_RAIL[key]
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items())
 
 

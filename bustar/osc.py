@@ -103,7 +103,9 @@ BIAS_RUN = 6e-6
 TUNE_RUN = 200e-9
 # Nodes that hold the switched-capacitor state between decks
 BIAS_NODES = {"v(nbias)": "xvco.nbias", "v(xbias.nraw)": "xvco.xbias.nraw"}
-TUNE_NODES = {"v(xgm.ns)": "xvco.xgm.ns", "v(xgm.ps)": "xvco.xgm.ps", "v(xgm.vddp)": "xvco.xgm.vddp"}
+# The header's held sample has no DC solution in standby either; it starts at the settling run's rail
+TUNE_NODES = {"v(xgm.ns)": "xvco.xgm.ns", "v(xgm.ps)": "xvco.xgm.ps", "v(xgm.vddp)": "xvco.xgm.vddp",
+              "v(xheader.g)": "xvco.xheader.g"}
 # The finer time step that a ring deck has needed in this process
 FINER_STEP = []
 # End state and settling time of each bias run in this process, by header, netlist, assembly and supply
