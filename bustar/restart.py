@@ -77,7 +77,11 @@ def ring_run(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, re
                                       f"{stop:.4e}", release, initial=initial))
         return deck
 
-    run_with_retry(build, ["2p", "1p"])
+    # Start at 1 ps where an earlier ring deck of this process has needed it
+    steps = ["1p"] if "1p" in osc.FINER_STEP else ["2p", "1p"]
+    run_with_retry(build, steps)
+    if steps[0] == "2p" and "tran 1p " in deck.read_text():
+        osc.FINER_STEP.append("1p")
     return read_wrdata(Path(folder) / waveform)
 
 
