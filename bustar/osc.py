@@ -103,9 +103,11 @@ BIAS_RUN = 6e-6
 TUNE_RUN = 200e-9
 # Nodes that hold the switched-capacitor state between decks
 BIAS_NODES = {"v(nbias)": "xvco.nbias", "v(xbias.nraw)": "xvco.xbias.nraw"}
-# The header's held sample has no DC solution in standby either; it starts at the settling run's rail
+# The header's held sample has no DC solution in standby either, and the header gate's operating
+# point with the switches frozen lies a few mV from its running value, which the ring then sees as a
+# drift of its restart
 TUNE_NODES = {"v(xgm.ns)": "xvco.xgm.ns", "v(xgm.ps)": "xvco.xgm.ps", "v(xgm.vddp)": "xvco.xgm.vddp",
-              "v(xheader.g)": "xvco.xheader.g"}
+              "v(xheader.g)": "xvco.xheader.g", "v(ptune)": "xvco.ptune"}
 # The finer time step that a ring deck has needed in this process
 FINER_STEP = []
 # End state and settling time of each bias run in this process, by header, netlist, assembly and supply

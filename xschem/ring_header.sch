@@ -109,15 +109,15 @@ C {lab_pin.sym} 560 -300 0 0 {name=l7 lab=ptune}
 C {lab_pin.sym} 600 -300 0 1 {name=l8 lab=vdd}
 T {tail: 4/3168 of the header current, so the
 amplifier scales with the header} 620 -330 0 0 0.15 0.15 {}
-C {pfet.sym} 500 -180 0 0 {name=NPB model=pmos_slvt l=80n nfin=5}
+C {pfet.sym} 500 -180 0 0 {name=NPB model=pmos_slvt l=80n nfin=9}
 C {lab_pin.sym} 520 -180 0 1 {name=l9 lab=vdd}
-C {pfet.sym} 660 -180 0 1 {name=NPA model=pmos_slvt l=80n nfin=6}
+C {pfet.sym} 660 -180 0 1 {name=NPA model=pmos_slvt l=80n nfin=10}
 C {lab_pin.sym} 680 -180 0 1 {name=l10 lab=vr}
 C {lab_pin.sym} 640 -180 0 0 {name=l11 lab=vdd}
 T {pair in weak inversion, which keeps the tail in saturation
-with the rail at 0.45 V at ss. 6 against 5 fins hold the rail
-about 7 mV above the sample: the charge that the sink takes
-between the ring's start and its own turn-off} 700 -260 0 0 0.15 0.15 {}
+with the rail at 0.45 V at ss. 10 against 9 fins hold the rail
+about 4.4 mV above the sample at tt: the charge that the sink
+takes between the ring's start and its own turn-off} 700 -260 0 0 0.15 0.15 {}
 C {nfet.sym} 540 -60 0 1 {name=NLO model=nmos_slvt l=80n nfin=1}
 C {lab_pin.sym} 520 -60 0 0 {name=l12 lab=vss}
 C {nfet.sym} 620 -60 0 0 {name=NLD model=nmos_slvt l=80n nfin=1}

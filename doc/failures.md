@@ -27,10 +27,10 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Tuning read before the rail settles, open.** The standby diode holds the rail at one voltage, so after a release the rail moves to the ring's own running voltage with a time constant of about 4.5 ns, by -9 mV at the 0.35 vdd tap and +13 mV at the 0.65 vdd tap at tt. The osc bench and the model's fit read every tuning point from 4 ns after the release, before this settles, so they read Kvco/f low. Long runs of band 8 read between the taps (development runs, 40 ns): Kvco/f 0.59, 0.29 and 0.85 per volt at tt, ss and ff from 4 to 10 ns, and 0.73, 0.41 and 0.96 from 30 to 40 ns. Settled, ss is 0.56 of tt and ff 1.32, a spread of 2.3 to 1 against the trim's 1.94 to 1, so the trim would hold the bandwidth within about 10 % of its aim at every corner where the fitted loop now reads 0.79 MHz at ss. A 5 mV step at ss, band 12, gave the same picture (935 MHz/V settled against 513 fitted). The tuning points must be read after the rail settles (about 15 ns, or from a rail started at its running voltage); not yet done, so kvco_spread, band_overlap at ss and the model's rows at ss and ff still stand on readings taken too early.
 - **Random jitter of 12.1 ps at ss with the tracking bias.** The 5 kohm resistor of the bias filter gave 74 % of the variance, because its 1.1 MHz corner sat above the loop bandwidth and the mirrors carry its noise into the rail with a gain of about 130. The filter capacitor is now 80 pF (8.2 ps in .noise runs of a copy), which slows the bias's settling from power-up to 4.6 us at ss.
 - **Ring decks stall at a 2 ps step.** There were two causes. At tt the stall came at the stop time: where the stop was an odd number of picoseconds, the last 2 ps step left a fraction, and ngspice stopped with a time step too small. The fit now runs on to a whole number of steps and reads up to the planned stop. At ff, Newton diverged mid-run on nets without capacitance of their own, the bench's bare `bufin` node and the running TSPC divider cell on `out_div`. The fit's ring decks now load `out_div` with the cell's clock gates, give each output net its 0.15 fF wire, and drive the band bits through 1 kohm; they run at 2 ps at tt and ff, the table moves by under 0.1 %, and the fit costs 6 CPU minutes instead of 13 to 16. The osc, supply and jitter decks still hold the bare node and odd stops, so the osc bench still runs at 1 ps at ff.
-- **Standby rail held by a sample of the running rail.** The standby diode is replaced by a hold in the header: a 1-fin switch (NS1) samples the rail onto 2 pF while the ring runs, and in standby a PMOS-input amplifier whose tail mirrors the header's gate drives a 2000-fin sink (NR1) so that the rail sits at the sample. In DC runs of the header alone with the sample forced, the rail follows the sample from 0.33 to 0.45 V within 1.1 mV at one header current, at every corner, and sits above it by the pair's offset described below (6.5 to 9.2 mV at tt over 2.3 to 5.2 mA, 9.0 to 13.9 at ss, 4.8 to 7.6 at ff). The hold node leaks 1.8 pA at tt and 20 pA at ss, 9 and 86 uV over 10 us.
-- **Sampled rail still restarted 60 to 310 ps slow.** The sink's switch (NW1) is driven from runb, which ring_select makes from run with a 2-fin inverter, so the sink went on taking the header current for about 100 ps after the ring started. The rail dipped 4 to 26 mV at the release and the ring ran slow for about 10 ns: +312 ps at tt (band 9, mid-rail) with a 1600-fin lvt switch on runb, +144 ps with 400 slvt fins, and +62 ps with 400 fins behind a local 2/8 buffer. A held rail 5 mV higher moved the error by -43 ps. The amplifier's pair is now 6 against 5 fins, which holds the rail n UT ln 1.2 above the sample (7.6 mV at tt, 10.8 at ss, 5.7 at ff) and gives -0.7, +3.2 and -9.4 ps at band 9, mid-rail, at tt, ss and ff. The charge lost grows with the logic delay and the offset with temperature, so the two follow each other from ff to ss.
-- **Restart error away from mid-rail, open.** At band 9 and 0.3 vdd the hold gives -123 ps at tt and -82 ps at ss, with the standby rail the same 7.6 and 10.7 mV above the running rail as at mid-rail. With the sample exactly at the running rail the error is -49 ps at 0.3 vdd against +62 ps at mid-rail (tt): after the release dip the rail overshoots its running value by 2.3 mV at 4 ns and takes about 15 ns to settle, which the mid-rail run does not show. The ring's own start from its stopped state therefore changes with vctrl, and its cause is not yet found (a candidate is the floating node of each band capacitor that is switched off, which sits at its standby level when the ring starts). The osc bench judges the 2406.25 MHz setting, near mid-rail.
-- **Rail rises at standby entry.** With the pair's offset, the amplifier's output rests near ground while the ring runs, so at standby entry the sink starts off and the rail rises by about 140 mV before the amplifier slews back (hold runs with the header, rail and hold alone). The ring is stopped by then, and the rail is back at its hold level within 200 ns, well inside a 10 us standby.
+- **Standby rail held by a sample of the running rail.** The standby diode is replaced by a hold in the header: a 1-fin switch (NS1) samples the rail onto 2 pF while the ring runs, and in standby a PMOS-input amplifier whose tail mirrors the header's gate drives a 2000-fin sink (NR1) so that the rail sits at the sample. In DC runs of the header alone with the sample forced, the rail follows the sample from 0.33 to 0.45 V within 0.1 mV at tt and ff and 0.7 mV at ss at one header current, and sits above it by the pair's offset described below (3.1 to 4.5 mV at tt over 2.3 to 5.2 mA, 4.0 to 7.2 at ss, 2.3 to 3.8 at ff). A 100 uA, 20 ns current pulse into the held rail settles without ringing at every corner (peak 1.6 to 2.8 mV). The hold node leaks 1.8 pA at tt and 20 pA at ss, 9 and 86 uV over 10 us.
+- **Sampled rail still restarted 60 to 310 ps slow.** The sink's switch (NW1) is driven from runb, which ring_select makes from run with a 2-fin inverter, so the sink went on taking the header current for about 100 ps after the ring started. The rail dipped 4 to 26 mV at the release and the ring ran slow for about 10 ns: +312 ps at tt (band 9, mid-rail) with a 1600-fin lvt switch on runb, +144 ps with 400 slvt fins, and +62 ps with 400 fins behind a local 2/8 buffer. A held rail 4 mV higher moves the error by -22 to -35 ps. The amplifier's pair is therefore unequal, 10 against 9 fins, which holds the rail n UT ln 1.11 above the sample (3.7 mV at tt, 5.9 at ss, 2.7 at ff at the 2406.25 MHz settings). The charge lost grows with the logic delay and the offset with temperature, so the two follow each other from ff to ss. A 6 to 5 pair (7.6 mV at tt) was tried first and over-corrected once the header gate started settled (next note).
+- **Header gate started from its frozen-switch operating point.** Every ring deck took the header gate (ptune) from the DC operating point with the reference's switches frozen, a few mV from its running value, and ptune then settled in about 2 ns after time zero: at band 9, tt, it rose 6 mV at 0.3 vdd and fell 2 mV at mid-rail. The ring's restart therefore drifted with vctrl, and with the 6 to 5 pair the restart error read -123 ps at 0.3 vdd against -0.7 ps at mid-rail at tt, and +63.6 ps at ss at 0.68 vdd in the osc bench. The transconductor's settling run now carries ptune into `.ic` with its other nodes. With the 10 to 9 pair the restart procedure gives +4.2, +0.7 and +5.8 ps at the tt, ss and ff settings of the osc bench (band 9 at 0.346 V, band 12 at 0.452 V, band 6 at 0.369 V), +5.8 ps at ss with wires 2, and +17.3 and +3.5 ps at tt for band 9 at 0.3 and 0.5 vdd (rails of 0.390 and 0.411 V).
+- **Rail rises at standby entry.** With the pair's offset, the amplifier's output rests near ground while the ring runs, so at standby entry the sink starts off and the rail rises by about 100 mV before the amplifier slews back (hold runs of the header, rail and hold alone). The ring is stopped by then, and the rail is back at its hold level within 200 ns, well inside a 10 us standby.
 
 ## Divider
 
