@@ -29,7 +29,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Ring decks stall at a 2 ps step.** There were two causes. At tt the stall came at the stop time: where the stop was an odd number of picoseconds, the last 2 ps step left a fraction, and ngspice stopped with a time step too small. The fit now runs on to a whole number of steps and reads up to the planned stop. At ff, Newton diverged mid-run on nets without capacitance of their own, the bench's bare `bufin` node and the running TSPC divider cell on `out_div`. The fit's ring decks now load `out_div` with the cell's clock gates, give each output net its 0.15 fF wire, and drive the band bits through 1 kohm; they run at 2 ps at tt and ff, the table moves by under 0.1 %, and the fit costs 6 CPU minutes instead of 13 to 16. The osc, supply and jitter decks still hold the bare node and odd stops, so the osc bench still runs at 1 ps at ff.
 - **Standby rail held by a sample of the running rail.** The standby diode is replaced by a hold in the header: a 1-fin switch (NS1) samples the rail onto 2 pF while the ring runs, and in standby a PMOS-input amplifier whose tail mirrors the header's gate drives a 2000-fin sink (NR1) so that the rail sits at the sample. In DC runs of the header alone with the sample forced, the rail follows the sample from 0.33 to 0.45 V within 0.1 mV at tt and ff and 0.7 mV at ss at one header current, and sits above it by the pair's offset described below (3.1 to 4.5 mV at tt over 2.3 to 5.2 mA, 4.0 to 7.2 at ss, 2.3 to 3.8 at ff). A 100 uA, 20 ns current pulse into the held rail settles without ringing at every corner (peak 1.6 to 2.8 mV). The hold node leaks 1.8 pA at tt and 20 pA at ss, 9 and 86 uV over 10 us.
 - **Sampled rail still restarted 60 to 310 ps slow.** The sink's switch (NW1) is driven from runb, which ring_select makes from run with a 2-fin inverter, so the sink went on taking the header current for about 100 ps after the ring started. The rail dipped 4 to 26 mV at the release and the ring ran slow for about 10 ns: +312 ps at tt (band 9, mid-rail) with a 1600-fin lvt switch on runb, +144 ps with 400 slvt fins, and +62 ps with 400 fins behind a local 2/8 buffer. A held rail 4 mV higher moves the error by -22 to -35 ps. The amplifier's pair is therefore unequal, 10 against 9 fins, which holds the rail n UT ln 1.11 above the sample (3.7 mV at tt, 5.9 at ss, 2.7 at ff at the 2406.25 MHz settings). The charge lost grows with the logic delay and the offset with temperature, so the two follow each other from ff to ss. A 6 to 5 pair (7.6 mV at tt) was tried first and over-corrected once the header gate started settled (next note).
-- **Header gate started from its frozen-switch operating point.** Every ring deck took the header gate (ptune) from the DC operating point with the reference's switches frozen, a few mV from its running value, and ptune then settled in about 2 ns after time zero: at band 9, tt, it rose 6 mV at 0.3 vdd and fell 2 mV at mid-rail. The ring's restart therefore drifted with vctrl, and with the 6 to 5 pair the restart error read -123 ps at 0.3 vdd against -0.7 ps at mid-rail at tt, and +63.6 ps at ss at 0.68 vdd in the osc bench. The transconductor's settling run now carries ptune into `.ic` with its other nodes. With the 10 to 9 pair the restart procedure gives +4.2, +0.7 and +5.8 ps at the tt, ss and ff settings of the osc bench (band 9 at 0.346 V, band 12 at 0.452 V, band 6 at 0.369 V), +5.8 ps at ss with wires 2, and +17.3 and +3.5 ps at tt for band 9 at 0.3 and 0.5 vdd (rails of 0.390 and 0.411 V).
+- **Header gate started from its frozen-switch operating point.** Every ring deck took the header gate (ptune) from the DC operating point with the reference's switches frozen, a few mV from its running value, and ptune then settled in about 2 ns after time zero: at band 9, tt, it rose 6 mV at 0.3 vdd and fell 2 mV at mid-rail. The ring's restart therefore drifted with vctrl, and with the 6 to 5 pair the restart error read -123 ps at 0.3 vdd against -0.7 ps at mid-rail at tt, and +63.6 ps at ss at 0.68 vdd in the osc bench. The transconductor's settling run now carries ptune into `.ic` with its other nodes. With the 10 to 9 pair the restart procedure gives +4.2, +0.7 and +5.8 ps at the tt, ss and ff settings of the osc bench (band 9 at 0.346 V, band 12 at 0.452 V, band 6 at 0.369 V), +5.8 ps at ss with wires 2, and +17.3 and +3.5 ps at tt for band 9 at 0.3 and 0.5 vdd (rails of 0.390 and 0.411 V). The osc bench at ss with this design gives +11.4 ps at band 12, 0.254 V. The settled start also moved the tuning points that the bench reads 4 ns after the release: at ss the band overlap went from 2.6 to 26.4 % and band 15 at vdd - 0.15 V from 3.14 to 3.36 GHz.
 - **Rail rises at standby entry.** With the pair's offset, the amplifier's output rests near ground while the ring runs, so at standby entry the sink starts off and the rail rises by about 100 mV before the amplifier slews back (hold runs of the header, rail and hold alone). The ring is stopped by then, and the rail is back at its hold level within 200 ns, well inside a 10 us standby.
 
 ## Divider
