@@ -149,7 +149,12 @@ BIAS_RUN = 6e-6
 TUNE_RUN = 200e-9
 # Nodes that hold the switched-capacitor state between decks
 BIAS_NODES = {"v(nbias)": "xvco.nbias", "v(xbias.nraw)": "xvco.xbias.nraw"}
-TUNE_NODES = {"v(xgm.ns)": "xvco.xgm.ns", "v(xgm.ps)": "xvco.xgm.ps", "v(xgm.vddp)": "xvco.xgm.vddp"}
+# The header's held sample has no DC solution in standby either, and the header gate's operating
+# point with the switches frozen lies a few mV from its running value, which the ring then sees as a
+# drift of its restart
+TUNE_NODES = {"v(xgm.ns)": "xvco.xgm.ns", "v(xgm.ps)": "xvco.xgm.ps", "v(xgm.vddp)": "xvco.xgm.vddp",
+              "v(xheader.g)": "xvco.xheader.g", "v(ptune)": "xvco.ptune",
+              "v(xgm.psum)": "xvco.xgm.psum"}
 # A stepped run holds its first band until the rail has relaxed from the release, and each later
 # band long enough to settle from the step and be read over two reference periods. A step that
 # switches on a larger bank capacitor draws more charge from the rail, and the top bands' running
@@ -324,8 +329,10 @@ def settle_tuning(folder, name, header, netlist, assembly, vdd, vctrl, bias, ste
             "rctrl ctrlsource vctrl 10k",
             "xbias vdd 0 ref nbias ring_bias",
             "xgm vdd 0 ref vctrl nbias ptune ring_gm",
-            "* The header gate loads ptune, its rail held near the running voltage",
-            f"vrail vr 0 {0.55 * vdd:.4g}",
+            "* The header gate loads ptune. Its rail feeds a diode like the ring's former standby load,",
+            "* which sits near the running rail at every corner, so that the header's sample starts there",
+            "Nrail vr vr railswitch 0 nmos_lvt l=20n nfin=440",
+            "Nrailswitch railswitch vdd 0 0 nmos_lvt l=20n nfin=400",
             "vrunb runb 0 0",
             "xheader vdd 0 ptune vr runb ring_header", "",
             ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()),
