@@ -498,7 +498,7 @@ def main():
     band, frequency = ledger.run("search", choose_band, oscillator, TARGET, vdd)
     vctrl = ledger.run("search", lock_vctrl, oscillator, TARGET, vdd, band, frequency)
     print(f"band {band}, vctrl {vctrl:.5f} V", flush=True)
-    ring = ledger.run("search", oscillator_state, folder, header, netlist, vdd, vctrl)
+    ring = ledger.run("search", oscillator_state, folder, header, netlist, vdd, vctrl, band)
 
     # Fit the blocks that the model needs at this band
     fit = ledger.run("fit", characterise, env, Path(folder) / "fit", [band], (0, 8, 15))

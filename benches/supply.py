@@ -7,7 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
-from bustar.osc import bias_drift, edges, frequency, ring_deck, settle_bias, settle_tuning, tie_pp, vctrl_for
+from bustar.osc import (FIRST_PLATEAU, bias_drift, edges, frequency, ring_deck, settle_bias, settle_tuning,
+                        settled_frequency, tie_pp, vctrl_for)
 from bustar.ripple import period_jitter_pp, spur_dbc, supply_tie_pp
 from bustar.waves import MeasurementError, cpu_minutes, read_wrdata, run_with_retry
 
@@ -21,8 +22,9 @@ AMPLITUDE = 0.01
 RIPPLE_MHZ = (100, 300)
 # Start of every edge window after the release
 SETTLE = 12e-9
-# The ring rail recovers from the release within about 4 ns
-SETTLED = 4e-9
+RELEASE = 0.1e-9
+# Each tuning point of the operating-point pick runs until its read can show it has settled
+POINT_STOP = RELEASE + FIRST_PLATEAU
 STEPS = ("2p", "1p")
 
 DRIFT = []
@@ -45,7 +47,7 @@ def run(name, band, vctrl, stop, ripple=None):
 
     def build(step):
         deck.write_text(ring_deck(name, HEADER, NETLIST, ASSEMBLY, VDD, band, vctrl, f"{name}.txt", step,
-                                  f"{stop:.4e}", 0.1e-9, ripple=ripple, initial=initial, lumped=True))
+                                  f"{stop:.4e}", RELEASE, ripple=ripple, initial=initial, lumped=True))
         return deck
 
     run_with_retry(build, list(STEPS))
@@ -54,9 +56,10 @@ def run(name, band, vctrl, stop, ripple=None):
     return wave
 
 
-def point_frequency(wave):
-    """Frequency of one tuning point for the operating-point pick."""
-    return frequency(wave, "v(out_div)", VDD / 2, SETTLED)
+def point_frequency(name, band, vctrl):
+    """Settled frequency of one tuning point for the operating-point pick."""
+    wave = run(name, band, vctrl, POINT_STOP)
+    return settled_frequency(edges(wave, "v(out_div)", VDD / 2), RELEASE, POINT_STOP)
 
 
 def main():
@@ -78,7 +81,7 @@ def main():
 
     def measure(band):
         if band not in middle:
-            middle[band] = point_frequency(run(f"band{band}", band, VDD / 2, 7.5e-9))
+            middle[band] = point_frequency(f"band{band}", band, VDD / 2)
             print(f"band {band}: {middle[band] / 1e9:.3f} GHz at {VDD / 2:.3f} V", file=sys.stderr)
         return middle[band]
 
@@ -98,7 +101,7 @@ def main():
         if vctrl == VDD / 2:
             curve.append(middle[band])
             continue
-        curve.append(point_frequency(run(f"curve{vctrl:.3f}", band, vctrl, 6.5e-9)))
+        curve.append(point_frequency(f"curve{vctrl:.3f}", band, vctrl))
     vctrl = vctrl_for(TARGET, window, curve)
     print(f"band {band}, vctrl {vctrl:.4f} V", file=sys.stderr)
 
