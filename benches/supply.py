@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
 from bustar.osc import (FIRST_PLATEAU, bias_drift, edges, frequency, ring_deck, settle_bias, settle_tuning,
-                        settled_frequency, tie_pp, vctrl_for)
+                        settled_frequency, tie_pp)
 from bustar.ripple import period_jitter_pp, spur_dbc, supply_tie_pp
 from bustar.waves import MeasurementError, cpu_minutes, read_wrdata, run_with_retry
 
@@ -89,21 +89,14 @@ def main():
     for bit in (8, 4, 2, 1):
         if measure(band + bit) <= TARGET:
             band += bit
-    for neighbour in (band - 1, band + 1):
-        if 0 <= neighbour <= 15:
-            measure(neighbour)
+    # The band found runs at or below the target, so only the band above can be nearer
+    if band < 15:
+        measure(band + 1)
     band = min(middle, key=lambda key: abs(middle[key] - TARGET))
 
-    # Find vctrl on that band's curve
-    window = [0.15, VDD / 2, VDD - 0.15]
-    curve = []
-    for vctrl in window:
-        if vctrl == VDD / 2:
-            curve.append(middle[band])
-            continue
-        curve.append(point_frequency(f"curve{vctrl:.3f}", band, vctrl))
-    vctrl = vctrl_for(TARGET, window, curve)
-    print(f"band {band}, vctrl {vctrl:.4f} V", file=sys.stderr)
+    # Run at mid-rail, where the nearest band lies within half a band step of the target
+    vctrl = VDD / 2
+    print(f"band {band}, vctrl {vctrl:.4f} V, {middle[band] / 1e9:.4f} GHz", file=sys.stderr)
 
     # Run on a quiet supply for as long as the slowest ripple needs
     stops = {mhz: SETTLE + 3 / (mhz * 1e6) + 1e-9 for mhz in RIPPLE_MHZ}
