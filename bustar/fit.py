@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from bustar import budget, detector, osc, pump
 from bustar.waves import MeasurementError, cpu_minutes, crossings, read_wrdata, run_ngspice, run_with_retry
@@ -110,6 +111,17 @@ PFD_FLOP_RESET = 20e-12
 # With a divider core delay under 40 ps, the logic and modulator cores in the same deck report
 # their XSPICE time behind their own (ngspice 45), so the fitted delay is held at 40 ps or more
 DIVIDER_CORE_LEAST = 40e-12
+# The full table measures five bands and a check band at each control voltage and takes the rest
+# from a spline of the period over the band code. Against full settled tables at ss and ff the
+# spline missed by up to 305 ppm, and the check band must lie within one count of the trim's
+# 2048-cycle window.
+SPLINE_BANDS = (0, 2, 10, 14, 15)
+CHECK_BANDS = (7,)
+CHECK_TOLERANCE = 1 / 2048
+# Every step switches one bank bit, which settles sooner than a step of several bits. Each
+# plateau is the shortest that read within 100 ppm of a longer one at ss and ff, plus 1 ns.
+TABLE_ORDER = (0, 2, 10, 14, 15, 7)
+TABLE_PLATEAUS = {(0, 2): 14e-9, (2, 10): 15e-9, (10, 14): 17.5e-9, (14, 15): 16e-9, (15, 7): 16e-9}
 
 
 def corner_figures(env):
@@ -146,21 +158,84 @@ def ring_bias(env, folder):
     return bias
 
 
+def bank_curve(measured, bands=range(BANDS)):
+    """Frequency of each band from those measured, by a cubic spline of the period over the band code.
+
+    The bank's capacitors are binary weighted, so the period falls smoothly with the code; the
+    spline follows the bend at the top bands, where the fixed load takes a larger share.
+    """
+    known = sorted(measured)
+    if len(known) < 4 or any(not 0 <= band < BANDS for band in known):
+        raise MeasurementError(f"the bank curve needs four or more of bands 0 to {BANDS - 1}, not {known}")
+    frequency = np.array([measured[band] for band in known], dtype=float)
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise MeasurementError(f"measured band frequencies must be positive: {frequency}")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"measured bands {known} do not rise with their code")
+    spline = CubicSpline(known, 1 / frequency)
+    curve = {}
+    for band in bands:
+        if not known[0] <= band <= known[-1]:
+            raise MeasurementError(f"band {band} lies outside the measured bands {known[0]} to {known[-1]}")
+        curve[band] = float(measured[band]) if band in measured else float(1 / spline(band))
+    return curve
+
+
+def bank_miss(curve, checked, tolerance=CHECK_TOLERANCE):
+    """Largest relative miss of a bank curve at the check bands; fails beyond tolerance."""
+    if not checked:
+        raise MeasurementError("no check band measured")
+    misses = {}
+    for band, value in checked.items():
+        if band not in curve or not np.isfinite(value) or value <= 0:
+            raise MeasurementError(f"check band {band} has no prediction or no measured frequency")
+        misses[band] = curve[band] / value - 1
+    band = max(misses, key=lambda key: abs(misses[key]))
+    if not abs(misses[band]) <= tolerance:
+        raise MeasurementError(f"the bank curve misses check band {band} by {misses[band] * 1e6:.0f} ppm, "
+                               f"over {tolerance * 1e6:.0f} ppm")
+    return float(misses[band])
+
+
+def table_plateau(previous, band):
+    """Time the table's stepped run holds band after previous."""
+    return TABLE_PLATEAUS[previous, band]
+
+
 def tuning_table(env, folder, bands, window, bias):
-    """Settled ring frequency of each band at each control voltage; bands left out stay NaN."""
+    """Settled ring frequency of each band at each control voltage; bands left out stay NaN.
+
+    Where every band is asked for, each column measures the spline bands and the check band and
+    takes the others from the bank curve.
+    """
     folder = Path(folder)
     header, netlist, vdd = env["header"], env["netlist"], env["vdd"]
+    bands = sorted(set(bands))
+    whole = bands == list(range(BANDS))
     table = np.full((BANDS, len(window)), np.nan)
     for column, vctrl in enumerate(window):
         # The transconductor's state depends on vctrl alone, so each column settles it once
         state = dict(bias)
         state.update(osc.settle_tuning(folder, f"tune_v{column}", header, netlist, VCO_ASSEMBLY, vdd, vctrl, bias))
-        frequencies, _ = osc.tuning_column(folder, f"tune_v{column}", header, netlist, VCO_ASSEMBLY, vdd, vctrl,
-                                           bands, state)
-        for band, value in frequencies.items():
-            table[band, column] = value
+        if not whole:
+            frequencies, _ = osc.tuning_column(folder, f"tune_v{column}", header, netlist, VCO_ASSEMBLY, vdd, vctrl,
+                                               bands, state)
+            for band, value in frequencies.items():
+                table[band, column] = value
+            continue
+
+        # Measure the spline and check bands, then fill in the rest
+        measured, _ = osc.tuning_column(folder, f"tune_v{column}", header, netlist, VCO_ASSEMBLY, vdd, vctrl,
+                                        TABLE_ORDER, state, plateau=table_plateau)
+        curve = bank_curve({band: measured[band] for band in SPLINE_BANDS})
+        miss = bank_miss(curve, {band: measured[band] for band in CHECK_BANDS})
+        print(f"fit: bank curve at {vctrl:.4f} V misses its check band by {miss * 1e6:.0f} ppm",
+              file=sys.stderr, flush=True)
+        for band in range(BANDS):
+            table[band, column] = measured.get(band, curve[band])
     for band in bands:
-        print(f"fit: band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in table[band]) + " GHz",
+        label = "" if not whole or band in TABLE_ORDER else " (bank curve)"
+        print(f"fit: band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in table[band]) + f" GHz{label}",
               file=sys.stderr, flush=True)
     return table
 

@@ -503,20 +503,24 @@ def band_plateau(previous, band):
     return BAND_PLATEAU
 
 
-def tuning_column(folder, name, header, netlist, assembly, vdd, vctrl, bands, initial, release=0.1e-9):
+def tuning_column(folder, name, header, netlist, assembly, vdd, vctrl, bands, initial, release=0.1e-9,
+                  plateau=band_plateau):
     """Settled frequency of each band at one control voltage, and the waveforms that gave them.
 
-    One lumped run releases the ring at the first band and steps it through the others, because
-    the rail's running voltage moves little from one band to the next. initial holds the settled
-    bias and transconductor nodes at vctrl. A band that its plateau cannot show settled runs again
+    One lumped run releases the ring at the first band and steps it through the others in the
+    order given, because the rail's running voltage moves little from one band to the next.
+    initial holds the settled bias and transconductor nodes at vctrl, and plateau(previous, band)
+    gives the time each later band is held. A band that its plateau cannot show settled runs again
     alone from the release.
     """
     bands = list(bands)
     if not bands:
         raise MeasurementError(f"{name}: no band to tune")
+    if len(set(bands)) != len(bands):
+        raise MeasurementError(f"{name}: band listed twice in {bands}")
     starts = [release, release + FIRST_PLATEAU]
     for previous, band in zip(bands[:-1], bands[1:]):
-        starts.append(starts[-1] + band_plateau(previous, band))
+        starts.append(starts[-1] + plateau(previous, band))
     stop = whole_steps(starts.pop(), RING_STEPS[0])
     schedule = [(0.0, bands[0])] + list(zip(starts[1:], bands[1:]))
     wave = run_ring(folder, name, header, netlist, assembly, vdd, schedule, vctrl, f"{stop:.6g}", initial,

@@ -155,6 +155,115 @@ def test_tuning_table_reads_every_band_settled(tmp_path, monkeypatch):
     assert float(alone[0][2]) == pytest.approx(36.1e-9)
 
 
+# Bank curve
+def cubic_bank(band):
+    """A known bank: a period that is a cubic in the band code, bending at the top bands."""
+    return 1 / (0.80e-9 - 0.0325e-9 * band + 0.4e-12 * band ** 2 - 0.03e-12 * band ** 3)
+
+
+def test_bank_curve_reproduces_a_cubic_bank():
+    print("bank curve through the spline bands of a cubic bank")
+    measured = {band: cubic_bank(band) for band in fit.SPLINE_BANDS}
+    curve = fit.bank_curve(measured)
+    for band in range(16):
+        assert curve[band] == pytest.approx(cubic_bank(band), rel=1e-9)
+    # The spline is of the period, so a frequency linear in the code comes out 0.93 % high at band 7
+    linear = fit.bank_curve({band: 1e9 * (1 + 0.1 * band) for band in fit.SPLINE_BANDS})
+    assert linear[7] / 1.7e9 - 1 == pytest.approx(9.26e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_bank_curve_of_a_full_table(corner):
+    print(f"bank curve against the full settled table at {corner}")
+    table = np.loadtxt(CASES / f"fit_bank_{corner}.csv", delimiter=",", skiprows=1)
+    assert table.shape == (16, 3)
+    for column in range(3):
+        curve = fit.bank_curve({band: table[band, column] for band in fit.SPLINE_BANDS})
+        misses = [curve[band] / table[band, column] - 1 for band in range(16)]
+        assert max(abs(miss) for miss in misses) < 3.5e-4
+        assert abs(fit.bank_miss(curve, {band: table[band, column] for band in fit.CHECK_BANDS})) < 3.5e-4
+
+
+def test_check_band_that_misses_fails():
+    print("check band 7 measured 0.1 % and 0.03 % away from the bank curve")
+    curve = fit.bank_curve({band: cubic_bank(band) for band in fit.SPLINE_BANDS})
+    with pytest.raises(MeasurementError):
+        fit.bank_miss(curve, {7: cubic_bank(7) * 1.001})
+    with pytest.raises(MeasurementError):
+        fit.bank_miss(curve, {7: cubic_bank(7) / 1.001})
+    assert fit.bank_miss(curve, {7: cubic_bank(7) * 1.0003}) == pytest.approx(-3e-4, rel=1e-3)
+    assert fit.bank_miss(curve, {7: cubic_bank(7) / 1.0003}) == pytest.approx(3e-4, rel=1e-3)
+    # The worst of two check bands, in either order
+    for first, second in ((3, 7), (7, 3)):
+        checked = {first: cubic_bank(first) * (1.0001 if first == 3 else 1.0004),
+                   second: cubic_bank(second) * (1.0001 if second == 3 else 1.0004)}
+        assert fit.bank_miss(curve, checked) == pytest.approx(-4e-4, rel=1e-2)
+
+
+@pytest.mark.parametrize("measured", [
+    {0: 1.2e9, 5: 1.6e9, 15: 3.0e9},
+    {0: 1.2e9, 5: 1.6e9, 10: 1.5e9, 15: 3.0e9},
+    {0: 1.2e9, 5: float("nan"), 10: 2.1e9, 15: 3.0e9},
+    {0: 1.2e9, 5: -1.6e9, 10: 2.1e9, 15: 3.0e9},
+    {0: 1.2e9, 5: 1.6e9, 10: 2.1e9, 16: 3.0e9},
+    {1: 1.2e9, 5: 1.6e9, 10: 2.1e9, 15: 3.0e9},
+])
+def test_bank_curve_of_bad_input_fails(measured):
+    with pytest.raises(MeasurementError):
+        fit.bank_curve(measured)
+
+
+def test_check_of_bad_input_fails():
+    curve = fit.bank_curve({band: cubic_bank(band) for band in fit.SPLINE_BANDS})
+    for checked in ({}, {7: float("nan")}, {7: 0.0}, {16: 2e9}):
+        with pytest.raises(MeasurementError):
+            fit.bank_miss(curve, checked)
+
+
+def fake_stepped_runs(monkeypatch, rates, calls):
+    from bustar import osc
+
+    def fake_run(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, initial, release, lumped):
+        calls.append((name, band, stop))
+        schedule = [(0.0, band)] if isinstance(band, int) else band
+        return stepped_wave(schedule, float(stop), rates, later=2e-4)
+
+    monkeypatch.setattr(osc, "run_ring", lambda *arguments, **keywords: fake_run(*arguments, **keywords))
+    monkeypatch.setattr(osc, "settle_tuning", lambda *arguments: {"xvco.xgm.ns": 0.02})
+
+
+def test_whole_table_from_the_bank_curve(tmp_path, monkeypatch):
+    print("whole tuning table from synthetic stepped runs of a cubic bank")
+    calls = []
+    fake_stepped_runs(monkeypatch, {band: cubic_bank(band) for band in range(16)}, calls)
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n")
+    env = {"header": tmp_path / "h.sp", "netlist": netlist, "vdd": 0.7}
+    table = fit.tuning_table(env, tmp_path, range(16), np.array(WINDOW), {"xvco.nbias": 0.18})
+    for band in range(16):
+        assert table[band] == pytest.approx([cubic_bank(band)] * 3, rel=2e-4)
+
+    # One run a column through the measured bands only, each plateau as the table gives it
+    assert len(calls) == 3
+    schedule = calls[0][1]
+    assert [band for _, band in schedule] == list(fit.TABLE_ORDER)
+    expected = 0.1e-9 + fit.osc.FIRST_PLATEAU
+    for (start, band), previous in zip(schedule[1:], fit.TABLE_ORDER):
+        assert start == pytest.approx(expected)
+        expected += fit.table_plateau(previous, band)
+
+
+def test_whole_table_with_a_bank_that_bends_fails(tmp_path, monkeypatch):
+    print("a ring whose band 7 runs 0.2 % off the smooth bank must stop the table")
+    rates = {band: cubic_bank(band) * (1.002 if band == 7 else 1.0) for band in range(16)}
+    fake_stepped_runs(monkeypatch, rates, [])
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n")
+    env = {"header": tmp_path / "h.sp", "netlist": netlist, "vdd": 0.7}
+    with pytest.raises(MeasurementError):
+        fit.tuning_table(env, tmp_path, range(16), np.array(WINDOW), {"xvco.nbias": 0.18})
+
+
 # Corner from the header
 def test_corner_from_the_header(tmp_path, monkeypatch):
     for name in ("SIGNOFF_TEMP", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_WIRES", "SIGNOFF_CORNER"):

@@ -468,3 +468,13 @@ def test_settled_read_of_a_ring_run_at_ff():
         settled_frequency(edges, 0.1e-9, 16e-9)
     with pytest.raises(MeasurementError):
         settled_frequency(edges[::-1], 0.1e-9, 36.1e-9)
+
+
+def test_column_with_a_band_listed_twice_fails(tmp_path):
+    from bustar.osc import tuning_column
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n")
+    for bands in ([], [3, 5, 3]):
+        with pytest.raises(MeasurementError):
+            tuning_column(tmp_path, "t", tmp_path / "h.sp", netlist, tmp_path / "vco.sp", 0.7, 0.35, bands,
+                          {"xvco.nbias": 0.18})
