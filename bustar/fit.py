@@ -112,16 +112,19 @@ PFD_FLOP_RESET = 20e-12
 # their XSPICE time behind their own (ngspice 45), so the fitted delay is held at 40 ps or more
 DIVIDER_CORE_LEAST = 40e-12
 # The full table measures five bands and a check band at each control voltage and takes the rest
-# from a spline of the period over the band code. Against full settled tables at ss and ff the
-# spline missed by up to 305 ppm, and the check band must lie within one count of the trim's
-# 2048-cycle window.
+# from a spline of the period over the band code. A spline through these bands of full settled
+# tables at ss and ff missed the other bands by up to 305 ppm, and the check band must lie within
+# one count of the trim's 2048-cycle window.
 SPLINE_BANDS = (0, 2, 10, 14, 15)
-CHECK_BANDS = (7,)
+CHECK_BANDS = (1,)
 CHECK_TOLERANCE = 1 / 2048
-# Every step switches one bank bit, which settles sooner than a step of several bits. Each
-# plateau is the shortest that read within 100 ppm of a longer one at ss and ff, plus 1 ns.
-TABLE_ORDER = (0, 2, 10, 14, 15, 7)
-TABLE_PLATEAUS = {(0, 2): 14e-9, (2, 10): 15e-9, (10, 14): 17.5e-9, (14, 15): 16e-9, (15, 7): 16e-9}
+# A step that opens a bank switch leaves the capacitor's far node floating, and the ring then drifts
+# for longer than a plateau shows, by up to 0.09 % at ff. The run is therefore released at band 15
+# and only closes switches, one bit a step, except for the check band at the end, which opens the
+# smallest. Each plateau is the shortest that read within 50 ppm of a longer one at ss and ff, plus
+# up to 1 ns.
+TABLE_ORDER = (15, 14, 10, 2, 0, 1)
+TABLE_PLATEAUS = {(15, 14): 16e-9, (14, 10): 16e-9, (10, 2): 20e-9, (2, 0): 17e-9, (0, 1): 14e-9}
 
 
 def corner_figures(env):

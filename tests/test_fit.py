@@ -253,9 +253,9 @@ def test_whole_table_from_the_bank_curve(tmp_path, monkeypatch):
         expected += fit.table_plateau(previous, band)
 
 
-def test_whole_table_with_a_bank_that_bends_fails(tmp_path, monkeypatch):
-    print("a ring whose band 7 runs 0.2 % off the smooth bank must stop the table")
-    rates = {band: cubic_bank(band) * (1.002 if band == 7 else 1.0) for band in range(16)}
+def test_whole_table_with_a_check_band_off_the_curve_fails(tmp_path, monkeypatch):
+    print("a ring whose check band runs 0.2 % off the smooth bank must stop the table")
+    rates = {band: cubic_bank(band) * (1.002 if band in fit.CHECK_BANDS else 1.0) for band in range(16)}
     fake_stepped_runs(monkeypatch, rates, [])
     netlist = tmp_path / "cells.sp"
     netlist.write_text("* cells\n")
