@@ -100,6 +100,9 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Trapezoidal warp of the resonator.** At a 35 ps step the behavioural ring ran up to 4 % slow, which put the calibrated vctrl tens of millivolts off the fitted curve. The fitted ring is pre-warped for its step, which brings it within 2 mV; a 50 ps step gave code 3 instead of 8 at 3203.125 MHz.
 - **Charge kicks that stayed on.** A PULSE source with zero width acted as if on for the whole run, and the ring went to 2.8 GHz. The kicks are PWL triangles.
 - **Random jitter of 54 ps at ss, open.** With the first ring bias, mirrored into the ring current with a gain of about 300, the bias devices and their resistor gave 98 % of the control-referred noise from 0.1 to 20 MHz, which the loop passes. The stages, pump, R1 and R3 together gave about 3.9 ps.
+- **Tuning table cost of the settled read.** Reading all 16 bands settled at three control voltages took 747 ns of ring runs and 12.9 CPU minutes at ss. A bank model of one term per bit (the period linear in the bits, from bands 0, 1, 2, 4 and 8) missed band 15 by 2.0 to 3.5 % at ss and moved the band search's choice at 10 of the 103 grid targets; with an exponent fitted to band 15 it still missed bands 11 to 13 by up to 0.33 % at ss. The bits do not add, because the ring's rail and the bank's floating nodes follow the whole load. A cubic spline of the period over the band code through bands 0, 2, 10, 14 and 15 misses the other bands of the full settled tables by at most 305 ppm at ss and 278 ppm at ff (the tables are kept as test cases), and the band search then picks the same band at all 103 targets with no miss. The mid-rail column in full, with the ends at five bands scaled from it by a shared shape, missed by up to 250 ppm at ss but needs about 450 ns of ring runs, and the spline at mid-rail with the ends scaled from it at four bands missed by up to 616 ppm. Each column now measures those five bands and band 1 as a check, and the fit stops where the spline misses the check band by more than 1/2048.
+- **Opened bank switches drift.** A band step that sets a band bit opens that bit's switch, and the capacitor's far node then floats and moves the ring for longer than a plateau shows. At ff, 0.15 V, a run stepped upward one bit at a time (0, 2, 10, 14, 15, then 7) read bands 10, 14 and 15 750 to 920 ppm above the full table, and the spline through them missed band 7 by 696 ppm. Runs of 44 ns from the release at that point read band 10 at 2.44548 GHz and band 14 at 3.25522 GHz. The full table, stepped upward one band at a time, reads them 906 and 1225 ppm low, the upward single-bit run 159 and 310 ppm low, and a run released at band 15 that only closes switches 213 and 45 ppm low. The table is therefore released at band 15 and stepped down through 14, 10, 2 and 0, closing one switch a step, and then opens the 45 fF switch for check band 1. Against the full tables the development runs of this order give tables that differ by up to 442 ppm at ss and 1443 ppm at ff, where the full table is the one further from the release reads; the band search's choice is the same at all 103 targets at both corners, with no miss. The osc bench steps its columns upward and so carries the same drift at ff.
+- **Steps that close several switches settle slowly at ss.** Closing the 360 and 45 fF switches together (band 11 to band 2) at ss was still moving by 0.20 % after 16 ns, and closing the 360 fF switch alone (band 10 to band 2) needs 19 ns. The table's plateaus are the shortest that read within 50 ppm of a longer one at ss and ff, plus up to 1 ns: 32 ns at the release and 16, 16, 20, 17 and 14 ns after it, 115 ns a column against 249. Development runs of this order (118 ns a column at ss, 110 at ff) took 5.9 CPU minutes at ss and 4.5 at ff for the table (ring runs and transconductor settling), under a load of about 9 on 8 cores, where the full table took 16.3 at ff.
 
 ## Lock bench
 
