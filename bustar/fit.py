@@ -119,7 +119,8 @@ SPLINE_BANDS = (0, 2, 10, 14, 15)
 CHECK_BANDS = (1,)
 CHECK_TOLERANCE = 1 / 2048
 # A step that opens a bank switch leaves the capacitor's far node floating, and the ring then drifts
-# for longer than a plateau shows, by up to 0.09 % at ff. The run is therefore released at band 15
+# for longer than a plateau shows: such reads at ff lay up to 0.12 % below runs from the release at
+# the same band. The run is therefore released at band 15
 # and only closes switches, one bit a step, except for the check band at the end, which opens the
 # smallest. Each plateau is the shortest that read within 50 ppm of a longer one at ss and ff, plus
 # up to 1 ns.
