@@ -97,7 +97,7 @@ def test_figures_beyond_the_rows(sheet):
     assert line_of(text, "bend of the tuning curves, largest over the 16 bands")[4:] == ["1.08", "1.12", "1.05"]
     assert line_of(text, "phase detector")[4:] == ["12.3", "", ""]
     assert line_of(text, "static phase offset from the pump, worst of ten mismatch seeds")[2:] == [
-        "schematic", "pump", "3.4", "", ""]
+        "schematic", "pump_mc", "3.4", "", ""]
     assert line_of(text, "fractional spur at 2265.625 MHz with the worst seed's pump currents")[2:5] == [
         "model", "model", "-30.8"]
 
@@ -274,7 +274,7 @@ def test_figure_list_names_every_figure():
     config = datasheet.load_config(CASE / "bustar.toml")
     figures = datasheet.figure_list(config)
     for figure in ("model.cold_start_us", "model.calibration_us", "lock.flag_rose_ns", "lock.standby_ua",
-                   "pump.seed_mismatch_pct", "pump.static_offset_ps", "supply.ref_spur_dbc",
+                   "pump_mc.seed_mismatch_pct", "pump_mc.static_offset_ps", "supply.ref_spur_dbc",
                    "supply.period_jitter_pp_ps", "osc.bend_max", "osc.standby_ua", "osc.running_ma",
                    "model.exit_error_model_ps", "model.exit_error_core_ps", "model.spur_worst_seed_dbc",
                    "osc.f_low_ghz"):

@@ -70,6 +70,11 @@ cell = ["cp"]
 command = "python3 benches/pump.py"
 
 [[bench]]
+name = "pump_mc"
+cell = ["cp"]
+command = "python3 benches/pump.py --seeds 10"
+
+[[bench]]
 name = "pfd"
 cell = ["pfd"]
 command = "python3 benches/pfd.py"
