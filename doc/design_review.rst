@@ -46,7 +46,8 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - Trim taps at 0.40 and 0.60 vdd over 512 cycles differ by 26 to 28 counts, so one count
        is 7.6 % and the bandwidth stack reached 27 to 31 %.
      - serious
-     - Taps at 0.35 and 0.65 vdd, 2048 cycles per tap, pump code as 16 + code.
+     - Taps at 0.35 and 0.65 vdd, 2048 cycles per tap, pump code as 16 + code (6 + code since
+       finding V2).
      - The ladder taps are checked in the pump bench (ladder_err_mv). Logic bench cases
        trim_code_0 and trim_code_15 trim at both ends of the code range. Rows bw_low and bw_high
        (bench model).
@@ -56,7 +57,7 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - serious
      - The pump's unit current is a fixed fraction of vdd across a resistor of the filter's
        kind, so Icp x R1 follows only the supply.
-     - Pump bench (icp8_ua, icp_code0_ua and icp_code15_ua at every corner). Rows bw_low and
+     - Pump bench (icp4_ua, icp_code0_ua, icp_code15_ua and unit_per_volt_na at every corner). Rows bw_low and
        bw_high (bench model).
    * - R6
      - A starved ring with a supply-independent current swinging rail to rail has
@@ -120,8 +121,10 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - minor
      - N and F are handed over by request and acknowledge and applied at a divider cycle
        boundary.
-     - Logic bench case int_write: N and F change together on a falling fdiv edge. The
-       divider and modulator bench with a write placed on an fdiv edge is not built yet.
+     - Logic bench case int_extremes: N and F change together on a falling fdiv edge. Own row
+       divider_handover (bench divider) writes N as the logic does, 13 to 6 at 3.6 GHz and 6 to
+       13 at 1.3 GHz, and finds one wrong period each way at every corner, so the case is open
+       (see V9).
    * - R14
      - A starved ring at 1 mW gives about 10 ps of jitter at ss, and R3 adds about 3 ps.
      - minor
@@ -285,3 +288,107 @@ that design, and is entered here with its fix and the run that covers it.
        diode, the code bits switch the units' gates, and the released ladder rests at vss.
      - Rows pump_mismatch (0.12 % at ss), pump_hold_leak (0.78 nA at ss) and ladder_error,
        met at tt, ss and ff with wires 1 and 2 in development runs of bench pump.
+
+Review of the landed design at three corners
+--------------------------------------------
+
+The design as landed at revision 40048f2 was reviewed at tt, ss and ff. Each case below was seen in
+that design and is entered here with its fix and the run or test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Every tuning curve was read 4 ns after the ring's release, inside the rail's 4.5 ns
+       settling, so Kvco/f read 0.59, 0.29 and 0.85 per volt at tt, ss and ff against 0.73, 0.41
+       and 0.96 settled, and band_overlap read -8 % at ss.
+     - serious
+     - One read, ``settled_frequency`` in bustar/osc.py, within 0.1 % of the frequency 40 ns after
+       the release, for the osc bench, the fit, the supply bench and the loop and lock searches.
+       One stepped run for each control voltage keeps its cost.
+     - Tests in tests/test_osc.py (a ring relaxing with 4.5 ns read within 0.1 % where a read
+       from 4 ns is 1 % off, a slower one refused, garbled edges). Rows band_overlap and
+       band_overlap_wires2 (bench osc); own rows ring_nominal and kvco_nominal at tt hold the
+       bench's normalisers within 1 %.
+   * - V2
+     - The pump code spanned 1.94 to 1 while settled Kvco/f spread 2.3 to 1 from ss to ff, so
+       the trim could not reach the bandwidth at ss.
+     - serious
+     - Icp = Iunit x (6 + code), 3.5 to 1, with Iunit of 250 nA, and the trim target moved
+       with it (2322). The sixth ring candidate brought Kvco/f to 91 % of tt at ss and ff, but
+       bent its curves 1.8 to 2 to 1, so the first ring is kept and row kvco_spread stays open.
+     - Pump bench (icp_code0_ua, icp4_ua, icp_code15_ua, code_ratio at every corner); logic
+       bench case int_extremes (trim at codes 0 and 15); rows bw_low, bw_high and
+       phase_margin (bench model), which print the trimmed code at each frequency.
+   * - V3
+     - The trim failed calibration for any band whose target lay outside its taps at 0.35 and
+       0.65 vdd, half the range rows' window: 32 grid targets at ss and 6 at ff.
+     - serious
+     - The two trim counts, carried on by 13/32 of their difference, judge the band over
+       0.15 V to vdd - 0.15 V at any supply in the range; the tap on the target's side is
+       counted last and the filter parks there.
+     - Row band_search (bench model) runs the search and the trim's decision in Icarus over
+       every grid target; logic bench cases beyond_low_tap and window_miss; budget tests on
+       bent curves and on the ring fitted at ff.
+   * - V4
+     - The jitter estimate built its loop from the early-read Kvco and the ring's noise gain
+       from settled rail kicks, and 59 % of its variance at ss was the bias filter's 5 kohm.
+     - serious
+     - The loop and the rail noise take one fitted gain, and the estimate fails where the
+       rail kicks differ from it by over 25 %. The bias filter is 2.5 kohm and 130 pF.
+     - Row jitter (bench model at ss); tests in tests/test_jitter.py.
+   * - V5
+     - A fixed 440-fin standby diode held the rail, so the restart error was -84.8 ps at ss and
+       +47.4 ps at ff.
+     - serious
+     - The header samples the running rail onto 2 pF, and in standby an amplifier drives a
+       2000-fin sink to hold the rail at the sample. The hold's droop over 10 us comes from
+       its leakage.
+     - Row restart_error (bench osc) at every corner and wires 2, with standby_ua and
+       running_ma printed; tests in tests/test_restart.py.
+   * - V6
+     - The switched-capacitor bias and transconductor put a 250 MHz phase modulation on the
+       ring, about -28 dBc at ff.
+     - serious
+     - 1 kohm between the transconductor's diode node and the header gate, 1.6 pF holds and
+       slvt 32-fin switches in the transconductor.
+     - Own row ref_spur (bench supply, every corner), with period_jitter_pp_ps printed; tests
+       in tests/test_ripple.py.
+   * - V7
+     - CI took 106 of its 120 minutes and 642 CPU minutes on 8 cores.
+     - serious
+     - Relock runs start from the calibrated locked state, the fit measures six bands a column
+       and takes the rest from a spline of the period, the lock bench's settling run steps at
+       5 ps away from the reference edges, and the supply bench settles once for each control
+       voltage.
+     - The wall and CPU minutes of the clean-clone CI run in the README.
+   * - V8
+     - Matching was run on the modulator alone, and the osc and supply benches never at the
+       crossings.
+     - minor
+     - Bench pump_mc runs ten seeds at tt; the model bench gives the spur at the worst seed's
+       currents; make crossings runs the osc and supply benches on a committed revision.
+     - Row pump_mismatch_seeds; figures seed_mismatch_pct and static_offset_ps (bench pump_mc)
+       and spur_worst_seed_dbc (bench model at tt); doc/crossings.md.
+   * - V9
+     - The behavioural divider hung when N moved from 6 to 12 or 13.
+     - serious
+     - The model takes a new N where a cycle ends and ends a cycle only after its half-way
+       point.
+     - An Icarus test over every change of ratio from 6..13 to 6..13 at every count, with the
+       hanging model kept as a failing input; logic bench case int_extremes. Own row
+       divider_handover shows that the transistor divider takes a write on the falling fdiv
+       edge one cycle early or as a mixed word, which stays open.
+   * - V10
+     - At standby exit the model's first divider edge led its reference edge by about one ring
+       period, 150 ps further off than the transistors.
+     - minor
+     - The model's restart is fitted at each corner to the transistor core's open run.
+     - Figures exit_error_core_ps and exit_error_model_ps (bench model). The core itself still
+       exits about 274 ps early at tt.
