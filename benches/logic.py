@@ -293,9 +293,9 @@ def cases(vdd):
     judged = (0.15 + logic.TRIM_EXTEND * 0.3) * vdd
 
     # Cold start and calibration near 1.6, 2.4 and 3.2 GHz
-    found.append(cold_case("cold_1609", 6, 7, "cold start and calibration at 1609.375 MHz", stop=33e-6))
-    found.append(cold_case("cold_2406", 9, 10, "cold start and calibration at 2406.25 MHz", stop=33e-6))
-    found.append(cold_case("cold_3203", 12, 13, "cold start and calibration at 3203.125 MHz", stop=33e-6))
+    found.append(cold_case("cold_1609", 6, 7, "cold start and calibration at 1609.375 MHz", stop=34e-6))
+    found.append(cold_case("cold_2406", 9, 10, "cold start and calibration at 2406.25 MHz", stop=34e-6))
+    found.append(cold_case("cold_3203", 12, 13, "cold start and calibration at 3203.125 MHz", stop=34e-6))
 
     # Band 8 reaches the target only below its low tap: bands 15 % apart, ring gain 0.35 per
     # volt, target 5.2 % below band 8's middle after the step's own slowing, locked near 0.20 V
@@ -305,7 +305,7 @@ def cases(vdd):
     low = middle / 1.15 ** 8
     found.append(cold_case("beyond_low_tap", 9, 10, "target below the low tap of band 8, inside the window",
                            ring={"f_low": low, "f_high": low * spacing, "kvco": gain}, check=beyond_tap_check,
-                           stop=32e-6))
+                           stop=33.5e-6))
     found[-1].data.update(band=8, vdd=vdd)
 
     # Cases that judge only counts and run the ring below 2 GHz take twice the step. The ring

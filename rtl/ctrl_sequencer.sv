@@ -3,7 +3,10 @@
 module ctrl_sequencer #(
     parameter int START_CYCLES = 768,
     parameter int PARK_CYCLES = 256,
-    parameter int MID_PARK_CYCLES = 768
+    parameter int MID_PARK_CYCLES = 768,
+    // The loop pulls in for about half a microsecond after the ladder lets go, and a lock
+    // declared inside that can drop again, so lock detection waits this long after a calibration
+    parameter int LOCK_SETTLE_CYCLES = 256
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -58,6 +61,7 @@ module ctrl_sequencer #(
     state_t state;
     logic standby_sync, standby_on;
     logic calibrate, retune, recalibrate;
+    logic settling;
     logic [9:0] wait_count;
     logic hold_request;
     logic run_next, restart_next, hold_next;
@@ -83,10 +87,12 @@ module ctrl_sequencer #(
             cal_done <= 1'b0;
             cal_failed <= 1'b0;
             band_end <= 1'b0;
+            settling <= 1'b0;
         end else begin
             search_start <= 1'b0;
             trim_start <= 1'b0;
             wait_count <= wait_count + 1'b1;
+            if (state != CLOSED || wait_count == 10'(LOCK_SETTLE_CYCLES - 1)) settling <= 1'b0;
             if (!mode_run) begin
                 state <= OFF;
             end else begin
@@ -145,6 +151,8 @@ module ctrl_sequencer #(
                                     if (wait_count == 10'((park_tap == TAP_MID ? MID_PARK_CYCLES
                                                                             : PARK_CYCLES) - 1)) begin
                                         cal_done <= 1'b1;
+                                        settling <= 1'b1;
+                                        wait_count <= '0;
                                         state <= CLOSED;
                                     end
                                 end
@@ -220,7 +228,7 @@ module ctrl_sequencer #(
             restart <= restart_next;
             hold_request <= hold_next;
             force_tap <= force_next;
-            lock_enable <= state == CLOSED;
+            lock_enable <= state == CLOSED && !settling;
         end
     end
 
