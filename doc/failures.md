@@ -58,6 +58,8 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Header gate started from its frozen-switch operating point.** Every ring deck took the header gate (ptune) from the DC operating point with the reference's switches frozen, a few mV from its running value, and ptune then settled in about 2 ns after time zero: at band 9, tt, it rose 6 mV at 0.3 vdd and fell 2 mV at mid-rail. The ring's restart therefore drifted with vctrl, and with the 6 to 5 pair the restart error read -123 ps at 0.3 vdd against -0.7 ps at mid-rail at tt, and +63.6 ps at ss at 0.68 vdd in the osc bench. The transconductor's settling run now carries ptune into `.ic` with its other nodes. With the 10 to 9 pair the restart procedure gives +4.2, +0.7 and +5.8 ps at the tt, ss and ff settings of the osc bench (band 9 at 0.346 V, band 12 at 0.452 V, band 6 at 0.369 V), +5.8 ps at ss with wires 2, and +17.3 and +3.5 ps at tt for band 9 at 0.3 and 0.5 vdd (rails of 0.390 and 0.411 V). The osc bench at ss with this design gives +11.4 ps at band 12, 0.254 V. The settled start also moved the tuning points that the bench reads 4 ns after the release: at ss the band overlap went from 2.6 to 26.4 % and band 15 at vdd - 0.15 V from 3.14 to 3.36 GHz.
 - **Rail rises at standby entry.** With the pair's offset, the amplifier's output rests near ground while the ring runs, so at standby entry the sink starts off and the rail rises by about 100 mV before the amplifier slews back (hold runs of the header, rail and hold alone). The ring is stopped by then, and the rail is back at its hold level within 200 ns, well inside a 10 us standby.
 
+- **Filtered transconductor settled slowly from its frozen-switch start.** With 1 kohm before the header gate and 1.6 pF holds, band 8 at 0.15 V at tt was still moving by 0.14 % after 32 ns and drifted by 0.065 % more from 40 to 80 ns, so the supply bench's settled read refused it. The ring decks carried the degeneration nodes but started the transconductor's diode node and the header gate from the DC point with the switches frozen. With both carried into `.ic` from the settling run (`xvco.xgm.psum` and `xvco.ptune`), the same point reads settled from 24 ns and moves by 0.017 % from there to 80 ns (development runs, band 8, tt).
+
 ## Divider
 
 - **Wrong counts between ratios 7 and 8.** The third 2/3 cell ran free while unused. It is now parked with its mod output high while ext is low.
@@ -169,3 +171,6 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Count-only cases placed wrongly at a 70 ps step above 2 GHz.** To keep the bench within its cost, cases that judge only counts were run at twice the step. At 2.4 and 3.2 GHz the ring then ran 2 % and about 7 % faster than the trapezoidal slowing predicts for a 70 ps step, because ring edges and reference breakpoints shorten many steps, so window_miss held its target and beyond_band_15 reached its target. Below 2 GHz the prediction held within 0.2 %. The coarse step is now kept to window_miss, ring_below_range and beyond_band_0, all below 2 GHz, and beyond_band_15 runs at 35 ps.
 - **Manual start with PUMP 4 locked too late.** With the new reset code of 4 in the manual starts, the behavioural pump, which still gives Iunit x (16 + code), had 17 % less current, and the standby cases were not locked when standby was requested at 8 us. The manual starts write PUMP 8 again. They lock at 7.94 us, so the margin to the request is only 60 ns.
 - **New cases against the bench's cost.** The trim now counts both taps before it can fail, which added 10 us to beyond_band_0, and three calibrations were added. To hold the cost, the largest INT change runs both ways in one case with the trim at codes 0 and 15 (the ring's gain is changed at each INT write), replacing int_write, trim_code_0 and trim_code_15; cases below 2 GHz that judge only counts run at 70 ps; and every case stops about a microsecond after lock. The 13 cases took 14.6 CPU minutes in a development run, against 14 for the 13 cases of the CI run of 40048f2 on another load.
+- **Lock declared inside the pull-in after a calibration.** In the model bench at ss the calibration at 1609.375 MHz let the filter go from the middle tap at 31.285 us, the lock flag rose at 31.473 us after 32 clean cycles, and the pull-in's swing then gave wide cycles again, so lock dropped at 31.549 us and returned at 31.821 us. The sequencer now holds lock detection off for 256 reference cycles after a calibration closes the loop (LOCK_SETTLE_CYCLES), which adds about 1 us to a cold start. A standby exit and a manual start are not delayed, so relock is unchanged.
+- **Trim at the bottom of its span at ff.** With Iunit of 250 nA the fitted loop at ff trims to code 0 at 1609.375, 2406.25 and 3203.125 MHz and over every grid target, and the bandwidth at 1.6 GHz reaches 1.68 MHz (model bench at ff, development run). At ss the codes reach 9 to 11. The spread that the code must cover is about 3.3 to 1 against the span's 3.5 to 1, so a unit of about 210 nA would leave only about 3.5 % to spare at each end; the span itself must grow (a base of 4, or a fifth code bit) to leave 15 %.
+- **N handed over on the rising fdiv edge misses the flow's setup.** Loading N and F on the rising fdiv edge, where the divider's cells take a new N in the cycle that edge starts, met row divider_handover at tt, ss and ff in development runs, with the behavioural divider taking N at the first input edge of a cycle. The routed block then put N on its pins 244 ps after fdiv at the slow library (clock tree 88 ps, flip-flop with asynchronous reset 92, inverter 24, port buffer 38) against the 230 ps that the divider allows at 3.6 GHz, a setup slack of -0.034 ns, and flip-flops without reset were slower still. The logic therefore keeps the falling-edge hand-over and row divider_handover stays open; a register for N inside the divider, loaded on its own output edge, would let the logic launch N on the falling edge again.
