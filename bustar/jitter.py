@@ -31,7 +31,9 @@ KICK_PERIODS = 3
 RAIL_KICKS = 3
 RAIL_SPACING = 5e-9
 RELEASE = 1e-9
-SETTLE = 8e-9
+# The kicks start once the ring's period has settled from the release, because a period that is
+# still drifting while they land leaves part of the cycle without a kick
+SETTLE = 24e-9
 TAIL = 4e-9
 ORDER = 3
 TIME_CONSTANTS = np.geomspace(0.3e-9, 40e-9, 80)
