@@ -478,6 +478,17 @@ def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15)):
 
 # Model cards
 
+def filter_lines(parts):
+    """The loop filter's five parts as SPICE lines between nodes in, zero and out, scaled by rscale and cscale."""
+    if set(parts) != {"r1", "c1", "c2", "r3", "c3"}:
+        raise MeasurementError(f"the fit's filter has parts {sorted(parts)}")
+    return f"""R1 in zero {{{parts['r1']:.6g}*rscale}}
+C1 zero vss {{{parts['c1']:.6g}*cscale}}
+C2 in vss {{{parts['c2']:.6g}*cscale}}
+R3 in out {{{parts['r3']:.6g}*rscale}}
+C3 out vss {{{parts['c3']:.6g}*cscale}}"""
+
+
 def model_cards(fit, trap_step=0.0):
     """SPICE lines, included after build/model/models.sp, that define the fitted blocks.
 
@@ -491,8 +502,6 @@ def model_cards(fit, trap_step=0.0):
         raise MeasurementError(f"fitted figures must be finite and positive: {figures}")
     ring = "\n".join(f"+ {line}" for line in ring_parameters(fit, trap_step).splitlines())
     parts = fit.extra.get("filter") or budget.read_filter(ROOT / "build/netlist/lf.sp", 1.0, 1.0)
-    if set(parts) != {"r1", "c1", "c2", "r3", "c3"}:
-        raise MeasurementError(f"the fit's filter has parts {sorted(parts)}")
     delays = block_parameters(fit)
     return f"""* Blocks fitted at {fit.corner}: vdd {fit.vdd:g} V, {fit.temp:g} C, rscale {fit.rscale:g}, cscale {fit.cscale:g}, wires {fit.wires:g}
 .model vco_fit_card vco_model
@@ -515,11 +524,7 @@ Xdiv vdd vss in n0 n1 n2 n3 mod rst out div_model {delays['div']}
 .ends div_fit
 
 .subckt lf_fit vss in out
-R1 in zero {{{parts['r1']:.6g}*rscale}}
-C1 zero vss {{{parts['c1']:.6g}*cscale}}
-C2 in vss {{{parts['c2']:.6g}*cscale}}
-R3 in out {{{parts['r3']:.6g}*rscale}}
-C3 out vss {{{parts['c3']:.6g}*cscale}}
+{filter_lines(parts)}
 .ends lf_fit
 """
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from bustar import budget, logic, model_deck
+from bustar.fit import filter_lines
 from bustar.model_deck import (ADDRESS, PERIOD, RUN, STANDBY, START_CYCLES, Case, cycle_after, edge,
                                fitted_blocks)
 from bustar.waves import MeasurementError, read_wrdata, run_ngspice
@@ -83,8 +84,6 @@ def preset_filter(parts, vctrl):
 
     parts are the drawn filter's unscaled values; the deck scales them by rscale and cscale.
     """
-    if set(parts) != {"r1", "c1", "c2", "r3", "c3"}:
-        raise MeasurementError(f"the fit's filter has parts {sorted(parts)}")
     start, stop = edge(PRESET_CYCLES[0]) + PERIOD / 4, edge(PRESET_CYCLES[1]) + PERIOD / 4
     release = schedule()["first_exit"] + HELD_AFTER_EXIT
 
@@ -95,11 +94,7 @@ def preset_filter(parts, vctrl):
                       for node, gate in (("in", "gate"), ("zero", "held"), ("out", "gate")))
     return f"""
 .subckt lf_relock vss in out
-R1 in zero {{{parts['r1']:.6g}*rscale}}
-C1 zero vss {{{parts['c1']:.6g}*cscale}}
-C2 in vss {{{parts['c2']:.6g}*cscale}}
-R3 in out {{{parts['r3']:.6g}*rscale}}
-C3 out vss {{{parts['c3']:.6g}*cscale}}
+{filter_lines(parts)}
 Vgate gate vss {window(stop)}
 Vheld held vss {window(release)}
 {holds}
