@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -72,18 +74,86 @@ def spiceinit(folder):
 
 
 def run_ngspice(deck, timeout=3600):
-    """Run one deck in its own folder and return its log; any error or cut-off run raises."""
+    """Run one deck in its own folder and return its log; any error or cut-off run raises.
+
+    The run's CPU time is charged to the part that the calling thread names (charged_to).
+    """
     deck = Path(deck).resolve()
     spiceinit(deck.parent)
     log = deck.with_suffix(".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, timeout=timeout,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"{deck.name}: ngspice ran past {timeout} s") from None
-    log.write_text(result.stdout)
-    check_log(result.stdout, deck.name, result.returncode)
-    return result.stdout
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    charge(usage.ru_utime + usage.ru_stime)
+    output = log.read_text(errors="replace")
+    if expired.is_set():
+        raise MeasurementError(f"{deck.name}: ngspice ran past {timeout} s")
+    check_log(output, deck.name, process.returncode)
+    return output
+
+
+# CPU of the simulator runs, by bench part
+
+WORKERS = 3
+_part = threading.local()
+_part_minutes = {}
+_part_lock = threading.Lock()
+
+
+class charged_to:
+    """Charge the CPU time of the simulator runs that this thread starts to a named part."""
+
+    def __init__(self, part):
+        self.part = part
+
+    def __enter__(self):
+        self.previous = getattr(_part, "name", None)
+        _part.name = self.part
+
+    def __exit__(self, *exc):
+        _part.name = self.previous
+
+
+def charge(seconds):
+    """Add a finished run's CPU seconds to the calling thread's part, if it names one."""
+    name = getattr(_part, "name", None)
+    if name is not None:
+        with _part_lock:
+            _part_minutes[name] = _part_minutes.get(name, 0.0) + seconds / 60
+
+
+def part_minutes():
+    """CPU minutes charged to each part so far."""
+    with _part_lock:
+        return dict(_part_minutes)
+
+
+def side_by_side(function, items, part=None, workers=WORKERS):
+    """function(item) for every item on up to workers threads, results in order; the first error raises.
+
+    Each worker charges its runs to part, or to the part of the thread that called.
+    """
+    part = part if part is not None else getattr(_part, "name", None)
+
+    def work(item):
+        with charged_to(part):
+            return function(item)
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        return list(pool.map(work, items))
 
 
 def run_with_retry(build, steps):

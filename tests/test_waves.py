@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -121,3 +123,70 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(MeasurementError):
         waves.run_with_retry(deck_builder(tmp_path), ["3p", "1p"])
     assert len(calls) == 1
+
+
+# Runner and CPU parts
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import sys, time
+deck = open(sys.argv[-1]).read()
+if "SPIN" in deck:
+    end = time.process_time() + 0.3
+    while time.process_time() < end:
+        pass
+if "HANG" in deck:
+    time.sleep(30)
+print("BUSTAR_DONE" if "GOOD" in deck else "Error: no such model")
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setattr(waves, "_part_minutes", {})
+    return tmp_path
+
+
+def write_deck(folder, name, text):
+    path = folder / name / f"{name}.sp"
+    path.parent.mkdir()
+    path.write_text(f"* {name}\n{text}\n")
+    return path
+
+
+def test_run_charges_its_part(fake_ngspice):
+    print("running a spinning deck under part fit")
+    deck = write_deck(fake_ngspice, "spin", "GOOD SPIN")
+    with waves.charged_to("fit"):
+        log = waves.run_ngspice(deck)
+    assert "BUSTAR_DONE" in log and deck.with_suffix(".log").read_text() == log
+    assert 0.25 / 60 < waves.part_minutes()["fit"] < 2.0 / 60
+
+
+def test_side_by_side_keeps_order_and_parts(fake_ngspice):
+    print("running three decks on worker threads")
+    decks = [write_deck(fake_ngspice, f"deck{index}", "GOOD SPIN") for index in range(3)]
+    logs = waves.side_by_side(lambda deck: (deck.name, waves.run_ngspice(deck)), decks, part="steps")
+    assert [name for name, _ in logs] == ["deck0.sp", "deck1.sp", "deck2.sp"]
+    assert 0.75 / 60 < waves.part_minutes()["steps"] < 6.0 / 60
+    assert "fit" not in waves.part_minutes()
+
+
+def test_run_errors_and_time_out(fake_ngspice):
+    print("running a deck that reports an error, and one that hangs")
+    with pytest.raises(waves.MeasurementError, match="no such model"):
+        waves.run_ngspice(write_deck(fake_ngspice, "bad", "BAD"))
+    with pytest.raises(waves.MeasurementError, match="ran past 1 s"):
+        waves.run_ngspice(write_deck(fake_ngspice, "hang", "GOOD HANG"), timeout=1)
+
+
+def test_side_by_side_raises_a_worker_error(fake_ngspice):
+    print("running a good and a bad deck side by side")
+    decks = [write_deck(fake_ngspice, "good", "GOOD"), write_deck(fake_ngspice, "worse", "BAD")]
+    with pytest.raises(waves.MeasurementError, match="worse.sp"):
+        waves.side_by_side(waves.run_ngspice, decks)
