@@ -350,8 +350,8 @@ that design and is entered here with its fix and the run or test that covers it 
      - The header samples the running rail onto 2 pF, and in standby an amplifier drives a
        2000-fin sink to hold the rail at the sample. The hold's droop over 10 us comes from
        its leakage.
-     - Row restart_error (bench osc) at every corner and wires 2, with standby_ua and
-       running_ma printed; tests in tests/test_restart.py.
+     - Rows restart_error and restart_error_wires2 (bench osc) at every corner, with
+       standby_ua and running_ma printed; tests in tests/test_restart.py.
    * - V6
      - The switched-capacitor bias and transconductor put a 250 MHz phase modulation on the
        ring, about -28 dBc at ff.
