@@ -473,6 +473,33 @@ def table(config, entries, notes):
     return lines
 
 
+def summary(config, report):
+    """The README's results table: each binding row once, its worst figure at each corner and wires setting."""
+    entries = [entry for entry in collect(config, report) if not entry[0].stretch]
+    corners = list(config.corners)
+    rows, order = {}, []
+    for row, corner, cells in entries:
+        name = row.name.removesuffix("_wires2") if row.wires == 2 else row.name
+        if name not in rows:
+            order.append(name)
+            rows[name] = {"limit": limit_text(row), "figures": {}, "states": []}
+        for wires, cell in zip((1, 2), cells):
+            if cell is None:
+                continue
+            figure, word = cell
+            rows[name]["figures"][corner, wires] = figure_text(figure.value) if figure.value is not None else "no figure"
+            rows[name]["states"].append(word)
+    header = ["Row", "Limit", *corners, *(f"{corner}, wires 2" for corner in corners), "State"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for name in order:
+        entry = rows[name]
+        states = entry["states"]
+        word = next((state for state in ("missed", "pending") if state in states), "met")
+        cells = [entry["figures"].get((corner, wires), "") for wires in (1, 2) for corner in corners]
+        lines.append("| " + " | ".join([name, entry["limit"], *cells, word]) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def render(config, report, command):
     entries = collect(config, report)
     notes = Notes()
@@ -519,12 +546,17 @@ def main(argv=None):
     parser.add_argument("--report", default=REPORT, help="signoff run folder holding report.json")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--out", default=OUTPUT)
+    parser.add_argument("--summary", action="store_true",
+                        help="print the README's results table to standard output instead of writing the margins")
     arguments = parser.parse_args(argv)
     try:
-        print(f"margins: reading {arguments.config}", flush=True)
+        print(f"margins: reading {arguments.config}", file=sys.stderr, flush=True)
         config = load_config(arguments.config)
-        print(f"margins: reading {arguments.report}", flush=True)
+        print(f"margins: reading {arguments.report}", file=sys.stderr, flush=True)
         report = load_report(arguments.report)
+        if arguments.summary:
+            sys.stdout.write(summary(config, report))
+            return
         text = render(config, report, "python3 -m bustar.margins")
     except ReportError as error:
         sys.exit(f"margins: {error}")

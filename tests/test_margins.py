@@ -272,3 +272,16 @@ def test_missing_report_fails(tmp_path):
     print("checking that a missing report fails")
     expect_failure(case_arguments(tmp_path, tmp_path / "nothing"), "no report")
     assert not (tmp_path / "m.md").exists()
+
+
+def test_summary_table(capsys):
+    print("checking the results table for the README")
+    margins.main(["--report", str(CASE / "report"), "--config", str(CASE / "bustar.toml"), "--summary"])
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("|")]
+    assert lines[0] == "| Row | Limit | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 | State |"
+    found = {line.split("|")[1].strip(): [cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]}
+    assert found["range_low"][2:] == ["1.4187", "1.2063", "1.545", "1.4191", "1.2063", "1.546", "met"]
+    assert found["band_overlap"][-1] == "pending"
+    assert found["restart_error"][5:8] == ["", "", ""]
+    assert found["bw_low"][3:5] == ["no figure", "no figure"]
+    assert "jitter_stretch" not in found
