@@ -4,13 +4,15 @@ import os
 import re
 import sys
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
 from bustar import budget, detector, osc, pump
-from bustar.waves import MeasurementError, cpu_minutes, crossings, read_wrdata, run_ngspice, run_with_retry
+from bustar.waves import (MeasurementError, cpu_minutes, crossings, read_wrdata, run_ngspice, run_with_retry,
+                          side_by_side)
 
 REF_FREQUENCY = 250e6
 BANDS = 16
@@ -209,42 +211,80 @@ def table_plateau(previous, band):
     return TABLE_PLATEAUS[previous, band]
 
 
-def tuning_table(env, folder, bands, window, bias):
-    """Settled ring frequency of each band at each control voltage; bands left out stay NaN.
-
-    Where every band is asked for, each column measures the spline bands and the check band and
-    takes the others from the bank curve.
-    """
+def table_column(env, folder, bands, column, vctrl, bias):
+    """Settled ring frequency of each band at one control voltage, run in its own folder; NaN where not asked."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd = env["header"], env["netlist"], env["vdd"]
+    name = f"tune_v{column}"
+    values = np.full(BANDS, np.nan)
+
+    # The transconductor's state depends on vctrl alone, so each column settles it once
+    state = dict(bias)
+    state.update(osc.settle_tuning(folder, name, header, netlist, VCO_ASSEMBLY, vdd, vctrl, bias))
+    if bands != list(range(BANDS)):
+        frequencies, _ = osc.tuning_column(folder, name, header, netlist, VCO_ASSEMBLY, vdd, vctrl, bands, state)
+        for band, value in frequencies.items():
+            values[band] = value
+        return values
+
+    # Measure the spline and check bands, then fill in the rest
+    measured, _ = osc.tuning_column(folder, name, header, netlist, VCO_ASSEMBLY, vdd, vctrl, TABLE_ORDER, state,
+                                    plateau=table_plateau)
+    curve = bank_curve({band: measured[band] for band in SPLINE_BANDS})
+    miss = bank_miss(curve, {band: measured[band] for band in CHECK_BANDS})
+    print(f"fit: bank curve at {vctrl:.4f} V misses its check band by {miss * 1e6:.0f} ppm",
+          file=sys.stderr, flush=True)
+    for band in range(BANDS):
+        values[band] = measured.get(band, curve[band])
+    return values
+
+
+def column_jobs(env, folder, bands, window, bias):
+    """One job a control voltage for the tuning table, each in its own folder."""
+    return [partial(table_column, env, Path(folder) / f"tune_v{column}", sorted(set(bands)), column, vctrl, bias)
+            for column, vctrl in enumerate(window)]
+
+
+def table_from_columns(bands, columns):
+    """The tuning table from its columns, printed band by band."""
     bands = sorted(set(bands))
     whole = bands == list(range(BANDS))
-    table = np.full((BANDS, len(window)), np.nan)
-    for column, vctrl in enumerate(window):
-        # The transconductor's state depends on vctrl alone, so each column settles it once
-        state = dict(bias)
-        state.update(osc.settle_tuning(folder, f"tune_v{column}", header, netlist, VCO_ASSEMBLY, vdd, vctrl, bias))
-        if not whole:
-            frequencies, _ = osc.tuning_column(folder, f"tune_v{column}", header, netlist, VCO_ASSEMBLY, vdd, vctrl,
-                                               bands, state)
-            for band, value in frequencies.items():
-                table[band, column] = value
-            continue
-
-        # Measure the spline and check bands, then fill in the rest
-        measured, _ = osc.tuning_column(folder, f"tune_v{column}", header, netlist, VCO_ASSEMBLY, vdd, vctrl,
-                                        TABLE_ORDER, state, plateau=table_plateau)
-        curve = bank_curve({band: measured[band] for band in SPLINE_BANDS})
-        miss = bank_miss(curve, {band: measured[band] for band in CHECK_BANDS})
-        print(f"fit: bank curve at {vctrl:.4f} V misses its check band by {miss * 1e6:.0f} ppm",
-              file=sys.stderr, flush=True)
-        for band in range(BANDS):
-            table[band, column] = measured.get(band, curve[band])
+    table = np.column_stack(columns)
     for band in bands:
         label = "" if not whole or band in TABLE_ORDER else " (bank curve)"
         print(f"fit: band {band}: " + ", ".join(f"{f / 1e9:.4f}" for f in table[band]) + f" GHz{label}",
               file=sys.stderr, flush=True)
     return table
+
+
+def own_steps(job):
+    """Run job with its own copy of the ring decks' finer steps; return its result and the steps it gained."""
+    with osc.own_finer_steps() as finer:
+        start = len(finer)
+        result = job()
+    return result, finer[start:]
+
+
+def run_jobs(jobs):
+    """Run independent fit jobs side by side and return their results in order.
+
+    Each job starts from the finer steps known before the group; what the jobs gained is added
+    afterwards in job order, so later decks do not depend on which worker finished first.
+    """
+    outcomes = side_by_side(own_steps, jobs)
+    for _, gained in outcomes:
+        osc.FINER_STEP.extend(gained)
+    return [result for result, _ in outcomes]
+
+
+def tuning_table(env, folder, bands, window, bias):
+    """Settled ring frequency of each band at each control voltage; bands left out stay NaN.
+
+    Where every band is asked for, each column measures the spline and check bands and
+    takes the others from the bank curve. The columns run side by side.
+    """
+    return table_from_columns(bands, run_jobs(column_jobs(env, folder, bands, window, bias)))
 
 
 def tuning_pole(env, folder, bias, steps=RING_STEPS):
@@ -424,6 +464,13 @@ def cost(part, since):
     return now
 
 
+def own_folder(folder):
+    """Make a run folder and return it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15)):
     """Run the block decks at the corner in folder and return their figures."""
     folder = Path(folder)
@@ -449,24 +496,22 @@ def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15)):
     spent = cpu_minutes()
     bias = ring_bias(env, folder)
     spent = cost("ring bias", spent)
-    table = tuning_table(env, folder, bands, window, bias)
-    spent = cost("tuning table", spent)
-    pole = tuning_pole(env, folder, bias)
-    print(f"fit: tuning pole {pole / 1e6:.2f} MHz", file=sys.stderr, flush=True)
-    spent = cost("tuning pole", spent)
 
-    # Pump units and hold leakage
-    pumped = pump_figures(env, folder, codes)
+    # Run the table's columns, the pole, the pump, the detector and the divider side by side
+    jobs = column_jobs(env, folder, bands, window, bias) + [
+        partial(tuning_pole, env, own_folder(folder / "pole"), bias),
+        partial(pump_figures, env, own_folder(folder / "pump"), codes),
+        partial(pfd_reset, env, own_folder(folder / "pfd_reset")),
+        partial(divider_delay, env, own_folder(folder / "divider_delay")),
+    ]
+    *columns, pole, pumped, reset, delay = run_jobs(jobs)
+    table = table_from_columns(bands, columns)
+    print(f"fit: tuning pole {pole / 1e6:.2f} MHz", file=sys.stderr, flush=True)
     print(f"fit: pump units {pumped['iunit_up'] * 1e9:.2f} nA up, {pumped['iunit_dn'] * 1e9:.2f} nA down, "
           f"hold leakage {pumped['hold_leak'] * 1e9:.3f} nA", file=sys.stderr, flush=True)
-    spent = cost("pump", spent)
-
-    # Detector reset and divider delay
-    reset = pfd_reset(env, folder)
-    delay = divider_delay(env, folder)
     print(f"fit: detector reset {reset * 1e12:.1f} ps, divider delay {delay * 1e12:.1f} ps",
           file=sys.stderr, flush=True)
-    cost("detector and divider", spent)
+    cost("tuning table, pole, pump, detector and divider", spent)
 
     return Fit(corner=figures["corner"], vdd=vdd, temp=figures["temp"], rscale=figures["rscale"],
                cscale=figures["cscale"], wires=figures["wires"], vctrl=window, tuning=table, pole_hz=pole,

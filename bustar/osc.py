@@ -1,6 +1,8 @@
 """Ring oscillator figures"""
 
 import sys
+import threading
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -170,10 +172,30 @@ LONE_RUN = 36e-9
 RING_STEPS = ("2p", "1p")
 # The finer time step that a ring deck has needed in this process
 FINER_STEP = []
+_thread = threading.local()
 # End state and settling time of each bias run in this process, by header, netlist, assembly and supply
 SETTLED_BIAS = {}
 # End state of each transconductor run in this process, by corner, bias and control voltage
 SETTLED_TUNING = {}
+
+
+def finer_steps():
+    """The finer steps that this thread's ring decks start from."""
+    return getattr(_thread, "finer", FINER_STEP)
+
+
+@contextmanager
+def own_finer_steps():
+    """Give this thread a copy of the finer steps, so a worker's stalled deck moves no other worker's step.
+
+    Yields the copy; the caller adds what it gained to FINER_STEP once the workers are done, in
+    their order, so the steps of later decks do not depend on which worker finished first.
+    """
+    _thread.finer = list(FINER_STEP)
+    try:
+        yield _thread.finer
+    finally:
+        del _thread.finer
 
 
 def settled_frequency(edges, start, stop, periods=SETTLED_PERIODS, tolerance=SETTLED_TOLERANCE,
@@ -492,11 +514,12 @@ def run_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, in
 
     # Once a deck has needed the finer step, start every later deck there
     steps = list(steps)
-    if FINER_STEP and FINER_STEP[-1] in steps:
-        steps = steps[steps.index(FINER_STEP[-1]):]
+    finer = finer_steps()
+    if finer and finer[-1] in steps:
+        steps = steps[steps.index(finer[-1]):]
     run_with_retry(build, steps)
     if f"tran {steps[-1]} " in deck.read_text() and len(steps) > 1:
-        FINER_STEP.append(steps[-1])
+        finer.append(steps[-1])
     return read_wrdata(Path(folder) / waveform)
 
 

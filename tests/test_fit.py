@@ -1,6 +1,7 @@
 """Block fit and model cards"""
 
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -344,3 +345,24 @@ def test_cards_of_a_bad_fit_fail():
         fit.model_cards(known_fit(extra={"filter": {"r1": 27e3, "c1": 50e-12}}))
     with pytest.raises(MeasurementError):
         fit.model_cards(known_fit(vctrl=[0.15, 0.25, 0.35, 0.45, 0.55], tuning=np.ones((16, 5)) * 2e9))
+
+
+# Finer steps of side-by-side jobs
+def test_side_by_side_jobs_keep_their_own_finer_steps(monkeypatch):
+    print("a job whose deck needed the finer step moves no other job's step, and the step is kept afterwards")
+    from bustar import osc
+    monkeypatch.setattr(osc, "FINER_STEP", [])
+    both = threading.Barrier(2, timeout=10)
+
+    def stalled():
+        osc.finer_steps().append("1p")
+        both.wait()
+        return "stalled"
+
+    def other():
+        both.wait()
+        return list(osc.finer_steps())
+
+    assert fit.run_jobs([stalled, other]) == ["stalled", []]
+    assert osc.FINER_STEP == ["1p"]
+    assert osc.finer_steps() is osc.FINER_STEP
