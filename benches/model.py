@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from bustar import budget, jitter, relock, spur
 from bustar.fit import characterise, held_divider_excess, restart_fit
 from bustar.model_deck import calibrate
-from bustar.waves import MeasurementError, bench_environment, cpu_minutes
+from bustar.waves import MeasurementError, bench_environment, charged_to, cpu_minutes, part_minutes
 
 
 def main():
@@ -18,12 +18,11 @@ def main():
     folder = Path(env["dir"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
-    costs = {}
 
     # Fit the blocks at this corner
-    fit = characterise(env, folder / "blocks")
-    spent = costs["fit"] = cpu_minutes()
-    print(f"model: block fit took {spent:.2f} CPU min", flush=True)
+    with charged_to("fit"):
+        fit = characterise(env, folder / "blocks")
+    print(f"model: block fit took {part_minutes().get('fit', 0.0):.2f} CPU min", flush=True)
     middle = env["vdd"] / 2
     print(f"model: fitted at {fit.corner}: pole {fit.pole_hz / 1e6:.2f} MHz, units {fit.iunit_up * 1e9:.2f} nA up "
           f"and {fit.iunit_dn * 1e9:.2f} nA down, hold leakage {fit.hold_leak * 1e9:.3f} nA, "
@@ -36,9 +35,9 @@ def main():
 
     # Calibrate the fitted loop with the logic
     failures = {}
-    calibration = calibrate(fit, folder / "calibration", failures=failures)
-    costs["calibration"] = cpu_minutes() - spent
-    print(f"model: calibration took {costs['calibration']:.2f} CPU min", flush=True)
+    with charged_to("calibration"):
+        calibration = calibrate(fit, folder / "calibration", failures=failures)
+    print(f"model: calibration took {part_minutes().get('calibration', 0.0):.2f} CPU min", flush=True)
     for frequency, point in calibration.items():
         name = budget.end_label(frequency)
         print(f"model: calibration at {frequency / 1e6:.3f} MHz: band {point['band']}, code {point['code']}, "
@@ -69,10 +68,10 @@ def main():
         figures["pm_min_held_divider_deg"] = budget.delayed_margin(fit, calibration, parts, excess)
 
     # Fit the ring's restart to the transistor core's open run from standby
-    spent = cpu_minutes()
     if 2406.25e6 in calibration:
         try:
-            restart = restart_fit(env, folder / "restart", fit, calibration[2406.25e6])
+            with charged_to("restart"):
+                restart = restart_fit(env, folder / "restart", fit, calibration[2406.25e6])
             figures["restart_periods"] = fit.restart
             figures["first_edge_core_ps"] = restart["core_latency"] * 1e12
             figures["exit_error_core_ps"] = restart["exit_error_core"] * 1e12
@@ -81,13 +80,11 @@ def main():
             failures["restart"] = str(error)
     else:
         failures["restart"] = "no calibration at 2406.250 MHz to fit the restart at"
-    costs["restart"] = cpu_minutes() - spent
-    print(f"model: restart fit took {costs['restart']:.2f} CPU min", flush=True)
+    print(f"model: restart fit took {part_minutes().get('restart', 0.0):.2f} CPU min", flush=True)
 
     # Band search over every grid target
-    spent = cpu_minutes()
-    misses, searched = budget.band_search(fit, folder / "search", env["vdd"])
-    costs["search"] = cpu_minutes() - spent
+    with charged_to("search"):
+        misses, searched = budget.band_search(fit, folder / "search", env["vdd"])
     for integer, fraction, frequency, band in misses:
         print(f"model: band search: {frequency / 1e6:.3f} MHz (N {integer}, F {fraction}) "
               f"lands on band {band}, which does not hold it", flush=True)
@@ -105,19 +102,20 @@ def main():
     if fit.corner == "tt":
         runs.append(("spur", spur.figures))
     for name, function in runs:
-        spent = cpu_minutes()
         try:
-            figures.update(function(env, folder / name, fit, calibration))
+            with charged_to(name):
+                figures.update(function(env, folder / name, fit, calibration))
         except MeasurementError as error:
             print(f"model: {name}: {error}", flush=True)
             failures[name] = str(error)
-        costs[name] = cpu_minutes() - spent
-        print(f"model: {name} took {costs[name]:.2f} CPU min", flush=True)
+        print(f"model: {name} took {part_minutes().get(name, 0.0):.2f} CPU min", flush=True)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    for name, minutes in costs.items():
-        print(f"{name}_cpu_min = {minutes:.2f}")
+    # Report CPU by part, since the parts' own runs overlap in wall time
+    spent = part_minutes()
+    for name in ["fit", "calibration", "restart", "search"] + [name for name, _ in runs]:
+        print(f"{name}_cpu_min = {spent.get(name, 0.0):.2f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     if failures:
         reasons = "; ".join(f"{f'{key / 1e6:.3f} MHz' if isinstance(key, float) else key}: {reason}"

@@ -8,7 +8,7 @@ from typing import Callable
 import numpy as np
 
 from bustar import logic
-from bustar.waves import MeasurementError, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, read_wrdata, run_ngspice, side_by_side
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -552,8 +552,10 @@ def calibrate(fit, folder, targets=CALIBRATION_TARGETS, stop=35e-6, max_step=35e
     folder = Path(folder)
     corner = {"vdd": fit.vdd, "temp": fit.temp, "rscale": fit.rscale, "cscale": fit.cscale}
     fitted = fitted_blocks(fit, max_step)
-    result = {}
-    for frequency, (integer, fraction) in targets.items():
+
+    # Run every target side by side, each in its own folder
+    def target(item):
+        frequency, (integer, fraction) = item
         name = f"cal_{frequency / 1e6:.0f}"
         case = cold_case(name, integer, fraction, f"calibration at {frequency / 1e6:.3f} MHz", stop=stop,
                          max_step=max_step)
@@ -562,12 +564,19 @@ def calibrate(fit, folder, targets=CALIBRATION_TARGETS, stop=35e-6, max_step=35e
         deck = write_deck(case, case_folder, corner, fitted, title=f"BUSTAR model calibration: {name}")
         print(f"calibration: {name}: running {deck}", flush=True)
         try:
-            result[frequency] = calibration_point(case, case_folder, deck)
+            return calibration_point(case, case_folder, deck)
         except MeasurementError as error:
             if failures is None:
                 raise
             print(f"calibration: {name}: {error}", flush=True)
-            failures[frequency] = str(error)
+            return error
+
+    result = {}
+    for frequency, point in zip(targets, side_by_side(target, list(targets.items()))):
+        if isinstance(point, MeasurementError):
+            failures[frequency] = str(point)
+        else:
+            result[frequency] = point
     return result
 
 

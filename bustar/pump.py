@@ -154,22 +154,24 @@ def seed_currents(env, folder, code=TT_CODE, seeds=SEEDS):
     minutes a seed at tt). The up and down unit currents at mid-rail are each Seed's up_unit and
     down_unit.
     """
+    return [seed_current(env, folder, code, sample) for sample in range(seeds)]
+
+
+def seed_current(env, folder, code, sample):
+    """Window currents and held leakage of the pump at one code for one mismatch seed, in its own folder."""
     from benches import pump as pump_bench
     from bustar import mismatch
 
-    results = []
-    for sample in range(seeds):
-        run = Path(folder).resolve() / f"seed{sample}"
-        netlist = mismatch.write_seed_netlist(env["netlist"], sample, run, prefix="cp")
-        deck = run / "pump_seed.sp"
-        deck.write_text(pump_bench.sweep_deck({**env, "netlist": str(netlist)}, codes=(code,), holds=("hold",),
-                                              hold_code=code))
-        run_ngspice(deck, timeout=600)
-        currents = [pump_current(window_points(read_wrdata(run / f"{direction}{code}.txt")), direction)
-                    for direction in ("up", "dn")]
-        leak = worst_abs(window_points(read_wrdata(run / "hold.txt"))["i(vout)"])
-        results.append(Seed(sample, code, *currents, leak))
-    return results
+    run = Path(folder).resolve() / f"seed{sample}"
+    netlist = mismatch.write_seed_netlist(env["netlist"], sample, run, prefix="cp")
+    deck = run / "pump_seed.sp"
+    deck.write_text(pump_bench.sweep_deck({**env, "netlist": str(netlist)}, codes=(code,), holds=("hold",),
+                                          hold_code=code))
+    run_ngspice(deck, timeout=600)
+    currents = [pump_current(window_points(read_wrdata(run / f"{direction}{code}.txt")), direction)
+                for direction in ("up", "dn")]
+    leak = worst_abs(window_points(read_wrdata(run / "hold.txt"))["i(vout)"])
+    return Seed(sample, code, *currents, leak)
 
 
 def code_ratio(high, low):

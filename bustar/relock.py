@@ -9,7 +9,7 @@ from bustar import budget, logic, model_deck
 from bustar.fit import filter_lines
 from bustar.model_deck import (ADDRESS, PERIOD, RUN, STANDBY, START_CYCLES, Case, cycle_after, edge,
                                fitted_blocks)
-from bustar.waves import MeasurementError, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, read_wrdata, run_ngspice, side_by_side
 
 TARGETS = {1609.375e6: (6, 7), 2406.25e6: (9, 10), 3203.125e6: (12, 13)}
 STANDBY_TIME = 10e-6
@@ -246,22 +246,22 @@ def figures(env, folder, fit, calibration):
     exits = []
     # Run every target that calibrated, so that the log shows them where another did not
     missing = [frequency for frequency in TARGETS if frequency not in calibration]
-    for frequency in TARGETS:
-        if frequency in missing:
-            continue
-        point = calibration[frequency]
-        for sign in (1, -1):
-            relock, first, exit_error, before = relock_run(folder, fit, corner, fitted, frequency, point, sign)
-            label = f"{frequency / 1e9:.1f}".replace(".", "g") + ("_slow" if sign > 0 else "_fast")
-            result[f"relock_{label}_us"] = relock * 1e6
-            result[f"first_error_{label}_ps"] = first * 1e12
-            result[f"before_standby_{label}_ppm"] = before
-            print(f"relock: {frequency / 1e6:.3f} MHz, restart {sign * EXIT_ERROR * 1e12:+.0f} ps: "
-                  f"first error {first * 1e12:.1f} ps, {exit_error * 1e12:.1f} ps from one period after the "
-                  f"release, {before:.1f} ppm before standby, relock {relock * 1e6:.3f} us", flush=True)
-            times.append(relock)
-            if frequency == 2406.25e6:
-                exits.append(exit_error)
+
+    # Run both signs at every calibrated target side by side
+    cases = [(frequency, sign) for frequency in TARGETS if frequency not in missing for sign in (1, -1)]
+    runs = side_by_side(lambda case: relock_run(folder, fit, corner, fitted, case[0], calibration[case[0]], case[1]),
+                        cases)
+    for (frequency, sign), (relock, first, exit_error, before) in zip(cases, runs):
+        label = f"{frequency / 1e9:.1f}".replace(".", "g") + ("_slow" if sign > 0 else "_fast")
+        result[f"relock_{label}_us"] = relock * 1e6
+        result[f"first_error_{label}_ps"] = first * 1e12
+        result[f"before_standby_{label}_ppm"] = before
+        print(f"relock: {frequency / 1e6:.3f} MHz, restart {sign * EXIT_ERROR * 1e12:+.0f} ps: "
+              f"first error {first * 1e12:.1f} ps, {exit_error * 1e12:.1f} ps from one period after the "
+              f"release, {before:.1f} ppm before standby, relock {relock * 1e6:.3f} us", flush=True)
+        times.append(relock)
+        if frequency == 2406.25e6:
+            exits.append(exit_error)
     if missing:
         raise MeasurementError("no calibration at " + " and ".join(f"{frequency / 1e6:.3f} MHz" for frequency in missing))
     result["relock_us"] = max(times) * 1e6

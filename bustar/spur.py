@@ -2,13 +2,14 @@
 
 import sys
 from dataclasses import replace
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 from bustar import budget, jitter, pump
 from bustar.fit import model_cards
-from bustar.waves import MeasurementError, read_wrdata, run_ngspice
+from bustar.waves import MeasurementError, read_wrdata, run_ngspice, side_by_side
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -196,7 +197,13 @@ def figures(env, folder, fit, calibration, seeds=True):
     # Run the loop until settled, then read whole pattern periods
     print(f"spur: fitted loop at {TARGET / 1e6:.3f} MHz, band {point['band']}, vctrl {point['vctrl']:.4f} V, "
           f"code {point['code']}, {(SETTLE + READ_PATTERNS / OFFSET) * 1e6:.2f} us", file=sys.stderr, flush=True)
-    ripple, settle, locked = spur_run(folder, env["header"], fit, point)
+    jobs = [partial(spur_run, folder, env["header"], fit, point)]
+
+    # Run the pump seeds at the calibrated code alongside
+    if seeds:
+        jobs += [partial(pump.seed_current, env, folder / "seeds", point["code"], sample)
+                 for sample in range(pump.SEEDS)]
+    (ripple, settle, locked), *found = side_by_side(lambda job: job(), jobs)
     result = {
         "spur_dbc": fm_spur_dbc(point["kvco"], ripple, OFFSET, fit.pole_hz),
         "spur_linear_dbc": linear_spur_dbc(loop),
@@ -207,8 +214,7 @@ def figures(env, folder, fit, calibration, seeds=True):
     if not seeds:
         return result
 
-    # Pump seeds at the calibrated code, and the loop with the worst of them
-    found = pump.seed_currents(env, folder / "seeds", code=point["code"])
+    # Run the loop with the worst seed
     worst = pump.worst_seed(found)
     print(f"spur: pump seed {worst.seed} of {len(found)} differs most, {worst.mismatch_pct:.3f} %: units "
           f"{worst.up_unit * 1e9:.2f} nA up and {worst.down_unit * 1e9:.2f} nA down, leakage "
