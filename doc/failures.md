@@ -60,6 +60,8 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 
 - **Filtered transconductor settled slowly from its frozen-switch start.** With 1 kohm before the header gate and 1.6 pF holds, band 8 at 0.15 V at tt was still moving by 0.14 % after 32 ns and drifted by 0.065 % more from 40 to 80 ns, so the supply bench's settled read refused it. The ring decks carried the degeneration nodes but started the transconductor's diode node and the header gate from the DC point with the switches frozen. With both carried into `.ic` from the settling run (`xvco.xgm.psum` and `xvco.ptune`), the same point reads settled from 24 ns and moves by 0.017 % from there to 80 ns (development runs, band 8, tt).
 
+- **Oscillator at the crossings, open.** The osc bench was run on revision dde0924 at the four crossings of the specification's ranges (`make crossings`, wires 1). With the tracking bias and the filtered transconductor, band 8 at mid-rail runs at 77.0 % of tt at ss, 0.665 V and -40 C, and at 124.8 % at ff, 0.665 V and 125 C, against 80 to 120 %. At the hot, fast crossing band 0 reads 1.782 GHz at 0.15 V, above the 1.6 GHz that range_low asks. The restart error is +27.6 ps there and +30.2 ps with ss devices and R and C at 0.8. Kvco/f with ss devices and R and C at 0.8 is 76.7 % of tt, and the ring draws 3.514 mW against 3.5 with ff devices and R and C at 1.2. The supply jitter and the reference spur held at all four. Their causes have not been traced, no attempt on them is recorded, and they stand on the pending list.
+
 ## Divider
 
 - **Wrong counts between ratios 7 and 8.** The third 2/3 cell ran free while unused. It is now parked with its mod output high while ext is low.
