@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,8 +18,8 @@ from bustar.core_deck import (MAX_STEP, REF_DELAY, REF_FREQUENCY, REF_PERIOD, RE
                               driven_pwl, first_edges, lock_vctrl, loop_deck, oscillator_deck, oscillator_state,
                               placed_release, static_bits)
 from bustar.fit import characterise, model_cards
-from bustar.waves import (MeasurementError, bench_environment, cpu_minutes, crossings, mean_frequency,
-                          read_wrdata, run_with_retry)
+from bustar.waves import (MeasurementError, bench_environment, charge, charged_to, cpu_minutes, crossings,
+                          mean_frequency, part_minutes, read_wrdata, run_with_retry, side_by_side)
 
 MODULUS, FRACTION = 9, 10
 TARGET = REF_FREQUENCY * (MODULUS + FRACTION / 16)
@@ -66,47 +67,53 @@ endmodule
 """
 
 
-class Ledger:
-    """CPU minutes of the simulations of each part of the bench."""
+PARTS = ("search", "fit", "step_latency", "step_late", "step_early", "model", "lock_build", "settle_latency",
+         "settle")
 
-    def __init__(self):
-        self.parts = {}
 
-    def run(self, part, action, *arguments):
-        before = cpu_minutes()
-        try:
-            return action(*arguments)
-        finally:
-            self.parts[part] = self.parts.get(part, 0.0) + cpu_minutes() - before
+def own_folder(env, name):
+    """A subfolder of the run folder for one worker's decks, waveforms and .spiceinit."""
+    folder = Path(env["dir"]) / name
+    folder.mkdir(exist_ok=True)
+    return env | {"dir": folder}
 
 
 # Ten cycles on transistors
 
-def transistor_steps(env, settings, ring, ledger):
-    """Ten transistor cycles from a step of each sign, released as the loop bench releases.
+STEP_SIGNS = {"late": 1, "early": -1}
+
+
+def step_latency(env, settings, ring):
+    """Latency to the first divider edge after the release, and the first reference edge's lag."""
+    folder, header, netlist, vdd = env["dir"], env["header"], env["netlist"], env["vdd"]
+    with charged_to("step_latency"):
+        wave = loop_deck(folder, header, netlist, vdd, settings, "step_open", RELEASE, None, RELEASE + LATENCY_RUN,
+                         ring)
+    latency, ref_lag = first_edges(wave, vdd, RELEASE)
+    print(f"first divider edge {latency * 1e12:.1f} ps after release", flush=True)
+    return latency, ref_lag
+
+
+def transistor_step(env, settings, ring, latency, ref_lag, label):
+    """Ten transistor cycles from a step of one sign, released as the loop bench releases.
 
     The step is of the residual error, so the release sits the modulator pattern's own offset
     away from the step.
     """
+    env = own_folder(env, f"step_{label}")
     folder, header, netlist, vdd = env["dir"], env["header"], env["netlist"], env["vdd"]
-    wave = ledger.run("step_latency", loop_deck, folder, header, netlist, vdd, settings, "step_open", RELEASE, None,
-                      RELEASE + LATENCY_RUN, ring)
-    latency, ref_lag = first_edges(wave, vdd, RELEASE)
-    print(f"first divider edge {latency * 1e12:.1f} ps after release", flush=True)
     offset = agreement.pattern_offset(MODULUS, FRACTION, REF_FREQUENCY)
-    results = {}
-    for label, sign in (("late", 1), ("early", -1)):
-        plan = placed_release(latency, ref_lag, sign * STEP_ERROR + offset, STEP_CYCLES)
-        wave = ledger.run(f"step_{label}", loop_deck, folder, header, netlist, vdd, settings, f"step_{label}",
-                          plan["release"], plan["hold_fall"], plan["stop"], ring)
-        results[label] = run = agreement.response(wave, vdd, plan["release"], STEP_CYCLES, "v(xcore.ring_div)",
-                                                  MODULUS, FRACTION)
-        run["standby"] = standby_current(wave, vdd, plan["release"])
-        print(f"{label}: core supply {run['standby'] * 1e6:.2f} uA at the standby operating point", flush=True)
-        counts, residual = run["counts"], run["residual"]
-        print(f"{label}: divider cycle counts {' '.join(str(count) for count in counts)}", flush=True)
-        print(f"{label}: residual error ps {' '.join(f'{value * 1e12:.1f}' for value in residual)}", flush=True)
-    return results
+    plan = placed_release(latency, ref_lag, STEP_SIGNS[label] * STEP_ERROR + offset, STEP_CYCLES)
+    with charged_to(f"step_{label}"):
+        wave = loop_deck(folder, header, netlist, vdd, settings, f"step_{label}", plan["release"],
+                         plan["hold_fall"], plan["stop"], ring)
+    run = agreement.response(wave, vdd, plan["release"], STEP_CYCLES, "v(xcore.ring_div)", MODULUS, FRACTION)
+    run["standby"] = standby_current(wave, vdd, plan["release"])
+    print(f"{label}: core supply {run['standby'] * 1e6:.2f} uA at the standby operating point", flush=True)
+    counts, residual = run["counts"], run["residual"]
+    print(f"{label}: divider cycle counts {' '.join(str(count) for count in counts)}", flush=True)
+    print(f"{label}: residual error ps {' '.join(f'{value * 1e12:.1f}' for value in residual)}", flush=True)
+    return run
 
 
 def standby_current(wave, vdd, release, margin=100e-12):
@@ -129,12 +136,13 @@ def standby_current(wave, vdd, release, margin=100e-12):
     return float(drawn)
 
 
-def model_steps(env, fit, settings, measured, ledger):
+def model_steps(env, fit, settings, measured):
     """The same ten cycles in the fitted behavioural loop, from the transistors' own first error."""
     results = {}
     for label, run in measured.items():
-        results[label] = ledger.run("model", agreement.model_twin, env["dir"], env["header"], fit, settings,
-                                    run["errors"][0], STEP_CYCLES, f"model_{label}")
+        with charged_to("model"):
+            results[label] = agreement.model_twin(env["dir"], env["header"], fit, settings, run["errors"][0],
+                                                  STEP_CYCLES, f"model_{label}")
         residual = results[label]["residual"]
         print(f"{label}: model residual error ps {' '.join(f'{value * 1e12:.1f}' for value in residual)}",
               flush=True)
@@ -370,7 +378,7 @@ def shunted(lines):
     return re.sub(r" core_inv$", f" core_inv{SHUNT_SUFFIX}", lines, flags=re.M)
 
 
-def settling_run(env, fit, settings, library, name, release, hold_fall, stop, ledger, part, pacer_library):
+def settling_run(env, fit, settings, library, name, release, hold_fall, stop, part, pacer_library):
     """Run a settling deck, again with gear and then at a finer step where the solver stalls."""
     def build(rung):
         step, method = rung
@@ -378,8 +386,8 @@ def settling_run(env, fit, settings, library, name, release, hold_fall, stop, le
                              pacer_library)
 
     # Trap stalled on the pump's steering nodes at ff after 145 ns at both 2.5 and 1.5 ps, where gear ran on
-    ledger.run(part, run_with_retry, build,
-               [(SETTLE_STEP, "trap"), (MAX_STEP, "trap"), (MAX_STEP, "gear"), (1.5e-12, "trap")])
+    with charged_to(part):
+        run_with_retry(build, [(SETTLE_STEP, "trap"), (MAX_STEP, "trap"), (MAX_STEP, "gear"), (1.5e-12, "trap")])
     wave = read_wrdata(Path(env["dir"]) / f"{name}.txt")
     if abs(wave["v(vctrl)"][0] - settings["vctrl"]) > 1e-4:
         raise MeasurementError(f"{name}: the operating point put vctrl at {wave['v(vctrl)'][0]:.5f} V, "
@@ -422,20 +430,19 @@ def flag_figures(time_axis, flag, vdd, release):
     return flag_set, (rises[-1] - release if flag_set and len(rises) else None)
 
 
-def settle(env, fit, settings, ledger):
+def settle(env, fit, settings, library, pacer_library):
     """Settling run from the model's locked vctrl with the reference leading by 200 ps."""
+    top = Path(env["dir"])
+    env = own_folder(env, "settle")
     vdd = env["vdd"]
-    library = ledger.run("lock_build", build_lock_flag, env["dir"])
-    print(f"lock block built into {library}", flush=True)
-    pacer_library = ledger.run("lock_build", build_pacer, env["dir"])
-    wave = settling_run(env, fit, settings, library, "settle_open", RELEASE, None, RELEASE + LATENCY_RUN, ledger,
+    wave = settling_run(env, fit, settings, library, "settle_open", RELEASE, None, RELEASE + LATENCY_RUN,
                         "settle_latency", pacer_library)
     latency, ref_lag = first_edges(wave, vdd, RELEASE)
     check_ring(wave, vdd, fit.frequency(settings["band"], settings["vctrl"]))
     plan = placed_release(latency, ref_lag, SETTLE_ERROR, 0)
     stop = plan["release"] + SETTLE_TIME
-    wave = settling_run(env, fit, settings, library, "settle", plan["release"], plan["hold_fall"], stop, ledger,
-                        "settle", pacer_library)
+    wave = settling_run(env, fit, settings, library, "settle", plan["release"], plan["hold_fall"], stop, "settle",
+                        pacer_library)
     ring = crossings(wave["time"], wave["v(ring)"], vdd / 2, "rise")
     ppm = settle_ppm(ring, wave["time"][-1], TARGET)
     flag, rose = flag_figures(wave["time"], wave["v(lock)"], vdd, plan["release"])
@@ -443,7 +450,7 @@ def settle(env, fit, settings, ledger):
     fdiv = crossings(wave["time"], wave["v(fdiv)"], vdd / 2, "rise")
     fdiv = fdiv[fdiv > plan["release"]]
     errors = loop.phase_errors(ref, fdiv, REF_PERIOD)
-    np.savetxt(Path(env["dir"]) / "settle_phase.csv", np.column_stack([fdiv[:len(errors)], errors]),
+    np.savetxt(top / "settle_phase.csv", np.column_stack([fdiv[:len(errors)], errors]),
                delimiter=",", header="fdiv_edge_s,error_s", comments="")
     return {"ppm": ppm, "flag": flag, "rose": rose, "first_error": errors[0], "vctrl_end": wave["v(vctrl)"][-1]}
 
@@ -489,19 +496,20 @@ def main():
     env = bench_environment("lock")
     folder, header, netlist, vdd = env["dir"], env["header"], env["netlist"], env["vdd"]
     started = time.time()
-    ledger = Ledger()
 
     # Pick band and control voltage on the transistor ring, as the loop bench does
     def oscillator(band, vctrl):
         return oscillator_deck(folder, header, netlist, vdd, band, vctrl)
 
-    band, frequency = ledger.run("search", choose_band, oscillator, TARGET, vdd)
-    vctrl = ledger.run("search", lock_vctrl, oscillator, TARGET, vdd, band, frequency)
-    print(f"band {band}, vctrl {vctrl:.5f} V", flush=True)
-    ring = ledger.run("search", oscillator_state, folder, header, netlist, vdd, vctrl, band)
+    with charged_to("search"):
+        band, frequency = choose_band(oscillator, TARGET, vdd)
+        vctrl = lock_vctrl(oscillator, TARGET, vdd, band, frequency)
+        print(f"band {band}, vctrl {vctrl:.5f} V", flush=True)
+        ring = oscillator_state(folder, header, netlist, vdd, vctrl, band)
 
     # Fit the blocks that the model needs at this band
-    fit = ledger.run("fit", characterise, env, Path(folder) / "fit", [band], (0, 8, 15))
+    with charged_to("fit"):
+        fit = characterise(env, Path(folder) / "fit", [band], (0, 8, 15))
     code = agreement.trim_code(fit, band, TARGET, vdd)
     model_vctrl = agreement.locked_vctrl(fit, band, TARGET)
     print(f"pump code {code} from the trim on the fitted ring", flush=True)
@@ -509,9 +517,28 @@ def main():
     settings = {"band": band, "code": code, "modulus": MODULUS, "fraction": FRACTION, "vctrl": vctrl}
     model_settings = settings | {"vctrl": model_vctrl}
 
-    # Ten transistor cycles from each sign of a 100 ps step, and the model from the same start
-    measured = transistor_steps(env, settings, ring, ledger)
-    modelled = model_steps(env, fit, model_settings, measured, ledger)
+    # Time the first divider edge after the release on transistors
+    latency, ref_lag = step_latency(env, settings, ring)
+
+    # Build the lock block and pacer once, ahead of the workers that load them
+    building = cpu_minutes()
+    library = build_lock_flag(folder)
+    print(f"lock block built into {library}", flush=True)
+    pacer_library = build_pacer(folder)
+
+    # The compilers run outside ngspice, so their CPU is the children's total while nothing else runs
+    with charged_to("lock_build"):
+        charge((cpu_minutes() - building) * 60)
+
+    # Run ten transistor cycles from each sign of a 100 ps step beside the settling run
+    jobs = {label: partial(transistor_step, env, settings, ring, latency, ref_lag, label) for label in STEP_SIGNS}
+    jobs["settle"] = partial(settle, env, fit, model_settings, library, pacer_library)
+    results = dict(zip(jobs, side_by_side(lambda job: job(), list(jobs.values()))))
+    measured = {label: results[label] for label in STEP_SIGNS}
+    settled = results["settle"]
+
+    # Model the same ten cycles from the transistors' own start
+    modelled = model_steps(env, fit, model_settings, measured)
     signs = {label: {"count_errors": agreement.count_errors(run["counts"], MODULUS, FRACTION),
                      "correction": agreement.step_correction(run["residual"]),
                      "agreement": agreement.agreement_pct(run["residual"], modelled[label]["residual"])}
@@ -519,9 +546,6 @@ def main():
     steady = step_figures(measured, modelled)
     print(f"step response ps {' '.join(f'{value * 1e12:.1f}' for value in steady['response'])}", flush=True)
     print(f"model step response ps {' '.join(f'{value * 1e12:.1f}' for value in steady['model'])}", flush=True)
-
-    # Settling run from the model's locked vctrl
-    settled = settle(env, fit, model_settings, ledger)
 
     print(f"pump_code = {code}")
     for label, figures in signs.items():
@@ -544,8 +568,9 @@ def main():
     print(f"flag = {settled['flag']}")
     if settled["rose"] is not None:
         print(f"flag_rose_ns = {settled['rose'] * 1e9:.1f}")
-    for part, minutes in ledger.parts.items():
-        print(f"{part}_cpu_min = {minutes:.2f}")
+    charged = part_minutes()
+    for part in PARTS:
+        print(f"{part}_cpu_min = {charged.get(part, 0.0):.2f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     print(f"wall_min = {(time.time() - started) / 60:.2f}")
 
