@@ -154,6 +154,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Ring restart drift against the loop's correction.** The ring restarts slow, and the divider edges drift 13 to 15 ps later in the first cycles at tt, the same for both signs of the step. Taking the worse sign counted that drift against the late step (-0.0 ps at tt), and the model, which has no drift, was compared with drift-laden runs. The lock bench now takes half the difference of the late and early runs, so the drift cancels: 15.3 ps and 8.7 % at tt and 22.3 ps and 11.5 % at ff in development runs. The loop bench adds the drift of its open run to the model's response.
 - **Fitted loop slower than the transistors, open.** With the drift out, the transistors correct faster than the fitted model, 15.3 against 8.8 ps over ten cycles at tt and 214 against 158 ps over forty, so loop_agreement rises from 19.5 to 22.7 % once the model holds the drift. The fitted band-9 curve gives about 1.1 GHz/V at the locked point, where the bench's own oscillator runs, read from 12 to 18 ns, give 1.78 GHz/V. This is the early tuning read of the note in the oscillator section.
 - **Settling run stopped at a 5 ps step.** The settling run holds no transistor divider, so its step was raised from 2.5 to 5 ps with the fitted ring pre-warped for it. At tt it stopped with a time step too small at the release (1.73 ns), and with breakpoints every 2.5 ps across the release and the hold's fall it stopped again at 145 ns, on a rising reference edge, after a singular-matrix warning on the lock window. A Verilog-A pacer, compiled by the bench, now bounds the step to 2.5 ps from 100 ps before to 350 ps after every rising reference edge, and the ring is pre-warped for the root mean square step over a reference period (4.78 ps), because the trapezoidal rule's phase error grows with the square of the step. Over its first 200 ns at tt this run kept the ring edges within 1.4 ps and vctrl within 0.03 mV of the 2.5 ps run, its ring frequency within 4 ppm over 16-cycle windows, and the lock flag's rise within 0.1 ps, at 58 % of the time points. A run that still stops goes on at 2.5 ps as before. Over the whole run settle_ppm moved from 16.20 to 12.24 at tt and from 85.14 (CI run of 40048f2) to 91.29 at ss, with vctrl's end 0.01 to 0.02 mV apart: pre-warped for the mean square step, the ring keeps a frequency offset of a few ppm, and the loop's slow tail still carries it at 500 ns. A uniform 5 ps run without the pacer gave 85.38 at ss.
+- **Settling run at 5 ps stops at ff, open.** At ff the 5 ps settling run stops with a time step too small at 9.366 ns, on the divider's second edge after the release, after singular-matrix warnings on the detector's up flop (`xpfd.xup.n1`). That edge crosses mid-rail 353 ps after the reference edge and starts to rise 1.5 ps before the pacer's window closes at 350 ps, and the step then grows to 4.8 ps across it. In the tt settling run the divider's edges come up to 401 ps after the reference in the first cycles, and those wholly outside the window run through at 5 ps. With the window closing at 500 ps, a development run of the tt settling decks moved settle_ppm from 11.49 to 8.12 and settle_first_error_ps from 197.25 to 200.31, because the ring's pre-warp (4.78 to 4.71 ps) and so the placed release move with the window. The window is therefore kept, and at ff the run goes on at 2.5 ps (about 16.7 CPU minutes for the settling run against 9.3 at tt).
 
 ## Control logic
 
