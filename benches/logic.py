@@ -5,6 +5,7 @@ import copy
 import dataclasses
 import os
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,7 +20,7 @@ from bustar.model_deck import (
     check_calibration, check_close, check_locked, check_release, check_status, cold_case, cold_start_check,
     cycle_after, edge, first_after, first_lock, mid_band_frequency, nearest_band, on_edge, status_reads, warp,
     write_deck)
-from bustar.waves import MeasurementError, run_ngspice
+from bustar.waves import MeasurementError, charged_to, part_minutes, run_ngspice, side_by_side
 
 
 def failed_calibration_check(end_band):
@@ -427,6 +428,43 @@ def corner():
             "cscale": float(os.environ.get("SIGNOFF_CSCALE", 1.0))}
 
 
+def describe(facts):
+    """Printable lines of a case's facts."""
+    lines = []
+    for key, value in facts.items():
+        if key == "trials":
+            value = " ".join(f"{band}:{count:.1f}" for band, count in value)
+        elif key == "counts":
+            value = " ".join(f"tap{tap}:{count:.1f}" for tap, count in value.items())
+        elif key == "codes":
+            value = sorted(value)
+        elif key == "trim_end":
+            continue
+        elif isinstance(value, float):
+            value = f"{value:.3f}"
+        lines.append(f"{key} {value}")
+    return lines
+
+
+class InOrder:
+    """Print each case's lines once it and every case before it have finished."""
+
+    def __init__(self, names):
+        self.names = list(names)
+        self.done = {}
+        self.printed = 0
+        self.lock = threading.Lock()
+
+    def finish(self, name, lines):
+        with self.lock:
+            self.done[name] = lines
+            while self.printed < len(self.names) and self.names[self.printed] in self.done:
+                current = self.names[self.printed]
+                for line in self.done.pop(current):
+                    print(f"logic: {current}: {line}", flush=True)
+                self.printed += 1
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/bustar_logic")) / "logic"
     folder.mkdir(parents=True, exist_ok=True)
@@ -437,44 +475,46 @@ def main():
     if only and len(selected) != len(only):
         sys.exit(f"logic: unknown case among {only}")
 
-    failures = 0
-    total_cpu = 0.0
+    # Write every deck first, each case in its own folder
+    decks = {}
     for case in selected:
         case_folder = folder / case.name
         case_folder.mkdir(exist_ok=True)
-        deck = write_deck(case, case_folder, corner())
-        print(f"logic: {case.name}: {case.about}", flush=True)
-        before = os.times()
+        decks[case.name] = write_deck(case, case_folder, corner())
+
+    output = InOrder(case.name for case in selected)
+    stopped = threading.Event()
+
+    def run_case(case):
+        # Skip the cases still waiting once a simulation has failed
+        if stopped.is_set():
+            return None
+        print(f"logic: starting {case.name}", file=sys.stderr, flush=True)
+        part = f"logic:{case.name}"
+        with charged_to(part):
+            try:
+                run_ngspice(decks[case.name], timeout=1200)
+            except MeasurementError as error:
+                stopped.set()
+                return f"logic: {case.name}: simulation failed: {error}"
+        cpu = part_minutes()[part]
         try:
-            run_ngspice(deck, timeout=1200)
-        except MeasurementError as error:
-            sys.exit(f"logic: {case.name}: simulation failed: {error}")
-        after = os.times()
-        cpu = (after.children_user + after.children_system - before.children_user - before.children_system) / 60
-        total_cpu += cpu
-        try:
-            problems, facts = case.check(Run(case, case_folder))
+            problems, facts = case.check(Run(case, folder / case.name))
         except MeasurementError as error:
             problems, facts = [f"measurement failed: {error}"], {}
-        for key, value in facts.items():
-            if key == "trials":
-                value = " ".join(f"{band}:{count:.1f}" for band, count in value)
-            elif key == "counts":
-                value = " ".join(f"tap{tap}:{count:.1f}" for tap, count in value.items())
-            elif key == "codes":
-                value = sorted(value)
-            elif key == "trim_end":
-                continue
-            elif isinstance(value, float):
-                value = f"{value:.3f}"
-            print(f"logic: {case.name}: {key} {value}", flush=True)
         verdict = "PASS" if not problems else "FAIL: " + "; ".join(problems)
-        print(f"logic: {case.name}: {verdict} ({cpu:.2f} CPU min)", flush=True)
-        failures += bool(problems)
+        output.finish(case.name, [case.about] + describe(facts) + [f"{verdict} ({cpu:.2f} CPU min)"])
+        return bool(problems), cpu
 
-    print(f"failures = {failures}")
+    # Run the cases side by side, one ngspice thread each
+    results = side_by_side(run_case, selected)
+    for result in results:
+        if isinstance(result, str):
+            sys.exit(result)
+
+    print(f"failures = {sum(failed for failed, _ in results)}")
     print(f"cases = {len(selected)}")
-    print(f"cpu_min = {total_cpu:.2f}")
+    print(f"cpu_min = {sum(cpu for _, cpu in results):.2f}")
 
 
 if __name__ == "__main__":
