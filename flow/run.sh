@@ -9,13 +9,14 @@ work=${1:?usage: flow/run.sh WORK_DIR}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
 
-# Run every tool on one thread, with a short TMPDIR because abc hangs under a long one
+# Run every tool on three threads, with a short TMPDIR because abc hangs under a long one
+threads=3
 export BUSTAR_ROOT="$root"
 export WORK_HOME="$work"
 export DESIGN_CONFIG="$root/flow/config.mk"
-export NUM_CORES=1
+export NUM_CORES=$threads
 export TMPDIR=/tmp
-export OMP_NUM_THREADS=1
+export OMP_NUM_THREADS=$threads
 
 results="$work/results/asap7/bustar_ctrl/base"
 logs="$work/logs/asap7/bustar_ctrl/base"
@@ -32,11 +33,11 @@ make -C "$FLOW_HOME" --no-print-directory "$logs/6_report.log" > "$work/flow.log
 for corner in slow fast; do
     echo "flow: timing of the routed block at $corner"
     RESULTS_DIR="$results" TIMING_REPORT="$work/timing.rpt" TIMING_CORNER=$corner \
-        openroad -no_init -no_splash -threads 1 -exit "$root/flow/timing.tcl" \
+        openroad -no_init -no_splash -threads "$threads" -exit "$root/flow/timing.tcl" \
         > "$work/timing_$corner.log" 2>&1
 done
 echo "flow: power of the routed block at typical"
 RESULTS_DIR="$results" POWER_REPORT="$work/power.rpt" \
-    openroad -no_init -no_splash -threads 1 -exit "$root/flow/power.tcl" \
+    openroad -no_init -no_splash -threads "$threads" -exit "$root/flow/power.tcl" \
     > "$work/power.log" 2>&1
 echo "flow: done"

@@ -196,7 +196,7 @@ The `lock` bench gives the lock rows at every corner in two runs, as the specifi
 
 ## The control logic flow
 
-`flow/run.sh` takes the control logic in `rtl/` through the stock OpenROAD flow on the PDK's asap7 platform: synthesis, floorplan, placement, clock tree and routing, with every tool on one thread. Synthesis maps to the slow library. The flow then repairs setup and hold at the slow and fast libraries together (SS at 0.63 V and 100 C, FF at 0.77 V and 0 C) against `flow/bustar_ctrl.sdc`, which carries a 5 % derate. Note that these library corners do not reach 125 C or -40 C, the ends of the specification's range.
+`flow/run.sh` takes the control logic in `rtl/` through the stock OpenROAD flow on the PDK's asap7 platform: synthesis, floorplan, placement, clock tree and routing, with every tool on three threads. Synthesis maps to the slow library. The flow then repairs setup and hold at the slow and fast libraries together (SS at 0.63 V and 100 C, FF at 0.77 V and 0 C) against `flow/bustar_ctrl.sdc`, which carries a 5 % derate. Note that these library corners do not reach 125 C or -40 C, the ends of the specification's range.
 
 The reference has a 4 ns period and fdiv 1.875 ns, its shortest at 3.2 GHz divided by 6. The two domains are asynchronous and meet only at two-flop synchronisers, and the N, F and count buses that cross between them are left untimed, because the hand-over holds them still while the other side reads them. The controls of the analog core must settle 1 ns ahead of the next rising reference edge. N and F leave on the falling fdiv edge and must settle 200 ps ahead of the rising one. The clock tree reaches the `wide` synchroniser about 150 ps after `ref_clk` at slow, so the flow delays `wide` with hold buffers. The block holds about 2,000 cells, 318 of them flip-flops, in a core 26 um square at 40 % utilisation.
 
@@ -208,7 +208,7 @@ The `flow` bench runs the script and reads the detailed router's report and log.
 | `setup_slack_ns` | worst setup slack over the slow and fast libraries, 5 % derate |
 | `hold_slack_ns` | worst hold slack over the slow and fast libraries, 5 % derate |
 | `power_mw` | routed logic at 250 MHz, typical library |
-| `cpu_min` | CPU minutes of the flow on one thread |
+| `cpu_min` | CPU minutes of the flow, summed over its threads |
 
 In a development run the routed logic drew 0.151 mW, under 4 % of the 4.2 mW that the analog core draws in the loop bench at tt, with 0 violations, 0.443 ns of setup slack and 0.018 ns of hold slack. Most of the flow's 14.5 CPU minutes go to the detailed router.
 
