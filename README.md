@@ -225,7 +225,21 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at the crossings that the specification's ranges allow: ss devices at 0.665 V and -40 C, ff devices at 0.665 V and 125 C, ss devices with R and C at 0.8, and ff devices with R and C at 1.2. `doc/crossings.md` holds the last run, made at 814db9b on a changed work tree. Every row of the detector, lock window, pump, buffer, oscillator step, divider and modulator benches met its limit there; the narrowest margins were the lock window's Tw of 0.914 ns against 0.9 ns at slow and cold, and the pump's hold leakage of 1.55 nA against 2.5 nA at fast and hot. The target now also runs the osc and supply benches, last, but it has not been run on the present design, so the crossings of the oscillator are not yet recorded.
+`make crossings` runs each block's shortest bench, and then the supply and osc benches, once at each crossing that the specification's ranges allow, outside CI: ss devices at 0.665 V and -40 C, ff devices at 0.665 V and 125 C, ss devices with R and C at 0.8, and ff devices with R and C at 1.2. It exports a committed revision with git archive and builds it before any run. `doc/crossings.md` holds the last run, made on revision dde0924 for every bench but the detector's, which ran again on 277ede0 when the file was written. No circuit, model or block bench changed between the two.
+
+The detector, lock window, pump, buffer, oscillator step and modulator benches met every row there. The divider misses divider_handover at every crossing, as it does at the corners, and the supply bench holds supply_jitter (at most 7.4 ps) and the reference spur (at most -54.1 dBc) at all four. The osc bench misses several rows:
+
+| Crossing | Row | Figure | Limit |
+|---|---|---|---|
+| ss, 0.665 V, -40 C | ring_spread | 77.0 % | 80 to 120 % |
+| ff, 0.665 V, 125 C | ring_spread | 124.8 % | 80 to 120 % |
+| ff, 0.665 V, 125 C | range_low | 1.782 GHz | at most 1.6 GHz |
+| ff, 0.665 V, 125 C | restart_error | +27.6 ps | within 20 ps |
+| ss, R and C at 0.8 | restart_error | +30.2 ps | within 20 ps |
+| ss, R and C at 0.8 | kvco_spread | 76.7 % | 85 to 115 % |
+| ff, R and C at 1.2 | ring_power | 3.514 mW | at most 3.5 mW |
+
+These stand in `signoff/pending` under `crossings`. The file also reads ring_nominal and kvco_nominal there, which hold the bench's tt normalisers and say nothing at a crossing.
 
 ## Swapping blocks
 
