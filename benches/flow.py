@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bustar.waves import MeasurementError
+from bustar.waves import MeasurementError, free_workers
 
 DESIGN = "asap7/bustar_ctrl/base"
 CORNERS = ("slow", "fast")
@@ -125,7 +125,11 @@ def main():
     # Run the flow
     start = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ran = subprocess.run(["sh", str(ROOT / "flow/run.sh"), str(work)], timeout=3600)
+    # Take extra threads only where cores stand idle
+    threads = free_workers()
+    print(f"flow: {threads} threads", flush=True)
+    ran = subprocess.run(["sh", str(ROOT / "flow/run.sh"), str(work)], timeout=3600,
+                         env=os.environ | {"FLOW_THREADS": str(threads)})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_min = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     wall_min = (time.time() - start) / 60

@@ -14,7 +14,7 @@ from bustar import agreement, loop
 from bustar.core_deck import (REF_FREQUENCY, REF_PERIOD, RELEASE, choose_band, first_edges, lock_vctrl, loop_deck,
                               oscillator_deck, oscillator_state, placed_release)
 from bustar.fit import characterise
-from bustar.waves import MeasurementError, bench_environment, cpu_minutes, crossings
+from bustar.waves import MeasurementError, bench_environment, cpu_minutes, crossings, side_by_side
 
 MODULUS, FRACTION = 9, 10
 TARGET = REF_FREQUENCY * (MODULUS + FRACTION / 16)
@@ -38,13 +38,20 @@ def main():
     settings = {"band": band, "code": CODE, "modulus": MODULUS, "fraction": FRACTION, "vctrl": vctrl}
     ring = oscillator_state(folder, header, netlist, vdd, vctrl, band=band)
 
-    # Fit the ring at this band, the pump, detector and divider for the model run beside the loop
-    fit = characterise(env, Path(folder) / "fit", [band], (CODE,))
+    # Fit the ring at this band, the pump, detector and divider for the model run beside the loop,
+    # and run the core with the loop open beside the fit. The 40-cycle run that follows is the
+    # longest single run of a sign-off, so this pair takes a second thread even on a busy machine.
+    def fitted():
+        return characterise(env, Path(folder) / "fit", [band], (CODE,))
+
+    def opened():
+        return loop_deck(folder, header, netlist, vdd, settings, "open", RELEASE, None, RELEASE + DRIFT_RUN, ring)
+
+    fit, wave = side_by_side(lambda job: job(), [fitted, opened], workers=2)
     model_settings = settings | {"vctrl": agreement.locked_vctrl(fit, band, TARGET)}
     print(f"model vctrl {model_settings['vctrl']:.5f} V", flush=True)
 
     # Measure the latency to the first divider edge and the ring's own drift, loop open
-    wave = loop_deck(folder, header, netlist, vdd, settings, "open", RELEASE, None, RELEASE + DRIFT_RUN, ring)
     latency, ref_lag = first_edges(wave, vdd, RELEASE)
     fdiv = crossings(wave["time"], wave["v(fdiv)"], vdd / 2, "rise")
     fdiv = fdiv[fdiv > RELEASE]

@@ -141,12 +141,29 @@ def part_minutes():
         return dict(_part_minutes)
 
 
-def side_by_side(function, items, part=None, workers=WORKERS):
-    """function(item) for every item on up to workers threads, results in order; the first error raises.
+def free_workers(limit=WORKERS, loadavg=Path("/proc/loadavg")):
+    """Workers to start now: one, plus a core for each that no runnable process holds, at most limit.
 
-    Each worker charges its runs to part, or to the part of the thread that called.
+    A sign-off run keeps a bench on every core, and extra workers there would only slow the longest
+    runs, so they are taken only where cores stand idle, as in the planted faults and the run's tail.
+    The count of runnable processes includes the caller, whose place its first worker takes.
+    """
+    try:
+        running = int(Path(loadavg).read_text().split()[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        return 1
+    cores = len(os.sched_getaffinity(0))
+    return max(1, min(limit, cores - running + 1))
+
+
+def side_by_side(function, items, part=None, workers=None):
+    """function(item) for every item on worker threads, results in order; the first error raises.
+
+    workers defaults to free_workers(). Each worker charges its runs to part, or to the part of the
+    thread that called.
     """
     part = part if part is not None else getattr(_part, "name", None)
+    workers = free_workers() if workers is None else workers
 
     def work(item):
         with charged_to(part):

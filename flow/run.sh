@@ -9,8 +9,9 @@ work=${1:?usage: flow/run.sh WORK_DIR}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
 
-# Run every tool on three threads, with a short TMPDIR because abc hangs under a long one
-threads=3
+# Run every tool on FLOW_THREADS threads (three unless the caller says), with a short TMPDIR because
+# abc hangs under a long one
+threads=${FLOW_THREADS:-3}
 export BUSTAR_ROOT="$root"
 export WORK_HOME="$work"
 export DESIGN_CONFIG="$root/flow/config.mk"

@@ -350,8 +350,9 @@ def test_cards_of_a_bad_fit_fail():
 # Finer steps of side-by-side jobs
 def test_side_by_side_jobs_keep_their_own_finer_steps(monkeypatch):
     print("a job whose deck needed the finer step moves no other job's step, and the step is kept afterwards")
-    from bustar import osc
+    from bustar import osc, waves
     monkeypatch.setattr(osc, "FINER_STEP", [])
+    monkeypatch.setattr(waves, "free_workers", lambda: 3)
     both = threading.Barrier(2, timeout=10)
 
     def stalled():

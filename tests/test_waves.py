@@ -190,3 +190,16 @@ def test_side_by_side_raises_a_worker_error(fake_ngspice):
     decks = [write_deck(fake_ngspice, "good", "GOOD"), write_deck(fake_ngspice, "worse", "BAD")]
     with pytest.raises(waves.MeasurementError, match="worse.sp"):
         waves.side_by_side(waves.run_ngspice, decks)
+
+
+def test_free_workers_follow_the_runnable_count(tmp_path, monkeypatch):
+    print("choosing workers from runnable counts on eight cores")
+    monkeypatch.setattr(waves.os, "sched_getaffinity", lambda pid: set(range(8)))
+    loadavg = tmp_path / "loadavg"
+    for running, workers in ((12, 1), (9, 1), (8, 1), (7, 2), (6, 3), (1, 3)):
+        loadavg.write_text(f"7.50 7.10 6.90 {running}/412 12345\n")
+        assert waves.free_workers(3, loadavg) == workers, running
+    assert waves.free_workers(8, loadavg) == 8
+    loadavg.write_text("7.50 7.10 6.90\n")
+    assert waves.free_workers(3, loadavg) == 1
+    assert waves.free_workers(3, tmp_path / "missing") == 1

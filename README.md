@@ -152,13 +152,13 @@ The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F =
 | `agreement_without_drift_pct` | the same against the model alone |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
-The core holds 632 FinFETs: divider 127, modulator 196, pump 108, oscillator 91, detector 36, ladder 34, lock window 26, buffer 12, control inverter 2. With a step limit of 2.5 ps, KLU and a 1 Gohm shunt on every node, the run costs about 7 CPU seconds a simulated nanosecond, and the whole bench, which now also fits the model for its agreement figure, about 27 CPU minutes at each wire load (schematic, tt: 27.2 minutes at wires 1 in the CI run of 29be81d, 29.7 at wires 2 in a development run), over the plan's 25. A step of 5 ps stops the divider's TSPC stages at ff, so the step stays at 2.5 ps. Edges move by under 5 ps over the 40 cycles against a 2 ps step.
+The core holds 632 FinFETs: divider 127, modulator 196, pump 108, oscillator 91, detector 36, ladder 34, lock window 26, buffer 12, control inverter 2. With a step limit of 2.5 ps, KLU and a 1 Gohm shunt on every node, the first 20 ns of the run at tt took 166 to 200 CPU seconds in development runs on a loaded machine, with about 3.35 Newton iterations a time point. The same stretch with the ring's bias, transconductor and header leaves of d5a092e took 18 % less time in device evaluation for the same number of iterations, so the sampled hold and the filtered transconductor cost about a fifth of the run. The whole bench, search and fit included, took LOOPCPU CPU minutes in the clean-clone CI run named under Results, against the plan's 25. A step of 5 ps stops the divider's TSPC stages at ff, so the step stays at 2.5 ps. Edges move by under 5 ps over the 40 cycles against a 2 ps step.
 
 The lock transient plot `doc/plots/lock.png` is drawn by `bustar/plots.py` from the `loop` bench at tt (schematic, wires 1), and the tuning plot `doc/plots/tuning.png` from the `osc` bench at tt (schematic, wires 1).
 
 ## The model bench
 
-The `model` bench fits the behavioural loop in `model/` to block runs at its corner and judges the loop's rows on it. It measures the ring's tuning table at 0.15 V, vdd/2 and vdd - 0.15 V, every point read settled. One run for each control voltage is released at band 15 and stepped down through bands 14, 10, 2 and 0, closing one bank switch a step, then up to band 1 as a check. The other bands come from a cubic spline of the period over the band code, and the fit stops where the spline misses band 1 by more than 1/2048. It also measures the ring's tuning pole (a 10 mV vctrl step), the pump's up and down unit currents and hold leakage, the detector's reset pulse and the divider's delay, and puts them into the oscillator, pump, detector and divider twins (`bustar/fit.py`). The control logic then cold-starts the fitted loop at 1609.375, 2406.25 and 3203.125 MHz, which gives the band, the trimmed pump code and the locked control voltage at each. The transistor core's open run from standby to its first divider edge sets the fitted ring's restart, so that the model's first divider edge after standby lands where the core's does.
+The `model` bench fits the behavioural loop in `model/` to block runs at its corner and judges the loop's rows on it. It measures the ring's tuning table at 0.15 V, vdd/2 and vdd - 0.15 V, every point read settled. One run for each control voltage is released at band 15 and stepped down through bands 14, 10, 2 and 0, closing one bank switch a step, then up to band 1 as a check. The other bands come from a cubic spline of the period over the band code, and the fit stops where the spline misses band 1 by more than 1/2048. It also measures the ring's tuning pole (a 10 mV vctrl step), the pump's up and down unit currents and hold leakage, the detector's reset pulse and the divider's delay, and puts them into the oscillator, pump, detector and divider twins (`bustar/fit.py`). The fit's runs after the bias go side by side on three threads. The control logic then cold-starts the fitted loop at 1609.375, 2406.25 and 3203.125 MHz, on three threads, which gives the band, the trimmed pump code and the locked control voltage at each. The transistor core's open run from standby to its first divider edge sets the fitted ring's restart, so that the model's first divider edge after standby lands where the core's does.
 
 | Figure | Meaning |
 |---|---|
@@ -180,7 +180,7 @@ Random jitter is an estimate, because ngspice's devices are silent in transient.
 
 ## The lock bench
 
-The `lock` bench gives the lock rows at every corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run holds the transistor detector, pump, filter and lock window with the fitted oscillator, divider and modulator, and the RTL's own lock block through d_cosim. It starts from the model's locked control voltage with a 200 ps phase error and lasts 0.5 us, with a step of 5 ps held at 2.5 ps from 100 ps before to 350 ps after every rising reference edge. The ten-cycle runs hold the whole transistor core, started as the loop bench starts it, with the reference 100 ps late and 100 ps early against the first divider edge (modulator pattern taken out), and the fitted model runs the same ten cycles beside them.
+The `lock` bench gives the lock rows at every corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run holds the transistor detector, pump, filter and lock window with the fitted oscillator, divider and modulator, and the RTL's own lock block through d_cosim. It starts from the model's locked control voltage with a 200 ps phase error and lasts 0.5 us, with a step of 5 ps held at 2.5 ps from 100 ps before to 350 ps after every rising reference edge. The ten-cycle runs hold the whole transistor core, started as the loop bench starts it, with the reference 100 ps late and 100 ps early against the first divider edge (modulator pattern taken out), and the fitted model runs the same ten cycles beside them. Once the search, the fit and the latency run are done, the two ten-cycle runs and the settling run go side by side on three threads. At ff the settling run stops at the 5 ps step on a divider edge that starts just before the pacer's window closes, and runs again at 2.5 ps, as its log says.
 
 | Figure | Meaning |
 |---|---|
