@@ -107,7 +107,7 @@ def run_ngspice(deck, timeout=3600):
 
 # CPU of the simulator runs, by bench part
 
-WORKERS = 3
+WORKERS = 6
 _part = threading.local()
 _part_minutes = {}
 _part_lock = threading.Lock()

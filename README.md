@@ -158,7 +158,7 @@ The lock transient plot `doc/plots/lock.png` is drawn by `bustar/plots.py` from 
 
 ## The model bench
 
-The `model` bench fits the behavioural loop in `model/` to block runs at its corner and judges the loop's rows on it. It measures the ring's tuning table at 0.15 V, vdd/2 and vdd - 0.15 V, every point read settled. One run for each control voltage is released at band 15 and stepped down through bands 14, 10, 2 and 0, closing one bank switch a step, then up to band 1 as a check. The other bands come from a cubic spline of the period over the band code, and the fit stops where the spline misses band 1 by more than 1/2048. It also measures the ring's tuning pole (a 10 mV vctrl step), the pump's up and down unit currents and hold leakage, the detector's reset pulse and the divider's delay, and puts them into the oscillator, pump, detector and divider twins (`bustar/fit.py`). The fit's runs after the bias go side by side on three threads. The control logic then cold-starts the fitted loop at 1609.375, 2406.25 and 3203.125 MHz, on three threads, which gives the band, the trimmed pump code and the locked control voltage at each. The transistor core's open run from standby to its first divider edge sets the fitted ring's restart, so that the model's first divider edge after standby lands where the core's does.
+The `model` bench fits the behavioural loop in `model/` to block runs at its corner and judges the loop's rows on it. It measures the ring's tuning table at 0.15 V, vdd/2 and vdd - 0.15 V, every point read settled. One run for each control voltage is released at band 15 and stepped down through bands 14, 10, 2 and 0, closing one bank switch a step, then up to band 1 as a check. The other bands come from a cubic spline of the period over the band code, and the fit stops where the spline misses band 1 by more than 1/2048. It also measures the ring's tuning pole (a 10 mV vctrl step), the pump's up and down unit currents and hold leakage, the detector's reset pulse and the divider's delay, and puts them into the oscillator, pump, detector and divider twins (`bustar/fit.py`). The fit's runs after the bias go side by side. The control logic then cold-starts the fitted loop at 1609.375, 2406.25 and 3203.125 MHz, side by side, which gives the band, the trimmed pump code and the locked control voltage at each. The transistor core's open run from standby to its first divider edge sets the fitted ring's restart, so that the model's first divider edge after standby lands where the core's does.
 
 | Figure | Meaning |
 |---|---|
@@ -180,7 +180,7 @@ Random jitter is an estimate, because ngspice's devices are silent in transient.
 
 ## The lock bench
 
-The `lock` bench gives the lock rows at every corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run holds the transistor detector, pump, filter and lock window with the fitted oscillator, divider and modulator, and the RTL's own lock block through d_cosim. It starts from the model's locked control voltage with a 200 ps phase error and lasts 0.5 us, with a step of 5 ps held at 2.5 ps from 100 ps before to 350 ps after every rising reference edge. The ten-cycle runs hold the whole transistor core, started as the loop bench starts it, with the reference 100 ps late and 100 ps early against the first divider edge (modulator pattern taken out), and the fitted model runs the same ten cycles beside them. Once the search, the fit and the latency run are done, the two ten-cycle runs and the settling run go side by side on three threads. At ff the settling run stops at the 5 ps step on a divider edge that starts just before the pacer's window closes, and runs again at 2.5 ps, as its log says.
+The `lock` bench gives the lock rows at every corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run holds the transistor detector, pump, filter and lock window with the fitted oscillator, divider and modulator, and the RTL's own lock block through d_cosim. It starts from the model's locked control voltage with a 200 ps phase error and lasts 0.5 us, with a step of 5 ps held at 2.5 ps from 100 ps before to 350 ps after every rising reference edge. The ten-cycle runs hold the whole transistor core, started as the loop bench starts it, with the reference 100 ps late and 100 ps early against the first divider edge (modulator pattern taken out), and the fitted model runs the same ten cycles beside them. Once the search, the fit and the latency run are done, the two ten-cycle runs and the settling run go side by side. At ff the settling run stops at the 5 ps step on a divider edge that starts just before the pacer's window closes, and runs again at 2.5 ps, as its log says.
 
 | Figure | Meaning |
 |---|---|
@@ -196,7 +196,7 @@ The `lock` bench gives the lock rows at every corner in two runs, as the specifi
 
 ## The control logic flow
 
-`flow/run.sh` takes the control logic in `rtl/` through the stock OpenROAD flow on the PDK's asap7 platform: synthesis, floorplan, placement, clock tree and routing, with every tool on three threads. Synthesis maps to the slow library. The flow then repairs setup and hold at the slow and fast libraries together (SS at 0.63 V and 100 C, FF at 0.77 V and 0 C) against `flow/bustar_ctrl.sdc`, which carries a 5 % derate. Note that these library corners do not reach 125 C or -40 C, the ends of the specification's range.
+`flow/run.sh` takes the control logic in `rtl/` through the stock OpenROAD flow on the PDK's asap7 platform: synthesis, floorplan, placement, clock tree and routing, with every tool on up to six threads where cores stand idle. Synthesis maps to the slow library. The flow then repairs setup and hold at the slow and fast libraries together (SS at 0.63 V and 100 C, FF at 0.77 V and 0 C) against `flow/bustar_ctrl.sdc`, which carries a 5 % derate. Note that these library corners do not reach 125 C or -40 C, the ends of the specification's range.
 
 The reference has a 4 ns period and fdiv 1.875 ns, its shortest at 3.2 GHz divided by 6. The two domains are asynchronous and meet only at two-flop synchronisers, and the N, F and count buses that cross between them are left untimed, because the hand-over holds them still while the other side reads them. The controls of the analog core must settle 1 ns ahead of the next rising reference edge. N and F leave on the falling fdiv edge and must settle 200 ps ahead of the rising one. The clock tree reaches the `wide` synchroniser about 150 ps after `ref_clk` at slow, so the flow delays `wide` with hold buffers. The block holds about 2,000 cells, 318 of them flip-flops, in a core 26 um square at 40 % utilisation.
 
