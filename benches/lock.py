@@ -531,9 +531,10 @@ def main():
         charge((cpu_minutes() - building) * 60)
 
     # Run ten transistor cycles from each sign of a 100 ps step beside the settling run
-    jobs = {label: partial(transistor_step, env, settings, ring, latency, ref_lag, label) for label in STEP_SIGNS}
-    jobs["settle"] = partial(settle, env, fit, model_settings, library, pacer_library)
-    results = dict(zip(jobs, side_by_side(lambda job: job(), list(jobs.values()))))
+    # The settling run is the longest, so it goes first and keeps its core on a busy machine
+    jobs = {"settle": partial(settle, env, fit, model_settings, library, pacer_library)}
+    jobs |= {label: partial(transistor_step, env, settings, ring, latency, ref_lag, label) for label in STEP_SIGNS}
+    results = dict(zip(jobs, side_by_side(lambda job: job(), list(jobs.values()), workers=len(jobs))))
     measured = {label: results[label] for label in STEP_SIGNS}
     settled = results["settle"]
 

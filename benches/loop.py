@@ -47,7 +47,7 @@ def main():
     def opened():
         return loop_deck(folder, header, netlist, vdd, settings, "open", RELEASE, None, RELEASE + DRIFT_RUN, ring)
 
-    fit, wave = side_by_side(lambda job: job(), [fitted, opened], workers=2)
+    wave, fit = side_by_side(lambda job: job(), [opened, fitted], workers=2)
     model_settings = settings | {"vctrl": agreement.locked_vctrl(fit, band, TARGET)}
     print(f"model vctrl {model_settings['vctrl']:.5f} V", flush=True)
 

@@ -83,7 +83,7 @@ def run_ngspice(deck, timeout=3600):
     log = deck.with_suffix(".log")
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                                   stderr=subprocess.STDOUT)
+                                   stderr=subprocess.STDOUT, preexec_fn=_yielding if _yields() else None)
         expired = threading.Event()
 
         def stop():
@@ -156,6 +156,19 @@ def free_workers(limit=WORKERS, loadavg=Path("/proc/loadavg")):
     return max(1, min(limit, cores - running + 1))
 
 
+# A worker's runs after the first item yield to the bench runs beside them, so that on a busy machine
+# the longest single runs of a sign-off keep their core and the extra workers take what is left
+YIELD_NICE = 5
+
+
+def _yields():
+    return getattr(_part, "yields", False)
+
+
+def _yielding():
+    os.nice(YIELD_NICE)
+
+
 def side_by_side(function, items, part=None, workers=None):
     """function(item) for every item on worker threads, results in order; the first error raises.
 
@@ -165,12 +178,17 @@ def side_by_side(function, items, part=None, workers=None):
     part = part if part is not None else getattr(_part, "name", None)
     workers = free_workers() if workers is None else workers
 
-    def work(item):
-        with charged_to(part):
-            return function(item)
+    def work(numbered):
+        index, item = numbered
+        _part.yields = index > 0
+        try:
+            with charged_to(part):
+                return function(item)
+        finally:
+            _part.yields = False
 
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        return list(pool.map(work, items))
+        return list(pool.map(work, enumerate(items)))
 
 
 def run_with_retry(build, steps):

@@ -128,7 +128,7 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
 # Runner and CPU parts
 
 FAKE_NGSPICE = """#!/usr/bin/env python3
-import sys, time
+import os, sys, time
 deck = open(sys.argv[-1]).read()
 if "SPIN" in deck:
     end = time.process_time() + 0.3
@@ -136,6 +136,8 @@ if "SPIN" in deck:
         pass
 if "HANG" in deck:
     time.sleep(30)
+if "NICE" in deck:
+    print(f"nice {os.nice(0)}")
 print("BUSTAR_DONE" if "GOOD" in deck else "Error: no such model")
 """
 
@@ -203,3 +205,13 @@ def test_free_workers_follow_the_runnable_count(tmp_path, monkeypatch):
     loadavg.write_text("7.50 7.10 6.90\n")
     assert waves.free_workers(3, loadavg) == 1
     assert waves.free_workers(3, tmp_path / "missing") == 1
+
+
+def test_later_workers_yield(fake_ngspice):
+    print("running two decks side by side and reading their niceness")
+    base = os.nice(0)
+    decks = [write_deck(fake_ngspice, f"nice{index}", "GOOD NICE") for index in range(2)]
+    logs = waves.side_by_side(waves.run_ngspice, decks, workers=2)
+    assert f"nice {base}" in logs[0]
+    assert f"nice {base + waves.YIELD_NICE}" in logs[1]
+    assert f"nice {base}" in waves.run_ngspice(write_deck(fake_ngspice, "alone", "GOOD NICE"))
