@@ -365,9 +365,13 @@ that design and is entered here with its fix and the run or test that covers it 
      - serious
      - Relock runs start from the calibrated locked state, the fit measures six bands a column
        and takes the rest from a spline of the period, the lock bench's settling run steps at
-       5 ps away from the reference edges, and the supply bench settles once for each control
-       voltage.
-     - The wall and CPU minutes of the clean-clone CI run in the README.
+       5 ps away from the reference edges, the supply bench settles once for each control
+       voltage, and independent runs of the lock, loop, model, logic and flow benches go side by
+       side on cores that stand idle.
+     - The wall and CPU minutes of the clean-clone CI run in the README: 121.3 minutes and 856 CPU
+       minutes for revision 277ede0, over the limit, so own row ci_time stands on the pending list.
+       Benches now take extra worker threads only where cores stand idle, which no whole run has yet
+       measured.
    * - V8
      - Matching was run on the modulator alone, and the osc and supply benches never at the
        crossings.

@@ -29,46 +29,50 @@ The pump's current is Icp = Iunit x (6 + code), code 0 to 15, a span of 3.5 to 1
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 40048f2 in a clean clone (empty HOME, 8 cores), read from its benches' own logs. It ended SIGNOFF OPEN (spec 51 of 71 items passed, every failure on the pending list; faults 4 of 4 caught) in 106 minutes of wall time and 642 CPU minutes. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged, and "no figure" means the bench ran and gave none there. Every row that is not met stands on the pending list with its reason.
+The figures below come from the `.ci/run` of revision 277ede0 in a clean clone (empty HOME, 8 cores), read from its report. It ended SIGNOFF OPEN, with 72 of 77 spec items passed, every failure on the pending list, and the four planted faults caught. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged. `doc/margins.md` gives the margin of every figure, and the table is printed by `python3 -m bustar.margins --summary` from that run's report. The stretch rows missed in that run: jitter_stretch with 9.09 ps at ss against 8 ps, and spur_stretch with -32.18 dBc at tt against -35 dBc.
 
 | Row | Limit | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 | State |
 |---|---|---|---|---|---|---|---|---|
-| range_low | <= 1.6 GHz | 1.4187 | 1.2063 | 1.5450 | 1.4191 | 1.2063 | 1.5460 | met |
-| range_high | >= 3.2 GHz | 4.1680 | 3.2547 | 4.9772 | 4.1633 | 3.2509 | 4.9717 | met |
-| band_overlap | >= 20 % | 52.68 | -8.04 | 74.48 | 52.95 | -7.56 | 74.66 | pending |
+| range_low | <= 1.6 GHz | 1.3608 | 1.174 | 1.4865 | 1.3612 | 1.1742 | 1.4874 | met |
+| range_high | >= 3.2 GHz | 4.3069 | 3.3484 | 5.0576 | 4.3021 | 3.3445 | 5.0522 | met |
+| band_overlap | >= 20 % | 68.55 | 35.18 | 80.07 | 68.71 | 35.44 | 80.19 | met |
 | modulator_count | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | modulator_reset | <= 1 cycles | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | modulator_mismatch | <= 0 | 0 |  |  | 0 |  |  | met |
 | modulator_mismatch_seeds | >= 10 | 10 |  |  | 10 |  |  | met |
-| supply_jitter | <= 15 ps | 6.254 | 8.750 | 8.148 | 6.260 | 8.801 | 8.152 | met |
+| supply_jitter | <= 15 ps | 6.04 | 9.499 | 8.485 | 6.04 | 9.567 | 8.497 | met |
 | loop_count | <= 0 | 0 |  |  | 0 |  |  | met |
-| loop_correction | >= 50 ps | 197.53 |  |  | 202.99 |  |  | met |
-| loop_agreement | <= 20 % | 22.85 |  |  | 25.04 |  |  | pending |
-| power | <= 44 mW | 4.201 |  |  | 4.207 |  |  | met |
-| lock_settle | <= 100 ppm | 16.203 | 85.144 | 28.537 | 15.692 | 87.799 | 30.625 | met |
+| loop_correction | >= 50 ps | 231.7 |  |  | 238.27 |  |  | met |
+| loop_agreement | <= 20 % | 18.15 |  |  | 20.46 |  |  | pending |
+| power | <= 44 mW | 4.205 |  |  | 4.212 |  |  | met |
+| lock_settle | <= 100 ppm | 11.493 | 62.116 | 1.956 | 9.984 | 61.325 | 1.932 | met |
 | lock_flag | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | lock_count | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| lock_correction | >= 10 ps | 15.76 | 5.53 | 23.36 | 15.81 | 5.56 | 23.19 | pending |
-| agreement | <= 20 % | 8.89 | 3.54 | 12.11 | 9.04 | 3.67 | 12.28 | met |
-| bw_low | >= 1.125 MHz | 1.4444 | no figure | no figure | 1.44454 | no figure | no figure | pending |
-| bw_high | <= 1.875 MHz | 1.4721 | no figure | no figure | 1.47154 | no figure | no figure | pending |
-| phase_margin | >= 55 deg | 64.8408 | no figure | no figure | 64.8484 | no figure | no figure | pending |
-| band_search | <= 0 | 0 | 4 | 0 | 0 | 4 | 0 | pending |
-| relock | <= 1.0 us | 0.389 | no figure | no figure | 0.385 | no figure | no figure | pending |
-| jitter | <= 12 ps |  | 14.5134 |  |  | no figure |  | pending |
-| spur | <= -30 dBc | -31.5239 |  |  | -31.5256 |  |  | met |
+| lock_correction | >= 10 ps | 11.27 | 5.56 | 19.85 | 11.17 | 5.55 | 19.99 | pending |
+| agreement | <= 20 % | 4.23 | 1.83 | 7.92 | 4.13 | 1.87 | 8.27 | met |
+| bw_low | >= 1.125 MHz | 1.35179 | 1.34883 | 1.37994 | 1.35145 | 1.34868 | 1.38011 | met |
+| bw_high | <= 1.875 MHz | 1.39265 | 1.39175 | 1.67663 | 1.39286 | 1.39114 | 1.67841 | met |
+| phase_margin | >= 55 deg | 65.2564 | 57.9429 | 67.9122 | 65.2536 | 57.9594 | 67.8989 | met |
+| band_search | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| relock | <= 1 us | 0.419 | 0.555 | 0.459 | 0.423 | 0.555 | 0.459 | met |
+| jitter | <= 12 ps |  | 9.09347 |  |  | 9.07933 |  | met |
+| spur | <= -30 dBc | -32.1761 |  |  | -32.1788 |  |  | met |
 | logic_bench | <= 0 | 0 |  |  |  |  |  | met |
 | logic_cases | >= 8 | 13 |  |  |  |  |  | met |
 | logic_reset | <= 0 | 0 |  |  |  |  |  | met |
 | flow_violations | <= 0 | 0 |  |  |  |  |  | met |
-| flow_setup | >= 0 ns | 0.4426 |  |  |  |  |  | met |
-| flow_hold | >= 0 ns | 0.0184 |  |  |  |  |  | met |
-| restart_error | >= -20 <= 20 ps | 0.119 | -84.753 | 47.394 |  |  |  | pending |
-| ring_spread | >= 80 <= 120 % | 100.00 | 81.42 | 115.94 |  |  |  | met |
-| kvco_spread | >= 85 <= 115 % | 99.96 | 47.66 | 157.78 |  |  |  | pending |
-| ring_power | <= 3.5 mW | 2.6462 |  |  |  |  |  | met |
-| tuning_pole | >= 14.5 MHz | 56.6 | 49.0 | 73.2 |  |  |  | met |
+| flow_setup | >= 0 ns | 0.4408 |  |  |  |  |  | met |
+| flow_hold | >= 0 ns | 0.0176 |  |  |  |  |  | met |
+| ref_spur | <= -40 dBc | -59.61 | -73.3 | -46.84 |  |  |  | met |
+| restart_error | >= -20 <= 20 ps | 9.451 | 10.428 | 12.062 | 12.825 | 13.952 | 14.686 | met |
+| ring_spread | >= 80 <= 120 % | 100 | 81.26 | 115.77 |  |  |  | met |
+| kvco_spread | >= 85 <= 115 % | 100 | 58.76 | 127.74 |  |  |  | pending |
+| ring_nominal | >= 99 <= 101 % | 100 |  |  |  |  |  | met |
+| kvco_nominal | >= 99 <= 101 % | 100 |  |  |  |  |  | met |
+| ring_power | <= 3.5 mW | 2.6556 |  |  |  |  |  | met |
+| tuning_pole | >= 14.5 MHz | 43.1 | 25.8 | 81.2 |  |  |  | met |
 | divider_ratio | <= 0 | 0 | 0 | 0 |  |  |  | met |
+| divider_handover | <= 0 | 2 | 2 | 2 |  |  |  | pending |
 | divider_first_edge | <= 0 | 0 | 0 | 0 |  |  |  | met |
 | divider_first_window | <= 0 | 0 | 0 | 0 |  |  |  | met |
 | modulator_settle | <= 150 ps | 49.5 | 65.7 | 39.5 |  |  |  | met |
@@ -76,14 +80,28 @@ The figures below come from the `.ci/run` of revision 40048f2 in a clean clone (
 | pfd_enable | <= 0 | 0 | 0 | 0 |  |  |  | met |
 | lockwin_cycles | <= 0 | 0 | 0 | 0 |  |  |  | met |
 | lockwin_window | >= 0.9 <= 1.8 ns | 1.1594 | 1.4774 | 1.0369 |  |  |  | met |
-| pump_mismatch | <= 5 % | 0.04283 | 0.118 | 0.02704 |  |  |  | met |
-| pump_hold_leak | <= 2.5 nA | 0.1427 | 0.7776 | 0.1868 |  |  |  | met |
+| pump_mismatch | <= 5 % | 0.3029 | 1.322 | 0.2956 |  |  |  | met |
+| pump_hold_leak | <= 2.5 nA | 0.1415 | 0.7699 | 0.1874 |  |  |  | met |
 | ladder_error | >= -10 <= 10 mV | -2.199 | -4.542 | 1.802 |  |  |  | met |
+| pump_mismatch_seeds | >= 10 | 10 |  |  |  |  |  | met |
 | buffer_swing | >= 90 % | 99.37 | 93.62 | 100.7 |  |  |  | met |
 
-At ss the model bench prints its figures (the jitter estimate among them) and then exits with an error, because the calibration at 3203.125 MHz fails there, so signoff takes no figure from that run; the table gives what the log printed.
+The run took 121.3 minutes of wall time and 856 CPU minutes, over CI's limit of 120 minutes and well over the plan's 60 minutes and 400 CPU minutes. Signoff's spec check took 107.4 minutes and the planted faults 11.8. The CPU minutes of each bench over its settings were:
 
-In these CI runs a run of the model bench took about 20 CPU minutes at tt (against the plan's 15; fit 6, calibration 4, relock 9), a run of the lock bench 28 to 30, the loop bench 28, the osc bench 13 at tt and ss and 22 at ff, the supply bench 6 to 8, the logic bench 14 and the flow 16. The modulator benches cost about 46 CPU minutes in all. The whole CI holds about 600 CPU minutes. The CI run of 40048f2 took 106 minutes and 642 CPU minutes on 8 cores, over the plan's 60 minutes, and it could not finish on 2 cores within CI's 120 minutes.
+| Bench | Runs | CPU minutes | Each run | Before the settled reads (CI run of d5a092e) |
+|---|---|---|---|---|
+| lock | 6 | 242.8 | 38 at tt and ss, 48 at ff (the settling run steps again at 2.5 ps), 43 at ff with wires 2 | 151 in all, 23 to 27 each |
+| model | 6 | 137.1 | 19 to 27 (jitter at ss) | 96 in all |
+| osc | 6 | 107.6 | 16 to 21 | 90 in all |
+| loop | 2 | 81.8 | 42 and 39 | 50 in all |
+| modulator_mc | 2 | 50.4 | 25 | 35 at tt only |
+| supply | 6 | 37.0 | 6 | 38 in all |
+| divider, divider_start | 6 | 41.7 | 5 to 9 | 30 in all |
+| flow, logic | 2 | 40.4 | 22 and 18 | 11 and 11 |
+| modulator, ring_step, pump, pump_mc, detector, lock window, buffer, reset | 23 | 38.2 | under 4 | |
+| planted faults | 4 | 65.1 | model at tt 22, flow 23, logic 20, pump 0.5 | |
+
+Most of the rise comes from the settled tuning reads, which the fits and the searches of the lock, loop and model benches now make, and from the oscillator's sampled hold and filtered transconductor, which make every run of the core about a fifth dearer. In that run each bench with independent simulations ran them on three worker threads, which kept 13 to 15 processes on the 8 cores and slowed the single runs: the loop bench's run at wires 2 started 60 minutes in, took 49 minutes of wall time for 39 CPU minutes, and was the last of the spec check by 12 minutes. The benches now take extra workers only where cores stand idle (one for each idle core counted from the runnable processes as a group starts, at most six), a worker's runs after its first yield to the runs beside them, and the lock bench's settling run and the loop bench's open run keep their core. These changes came after that run and no whole run has been made with them; they change no figure, which runs of the loop, model, lock, logic and flow benches at tt checked against that run. Row ci_time on the pending list holds the cost.
 
 ## What you need
 
@@ -152,7 +170,7 @@ The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F =
 | `agreement_without_drift_pct` | the same against the model alone |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
-The core holds 632 FinFETs: divider 127, modulator 196, pump 108, oscillator 91, detector 36, ladder 34, lock window 26, buffer 12, control inverter 2. With a step limit of 2.5 ps, KLU and a 1 Gohm shunt on every node, the first 20 ns of the run at tt took 166 to 200 CPU seconds in development runs on a loaded machine, with about 3.35 Newton iterations a time point. The same stretch with the ring's bias, transconductor and header leaves of d5a092e took 18 % less time in device evaluation for the same number of iterations, so the sampled hold and the filtered transconductor cost about a fifth of the run. The whole bench, search and fit included, took LOOPCPU CPU minutes in the clean-clone CI run named under Results, against the plan's 25. A step of 5 ps stops the divider's TSPC stages at ff, so the step stays at 2.5 ps. Edges move by under 5 ps over the 40 cycles against a 2 ps step.
+The core holds 632 FinFETs: divider 127, modulator 196, pump 108, oscillator 91, detector 36, ladder 34, lock window 26, buffer 12, control inverter 2. With a step limit of 2.5 ps, KLU and a 1 Gohm shunt on every node, the first 20 ns of the run at tt took 166 to 200 CPU seconds in development runs on a loaded machine, with about 3.35 Newton iterations a time point. The same stretch with the ring's bias, transconductor and header leaves of d5a092e took 18 % less time in device evaluation for the same number of iterations, so the sampled hold and the filtered transconductor cost about a fifth of the run. The whole bench, search and fit included, took 42.4 at wires 1 and 39.4 at wires 2 CPU minutes in the clean-clone CI run named under Results, against the plan's 25. A step of 5 ps stops the divider's TSPC stages at ff, so the step stays at 2.5 ps. Edges move by under 5 ps over the 40 cycles against a 2 ps step.
 
 The lock transient plot `doc/plots/lock.png` is drawn by `bustar/plots.py` from the `loop` bench at tt (schematic, wires 1), and the tuning plot `doc/plots/tuning.png` from the `osc` bench at tt (schematic, wires 1).
 
@@ -210,7 +228,7 @@ The `flow` bench runs the script and reads the detailed router's report and log.
 | `power_mw` | routed logic at 250 MHz, typical library |
 | `cpu_min` | CPU minutes of the flow, summed over its threads |
 
-In a development run the routed logic drew 0.151 mW, under 4 % of the 4.2 mW that the analog core draws in the loop bench at tt, with 0 violations, 0.443 ns of setup slack and 0.018 ns of hold slack. Most of the flow's 14.5 CPU minutes go to the detailed router.
+In the CI run of 277ede0 the routed logic drew 0.161 mW, under 4 % of the 4.2 mW that the analog core draws in the loop bench at tt, with 0 violations, 0.441 ns of setup slack and 0.018 ns of hold slack. Most of the flow's 22 CPU minutes go to the detailed router.
 
 ## Planted faults
 
@@ -218,10 +236,10 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Slip | Row that catches it | Patched copy |
 |---|---|---|---|
-| `search_sign` | the band search compares the count with the target the wrong way round | logic_bench | 9 failures (CI run of 40048f2) |
-| `pump_base_fins` | the pump's 6 base down units drawn with the replica sink's 5 fins | pump_mismatch | 18.37 % at tt, ss and ff (development runs of the pump bench on a patched copy) |
-| `filter_c3_units` | the filter's third-pole capacitor entered in femtofarads | spur (model) | -25.44 dBc at tt (CI run of 40048f2) |
-| `flow_no_hold_repair` | the flow's hold repair skipped at the clock tree and after global routing | flow_hold | -0.128 ns (CI run of 40048f2) |
+| `search_sign` | the band search compares the count with the target the wrong way round | logic_bench | 9 failures (CI run of 277ede0) |
+| `pump_base_fins` | the pump's 6 base down units drawn with the replica sink's 5 fins | pump_mismatch | 18.37 % at tt, ss and ff (CI run of 277ede0) |
+| `filter_c3_units` | the filter's third-pole capacitor entered in femtofarads | spur (model) | -26.11 dBc at tt (CI run of 277ede0) |
+| `flow_no_hold_repair` | the flow's hold repair skipped at the clock tree and after global routing | flow_hold | -0.135 ns (CI run of 277ede0) |
 
 ## Crossings
 

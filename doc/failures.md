@@ -177,3 +177,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Lock declared inside the pull-in after a calibration.** In the model bench at ss the calibration at 1609.375 MHz let the filter go from the middle tap at 31.285 us, the lock flag rose at 31.473 us after 32 clean cycles, and the pull-in's swing then gave wide cycles again, so lock dropped at 31.549 us and returned at 31.821 us. The sequencer now holds lock detection off for 256 reference cycles after a calibration closes the loop (LOCK_SETTLE_CYCLES), which adds about 1 us to a cold start. A standby exit and a manual start are not delayed, so relock is unchanged.
 - **Trim at the bottom of its span at ff.** With Iunit of 250 nA the fitted loop at ff trims to code 0 at 1609.375, 2406.25 and 3203.125 MHz and over every grid target, and the bandwidth at 1.6 GHz reaches 1.68 MHz (model bench at ff, development run). At ss the codes reach 9 to 11. The spread that the code must cover is about 3.3 to 1 against the span's 3.5 to 1, so a unit of about 210 nA would leave only about 3.5 % to spare at each end; the span itself must grow (a base of 4, or a fifth code bit) to leave 15 %.
 - **N handed over on the rising fdiv edge misses the flow's setup.** Loading N and F on the rising fdiv edge, where the divider's cells take a new N in the cycle that edge starts, met row divider_handover at tt, ss and ff in development runs, with the behavioural divider taking N at the first input edge of a cycle. The routed block then put N on its pins 244 ps after fdiv at the slow library (clock tree 88 ps, flip-flop with asynchronous reset 92, inverter 24, port buffer 38) against the 230 ps that the divider allows at 3.6 GHz, a setup slack of -0.034 ns, and flip-flops without reset were slower still. The logic therefore keeps the falling-edge hand-over and row divider_handover stays open; a register for N inside the divider, loaded on its own output edge, would let the logic launch N on the falling edge again.
+
+## Sign-off cost
+
+- **CI past its limit, open.** The clean-clone CI run of 277ede0 took 121.3 minutes and 856 CPU minutes on 8 cores. The settled tuning reads raised the fits and searches of the lock, loop and model benches, and the oscillator's sampled hold and filtered transconductor made every core run about a fifth dearer. The lock and model benches then ran their independent simulations on three worker threads each, which held 13 to 15 processes on the 8 cores for most of the run and stretched the loop bench's 40-cycle run at wires 2, the last to start of the long single runs, to 49 minutes of wall time for 39 CPU minutes. Workers are now taken only where cores stand idle, and a worker's later runs yield to the runs beside them, so that the single runs keep their cores. No whole run has been made with that change.
