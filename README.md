@@ -94,7 +94,7 @@ The run took 121.3 minutes of wall time and 856 CPU minutes, over CI's limit of 
 | model | 6 | 137.1 | 19 to 27 (jitter at ss) | 96 in all |
 | osc | 6 | 107.6 | 16 to 21 | 90 in all |
 | loop | 2 | 81.8 | 42 and 39 | 50 in all |
-| modulator_mc | 2 | 50.4 | 25 | 35 at tt only |
+| modulator_mc | 2 | 50.4 | 25 | 35 in all |
 | supply | 6 | 37.0 | 6 | 38 in all |
 | divider, divider_start | 6 | 41.7 | 5 to 9 | 30 in all |
 | flow, logic | 2 | 40.4 | 22 and 18 | 11 and 11 |
