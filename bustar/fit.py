@@ -12,7 +12,7 @@ from scipy.interpolate import CubicSpline
 
 from bustar import budget, detector, osc, pump
 from bustar.waves import (MeasurementError, cpu_minutes, crossings, read_wrdata, run_ngspice, run_with_retry,
-                          side_by_side)
+                          side_by_side, tally)
 
 REF_FREQUENCY = 250e6
 BANDS = 16
@@ -457,11 +457,9 @@ echo BUSTAR_DONE
     return divider_edge_delay(inputs, outputs[outputs > hold])
 
 
-def cost(part, since):
-    """Print the CPU minutes spent on one part of the fit and return the running total."""
-    now = cpu_minutes()
-    print(f"fit: {part} took {now - since:.2f} CPU min", file=sys.stderr, flush=True)
-    return now
+def cost(part, spent):
+    """Print the CPU minutes of one part of the fit, from its tally."""
+    print(f"fit: {part} took {spent.minutes:.2f} CPU min", file=sys.stderr, flush=True)
 
 
 def own_folder(folder):
@@ -493,9 +491,9 @@ def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15)):
     # Ring tuning table and pole
     print(f"fit: {figures['corner']}: tuning {len(bands)} bands at {len(window)} control voltages",
           file=sys.stderr, flush=True)
-    spent = cpu_minutes()
-    bias = ring_bias(env, folder)
-    spent = cost("ring bias", spent)
+    with tally() as spent:
+        bias = ring_bias(env, folder)
+    cost("ring bias", spent)
 
     # Run the table's columns, the pole, the pump, the detector and the divider side by side
     jobs = column_jobs(env, folder, bands, window, bias) + [
@@ -504,7 +502,8 @@ def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15)):
         partial(pfd_reset, env, own_folder(folder / "pfd_reset")),
         partial(divider_delay, env, own_folder(folder / "divider_delay")),
     ]
-    *columns, pole, pumped, reset, delay = run_jobs(jobs)
+    with tally() as spent:
+        *columns, pole, pumped, reset, delay = run_jobs(jobs)
     table = table_from_columns(bands, columns)
     print(f"fit: tuning pole {pole / 1e6:.2f} MHz", file=sys.stderr, flush=True)
     print(f"fit: pump units {pumped['iunit_up'] * 1e9:.2f} nA up, {pumped['iunit_dn'] * 1e9:.2f} nA down, "

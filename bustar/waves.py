@@ -127,12 +127,27 @@ class charged_to:
         _part.name = self.previous
 
 
+class tally:
+    """Count the CPU minutes of the simulator runs that this thread, and the workers it starts, finish inside."""
+
+    def __enter__(self):
+        self.minutes = 0.0
+        self.outer = getattr(_part, "tallies", ())
+        _part.tallies = self.outer + (self,)
+        return self
+
+    def __exit__(self, *exc):
+        _part.tallies = self.outer
+
+
 def charge(seconds):
-    """Add a finished run's CPU seconds to the calling thread's part, if it names one."""
+    """Add a finished run's CPU seconds to the calling thread's part, if it names one, and to its tallies."""
     name = getattr(_part, "name", None)
-    if name is not None:
-        with _part_lock:
+    with _part_lock:
+        if name is not None:
             _part_minutes[name] = _part_minutes.get(name, 0.0) + seconds / 60
+        for counter in getattr(_part, "tallies", ()):
+            counter.minutes += seconds / 60
 
 
 def part_minutes():
@@ -176,16 +191,19 @@ def side_by_side(function, items, part=None, workers=None):
     thread that called.
     """
     part = part if part is not None else getattr(_part, "name", None)
+    tallies = getattr(_part, "tallies", ())
     workers = free_workers() if workers is None else workers
 
     def work(numbered):
         index, item = numbered
         _part.yields = index > 0
+        _part.tallies = tallies
         try:
             with charged_to(part):
                 return function(item)
         finally:
             _part.yields = False
+            _part.tallies = ()
 
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         return list(pool.map(work, enumerate(items)))

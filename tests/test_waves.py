@@ -215,3 +215,23 @@ def test_later_workers_yield(fake_ngspice):
     assert f"nice {base}" in logs[0]
     assert f"nice {base + waves.YIELD_NICE}" in logs[1]
     assert f"nice {base}" in waves.run_ngspice(write_deck(fake_ngspice, "alone", "GOOD NICE"))
+
+
+def test_tally_counts_its_own_runs_and_its_workers(fake_ngspice):
+    print("tallying a thread's runs beside a run that another thread makes")
+    import threading
+    beside = threading.Thread(target=waves.run_ngspice, args=(write_deck(fake_ngspice, "beside", "GOOD SPIN"),))
+    beside.start()
+    with waves.tally() as outer:
+        waves.run_ngspice(write_deck(fake_ngspice, "own", "GOOD SPIN"))
+        with waves.tally() as inner:
+            decks = [write_deck(fake_ngspice, f"worker{index}", "GOOD SPIN") for index in range(2)]
+            waves.side_by_side(waves.run_ngspice, decks, workers=2)
+    beside.join()
+    assert 0.5 / 60 < inner.minutes < 4.0 / 60
+    assert 0.75 / 60 < outer.minutes < 6.0 / 60
+    assert outer.minutes - inner.minutes > 0.25 / 60
+    assert outer.minutes - inner.minutes < 0.55 / 60
+    with waves.tally() as after:
+        pass
+    assert after.minutes == 0.0
