@@ -99,14 +99,18 @@ signoff: netlist
 # as it starts, so the record of the run is written there once it ends.
 RUN ?= make check
 REPORT := build/signoff/bustar
+# Benches that write the same deck over the same files share one simulation within the run
+SIMCACHE := $(CURDIR)/build/simcache
 check: setup netlist model
 	$(PYTHON) -m pytest -q tests
+	rm -rf $(SIMCACHE)
 	@revision=$$(git rev-parse --short HEAD) || { echo "check: not a git work tree"; exit 1; }; \
 	changes=$$(git status --porcelain -- . ':!doc/margins.md' ':!doc/datasheet.md' ':!doc/plots' | cut -c4- | paste -sd, - | sed 's/,/, /g'); \
 	started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
 	echo "signoff run $(CONFIG) on revision $$revision"; \
-	signoff run $(CONFIG); verdict=$$?; \
+	BUSTAR_SIMCACHE=$(SIMCACHE) signoff run $(CONFIG); verdict=$$?; \
 	echo "signoff run ended with exit status $$verdict"; \
+	rm -rf $(SIMCACHE); \
 	built=1; \
 	if [ -d $(REPORT) ]; then \
 		printf 'revision = %s\nchanges = %s\nrun = %s\nstarted = %s\n' \

@@ -18,6 +18,7 @@ from bustar.core_deck import (MAX_STEP, REF_DELAY, REF_FREQUENCY, REF_PERIOD, RE
                               driven_pwl, first_edges, lock_vctrl, loop_deck, oscillator_deck, oscillator_state,
                               placed_release, static_bits)
 from bustar.fit import characterise, model_cards
+from bustar.osc import READ_STEPS
 from bustar.waves import (MeasurementError, bench_environment, charge, charged_to, cpu_minutes, crossings,
                           mean_frequency, part_minutes, read_wrdata, run_with_retry, side_by_side)
 
@@ -507,9 +508,9 @@ def main():
         print(f"band {band}, vctrl {vctrl:.5f} V", flush=True)
         ring = oscillator_state(folder, header, netlist, vdd, vctrl, band)
 
-    # Fit the blocks that the model needs at this band
+    # Fit the blocks as the model bench does, whose runs at this corner the two benches share
     with charged_to("fit"):
-        fit = characterise(env, Path(folder) / "fit", [band], (0, 8, 15))
+        fit = characterise(env, Path(folder) / "blocks", read_steps=READ_STEPS, held=True)
     code = agreement.trim_code(fit, band, TARGET, vdd)
     model_vctrl = agreement.locked_vctrl(fit, band, TARGET)
     print(f"pump code {code} from the trim on the fitted ring", flush=True)

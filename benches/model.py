@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from bustar import budget, jitter, relock, spur
 from bustar.fit import characterise, held_divider_excess, restart_fit
 from bustar.model_deck import calibrate
+from bustar.osc import READ_STEPS
 from bustar.waves import MeasurementError, bench_environment, charged_to, cpu_minutes, part_minutes
 
 
@@ -21,7 +22,7 @@ def main():
 
     # Fit the blocks at this corner
     with charged_to("fit"):
-        fit = characterise(env, folder / "blocks")
+        fit = characterise(env, folder / "blocks", read_steps=READ_STEPS, held=True)
     print(f"model: block fit took {part_minutes().get('fit', 0.0):.2f} CPU min", flush=True)
     middle = env["vdd"] / 2
     print(f"model: fitted at {fit.corner}: pole {fit.pole_hz / 1e6:.2f} MHz, units {fit.iunit_up * 1e9:.2f} nA up "

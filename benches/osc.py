@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from bustar.osc import (bend, bias_drift, nearest_band, overlap_pct, settle_bias, settle_tuning, share_pct,
-                        simulate_ring, slope, tuning_column, vctrl_for)
+from bustar.osc import (READ_STEPS, bend, bias_drift, nearest_band, overlap_pct, settle_bias, settle_tuning,
+                        share_pct, simulate_ring, slope, tuning_column, vctrl_for)
 from bustar.restart import restart
 from bustar.waves import MeasurementError, cpu_minutes
 
@@ -41,7 +41,8 @@ def column(folder, name, vctrl, bands):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     state = dict(BIAS)
     state.update(settle_tuning(folder, name, header, netlist, ASSEMBLY, VDD, vctrl, BIAS))
-    frequencies, waves = tuning_column(folder, name, header, netlist, ASSEMBLY, VDD, vctrl, bands, state)
+    frequencies, waves = tuning_column(folder, name, header, netlist, ASSEMBLY, VDD, vctrl, bands, state,
+                                       steps=READ_STEPS, held=True)
     DRIFT.extend(bias_drift(wave) for wave in waves)
     return frequencies
 

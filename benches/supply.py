@@ -7,8 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
-from bustar.osc import (FIRST_PLATEAU, bias_drift, edges, frequency, ring_deck, settle_bias, settle_tuning,
-                        settled_frequency, tie_pp)
+from bustar.osc import (FIRST_PLATEAU, READ_STEPS, bias_drift, edges, frequency, ring_deck, settle_bias,
+                        settle_tuning, settled_frequency, tie_pp, whole_steps)
 from bustar.ripple import period_jitter_pp, spur_dbc, supply_tie_pp
 from bustar.waves import MeasurementError, cpu_minutes, read_wrdata, run_with_retry
 
@@ -40,17 +40,18 @@ def tuning_state(vctrl):
     return TUNING[vctrl]
 
 
-def run(name, band, vctrl, stop, ripple=None):
+def run(name, band, vctrl, stop, ripple=None, steps=STEPS, held=False):
     """Simulate one band at one control voltage from its settled state and return the waveform."""
     deck = FOLDER / f"{name}.sp"
     initial = tuning_state(vctrl)
 
     def build(step):
         deck.write_text(ring_deck(name, HEADER, NETLIST, ASSEMBLY, VDD, band, vctrl, f"{name}.txt", step,
-                                  f"{stop:.4e}", RELEASE, ripple=ripple, initial=initial, lumped=True))
+                                  f"{stop:.4e}", RELEASE, ripple=ripple, initial=initial, lumped=True,
+                                  held=held))
         return deck
 
-    run_with_retry(build, list(STEPS))
+    run_with_retry(build, list(steps))
     wave = read_wrdata(FOLDER / f"{name}.txt")
     DRIFT.append(bias_drift(wave))
     return wave
@@ -58,7 +59,7 @@ def run(name, band, vctrl, stop, ripple=None):
 
 def point_frequency(name, band, vctrl):
     """Settled frequency of one tuning point for the operating-point pick."""
-    wave = run(name, band, vctrl, POINT_STOP)
+    wave = run(name, band, vctrl, whole_steps(POINT_STOP, READ_STEPS), steps=READ_STEPS, held=True)
     return settled_frequency(edges(wave, "v(out_div)", VDD / 2), RELEASE, POINT_STOP)
 
 

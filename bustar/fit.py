@@ -211,7 +211,7 @@ def table_plateau(previous, band):
     return TABLE_PLATEAUS[previous, band]
 
 
-def table_column(env, folder, bands, column, vctrl, bias):
+def table_column(env, folder, bands, column, vctrl, bias, steps=RING_STEPS, held=False):
     """Settled ring frequency of each band at one control voltage, run in its own folder; NaN where not asked."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -223,14 +223,15 @@ def table_column(env, folder, bands, column, vctrl, bias):
     state = dict(bias)
     state.update(osc.settle_tuning(folder, name, header, netlist, VCO_ASSEMBLY, vdd, vctrl, bias))
     if bands != list(range(BANDS)):
-        frequencies, _ = osc.tuning_column(folder, name, header, netlist, VCO_ASSEMBLY, vdd, vctrl, bands, state)
+        frequencies, _ = osc.tuning_column(folder, name, header, netlist, VCO_ASSEMBLY, vdd, vctrl, bands, state,
+                                           steps=steps, held=held)
         for band, value in frequencies.items():
             values[band] = value
         return values
 
     # Measure the spline and check bands, then fill in the rest
     measured, _ = osc.tuning_column(folder, name, header, netlist, VCO_ASSEMBLY, vdd, vctrl, TABLE_ORDER, state,
-                                    plateau=table_plateau)
+                                    plateau=table_plateau, steps=steps, held=held)
     curve = bank_curve({band: measured[band] for band in SPLINE_BANDS})
     miss = bank_miss(curve, {band: measured[band] for band in CHECK_BANDS})
     print(f"fit: bank curve at {vctrl:.4f} V misses its check band by {miss * 1e6:.0f} ppm",
@@ -240,9 +241,10 @@ def table_column(env, folder, bands, column, vctrl, bias):
     return values
 
 
-def column_jobs(env, folder, bands, window, bias):
+def column_jobs(env, folder, bands, window, bias, steps=RING_STEPS, held=False):
     """One job a control voltage for the tuning table, each in its own folder."""
-    return [partial(table_column, env, Path(folder) / f"tune_v{column}", sorted(set(bands)), column, vctrl, bias)
+    return [partial(table_column, env, Path(folder) / f"tune_v{column}", sorted(set(bands)), column, vctrl, bias,
+                    steps, held)
             for column, vctrl in enumerate(window)]
 
 
@@ -278,13 +280,13 @@ def run_jobs(jobs):
     return [result for result, _ in outcomes]
 
 
-def tuning_table(env, folder, bands, window, bias):
+def tuning_table(env, folder, bands, window, bias, steps=RING_STEPS, held=False):
     """Settled ring frequency of each band at each control voltage; bands left out stay NaN.
 
     Where every band is asked for, each column measures the spline and check bands and
     takes the others from the bank curve. The columns run side by side.
     """
-    return table_from_columns(bands, run_jobs(column_jobs(env, folder, bands, window, bias)))
+    return table_from_columns(bands, run_jobs(column_jobs(env, folder, bands, window, bias, steps, held)))
 
 
 def tuning_pole(env, folder, bias, steps=RING_STEPS):
@@ -469,8 +471,12 @@ def own_folder(folder):
     return folder
 
 
-def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15)):
-    """Run the block decks at the corner in folder and return their figures."""
+def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15), read_steps=RING_STEPS, held=False):
+    """Run the block decks at the corner in folder and return their figures.
+
+    read_steps are the time steps of the tuning table's runs, from the first tried, and held holds
+    their load gates (osc.ring_deck).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bands = sorted(set(bands))
@@ -496,7 +502,7 @@ def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15)):
     cost("ring bias", spent)
 
     # Run the table's columns, the pole, the pump, the detector and the divider side by side
-    jobs = column_jobs(env, folder, bands, window, bias) + [
+    jobs = column_jobs(env, folder, bands, window, bias, read_steps, held) + [
         partial(tuning_pole, env, own_folder(folder / "pole"), bias),
         partial(pump_figures, env, own_folder(folder / "pump"), codes),
         partial(pfd_reset, env, own_folder(folder / "pfd_reset")),

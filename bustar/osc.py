@@ -1,12 +1,12 @@
 """Ring oscillator figures"""
 
+import math
 import sys
 import threading
 from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
-
 
 from bustar.waves import MeasurementError, crossings, mean_frequency, read_wrdata, run_with_retry
 
@@ -78,10 +78,16 @@ def restart_error(times, release, period, count=20):
 
 
 def whole_steps(stop, step):
-    """stop rounded up to a whole number of steps, step given in ps as in RING_STEPS.
+    """stop rounded up to a whole number of steps, step given in ps as in RING_STEPS, or a list of them.
 
-    ngspice stops with a time step too small where the last step of a ring run is a fraction of one.
+    ngspice stops with a time step too small where the last step of a ring run is a fraction of one,
+    so a run that may step again finer ends on a whole number of every step in its list.
     """
+    if not isinstance(step, str):
+        picoseconds = [round(float(each[:-1]) * 1000) if each.endswith("p") else None for each in step]
+        if not picoseconds or None in picoseconds or min(picoseconds) <= 0:
+            raise MeasurementError(f"ring steps {step!r} must be in ps")
+        step = f"{math.lcm(*picoseconds) / 1000:g}p"
     if not step.endswith("p"):
         raise MeasurementError(f"ring step {step!r} is not in ps")
     picoseconds = float(step[:-1])
@@ -170,6 +176,12 @@ BAND_EDGE = 20e-12
 # A point that a stepped run cannot show settled runs again alone, from the release, this long
 LONE_RUN = 36e-9
 RING_STEPS = ("2p", "1p")
+# Frequency reads of the tuning table step at 5 ps, with the divider's and buffer's input gates held
+# as loads whose drains stay at their sources. Against 2 ps with those gates driving their own wires,
+# the bands read 0.014 % (band 0) to 0.08 % (band 15) slow at tt for less than half the CPU, which the
+# range, overlap and gain figures carry. A gate driving only a wire stops Newton at 5 ps. The decks
+# that set up a transistor loop run keep the driven gates and 2 ps.
+READ_STEPS = ("5p", "2p", "1p")
 # The finer time step that a ring deck has needed in this process
 FINER_STEP = []
 _thread = threading.local()
@@ -381,7 +393,7 @@ def band_bit(vdd, schedule, bit):
 
 
 def ring_deck(title, header, netlist, assembly, vdd, band, vctrl, waveform, step, stop, release,
-              ripple=None, initial=None, lumped=False):
+              ripple=None, initial=None, lumped=False, held=False):
     """Deck for the ring at one band and control voltage, released from its stopped state.
 
     band is a band or, with lumped, a list of (time, band) pairs from time zero that the band
@@ -389,7 +401,8 @@ def ring_deck(title, header, netlist, assembly, vdd, band, vctrl, waveform, step
     initial the settled state of the bias and transconductor nodes, by their names inside the
     oscillator. lumped loads out_div with the clock gates of the divider's first cell instead of
     the running cell, puts a wire on each output net, and drives the band bits through 1 kohm
-    instead of kit inverters.
+    instead of kit inverters. held gives the lumped load gates a drain of their own each, which stays
+    at its source, in place of an output that they drive.
     """
     supply = f"{vdd}" if ripple is None else f"sin({vdd} {ripple[0]} {ripple[1]})"
     schedule = [(0.0, band)] if isinstance(band, int) else list(band)
@@ -398,15 +411,20 @@ def ring_deck(title, header, netlist, assembly, vdd, band, vctrl, waveform, step
     if len(schedule) > 1 and not lumped:
         raise MeasurementError(f"{title}: only a lumped deck steps its band")
     band = schedule[0][1]
+    if held and not lumped:
+        raise MeasurementError(f"{title}: only a lumped deck holds its load gates")
+    drains = dict(zip(("divp", "divn", "bufp", "bufn"), ("divp", "divn", "bufp", "bufn") if held else
+                      ("divin", "divin", "bufin", "bufin")))
     if lumped:
         bits = "\n".join(f"vband{bit} bandsource{bit} 0 {band_bit(vdd, schedule, bit)}\n"
                          f"rband{bit} bandsource{bit} band{bit} 1k" for bit in range(4))
         divider = ["* Clock gates of the divider's first 2/3 cell, and the buffer's input",
-                   "Ndivp divin out_div vddload vddload pmos_lvt l=20n nfin=8",
-                   "Ndivn divin out_div 0 0 nmos_lvt l=20n nfin=12"]
+                   f"Ndivp {drains['divp']} out_div vddload vddload pmos_lvt l=20n nfin=8",
+                   f"Ndivn {drains['divn']} out_div 0 0 nmos_lvt l=20n nfin=12"]
         # A gate output with no capacitance of its own sends Newton off at a 2 ps step at ff, so
         # every net around the loads gets its wire
-        wires = [f"cwire_{net} {net} 0 {{0.15f*wires}}" for net in ("out_div", "out_buf", "divin", "bufin")]
+        wires = [f"cwire_{net} {net} 0 {{0.15f*wires}}"
+                 for net in ("out_div", "out_buf", *dict.fromkeys(drains.values()))]
     else:
         bits = "\n".join(f"vband{bit} bandb{bit} 0 {vdd * (1 - ((band >> bit) & 1))}\n"
                          f"Nband{bit}p band{bit} bandb{bit} vddlogic vddlogic pmos_lvt l=20n nfin=2\n"
@@ -434,8 +452,8 @@ def ring_deck(title, header, netlist, assembly, vdd, band, vctrl, waveform, step
              "Nrunn run runb 0 0 nmos_lvt l=20n nfin=4", "",
              "xvco vdd 0 ref vctrl band0 band1 band2 band3 run out_div out_buf vco", "",
              *divider,
-             "Nbufp bufin out_buf vddload vddload pmos_lvt l=20n nfin=4",
-             "Nbufn bufin out_buf 0 0 nmos_lvt l=20n nfin=4", *wires, "",
+             f"Nbufp {drains['bufp']} out_buf vddload vddload pmos_lvt l=20n nfin=4",
+             f"Nbufn {drains['bufn']} out_buf 0 0 nmos_lvt l=20n nfin=4", *wires, "",
              "* The switched-capacitor nodes start from their settled state. A 1 Gohm shunt",
              "* lets gmin stepping find the operating point, which keeps the .ic values.",
              ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()),
@@ -502,14 +520,14 @@ def simulate_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, sto
 
 
 def run_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, initial, release=0.1e-9,
-             steps=RING_STEPS, ripple=None, lumped=False):
+             steps=RING_STEPS, ripple=None, lumped=False, held=False):
     """Run one ring deck from a settled bias and transconductor state and return its waveform."""
     deck = Path(folder) / f"{name}.sp"
     waveform = f"{name}.txt"
 
     def build(step):
         deck.write_text(ring_deck(name, header, netlist, assembly, vdd, band, vctrl, waveform, step, stop,
-                                  release, ripple=ripple, initial=initial, lumped=lumped))
+                                  release, ripple=ripple, initial=initial, lumped=lumped, held=held))
         return deck
 
     # Once a deck has needed the finer step, start every later deck there
@@ -518,8 +536,9 @@ def run_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, in
     if finer and finer[-1] in steps:
         steps = steps[steps.index(finer[-1]):]
     run_with_retry(build, steps)
-    if f"tran {steps[-1]} " in deck.read_text() and len(steps) > 1:
-        finer.append(steps[-1])
+    used = next(step for step in steps if f"tran {step} " in deck.read_text())
+    if used != steps[0]:
+        finer.append(used)
     return read_wrdata(Path(folder) / waveform)
 
 
@@ -534,14 +553,15 @@ def band_plateau(previous, band):
 
 
 def tuning_column(folder, name, header, netlist, assembly, vdd, vctrl, bands, initial, release=0.1e-9,
-                  plateau=band_plateau):
+                  plateau=band_plateau, steps=RING_STEPS, held=False):
     """Settled frequency of each band at one control voltage, and the waveforms that gave them.
 
     One lumped run releases the ring at the first band and steps it through the others in the
     order given, because the rail's running voltage moves little from one band to the next.
     initial holds the settled bias and transconductor nodes at vctrl, and plateau(previous, band)
-    gives the time each later band is held. A band that its plateau cannot show settled runs again
-    alone from the release.
+    gives the time each later band is held, steps the time steps from the first tried, and held the
+    deck's load gates (ring_deck). A band that its plateau cannot show settled runs again alone from the
+    release.
     """
     bands = list(bands)
     if not bands:
@@ -551,10 +571,10 @@ def tuning_column(folder, name, header, netlist, assembly, vdd, vctrl, bands, in
     starts = [release, release + FIRST_PLATEAU]
     for previous, band in zip(bands[:-1], bands[1:]):
         starts.append(starts[-1] + plateau(previous, band))
-    stop = whole_steps(starts.pop(), RING_STEPS[0])
+    stop = whole_steps(starts.pop(), steps)
     schedule = [(0.0, bands[0])] + list(zip(starts[1:], bands[1:]))
     wave = run_ring(folder, name, header, netlist, assembly, vdd, schedule, vctrl, f"{stop:.6g}", initial,
-                    release, lumped=True)
+                    release, steps, lumped=True, held=held)
     waves = [wave]
     rising = edges(wave, "v(out_div)", vdd / 2)
 
@@ -566,7 +586,8 @@ def tuning_column(folder, name, header, netlist, assembly, vdd, vctrl, bands, in
         except MeasurementError as error:
             print(f"{name}: band {band} {error}; running it alone", file=sys.stderr, flush=True)
             alone = run_ring(folder, f"{name}_b{band}", header, netlist, assembly, vdd, band, vctrl,
-                             f"{whole_steps(release + LONE_RUN, RING_STEPS[0]):.6g}", initial, release, lumped=True)
+                             f"{whole_steps(release + LONE_RUN, steps):.6g}", initial, release, steps, lumped=True,
+                             held=held)
             waves.append(alone)
             frequencies[band] = settled_frequency(edges(alone, "v(out_div)", vdd / 2), release, release + LONE_RUN)
     return frequencies, waves

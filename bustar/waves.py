@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from bustar import simcache
+
 
 class MeasurementError(RuntimeError):
     """A waveform or log that cannot give the figure asked for."""
@@ -80,6 +82,22 @@ def run_ngspice(deck, timeout=3600):
     """
     deck = Path(deck).resolve()
     spiceinit(deck.parent)
+    with simcache.claimed(deck) as entry:
+        if entry is not None and entry.ready:
+            simcache.restore(entry, deck)
+            print(f"{deck.name}: the same deck over the same files ran earlier in this run, in {entry.origin}; "
+                  "its outputs are copied", file=sys.stderr, flush=True)
+            output = deck.with_suffix(".log").read_text(errors="replace")
+            check_log(output, deck.name)
+            return output
+        before = simcache.snapshot(deck.parent)
+        output = _run(deck, timeout)
+        if entry is not None:
+            simcache.store(entry, deck, before)
+        return output
+
+
+def _run(deck, timeout):
     log = deck.with_suffix(".log")
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,

@@ -130,8 +130,9 @@ def test_tuning_table_reads_every_band_settled(tmp_path, monkeypatch):
     rates = {band: 1.5e9 + 0.1e9 * band for band in range(16)}
     calls = []
 
-    def fake_run(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, initial, release, lumped):
-        calls.append((name, band, stop))
+    def fake_run(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, initial, release, steps, lumped,
+                 held=False):
+        calls.append((name, band, stop, tuple(steps)))
         schedule = [(0.0, band)] if isinstance(band, int) else band
         # Band 9 is still moving at the end of its plateau in the stepped run
         return stepped_wave(schedule, float(stop), rates, later=0.004 if isinstance(band, int) else 0.05)
@@ -154,6 +155,15 @@ def test_tuning_table_reads_every_band_settled(tmp_path, monkeypatch):
     alone = [call for call in calls if isinstance(call[1], int)]
     assert [call[1] for call in alone] == [9, 9, 9]
     assert float(alone[0][2]) == pytest.approx(36.1e-9)
+    assert {call[3] for call in calls} == {tuple(osc.RING_STEPS)}
+
+    # Reads at 5 ps take the same plateaus
+    calls.clear()
+    fit.tuning_table(env, tmp_path, [8, 9], np.array(WINDOW), {"xvco.nbias": 0.18}, osc.READ_STEPS)
+    assert {call[3] for call in calls} == {tuple(osc.READ_STEPS)}
+    stepped = [call for call in calls if not isinstance(call[1], int)]
+    assert float(stepped[0][2]) == pytest.approx(45.1e-9)
+    assert float([call for call in calls if isinstance(call[1], int)][0][2]) == pytest.approx(36.1e-9)
 
 
 # Bank curve
@@ -224,7 +234,8 @@ def test_check_of_bad_input_fails():
 def fake_stepped_runs(monkeypatch, rates, calls):
     from bustar import osc
 
-    def fake_run(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, initial, release, lumped):
+    def fake_run(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, initial, release, steps, lumped,
+                 held=False):
         calls.append((name, band, stop))
         schedule = [(0.0, band)] if isinstance(band, int) else band
         return stepped_wave(schedule, float(stop), rates, later=2e-4)

@@ -234,6 +234,19 @@ def test_lumped_ring_deck_loads(tmp_path):
         assert f"\ncwire_{net} {net} 0 {{0.15f*wires}}\n" in lumped
     assert "cwire_" not in cell
 
+    # Held gates keep a drain each at their source, so no gate drives a node of its own
+    held = ring_deck(*arguments, initial=state, lumped=True, held=True)
+    assert "Ndivp divp out_div vddload vddload pmos_lvt l=20n nfin=8" in held
+    assert "Ndivn divn out_div 0 0 nmos_lvt l=20n nfin=12" in held
+    assert "Nbufp bufp out_buf vddload vddload" in held and "Nbufn bufn out_buf 0 0" in held
+    assert "divin" not in held and "bufin" not in held
+    for net in ("out_div", "out_buf", "divp", "divn", "bufp", "bufn"):
+        assert f"\ncwire_{net} {net} 0 {{0.15f*wires}}\n" in held
+    assert held.replace("divp", "divin").replace("divn", "divin").replace("bufp", "bufin").replace(
+        "bufn", "bufin").count("\n") == lumped.count("\n") + 2
+    with pytest.raises(MeasurementError):
+        ring_deck(*arguments, initial=state, held=True)
+
     # Band 5 sets bits 0 and 2, high at the band pins, where the inverters take the complement
     for bit, level in enumerate([0.7, 0.0, 0.7, 0.0]):
         assert f"vband{bit} bandsource{bit} 0 {level}" in lumped
@@ -368,6 +381,17 @@ def test_ring_run_ends_on_a_whole_step():
     for stop, step in [(5e-9, "2n"), (5e-9, "2"), (5e-9, "0p"), (0.0, "2p"), (-1e-9, "1p")]:
         with pytest.raises(MeasurementError):
             whole_steps(stop, step)
+
+
+def test_ring_run_that_may_step_finer_ends_on_every_step():
+    print("a run that may go from 5 ps to 2 ps and 1 ps ends on a whole 10 ps")
+    from bustar.osc import READ_STEPS, whole_steps
+    assert whole_steps(5.757e-9, READ_STEPS) == pytest.approx(5.76e-9, rel=1e-12)
+    assert whole_steps(5.765e-9, ("5p", "1p")) == pytest.approx(5.765e-9, rel=1e-12)
+    assert whole_steps(5.757e-9, ("2p",)) == pytest.approx(5.758e-9, rel=1e-12)
+    for steps in [(), ("5p", "2n"), ("5p", "0p")]:
+        with pytest.raises(MeasurementError):
+            whole_steps(5e-9, steps)
 
 
 def test_bend_either_way():

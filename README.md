@@ -126,7 +126,7 @@ make check    # the tests, signoff run over every bench and corner, then doc/mar
 
 ## The osc bench
 
-The `osc` bench tunes every band at 0.15 V and vdd - 0.15 V, and at vdd/2 for bands 0, 8 and 15 and the four bands around 2406.25 MHz. Every tuning point is read settled by `settled_frequency` in `bustar/osc.py`, which counts ring cycles over whole reference periods, so that the reference's 250 MHz pattern cancels, and refuses a read that could still move by 0.1 %. A release settles in about 30 ns, so one run for each control voltage steps the band bits through the bands, each band held 13 to 20 ns. It then restarts the ring at 2406.25 MHz from standby with the held sample at the running rail less its droop over 10 us.
+The `osc` bench tunes every band at 0.15 V and vdd - 0.15 V, and at vdd/2 for bands 0, 8 and 15 and the four bands around 2406.25 MHz. Every tuning point is read settled by `settled_frequency` in `bustar/osc.py`, which counts ring cycles over whole reference periods, so that the reference's 250 MHz pattern cancels, and refuses a read that could still move by 0.1 %. A release settles in about 30 ns, so one run for each control voltage steps the band bits through the bands, each band held 13 to 20 ns. These runs step at 5 ps, with the gates that load `out_div` and the buffer's output held with their drains at their sources. At tt that reads the bands 0.014 % (band 0) to 0.08 % (band 15) slower than a 2 ps step with the gates driving their own outputs, for less than half the CPU; the held gates alone move no band by more than 8 ppm. It then restarts the ring at 2406.25 MHz from standby with the held sample at the running rail less its droop over 10 us.
 
 | Figure | Meaning |
 |---|---|
@@ -143,7 +143,7 @@ The tt figures that `spread_pct` and `kvco_ratio_pct` divide by are typed into `
 
 ## The supply bench
 
-The `supply` bench picks the band nearest 2406.25 MHz at mid-rail on the oscillator alone, by a binary search read settled, then runs it at mid-rail with 10 mV of ripple at 100 MHz and at 300 MHz on its supply and once on a quiet supply, all from the same settled state. The reference's switched capacitors in the bias and transconductor move the ring's edges at 250 MHz with no ripple at all, so the supply's share is taken edge by edge as the difference of the rippled and quiet runs.
+The `supply` bench picks the band nearest 2406.25 MHz at mid-rail on the oscillator alone, by a binary search read settled at 5 ps as in the osc bench, then runs it at 2 ps at mid-rail with 10 mV of ripple at 100 MHz and at 300 MHz on its supply and once on a quiet supply, all from the same settled state. The reference's switched capacitors in the bias and transconductor move the ring's edges at 250 MHz with no ripple at all, so the supply's share is taken edge by edge as the difference of the rippled and quiet runs.
 
 | Figure | Meaning |
 |---|---|
@@ -176,7 +176,7 @@ The lock transient plot `doc/plots/lock.png` is drawn by `bustar/plots.py` from 
 
 ## The model bench
 
-The `model` bench fits the behavioural loop in `model/` to block runs at its corner and judges the loop's rows on it. It measures the ring's tuning table at 0.15 V, vdd/2 and vdd - 0.15 V, every point read settled. One run for each control voltage is released at band 15 and stepped down through bands 14, 10, 2 and 0, closing one bank switch a step, then up to band 1 as a check. The other bands come from a cubic spline of the period over the band code, and the fit stops where the spline misses band 1 by more than 1/2048. It also measures the ring's tuning pole (a 10 mV vctrl step), the pump's up and down unit currents and hold leakage, the detector's reset pulse and the divider's delay, and puts them into the oscillator, pump, detector and divider twins (`bustar/fit.py`). The fit's runs after the bias go side by side. The control logic then cold-starts the fitted loop at 1609.375, 2406.25 and 3203.125 MHz, side by side, which gives the band, the trimmed pump code and the locked control voltage at each. The transistor core's open run from standby to its first divider edge sets the fitted ring's restart, so that the model's first divider edge after standby lands where the core's does.
+The `model` bench fits the behavioural loop in `model/` to block runs at its corner and judges the loop's rows on it. It measures the ring's tuning table at 0.15 V, vdd/2 and vdd - 0.15 V, every point read settled. One run for each control voltage is released at band 15 and stepped down through bands 14, 10, 2 and 0, closing one bank switch a step, then up to band 1 as a check. The other bands come from a cubic spline of the period over the band code, and the fit stops where the spline misses band 1 by more than 1/2048. These runs step at 5 ps with held load gates, as the osc bench's do. It also measures the ring's tuning pole (a 10 mV vctrl step), the pump's up and down unit currents and hold leakage, the detector's reset pulse and the divider's delay, and puts them into the oscillator, pump, detector and divider twins (`bustar/fit.py`). The fit's runs after the bias go side by side. The control logic then cold-starts the fitted loop at 1609.375, 2406.25 and 3203.125 MHz, side by side, which gives the band, the trimmed pump code and the locked control voltage at each. The transistor core's open run from standby to its first divider edge sets the fitted ring's restart, so that the model's first divider edge after standby lands where the core's does.
 
 | Figure | Meaning |
 |---|---|
@@ -192,13 +192,13 @@ The `model` bench fits the behavioural loop in `model/` to block runs at its cor
 | `fit_cpu_min`, `calibration_cpu_min`, `relock_cpu_min`, `spur_cpu_min`, `jitter_cpu_min` | CPU minutes of each part |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
-The fit's ring decks load `out_div` with the divider's first cell's clock gates and give every output net its wire load, and each runs to a whole number of 2 ps steps, so no deck needs a 1 ps step at tt or ff. The model's divider delay is held at 40 ps or more, where the transistors give about 20 ps, because the logic's d_cosim instances fall behind the analog time below that; `model/README.md` gives its cost in phase margin (0.015 degrees at tt).
+The fit's ring decks load `out_div` with the divider's first cell's clock gates and give every output net its wire load, and each runs to a whole number of its steps (2 ps, or 10 ps where a 5 ps run may step again at 2 ps), so no deck needs a 1 ps step at tt or ff. The model's divider delay is held at 40 ps or more, where the transistors give about 20 ps, because the logic's d_cosim instances fall behind the analog time below that; `model/README.md` gives its cost in phase margin (0.015 degrees at tt).
 
 Random jitter is an estimate, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from 24 charge kicks of 2 fC into one ring node and 3 kicks into the ring rail, each against an unkicked twin run. A short probe run first measures the ring's own period, so that the kicks' phases sweep 1.25 cycles in order, and a fit that leaves more than 12.5 % of the cycle without a kick fails. A second run at half the charge checks that the edges move in proportion (`kick_linearity_pct`, with the widest gap in phase as `kick_phase_gap_pct`). The bias chain's noise reaches the ring through the rail's own sensitivity from the rail kicks. The noise of the ring stages, of the bias chain and transconductor (with each switched capacitor replaced by its equivalent resistor, whose thermal noise is the sampled kT/C noise), of the pump and of R1 and R3 comes from `.noise` and passes through the closed loop. The modulator's quantisation error is deterministic and is shown apart, never added to `rj_ps`. The loop and the ring's rail noise take one fitted gain, and the estimate fails where the rail kicks differ from it by more than 25 %. The plot `doc/plots/phase_noise.png` shows the phase noise by source; the model bench draws it at ss and the datasheet copies it from the sign-off run that it names.
 
 ## The lock bench
 
-The `lock` bench gives the lock rows at every corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run holds the transistor detector, pump, filter and lock window with the fitted oscillator, divider and modulator, and the RTL's own lock block through d_cosim. It starts from the model's locked control voltage with a 200 ps phase error and lasts 0.5 us, with a step of 5 ps held at 2.5 ps from 100 ps before to 350 ps after every rising reference edge. The ten-cycle runs hold the whole transistor core, started as the loop bench starts it, with the reference 100 ps late and 100 ps early against the first divider edge (modulator pattern taken out), and the fitted model runs the same ten cycles beside them. Once the search, the fit and the latency run are done, the two ten-cycle runs and the settling run go side by side. At ff the settling run stops at the 5 ps step on a divider edge that starts just before the pacer's window closes, and runs again at 2.5 ps, as its log says.
+The `lock` bench gives the lock rows at every corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run holds the transistor detector, pump, filter and lock window with the fitted oscillator, divider and modulator, and the RTL's own lock block through d_cosim. Its fitted blocks are the model bench's own fit at the corner, whose runs the two benches share (see below). It starts from the model's locked control voltage with a 200 ps phase error and lasts 0.5 us, with a step of 5 ps held at 2.5 ps from 100 ps before to 350 ps after every rising reference edge. The ten-cycle runs hold the whole transistor core, started as the loop bench starts it, with the reference 100 ps late and 100 ps early against the first divider edge (modulator pattern taken out), and the fitted model runs the same ten cycles beside them. Once the search, the fit and the latency run are done, the two ten-cycle runs and the settling run go side by side. At ff the settling run stops at the 5 ps step on a divider edge that starts just before the pacer's window closes, and runs again at 2.5 ps, as its log says.
 
 | Figure | Meaning |
 |---|---|
