@@ -18,12 +18,11 @@ ASSEMBLY = ROOT / "build/netlist/vco.sp"
 TARGET = 2406.25e6
 BEND_BANDS = (0, 8, 15)
 
-# Nominal figures: band 8 at tt, wires 1, schematic, settled read, from a development run of this
-# bench at revision 9982a69 (sampled standby hold, transconductor with its 1 kohm spur filter). They
-# must be typed in again whenever the ring changes; rows ring_nominal and kvco_nominal fail at tt
-# until they are.
-NOMINAL_BAND8_HZ = 2.2933e9
-NOMINAL_KVCO_PER_V = 0.6658
+# Nominal figures: band 8 at tt, wires 1, schematic, settled read at 5 ps with held load gates, from a
+# development run of this bench at revision 3506425. They must be typed in again whenever the ring or
+# its read changes; rows ring_nominal and kvco_nominal fail at tt until they are.
+NOMINAL_BAND8_HZ = 2.2924e9
+NOMINAL_KVCO_PER_V = 0.6650
 
 DRIFT = []
 
