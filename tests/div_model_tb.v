@@ -28,8 +28,8 @@ module div_model_tb;
       count = count + 1;
    end
 
-   // Check every rise against the rule: the cycle in which N changes keeps the old N, every
-   // later cycle has the new one, and mod adds to both
+   // Check every rise against the rule: a change written before the first input edge of a cycle
+   // belongs to that cycle, a later one to the next, and mod adds to both
    task check(input integer carry, input integer old_ratio, input integer new_ratio, input integer at);
       integer expected [0:TOTAL];
       integer wanted, index, position, wrong;
@@ -39,7 +39,7 @@ module div_model_tb;
          while (position <= TOTAL) begin
             expected[wanted] = position;
             wanted = wanted + 1;
-            position = position + (wanted < CHANGE_AFTER + 1 ? old_ratio : new_ratio) + carry;
+            position = position + (wanted < CHANGE_AFTER + (at > 0) ? old_ratio : new_ratio) + carry;
          end
          wrong = count != wanted;
          for (index = 0; index < wanted && index < count; index = index + 1)

@@ -32,7 +32,7 @@ The tuning curve of each band is given by its frequency at three control voltage
 
 The trapezoidal rule turns the resonator by 2 atan(ωh/2) in a step h instead of ωh, so at a 35 ps step a 3.2 GHz ring runs about 4 % slow. A deck whose step is held at h can set `trap_step` to h, and the model then integrates at (2/h) tan(ωh/2), which restores the frequency to within about 0.3 %. Steps shorter than h then run slightly fast, so leave it at 0 in decks with a fine step. While the ring runs, the model itself bounds the step to `trap_step`, so a deck can give the transient a far longer limit and step quickly through standby, where the ring is stopped.
 
-The divider rises on the input edge that ends a cycle of N + mod input periods and falls after N/2 periods. It samples `mod` on that falling edge and applies it to the rest of the same cycle, so a carry raised on fdiv rising edge k lengthens the interval that ends at edge k + 1. With the modulator preset to 8, the first fdiv edge then sits near the centre of the quantisation pattern. `rst` high holds the output low and restarts the count, and the first output edge after release comes N input edges later.
+The divider rises on the input edge that ends a cycle of N + mod input periods and falls after N/2 periods. It takes N on the first input edge of each cycle, as the transistor divider does, so a new N written on a rising fdiv edge divides the cycle that the edge starts. It samples `mod` on the falling edge and applies it to the rest of the same cycle, so a carry raised on fdiv rising edge k lengthens the interval that ends at edge k + 1. With the modulator preset to 8, the first fdiv edge then sits near the centre of the quantisation pattern. `rst` high holds the output low and restarts the count, and the first output edge after release comes N input edges later.
 
 The modulator adds F to a 4-bit accumulator on every rising `clk` and raises `carry` for the cycle after each overflow. `rst` high presets the accumulator to 8 and clears `carry`.
 
