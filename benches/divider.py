@@ -26,8 +26,10 @@ HOLD = 0.5e-9
 EDGE = 15e-12
 # The modulator's carry settles 65 ps after fdiv at ss, and fdiv follows its input edge by about 25 ps
 MOD_DELAY = 120e-12
-# The logic writes a new N on the falling fdiv edge, which comes one input edge after the rising one
-WRITE_DELAY = 120e-12
+# The logic writes a new N on the rising fdiv edge, 30 to 230 ps after fdiv, which follows its input
+# edge by up to about 26 ps. The top of the input range takes the latest write, where the next input
+# edge is nearest, and the bottom the earliest.
+WRITE_DELAYS = {"fast": 260e-12, "slow": 50e-12}
 RETRY_STEP = "1p"
 
 # The modulator's clock driver, with the clock gates of its five flip-flops as MOS loads on each
@@ -47,7 +49,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
 
 
-def segment(start, period, first, periods, handover=False):
+def segment(start, period, first, periods, handover=False, write=None):
     """One reset segment: release, the input edge of every output edge, and end."""
     release = start + HOLD
     marks = [first]
@@ -55,10 +57,10 @@ def segment(start, period, first, periods, handover=False):
         marks.append(marks[-1] + modulus + carry)
     rises = [release + (index + 0.5) * period for index in range(marks[-1] + 2 + (SPARE if handover else 0))]
     return {"modulus": first, "periods": periods, "start": start, "release": release, "rises": rises,
-            "marks": marks, "end": rises[-1] + period, "handover": handover}
+            "marks": marks, "end": rises[-1] + period, "handover": handover, "write": write}
 
 
-def plan(frequency, moduli, handover):
+def plan(frequency, moduli, handover, write):
     """Reset segments, one modulus each with the carry pattern, then one hand-over segment."""
     period = 1 / frequency
     segments, time = [], 0.0
@@ -66,7 +68,7 @@ def plan(frequency, moduli, handover):
         segments.append(segment(time, period, modulus, [(modulus, carry) for carry in PATTERN]))
         time = segments[-1]["end"]
     first, periods = handover
-    segments.append(segment(time, period, first, periods, True))
+    segments.append(segment(time, period, first, periods, True, write))
     return segments
 
 
@@ -93,11 +95,12 @@ def stimulus(segments, vdd):
             change = segment["rises"][mark - 1] + MOD_DELAY
             mod += [(change, mod[-1][1]), (change + EDGE, high if carry else "0")]
 
-        # Write each new N as the logic does, after the falling output edge of the period before
+        # Write each new N as the logic does, after the input edge that makes the rising output edge
+        # of its own period, while the output is high
         ratios = [segment["modulus"]] + [modulus for modulus, _ in segment["periods"]]
         for index in range(1, len(ratios) - 1):
             if ratios[index + 1] != ratios[index]:
-                change = segment["rises"][segment["marks"][index - 1]] + WRITE_DELAY
+                change = segment["rises"][segment["marks"][index] - 1] + segment["write"]
                 for bit in range(4):
                     new = high if ratios[index + 1] >> bit & 1 else "0"
                     bits[bit] += [(change, bits[bit][-1][1]), (change + EDGE, new)]
@@ -176,12 +179,13 @@ def check(name, segments, data, vdd):
             # Read N where the logic wrote it, from the release on
             after = (time > release) & (time <= end)
             bits = [data[f"v(n{bit})"][after] for bit in range(4)]
-            writes = divider.write_places(time[after], bits, edges, falls[(falls > release) & (falls < end)],
-                                          threshold)
-            count, seen, wanted = divider.handover_errors(inside, edges, time[after], bits, data["v(mod)"][after],
-                                                          threshold, len(segment["periods"]))
+            lows = falls[(falls > release) & (falls < end)]
+            writes = divider.write_places(time[after], bits, edges, lows, threshold)
+            count, seen, wanted = divider.handover_errors(inside, edges, lows, time[after], bits,
+                                                          data["v(mod)"][after], threshold, len(segment["periods"]))
             handover += count
-            print(f"{name}: hand-over from N {modulus}, {len(writes)} bit changes, "
+            print(f"{name}: hand-over from N {modulus}, {len(writes)} bit changes "
+                  f"{segment['write'] * 1e12:.0f} ps after the input edge, "
                   f"counts {[int(x) for x in seen]} wanted {[int(x) for x in wanted]}", file=sys.stderr)
             continue
         count, seen, wanted = divider.ratio_errors(modulus, inside, edges, time[window], mod, threshold,
@@ -205,7 +209,7 @@ def main():
     # Run the top of the input range through every modulus, then the bottom, each ending on a hand-over
     errors, handover_errors, first_errors, shown = 0, 0, 0, None
     for name, frequency, moduli in RUNS:
-        segments = plan(frequency, moduli, HANDOVERS[name])
+        segments = plan(frequency, moduli, HANDOVERS[name], WRITE_DELAYS[name])
         data = simulate(env["dir"], name, segments, env, args.tmax)
         count, handover, first = check(name, segments, data, env["vdd"])
         errors += count

@@ -209,7 +209,7 @@ def int_change_check(run, change, old, until):
     if run.bus("f", edge(int_write) - PERIOD) != old_f or run.bus("n", edge(int_write) - PERIOD) != old_n:
         problems.append("the FRAC write reached the core before the INT write")
 
-    # The INT write clears lock and hands N and F over together at a falling fdiv edge
+    # The INT write clears lock and hands N and F over together at a rising fdiv edge
     drop = first_after(run.falls("lock"), edge(int_write))
     if drop is None or drop - edge(int_write) > 3 * PERIOD:
         problems.append("lock was not cleared by the INT write")
@@ -222,9 +222,9 @@ def int_change_check(run, change, old, until):
         if run.bus("n", first + 1e-12) != new_n or run.bus("f", first + 1e-12) != new_f:
             problems.append(f"N and F took {run.bus('n', first + 1e-12)} and {run.bus('f', first + 1e-12)} "
                             f"at their first change, not {new_n} and {new_f}")
-        before = [time for time in run.falls("fdiv") if time <= first]
+        before = [time for time in run.rises("fdiv") if time <= first]
         if not before or first - before[-1] > 150e-12:
-            problems.append("N and F did not change at a falling fdiv edge")
+            problems.append("N and F did not change at a rising fdiv edge")
         if first - edge(int_write) > 20 * PERIOD:
             problems.append(f"N and F took {(first - edge(int_write)) / PERIOD:.0f} cycles to arrive")
 

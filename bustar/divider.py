@@ -100,23 +100,30 @@ def _level(name, time, value, moments, threshold):
     return (levels > threshold).astype(int)
 
 
-def ratio_at_edges(output_edges, time, bits, threshold):
-    """N on the divider's pins at each output edge but the last, least significant bit first.
+def ratio_at_edges(output_edges, output_falls, time, bits, threshold):
+    """N on the divider's pins where each output period's high phase ends, least significant bit first.
 
-    A new N written after one falling output edge belongs to the period that the next rising
-    edge starts, so each period takes the N present at its own first edge.
+    The logic writes a new N on a rising output edge, and the divider takes it up in the period
+    that edge starts, so each period takes the N present at its own falling edge.
     """
     output_edges = _edges("output", output_edges)
+    output_falls = _edges("falling output", output_falls)
     if len(output_edges) < 2:
         raise MeasurementError("no output period to read N for")
     if len(bits) != 4:
         raise MeasurementError(f"{len(bits)} N bits, 4 needed")
-    starts = output_edges[:-1]
-    return sum(_level(f"n{bit}", time, value, starts, threshold) << bit for bit, value in enumerate(bits))
+    ends = []
+    for start, stop in zip(output_edges[:-1], output_edges[1:]):
+        inside = output_falls[(output_falls > start) & (output_falls < stop)]
+        if len(inside) != 1:
+            raise MeasurementError(f"{len(inside)} falling output edges in the period from {start * 1e9:.3f} ns")
+        ends.append(inside[0])
+    ends = np.array(ends)
+    return sum(_level(f"n{bit}", time, value, ends, threshold) << bit for bit, value in enumerate(bits))
 
 
 def write_places(time, bits, rises, falls, threshold):
-    """Times of every change of N, each of which must come after a falling output edge and before the next rise."""
+    """Times of every change of N, each of which must come after a rising output edge and before the next fall."""
     rises = _edges("rising output", rises)
     falls = _edges("falling output", falls)
     changes = np.sort(np.concatenate([crossings(time, value, threshold, edge)
@@ -124,15 +131,15 @@ def write_places(time, bits, rises, falls, threshold):
     for change in changes:
         rise = rises[rises < change]
         fall = falls[falls < change]
-        if len(fall) == 0 or (len(rise) and rise[-1] > fall[-1]):
-            raise MeasurementError(f"N changes at {change * 1e9:.3f} ns while the output is high")
+        if len(rise) == 0 or (len(fall) and fall[-1] > rise[-1]):
+            raise MeasurementError(f"N changes at {change * 1e9:.3f} ns while the output is low")
     return changes
 
 
-def handover_errors(input_edges, output_edges, time, bits, mod_level, threshold, periods):
-    """Output periods whose input count is not the N at their first edge plus the mod level inside them."""
+def handover_errors(input_edges, output_edges, output_falls, time, bits, mod_level, threshold, periods):
+    """Output periods whose input count is not the N at their falling edge plus the mod level inside them."""
     counts = counts_per_period(input_edges, output_edges)
-    ratios = ratio_at_edges(output_edges, time, bits, threshold)
+    ratios = ratio_at_edges(output_edges, output_falls, time, bits, threshold)
     expected = expected_counts(0, output_edges, time, mod_level, threshold) + ratios
     if len(counts) < periods:
         raise MeasurementError(f"{len(counts)} output periods checked, {periods} needed")

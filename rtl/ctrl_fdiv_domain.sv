@@ -25,6 +25,7 @@ module ctrl_fdiv_domain #(
     logic fdiv_reset_n;
     logic snap_req_sync, cfg_req_sync;
     logic [COUNT_BITS-1:0] count;
+    logic [3:0] int_n_inverted;
 
     // Release reset on fdiv; the domain stays in reset while the ring is stopped. The
     // registers take reset_n itself as their asynchronous reset, so that they reset with
@@ -54,24 +55,30 @@ module ctrl_fdiv_domain #(
         end
     end
 
-    // Load N and F together on the falling edge, half a divider cycle before the
-    // boundary at which the divider and the modulator take them up
-    always_ff @(negedge fdiv or negedge reset_n) begin
+    // Load N and F together on the rising edge. The divider reads N from the next input edge on,
+    // so it takes the new N up in the cycle that this edge starts, where a load on the falling
+    // edge would land while its cells are already reading. The modulator has clocked the old F
+    // on this same edge and adds the new one from the next.
+    always_ff @(posedge fdiv or negedge reset_n) begin
         if (!reset_n) begin
-            int_n <= INT_RESET;
+            int_n_inverted <= ~INT_RESET;
             frac_f <= FRAC_RESET;
             cfg_ack <= 1'b0;
         end else if (!fdiv_reset_n) begin
-            int_n <= INT_RESET;
+            int_n_inverted <= ~INT_RESET;
             frac_f <= FRAC_RESET;
             cfg_ack <= 1'b0;
         end else if (cfg_req_sync && !cfg_ack) begin
-            int_n <= int_hold;
+            int_n_inverted <= ~int_hold;
             frac_f <= frac_hold;
             cfg_ack <= 1'b1;
         end else if (!cfg_req_sync) begin
             cfg_ack <= 1'b0;
         end
     end
+
+    // Keep N inverted in its flip-flops, whose only output is inverting, so that each pin is
+    // driven straight from a flip-flop. The divider needs N within 230 ps of fdiv.
+    assign int_n = ~int_n_inverted;
 
 endmodule

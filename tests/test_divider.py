@@ -270,6 +270,17 @@ def test_model_bench_finds_the_hang_of_the_old_model(tmp_path):
     assert hung == {(6, new, at) for new in (12, 13) for at in range(6)}
 
 
+def test_model_bench_finds_the_late_take_of_the_cycle_end_model(tmp_path):
+    cases, misses = model_bench(CASES / "div_model_cycle_end.v", tmp_path)
+    print(f"test_divider: cycle-end model over {cases} changes of N, {len(misses)} missed")
+    assert cases == CHANGES
+    # Only a write before the first input edge of a cycle tells the two rules apart
+    late = {(int(carry), int(old), int(new)) for carry, old, new, at, _ in misses if at == "0"}
+    assert len(misses) == len(late) == 2 * 8 * 7
+    assert late == {(carry, old, new) for carry in (0, 1) for old in range(6, 14) for new in range(6, 14)
+                    if new != old}
+
+
 def test_model_bench_without_a_model_fails(tmp_path):
     with pytest.raises(MeasurementError):
         model_bench(tmp_path / "absent.v", tmp_path)
@@ -282,10 +293,10 @@ def test_model_bench_without_a_model_fails(tmp_path):
 # Hand-over of N between the ends of the range
 
 def n_waves(outputs, ratios, delay=150e-12):
-    """Bit waveforms of N, ratios[k] written delay after output edge k - 1, 10 ps edges."""
+    """Bit waveforms of N, ratios[k] written delay after output edge k, 10 ps edges."""
     time = [0.0]
     levels = [[0.7 * (ratios[0] >> bit & 1)] for bit in range(4)]
-    for edge, ratio in zip(outputs, ratios[1:]):
+    for edge, ratio in zip(outputs[1:], ratios[1:]):
         time += [edge + delay - 5e-12, edge + delay + 5e-12]
         for bit in range(4):
             levels[bit] += [levels[bit][-1], 0.7 * (ratio >> bit & 1)]
@@ -296,55 +307,70 @@ def n_waves(outputs, ratios, delay=150e-12):
 
 
 def handover_case(ratios, carries, written=None):
-    """Edges of a divider taking ratios plus carries, with the N of each period written during the one before."""
+    """Edges of a divider taking ratios plus carries, the N of each period written just after its first edge.
+
+    The output stays high for one input period, 250 ps, after each rising edge.
+    """
     inputs, outputs = divided([ratio + carry for ratio, carry in zip(ratios, carries)])
     n_time, n_bits = n_waves(outputs, written or ratios)
     mod_time, mod = mod_wave(outputs, carries + [0])
     time = np.union1d(n_time, mod_time)
-    return inputs, outputs, time, [np.interp(time, n_time, bit) for bit in n_bits], np.interp(time, mod_time, mod)
+    return (inputs, outputs, outputs + INPUT, time, [np.interp(time, n_time, bit) for bit in n_bits],
+            np.interp(time, mod_time, mod))
 
 
 def test_handover_of_known_ratios():
     ratios, carries = [6, 6, 12, 12, 6, 6], [0, 0, 1, 1, 0, 0]
-    inputs, outputs, time, bits, mod = handover_case(ratios, carries)
-    assert list(divider.ratio_at_edges(outputs, time, bits, 0.35)) == ratios
-    errors, seen, wanted = divider.handover_errors(inputs, outputs, time, bits, mod, 0.35, 6)
+    inputs, outputs, falls, time, bits, mod = handover_case(ratios, carries)
+    assert list(divider.ratio_at_edges(outputs, falls, time, bits, 0.35)) == ratios
+    errors, seen, wanted = divider.handover_errors(inputs, outputs, falls, time, bits, mod, 0.35, 6)
     assert errors == 0
     assert list(seen) == [6, 6, 13, 13, 6, 6] and list(wanted) == list(seen)
 
 
 def test_a_mixed_word_or_a_late_ratio_is_counted():
     ratios, carries = [6, 6, 12, 12, 6, 6], [0, 0, 1, 1, 0, 0]
-    inputs, outputs, time, bits, mod = handover_case([6, 6, 8, 12, 6, 6], carries, ratios)
-    errors, seen, _ = divider.handover_errors(inputs, outputs, time, bits, mod, 0.35, 6)
+    inputs, outputs, falls, time, bits, mod = handover_case([6, 6, 8, 12, 6, 6], carries, ratios)
+    errors, seen, _ = divider.handover_errors(inputs, outputs, falls, time, bits, mod, 0.35, 6)
     assert errors == 1 and seen[2] == 9
-    inputs, outputs, time, bits, mod = handover_case([6, 6, 6, 12, 12, 6], carries, ratios)
-    errors, seen, _ = divider.handover_errors(inputs, outputs, time, bits, mod, 0.35, 6)
+    inputs, outputs, falls, time, bits, mod = handover_case([6, 6, 6, 12, 12, 6], carries, ratios)
+    errors, seen, _ = divider.handover_errors(inputs, outputs, falls, time, bits, mod, 0.35, 6)
     assert errors == 2 and list(seen) == [6, 6, 7, 13, 12, 6]
+
+
+def test_n_read_at_the_rising_edge_is_a_period_early():
+    ratios = [6, 6, 12, 12, 6, 6]
+    _, outputs, falls, time, bits, _ = handover_case(ratios, [0] * 6)
+    assert list(divider.ratio_at_edges(outputs, outputs + 1e-12, time, bits, 0.35)) == [6, 6, 6, 12, 12, 6]
 
 
 def test_bits_in_the_wrong_order_read_another_ratio():
     ratios = [6, 6, 12, 12, 6, 6]
-    _, outputs, time, bits, _ = handover_case(ratios, [0] * 6)
-    assert list(divider.ratio_at_edges(outputs, time, bits[::-1], 0.35)) == [6, 6, 3, 3, 6, 6]
+    _, outputs, falls, time, bits, _ = handover_case(ratios, [0] * 6)
+    assert list(divider.ratio_at_edges(outputs, falls, time, bits[::-1], 0.35)) == [6, 6, 3, 3, 6, 6]
 
 
-def test_writes_after_the_fall_pass_and_while_high_fail():
-    _, outputs, time, bits, _ = handover_case([6, 6, 12, 12, 6, 6], [0] * 6)
-    falls = outputs + 100e-12
+def test_writes_while_high_pass_and_after_the_fall_fail():
+    _, outputs, falls, time, bits, _ = handover_case([6, 6, 12, 12, 6, 6], [0] * 6)
     changes = divider.write_places(time, bits, outputs, falls, 0.35)
     assert len(changes) == 4
     with pytest.raises(MeasurementError):
-        divider.write_places(time, bits, outputs, outputs + 200e-12, 0.35)
+        divider.write_places(time, bits, outputs, outputs + 100e-12, 0.35)
+
+
+def test_a_period_without_one_fall_fails():
+    inputs, outputs, falls, time, bits, mod = handover_case([6, 6, 12, 12, 6, 6], [0] * 6)
+    with pytest.raises(MeasurementError):
+        divider.handover_errors(inputs, outputs, np.delete(falls, 2), time, bits, mod, 0.35, 6)
 
 
 def test_n_between_levels_or_short_fails():
-    inputs, outputs, time, bits, mod = handover_case([6, 6, 12, 12, 6, 6], [0] * 6)
+    inputs, outputs, falls, time, bits, mod = handover_case([6, 6, 12, 12, 6, 6], [0] * 6)
     with pytest.raises(MeasurementError):
-        divider.handover_errors(inputs, outputs, time, bits[:3], mod, 0.35, 6)
+        divider.handover_errors(inputs, outputs, falls, time, bits[:3], mod, 0.35, 6)
     bits[1] = np.full_like(bits[1], 0.35)
     with pytest.raises(MeasurementError):
-        divider.handover_errors(inputs, outputs, time, bits, mod, 0.35, 6)
-    inputs, outputs, time, bits, mod = handover_case([6, 6, 12, 12, 6, 6], [0] * 6)
+        divider.handover_errors(inputs, outputs, falls, time, bits, mod, 0.35, 6)
+    inputs, outputs, falls, time, bits, mod = handover_case([6, 6, 12, 12, 6, 6], [0] * 6)
     with pytest.raises(MeasurementError):
-        divider.handover_errors(inputs, outputs, time, bits, mod, 0.35, 7)
+        divider.handover_errors(inputs, outputs, falls, time, bits, mod, 0.35, 7)
