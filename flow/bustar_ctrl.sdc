@@ -30,8 +30,17 @@ set_input_delay -min 45 -clock ref [get_ports wide]
 # Controls of the analog core must settle 1 ns ahead of the next rising ref edge
 set_output_delay 1000 -clock ref [get_ports {band[*] code[*] force_tap[*] run restart hold}]
 
-# N and F leave on the falling fdiv edge and are taken up on the next rising one
-set_output_delay 200 -clock fdiv [get_ports {int_n[*] frac_f[*]}]
+# N and F leave on the rising fdiv edge. The divider reads N from the next input edge, one
+# ring period after the input edge that made fdiv (278 ps at 3.6 GHz), so N must settle within
+# 230 ps of fdiv at the port. F only has to reach the modulator's flip-flops before the next
+# rising edge. Neither may change within 30 ps of the edge, because the modulator's flip-flops
+# clock the old F on it.
+set handover_late 230
+set handover_early 30
+set frac_setup 300
+set_output_delay -max [expr {$fdiv_period - $handover_late}] -clock fdiv [get_ports {int_n[*]}]
+set_output_delay -max $frac_setup -clock fdiv [get_ports {frac_f[*]}]
+set_output_delay -min [expr {-$handover_early}] -clock fdiv [get_ports {int_n[*] frac_f[*]}]
 
 # Port drive and load
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]

@@ -20,6 +20,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
+# Clock the N flip-flops ahead of the clock tree
+export POST_CTS_TCL = $(BUSTAR_ROOT)/flow/handover_clock.tcl
+
 # Repair margins
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 20
