@@ -22,6 +22,10 @@ export OMP_NUM_THREADS=$threads
 results="$work/results/asap7/bustar_ctrl/base"
 logs="$work/logs/asap7/bustar_ctrl/base"
 
+# Keep the caller's make variables out of the stock flow, where CORNER=tt from `make bench` would
+# replace the design's CORNER and leave synthesis with no library
+unset MAKEFLAGS MFLAGS
+
 # Synthesis to the final report, without GDS
 echo "flow: synthesis, floorplan, placement, clock tree, routing in $work"
 make -C "$FLOW_HOME" --no-print-directory "$logs/6_report.log" > "$work/flow.log" 2>&1 || {
