@@ -77,8 +77,9 @@ module ctrl_fdiv_domain #(
         end
     end
 
-    // Keep N inverted in its flip-flops, whose only output is inverting, so that each pin is
-    // driven straight from a flip-flop. The divider needs N within 230 ps of fdiv.
+    // Keep N inverted in its flip-flops, whose only output is inverting, so that the pins need no
+    // inverter. The divider needs N within 230 ps of fdiv, and the flow clocks these flip-flops
+    // ahead of the clock tree for that (flow/handover_clock.tcl).
     assign int_n = ~int_n_inverted;
 
 endmodule
