@@ -121,10 +121,10 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - minor
      - N and F are handed over by request and acknowledge and applied at a divider cycle
        boundary.
-     - Logic bench case int_extremes: N and F change together on a falling fdiv edge. Own row
+     - Logic bench case int_extremes: N and F change together on a rising fdiv edge. Own row
        divider_handover (bench divider) writes N as the logic does, 13 to 6 at 3.6 GHz and 6 to
-       13 at 1.3 GHz, and finds one wrong period each way at every corner, so the case is open
-       (see V9).
+       13 at 1.3 GHz, at the latest time that the flow's constraints allow at 3.6 GHz, and row
+       flow_setup holds the logic to that time.
    * - R14
      - A starved ring at 1 mW gives about 10 ps of jitter at ss, and R3 adds about 3 ps.
      - minor
@@ -387,8 +387,8 @@ that design and is entered here with its fix and the run or test that covers it 
        point.
      - An Icarus test over every change of ratio from 6..13 to 6..13 at every count, with the
        hanging model kept as a failing input; logic bench case int_extremes. Own row
-       divider_handover shows that the transistor divider takes a write on the falling fdiv
-       edge one cycle early or as a mixed word, which stays open.
+       divider_handover showed that the transistor divider took a write on the falling fdiv
+       edge one cycle early or as a mixed word, so N now moves on the rising edge.
    * - V10
      - At standby exit the model's first divider edge led its reference edge by about one ring
        period, 150 ps further off than the transistors.

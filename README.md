@@ -216,7 +216,7 @@ The `lock` bench gives the lock rows at every corner in two runs, as the specifi
 
 `flow/run.sh` takes the control logic in `rtl/` through the stock OpenROAD flow on the PDK's asap7 platform: synthesis, floorplan, placement, clock tree and routing, with every tool on up to six threads where cores stand idle. Synthesis maps to the slow library. The flow then repairs setup and hold at the slow and fast libraries together (SS at 0.63 V and 100 C, FF at 0.77 V and 0 C) against `flow/bustar_ctrl.sdc`, which carries a 5 % derate. Note that these library corners do not reach 125 C or -40 C, the ends of the specification's range.
 
-The reference has a 4 ns period and fdiv 1.875 ns, its shortest at 3.2 GHz divided by 6. The two domains are asynchronous and meet only at two-flop synchronisers, and the N, F and count buses that cross between them are left untimed, because the hand-over holds them still while the other side reads them. The controls of the analog core must settle 1 ns ahead of the next rising reference edge. N and F leave on the falling fdiv edge and must settle 200 ps ahead of the rising one. The clock tree reaches the `wide` synchroniser about 150 ps after `ref_clk` at slow, so the flow delays `wide` with hold buffers. The block holds about 2,000 cells, 318 of them flip-flops, in a core 26 um square at 40 % utilisation.
+The reference has a 4 ns period and fdiv 1.875 ns, its shortest at 3.2 GHz divided by 6. The two domains are asynchronous and meet only at two-flop synchronisers, and the N, F and count buses that cross between them are left untimed, because the hand-over holds them still while the other side reads them. The controls of the analog core must settle 1 ns ahead of the next rising reference edge. N and F leave on the rising fdiv edge, N no earlier than 30 ps and no later than 230 ps after it, and the four N flip-flops are clocked from the fdiv port net ahead of the tree to meet that. The clock tree reaches the `wide` synchroniser about 150 ps after `ref_clk` at slow, so the flow delays `wide` with hold buffers. The block holds about 2,000 cells, 318 of them flip-flops, in a core 26 um square at 40 % utilisation.
 
 The `flow` bench runs the script and reads the detailed router's report and log. It times the routed block with its extracted parasitics at each library corner alone, and takes its power at the typical library (TT, 0.70 V, 25 C) with both clocks at 250 MHz, the mean rate of fdiv in lock, and the default switching activity.
 

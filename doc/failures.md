@@ -74,7 +74,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Output dip in the parked last cell.** While parked, the last cell's modout stays high through every clock edge, and the TSPC output stage dipped it by 357 mV at ff. `tspc_nand2` has 4-fin NMOS in its second stage and a 1-fin output pull-down, which leaves 95 mV.
 - **A 5 ps step stops at ff.** The lean divider converges at 2.5 and 3 ps at every corner, at 5 ps at tt and ss only. No solver option cured it, so every deck that holds the divider keeps its step at 3 ps or less.
 - **Behavioural divider hung after N moved from 6 to 12 or 13.** The model tested the end of a cycle before the half-way point that loaded the next length. After a change from 6 to 12 or 13 the new half (6) equalled the old cycle's length, so the count restarted at the half-way point in every cycle and fdiv stayed high. A run of the logic around the behavioural loop that wrote INT from 6 to 12 while locked lost fdiv 2 ns after the hand-over, and calibration failed. The model now takes a new N where a cycle ends and ends a cycle only after its own half-way point. Its bench in Icarus (`tests/div_model_tb.v`) changes N between every pair of ratios from 6 to 13 at every count of the cycle, with mod low and high, and checks every output edge. The model from before the mend is kept in `tests/cases/` and hangs there at every count of 6 to 12 and 6 to 13.
-- **A new N written after the falling fdiv edge misses the cycle boundary, open.** The logic writes N on the falling fdiv edge and expects the divider to take it at the next rising edge. The transistor divider's output is high for one input period only, and its cells read their p bits at different points of the cycle, so the write lands while the cells are still reading the running cycle. In the divider bench at tt (N written 120 ps after the input edge that makes the falling fdiv edge), 12 + carry to 6 at 3.6 GHz gave 7 in place of 13, because the new N took effect in the same cycle, and 6 to 12 + carry at 1.3 GHz gave 14, a mixed word. The same hand-over segments at tt with N written 120 ps after the input edge that makes the rising fdiv edge, while fdiv is high, gave periods of 7, 6, 6 and 12, 13, 13: the cycle that the rising edge starts takes the new N with its own carry, both ways. A write on the rising fdiv edge would therefore hand over at a boundary. Row divider_handover counts these periods.
+- **A new N written after the falling fdiv edge missed the cycle boundary.** The logic wrote N on the falling fdiv edge and expected the divider to take it at the next rising edge. The transistor divider's output is high for one input period only, and its cells read their p bits at different points of the cycle, so the write landed while the cells were still reading the running cycle. In the divider bench at tt (N written 120 ps after the input edge that makes the falling fdiv edge), 12 + carry to 6 at 3.6 GHz gave 7 in place of 13, because the new N took effect in the same cycle, and 6 to 12 + carry at 1.3 GHz gave 14, a mixed word. The logic now writes N and F on the rising fdiv edge, and the cycle that this edge starts takes the new N with its own carry. The window closes about one input period after the input edge that makes the rising fdiv edge: in scratch runs of the hand-over segments at 3.6 GHz and ss, writes from 220 to 280 ps after that edge were clean both ways, and 12 + carry to 6 gave 4 at 300 ps and 8 at 350 and 400 ps. Row divider_handover writes 260 ps after the input edge at 3.6 GHz and 50 ps after it at 1.3 GHz, and counts 13, 6, 6, 6, 6 and 6, 13, 13, 13 with no error at tt, ss and ff (divider bench, development runs of c9cd080). The logic meets that window only with N clocked ahead of the clock tree (see the control logic notes).
 
 ## Modulator
 
@@ -176,7 +176,8 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **New cases against the bench's cost.** The trim now counts both taps before it can fail, which added 10 us to beyond_band_0, and three calibrations were added. To hold the cost, the largest INT change runs both ways in one case with the trim at codes 0 and 15 (the ring's gain is changed at each INT write), replacing int_write, trim_code_0 and trim_code_15; cases below 2 GHz that judge only counts run at 70 ps; and every case stops about a microsecond after lock. The 13 cases took 14.6 CPU minutes in a development run, against 14 for the 13 cases of the CI run of 40048f2 on another load.
 - **Lock declared inside the pull-in after a calibration.** In the model bench at ss the calibration at 1609.375 MHz let the filter go from the middle tap at 31.285 us, the lock flag rose at 31.473 us after 32 clean cycles, and the pull-in's swing then gave wide cycles again, so lock dropped at 31.549 us and returned at 31.821 us. The sequencer now holds lock detection off for 256 reference cycles after a calibration closes the loop (LOCK_SETTLE_CYCLES), which adds about 1 us to a cold start. A standby exit and a manual start are not delayed, so relock is unchanged.
 - **Trim at the bottom of its span at ff.** With Iunit of 250 nA the fitted loop at ff trims to code 0 at 1609.375, 2406.25 and 3203.125 MHz and over every grid target, and the bandwidth at 1.6 GHz reaches 1.68 MHz (model bench at ff, development run). At ss the codes reach 9 to 11. The spread that the code must cover is about 3.3 to 1 against the span's 3.5 to 1, so a unit of about 210 nA would leave only about 3.5 % to spare at each end; the span itself must grow (a base of 4, or a fifth code bit) to leave 15 %.
-- **N handed over on the rising fdiv edge misses the flow's setup.** Loading N and F on the rising fdiv edge, where the divider's cells take a new N in the cycle that edge starts, met row divider_handover at tt, ss and ff in development runs, with the behavioural divider taking N at the first input edge of a cycle. The routed block then put N on its pins 244 ps after fdiv at the slow library (clock tree 88 ps, flip-flop with asynchronous reset 92, inverter 24, port buffer 38) against the 230 ps that the divider allows at 3.6 GHz, a setup slack of -0.034 ns, and flip-flops without reset were slower still. The logic therefore keeps the falling-edge hand-over and row divider_handover stays open; a register for N inside the divider, loaded on its own output edge, would let the logic launch N on the falling edge again.
+- **N handed over on the rising fdiv edge missed the flow's setup.** Loading N and F on the rising fdiv edge, where the divider's cells take a new N in the cycle that edge starts, met row divider_handover at tt, ss and ff in development runs, with the behavioural divider taking N at the first input edge of a cycle. The routed block then put N on its pins 244 ps after fdiv at the slow library (clock tree 88 ps, flip-flop with asynchronous reset 92, inverter 24, port buffer 38) against the 230 ps that the divider allows at 3.6 GHz, a setup slack of -0.034 ns, and flip-flops without reset were slower still. That first attempt was therefore not taken, and the logic kept the falling-edge hand-over.
+- **N clocked ahead of the tree meets the hand-over window.** The second attempt loads N and F on the rising fdiv edge again and clocks the four N flip-flops from the fdiv port net, which `flow/handover_clock.tcl` connects to them after clock tree synthesis. The flip-flops hold N inverted, because their only output is inverting, so no inverter is left before the port buffer. A shorter data path alone was not enough. With the inverter and the port buffer both gone, the flip-flop drove its pin and its own load mux (6 fF) in 140 ps at the slow library, behind 98 ps of port and clock tree, a setup slack of -0.029 ns on the globally routed block (development flow run of the same logic without output port buffers, stopped in detailed routing). The clock tree for fdiv's 44 sinks always has two buffer levels, because the tree builder puts at most 15 sinks on a leaf buffer, and a list of stronger buffers gained only about 7 ps (scratch runs of clock tree synthesis on the placed block). With the early clock the routed block puts N on its pins 170 ps after fdiv at the slow library (port 16 ps, flip-flop 107 ps, port buffer 47 ps), a setup slack of 0.0398 ns. At the fast library N arrives 65 ps after fdiv against the 50 ps that the 30 ps bound and the 20 ps clock uncertainty ask, a hold slack of 0.0145 ns and the block's worst (flow bench, development runs of c9cd080 and e2a4870, no routing violation). Row divider_handover is met at tt, ss and ff in the same revision's divider bench.
 
 ## Sign-off cost
 

@@ -66,7 +66,17 @@ Lock is set after 32 consecutive cycles without `wide` and cleared after 4 wide 
 
 With MODE standby enable set, `standby` holds the pump and resets the detector on a falling edge, then stops the ring and holds the divider and modulator in reset on the next rising edge. Band, pump code and filter voltage are kept. When `standby` falls, the ring, divider and modulator restart together on a rising edge and hold is released on the falling edge that follows, so that the detector sees a rising reference edge first.
 
-An INT write hands N and F over together and clears lock. The fdiv domain loads them on a falling fdiv edge, half a divider cycle before the boundary at which the divider and modulator take them up. In auto mode the write also restarts calibration. In standby the write is kept until the exit, which then goes through a fresh start.
+An INT write hands N and F over together and clears lock. The reference side holds the new pair still and raises a request, and the fdiv domain loads both on the first rising fdiv edge after its synchroniser sees the request, then acknowledges. The transistor divider's cells read N from the first input edge after the output edge, so the cycle that this fdiv edge starts is divided by the new N. The modulator clocks the old F on the same edge and adds the new F from the next one, which has the same effect as a change of F at the next cycle boundary. In auto mode the write also restarts calibration. In standby the write is kept until the exit, which then goes through a fresh start.
+
+The hand-over holds only if N and F reach the core inside a window after the rising fdiv edge at the block's `fdiv` port:
+
+| Bound | Value | Reason |
+|---|---|---|
+| N and F, earliest | 30 ps after fdiv | the modulator's flip-flops clock the old F on the same edge |
+| N, latest | 230 ps after fdiv | the divider reads N from the next ring edge, 278 ps after its own input edge at 3.6 GHz, and its output follows that edge by up to about 26 ps |
+| F, latest | 300 ps before the next rising fdiv edge | the modulator's adders and flip-flops |
+
+`flow/bustar_ctrl.sdc` states these bounds. The latest bound on N cannot be met through the clock tree at the slow library, whose two buffer levels take about 80 ps of the window, so `flow/handover_clock.tcl` moves the clock pins of the four N flip-flops onto the fdiv port net after clock tree synthesis. N is held inverted in those flip-flops, because their only output is inverting, so each pin is driven by a flip-flop through its port buffer alone. A load on the falling fdiv edge does not work with this divider, because its output is high for one ring period only and its cells are already reading the running cycle by then.
 
 Note that `wide` changes 45 to 90 ps after the rising reference edge. In the routed block the clock tree reaches the first flop of its synchroniser about 150 ps after `ref_clk` at the slow library, so the flow delays `wide` with hold buffers; a flow run without hold repair fails there.
 
@@ -100,7 +110,9 @@ The bench closes the loop on the behavioural pump, filter, ring, divider, modula
 | beyond_band_0, beyond_band_15 | target 2 % beyond the end band's judged window: band 0 counted, calibration fails with band at end of range |
 | held_fast | ring held 1.5 % fast after lock: lock drops within 16 cycles of the first wide cycle and never returns |
 | standby_slow, standby_fast | entry and exit order, ring stopped and codes and vctrl held in standby, relock within 1 us, exit errors of both signs |
-| int_extremes | the largest INT change each way while locked in auto mode (6.4375 to 12.8125 and back): FRAC waits for INT, each INT write clears lock, N and F change together on a falling fdiv edge, calibration repeats and the loop locks again. The ring's gain is set to 1.0 and then 0.24 per volt at the writes, which puts the trim at code 0 and then code 15 |
+| int_extremes | the largest INT change each way while locked in auto mode (6.4375 to 12.8125 and back): FRAC waits for INT, each INT write clears lock, N and F change together on a rising fdiv edge, calibration repeats and the loop locks again. The ring's gain is set to 1.0 and then 0.24 per volt at the writes, which puts the trim at code 0 and then code 15 |
 | refused_writes | out-of-range, manual-only and read-only writes keep the old value |
 
 The reset test drives every input, asserts reset with fdiv stopped and reads every address in reset and after it. It prints `unknown_outputs`, the output bits still unknown.
+
+No bench runs the transistor modulator with F written on its clock edge. It was run outside the benches at 600 MHz with F changed 0 and 30 ps after its clock at ff, 30 ps after it at tt and 180 ps after it at ss, five changes of F in each run (10 to 5, 0 to 15, 15 to 0, 3 to 12 and 7 to 9). Every carry and accumulator word matched a modulus-16 accumulator that adds the new F from the next edge on.
