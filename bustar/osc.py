@@ -530,16 +530,31 @@ def run_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, in
                                   release, ripple=ripple, initial=initial, lumped=lumped, held=held))
         return deck
 
-    # Once a deck has needed the finer step, start every later deck there
-    steps = list(steps)
+    # Once a deck has needed the finer step, start every later deck of its ladder there
+    ladder = list(steps)
     finer = finer_steps()
-    if finer and finer[-1] in steps:
-        steps = steps[steps.index(finer[-1]):]
+    known = [step for step in finer if ladder_of(step) == ladder[0] and step_of(step) in ladder]
+    steps = ladder[ladder.index(step_of(known[-1])):] if known else ladder
     run_with_retry(build, steps)
     used = next(step for step in steps if f"tran {step} " in deck.read_text())
-    if used != steps[0]:
-        finer.append(used)
+    if used != ladder[0]:
+        finer.append(used if ladder[0] == RING_STEPS[0] else f"{ladder[0]}:{used}")
     return read_wrdata(Path(folder) / waveform)
+
+
+def ladder_of(remembered):
+    """First step of the ladder on which a remembered finer step was reached.
+
+    A step alone was reached from RING_STEPS, as the restart runs record it; the reads' ladder
+    records its first step before a colon, so that a ring deck that needed 1 ps moves no read
+    off 5 ps.
+    """
+    return remembered.split(":")[0] if ":" in remembered else RING_STEPS[0]
+
+
+def step_of(remembered):
+    """The finer step itself."""
+    return remembered.split(":")[-1]
 
 
 def band_plateau(previous, band):

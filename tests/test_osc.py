@@ -502,3 +502,38 @@ def test_column_with_a_band_listed_twice_fails(tmp_path):
         with pytest.raises(MeasurementError):
             tuning_column(tmp_path, "t", tmp_path / "h.sp", netlist, tmp_path / "vco.sp", 0.7, 0.35, bands,
                           {"xvco.nbias": 0.18})
+
+
+def test_finer_step_stays_on_its_ladder(tmp_path, monkeypatch):
+    print("a 2 ps deck that needed 1 ps moves the next 2 ps deck, not a 5 ps read, and the other way round")
+    from bustar import osc
+    monkeypatch.setattr(osc, "FINER_STEP", [])
+    tried = []
+
+    def fake_retry(build, steps):
+        tried.append(list(steps))
+        path = build(steps[-1] if stall[0] else steps[0])
+        return ""
+
+    stall = [True]
+    monkeypatch.setattr(osc, "run_with_retry", fake_retry)
+    monkeypatch.setattr(osc, "read_wrdata", lambda path: {})
+    monkeypatch.setattr(osc, "ring_deck", lambda *arguments, **keywords: f"tran {arguments[8]} 4n\n")
+    run = lambda steps: osc.run_ring(tmp_path, "t", "h", "n", "a", 0.7, 5, 0.35, "4n", {"x": 1}, steps=steps)
+    run(osc.RING_STEPS)
+    assert osc.FINER_STEP == ["1p"]
+    stall[0] = False
+    run(osc.READ_STEPS)
+    run(osc.RING_STEPS)
+    assert tried[1] == list(osc.READ_STEPS) and tried[2] == ["1p"]
+
+    # A read that needed 2 ps starts the next read there and leaves 2 ps decks alone
+    osc.FINER_STEP.clear()
+    stall[0] = True
+    tried.clear()
+    run(osc.READ_STEPS)
+    assert osc.FINER_STEP == ["5p:1p"]
+    stall[0] = False
+    run(osc.READ_STEPS)
+    run(osc.RING_STEPS)
+    assert tried[1] == ["1p"] and tried[2] == list(osc.RING_STEPS)
