@@ -207,13 +207,13 @@ that design, and is entered here with its fix and the run that covers it.
      - serious
      - Lean divider (127 FinFETs) and detector (36) and lock window (26) from gate leaves,
        static controls through resistors, no powered standby, KLU and a 2.5 ps step.
-     - Bench loop prints cpu_min: 20.9 at wires 1 and 19.6 at wires 2 (schematic, tt, in the
-       CI run), within the plan's 25. Rows loop_count, loop_correction and power, met in CI.
-       The ten-cycle runs of bench lock take about 5 CPU minutes each at tt, within the plan's
-       8. The modulator benches were made three times cheaper (134 to 46 CPU minutes) with
-       every fraction, seed and cycle kept. With the model and lock benches the whole CI holds
-       about 600 CPU minutes, over the plan's 60 minutes on 8 cores, so the case is open for
-       CI as a whole.
+     - Bench loop prints cpu_min: 37.9 at wires 1 and 37.2 at wires 2 in the CI run of 09aead3,
+       search and fit included, over the plan's 25 since the settled reads and the sampled
+       hold. Rows loop_count, loop_correction and power, met in CI. The ten-cycle runs of bench
+       lock take 7 to 8 CPU minutes each, within the plan's 8. The modulator benches were made
+       three times cheaper (134 to 46 CPU minutes) with every fraction, seed and cycle kept. The
+       whole CI took 101.7 minutes and 731 CPU minutes, over the plan's 60 minutes on 8 cores,
+       so the case is open for CI as a whole.
    * - Q2
      - Kvco/f falls to 0.28 per volt at ss against 0.55 at tt, so the highest pump code gives
        0.88 MHz at ss, below the 1.125 MHz floor.
@@ -367,11 +367,13 @@ that design and is entered here with its fix and the run or test that covers it 
        and takes the rest from a spline of the period, the lock bench's settling run steps at
        5 ps away from the reference edges, the supply bench settles once for each control
        voltage, and independent runs of the lock, loop, model, logic and flow benches go side by
-       side on cores that stand idle.
-     - The wall and CPU minutes of the clean-clone CI run in the README: 121.3 minutes and 856 CPU
-       minutes for revision 277ede0, over the limit, so own row ci_time stands on the pending list.
-       Benches now take extra worker threads only where cores stand idle, which no whole run has yet
-       measured.
+       side on cores that stand idle. Benches share identical simulations within a sign-off
+       (the lock bench takes the model bench's fit), and the tuning reads step at 5 ps with held
+       load gates.
+     - The wall and CPU minutes of the clean-clone CI run in the README: 101.7 minutes and 731 CPU
+       minutes for revision 09aead3, under the 120-minute limit and over the plan's 60 minutes and
+       400 CPU minutes, so own row ci_time stands on the pending list. Tests of the shared runs
+       (tests/test_simcache.py) and of the 5 ps reads (tests/test_osc.py, tests/test_fit.py).
    * - V8
      - Matching was run on the modulator alone, and the osc and supply benches never at the
        crossings.

@@ -29,13 +29,13 @@ The pump's current is Icp = Iunit x (6 + code), code 0 to 15, a span of 3.5 to 1
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 277ede0 in a clean clone (empty HOME, 8 cores), read from its report. It ended SIGNOFF OPEN, with 72 of 77 spec items passed, every failure on the pending list, and the four planted faults caught. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged. `doc/margins.md` gives the margin of every figure, and the table is printed by `python3 -m bustar.margins --summary` from that run's report. The stretch rows missed in that run: jitter_stretch with 9.09 ps at ss against 8 ps, and spur_stretch with -32.18 dBc at tt against -35 dBc.
+The figures below come from the `.ci/run` of revision 09aead3 in a clean clone (empty HOME, 8 cores), read from its report. It ended SIGNOFF OPEN, with 73 of 77 spec items passed, every failure on the pending list, and the four planted faults caught. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged. `doc/margins.md` gives the margin of every figure, and the table is printed by `python3 -m bustar.margins --summary` from that run's report. The stretch rows missed in that run: jitter_stretch with 9.06 ps at ss against 8 ps, and spur_stretch with -32.19 dBc at tt against -35 dBc.
 
 | Row | Limit | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 | State |
 |---|---|---|---|---|---|---|---|---|
-| range_low | <= 1.6 GHz | 1.3608 | 1.174 | 1.4865 | 1.3612 | 1.1742 | 1.4874 | met |
-| range_high | >= 3.2 GHz | 4.3069 | 3.3484 | 5.0576 | 4.3021 | 3.3445 | 5.0522 | met |
-| band_overlap | >= 20 % | 68.55 | 35.18 | 80.07 | 68.71 | 35.44 | 80.19 | met |
+| range_low | <= 1.6 GHz | 1.3606 | 1.1738 | 1.4864 | 1.361 | 1.174 | 1.4872 | met |
+| range_high | >= 3.2 GHz | 4.2994 | 3.3435 | 5.0517 | 4.2945 | 3.3396 | 5.0464 | met |
+| band_overlap | >= 20 % | 68.5 | 35.16 | 80.04 | 68.66 | 35.42 | 80.16 | met |
 | modulator_count | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | modulator_reset | <= 1 cycles | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | modulator_mismatch | <= 0 | 0 |  |  | 0 |  |  | met |
@@ -45,34 +45,34 @@ The figures below come from the `.ci/run` of revision 277ede0 in a clean clone (
 | loop_correction | >= 50 ps | 231.7 |  |  | 238.27 |  |  | met |
 | loop_agreement | <= 20 % | 18.15 |  |  | 20.46 |  |  | pending |
 | power | <= 44 mW | 4.205 |  |  | 4.212 |  |  | met |
-| lock_settle | <= 100 ppm | 11.493 | 62.116 | 1.956 | 9.984 | 61.325 | 1.932 | met |
+| lock_settle | <= 100 ppm | 6.63 | 61.339 | 1.984 | 10.148 | 60.846 | 3.564 | met |
 | lock_flag | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | lock_count | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | lock_correction | >= 10 ps | 11.27 | 5.56 | 19.85 | 11.17 | 5.55 | 19.99 | pending |
 | agreement | <= 20 % | 4.23 | 1.83 | 7.92 | 4.13 | 1.87 | 8.27 | met |
-| bw_low | >= 1.125 MHz | 1.35179 | 1.34883 | 1.37994 | 1.35145 | 1.34868 | 1.38011 | met |
-| bw_high | <= 1.875 MHz | 1.39265 | 1.39175 | 1.67663 | 1.39286 | 1.39114 | 1.67841 | met |
-| phase_margin | >= 55 deg | 65.2564 | 57.9429 | 67.9122 | 65.2536 | 57.9594 | 67.8989 | met |
+| bw_low | >= 1.125 MHz | 1.34799 | 1.34707 | 1.37782 | 1.34754 | 1.34692 | 1.37801 | met |
+| bw_high | <= 1.875 MHz | 1.39177 | 1.39095 | 1.67608 | 1.39204 | 1.39049 | 1.6779 | met |
+| phase_margin | >= 55 deg | 65.2656 | 57.9567 | 67.9153 | 65.2622 | 57.9706 | 67.9018 | met |
 | band_search | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| relock | <= 1 us | 0.419 | 0.555 | 0.459 | 0.423 | 0.555 | 0.459 | met |
-| jitter | <= 12 ps |  | 9.09347 |  |  | 9.07933 |  | met |
-| spur | <= -30 dBc | -32.1761 |  |  | -32.1788 |  |  | met |
+| relock | <= 1 us | 0.415 | 0.559 | 0.459 | 0.423 | 0.555 | 0.459 | met |
+| jitter | <= 12 ps |  | 9.05675 |  |  | 9.04313 |  | met |
+| spur | <= -30 dBc | -32.1865 |  |  | -32.1907 |  |  | met |
 | logic_bench | <= 0 | 0 |  |  |  |  |  | met |
 | logic_cases | >= 8 | 13 |  |  |  |  |  | met |
 | logic_reset | <= 0 | 0 |  |  |  |  |  | met |
 | flow_violations | <= 0 | 0 |  |  |  |  |  | met |
-| flow_setup | >= 0 ns | 0.4408 |  |  |  |  |  | met |
-| flow_hold | >= 0 ns | 0.0176 |  |  |  |  |  | met |
+| flow_setup | >= 0 ns | 0.0398 |  |  |  |  |  | met |
+| flow_hold | >= 0 ns | 0.0145 |  |  |  |  |  | met |
 | ref_spur | <= -40 dBc | -59.61 | -73.3 | -46.84 |  |  |  | met |
-| restart_error | >= -20 <= 20 ps | 9.451 | 10.428 | 12.062 | 12.825 | 13.952 | 14.686 | met |
-| ring_spread | >= 80 <= 120 % | 100 | 81.26 | 115.77 |  |  |  | met |
-| kvco_spread | >= 85 <= 115 % | 100 | 58.76 | 127.74 |  |  |  | pending |
+| restart_error | >= -20 <= 20 ps | 9.444 | 10.429 | 12.035 | 12.822 | 13.935 | 14.65 | met |
+| ring_spread | >= 80 <= 120 % | 100 | 81.26 | 115.79 |  |  |  | met |
+| kvco_spread | >= 85 <= 115 % | 100.01 | 58.78 | 127.81 |  |  |  | pending |
 | ring_nominal | >= 99 <= 101 % | 100 |  |  |  |  |  | met |
-| kvco_nominal | >= 99 <= 101 % | 100 |  |  |  |  |  | met |
-| ring_power | <= 3.5 mW | 2.6556 |  |  |  |  |  | met |
+| kvco_nominal | >= 99 <= 101 % | 100.01 |  |  |  |  |  | met |
+| ring_power | <= 3.5 mW | 2.6576 |  |  |  |  |  | met |
 | tuning_pole | >= 14.5 MHz | 43.1 | 25.8 | 81.2 |  |  |  | met |
 | divider_ratio | <= 0 | 0 | 0 | 0 |  |  |  | met |
-| divider_handover | <= 0 | 2 | 2 | 2 |  |  |  | pending |
+| divider_handover | <= 0 | 0 | 0 | 0 |  |  |  | met |
 | divider_first_edge | <= 0 | 0 | 0 | 0 |  |  |  | met |
 | divider_first_window | <= 0 | 0 | 0 | 0 |  |  |  | met |
 | modulator_settle | <= 150 ps | 49.5 | 65.7 | 39.5 |  |  |  | met |
@@ -86,22 +86,22 @@ The figures below come from the `.ci/run` of revision 277ede0 in a clean clone (
 | pump_mismatch_seeds | >= 10 | 10 |  |  |  |  |  | met |
 | buffer_swing | >= 90 % | 99.37 | 93.62 | 100.7 |  |  |  | met |
 
-The run took 121.3 minutes of wall time and 856 CPU minutes, over CI's limit of 120 minutes and well over the plan's 60 minutes and 400 CPU minutes. Signoff's spec check took 107.4 minutes and the planted faults 11.8. The CPU minutes of each bench over its settings were:
+The run took 101.7 minutes of wall time and 731 CPU minutes, under CI's limit of 120 minutes and over the plan's 60 minutes and 400 CPU minutes. Signoff's spec check took 85.6 minutes and the planted faults 13.9. The CPU minutes of each bench over its settings were:
 
-| Bench | Runs | CPU minutes | Each run | Before the settled reads (CI run of d5a092e) |
-|---|---|---|---|---|
-| lock | 6 | 242.8 | 38 at tt and ss, 48 at ff (the settling run steps again at 2.5 ps), 43 at ff with wires 2 | 151 in all, 23 to 27 each |
-| model | 6 | 137.1 | 19 to 27 (jitter at ss) | 96 in all |
-| osc | 6 | 107.6 | 16 to 21 | 90 in all |
-| loop | 2 | 81.8 | 42 and 39 | 50 in all |
-| modulator_mc | 2 | 50.4 | 25 | 35 in all |
-| supply | 6 | 37.0 | 6 | 38 in all |
-| divider, divider_start | 6 | 41.7 | 5 to 9 | 30 in all |
-| flow, logic | 2 | 40.4 | 22 and 18 | 11 and 11 |
-| modulator, ring_step, pump, pump_mc, detector, lock window, buffer, reset | 23 | 38.2 | under 4 | |
-| planted faults | 4 | 65.1 | model at tt 22, flow 23, logic 20, pump 0.5 | |
+| Bench | Runs | CPU minutes | Each run | CI run of c9fd2a8 | CI run of 277ede0 |
+|---|---|---|---|---|---|
+| lock | 6 | 204.9 | 27 to 34 at tt and ss, 43 and 39 at ff (the settling run steps again at 2.5 ps) | 216.5 | 242.8 |
+| model | 6 | 111.5 | 15 to 24 (jitter at ss) | 94.5 | 137.1 |
+| loop | 2 | 75.1 | 38 and 37 | 69.5 | 81.8 |
+| osc | 6 | 61.3 | 9 to 12 | 57.6 | 107.6 |
+| modulator_mc | 2 | 47.3 | 24 | 44.3 | 50.4 |
+| divider, divider_start | 6 | 47.1 | 6 to 9 | 37.6 | 41.7 |
+| flow, logic | 2 | 40.6 | 22 and 19 | 39.7 | 40.4 |
+| supply | 6 | 25.7 | 4 | 24.2 | 37.0 |
+| modulator, ring_step, pump, pump_mc, detector, lock window, buffer, reset | 23 | 37.9 | under 5 | 35.0 | 38.2 |
+| planted faults | 4 | 67.0 | model at tt 19, flow 24, logic 22, pump 2 | 64.4 | 65.1 |
 
-Most of the rise comes from the settled tuning reads, which the fits and the searches of the lock, loop and model benches now make, and from the oscillator's sampled hold and filtered transconductor, which make every run of the core about a fifth dearer. In that run each bench with independent simulations ran them on three worker threads, which kept 13 to 15 processes on the 8 cores and slowed the single runs: the loop bench's run at wires 2 started 60 minutes in, took 49 minutes of wall time for 39 CPU minutes, and was the last of the spec check by 12 minutes. The benches now take extra workers only where cores stand idle (one for each idle core counted from the runnable processes as a group starts, at most six), a worker's runs after its first yield to the runs beside them, and the lock bench's settling run and the loop bench's open run keep their core. These changes came after that run and no whole run has been made with them; they change no figure, which runs of the loop, model, lock, logic and flow benches at tt checked against that run. Row ci_time on the pending list holds the cost.
+Three changes took the cost down from the run of 277ede0. Benches that write the same deck over the same files share one simulation within a sign-off: `make check` names a folder for `signoff run`, a deck's key is its text with its folder taken out and the contents of every file that it reads, and the second bench to need a deck waits for the first and copies its outputs (`bustar/simcache.py`). The lock bench therefore fits its blocks exactly as the model bench does, and the two share that fit at every corner, while the lock and loop benches share their search at tt. The tuning reads of the osc bench, the model fit and the supply bench's band search step at 5 ps with held load gates, as the osc bench's section says, which halved the osc bench. In the run of c9fd2a8 a running-rail deck of the lock bench that needed 1 ps at ff moved the fit's reads there to 1 ps as well, which cost 15 CPU minutes at each of ff and ff with wires 2 and made the lock bench at ff with wires 2 the last of the spec check; a remembered finer step now stays on its own ladder. The per-run figures differ between the runs of c9fd2a8 and 09aead3 by up to a fifth for the same decks (the divider bench, unchanged, took 23.0 and 27.8 CPU minutes), so the machine's own speed moves the totals by about that much. Row ci_time on the pending list holds the cost.
 
 ## What you need
 
@@ -170,7 +170,7 @@ The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F =
 | `agreement_without_drift_pct` | the same against the model alone |
 | `cpu_min` | CPU minutes of the bench's simulations |
 
-The core holds 632 FinFETs: divider 127, modulator 196, pump 108, oscillator 91, detector 36, ladder 34, lock window 26, buffer 12, control inverter 2. With a step limit of 2.5 ps, KLU and a 1 Gohm shunt on every node, the first 20 ns of the run at tt took 166 to 200 CPU seconds in development runs on a loaded machine, with about 3.35 Newton iterations a time point. The same stretch with the ring's bias, transconductor and header leaves of d5a092e took 18 % less time in device evaluation for the same number of iterations, so the sampled hold and the filtered transconductor cost about a fifth of the run. The whole bench, search and fit included, took 42.4 at wires 1 and 39.4 at wires 2 CPU minutes in the clean-clone CI run named under Results, against the plan's 25. A step of 5 ps stops the divider's TSPC stages at ff, so the step stays at 2.5 ps. Edges move by under 5 ps over the 40 cycles against a 2 ps step.
+The core holds 632 FinFETs: divider 127, modulator 196, pump 108, oscillator 91, detector 36, ladder 34, lock window 26, buffer 12, control inverter 2. With a step limit of 2.5 ps, KLU and a 1 Gohm shunt on every node, the first 20 ns of the run at tt took 166 to 200 CPU seconds in development runs on a loaded machine, with about 3.35 Newton iterations a time point. The same stretch with the ring's bias, transconductor and header leaves of d5a092e took 18 % less time in device evaluation for the same number of iterations, so the sampled hold and the filtered transconductor cost about a fifth of the run. The whole bench, search and fit included, took 37.9 at wires 1 and 37.2 at wires 2 CPU minutes in the clean-clone CI run named under Results, against the plan's 25, with its search shared with the lock bench. A step of 5 ps stops the divider's TSPC stages at ff, so the step stays at 2.5 ps. Edges move by under 5 ps over the 40 cycles against a 2 ps step.
 
 The lock transient plot `doc/plots/lock.png` is drawn by `bustar/plots.py` from the `loop` bench at tt (schematic, wires 1), and the tuning plot `doc/plots/tuning.png` from the `osc` bench at tt (schematic, wires 1).
 
@@ -228,7 +228,7 @@ The `flow` bench runs the script and reads the detailed router's report and log.
 | `power_mw` | routed logic at 250 MHz, typical library |
 | `cpu_min` | CPU minutes of the flow, summed over its threads |
 
-In the CI run of 277ede0 the routed logic drew 0.161 mW, under 4 % of the 4.2 mW that the analog core draws in the loop bench at tt, with 0 violations, 0.441 ns of setup slack and 0.018 ns of hold slack. Most of the flow's 22 CPU minutes go to the detailed router.
+In the CI run of 09aead3 the routed logic drew 0.157 mW, under 4 % of the 4.2 mW that the analog core draws in the loop bench at tt, with 0 violations, 0.040 ns of setup slack and 0.015 ns of hold slack, both on N's hand-over (setup at the slow library, hold at the fast one, in the development runs of the flow bench that set the hand-over). Most of the flow's 22 CPU minutes go to the detailed router.
 
 ## Planted faults
 
@@ -236,16 +236,16 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Slip | Row that catches it | Patched copy |
 |---|---|---|---|
-| `search_sign` | the band search compares the count with the target the wrong way round | logic_bench | 9 failures (CI run of 277ede0) |
-| `pump_base_fins` | the pump's 6 base down units drawn with the replica sink's 5 fins | pump_mismatch | 18.37 % at tt, ss and ff (CI run of 277ede0) |
-| `filter_c3_units` | the filter's third-pole capacitor entered in femtofarads | spur (model) | -26.11 dBc at tt (CI run of 277ede0) |
-| `flow_no_hold_repair` | the flow's hold repair skipped at the clock tree and after global routing | flow_hold | -0.135 ns (CI run of 277ede0) |
+| `search_sign` | the band search compares the count with the target the wrong way round | logic_bench | 9 failures (CI run of 09aead3) |
+| `pump_base_fins` | the pump's 6 base down units drawn with the replica sink's 5 fins | pump_mismatch | 18.37 % at tt, ss and ff (CI run of 09aead3) |
+| `filter_c3_units` | the filter's third-pole capacitor entered in femtofarads | spur (model) | -26.12 dBc at tt (CI run of 09aead3) |
+| `flow_no_hold_repair` | the flow's hold repair skipped at the clock tree and after global routing | flow_hold | -0.135 ns (CI run of 09aead3) |
 
 ## Crossings
 
 `make crossings` runs each block's shortest bench, and then the supply and osc benches, once at each crossing that the specification's ranges allow, outside CI: ss devices at 0.665 V and -40 C, ff devices at 0.665 V and 125 C, ss devices with R and C at 0.8, and ff devices with R and C at 1.2. It exports a committed revision with git archive and builds it before any run. `doc/crossings.md` holds the last run, made on revision dde0924 for every bench but the detector's, which ran again on 277ede0 when the file was written. No circuit, model or block bench changed between the two.
 
-The detector, lock window, pump, buffer, oscillator step and modulator benches met every row there. The divider misses divider_handover at every crossing, as it does at the corners, and the supply bench holds supply_jitter (at most 7.4 ps) and the reference spur (at most -54.1 dBc) at all four. The osc bench misses several rows:
+The detector, lock window, pump, buffer, oscillator step and modulator benches met every row there. The divider missed divider_handover at every crossing, as it then did at the corners; the rising-edge hand-over that meets it at the corners (revision 09aead3) has not been run at the crossings. The supply bench holds supply_jitter (at most 7.4 ps) and the reference spur (at most -54.1 dBc) at all four. The osc bench misses several rows:
 
 | Crossing | Row | Figure | Limit |
 |---|---|---|---|

@@ -6,7 +6,7 @@ BUSTAR is a fractional-N charge-pump PLL that clocks one tile of a many-tile acc
 
 The design is pre-layout on the ASAP7 predictive FinFET PDK. Figures marked schematic come from transistor benches with estimated wire loads (0.15 fF on every local net), and the columns marked doubled wire loads come from the same benches with every wire load doubled. Figures marked model come from the behavioural loop fitted at that corner to the same corner's block runs. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient.
 
-Every figure below comes from the sign-off run made by `.ci/run` on revision 277ede0, started 2026-12-21 20:59 UTC, with no change to the work tree. Each figure was printed by the run of the bench that its row names, at the corner of its column. Signoff 1.6c gave the run the verdict OPEN.
+Every figure below comes from the sign-off run made by `.ci/run` on revision 09aead3, started 2026-12-22 04:16 UTC, with no change to the work tree. Each figure was printed by the run of the bench that its row names, at the corner of its column. Signoff 1.6c gave the run the verdict OPEN.
 
 ## Operating conditions
 
@@ -82,9 +82,9 @@ Each row is given with the figure that its bench printed at each corner, with es
 
 | Row | Meaning | Limit | Source | Bench | tt | ss | ff | tt, doubled wire loads | ss, doubled wire loads | ff, doubled wire loads | State |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| range_low | lowest band at the bottom of the control window reaches 1.6 GHz | <= 1.6 GHz | schematic | osc | 1.3608 | 1.174 | 1.4865 | 1.3612 | 1.1742 | 1.4874 | met |
-| range_high | highest band at the top of the control window reaches 3.2 GHz | >= 3.2 GHz | schematic | osc | 4.3069 | 3.3484 | 5.0576 | 4.3021 | 3.3445 | 5.0522 | met |
-| band_overlap | least overlap of adjacent bands, as a share of a band's span | >= 20 % | schematic | osc | 68.55 | 35.18 | 80.07 | 68.71 | 35.44 | 80.19 | met |
+| range_low | lowest band at the bottom of the control window reaches 1.6 GHz | <= 1.6 GHz | schematic | osc | 1.3606 | 1.1738 | 1.4864 | 1.361 | 1.174 | 1.4872 | met |
+| range_high | highest band at the top of the control window reaches 3.2 GHz | >= 3.2 GHz | schematic | osc | 4.2994 | 3.3435 | 5.0517 | 4.2945 | 3.3396 | 5.0464 | met |
+| band_overlap | least overlap of adjacent bands, as a share of a band's span | >= 20 % | schematic | osc | 68.5 | 35.16 | 80.04 | 68.66 | 35.42 | 80.16 | met |
 | modulator_count | N+1 cycles in 16 differing from the numerator, fractions 0 to 15 | <= 0 | schematic | modulator | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | modulator_reset | reference cycles before a new fraction takes effect | <= 1 cycles | schematic | modulator | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | modulator_mismatch | count errors over mismatch seeds, 10 mV threshold sigma | <= 0 | schematic | modulator_mc | 0 |  |  | 0 |  |  | met |
@@ -94,34 +94,34 @@ Each row is given with the figure that its bench printed at each corner, with es
 | loop_correction | phase error removed from the 200 ps start, positive toward lock | >= 50 ps | schematic | loop | 231.7 |  |  | 238.27 |  |  | met |
 | loop_agreement | model against transistors on the phase-step response | <= 20 % | schematic | loop | 18.15 |  |  | 20.46 |  |  | met, pending with doubled wire loads |
 | power | supply power at 2406.25 MHz with the buffer loaded | <= 44 mW | schematic | loop | 4.205 |  |  | 4.212 |  |  | met |
-| lock_settle | frequency error once settled, averaged over 16 reference cycles | <= 100 ppm | model | lock | 11.493 | 62.116 | 1.956 | 9.984 | 61.325 | 1.932 | met |
+| lock_settle | frequency error once settled, averaged over 16 reference cycles | <= 100 ppm | model | lock | 6.63 | 61.339 | 1.984 | 10.148 | 60.846 | 3.564 | met |
 | lock_flag | lock flag set at the end of the settling run | >= 1 | model | lock | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | lock_count | ten transistor cycles started in lock: N+1 count errors | <= 0 | schematic | lock | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | lock_correction | ten transistor cycles from a 100 ps step: error removed toward lock | >= 10 ps | schematic | lock | 11.27 | 5.56 | 19.85 | 11.17 | 5.55 | 19.99 | pending |
 | agreement | model against transistors on the ten-cycle phase-step response | <= 20 % | schematic | lock | 4.23 | 1.83 | 7.92 | 4.13 | 1.87 | 8.27 | met |
-| bw_low | least unity-gain bandwidth after gain trim at 1.6, 2.4 and 3.2 GHz | >= 1.125 MHz | model | model | 1.35179 | 1.34883 | 1.37994 | 1.35145 | 1.34868 | 1.38011 | met |
-| bw_high | greatest unity-gain bandwidth after gain trim at 1.6, 2.4 and 3.2 GHz | <= 1.875 MHz | model | model | 1.39265 | 1.39175 | 1.67663 | 1.39286 | 1.39114 | 1.67841 | met |
-| phase_margin | least phase margin at 1.6, 2.4 and 3.2 GHz | >= 55 deg | model | model | 65.2564 | 57.9429 | 67.9122 | 65.2536 | 57.9594 | 67.8989 | met |
+| bw_low | least unity-gain bandwidth after gain trim at 1.6, 2.4 and 3.2 GHz | >= 1.125 MHz | model | model | 1.34799 | 1.34707 | 1.37782 | 1.34754 | 1.34692 | 1.37801 | met |
+| bw_high | greatest unity-gain bandwidth after gain trim at 1.6, 2.4 and 3.2 GHz | <= 1.875 MHz | model | model | 1.39177 | 1.39095 | 1.67608 | 1.39204 | 1.39049 | 1.6779 | met |
+| phase_margin | least phase margin at 1.6, 2.4 and 3.2 GHz | >= 55 deg | model | model | 65.2656 | 57.9567 | 67.9153 | 65.2622 | 57.9706 | 67.9018 | met |
 | band_search | grid targets from 1.6 to 3.2 GHz whose searched band cannot hold them | <= 0 | model | model | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| relock | standby exit to 100 ppm with the lock flag set, after 10 us of standby | <= 1 us | model | model | 0.419 | 0.555 | 0.459 | 0.423 | 0.555 | 0.459 | met |
-| jitter | random jitter estimate, 10 kHz to 100 MHz, at 2406.25 MHz | <= 12 ps | model | model |  | 9.09347 |  |  | 9.07933 |  | met |
-| spur | spur at 15.625 MHz offset, fraction 1/16 at 2265.625 MHz | <= -30 dBc | model | model | -32.1761 |  |  | -32.1788 |  |  | met |
+| relock | standby exit to 100 ppm with the lock flag set, after 10 us of standby | <= 1 us | model | model | 0.415 | 0.559 | 0.459 | 0.423 | 0.555 | 0.459 | met |
+| jitter | random jitter estimate, 10 kHz to 100 MHz, at 2406.25 MHz | <= 12 ps | model | model |  | 9.05675 |  |  | 9.04313 |  | met |
+| spur | spur at 15.625 MHz offset, fraction 1/16 at 2265.625 MHz | <= -30 dBc | model | model | -32.1865 |  |  | -32.1907 |  |  | met |
 | logic_bench | failed checks of the self-checking bench around the loop model | <= 0 | model | logic | 0 |  |  |  |  |  | met |
 | logic_cases | cases run, one of them a calibration that cannot succeed | >= 8 | model | logic | 13 |  |  |  |  |  | met |
 | logic_reset | outputs unknown after reset in Icarus | <= 0 | RTL | reset | 0 |  |  |  |  |  | met |
 | flow_violations | routing violations after the stock flow | <= 0 | layout | flow | 0 |  |  |  |  |  | met |
-| flow_setup | worst setup slack at slow and fast corners, 5 % derate | >= 0 ns | layout | flow | 0.4408 |  |  |  |  |  | met |
-| flow_hold | worst hold slack at slow and fast corners, 5 % derate | >= 0 ns | layout | flow | 0.0176 |  |  |  |  |  | met |
+| flow_setup | worst setup slack at slow and fast corners, 5 % derate | >= 0 ns | layout | flow | 0.0398 |  |  |  |  |  | met |
+| flow_hold | worst hold slack at slow and fast corners, 5 % derate | >= 0 ns | layout | flow | 0.0145 |  |  |  |  |  | met |
 | ref_spur | phase modulation of the ring at 250 MHz from the reference's switched capacitors, quiet supply, near 2.4 GHz | <= -40 dBc | schematic | supply | -59.61 | -73.3 | -46.84 |  |  |  | met |
-| restart_error | error of the 20th out_div edge after release against the settled period | >= -20 <= 20 ps | schematic | osc | 9.451 | 10.428 | 12.062 | 12.825 | 13.952 | 14.686 | met |
-| ring_spread | ring frequency at band 8, mid-rail, against its tt figure | >= 80 <= 120 % | schematic | osc | 100 | 81.26 | 115.77 |  |  |  | met |
-| kvco_spread | Kvco/f at band 8, mid-rail, against its tt figure | >= 85 <= 115 % | schematic | osc | 100 | 58.76 | 127.74 |  |  |  | pending |
+| restart_error | error of the 20th out_div edge after release against the settled period | >= -20 <= 20 ps | schematic | osc | 9.444 | 10.429 | 12.035 | 12.822 | 13.935 | 14.65 | met |
+| ring_spread | ring frequency at band 8, mid-rail, against its tt figure | >= 80 <= 120 % | schematic | osc | 100 | 81.26 | 115.79 |  |  |  | met |
+| kvco_spread | Kvco/f at band 8, mid-rail, against its tt figure | >= 85 <= 115 % | schematic | osc | 100.01 | 58.78 | 127.81 |  |  |  | pending |
 | ring_nominal | band 8 at mid-rail against the bench's own nominal, so that a nominal typed in from an older design fails | >= 99 <= 101 % | schematic | osc | 100 |  |  |  |  |  | met |
-| kvco_nominal | Kvco/f at band 8, mid-rail, against the bench's own nominal, so that a nominal typed in from an older design fails | >= 99 <= 101 % | schematic | osc | 100 |  |  |  |  |  | met |
-| ring_power | ring, header and bias near 2406.25 MHz | <= 3.5 mW | schematic | osc | 2.6556 |  |  |  |  |  | met |
+| kvco_nominal | Kvco/f at band 8, mid-rail, against the bench's own nominal, so that a nominal typed in from an older design fails | >= 99 <= 101 % | schematic | osc | 100.01 |  |  |  |  |  | met |
+| ring_power | ring, header and bias near 2406.25 MHz | <= 3.5 mW | schematic | osc | 2.6576 |  |  |  |  |  | met |
 | tuning_pole | pole between vctrl and frequency, at least ten times the 1.45 MHz bandwidth, so that it costs under 6 degrees of phase margin | >= 14.5 MHz | schematic | ring_step | 43.1 | 25.8 | 81.2 |  |  |  | met |
 | divider_ratio | output periods whose input count differs from N plus the carry of the same period, ratios 6 to 13 at 3.6 and 1.3 GHz | <= 0 | schematic | divider | 0 | 0 | 0 |  |  |  | met |
-| divider_handover | output periods around a change of N between the ends of the range, 13 to 6 and 6 to 13 at 3.6 and 1.3 GHz, written after the falling output edge as the logic writes it, whose input count differs from the N at the period's first edge plus its carry | <= 0 | schematic | divider | 2 | 2 | 2 |  |  |  | pending |
+| divider_handover | output periods around a change of N between the ends of the range, 13 to 6 and 6 to 13 at 3.6 and 1.3 GHz, written on the rising output edge as the logic writes it (at the latest time at 3.6 GHz, the earliest at 1.3 GHz), whose input count differs from the N at the period's falling edge plus its carry | <= 0 | schematic | divider | 0 | 0 | 0 |  |  |  | met |
 | divider_first_edge | dividers whose first output edge after reset does not follow exactly N input edges | <= 0 | schematic | divider | 0 | 0 | 0 |  |  |  | met |
 | divider_first_window | 16-cycle windows after release, divider and modulator at N = 9 and F = 10, whose count of N+1 cycles is not 10 | <= 0 | schematic | divider_start | 0 | 0 | 0 |  |  |  | met |
 | modulator_settle | carry settled after the rising clock edge, so the divider can take it in the same cycle | <= 150 ps | schematic | modulator | 49.5 | 65.7 | 39.5 |  |  |  | met |
@@ -139,8 +139,8 @@ Stretch rows are printed and gate nothing.
 
 | Row | Meaning | Limit | Source | Bench | tt | ss | ff | tt, doubled wire loads | ss, doubled wire loads | ff, doubled wire loads | State |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| jitter_stretch | random jitter estimate, 10 kHz to 100 MHz, at 2406.25 MHz | <= 8 ps | model | model |  | 9.09347 |  |  |  |  | stretch |
-| spur_stretch | spur at 15.625 MHz offset, fraction 1/16 at 2265.625 MHz | <= -35 dBc | model | model | -32.1761 |  |  |  |  |  | stretch |
+| jitter_stretch | random jitter estimate, 10 kHz to 100 MHz, at 2406.25 MHz | <= 8 ps | model | model |  | 9.05675 |  |  |  |  | stretch |
+| spur_stretch | spur at 15.625 MHz offset, fraction 1/16 at 2265.625 MHz | <= -35 dBc | model | model | -32.1865 |  |  |  |  |  | stretch |
 
 ## Output clock
 
@@ -159,17 +159,17 @@ Stretch rows are printed and gate nothing.
 
 | Figure | Unit | Source | Bench | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| cold start to lock, calibration included, worst of 1.6, 2.4 and 3.2 GHz | us | model | model | 32.944 | 32.404 | 32.356 |
-| calibration, release to calibration done, worst of 1.6, 2.4 and 3.2 GHz | us | model | model | 31.776 | 31.236 | 31.188 |
+| cold start to lock, calibration included, worst of 1.6, 2.4 and 3.2 GHz | us | model | model | 32.948 | 32.396 | 32.356 |
+| calibration, release to calibration done, worst of 1.6, 2.4 and 3.2 GHz | us | model | model | 31.78 | 31.228 | 31.188 |
 | lock flag after a 200 ps phase step (settling run) | ns | model | lock | 143.4 | 143.4 | 143.4 |
-| first divider edge against its reference edge at standby exit, model | ps | model | model | -386 | -276 | -456 |
-| first divider edge against its reference edge at standby exit, transistor core | ps | schematic | model | -392.866 | -281.943 | -468.847 |
+| first divider edge against its reference edge at standby exit, model | ps | model | model | -386 | -277 | -456 |
+| first divider edge against its reference edge at standby exit, transistor core | ps | schematic | model | -394.31 | -283.885 | -469.37 |
 
 ## Tuning
 
 | Figure | Unit | Source | Bench | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| bend of the tuning curves, largest over the 16 bands |  | schematic | osc | 1.031 | 1.0976 | 1.0879 |
+| bend of the tuning curves, largest over the 16 bands |  | schematic | osc | 1.0307 | 1.0974 | 1.09 |
 
 ## Matching
 
@@ -179,7 +179,7 @@ These figures come from ten fixed seeds of 10 mV sigma threshold mismatch at tt.
 |---|---|---|---|---|---|---|
 | pump up and down current mismatch, worst of ten mismatch seeds | % | schematic | pump_mc | 24.49 |  |  |
 | static phase offset from the pump, worst of ten mismatch seeds | ps | schematic | pump_mc | 14.96 |  |  |
-| fractional spur at 2265.625 MHz with the worst seed's pump currents | dBc | model | model | -32.5453 |  |  |
+| fractional spur at 2265.625 MHz with the worst seed's pump currents | dBc | model | model | -32.5601 |  |  |
 
 ## Power
 
@@ -188,10 +188,10 @@ Block powers are at tt from each block's own bench, and the supply currents are 
 | Figure | Unit | Source | Bench | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | standby supply current of the analog core | uA | schematic | lock | 3776.59 | 4113.81 | 3353.1 |
-| oscillator supply current in standby | uA | schematic | osc | 3743.7 | 4064.3 | 3332.6 |
-| oscillator supply current running near 2406.25 MHz | mA | schematic | osc | 3.7937 | 4.1336 | 3.3826 |
+| oscillator supply current in standby | uA | schematic | osc | 3746.6 | 4069.6 | 3333.7 |
+| oscillator supply current running near 2406.25 MHz | mA | schematic | osc | 3.7966 | 4.139 | 3.3837 |
 | analog core at 2406.25 MHz, buffer loaded | mW | schematic | loop | 4.205 |  |  |
-| ring, header and bias near 2406.25 MHz | mW | schematic | osc | 2.6556 |  |  |
+| ring, header and bias near 2406.25 MHz | mW | schematic | osc | 2.6576 |  |  |
 | divider at 2406.25 MHz (N = 9, F = 10) | uW | schematic | divider_start | 5.2 |  |  |
 | modulator clocked at 600 MHz | uW | schematic | modulator | 3.52 |  |  |
 | pump, filter and trim ladder at code 4 | uW | schematic | pump | 18.93 |  |  |
