@@ -536,7 +536,8 @@ def run_ring(folder, name, header, netlist, assembly, vdd, band, vctrl, stop, in
     known = [step for step in finer if ladder_of(step) == ladder[0] and step_of(step) in ladder]
     steps = ladder[ladder.index(step_of(known[-1])):] if known else ladder
     run_with_retry(build, steps)
-    used = next(step for step in steps if f"tran {step} " in deck.read_text())
+    text = deck.read_text()
+    used = next(step for step in steps if f"tran {step} " in text)
     if used != ladder[0]:
         finer.append(used if ladder[0] == RING_STEPS[0] else f"{ladder[0]}:{used}")
     return read_wrdata(Path(folder) / waveform)

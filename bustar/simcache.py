@@ -5,6 +5,7 @@ import hashlib
 import os
 import re
 import shutil
+import stat
 import threading
 from contextlib import contextmanager
 from pathlib import Path
@@ -100,17 +101,20 @@ def deck_key(deck):
         beside = folder / word
         if word not in (".", "..") and not word.startswith(deck.stem + ".") and beside.is_file():
             digest.update(f"\n{word}:{file_digest(beside)}".encode())
-    for name in (".spiceinit",):
-        path = folder / name
-        if path.is_file():
-            digest.update(f"\n{name}:{file_digest(path)}".encode())
+    start_up = folder / ".spiceinit"
+    if start_up.is_file():
+        digest.update(f"\n.spiceinit:{file_digest(start_up)}".encode())
     return digest.hexdigest()
 
 
 def snapshot(folder):
     """Size and time of every file in a folder, not below it."""
-    return {path.name: (path.stat().st_size, path.stat().st_mtime_ns) for path in Path(folder).iterdir()
-            if path.is_file()}
+    stamps = {}
+    for path in Path(folder).iterdir():
+        status = path.stat()
+        if stat.S_ISREG(status.st_mode):
+            stamps[path.name] = (status.st_size, status.st_mtime_ns)
+    return stamps
 
 
 @contextmanager
