@@ -126,7 +126,7 @@ make check    # the tests, signoff run over every bench and corner, then doc/mar
 
 ## The osc bench
 
-The `osc` bench tunes every band at 0.15 V and vdd - 0.15 V, and at vdd/2 for bands 0, 8 and 15 and the four bands around 2406.25 MHz. Every tuning point is read settled by `settled_frequency` in `bustar/osc.py`, which counts ring cycles over whole reference periods, so that the reference's 250 MHz pattern cancels, and refuses a read that could still move by 0.1 %. A release settles in about 30 ns, so one run for each control voltage steps the band bits through the bands, each band held 13 to 20 ns. These runs step at 5 ps, with the gates that load `out_div` and the buffer's output held with their drains at their sources. At tt that reads the bands 0.014 % (band 0) to 0.08 % (band 15) slower than a 2 ps step with the gates driving their own outputs, for less than half the CPU; the held gates alone move no band by more than 8 ppm. It then restarts the ring at 2406.25 MHz from standby with the held sample at the running rail less its droop over 10 us.
+The `osc` bench tunes every band at 0.15 V and vdd - 0.15 V, and at vdd/2 for bands 0, 8 and 15 and the four bands around 2406.25 MHz. Every tuning point is read settled by `settled_frequency` in `bustar/osc.py`, which counts ring cycles over whole reference periods, so that the reference's 250 MHz pattern cancels, and refuses a read that could still move by 0.1 %. A release settles in about 30 ns, so one run for each control voltage steps the band bits through the bands, each band held 13 to 20 ns. These runs step at 5 ps, with the gates that load `out_div` and the buffer's output held with their drains at their sources. In development runs of the bench's column at 0.15 V at tt (schematic, wires 1, revision 3506425), that reads the bands 0.014 % (band 0) to 0.08 % (band 15) slower than a 2 ps step with the gates driving their own outputs, for less than half the CPU, and the held gates alone move no band by more than 8 ppm. It then restarts the ring at 2406.25 MHz from standby with the held sample at the running rail less its droop over 10 us.
 
 | Figure | Meaning |
 |---|---|
