@@ -157,6 +157,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Fitted loop slower than the transistors, open.** With the drift out, the transistors correct faster than the fitted model, 15.3 against 8.8 ps over ten cycles at tt and 214 against 158 ps over forty, so loop_agreement rises from 19.5 to 22.7 % once the model holds the drift. The fitted band-9 curve gives about 1.1 GHz/V at the locked point, where the bench's own oscillator runs, read from 12 to 18 ns, give 1.78 GHz/V. This is the early tuning read of the note in the oscillator section. Since the fit reads the ring settled, the forty-cycle figures in the CI run of c9fd2a8 are 231.7 ps on transistors against 202.6 in the model at wires 1 (18.15 %) and 238.3 against 202.3 at wires 2 (20.46 %). The fitted blocks hardly move with the wire loads (band 9 within 0.02 %, the pole at 44.3 MHz, the pump units read at DC the same to 0.01 nA), while the transistor loop corrects 6.6 ps more and ends 12.7 ps past lock at wires 2 against 6.2 ps at wires 1, so the wire loads act on a part of the loop that the fit leaves out. The pump's charge per pulse is the likeliest, since its units are read at DC and its switching nodes carry the doubled wires; a fit of the charge against pulse width is the next attempt, not yet made.
 - **Settling run stopped at a 5 ps step.** The settling run holds no transistor divider, so its step was raised from 2.5 to 5 ps with the fitted ring pre-warped for it. At tt it stopped with a time step too small at the release (1.73 ns), and with breakpoints every 2.5 ps across the release and the hold's fall it stopped again at 145 ns, on a rising reference edge, after a singular-matrix warning on the lock window. A Verilog-A pacer, compiled by the bench, now bounds the step to 2.5 ps from 100 ps before to 350 ps after every rising reference edge, and the ring is pre-warped for the root mean square step over a reference period (4.78 ps), because the trapezoidal rule's phase error grows with the square of the step. Over its first 200 ns at tt this run kept the ring edges within 1.4 ps and vctrl within 0.03 mV of the 2.5 ps run, its ring frequency within 4 ppm over 16-cycle windows, and the lock flag's rise within 0.1 ps, at 58 % of the time points. A run that still stops goes on at 2.5 ps as before. Over the whole run settle_ppm moved from 16.20 to 12.24 at tt and from 85.14 (CI run of 40048f2) to 91.29 at ss, with vctrl's end 0.01 to 0.02 mV apart: pre-warped for the mean square step, the ring keeps a frequency offset of a few ppm, and the loop's slow tail still carries it at 500 ns. A uniform 5 ps run without the pacer gave 85.38 at ss.
 - **Settling run at 5 ps stops at ff, open.** At ff the 5 ps settling run stops with a time step too small at 9.366 ns, on the divider's second edge after the release, after singular-matrix warnings on the detector's up flop (`xpfd.xup.n1`). That edge crosses mid-rail 353 ps after the reference edge and starts to rise 1.5 ps before the pacer's window closes at 350 ps, and the step then grows to 4.8 ps across it. In the tt settling run the divider's edges come up to 401 ps after the reference in the first cycles, and those wholly outside the window run through at 5 ps. With the window closing at 500 ps, a development run of the tt settling decks moved settle_ppm from 11.49 to 8.12 and settle_first_error_ps from 197.25 to 200.31, because the ring's pre-warp (4.78 to 4.71 ps) and so the placed release move with the window. The window is therefore kept, and at ff the run goes on at 2.5 ps (about 16.7 CPU minutes for the settling run against 9.3 at tt).
+- **Settling run at ff still reruns at 2.5 ps, open.** A lock bench run at ff, wires 1, on a lightly loaded machine (revision 4d77bd3, settling run on the fitted model, three cores) stalled again at 5 ps and finished at 2.5 ps (settle_ppm 1.984, flag set 143.4 ns after the release, first error 197.08 ps, vctrl 0.37550 V at the end). The bench took 35.74 CPU minutes: search 5.68, fit 5.52, the two ten-cycle runs 5.81 and 5.74, the settling run 11.66 with its failed first rung, and under 1.5 for the rest. The retry writes each rung over the same deck and log, so the failed rung's stall time and node are not kept, and no fix has been tried since the window of 500 ps above.
 - **Ten-cycle correction at ss held back by the filter's third pole, open.** At ss the transistors remove 5.56 ps of a 100 ps step in ten cycles against the 10 ps asked (CI run of 277ede0), and the fitted model 4.19 ps (model twin at ss on the fit of the CI run of c9fd2a8). The loop is trimmed to the same bandwidth at every corner, but at ss the tuning pole falls to 23 MHz and R3 C3, whose pole is 11 MHz at tt, falls to 7.7 MHz. Model twins of the same ten cycles at ss with one change each gave: R3 C3 removed 11.64 ps, the tuning pole at 46 MHz 5.10 ps, the pump code 3 higher 5.00 ps, R1 20 kohm with R3 20 kohm, C3 0.5 pF and 25 % more pump current 5.12 ps, R3 40 kohm with C3 0.36 pF 3.83 ps, and the pole at 46 MHz with that filter and pump 6.13 ps, or 7.02 ps with the code 2 higher. Only the filter without its third pole reaches the row, and R3 C3 takes about 4.8 dB off the fractional spur at 15.625 MHz at tt (filter arithmetic), where the spur stands at -32.2 dBc against -30. A search on the linear budget's loop at ss over R1 (20 to 35 kohm), C2, R3, C3 and the pump current (0.8 to 1.25 times), holding the filter's transimpedance at 15.625 MHz, 55 degrees of margin and 1.2 to 1.6 MHz, found nothing above 1.24 times the present response. The combinations above that come nearest also take the bandwidth at ss toward its 1.875 MHz limit. The row therefore stays open with its best transistor figure, 5.56 ps.
 
 ## Control logic
@@ -185,3 +186,5 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **CI past its limit.** The clean-clone CI run of 277ede0 took 121.3 minutes and 856 CPU minutes on 8 cores. The settled tuning reads raised the fits and searches of the lock, loop and model benches, and the oscillator's sampled hold and filtered transconductor made every core run about a fifth dearer. The lock and model benches then ran their independent simulations on three worker threads each, which held 13 to 15 processes on the 8 cores for most of the run and stretched the loop bench's 40-cycle run at wires 2, the last to start of the long single runs, to 49 minutes of wall time for 39 CPU minutes. Workers are now taken only where cores stand idle, and a worker's later runs yield to the runs beside them, so that the single runs keep their cores. The project's CI run of afb8484, which carried that change, was stopped at its 7200 s limit inside signoff's spec check, so the workers alone did not bring the run under the limit. The shared runs and the 5 ps reads below brought the clean-clone run of c9fd2a8 to 109.0 minutes and 695 CPU minutes, and that of 09aead3, with a finer step that no longer crosses ladders, to 101.7 minutes and 731 CPU minutes, under the limit but over the plan's 60 minutes and 400 CPU minutes (row ci_time).
 - **The same simulations run by several benches.** The CI run of 277ede0 held 154 groups of decks that were identical but for their folder: the lock bench's band and vctrl search and fit were the loop bench's at tt, and the lock bench's pole, pump, detector and divider runs the model bench's at every corner. The lock bench now fits the blocks exactly as the model bench does, and a deck that another bench of the same sign-off has run over the same files is not run again (`bustar/simcache.py`). signoff writes the bench's name at the top of each bench's cells file, so an included netlist's comment lines are left out of the key.
 - **Tuning reads at 5 ps stopped on the load gates.** At 5 ps the lumped ring decks stopped with a time step too small about 10 ns after the release, because the gates that stand for the divider's first cell and the buffer drive outputs that carry only a 0.15 fF wire, the same hazard as the TSPC stack nodes. With each gate's drain held at its source those runs finish at 5 ps, and at 2 ps the held gates move no band by more than 8 ppm against the driven ones (development runs of the osc bench's column at 0.15 V, tt, schematic, wires 1). The osc bench's columns, the model fit's table and the supply bench's band search now run that way.
+
+- **Logic bench cost profiled, no change.** A run of the logic bench on one core of a lightly loaded machine (revision 4d77bd3, behavioural model) took 9.67 CPU minutes for its 13 cases, against 18.6 in the CI run of 09aead3 beside seven other benches; int_extremes, at 76.5 us, took 2.25 and each cold start about 1.1. A 4 us copy of cold_2406 made 34.5 time points a nanosecond at 3.2 Newton iterations a point, half of its time in the matrix load, and the behavioural ring alone with fixed inputs ran the same 4 us in a fifth of the time, so the cost lies in the digital blocks and bridges around the ring. The sparse and KLU solvers, abstol 1e-9 and vntol 1e-4 moved neither the points nor the iterations by more than 2 %. The divider, modulator and control logic already run in Verilator. Taking N and F to the divider and modulator as digital nodes in the logic decks, without bridges, is the next candidate, not yet tried.
