@@ -12,10 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bustar.waves import MeasurementError, free_workers
+from bustar.waves import MeasurementError
 
 DESIGN = "asap7/bustar_ctrl/base"
 CORNERS = ("slow", "fast")
+THREADS = 1
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -125,11 +126,11 @@ def main():
     # Run the flow
     start = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # Take extra threads only where cores stand idle
-    threads = free_workers()
-    print(f"flow: {threads} threads", flush=True)
+    # Run every tool on one thread. The detailed router on six threads took 22 CPU minutes in CI
+    # where one thread takes 9, with the same routing and slack.
+    print(f"flow: {THREADS} thread", flush=True)
     ran = subprocess.run(["sh", str(ROOT / "flow/run.sh"), str(work)], timeout=3600,
-                         env=os.environ | {"FLOW_THREADS": str(threads)})
+                         env=os.environ | {"FLOW_THREADS": str(THREADS)})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_min = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     wall_min = (time.time() - start) / 60

@@ -214,7 +214,7 @@ The `lock` bench gives the lock rows at every corner in two runs, as the specifi
 
 ## The control logic flow
 
-`flow/run.sh` takes the control logic in `rtl/` through the stock OpenROAD flow on the PDK's asap7 platform: synthesis, floorplan, placement, clock tree and routing, with every tool on up to six threads where cores stand idle. Synthesis maps to the slow library. The flow then repairs setup and hold at the slow and fast libraries together (SS at 0.63 V and 100 C, FF at 0.77 V and 0 C) against `flow/bustar_ctrl.sdc`, which carries a 5 % derate. Note that these library corners do not reach 125 C or -40 C, the ends of the specification's range.
+`flow/run.sh` takes the control logic in `rtl/` through the stock OpenROAD flow on the PDK's asap7 platform: synthesis, floorplan, placement, clock tree and routing, with every tool on one thread. Synthesis maps to the slow library. The flow then repairs setup and hold at the slow and fast libraries together (SS at 0.63 V and 100 C, FF at 0.77 V and 0 C) against `flow/bustar_ctrl.sdc`, which carries a 5 % derate. Note that these library corners do not reach 125 C or -40 C, the ends of the specification's range.
 
 The reference has a 4 ns period and fdiv 1.875 ns, its shortest at 3.2 GHz divided by 6. The two domains are asynchronous and meet only at two-flop synchronisers, and the N, F and count buses that cross between them are left untimed, because the hand-over holds them still while the other side reads them. The controls of the analog core must settle 1 ns ahead of the next rising reference edge. N and F leave on the rising fdiv edge, N no earlier than 30 ps and no later than 230 ps after it, and the four N flip-flops are clocked from the fdiv port net ahead of the tree to meet that. The clock tree reaches the `wide` synchroniser about 150 ps after `ref_clk` at slow, so the flow delays `wide` with hold buffers. The block holds about 2,000 cells, 318 of them flip-flops, in a core 26 um square at 40 % utilisation.
 
@@ -228,7 +228,7 @@ The `flow` bench runs the script and reads the detailed router's report and log.
 | `power_mw` | routed logic at 250 MHz, typical library |
 | `cpu_min` | CPU minutes of the flow, summed over its threads |
 
-In the CI run of 09aead3 the routed logic drew 0.157 mW, under 4 % of the 4.2 mW that the analog core draws in the loop bench at tt, with 0 violations, 0.040 ns of setup slack and 0.015 ns of hold slack, both on N's hand-over (setup at the slow library, hold at the fast one, in the development runs of the flow bench that set the hand-over). Most of the flow's 22 CPU minutes go to the detailed router.
+In the CI run of 09aead3 the routed logic drew 0.157 mW, under 4 % of the 4.2 mW that the analog core draws in the loop bench at tt, with 0 violations, 0.040 ns of setup slack and 0.015 ns of hold slack, both on N's hand-over (setup at the slow library, hold at the fast one, in the development runs of the flow bench that set the hand-over). Most of the flow's 22 CPU minutes in that run went to the detailed router on up to six threads. On one thread, in a development run of `flow/run.sh` on revision 7afe8ea beside other runs, the flow took 9.3 CPU minutes and 9.3 minutes of wall time, 6.2 of them in the detailed router, and gave the same 0 violations, 0.040 ns of setup slack, 0.015 ns of hold slack and 0.157 mW, so the bench now runs it on one thread.
 
 ## Planted faults
 

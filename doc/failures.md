@@ -188,3 +188,4 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Tuning reads at 5 ps stopped on the load gates.** At 5 ps the lumped ring decks stopped with a time step too small about 10 ns after the release, because the gates that stand for the divider's first cell and the buffer drive outputs that carry only a 0.15 fF wire, the same hazard as the TSPC stack nodes. With each gate's drain held at its source those runs finish at 5 ps, and at 2 ps the held gates move no band by more than 8 ppm against the driven ones (development runs of the osc bench's column at 0.15 V, tt, schematic, wires 1). The osc bench's columns, the model fit's table and the supply bench's band search now run that way.
 
 - **Logic bench cost profiled, no change.** A run of the logic bench on one core of a lightly loaded machine (revision 4d77bd3, behavioural model) took 9.67 CPU minutes for its 13 cases, against 18.6 in the CI run of 09aead3 beside seven other benches; int_extremes, at 76.5 us, took 2.25 and each cold start about 1.1. A 4 us copy of cold_2406 made 34.5 time points a nanosecond at 3.2 Newton iterations a point, half of its time in the matrix load, and the behavioural ring alone with fixed inputs ran the same 4 us in a fifth of the time, so the cost lies in the digital blocks and bridges around the ring. The sparse and KLU solvers, abstol 1e-9 and vntol 1e-4 moved neither the points nor the iterations by more than 2 %. The divider, modulator and control logic already run in Verilator. Taking N and F to the divider and modulator as digital nodes in the logic decks, without bridges, is the next candidate, not yet tried.
+- **Flow's threads cost more CPU than they save.** In the CI run of 09aead3 the flow took 22 CPU minutes, and the planted fault that reruns it without hold repair 24, with the detailed router on up to six threads. A development run of `flow/run.sh` on one thread (revision 7afe8ea, on one core beside six busy ones) took 9.3 CPU minutes and 9.3 minutes of wall time, 6.2 of them in the detailed router's four iterations, and gave the same 0 violations, 0.040 ns of setup slack, 0.015 ns of hold slack and 0.157 mW. The flow bench now runs every tool on one thread. The flow's wall time is far below the transistor benches' beside it in the spec check.
