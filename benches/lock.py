@@ -14,9 +14,9 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from bustar import agreement, loop
-from bustar.core_deck import (MAX_STEP, REF_DELAY, REF_FREQUENCY, REF_PERIOD, RELEASE, bits, choose_band,
-                              driven_pwl, first_edges, lock_vctrl, loop_deck, oscillator_deck, oscillator_state,
-                              placed_release, static_bits)
+from bustar.core_deck import (MAX_STEP, REF_DELAY, REF_FREQUENCY, REF_PERIOD, RELEASE, bits, driven_pwl,
+                              first_edges, lock_point, loop_deck, oscillator_deck, oscillator_state, placed_release,
+                              static_bits)
 from bustar.fit import characterise, model_cards
 from bustar.osc import READ_STEPS
 from bustar.waves import (MeasurementError, bench_environment, charge, charged_to, cpu_minutes, crossings,
@@ -41,8 +41,14 @@ SETTLE_STEP = 5e-12
 # Verilog-A pacer bounds the step to MAX_STEP across every one of them.
 PACE_WINDOW = (-20e-12, 300e-12)
 REF_WINDOW = (-100e-12, 350e-12)
+# At ff the divider's edges come after REF_WINDOW in the first cycles and stop a 5 ps step on the
+# detector's up flop, so a second pacer holds MAX_STEP from each rising fdiv edge for about this long.
+# Once the loop settles these windows lie inside REF_WINDOW, so the ring's pre-warp leaves them out.
+FDIV_WINDOW = 200e-12
+# The fdiv pacer's lagged copy ends its window when it comes this close to fdiv, as a share of vdd
+FDIV_LEVEL = 0.05
 
-PACER = """// Step pacer across the reference's rising edges
+PACER = """// Step pacers across the reference's and the divider's rising edges
 
 `include "disciplines.vams"
 
@@ -65,10 +71,28 @@ analog begin
     I(p) <+ V(p) * 1e-9;
 end
 endmodule
+
+// OpenVAF has no working cross(), so a lagged copy of the input marks each rising edge: the step is
+// bounded while the input stands more than level above its copy.
+module edge_pacer(in);
+inout in;
+electrical in, lag;
+
+parameter real tau = 67e-12 from (0:inf);
+parameter real level = 0.035 from (0:inf);
+parameter real fine = 2.5e-12 from (0:inf);
+
+analog begin
+    I(lag) <+ 1e-6 * (V(lag) - V(in));
+    I(lag) <+ ddt(1e-6 * tau * V(lag));
+    if (V(in) - V(lag) > level)
+        $bound_step(fine);
+end
+endmodule
 """
 
 
-PARTS = ("search", "fit", "step_latency", "step_late", "step_early", "model", "lock_build", "settle_latency",
+PARTS = ("fit", "search", "step_latency", "step_late", "step_early", "model", "lock_build", "settle_latency",
          "settle")
 
 
@@ -335,7 +359,7 @@ alock [dreset denable dwide dref] [dlock] lock_core
 alock_drive [dlock] [lock] lock_drive
 .model lock_drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p input_load=1e-15
 
-{pacer(events, step, pacer_library)}
+{pacer(events, step, pacer_library, vdd=vdd)}
 
 * The run starts from the standby operating point, with the filter at the model's locked voltage
 .ic v(vcp)={vctrl} v(vctrl)={vctrl} v(xlf.zero)={vctrl}
@@ -354,9 +378,9 @@ echo BUSTAR_DONE
     return deck
 
 
-def pacer(events, step, library=None, fine=MAX_STEP, window=PACE_WINDOW):
+def pacer(events, step, library=None, fine=MAX_STEP, window=PACE_WINDOW, vdd=0.7):
     """A source into 1 Mohm whose corners, fine apart across each event, hold the step down there,
-    and the Verilog-A pacer across every rising reference edge."""
+    and the Verilog-A pacers across every rising reference and fdiv edge."""
     if step <= fine:
         return ""
     if library is None:
@@ -371,7 +395,10 @@ def pacer(events, step, library=None, fine=MAX_STEP, window=PACE_WINDOW):
             f".control\npre_osdi {library}\n.endc\n"
             f".model pacer_edges pacer period={REF_PERIOD:.6g} first={REF_DELAY:.6g} before={-REF_WINDOW[0]:.6g} "
             f"after={REF_WINDOW[1]:.6g} fine={fine:.6g}\n"
-            f"npace_edges pace_edges pacer_edges\nrpace_edges pace_edges 0 1meg")
+            f"npace_edges pace_edges pacer_edges\nrpace_edges pace_edges 0 1meg\n"
+            f".model pacer_fdiv edge_pacer tau={FDIV_WINDOW / np.log(1 / FDIV_LEVEL):.4g} "
+            f"level={FDIV_LEVEL * vdd:.4g} fine={fine:.6g}\n"
+            f"npace_fdiv fdiv pacer_fdiv")
 
 
 def shunted(lines):
@@ -498,19 +525,18 @@ def main():
     folder, header, netlist, vdd = env["dir"], env["header"], env["netlist"], env["vdd"]
     started = time.time()
 
-    # Pick band and control voltage on the transistor ring, as the loop bench does
+    # Fit the blocks as the model bench does, whose runs at this corner the two benches share
+    with charged_to("fit"):
+        fit = characterise(env, Path(folder) / "blocks", read_steps=READ_STEPS, held=True)
+
+    # Pick band and control voltage on the transistor ring from the fitted table, as the loop bench does
     def oscillator(band, vctrl):
         return oscillator_deck(folder, header, netlist, vdd, band, vctrl)
 
     with charged_to("search"):
-        band, frequency = choose_band(oscillator, TARGET, vdd)
-        vctrl = lock_vctrl(oscillator, TARGET, vdd, band, frequency)
+        band, vctrl = lock_point(oscillator, TARGET, vdd, fit)
         print(f"band {band}, vctrl {vctrl:.5f} V", flush=True)
         ring = oscillator_state(folder, header, netlist, vdd, vctrl, band)
-
-    # Fit the blocks as the model bench does, whose runs at this corner the two benches share
-    with charged_to("fit"):
-        fit = characterise(env, Path(folder) / "blocks", read_steps=READ_STEPS, held=True)
     code = agreement.trim_code(fit, band, TARGET, vdd)
     model_vctrl = agreement.locked_vctrl(fit, band, TARGET)
     print(f"pump code {code} from the trim on the fitted ring", flush=True)

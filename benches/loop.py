@@ -11,9 +11,10 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from bustar import agreement, loop
-from bustar.core_deck import (REF_FREQUENCY, REF_PERIOD, RELEASE, choose_band, first_edges, lock_vctrl, loop_deck,
-                              oscillator_deck, oscillator_state, placed_release)
+from bustar.core_deck import (REF_FREQUENCY, REF_PERIOD, RELEASE, first_edges, lock_point, loop_deck, oscillator_deck,
+                              oscillator_state, placed_release)
 from bustar.fit import characterise
+from bustar.osc import READ_STEPS
 from bustar.waves import MeasurementError, bench_environment, cpu_minutes, crossings, side_by_side
 
 MODULUS, FRACTION = 9, 10
@@ -28,12 +29,15 @@ def main():
     folder, header, netlist, vdd = env["dir"], env["header"], env["netlist"], env["vdd"]
     started = time.time()
 
-    # Pick band and control voltage as calibration would
+    # Start the search from the lock bench's fitted table. At tt the lock and model benches run the same
+    # fit and the lock bench the same search, so a sign-off runs them once.
+    table = characterise(env, Path(folder) / "blocks", read_steps=READ_STEPS, held=True)
+
+    # Pick band and control voltage on the transistor ring
     def oscillator(band, vctrl):
         return oscillator_deck(folder, header, netlist, vdd, band, vctrl)
 
-    band, frequency = choose_band(oscillator, TARGET, vdd)
-    vctrl = lock_vctrl(oscillator, TARGET, vdd, band, frequency)
+    band, vctrl = lock_point(oscillator, TARGET, vdd, table)
     print(f"band {band}, vctrl {vctrl:.5f} V", flush=True)
     settings = {"band": band, "code": CODE, "modulus": MODULUS, "fraction": FRACTION, "vctrl": vctrl}
     ring = oscillator_state(folder, header, netlist, vdd, vctrl, band=band)

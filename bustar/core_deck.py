@@ -72,6 +72,9 @@ def tile_load():
 
 # Kvco/f of the plan, for the first step of the control voltage search
 KVCO_GUESS = 0.55
+# Frequency error at which a search ends, and how far inside the rails a band must hold the target
+LOCK_TOLERANCE = 20e-6
+BAND_MARGIN = 0.15
 
 
 def choose_band(oscillator, target, vdd):
@@ -111,7 +114,7 @@ def lock_vctrl(oscillator, target, vdd, band, frequency):
         frequency = oscillator(band, vctrl)
         points.append((vctrl, frequency))
         print(f"vctrl {vctrl:.5f} V: {frequency / 1e9:.6f} GHz", flush=True)
-        if abs(frequency / target - 1) < 20e-6:
+        if abs(frequency / target - 1) < LOCK_TOLERANCE:
             return vctrl
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if f1 == f0:
@@ -119,7 +122,72 @@ def lock_vctrl(oscillator, target, vdd, band, frequency):
         vctrl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
         if not 0.1 < vctrl < vdd - 0.1:
             raise MeasurementError(f"band {band} needs vctrl {vctrl:.3f} V")
-    raise MeasurementError("control voltage search did not reach 20 ppm")
+    raise MeasurementError(f"control voltage search did not reach {LOCK_TOLERANCE * 1e6:.0f} ppm")
+
+
+class BandMiss(MeasurementError):
+    """The fitted band does not hold the target on the transistor ring."""
+
+
+def fitted_band(fit, target, vdd):
+    """Band whose fitted mid-rail frequency lies nearest the target, as the binary search picks it."""
+    bands = [band for band, row in enumerate(fit.tuning) if np.all(np.isfinite(row))]
+    if not bands:
+        raise MeasurementError("the fitted table holds no band")
+    return min(bands, key=lambda band: abs(fit.frequency(band, vdd / 2) - target))
+
+
+def secant_from(oscillator, target, band, vctrl, slope, low, high, runs=5):
+    """Secant search on one band from a first guess and slope, kept between low and high.
+
+    Raises BandMiss where the band stays short of the target at low or high, or does not settle in runs.
+    """
+    points = []
+    for _ in range(runs):
+        frequency = oscillator(band, vctrl)
+        points.append((vctrl, frequency))
+        print(f"vctrl {vctrl:.5f} V: {frequency / 1e9:.6f} GHz", flush=True)
+        if abs(frequency / target - 1) < LOCK_TOLERANCE:
+            return vctrl
+        if len(points) > 1:
+            (v0, f0), (v1, f1) = points[-2], points[-1]
+            slope = (f1 - f0) / (v1 - v0) if v1 != v0 else slope
+        if not slope > 0:
+            raise BandMiss(f"band {band} does not rise with vctrl near {vctrl:.4f} V")
+        if (vctrl <= low and frequency > target) or (vctrl >= high and frequency < target):
+            raise BandMiss(f"band {band} runs at {frequency / 1e9:.4f} GHz at {vctrl:.3f} V, short of the target")
+        vctrl = float(np.clip(vctrl + (target - frequency) / slope, low, high))
+    raise BandMiss(f"band {band} did not reach {LOCK_TOLERANCE * 1e6:.0f} ppm in {runs} runs")
+
+
+def lock_point(oscillator, target, vdd, fit=None):
+    """Band and control voltage at which the transistor ring runs at the target, to LOCK_TOLERANCE.
+
+    With a fit, the search starts on the fitted band at its fitted locked vctrl and steps along the
+    fitted slope, and the band must hold the target on the ring between BAND_MARGIN and vdd - BAND_MARGIN.
+    Where it does not, or without a fit, the binary search on band and the secant search on vctrl run.
+    oscillator(band, vctrl) gives the ring's settled frequency.
+    """
+    from bustar.agreement import locked_vctrl
+
+    if fit is not None:
+        band = fitted_band(fit, target, vdd)
+        low, high = BAND_MARGIN, vdd - BAND_MARGIN
+        try:
+            start = float(np.clip(locked_vctrl(fit, band, target), low, high))
+        except MeasurementError as miss:
+            start = None
+            print(f"fitted band {band}: {miss}; binary search on band", flush=True)
+        if start is not None:
+            slope = fit.kvco(band, start)
+            print(f"fitted start: band {band}, vctrl {start:.5f} V, {slope / 1e9:.3f} GHz/V", flush=True)
+            try:
+                return band, secant_from(oscillator, target, band, start, slope, low, high)
+            except BandMiss as miss:
+                print(f"{miss}; binary search on band", flush=True)
+
+    band, frequency = choose_band(oscillator, target, vdd)
+    return band, lock_vctrl(oscillator, target, vdd, band, frequency)
 
 
 def loop_deck(folder, header, netlist, vdd, settings, name, release, hold_fall, stop, ring_state=""):

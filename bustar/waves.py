@@ -227,8 +227,28 @@ def side_by_side(function, items, part=None, workers=None):
         return list(pool.map(work, enumerate(items)))
 
 
+def rung_name(step):
+    """A file name part for one rung of a retry: 5p, 2.5p_trap, 1p."""
+    parts = step if isinstance(step, (tuple, list)) else (step,)
+    words = [f"{part * 1e12:g}p" if isinstance(part, float) else str(part) for part in parts]
+    return re.sub(r"[^\w.+-]", "", "_".join(words))
+
+
+def keep_stalled(path, step):
+    """Copy a stalled deck and its log beside them, named for the rung, before the next rung writes over them."""
+    kept = []
+    for source in (path, path.with_suffix(".log")):
+        target = source.with_name(f"{path.stem}_stalled_{rung_name(step)}{source.suffix}")
+        target.write_bytes(source.read_bytes())
+        kept.append(target)
+    return kept
+
+
 def run_with_retry(build, steps):
-    """Run the deck that build(step) writes, once more at the next step whenever the solver stalls."""
+    """Run the deck that build(step) writes, once more at the next step whenever the solver stalls.
+
+    The deck and log of each stalled rung are kept under the rung's own name.
+    """
     for step in steps:
         path = build(step)
         print(f"running {path.name}, step up to {step}", file=sys.stderr)
@@ -239,8 +259,9 @@ def run_with_retry(build, steps):
             log = path.with_suffix(".log")
             if step == steps[-1] or not log.is_file() or "timestep too small" not in log.read_text().lower():
                 raise
-            print(f"{path.name}: time step too small at {step}, running again at {steps[steps.index(step) + 1]}",
-                  file=sys.stderr)
+            _, kept = keep_stalled(path, step)
+            print(f"{path.name}: time step too small at {step}, running again at {steps[steps.index(step) + 1]}; "
+                  f"the stalled log is kept as {kept.name}", file=sys.stderr)
     raise MeasurementError("no step to run")
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bustar import agreement, relock
+from bustar import agreement, core_deck, relock
 from bustar.core_deck import REF_DELAY, REF_PERIOD, RELEASE, placed_release
 from bustar.fit import Fit
 from bustar.loop import cycle_counts, phase_errors
@@ -145,6 +145,63 @@ def test_locked_vctrl_on_a_straight_curve():
     assert vctrl == pytest.approx(0.35 + (TARGET / 2.4e9 - 1) / 0.55, abs=1e-9)
     with pytest.raises(MeasurementError):
         agreement.locked_vctrl(fit, 10, 10e9)
+
+
+# Band and control voltage search from the fitted table
+
+def made_up_ring(band, vctrl, vdd=0.7):
+    """A ring whose bands step by 4.5 % and bend a little along vctrl."""
+    middle = 1.6e9 * 1.045 ** band
+    offset = vctrl - vdd / 2
+    return middle * (1 + 0.9 * offset - 0.4 * offset ** 2)
+
+
+def counted(oscillator):
+    runs = []
+
+    def run(band, vctrl):
+        runs.append((band, vctrl))
+        return oscillator(band, vctrl)
+    return run, runs
+
+
+def table_fit(ring, vdd=0.7):
+    fit = hand_fit(vdd=vdd)
+    fit.tuning = np.array([[ring(band, vctrl) for vctrl in fit.vctrl] for band in range(16)])
+    return fit
+
+
+def test_lock_point_from_the_fitted_table_in_few_runs():
+    oscillator, runs = counted(made_up_ring)
+    band, vctrl = core_deck.lock_point(oscillator, TARGET, 0.7, table_fit(made_up_ring))
+    print(f"test_lock: band {band}, vctrl {vctrl:.5f} V in {len(runs)} runs")
+    searched = core_deck.choose_band(made_up_ring, TARGET, 0.7)[0]
+    assert band == searched == 9
+    assert made_up_ring(band, vctrl) / TARGET - 1 == pytest.approx(0, abs=20e-6)
+    assert 1 <= len(runs) <= 3 and all(point[0] == band for point in runs)
+
+
+def test_lock_point_from_a_slope_off_by_two():
+    oscillator, runs = counted(made_up_ring)
+    fit = table_fit(lambda band, vctrl: made_up_ring(band, 0.35 + (vctrl - 0.35) / 2))
+    fit.tuning *= 1.004
+    band, vctrl = core_deck.lock_point(oscillator, TARGET, 0.7, fit)
+    print(f"test_lock: half the slope, 0.4 % fast: vctrl {vctrl:.5f} V in {len(runs)} runs")
+    assert band == 9 and made_up_ring(band, vctrl) / TARGET - 1 == pytest.approx(0, abs=20e-6)
+    assert len(runs) <= 4
+
+
+def test_lock_point_falls_back_where_the_fitted_band_misses():
+    # The fit puts the target on band 9, which on the ring holds it only above vdd - 0.15 V
+    def slow_band(band, vctrl):
+        return made_up_ring(band, vctrl) * (0.86 if band == 9 else 1)
+
+    oscillator, runs = counted(slow_band)
+    band, vctrl = core_deck.lock_point(oscillator, TARGET, 0.7, table_fit(made_up_ring))
+    print(f"test_lock: fitted band missed, band {band}, vctrl {vctrl:.5f} V after {len(runs)} runs")
+    assert any(point[0] == 9 and point[1] == pytest.approx(0.55) for point in runs)
+    assert band == 10 and slow_band(band, vctrl) / TARGET - 1 == pytest.approx(0, abs=20e-6)
+    assert any(point == (band, 0.35) for point in runs)
 
 
 def test_trim_code_follows_the_ring_gain():

@@ -109,6 +109,17 @@ def test_stalled_run_goes_again_at_the_finer_step(tmp_path, monkeypatch):
     assert calls == [".tran 1p 1n 0 3p\n", ".tran 1p 1n 0 1p\n"]
 
 
+def test_stalled_rung_keeps_its_deck_and_log(tmp_path, monkeypatch):
+    run, _ = stalling_runner(2)
+    monkeypatch.setattr(waves, "run_ngspice", run)
+    waves.run_with_retry(deck_builder(tmp_path), [(5e-12, "trap"), (2.5e-12, "gear"), (1.5e-12, "trap")])
+    assert (tmp_path / "bench_stalled_5p_trap.sp").read_text() == ".tran 1p 1n 0 (5e-12, 'trap')\n"
+    assert "Timestep too small" in (tmp_path / "bench_stalled_2.5p_gear.log").read_text()
+    assert (tmp_path / "bench.log").read_text() == "BUSTAR_DONE\n"
+    assert waves.rung_name("2p") == "2p"
+    print(f"test_waves: kept {sorted(path.name for path in tmp_path.glob('*_stalled_*'))}")
+
+
 def test_run_that_stalls_at_every_step_fails(tmp_path, monkeypatch):
     run, calls = stalling_runner(2)
     monkeypatch.setattr(waves, "run_ngspice", run)
