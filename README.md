@@ -156,7 +156,7 @@ The `supply` bench picks the band nearest 2406.25 MHz at mid-rail on the oscilla
 
 ## The loop bench
 
-The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F = 10, pump code 4, 2.5 uA). It first picks the band as the control logic will, by a binary search at vctrl = vdd/2 followed by a count at the neighbouring band, and finds the locked control voltage by a secant search on the oscillator alone, each run 32 ns long and read settled. Every run of the core then starts from the standby operating point: pump held, detector in reset, ring stopped with its rail held at a sample of its running voltage, divider and modulator in reset, with the filter held at the locked voltage. Ring, divider and modulator are released together (accumulator preset to 8), and the detector reset and pump hold are released on the following falling reference edge. A first run with the loop held open measures the time from the release to the first divider edge and the ring's own phase drift after its restart. The second run releases the core so that a reference edge leads the first divider edge by exactly 200 ps, and lasts 40 reference cycles.
+The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F = 10, pump code 4, 2.5 uA). It first fits the blocks as the model and lock benches do, and starts the search for the band and the locked control voltage on the oscillator alone from the fitted tuning table. The band is the one whose fitted curve passes nearest 2406.25 MHz at vctrl = vdd/2, as the control logic's band search picks it, and a secant search on vctrl starts at the fitted locked voltage with the fitted slope and ends within 20 ppm, usually in two or three runs. Each run is 32 ns long and read settled. The band must hold the target on the oscillator between 0.15 V and vdd - 0.15 V. Where it does not, a binary search at vdd/2 followed by a count at the neighbouring band picks the band, and the secant search starts from mid-rail. The search lives in `bustar/core_deck.py` (`lock_point`), and the lock bench runs the same decks, so at tt a sign-off runs them once. Every run of the core then starts from the standby operating point: pump held, detector in reset, ring stopped with its rail held at a sample of its running voltage, divider and modulator in reset, with the filter held at the locked voltage. Ring, divider and modulator are released together (accumulator preset to 8), and the detector reset and pump hold are released on the following falling reference edge. A first run with the loop held open measures the time from the release to the first divider edge and the ring's own phase drift after its restart. The second run releases the core so that a reference edge leads the first divider edge by exactly 200 ps, and lasts 40 reference cycles.
 
 | Figure | Meaning |
 |---|---|
@@ -198,7 +198,7 @@ Random jitter is an estimate, because ngspice's devices are silent in transient.
 
 ## The lock bench
 
-The `lock` bench gives the lock rows at every corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run holds the transistor detector, pump, filter and lock window with the fitted oscillator, divider and modulator, and the RTL's own lock block through d_cosim. Its fitted blocks are the model bench's own fit at the corner, whose runs the two benches share (see below). It starts from the model's locked control voltage with a 200 ps phase error and lasts 0.5 us, with a step of 5 ps held at 2.5 ps from 100 ps before to 350 ps after every rising reference edge. The ten-cycle runs hold the whole transistor core, started as the loop bench starts it, with the reference 100 ps late and 100 ps early against the first divider edge (modulator pattern taken out), and the fitted model runs the same ten cycles beside them. Once the search, the fit and the latency run are done, the two ten-cycle runs and the settling run go side by side. At ff the settling run stops at the 5 ps step on a divider edge that starts just before the pacer's window closes, and runs again at 2.5 ps, as its log says.
+The `lock` bench gives the lock rows at every corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run holds the transistor detector, pump, filter and lock window with the fitted oscillator, divider and modulator, and the RTL's own lock block through d_cosim. Its fitted blocks are the model bench's own fit at the corner, whose runs the two benches share (see below). It starts from the model's locked control voltage with a 200 ps phase error and lasts 0.5 us, with a step of 5 ps held at 2.5 ps from 100 ps before to 350 ps after every rising reference edge and for about 200 ps after every rising fdiv edge. The second window catches the divider edges that come late in the first cycles at ff, where a 5 ps step stops on the detector's answer. The fitted ring is pre-warped for the root mean square step over the reference windows alone, since the fdiv windows lie inside them once the loop settles. The ten-cycle runs hold the whole transistor core, started as the loop bench starts it, with the reference 100 ps late and 100 ps early against the first divider edge (modulator pattern taken out), and the fitted model runs the same ten cycles beside them. The bench fits first, then finds the band and the locked control voltage on the transistor oscillator from the fitted table, with the loop bench's search and decks. Once the fit, the search and the latency run are done, the two ten-cycle runs and the settling run go side by side. A settling run that still stops with a time step too small runs again at 2.5 ps, and the stalled rung's deck and log are kept beside it under the rung's name (for example `settle_stalled_5p_trap.log`).
 
 | Figure | Meaning |
 |---|---|
