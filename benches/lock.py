@@ -41,8 +41,8 @@ SETTLE_STEP = 5e-12
 # Verilog-A pacer bounds the step to MAX_STEP across every one of them.
 PACE_WINDOW = (-20e-12, 300e-12)
 REF_WINDOW = (-100e-12, 350e-12)
-# At ff the divider's edges come after REF_WINDOW in the first cycles and stop a 5 ps step on the
-# detector's up flop, so a second pacer holds MAX_STEP from each rising fdiv edge for about this long.
+# At ff the divider's edges come after REF_WINDOW in the first cycles and stop a 5 ps step while the
+# detector answers them, so a second pacer holds MAX_STEP from each rising fdiv edge for about this long.
 # Once the loop settles these windows lie inside REF_WINDOW, so the ring's pre-warp leaves them out.
 FDIV_WINDOW = 200e-12
 # The fdiv pacer's lagged copy ends its window when it comes this close to fdiv, as a share of vdd
