@@ -42,10 +42,9 @@ SETTLE_STEP = 5e-12
 PACE_WINDOW = (-20e-12, 300e-12)
 REF_WINDOW = (-100e-12, 350e-12)
 # At ff the divider's edges come after REF_WINDOW in the first cycles and stop a 5 ps step while the
-# detector answers them, so a second pacer holds MAX_STEP for about this long from each rising fdiv edge
-# that comes after a reference edge. Once the loop settles these windows lie inside REF_WINDOW, so the
-# ring's pre-warp leaves them out.
-FDIV_WINDOW = 150e-12
+# detector answers them, so a second pacer holds MAX_STEP from each rising fdiv edge for about this long.
+# Once the loop settles these windows lie inside REF_WINDOW, so the ring's pre-warp leaves them out.
+FDIV_WINDOW = 200e-12
 # The fdiv pacer's lagged copy ends its window when it comes this close to fdiv, as a share of vdd
 FDIV_LEVEL = 0.05
 
@@ -74,25 +73,19 @@ end
 endmodule
 
 // OpenVAF has no working cross(), so a lagged copy of the input marks each rising edge: the step is
-// bounded while the input stands more than level above its copy. Only edges in the half period after
-// a reference edge are paced, where the detector has already seen the reference.
+// bounded while the input stands more than level above its copy.
 module edge_pacer(in);
 inout in;
 electrical in, lag;
 
-parameter real period = 4e-9 from (0:inf);
-parameter real first = 1e-9;
 parameter real tau = 67e-12 from (0:inf);
 parameter real level = 0.035 from (0:inf);
 parameter real fine = 2.5e-12 from (0:inf);
 
-real since;
-
 analog begin
     I(lag) <+ 1e-6 * (V(lag) - V(in));
     I(lag) <+ ddt(1e-6 * tau * V(lag));
-    since = $abstime - first - period * floor(($abstime - first) / period);
-    if (V(in) - V(lag) > level && since < period / 2)
+    if (V(in) - V(lag) > level)
         $bound_step(fine);
 end
 endmodule
@@ -403,8 +396,7 @@ def pacer(events, step, library=None, fine=MAX_STEP, window=PACE_WINDOW, vdd=0.7
             f".model pacer_edges pacer period={REF_PERIOD:.6g} first={REF_DELAY:.6g} before={-REF_WINDOW[0]:.6g} "
             f"after={REF_WINDOW[1]:.6g} fine={fine:.6g}\n"
             f"npace_edges pace_edges pacer_edges\nrpace_edges pace_edges 0 1meg\n"
-            f".model pacer_fdiv edge_pacer period={REF_PERIOD:.6g} first={REF_DELAY:.6g} "
-            f"tau={FDIV_WINDOW / np.log(1 / FDIV_LEVEL):.4g} "
+            f".model pacer_fdiv edge_pacer tau={FDIV_WINDOW / np.log(1 / FDIV_LEVEL):.4g} "
             f"level={FDIV_LEVEL * vdd:.4g} fine={fine:.6g}\n"
             f"npace_fdiv fdiv pacer_fdiv")
 

@@ -557,7 +557,7 @@ def test_pacer_holds_the_fine_step_across_each_event():
         assert len(inside) > 100 and np.diff(inside).max() <= 2.5e-12 * 1.001
     assert "pre_osdi pacer.osdi" in text and "before=1e-10 after=3.5e-10 fine=2.5e-12" in text
     # The fdiv pacer's window ends where its lagged copy comes within 5 % of vdd
-    assert "npace_fdiv fdiv pacer_fdiv" in text and "tau=5.007e-11 level=0.035 " in text
+    assert "npace_fdiv fdiv pacer_fdiv" in text and "tau=6.676e-11 level=0.035 " in text
     # Windows that overlap still give rising corners, and a fine step needs no pacer
     assert np.all(np.diff(pacer_corners(bench.pacer([1.0e-9, 1.1e-9], 5e-12, "pacer.osdi"))) > 0)
     assert bench.pacer([1.0e-9], 2.5e-12) == ""
