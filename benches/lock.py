@@ -43,7 +43,7 @@ PACE_WINDOW = (-20e-12, 300e-12)
 REF_WINDOW = (-100e-12, 350e-12)
 # At ff the divider's edges come after REF_WINDOW in the first cycles and stop a 5 ps step while the
 # detector answers them, so a second pacer holds MAX_STEP from each rising fdiv edge for about this long.
-# Once the loop settles these windows lie inside REF_WINDOW, so the ring's pre-warp leaves them out.
+# In a settled loop they reach at most 90 ps beyond REF_WINDOW, so the ring's pre-warp leaves them out.
 FDIV_WINDOW = 200e-12
 # The fdiv pacer's lagged copy ends its window when it comes this close to fdiv, as a share of vdd
 FDIV_LEVEL = 0.05

@@ -198,7 +198,7 @@ Random jitter is an estimate, because ngspice's devices are silent in transient.
 
 ## The lock bench
 
-The `lock` bench gives the lock rows at every corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run holds the transistor detector, pump, filter and lock window with the fitted oscillator, divider and modulator, and the RTL's own lock block through d_cosim. Its fitted blocks are the model bench's own fit at the corner, whose runs the two benches share (see below). It starts from the model's locked control voltage with a 200 ps phase error and lasts 0.5 us, with a step of 5 ps held at 2.5 ps from 100 ps before to 350 ps after every rising reference edge and for about 200 ps after every rising fdiv edge. The second window catches the divider edges that come late in the first cycles at ff, where a 5 ps step stops on the detector's answer. The fitted ring is pre-warped for the root mean square step over the reference windows alone, since the fdiv windows lie inside them once the loop settles. The ten-cycle runs hold the whole transistor core, started as the loop bench starts it, with the reference 100 ps late and 100 ps early against the first divider edge (modulator pattern taken out), and the fitted model runs the same ten cycles beside them. The bench fits first, then finds the band and the locked control voltage on the transistor oscillator from the fitted table, with the loop bench's search and decks. Once the fit, the search and the latency run are done, the two ten-cycle runs and the settling run go side by side. A settling run that still stops with a time step too small runs again at 2.5 ps, and the stalled rung's deck and log are kept beside it under the rung's name (for example `settle_stalled_5p_trap.log`).
+The `lock` bench gives the lock rows at every corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run holds the transistor detector, pump, filter and lock window with the fitted oscillator, divider and modulator, and the RTL's own lock block through d_cosim. Its fitted blocks are the model bench's own fit at the corner, whose runs the two benches share (see below). It starts from the model's locked control voltage with a 200 ps phase error and lasts 0.5 us, with a step of 5 ps held at 2.5 ps from 100 ps before to 350 ps after every rising reference edge and for about 200 ps after every rising fdiv edge. The second window catches the divider edges that come late in the first cycles at ff, where a 5 ps step stops on the detector's answer. The fitted ring is pre-warped for the root mean square step over the reference windows alone, since in a settled loop the fdiv windows reach at most 90 ps beyond them. The ten-cycle runs hold the whole transistor core, started as the loop bench starts it, with the reference 100 ps late and 100 ps early against the first divider edge (modulator pattern taken out), and the fitted model runs the same ten cycles beside them. The bench fits first, then finds the band and the locked control voltage on the transistor oscillator from the fitted table, with the loop bench's search and decks. Once the fit, the search and the latency run are done, the two ten-cycle runs and the settling run go side by side. A settling run that still stops with a time step too small runs again at 2.5 ps, and the stalled rung's deck and log are kept beside it under the rung's name (for example `settle_stalled_5p_trap.log`).
 
 | Figure | Meaning |
 |---|---|

@@ -158,7 +158,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Settling run stopped at a 5 ps step.** The settling run holds no transistor divider, so its step was raised from 2.5 to 5 ps with the fitted ring pre-warped for it. At tt it stopped with a time step too small at the release (1.73 ns), and with breakpoints every 2.5 ps across the release and the hold's fall it stopped again at 145 ns, on a rising reference edge, after a singular-matrix warning on the lock window. A Verilog-A pacer, compiled by the bench, now bounds the step to 2.5 ps from 100 ps before to 350 ps after every rising reference edge, and the ring is pre-warped for the root mean square step over a reference period (4.78 ps), because the trapezoidal rule's phase error grows with the square of the step. Over its first 200 ns at tt this run kept the ring edges within 1.4 ps and vctrl within 0.03 mV of the 2.5 ps run, its ring frequency within 4 ppm over 16-cycle windows, and the lock flag's rise within 0.1 ps, at 58 % of the time points. A run that still stops goes on at 2.5 ps as before. Over the whole run settle_ppm moved from 16.20 to 12.24 at tt and from 85.14 (CI run of 40048f2) to 91.29 at ss, with vctrl's end 0.01 to 0.02 mV apart: pre-warped for the mean square step, the ring keeps a frequency offset of a few ppm, and the loop's slow tail still carries it at 500 ns. A uniform 5 ps run without the pacer gave 85.38 at ss.
 - **Settling run at 5 ps stops at ff.** At ff the 5 ps settling run stops with a time step too small at 9.366 ns, on the divider's second edge after the release, after singular-matrix warnings on the detector's up flop (`xpfd.xup.n1`). That edge crosses mid-rail 353 ps after the reference edge and starts to rise 1.5 ps before the pacer's window closes at 350 ps, and the step then grows to 4.8 ps across it. In the tt settling run the divider's edges come up to 401 ps after the reference in the first cycles, and those wholly outside the window run through at 5 ps. With the window closing at 500 ps, a development run of the tt settling decks moved settle_ppm from 11.49 to 8.12 and settle_first_error_ps from 197.25 to 200.31, because the ring's pre-warp (4.78 to 4.71 ps) and so the placed release move with the window. The window is therefore kept, and at ff the run goes on at 2.5 ps (about 16.7 CPU minutes for the settling run against 9.3 at tt).
 - **Settling run at ff still reruns at 2.5 ps.** A lock bench run at ff, wires 1, on a lightly loaded machine (revision 4d77bd3, settling run on the fitted model, three cores) stalled again at 5 ps and finished at 2.5 ps (settle_ppm 1.984, flag set 143.4 ns after the release, first error 197.08 ps, vctrl 0.37550 V at the end). The bench took 35.74 CPU minutes: search 5.68, fit 5.52, the two ten-cycle runs 5.81 and 5.74, the settling run 11.66 with its failed first rung, and under 1.5 for the rest. The retry writes each rung over the same deck and log, so the failed rung's stall time and node are not kept, and no fix has been tried since the window of 500 ps above.
-- **Settling run at ff: the stall and the fdiv pacer.** A stalled rung of `run_with_retry` now keeps its deck and log as `NAME_stalled_STEP` beside the run. The ff settling deck of revision 98dedb5, run to 12 ns at 5 ps without the new pacer (development run), stopped with a time step too small at 9.366 ns, cause unrecorded. The fitted divider's second edge crossed mid-rail at 9.358 ns, 352 ps after its reference edge and so 2 ps after the reference pacer's window closed, and the run stopped 8 ps later while the detector answered that edge. A second Verilog-A pacer on fdiv now bounds the step to 2.5 ps from each rising fdiv edge for about 200 ps. OpenVAF has no working `cross()`, so it compares fdiv with a copy lagged by 67 ps and bounds the step while fdiv stands more than 5 % of vdd above the copy. Once the loop settles, these windows lie inside the reference's, so the ring's pre-warp is left as it was. In the lock bench at ff, wires 1, on 98dedb5 (settling run on the fitted model, three cores), the settling run went through at 5 ps with every fdiv edge of the first cycles at 2.5 ps and took 5.00 CPU minutes against 11.66 with the stalled rung and the 2.5 ps rerun on 4d77bd3. Its figures against that run: settle_ppm 5.642 against 1.984, flag 1 set 143.4 ns after the release (unchanged), settle_first_error_ps 197.55 against 197.08 and settle_vctrl_end_v 0.37547 against 0.37550. settle_ppm moves as it did at tt when the pacer first came in (16.20 to 12.24), because the ring is pre-warped for the paced 5 ps step rather than run at 2.5 ps, and the loop's slow tail still carries that offset at 500 ns. At tt the fdiv pacer adds about 700 time points (0.6 %) to the settling run. The tt settling deck of the lock bench run at tt, wires 1, on 98dedb5 gave settle_ppm 8.620 with the fdiv pacer and 6.630 without it (development run of the same deck, which matches 6.63 in the CI run of 09aead3), with settle_first_error_ps 197.25, settle_vctrl_end_v 0.33383 and the flag's rise at 143.4 ns the same in both. The fdiv edges of the two runs lie within 4.3 ps of each other, and the 2 ppm lies inside the 4 ppm by which 16-cycle windows of the paced 5 ps run and a 2.5 ps run differ (note above).
+- **Settling run at ff: the stall and the fdiv pacer.** A stalled rung of `run_with_retry` now keeps its deck and log as `NAME_stalled_STEP` beside the run. The ff settling deck of revision 98dedb5, run to 12 ns at 5 ps without the new pacer (development run), stopped with a time step too small at 9.366 ns, cause unrecorded. The fitted divider's second edge crossed mid-rail at 9.358 ns, 352 ps after its reference edge and so 2 ps after the reference pacer's window closed, and the run stopped 8 ps later while the detector answered that edge. A second Verilog-A pacer on fdiv now bounds the step to 2.5 ps from each rising fdiv edge for about 200 ps. OpenVAF has no working `cross()`, so it compares fdiv with a copy lagged by 67 ps and bounds the step while fdiv stands more than 5 % of vdd above the copy. The ring's pre-warp is left as it was, for the reference windows alone. In a settled loop at tt the fdiv edges come from 190 ps before to 171 ps after the reference, so the fdiv windows add only up to 90 ps ahead of the reference window and 21 ps after it. In the lock bench at ff, wires 1, on 98dedb5 (settling run on the fitted model, three cores), the settling run went through at 5 ps with every fdiv edge of the first cycles at 2.5 ps and took 5.00 CPU minutes against 11.66 with the stalled rung and the 2.5 ps rerun on 4d77bd3. Its figures against that run: settle_ppm 5.642 against 1.984, flag 1 set 143.4 ns after the release (unchanged), settle_first_error_ps 197.55 against 197.08 and settle_vctrl_end_v 0.37547 against 0.37550. settle_ppm moves as it did at tt when the pacer first came in (16.20 to 12.24), because the ring is pre-warped for the paced 5 ps step rather than run at 2.5 ps, and the loop's slow tail still carries that offset at 500 ns. At tt the fdiv pacer adds about 700 time points (0.6 %) to the settling run. The tt settling deck of the lock bench run at tt, wires 1, on 98dedb5 gave settle_ppm 8.620 with the fdiv pacer and 6.630 without it (development run of the same deck, which matches 6.63 in the CI run of 09aead3), with settle_first_error_ps 197.25, settle_vctrl_end_v 0.33383 and the flag's rise at 143.4 ns the same in both. The fdiv edges of the two runs lie within 4.3 ps of each other, and the 2 ppm lies inside the 4 ppm by which 16-cycle windows of the paced 5 ps run and a 2.5 ps run differ (note above). Two narrower pacers were tried and dropped. A 150 ps window gave settle_ppm 7.743 on the same tt deck. A window only after fdiv edges in the half period after a reference edge gave 15.676 at tt (vctrl's end 0.01 mV lower), and in the lock bench at ff, wires 1, on 341448c it stopped again at 5 ps at 236.899 ns, 101 ps before a reference edge and so just before its window opened, on a leading fdiv edge that it no longer paced. The kept log `settle_stalled_5p_trap.log` showed the stop, and the 2.5 ps rerun gave settle_ppm 1.987, first error 197.08 ps and vctrl 0.37550 V at the end, the figures of 4d77bd3, for 8.52 CPU minutes. At 500 ns the loop is still on its slow tail, where the frequency error moves by about 4 ppm every four reference cycles at tt, so settle_ppm shifts by several ppm with any change to the step in the first cycles.
 - **Search from the fitted table.** The band and vctrl search ran a binary search over bands at mid-rail and a secant search from mid-rail on the transistor ring, 6 to 9 oscillator runs of 32 ns. The lock and loop benches now fit first and start from the fitted table (`lock_point` in `bustar/core_deck.py`): the band whose fitted mid-rail frequency lies nearest the target, and a secant search from the fitted locked vctrl with the fitted slope, which must end within 20 ppm between 0.15 V and vdd - 0.15 V on the transistor ring, or the binary search runs instead. In the lock bench at ff, wires 1, on 98dedb5 the search took three runs (band 6, 0.37557, 0.37404 and 0.37421 V) and 3.16 CPU minutes against 5.68 on 4d77bd3, and the fit, which now settles the ring bias that the search used to, 3.14 against 5.52. That machine ran the same decks faster than the one of 4d77bd3 (the ten-cycle runs took 3.91 and 3.94 CPU minutes against 5.81 and 5.74), so a development run there of the former search at ff on the same header and cells compares the two alone: 6 runs and 2.26 CPU minutes to band 6 and 0.37422 V, against 1.27 for the three runs of the fitted start, the bias and the ring's running-rail run left out of both. The ten-cycle figures at ff: correction_ps 19.95 against 19.85, agreement_pct 7.65 against 7.92, count_errors 0 and pump_code 0 unchanged. The whole bench took 20.29 CPU minutes against 35.74. At tt, wires 1, on 98dedb5 the search took three runs (band 9, 0.33395, 0.33532 and 0.33515 V) and 1.82 CPU minutes, the fit 3.75 and the bench 17.91, with correction_ps 11.31 and agreement_pct 4.56 against 11.27 and 4.23 in the CI run of 09aead3, count_errors 0 and the flag set. The loop bench searches the same way through the same function and decks, so at tt it shares its fit with the model and lock benches and its search with the lock bench, and in a run alone it pays the fit, about 4 CPU minutes. It was not run.
 - **Ten-cycle correction at ss held back by the filter's third pole, open.** At ss the transistors remove 5.56 ps of a 100 ps step in ten cycles against the 10 ps asked (CI run of 277ede0), and the fitted model 4.19 ps (model twin at ss on the fit of the CI run of c9fd2a8). The loop is trimmed to the same bandwidth at every corner, but at ss the tuning pole falls to 23 MHz and R3 C3, whose pole is 11 MHz at tt, falls to 7.7 MHz. Model twins of the same ten cycles at ss with one change each gave: R3 C3 removed 11.64 ps, the tuning pole at 46 MHz 5.10 ps, the pump code 3 higher 5.00 ps, R1 20 kohm with R3 20 kohm, C3 0.5 pF and 25 % more pump current 5.12 ps, R3 40 kohm with C3 0.36 pF 3.83 ps, and the pole at 46 MHz with that filter and pump 6.13 ps, or 7.02 ps with the code 2 higher. Only the filter without its third pole reaches the row, and R3 C3 takes about 4.8 dB off the fractional spur at 15.625 MHz at tt (filter arithmetic), where the spur stands at -32.2 dBc against -30. A search on the linear budget's loop at ss over R1 (20 to 35 kohm), C2, R3, C3 and the pump current (0.8 to 1.25 times), holding the filter's transimpedance at 15.625 MHz, 55 degrees of margin and 1.2 to 1.6 MHz, found nothing above 1.24 times the present response. The combinations above that come nearest also take the bandwidth at ss toward its 1.875 MHz limit. The row therefore stays open with its best transistor figure, 5.56 ps.
 
