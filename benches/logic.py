@@ -480,7 +480,7 @@ def main():
     for case in selected:
         case_folder = folder / case.name
         case_folder.mkdir(exist_ok=True)
-        decks[case.name] = write_deck(case, case_folder, corner())
+        decks[case.name] = write_deck(case, case_folder, corner(), digital=True)
 
     output = InOrder(case.name for case in selected)
     stopped = threading.Event()
@@ -499,7 +499,7 @@ def main():
                 return f"logic: {case.name}: simulation failed: {error}"
         cpu = part_minutes()[part]
         try:
-            problems, facts = case.check(Run(case, folder / case.name))
+            problems, facts = case.check(Run(case, folder / case.name, digital=True))
         except MeasurementError as error:
             problems, facts = [f"measurement failed: {error}"], {}
         verdict = "PASS" if not problems else "FAIL: " + "; ".join(problems)

@@ -56,28 +56,7 @@ BUSES = {
     "rdata": [f"reg_rdata{bit}" for bit in range(8)],
 }
 
-DECK = """{title}
-.param vdd={vdd} rscale={rscale} cscale={cscale} wires=1
-.temp {temp}
-.include {models}
-{cards}
-* Steps of up to 35 ps count every ring edge, and reltol 1e-2 stops the truncation check
-* from cutting the step at each edge, which halves the time. The trapezoidal rule then runs
-* the behavioural ring a few per cent slow, which the calibration absorbs.
-.option method=trap reltol=1e-2
-
-* Supply
-Vdd vdd 0 {vdd}
-
-* Reference with 20 ps edges through its source resistance
-Vref refsource 0 pulse(0 {vdd} {ref_delay:.6g} 20p 20p 1.98n 4n)
-Rref refsource ref 100
-
-* Register port, reset and standby from the tile's logic
-Astimulus [{stimulus}] stimulus
-.model stimulus d_source input_file="{stimulus_file}"
-
-* Loop with every block behavioural
+BRIDGED_LOOP = """* Loop with every block behavioural
 Xpfd vdd 0 ref fdiv pfd_en up upb dn dnb {pfd}
 Xcp vdd 0 up upb dn dnb code0 code1 code2 code3 hold vcp {cp}
 Xladder vdd 0 force0 force1 vcp ladder_model
@@ -104,7 +83,73 @@ Xctrl vdd 0 ref reset_n reg_addr0 reg_addr1 reg_addr2
 + reg_rdata6 reg_rdata7 lock band0 band1 band2 band3 code0 code1 code2 code3 hold force0 force1
 + run restart n0 n1 n2 n3 f0 f1 f2 f3 ctrl_model
 
-* Filter discharged, as at power-up
+"""
+
+# The logic bench's loop passes digital nets between the behavioural blocks
+# (model/digital_model.sp). A d_cosim core drops its earlier outputs when two of its inputs
+# change at different times inside one analog step, so every net that can change a core's
+# outputs (ring, ref, fdiv, restart, hold) is still sensed at an adc_bridge, whose events
+# land on analog time points as they did before. One bridge senses them all, because each
+# bridge instance costs time at every iteration.
+DIGITAL_LOOP = """* Loop with every block behavioural
+Xpfd dref dfdiv pfd_en up upb dn dnb up_late dn_late pfd_digital
+Xcp vdd 0 up upb dn dnb code0 code1 code2 code3 hold vcp {cp}
+Xladder vdd 0 force0 force1 vcp ladder_model
+Xlf 0 vcp vctrl {lf}
+Nvco vdd 0 ref vctrl band0 band1 band2 band3 run ring tap ringcard
+.model ringcard vco_model {ring} step_edge={max_step:.3g}
+Ctap tap 0 2f
+Xdiv dring n0 n1 n2 n3 carry drestart fdiv div_digital
+Xsdm dfdiv f0 f1 f2 f3 drestart carry sdm_digital
+Xlock dref up_late dn_late wide lockwin_digital tw={tw:.4g}
+
+* Input loads of the blocks on the analog nets
+Cring ring 0 0.3f
+Cref ref 0 0.6f
+Cfdiv fdiv 0 0.9f
+
+* Sense the analog nets that the logic reads
+Asense [ring ref fdiv restart hold] [dring dref dfdiv drestart dhold] sense
+.model sense adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+
+* The core's hold inverter in front of the detector enable
+Ainvert dhold pfd_en invert
+.model invert d_inverter rise_delay=10p fall_delay=10p
+
+* Control logic
+Xctrl dref reset_n reg_addr0 reg_addr1 reg_addr2
++ reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
++ reg_we standby dfdiv wide reg_rdata0 reg_rdata1 reg_rdata2 reg_rdata3 reg_rdata4 reg_rdata5
++ reg_rdata6 reg_rdata7 lock band0 band1 band2 band3 code0 code1 code2 code3 hold force0 force1
++ run restart n0 n1 n2 n3 f0 f1 f2 f3 ctrl_digital
+
+"""
+
+# Recorded nets that the digital loop senses outside the logic's own instance
+DIGITAL_NODES = {"xctrl.dref": "dref", "xctrl.dfdiv": "dfdiv"}
+
+DECK = """{title}
+.param vdd={vdd} rscale={rscale} cscale={cscale} wires=1
+.temp {temp}
+.include {models}
+{cards}
+* Steps of up to 35 ps count every ring edge, and reltol 1e-2 stops the truncation check
+* from cutting the step at each edge, which halves the time. The trapezoidal rule then runs
+* the behavioural ring a few per cent slow, which the calibration absorbs.
+.option method=trap reltol=1e-2
+
+* Supply
+Vdd vdd 0 {vdd}
+
+* Reference with 20 ps edges through its source resistance
+Vref refsource 0 pulse(0 {vdd} {ref_delay:.6g} 20p 20p 1.98n 4n)
+Rref refsource ref 100
+
+* Register port, reset and standby from the tile's logic
+Astimulus [{stimulus}] stimulus
+.model stimulus d_source input_file="{stimulus_file}"
+
+{loop}* Filter discharged, as at power-up
 .ic v(vcp)=0 v(vctrl)=0 v(xlf.zero)=0
 
 .control
@@ -168,9 +213,14 @@ class Case:
 class Run:
     """What a case's simulation recorded."""
 
-    def __init__(self, case, folder):
+    def __init__(self, case, folder, digital=False):
         self.case = case
         self.traces = logic.read_vcd(folder / "logic.vcd")
+        # Keep the bridged deck's names for the nets that the digital loop senses elsewhere
+        if digital:
+            for name, node in DIGITAL_NODES.items():
+                if node in self.traces:
+                    self.traces[name] = self.traces.pop(node)
         for name in list(SIGNALS.values()) + sum(BUSES.values(), []):
             if name not in self.traces:
                 raise MeasurementError(f"{case.name}: {name} not recorded")
@@ -271,24 +321,32 @@ def transient(case):
 BLOCKS = {"pfd": "pfd_model", "cp": "cp_model", "lf": "lf_model", "div": "div_model"}
 
 
-def write_deck(case, folder, corner, fitted=None, title=None):
-    """Write a case's deck; fitted holds the cards, block names and ring parameters of a fitted loop."""
+def write_deck(case, folder, corner, fitted=None, title=None, digital=False):
+    """Write a case's deck; fitted holds the cards, block names and ring parameters of a fitted loop.
+
+    digital passes the logic's nets between the default blocks without bridges (DIGITAL_LOOP).
+    """
     if fitted is None:
         ring = {"f_low": F_LOW, "f_high": F_HIGH, "kvco": KVCO}
         ring.update(case.ring)
         fitted = {"cards": "", "blocks": BLOCKS,
                   "ring": f"f_low={ring['f_low']:.6g} f_high={ring['f_high']:.6g} kvco={ring['kvco']:.6g}"}
-    probes = " ".join(list(SIGNALS.values()) + sum(BUSES.values(), []))
+    elif digital:
+        raise ValueError("the digital loop takes the default blocks only")
+    recorded = list(SIGNALS.values()) + sum(BUSES.values(), [])
+    if digital:
+        recorded = [DIGITAL_NODES.get(name, name) for name in recorded]
     with (folder / "stimulus.txt").open("w") as stream:
         for when, levels in register_stimulus(case):
             stream.write(f"{when:.6e} " + " ".join(f"{level}s" for level in levels) + "\n")
+    loop = (DIGITAL_LOOP if digital else BRIDGED_LOOP).format(
+        ring=fitted["ring"], max_step=case.max_step, tw=TW, **fitted["blocks"])
     deck = folder / f"{case.name}.sp"
     deck.write_text(DECK.format(
         title=title or f"BUSTAR logic bench: {case.name}", models=ROOT / "build/model/models.sp",
-        cards=fitted["cards"], ring=fitted["ring"], ref_delay=REF_DELAY,
-        stimulus=" ".join(STIMULUS), stimulus_file=folder / "stimulus.txt", probes=probes,
-        max_step=case.max_step, tw=TW, transient=transient(case),
-        **fitted["blocks"], **corner))
+        cards=fitted["cards"], ref_delay=REF_DELAY, stimulus=" ".join(STIMULUS),
+        stimulus_file=folder / "stimulus.txt", loop=loop, probes=" ".join(recorded),
+        transient=transient(case), **corner))
     return deck
 
 

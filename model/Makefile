@@ -2,7 +2,7 @@
 
 ROOT := $(abspath ..)
 OUT := $(ROOT)/build/model
-BLOCKS := vco cp lf div sdm pfd ladder lockwin ctrl
+BLOCKS := vco cp lf div sdm pfd ladder lockwin ctrl digital
 RTL := $(wildcard $(ROOT)/rtl/*.sv)
 
 .PHONY: all clean
