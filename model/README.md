@@ -46,6 +46,8 @@ The lock window ANDs up or dn with its own copy delayed by `tw` (1.3 ns by defau
 
 `ctrl_model` is the control logic itself. Its ports are those of `bustar_ctrl` in the core's names (ref, reset_n, reg_addr0 to 2, reg_wdata0 to 7, reg_we, standby, fdiv, wide, reg_rdata0 to 7, lock, band0 to 3, code0 to 3, hold, force0, force1, run, restart, n0 to 3, f0 to 3). The register port, reset_n, standby and lock face the tile's logic, so they are XSPICE digital nodes that a deck drives with a `d_source` and reads with `eprvcd`. Only ref, fdiv and wide are sensed and only the core's controls are driven through bridges, because every bridge port costs time at every iteration.
 
+The logic bench runs the same loop with the detector, lock window, divider, modulator and logic taken from `digital_model.sp` (`pfd_digital`, `lockwin_digital`, `div_digital`, `sdm_digital` and `ctrl_digital`). Their pins are XSPICE digital nodes, so N, F, the carry, wide, the detector enable and the pulses into the lock window pass between the blocks without bridges. Each such net keeps the 11 ps of the bridge pair it replaces (10 ps to mid-rail and 1 ps to sense). The deck senses ring, ref, fdiv, restart and hold at one `adc_bridge` for every block, and each block still drives its analog outputs through its own `dac_bridge`. Those five nets remain analog because a `d_cosim` core drops its earlier outputs when two of its inputs change at different times inside one analog step: inputs sensed from analog nets change only at analog time points, as in the bridged loop. The fitted loop of the model bench keeps the bridged blocks.
+
 The filter copy `lf_model` has R1 = 27 kohm, C1 = 50 pF, C2 = 0.6 pF, R3 = 36.6 kohm and C3 = 0.5 pF, each scaled by rscale or cscale. It is the filter that the logic bench was built around and differs from the drawn filter (xschem/lf.sch, R3 = 80 kohm, C2 = 0.58 pF, C3 = 0.18 pF). The fitted loop uses `lf_fit`, which holds the drawn values.
 
 ## Fitted blocks
