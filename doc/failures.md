@@ -190,7 +190,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Logic bench cost profiled, no change.** A run of the logic bench on one core of a lightly loaded machine (revision 4d77bd3, behavioural model) took 9.67 CPU minutes for its 13 cases, against 18.6 in the CI run of 09aead3 beside seven other benches; int_extremes, at 76.5 us, took 2.25 and each cold start about 1.1. A 4 us copy of cold_2406 made 34.5 time points a nanosecond at 3.2 Newton iterations a point, half of its time in the matrix load, and the behavioural ring alone with fixed inputs ran the same 4 us in a fifth of the time, so the cost lies in the digital blocks and bridges around the ring. The sparse and KLU solvers, abstol 1e-9 and vntol 1e-4 moved neither the points nor the iterations by more than 2 %. The divider, modulator and control logic already run in Verilator. Taking N and F to the divider and modulator as digital nodes in the logic decks, without bridges, was the next candidate (next note).
 - **Logic bench bridges cut, about a fifth of its cost.** The logic bench now passes N, F, the carry, wide, the detector enable and the detector's pulses into the lock window as XSPICE digital nodes (`model/digital_model.sp`), each 11 ps late like the bridge pair it replaces. Ring, ref, fdiv, restart and hold stay analog and are sensed at one `adc_bridge` for every block, because each bridge instance costs time at every iteration. They cannot go digital, because a `d_cosim` core drops its earlier outputs when two of its inputs change at different times inside one analog step. A first version that also carried fdiv and restart digitally and took ref from a `d_source` lost the reset values of N and F (the reset and the falling reference edge fell into one step) and divided by 15 from then on. With every input of a core sensed from an analog net, its inputs change only at analog time points, as in the bridged loop. The step stays at 35 ps, because the slowing of the ring by the trapezoidal rule depends on it. The edges of the reference and of fdiv are breakpoints and still add about 20 % to the points that the 35 ps limit sets, and without the bridges of the carry, N and F the points fell by only 2 % (cold_1609 from 1,190,264 to 1,165,671). The saving is in the cost of a point. The fitted loop of the model bench keeps the bridged blocks. About 40 % of the time of the new deck is OpenMP in ngspice, which opens a parallel region for each Verilog-A model at every iteration even on one thread (a profile of a 6 us copy of cold_1609), and the ring, pump and ladder each pay it. That cost is open.
 
-The table gives the CPU minutes of each case at tt, behavioural model. The bench runs are revision 7afe8ea (before) and fa48112 (after), each on one core of a loaded machine, the second with the copy that carries the planted fault running on the next core. In the paired runs, the two decks of each case from those runs ran side by side on two cores, so both saw the same load. Every case passes in both bench runs with the same bands, search steps, tap orders and parks. The trim counts moved by up to 1.3 in 2048 (beyond_band_0, high tap, 2436.3 to 2437.6), the search counts by up to 0.2, the search and calibration times by up to two reference cycles, the standby droop from 0.138 to 0.132 mV and the offset of held_fast from 1.457 to 1.460 %. The first phase error after the exit moved from -406 to -398 ps (standby_slow) and from -476 to -460 ps (standby_fast). The code of beyond_low_tap moved from 10 to 9, and its counts allow both. The planted fault search_sign still fails 9 cases, as in the CI run of 09aead3.
+The table gives the CPU minutes of each case at tt, behavioural model. The bench runs are revision 7afe8ea (before) and fa48112 (after), each on one core of a loaded machine, the second with the copy that carries the planted fault running on the next core. In the paired runs, the two decks of each case from those runs ran side by side on two cores, so both saw the same load. Every case passes in both bench runs with the same bands, search steps, tap orders and parks. The trim counts moved by up to 1.3 in 2048 (beyond_band_0, high tap, 2436.3 to 2437.6), the search counts by up to 0.2, the search and calibration times by up to two reference cycles, the standby droop from 0.138 to 0.132 mV and the offset of held_fast from 1.457 to 1.460 %. The first phase error after the exit moved from -406 to -398 ps (standby_slow) and from -476 to -460 ps (standby_fast). The code of beyond_low_tap moved from 10 to 9, and its counts allow both. The planted fault search_sign still fails 9 cases, as in the CI run of 09aead3. The three cases that run at a 70 ps step (window_miss, ring_below_range and beyond_band_0) log that XSPICE time is behind the time of the logic and modulator cores, 38,755 times before and 38,687 times after the change, so that warning comes from the longer step and is open.
 
 | Case | Bench run before | Bench run after | Paired before | Paired after |
 |---|---|---|---|---|
