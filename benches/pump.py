@@ -11,7 +11,7 @@ from bustar.waves import (MeasurementError, bench_environment, cpu_minutes, read
                           run_with_retry)
 
 ROOT = Path(__file__).resolve().parents[1]
-# Both ends of the span, the tt code and the code the fit and the loop bench use
+# Both ends of the span, the loop bench's code and the fit's middle code
 CODES = (0, pump.TT_CODE, 8, 15)
 HOLDS = ("hold", "hold_up", "hold_dn")
 TAPS = {"mid": (0, 1, 0.50), "low": (1, 0, 0.35), "high": (1, 1, 0.65)}
