@@ -284,7 +284,7 @@ def refused_check(run):
 def manual_writes(integer, fraction, mode):
     band = nearest_band(F_REF * (integer + fraction / 16))
     return [(10, ADDRESS["FRAC"], fraction), (11, ADDRESS["INT"], integer), (12, ADDRESS["BAND"], band),
-            (13, ADDRESS["PUMP"], 9), (14, ADDRESS["MODE"], mode)]
+            (13, ADDRESS["PUMP"], 10), (14, ADDRESS["MODE"], mode)]
 
 
 def cases(vdd):
@@ -379,10 +379,10 @@ def cases(vdd):
 
     # The largest INT changes each way, written while locked in auto mode: FRAC waits for INT,
     # lock clears, and calibration repeats at the other end of the range. The ring's gain is
-    # changed at each INT write, to 1.2 and then 0.24 per volt, so that the two calibrations
-    # put the trim at code 0 and code 15 (D of about 2048 x 0.21 x gain against 2322 / 5.5 = 422
-    # and 2322 / 19.5 = 119).
-    first = {"frac_write": 2250, "int_write": 2260, "new": (12, 13), "code": 0, "gain": 1.2}
+    # changed at each INT write, to 1.5 and then 0.24 per volt, so that the two calibrations
+    # put the trim at code 0 and code 15 (D of about 2048 x 0.21 x gain against 2322 / 4.5 = 516
+    # and 2322 / 18.5 = 126).
+    first = {"frac_write": 2250, "int_write": 2260, "new": (12, 13), "code": 0, "gain": 1.5}
     second = {"frac_write": 11000, "int_write": 11010, "new": (6, 7), "code": 15, "gain": 0.24}
     writes = manual_writes(6, 7, RUN) + [(2240, ADDRESS["MODE"], RUN | AUTO)]
     events = []

@@ -18,7 +18,7 @@ from bustar.waves import MeasurementError, bench_environment, cpu_minutes, cross
 
 MODULUS, FRACTION = 9, 10
 TARGET = REF_FREQUENCY * (MODULUS + FRACTION / 16)
-CODE = 5
+CODE = 6
 START_ERROR = 200e-12
 CYCLES = 40
 # The ring's rail settles for about 10 ns after a restart; the open run measures its drift until here

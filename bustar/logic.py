@@ -11,7 +11,7 @@ LEVELS = {"0": 0, "1": 1, "x": None, "z": None, "u": None}
 
 # Gain trim (rtl/ctrl_gain_trim.sv): Icp = Iunit (TRIM_BASE + code), and the tap counts are
 # extended by 13/32 of their difference to judge the band
-TRIM_BASE = 5
+TRIM_BASE = 4
 TRIM_TARGET = 2322
 TRIM_WINDOW = 2048
 TRIM_EXTEND = 13 / 32

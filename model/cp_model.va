@@ -7,7 +7,7 @@ inout vdd, vss, up, upb, dn, dnb, code0, code1, code2, code3, hold, out;
 electrical vdd, vss, up, upb, dn, dnb, code0, code1, code2, code3, hold, out;
 
 parameter real iunit = 250e-9 from (0:inf);
-parameter integer base = 5 from [0:inf);
+parameter integer base = 4 from [0:inf);
 // Fitted up and down units, each 0 to take iunit, and the held leakage into out
 parameter real iunit_up = 0 from [0:inf);
 parameter real iunit_dn = 0 from [0:inf);

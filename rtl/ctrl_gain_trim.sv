@@ -4,12 +4,12 @@ module ctrl_gain_trim #(
     parameter int COUNT_BITS = 14,
     parameter int SETTLE_CYCLES = 768,
     parameter int WINDOW_CYCLES = 2048,
-    // Icp = Iunit (BASE + code), code 0 to 15, a span of 4 to 1
-    parameter int BASE = 5,
+    // Icp = Iunit (BASE + code), code 0 to 15, a span of 4.75 to 1
+    parameter int BASE = 4,
     // Crossover fc = Icp R1 Kvco / (2 pi N). The pump reference gives
-    // Icp R1 = (5 + code) vdd 250 nA 27 kohm / 0.7 V = (5 + code) vdd 9.643e-3,
+    // Icp R1 = (4 + code) vdd 250 nA 27 kohm / 0.7 V = (4 + code) vdd 9.643e-3,
     // and the tap counts give D = 2048 Kvco 0.3 vdd / (N fref), so vdd cancels and
-    // (5 + code) D = 2 pi fc 614.4 / (9.643e-3 x 250 MHz) = 2322 at fc = 1.45 MHz.
+    // (4 + code) D = 2 pi fc 614.4 / (9.643e-3 x 250 MHz) = 2322 at fc = 1.45 MHz.
     parameter int TRIM_TARGET = 2322,
     // The band is judged over 0.15 V to vdd - 0.15 V by extending the tap counts by
     // EXTEND / 32 of D at each end. Reaching 0.15 V from the 0.35 vdd tap takes

@@ -17,9 +17,9 @@ from bustar.waves import MeasurementError
 CASES = ROOT / "tests/cases"
 TINY = {"c2": 1e-30, "r3": 1e-9, "c3": 1e-30}
 
-# Gain trim constants (rtl/ctrl_gain_trim.sv): Icp R1 per unit of (5 + code) and vdd, and the target
+# Gain trim constants (rtl/ctrl_gain_trim.sv): Icp R1 per unit of (4 + code) and vdd, and the target
 ICP_R1_PER_VOLT = 250e-9 * 27e3 / 0.7
-TRIM_BASE = 5
+TRIM_BASE = 4
 TRIM_TARGET = 2322
 TRIM_WINDOW = 2048
 TAP_SPAN = 0.3
@@ -108,8 +108,8 @@ def trimmed_loop(code, difference, rscale, cscale, vdd=0.7):
 
 
 # Listed miss: with R and C both at +20 %, a ring gain half a code above code 0 gives a margin
-# of 54.1 degrees. Code 0 of the base-5 span serves a gain range of 5.5 / 4.5, 22 % wide.
-SPREAD_MISSES = {(1.2, 1.2, 0): "margin 54.1 degrees at the top of code 0 with R and C at +20 %"}
+# of 53.4 degrees. Code 0 of the base-4 span serves a gain range of 4.5 / 3.5, 29 % wide.
+SPREAD_MISSES = {(1.2, 1.2, 0): "margin 53.4 degrees at the top of code 0 with R and C at +20 %"}
 SPREAD = [pytest.param(rscale, cscale, code, marks=pytest.mark.xfail(strict=True, reason=SPREAD_MISSES[key]))
           if (key := (rscale, cscale, code)) in SPREAD_MISSES else (rscale, cscale, code)
           for code in (0, 15) for cscale in (0.8, 1.0, 1.2) for rscale in (0.8, 1.0, 1.2)]
@@ -133,7 +133,7 @@ def test_trim_target_gives_the_planned_bandwidth():
 
 # Figures at the three ends
 def stand_in_fit(kvco_by_band):
-    return SimpleNamespace(icp=lambda code: 250e-9 * (5 + code), kvco=lambda band, vctrl: kvco_by_band[band],
+    return SimpleNamespace(icp=lambda code: 250e-9 * (4 + code), kvco=lambda band, vctrl: kvco_by_band[band],
                            pole_hz=20e6)
 
 
@@ -232,10 +232,10 @@ class Bent(Geometric):
 
 
 def expected_code(low_count, high_count):
-    """Least code with (5 + code + 1/2) D at or above 2322, written out apart from the RTL."""
+    """Least code with (4 + code + 1/2) D at or above 2322, written out apart from the RTL."""
     difference = high_count - low_count
     for code in range(16):
-        if (5.5 + code) * difference >= 2322:
+        if (4.5 + code) * difference >= 2322:
             return code
     return 15
 
@@ -265,13 +265,13 @@ def test_rtl_calibration_holds_every_target(tmp_path):
     assert misses == []
     bands = [point.band for point in decided]
     assert bands == sorted(bands) and bands[0] <= 2 and bands[-1] >= 13
-    # Kvco / f of 0.5 per volt gives D near 2048 x 0.5 x 0.21 = 215, codes 5 and 6
+    # Kvco / f of 0.5 per volt gives D near 2048 x 0.5 x 0.21 = 215, codes 6 and 7
     codes = [point.code for point in decided]
     for point in decided:
         assert point.code == expected_code(*budget.trim_counts(fit, point.band, point.frequency, 0.7))
         assert point.park == expected_park(fit, point)
     print(f"codes from {min(codes)} to {max(codes)}, parks {sorted(set(point.park for point in decided))}")
-    assert set(codes) == {5, 6}
+    assert set(codes) == {6, 7}
 
 
 def test_rtl_calibration_misses_a_range_gap(tmp_path):

@@ -266,7 +266,7 @@ def test_core_pin_without_description_fails(tmp_path):
 
 def test_code_pin_names_the_pump_base():
     print("checking the pump code's description")
-    assert datasheet.CORE_PINS["code"] == ("in", "pump code, Icp = Iunit x (5 + code)")
+    assert datasheet.CORE_PINS["code"] == ("in", "pump code, Icp = Iunit x (4 + code)")
 
 
 def test_figure_list_names_every_figure():

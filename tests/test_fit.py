@@ -56,7 +56,7 @@ def test_curve_carries_on_by_its_end_slopes():
 
 
 def test_pump_current_is_the_mean_of_up_and_down():
-    assert known_fit().icp(8) == pytest.approx(105e-9 * 13)
+    assert known_fit().icp(8) == pytest.approx(105e-9 * 12)
 
 
 def test_unmeasured_band_fails():
@@ -77,8 +77,8 @@ def test_table_of_the_wrong_shape_fails():
 # Pump unit current
 def test_unit_current_of_known_codes():
     print("checking the pump unit fit")
-    assert fit.unit_current([(0, 5e-6), (8, 13e-6), (15, 20e-6)]) == pytest.approx(1e-6)
-    assert fit.unit_current([(8, 1.3e-6)]) == pytest.approx(0.1e-6)
+    assert fit.unit_current([(0, 4e-6), (8, 12e-6), (15, 19e-6)]) == pytest.approx(1e-6)
+    assert fit.unit_current([(8, 1.2e-6)]) == pytest.approx(0.1e-6)
 
 
 @pytest.mark.parametrize("pairs", [[], [(8, -2.4e-6)], [(8, float("nan"))]])

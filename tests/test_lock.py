@@ -148,13 +148,13 @@ def test_locked_vctrl_on_a_straight_curve():
 
 
 def test_trim_code_follows_the_ring_gain():
-    # Counts differ by 2048 x 0.3 x 0.7 x 0.55 x 2.4 / 2.40625 = 236, and (5 + 5.5) x 236 reaches 2322
-    assert agreement.trim_code(hand_fit(0.55), 10, TARGET, 0.7) == 5
-    # Twice the gain halves the count difference needed, so the code falls to its floor
-    assert agreement.trim_code(hand_fit(1.10), 10, TARGET, 0.7) == 0
+    # Counts differ by 2048 x 0.3 x 0.7 x 0.55 x 2.4 / 2.40625 = 236, and (4 + 6.5) x 236 reaches 2322
+    assert agreement.trim_code(hand_fit(0.55), 10, TARGET, 0.7) == 6
+    # Well over twice the gain needs fewer units than code 0 gives, so the code falls to its floor
+    assert agreement.trim_code(hand_fit(1.30), 10, TARGET, 0.7) == 0
     # Under half the gain cannot be reached and takes the top code
     assert agreement.trim_code(hand_fit(0.24), 10, TARGET, 0.7) == 15
-    assert agreement.trim_code(hand_fit(0.285), 10, TARGET, 0.7) == 14
+    assert agreement.trim_code(hand_fit(0.30), 10, TARGET, 0.7) == 14
     with pytest.raises(MeasurementError):
         agreement.trim_code(hand_fit(0.55), 3, TARGET, 0.7)
 

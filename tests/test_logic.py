@@ -110,16 +110,16 @@ def test_search_with_too_few_trials_fails():
 # Gain trim
 
 def test_trim_code_from_known_counts():
-    # D = 232 gives 2322 / 232 = 10.0 units, code 5; D = 105 needs 22 units, past code 15,
-    # and D = 580 needs 4, below code 0
-    assert logic.trim_codes(1916.0, 2148.0, slack=0) == {5}
+    # D = 232 gives 2322 / 232 = 10.0 units, code 6; D = 105 needs 22 units, past code 15,
+    # and D = 774 needs 3, below code 0
+    assert logic.trim_codes(1916.0, 2148.0, slack=0) == {6}
     assert logic.trim_codes(1916.0, 2021.0, slack=0) == {15}
-    assert logic.trim_codes(1916.0, 2496.0, slack=0) == {0}
+    assert logic.trim_codes(1916.0, 2690.0, slack=0) == {0}
 
 
 def test_trim_code_near_a_step_allows_both():
-    # Code 5 serves D from 2322 / 10.5 = 221.1 up to 2322 / 9.5 = 244.4, so D of 241 to 247 spans the step
-    assert logic.trim_codes(1966.0, 2210.0, slack=3) == {4, 5}
+    # Code 6 serves D from 2322 / 10.5 = 221.1 up to 2322 / 9.5 = 244.4, so D of 241 to 247 spans the step
+    assert logic.trim_codes(1966.0, 2210.0, slack=3) == {5, 6}
 
 
 def test_trim_with_swapped_taps_fails():

@@ -265,8 +265,8 @@ def test_pump_takes_its_fitted_units_and_leakage(models):
     waves = run_free(models, "pump_units", "\n".join(lines), "1n", "i(vup) i(vdn) i(vheld)")
 
     # Code 1 sourcing, code 2 sinking, then held; the holding source's current is positive when the pump sources
-    assert waves["i(vup)"][-1] == pytest.approx(1.2e-7 * 6 - 2e-9, rel=1e-3)
-    assert waves["i(vdn)"][-1] == pytest.approx(-0.9e-7 * 7 - 2e-9, rel=1e-3)
+    assert waves["i(vup)"][-1] == pytest.approx(1.2e-7 * 5 - 2e-9, rel=1e-3)
+    assert waves["i(vdn)"][-1] == pytest.approx(-0.9e-7 * 6 - 2e-9, rel=1e-3)
     assert waves["i(vheld)"][-1] == pytest.approx(-2e-9, rel=1e-2)
 
 
@@ -360,7 +360,7 @@ def test_held_divider_delay_and_its_margin():
     assert held_divider_excess(SimpleNamespace(divider_delay=60e-12)) == 0.0
 
     parts = {"r1": 27e3, "c1": 50e-12, "c2": 0.58e-12, "r3": 80e3, "c3": 0.18e-12}
-    fit = SimpleNamespace(icp=lambda code: 250e-9 * (5 + code), kvco=lambda band, vctrl: 1.3e9 * band / 9,
+    fit = SimpleNamespace(icp=lambda code: 250e-9 * (4 + code), kvco=lambda band, vctrl: 1.3e9 * band / 9,
                           pole_hz=50e6)
     calibration = {grid: {"band": band, "code": 4, "vctrl": 0.35}
                    for grid, band in zip(budget.ENDS.values(), (6, 9, 12))}

@@ -119,10 +119,10 @@ def test_compliance_garbled_fails():
 
 
 def test_unit_current_known_answer():
-    assert pump.BASE_UNITS == 5
-    assert pump.unit_current(2.25e-6, 4) == pytest.approx(250e-9)
-    assert pump.unit_current(5e-6, 15) == pytest.approx(250e-9)
-    assert pump.unit_current(1.25e-6, 0) == pytest.approx(250e-9)
+    assert pump.BASE_UNITS == 4
+    assert pump.unit_current(2e-6, 4) == pytest.approx(250e-9)
+    assert pump.unit_current(4.75e-6, 15) == pytest.approx(250e-9)
+    assert pump.unit_current(1e-6, 0) == pytest.approx(250e-9)
     with pytest.raises(MeasurementError):
         pump.unit_current(2.5e-6, 16)
     with pytest.raises(MeasurementError):
@@ -165,10 +165,10 @@ def seed(number, up, down, leak=-1e-10):
 
 
 def test_seed_units_at_mid_rail():
-    result = seed(0, [2.34e-6, 2.25e-6, 2.07e-6], [2.43e-6, 1.8e-6, 1.98e-6])
+    result = seed(0, [2.08e-6, 2.0e-6, 1.84e-6], [2.16e-6, 1.6e-6, 1.76e-6])
     assert result.up_unit == pytest.approx(250e-9)
     assert result.down_unit == pytest.approx(200e-9)
-    assert result.mismatch_pct == pytest.approx(0.45 / 2.025 * 100)
+    assert result.mismatch_pct == pytest.approx(0.4 / 1.8 * 100)
 
 
 def test_worst_seed_either_order():

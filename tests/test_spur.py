@@ -102,8 +102,8 @@ def test_seeded_fit_takes_the_seed_pump():
     window = np.array([2.0e-6, 2.4e-6, 2.8e-6])
     seed = Seed(3, 4, window, window * 0.98, -0.3e-9)
     seeded = spur.seeded_fit(straight_fit(), seed)
-    assert seeded.iunit_up == pytest.approx(2.4e-6 / 9)
-    assert seeded.iunit_dn == pytest.approx(2.4e-6 * 0.98 / 9)
+    assert seeded.iunit_up == pytest.approx(2.4e-6 / 8)
+    assert seeded.iunit_dn == pytest.approx(2.4e-6 * 0.98 / 8)
     assert seeded.hold_leak == -0.3e-9
     # The fit itself keeps its own pump
     assert straight_fit().iunit_up == 1e-7

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Charge pump} -40 -680 0 0 0.4 0.4 {}
-T {Icp = Iunit x (5 + code). The reference sinks 0.4 vdd across RREF, 4 units, so Icp x R1 follows only the supply.
+T {Icp = Iunit x (4 + code). The reference sinks 0.4 vdd across RREF, 4 units, so Icp x R1 follows only the supply.
 The down sources take their gate from NDIODE, which the replica amplifier feeds so that the replica down current equals
 the replica up current with the replica midpoint at the output voltage. In hold, and between pulses, both currents go to
 the dummy node, which the buffer holds at the output. Code bits switch the gates of the binary units, never their drains,
@@ -167,13 +167,13 @@ C {lab_pin.sym} 1420 -420 0 1 {name=l37 lab=code1}
 C {lab_pin.sym} 1420 -390 0 1 {name=l38 lab=code2}
 C {lab_pin.sym} 1420 -360 0 1 {name=l39 lab=code3}
 
-T {Up sources, 10 units at code 5} 1700 -460 0 0 0.3 0.3 {}
+T {Up sources, 10 units at code 6} 1700 -460 0 0 0.3 0.3 {}
 N 1700 -400 2820 -400 {lab=vdd}
 C {lab_pin.sym} 1700 -400 0 0 {name=l50 lab=vdd}
-C {pfet.sym} 1800 -300 0 0 {name=NUP5[4:0] model=pmos_lvt l=400n nfin=1}
+C {pfet.sym} 1800 -300 0 0 {name=NUP4[3:0] model=pmos_lvt l=400n nfin=1}
 C {lab_pin.sym} 1780 -300 0 0 {name=l51 lab=pbias}
 C {lab_pin.sym} 1820 -300 0 1 {name=l52 lab=vdd}
-T {5 base units, one device each to average offsets} 1665 -245 0 0 0.15 0.15 {}
+T {4 base units, one device each to average offsets} 1665 -245 0 0 0.15 0.15 {}
 N 1820 -400 1820 -330 {lab=vdd}
 N 1820 -270 1820 -160 {lab=upsrc}
 N 1820 -160 3020 -160 {lab=upsrc}
@@ -243,13 +243,13 @@ N 2720 -300 2720 -270 {lab=pgate0}
 C {lab_pin.sym} 2720 -210 0 1 {name=l77 lab=pbias}
 T {1 unit} 2725 -190 0 0 0.15 0.15 {}
 
-T {Down sources, 10 units at code 5} 1700 440 0 0 0.3 0.3 {}
+T {Down sources, 10 units at code 6} 1700 440 0 0 0.3 0.3 {}
 N 1700 400 2820 400 {lab=vss}
 C {lab_pin.sym} 1700 400 0 0 {name=l80 lab=vss}
-C {nfet.sym} 1800 300 0 0 {name=NDN5[4:0] model=nmos_rvt l=400n nfin=1}
+C {nfet.sym} 1800 300 0 0 {name=NDN4[3:0] model=nmos_rvt l=400n nfin=1}
 C {lab_pin.sym} 1780 300 0 0 {name=l81 lab=ndn}
 C {lab_pin.sym} 1820 300 0 1 {name=l82 lab=vss}
-T {5 base units, one device each; rvt lifts ndn for the amplifier} 1560 200 0 0 0.15 0.15 {}
+T {4 base units, one device each; rvt lifts ndn for the amplifier} 1560 200 0 0 0.15 0.15 {}
 N 1820 400 1820 330 {lab=vss}
 N 1820 270 1820 160 {lab=dnsrc}
 N 1820 160 3020 160 {lab=dnsrc}
@@ -465,7 +465,7 @@ C {lab_pin.sym} 3880 90 0 0 {name=l148 lab=vss}
 T {absorbs the steering steps} 3890 96 0 0 0.15 0.15 {}
 
 T {Replica} 4040 -460 0 0 0.3 0.3 {}
-T {Half of the code 5 path: 5 units each way through half-size switches that stay on} 4040 -440 0 0 0.15 0.15 {}
+T {Half of the code 6 path: 5 units each way through half-size switches that stay on} 4040 -440 0 0 0.15 0.15 {}
 N 4060 -400 4900 -400 {lab=vdd}
 C {lab_pin.sym} 4060 -400 0 0 {name=l150 lab=vdd}
 N 4060 400 4900 400 {lab=vss}

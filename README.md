@@ -25,7 +25,7 @@ The oscillator's bias current is drawn by a 195 fF capacitor of the band bank's 
 
 In standby the ring is stopped and the header keeps feeding its rail. A 1-fin switch samples the running rail onto 2 pF while the ring runs, and in standby an amplifier biased from the header gate drives a 2000-fin sink so that the rail sits at the sample. Its input pair of 10 and 9 fins holds the rail a few millivolts above the sample, which gives back the charge the sink takes in the 100 ps before it turns off at the release. The hold node leaks at most 32 pA at ss, 0.13 mV over 10 us.
 
-The pump's current is Icp = Iunit x (5 + code), code 0 to 15, a span of 4 to 1 with Iunit of 250 nA at tt, so that the gain trim can follow the ring's Kvco/f from ss to ff with about 15 % to spare at each end. Iunit is a tenth of vdd across a resistor of the filter's kind, so Icp x R1 follows only the supply.
+The pump's current is Icp = Iunit x (4 + code), code 0 to 15, a span of 4.75 to 1 with Iunit of 250 nA at tt, so that the gain trim can follow the ring's Kvco/f from ss to ff with at least 15 % to spare at each end. Iunit is a tenth of vdd across a resistor of the filter's kind, so Icp x R1 follows only the supply.
 
 ## Results
 
@@ -156,7 +156,7 @@ The `supply` bench picks the band nearest 2406.25 MHz at mid-rail on the oscilla
 
 ## The loop bench
 
-The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F = 10, pump code 5, 2.5 uA). It first picks the band as the control logic will, by a binary search at vctrl = vdd/2 followed by a count at the neighbouring band, and finds the locked control voltage by a secant search on the oscillator alone, each run 32 ns long and read settled. Every run of the core then starts from the standby operating point: pump held, detector in reset, ring stopped with its rail held at a sample of its running voltage, divider and modulator in reset, with the filter held at the locked voltage. Ring, divider and modulator are released together (accumulator preset to 8), and the detector reset and pump hold are released on the following falling reference edge. A first run with the loop held open measures the time from the release to the first divider edge and the ring's own phase drift after its restart. The second run releases the core so that a reference edge leads the first divider edge by exactly 200 ps, and lasts 40 reference cycles.
+The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F = 10, pump code 6, 2.5 uA). It first picks the band as the control logic will, by a binary search at vctrl = vdd/2 followed by a count at the neighbouring band, and finds the locked control voltage by a secant search on the oscillator alone, each run 32 ns long and read settled. Every run of the core then starts from the standby operating point: pump held, detector in reset, ring stopped with its rail held at a sample of its running voltage, divider and modulator in reset, with the filter held at the locked voltage. Ring, divider and modulator are released together (accumulator preset to 8), and the detector reset and pump hold are released on the following falling reference edge. A first run with the loop held open measures the time from the release to the first divider edge and the ring's own phase drift after its restart. The second run releases the core so that a reference edge leads the first divider edge by exactly 200 ps, and lasts 40 reference cycles.
 
 | Figure | Meaning |
 |---|---|

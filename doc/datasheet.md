@@ -33,7 +33,7 @@ The control logic's ports are listed below. `ref`, `int` and `force` are SystemV
 | standby | in | 1 | | standby request, asynchronous |
 | lock | out | 1 | | lock flag |
 | band | out | 4 | band0 to band3 | ring band |
-| code | out | 4 | code0 to code3 | pump code, Icp = Iunit x (5 + code) |
+| code | out | 4 | code0 to code3 | pump code, Icp = Iunit x (4 + code) |
 | hold | out | 1 | hold | pump hold and detector reset, changes on the falling ref_clk edge |
 | force_tap | out | 2 | force0, force1 | ladder tap: 0 released, 1 is 0.35 vdd, 2 is 0.50 vdd, 3 is 0.65 vdd |
 | run | out | 1 | run | ring running |
@@ -51,7 +51,7 @@ The analog core (`bustar_core`) takes its controls from the logic and returns `f
 | vss | supply | ground |
 | ref | in | 250 MHz reference |
 | band0 to band3 | in | ring band, bit 0 first |
-| code0 to code3 | in | pump code, Icp = Iunit x (5 + code) |
+| code0 to code3 | in | pump code, Icp = Iunit x (4 + code) |
 | hold | in | pump hold and detector reset |
 | force0, force1 | in | ladder tap forced onto the filter |
 | run | in | ring running, low stops the ring in a known state |

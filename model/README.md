@@ -38,7 +38,7 @@ The modulator adds F to a 4-bit accumulator on every rising `clk` and raises `ca
 
 The detector has two flip-flops with a common reset through an AND gate. The reset path is `reset_delay` (60 ps by default), of which 20 ps is in the flip-flop and the rest in the AND, so the narrowest up and dn pulses are that long. `en` low holds both flip-flops in reset. The divider's core delay is `delay` (40 ps by default), and its bridges add 11 ps to it between the input and output mid-rail crossings.
 
-The pump sources Iunit x (base + code) while up is above upb and sinks it while dn is above dnb, with `base` 5 by default. Iunit is 250 nA at tt and follows vdd / (0.7 V x rscale), as the real pump's reference does. The card's `iunit_up` and `iunit_dn`, where they are not zero, set the two directions apart, and `leak` is a constant current into `out` (positive toward vdd) that flows whether or not the pump is held. `hold` high turns both pump currents off. All currents fold back within about 50 mV of their rail.
+The pump sources Iunit x (base + code) while up is above upb and sinks it while dn is above dnb, with `base` 4 by default. Iunit is 250 nA at tt and follows vdd / (0.7 V x rscale), as the real pump's reference does. The card's `iunit_up` and `iunit_dn`, where they are not zero, set the two directions apart, and `leak` is a constant current into `out` (positive toward vdd) that flows whether or not the pump is held. `hold` high turns both pump currents off. All currents fold back within about 50 mV of their rail.
 
 The ladder forces `out` to 0.35, 0.50 or 0.65 of the supply for force codes 1, 2 and 3, each tap behind its string's Thevenin resistance (12 kohm x rscale in all) and 1 kohm for its gate. Code 0 releases it. It stands in for the transistor ladder in long runs, where that cell's 40 FinFETs would cost more than the rest of the loop.
 

@@ -30,7 +30,7 @@
 | standby | in | 1 | | standby request, asynchronous |
 | lock | out | 1 | | lock flag |
 | band | out | 4 | band0 to band3 | ring band |
-| code | out | 4 | code0 to code3 | pump code, Icp = Iunit x (5 + code) |
+| code | out | 4 | code0 to code3 | pump code, Icp = Iunit x (4 + code) |
 | hold | out | 1 | hold | pump hold and detector reset, changes on the falling ref_clk edge |
 | force_tap | out | 2 | force0, force1 | ladder tap: 0 released, 1 is 0.35 vdd, 2 is 0.50 vdd, 3 is 0.65 vdd |
 | run | out | 1 | run | ring running |
@@ -59,7 +59,7 @@ Setting MODE run starts the ring, divider and modulator on one rising reference 
 1. The band search counts fdiv over 128 reference cycles for each trial band, with the modulator running, so the target is 128 for every N and F. Four binary steps keep the bit of each band that counts below 128. The search keeps the band whose count lies nearest 128 of all that it counted, which covers both neighbours of the target, and counts band 0 fifth where the steps end there.
 2. The gain trim forces one outer tap, waits 768 cycles for the filter and counts fdiv over 2048 cycles, then does the same at the other. The tap on the target's side comes last, so that the filter ends near the locked voltage: where the kept band counted 128 or more at the middle tap, the 0.65 vdd tap is counted first and the 0.35 vdd tap last. The difference D of the two counts is the ring's gain over the taps, wherever the target lies.
 3. The same counts judge the band over the range window, 0.15 V to vdd - 0.15 V. Each count is carried on by 13/32 of D away from the other tap, and the band holds the target where the low end lies at or below 2048 and the high end at or above it. The logic does not know vdd, so 13/32 is the largest extension in 32nds that keeps both ends inside the window from 0.665 to 0.735 V, as the comment on `EXTEND` derives. Where the band does not hold the target, or D is not positive, calibration fails, the ring stops and STATUS shows calibration failed, with band at end of range if the band is 0 or 15.
-4. The pump code is the least one for which (5 + code + 1/2) D reaches 2322. That puts Icp x Kvco / N nearest its value for 1.45 MHz, as the comment on `TRIM_TARGET` derives.
+4. The pump code is the least one for which (4 + code + 1/2) D reaches 2322. That puts Icp x Kvco / N nearest its value for 1.45 MHz, as the comment on `TRIM_TARGET` derives.
 5. vctrl is parked, then the ladder is released, and the pump and detector follow on the next falling edge. Where the target lies beyond the last tap or within a quarter of the tap span of it, the park holds that tap for another 256 cycles. Otherwise it moves vctrl to the middle tap for 768 cycles, so that the filter settles there.
 
 Lock is set after 32 consecutive cycles without `wide` and cleared after 4 wide cycles in any 16. Leaving the closed loop clears it.
@@ -88,8 +88,8 @@ Note that `wide` changes 45 to 90 ps after the rising reference edge. In the rou
 | SETTLE_CYCLES | 768 | filter settling at a forced tap, 3.1 us, which is 2.0 time constants of (R1 + ladder) x C1 at tt and 1.4 at ss |
 | PARK_CYCLES | 256 | last tap held between the trim and the closed loop |
 | MID_PARK_CYCLES | 768 | middle tap held between the trim and the closed loop, as long as a settle |
-| BASE | 5 | pump units at code 0 |
-| TRIM_TARGET | 2322 | (5 + code) x D for 1.45 MHz |
+| BASE | 4 | pump units at code 0 |
+| TRIM_TARGET | 2322 | (4 + code) x D for 1.45 MHz |
 | EXTEND | 13 | extension of each tap count in 32nds of D, to 0.152 V at 0.665 V and 0.168 V at 0.735 V |
 | search window | 128 cycles | target count 128 |
 | trim window | 2048 cycles | one count is under 0.5 % of D |
@@ -110,7 +110,7 @@ The bench closes the loop on the behavioural pump, filter, ring, divider, modula
 | beyond_band_0, beyond_band_15 | target 2 % beyond the end band's judged window: band 0 counted, calibration fails with band at end of range |
 | held_fast | ring held 1.5 % fast after lock: lock drops within 16 cycles of the first wide cycle and never returns |
 | standby_slow, standby_fast | entry and exit order, ring stopped and codes and vctrl held in standby, relock within 1 us, exit errors of both signs |
-| int_extremes | the largest INT change each way while locked in auto mode (6.4375 to 12.8125 and back): FRAC waits for INT, each INT write clears lock, N and F change together on a rising fdiv edge, calibration repeats and the loop locks again. The ring's gain is set to 1.2 and then 0.24 per volt at the writes, which puts the trim at code 0 and then code 15 |
+| int_extremes | the largest INT change each way while locked in auto mode (6.4375 to 12.8125 and back): FRAC waits for INT, each INT write clears lock, N and F change together on a rising fdiv edge, calibration repeats and the loop locks again. The ring's gain is set to 1.5 and then 0.24 per volt at the writes, which puts the trim at code 0 and then code 15 |
 | refused_writes | out-of-range, manual-only and read-only writes keep the old value |
 
 The reset test drives every input, asserts reset with fdiv stopped and reads every address in reset and after it. It prints `unknown_outputs`, the output bits still unknown.
