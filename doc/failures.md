@@ -179,6 +179,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Lock declared inside the pull-in after a calibration.** In the model bench at ss the calibration at 1609.375 MHz let the filter go from the middle tap at 31.285 us, the lock flag rose at 31.473 us after 32 clean cycles, and the pull-in's swing then gave wide cycles again, so lock dropped at 31.549 us and returned at 31.821 us. The sequencer now holds lock detection off for 256 reference cycles after a calibration closes the loop (LOCK_SETTLE_CYCLES), which adds about 1 us to a cold start. A standby exit and a manual start are not delayed, so relock is unchanged.
 - **Trim at the bottom of its span at ff.** With Iunit of 250 nA the fitted loop at ff trims to code 0 at 1609.375, 2406.25 and 3203.125 MHz and over every grid target, and the bandwidth at 1.6 GHz reaches 1.68 MHz (model bench at ff, development run). At ss the codes reach 9 to 11. The spread that the code must cover is about 3.3 to 1 against the span's 3.5 to 1, so a unit of about 210 nA would leave only about 3.5 % to spare at each end; the span itself must grow (a base of 4, or a fifth code bit) to leave 15 %.
 - **A base of 5 still reaches code 0 at ff.** The required base was first estimated from Kvco/f at band 8, which gave about 5.9 units at ff. With Icp = Iunit x (5 + code), a span of 4 to 1, the fitted loop at ff trims to code 0 at 1609.375 MHz and to code 1 at 2406.25 and 3203.125 MHz, and the search over the grid gives codes 0 to 1 (model bench at ff, wires 1 and 2, revision 539cd37). Band 0 near the bottom of the grid has the largest count difference, 441.9 at 1609.375 MHz, so it needs 2322 / 441.9 = 5.25 units and code 0 leaves 5 % to spare. At ss the codes are 10, 10 and 11 and the grid needs 14.1 to 16.0 units, 9 to 11 (model bench at ss, wires 1 and 2, same revision). The spread over both corners is 5.25 to 16.0 units, so 15 % at each end asks for at most 4.57 units at code 0 and at least 18.4 at code 15.
+- **Pump base of 4.** The pump now gives Iunit x (4 + code), a span of 4.75 to 1, with the unit of 250 nA and the target of 2322 unchanged, so Icp is the same at every trimmed point and each code is one above its value with the base of 5. The fitted loop trims to codes 1, 2 and 2 at 1609.375, 2406.25 and 3203.125 MHz at ff and to 11, 11 and 12 at ss, and the grid gives codes 1 to 2 at ff and 10 to 12 at ss with no search miss (model bench at ff and ss, wires 1 and 2, revision 91001ed). Code 0 gives 4 units against the 5.25 that ff needs, 31 % to spare, and code 15 gives 19 units against the 16.0 that ss needs, 19 % to spare. The loop figures are those of the base of 5: bw_min 1.378 MHz, bw_max 1.408 MHz and pm_min 69.24 degrees at ff, and 1.347 MHz, 1.391 MHz and 57.95 degrees at ss. The pump bench reads a code ratio of 4.73 at tt, and pump_mismatch stays at 0.40, 1.13 and 0.37 % at tt, ss and ff (same revision). With 3 base units drawn in the down sources instead of 4, the planted fault gives 28.9 % at tt. The loop bench and the pump's seeds move to code 6 and the manual starts of the logic bench to PUMP 10, which keeps their 10 and 14 units, and int_extremes sets the ring's gain to 1.5 per volt for code 0. PUMP still resets to 4, now 8 units, near the trim at tt. The budget test's listed miss at the top of code 0 with R and C at +20 % now gives 53.4 degrees, because code 0 serves 3.5 to 4.5 units, 29 % wide. The logic bench passes its 13 cases at tt (same revision, 8.56 CPU minutes). int_extremes trims to code 0 with a count difference of 599.2 and to code 15 with 101.2, and the cold starts take codes 6, 6 and 7. The model bench at tt and the loop and lock benches were not run on this revision.
 - **N handed over on the rising fdiv edge missed the flow's setup.** Loading N and F on the rising fdiv edge, where the divider's cells take a new N in the cycle that edge starts, met row divider_handover at tt, ss and ff in development runs, with the behavioural divider taking N at the first input edge of a cycle. The routed block then put N on its pins 244 ps after fdiv at the slow library (clock tree 88 ps, flip-flop with asynchronous reset 92, inverter 24, port buffer 38) against the 230 ps that the divider allows at 3.6 GHz, a setup slack of -0.034 ns, and flip-flops without reset were slower still. That first attempt was therefore not taken, and the logic kept the falling-edge hand-over.
 - **N clocked ahead of the tree meets the hand-over window.** The second attempt loads N and F on the rising fdiv edge again and clocks the four N flip-flops from the fdiv port net, which `flow/handover_clock.tcl` connects to them after clock tree synthesis. The flip-flops hold N inverted, because their only output is inverting, so no inverter is left before the port buffer. A shorter data path alone was not enough. With the inverter and the port buffer both gone, the flip-flop drove its pin and its own load mux (6 fF) in 140 ps at the slow library, behind 98 ps of port and clock tree, a setup slack of -0.029 ns on the globally routed block (development flow run of the same logic without output port buffers, stopped in detailed routing). The clock tree for fdiv's 44 sinks always has two buffer levels, because the tree builder puts at most 15 sinks on a leaf buffer, and a list of stronger buffers gained only about 7 ps (scratch runs of clock tree synthesis on the placed block). With the early clock the routed block puts N on its pins 170 ps after fdiv at the slow library (port 16 ps, flip-flop 107 ps, port buffer 47 ps), a setup slack of 0.0398 ns. At the fast library N arrives 65 ps after fdiv against the 50 ps that the 30 ps bound and the 20 ps clock uncertainty ask, a hold slack of 0.0145 ns and the block's worst (flow bench, development runs of c9cd080 and e2a4870, no routing violation). Row divider_handover is met at tt, ss and ff in the same revision's divider bench.
 
