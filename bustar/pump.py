@@ -12,7 +12,7 @@ WINDOW_MARGIN = 0.15
 SWEEP_SUBSTEPS = 5
 
 # Icp = Iunit x (BASE_UNITS + code). TT_CODE gives 10 units, 2.5 uA at tt, the current that the
-# replica is sized for and the loop bench runs at; the trim picks about code 4 at tt.
+# replica is sized for and the loop bench runs at; the trim picks about code 6 at tt.
 BASE_UNITS = 4
 TT_CODE = 6
 SEEDS = 10

@@ -46,7 +46,7 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - Trim taps at 0.40 and 0.60 vdd over 512 cycles differ by 26 to 28 counts, so one count
        is 7.6 % and the bandwidth stack reached 27 to 31 %.
      - serious
-     - Taps at 0.35 and 0.65 vdd, 2048 cycles per tap, pump code as 16 + code (6 + code since
+     - Taps at 0.35 and 0.65 vdd, 2048 cycles per tap, pump code as 16 + code (4 + code since
        finding V2).
      - The ladder taps are checked in the pump bench (ladder_err_mv). Logic bench cases
        trim_code_0 and trim_code_15 trim at both ends of the code range. Rows bw_low and bw_high
@@ -57,7 +57,7 @@ come from the reviewers' hand and Python arithmetic on the plan, not from simula
      - serious
      - The pump's unit current is a fixed fraction of vdd across a resistor of the filter's
        kind, so Icp x R1 follows only the supply.
-     - Pump bench (icp4_ua, icp_code0_ua, icp_code15_ua and unit_per_volt_na at every corner). Rows bw_low and
+     - Pump bench (icp6_ua, icp_code0_ua, icp_code15_ua and unit_per_volt_na at every corner). Rows bw_low and
        bw_high (bench model).
    * - R6
      - A starved ring with a supply-independent current swinging rail to rail has
@@ -320,10 +320,11 @@ that design and is entered here with its fix and the run or test that covers it 
      - The pump code spanned 1.94 to 1 while settled Kvco/f spread 2.3 to 1 from ss to ff, so
        the trim could not reach the bandwidth at ss.
      - serious
-     - Icp = Iunit x (6 + code), 3.5 to 1, with Iunit of 250 nA, and the trim target moved
-       with it (2322). The sixth ring candidate brought Kvco/f to 91 % of tt at ss and ff, but
-       bent its curves 1.8 to 2 to 1, so the first ring is kept and row kvco_spread stays open.
-     - Pump bench (icp_code0_ua, icp4_ua, icp_code15_ua, code_ratio at every corner); logic
+     - Icp = Iunit x (4 + code), 4.75 to 1, with Iunit of 250 nA, and the trim target moved
+       with it (2322). A base of 6 left code 0 at ff, and so did a base of 5, because band 0
+       near 1.6 GHz needs 5.25 units at ff while the grid needs up to 16.0 at ss. The sixth ring candidate brought Kvco/f
+       to 91 % of tt at ss and ff, but bent its curves 1.8 to 2 to 1, so the first ring is kept and row kvco_spread stays open.
+     - Pump bench (icp_code0_ua, icp6_ua, icp_code15_ua, code_ratio at every corner); logic
        bench case int_extremes (trim at codes 0 and 15); rows bw_low, bw_high and
        phase_margin (bench model), which print the trimmed code at each frequency.
    * - V3
