@@ -56,15 +56,18 @@ BUSES = {
     "rdata": [f"reg_rdata{bit}" for bit in range(8)],
 }
 
-BRIDGED_LOOP = """* Loop with every block behavioural
-Xpfd vdd 0 ref fdiv pfd_en up upb dn dnb {pfd}
-Xcp vdd 0 up upb dn dnb code0 code1 code2 code3 hold vcp {cp}
+# Pump, filter and ring, alike in both loops
+ANALOG_BLOCKS = """Xcp vdd 0 up upb dn dnb code0 code1 code2 code3 hold vcp {cp}
 Xladder vdd 0 force0 force1 vcp ladder_model
 Xlf 0 vcp vctrl {lf}
 Nvco vdd 0 ref vctrl band0 band1 band2 band3 run ring tap ringcard
 .model ringcard vco_model {ring} step_edge={max_step:.3g}
 Ctap tap 0 2f
-Xdiv vdd 0 ring n0 n1 n2 n3 carry restart fdiv {div}
+"""
+
+BRIDGED_LOOP = """* Loop with every block behavioural
+Xpfd vdd 0 ref fdiv pfd_en up upb dn dnb {pfd}
+""" + ANALOG_BLOCKS + """Xdiv vdd 0 ring n0 n1 n2 n3 carry restart fdiv {div}
 Xsdm vdd 0 fdiv f0 f1 f2 f3 restart carry sdm_model
 Xlock vdd 0 ref up dn wide lockwin_model tw={tw:.4g}
 
@@ -93,13 +96,7 @@ Xctrl vdd 0 ref reset_n reg_addr0 reg_addr1 reg_addr2
 # bridge instance costs time at every iteration.
 DIGITAL_LOOP = """* Loop with every block behavioural
 Xpfd dref dfdiv pfd_en up upb dn dnb up_late dn_late pfd_digital
-Xcp vdd 0 up upb dn dnb code0 code1 code2 code3 hold vcp {cp}
-Xladder vdd 0 force0 force1 vcp ladder_model
-Xlf 0 vcp vctrl {lf}
-Nvco vdd 0 ref vctrl band0 band1 band2 band3 run ring tap ringcard
-.model ringcard vco_model {ring} step_edge={max_step:.3g}
-Ctap tap 0 2f
-Xdiv dring n0 n1 n2 n3 carry drestart fdiv div_digital
+""" + ANALOG_BLOCKS + """Xdiv dring n0 n1 n2 n3 carry drestart fdiv div_digital
 Xsdm dfdiv f0 f1 f2 f3 drestart carry sdm_digital
 Xlock dref up_late dn_late wide lockwin_digital tw={tw:.4g}
 
