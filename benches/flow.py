@@ -126,8 +126,7 @@ def main():
     # Run the flow
     start = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # Run every tool on one thread. The detailed router on six threads took 22 CPU minutes in CI
-    # where one thread takes 9, with the same routing and slack.
+    # Run every tool on one thread, so that the routed block does not hang on how many cores stand idle
     print(f"flow: {THREADS} thread", flush=True)
     ran = subprocess.run(["sh", str(ROOT / "flow/run.sh"), str(work)], timeout=3600,
                          env=os.environ | {"FLOW_THREADS": str(THREADS)})

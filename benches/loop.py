@@ -22,6 +22,8 @@ TARGET = REF_FREQUENCY * (MODULUS + FRACTION / 16)
 CODE = 6
 START_ERROR = 200e-12
 CYCLES = 40
+# The model beside the loop takes its band's curve from points this far either side of the locked vctrl
+LOCAL_SPAN = 0.1
 # The ring's rail settles for about 10 ns after a restart; the open run measures its drift until here
 DRIFT_RUN = 20e-9
 def main():
@@ -46,7 +48,8 @@ def main():
     # and run the core with the loop open beside the fit. The 40-cycle run that follows is the
     # longest single run of a sign-off, so this pair takes a second thread even on a busy machine.
     def fitted():
-        return characterise(env, Path(folder) / "fit", [band], (CODE,))
+        return characterise(env, Path(folder) / "fit", [band], (CODE,),
+                            window=(vctrl - LOCAL_SPAN, vctrl, vctrl + LOCAL_SPAN))
 
     def opened():
         return loop_deck(folder, header, netlist, vdd, settings, "open", RELEASE, None, RELEASE + DRIFT_RUN, ring)

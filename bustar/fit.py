@@ -471,12 +471,16 @@ def own_folder(folder):
     return folder
 
 
-def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15), read_steps=RING_STEPS, held=False):
+def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15), read_steps=RING_STEPS, held=False,
+                 window=None):
     """Run the block decks at the corner in folder and return their figures.
 
     read_steps are the time steps of the tuning table's runs, from the first tried, and held holds
-    their load gates (osc.ring_deck).
+    their load gates (osc.ring_deck). window gives the table's three control voltages, by default
+    the range rows' ends and mid-rail.
     """
+    if window is not None and (np.shape(window) != (3,) or np.any(np.diff(window) <= 0)):
+        raise MeasurementError(f"the table takes three rising control voltages, not {window}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bands = sorted(set(bands))
@@ -492,7 +496,7 @@ def characterise(env, folder, bands=range(BANDS), codes=(0, 8, 15), read_steps=R
     listed = Path(env["netlist"]).read_text()
     filter_parts = budget.filter_values(listed if re.search(r"^\.subckt\s+lf\b", listed, re.I | re.M)
                                         else (ROOT / "build/netlist/lf.sp").read_text())
-    window = np.array([WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN])
+    window = np.array([WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN] if window is None else window, dtype=float)
 
     # Ring tuning table and pole
     print(f"fit: {figures['corner']}: tuning {len(bands)} bands at {len(window)} control voltages",

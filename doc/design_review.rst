@@ -370,7 +370,9 @@ that design and is entered here with its fix and the run or test that covers it 
        voltage, and independent runs of the lock, loop, model, logic and flow benches go side by
        side on cores that stand idle. Benches share identical simulations within a sign-off
        (the lock bench takes the model bench's fit), and the tuning reads step at 5 ps with held
-       load gates.
+       load gates. The lock and loop benches start their transistor search from the fitted
+       table, a second pacer keeps the settling run at ff on its 5 ps step, the logic bench
+       passes its digital nets without bridges, and the flow runs on one thread.
      - The wall and CPU minutes of the clean-clone CI run in the README: 101.7 minutes and 731 CPU
        minutes for revision 09aead3, under the 120-minute limit and over the plan's 60 minutes and
        400 CPU minutes, so own row ci_time stands on the pending list. Tests of the shared runs

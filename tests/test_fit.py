@@ -308,6 +308,22 @@ def test_characterise_without_a_netlist_fails(tmp_path):
         fit.characterise(env, tmp_path, bands=[16], codes=(8,))
 
 
+
+def test_characterise_refuses_a_window_that_is_not_three_rising_points(tmp_path):
+    env = {"vdd": 0.7, "dir": tmp_path, "header": str(tmp_path / "header.spice"),
+           "netlist": str(tmp_path / "cells.spice")}
+    for window in ((0.2, 0.3), (0.4, 0.3, 0.5), (0.3, 0.3, 0.4), (0.1, 0.2, 0.3, 0.4)):
+        with pytest.raises(MeasurementError, match="three rising"):
+            fit.characterise(env, tmp_path, bands=[8], codes=(8,), window=window)
+
+
+def test_cards_place_the_curve_on_the_fit_window():
+    print("checking a table fitted about the locked control voltage")
+    known = known_fit()
+    local = Fit(**{**known.__dict__, "vctrl": np.array([0.235, 0.335, 0.435])})
+    assert "v0=0.235 v1=0.335 v2=0.435" in fit.model_cards(local, trap_step=35e-12)
+
+
 # Model cards
 def test_cards_carry_the_fitted_figures():
     print("checking the model cards")

@@ -158,6 +158,8 @@ The `supply` bench picks the band nearest 2406.25 MHz at mid-rail on the oscilla
 
 The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F = 10, pump code 6, 2.5 uA). It first fits the blocks as the model and lock benches do, and starts the search for the band and the locked control voltage on the oscillator alone from the fitted tuning table. The band is the one whose fitted curve passes nearest 2406.25 MHz at vctrl = vdd/2, as the control logic's band search picks it, and a secant search on vctrl starts at the fitted locked voltage with the fitted slope and ends within 20 ppm, usually in two or three runs. Each run is 32 ns long and read settled. The band must hold the target on the oscillator between 0.15 V and vdd - 0.15 V. Where it does not, a binary search at vdd/2 followed by a count at the neighbouring band picks the band, and the secant search starts from mid-rail. The search lives in `bustar/core_deck.py` (`lock_point`), and the lock bench runs the same decks, so at tt a sign-off runs them once. Every run of the core then starts from the standby operating point: pump held, detector in reset, ring stopped with its rail held at a sample of its running voltage, divider and modulator in reset, with the filter held at the locked voltage. Ring, divider and modulator are released together (accumulator preset to 8), and the detector reset and pump hold are released on the following falling reference edge. A first run with the loop held open measures the time from the release to the first divider edge and the ring's own phase drift after its restart. The second run releases the core so that a reference edge leads the first divider edge by exactly 200 ps, and lasts 40 reference cycles.
 
+The fitted model that runs beside the loop takes its band's curve from three tuning points at the locked control voltage and 0.1 V either side of it. The model bench's table, at 0.15 V, vdd/2 and vdd - 0.15 V, gives 1.61 GHz/V at band 9 near 0.335 V at tt, where the ring's tuning curve is steeper than its parabola: the transistor search reads 1.85 GHz/V there, and the local points 1.80 GHz/V.
+
 | Figure | Meaning |
 |---|---|
 | `count_errors` | sliding windows of 16 divider periods whose count of N+1 periods differs from 10, or that hold a period other than N or N+1 |
@@ -228,7 +230,7 @@ The `flow` bench runs the script and reads the detailed router's report and log.
 | `power_mw` | routed logic at 250 MHz, typical library |
 | `cpu_min` | CPU minutes of the flow, summed over its threads |
 
-In the CI run of 09aead3 the routed logic drew 0.157 mW, under 4 % of the 4.2 mW that the analog core draws in the loop bench at tt, with 0 violations, 0.040 ns of setup slack and 0.015 ns of hold slack, both on N's hand-over (setup at the slow library, hold at the fast one, in the development runs of the flow bench that set the hand-over). Most of the flow's 22 CPU minutes in that run went to the detailed router on up to six threads. On one thread, in a development run of `flow/run.sh` on revision 7afe8ea beside other runs, the flow took 9.3 CPU minutes and 9.3 minutes of wall time, 6.2 of them in the detailed router, and gave the same 0 violations, 0.040 ns of setup slack, 0.015 ns of hold slack and 0.157 mW, so the bench now runs it on one thread.
+In the CI run of 09aead3 the routed logic drew 0.157 mW, under 4 % of the 4.2 mW that the analog core draws in the loop bench at tt, with 0 violations, 0.040 ns of setup slack and 0.015 ns of hold slack, both on N's hand-over (setup at the slow library, hold at the fast one, in the development runs of the flow bench that set the hand-over). The flow runs on one thread, so that the routed block does not depend on how many cores stand idle. In development runs of `flow/run.sh` on revision 7afe8ea it took 9.3 CPU minutes and 9.3 minutes of wall time on one thread, 6.2 of them in the detailed router, and 9.6 CPU minutes and 3.7 minutes on six, with the same 0 violations, 0.040 ns of setup slack, 0.015 ns of hold slack and 0.157 mW.
 
 ## Planted faults
 

@@ -6,7 +6,7 @@ BUSTAR is a fractional-N charge-pump PLL that clocks one tile of a many-tile acc
 
 The design is pre-layout on the ASAP7 predictive FinFET PDK. Figures marked schematic come from transistor benches with estimated wire loads (0.15 fF on every local net), and the columns marked doubled wire loads come from the same benches with every wire load doubled. Figures marked model come from the behavioural loop fitted at that corner to the same corner's block runs. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient.
 
-Every figure below comes from the sign-off run made by `.ci/run` on revision 09aead3, started 2026-12-22 04:16 UTC, with no change to the work tree. Each figure was printed by the run of the bench that its row names, at the corner of its column. Signoff 1.6c gave the run the verdict OPEN.
+Every figure below comes from the sign-off run made by `.ci/run` on revision 30c2462, started 2026-12-22 18:45 UTC, with no change to the work tree. Each figure was printed by the run of the bench that its row names, at the corner of its column. Signoff 1.6c gave the run the verdict OPEN.
 
 ## Operating conditions
 
@@ -91,27 +91,27 @@ Each row is given with the figure that its bench printed at each corner, with es
 | modulator_mismatch_seeds | mismatch seeds simulated | >= 10 | schematic | modulator_mc | 10 |  |  | 10 |  |  | met |
 | supply_jitter | peak-to-peak time error for 10 mV peak ripple at 100 MHz, near 2.4 GHz | <= 15 ps | schematic | supply | 6.04 | 9.499 | 8.485 | 6.04 | 9.567 | 8.497 | met |
 | loop_count | 16-cycle windows whose N+1 count differs from the numerator 10 | <= 0 | schematic | loop | 0 |  |  | 0 |  |  | met |
-| loop_correction | phase error removed from the 200 ps start, positive toward lock | >= 50 ps | schematic | loop | 231.7 |  |  | 238.27 |  |  | met |
-| loop_agreement | model against transistors on the phase-step response | <= 20 % | schematic | loop | 18.15 |  |  | 20.46 |  |  | met, pending with doubled wire loads |
+| loop_correction | phase error removed from the 200 ps start, positive toward lock | >= 50 ps | schematic | loop | 231.52 |  |  | 237.92 |  |  | met |
+| loop_agreement | model against transistors on the phase-step response | <= 20 % | schematic | loop | 18.09 |  |  | 20.35 |  |  | met, pending with doubled wire loads |
 | power | supply power at 2406.25 MHz with the buffer loaded | <= 44 mW | schematic | loop | 4.205 |  |  | 4.212 |  |  | met |
-| lock_settle | frequency error once settled, averaged over 16 reference cycles | <= 100 ppm | model | lock | 6.63 | 61.339 | 1.984 | 10.148 | 60.846 | 3.564 | met |
+| lock_settle | frequency error once settled, averaged over 16 reference cycles | <= 100 ppm | model | lock | 10.478 | 60.97 | 0.243 | 10.929 | 63.879 | 4.442 | met |
 | lock_flag | lock flag set at the end of the settling run | >= 1 | model | lock | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | lock_count | ten transistor cycles started in lock: N+1 count errors | <= 0 | schematic | lock | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| lock_correction | ten transistor cycles from a 100 ps step: error removed toward lock | >= 10 ps | schematic | lock | 11.27 | 5.56 | 19.85 | 11.17 | 5.55 | 19.99 | pending |
-| agreement | model against transistors on the ten-cycle phase-step response | <= 20 % | schematic | lock | 4.23 | 1.83 | 7.92 | 4.13 | 1.87 | 8.27 | met |
-| bw_low | least unity-gain bandwidth after gain trim at 1.6, 2.4 and 3.2 GHz | >= 1.125 MHz | model | model | 1.34799 | 1.34707 | 1.37782 | 1.34754 | 1.34692 | 1.37801 | met |
-| bw_high | greatest unity-gain bandwidth after gain trim at 1.6, 2.4 and 3.2 GHz | <= 1.875 MHz | model | model | 1.39177 | 1.39095 | 1.67608 | 1.39204 | 1.39049 | 1.6779 | met |
-| phase_margin | least phase margin at 1.6, 2.4 and 3.2 GHz | >= 55 deg | model | model | 65.2656 | 57.9567 | 67.9153 | 65.2622 | 57.9706 | 67.9018 | met |
+| lock_correction | ten transistor cycles from a 100 ps step: error removed toward lock | >= 10 ps | schematic | lock | 11.28 | 5.57 | 20.01 | 11.21 | 5.56 | 19.97 | pending |
+| agreement | model against transistors on the ten-cycle phase-step response | <= 20 % | schematic | lock | 4.54 | 1.84 | 7.92 | 4.16 | 1.88 | 8.11 | met |
+| bw_low | least unity-gain bandwidth after gain trim at 1.6, 2.4 and 3.2 GHz | >= 1.125 MHz | model | model | 1.34843 | 1.34749 | 1.37825 | 1.34798 | 1.34735 | 1.37841 | met |
+| bw_high | greatest unity-gain bandwidth after gain trim at 1.6, 2.4 and 3.2 GHz | <= 1.875 MHz | model | model | 1.39223 | 1.39138 | 1.40765 | 1.3925 | 1.39092 | 1.40918 | met |
+| phase_margin | least phase margin at 1.6, 2.4 and 3.2 GHz | >= 55 deg | model | model | 65.2608 | 57.9493 | 69.2385 | 65.2573 | 57.9632 | 69.2294 | met |
 | band_search | grid targets from 1.6 to 3.2 GHz whose searched band cannot hold them | <= 0 | model | model | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| relock | standby exit to 100 ppm with the lock flag set, after 10 us of standby | <= 1 us | model | model | 0.415 | 0.559 | 0.459 | 0.423 | 0.555 | 0.459 | met |
-| jitter | random jitter estimate, 10 kHz to 100 MHz, at 2406.25 MHz | <= 12 ps | model | model |  | 9.05675 |  |  | 9.04313 |  | met |
-| spur | spur at 15.625 MHz offset, fraction 1/16 at 2265.625 MHz | <= -30 dBc | model | model | -32.1865 |  |  | -32.1907 |  |  | met |
+| relock | standby exit to 100 ppm with the lock flag set, after 10 us of standby | <= 1 us | model | model | 0.415 | 0.555 | 0.463 | 0.423 | 0.555 | 0.459 | met |
+| jitter | random jitter estimate, 10 kHz to 100 MHz, at 2406.25 MHz | <= 12 ps | model | model |  | 9.05489 |  |  | 9.04119 |  | met |
+| spur | spur at 15.625 MHz offset, fraction 1/16 at 2265.625 MHz | <= -30 dBc | model | model | -32.1869 |  |  | -32.1829 |  |  | met |
 | logic_bench | failed checks of the self-checking bench around the loop model | <= 0 | model | logic | 0 |  |  |  |  |  | met |
 | logic_cases | cases run, one of them a calibration that cannot succeed | >= 8 | model | logic | 13 |  |  |  |  |  | met |
 | logic_reset | outputs unknown after reset in Icarus | <= 0 | RTL | reset | 0 |  |  |  |  |  | met |
 | flow_violations | routing violations after the stock flow | <= 0 | layout | flow | 0 |  |  |  |  |  | met |
-| flow_setup | worst setup slack at slow and fast corners, 5 % derate | >= 0 ns | layout | flow | 0.0398 |  |  |  |  |  | met |
-| flow_hold | worst hold slack at slow and fast corners, 5 % derate | >= 0 ns | layout | flow | 0.0145 |  |  |  |  |  | met |
+| flow_setup | worst setup slack at slow and fast corners, 5 % derate | >= 0 ns | layout | flow | 0.0306 |  |  |  |  |  | met |
+| flow_hold | worst hold slack at slow and fast corners, 5 % derate | >= 0 ns | layout | flow | 0.0175 |  |  |  |  |  | met |
 | ref_spur | phase modulation of the ring at 250 MHz from the reference's switched capacitors, quiet supply, near 2.4 GHz | <= -40 dBc | schematic | supply | -59.61 | -73.3 | -46.84 |  |  |  | met |
 | restart_error | error of the 20th out_div edge after release against the settled period | >= -20 <= 20 ps | schematic | osc | 9.444 | 10.429 | 12.035 | 12.822 | 13.935 | 14.65 | met |
 | ring_spread | ring frequency at band 8, mid-rail, against its tt figure | >= 80 <= 120 % | schematic | osc | 100 | 81.26 | 115.79 |  |  |  | met |
@@ -129,8 +129,8 @@ Each row is given with the figure that its bench printed at each corner, with es
 | pfd_enable | cycles with en low in which up or dn passes a quarter of vdd, and wrong cycles after release | <= 0 | schematic | pfd | 0 | 0 | 0 |  |  |  | met |
 | lockwin_cycles | reference cycles in which wide disagrees, leads and lags of 0.5 and 1.5 Tw and a stopped feedback clock | <= 0 | schematic | lockwin | 0 | 0 | 0 |  |  |  | met |
 | lockwin_window | delay line time Tw | >= 0.9 <= 1.8 ns | schematic | lockwin | 1.1594 | 1.4774 | 1.0369 |  |  |  | met |
-| pump_mismatch | worst up and down current difference over the control window, codes 0, 4, 8 and 15 | <= 5 % | schematic | pump | 0.3029 | 1.322 | 0.2956 |  |  |  | met |
-| pump_hold_leak | worst leakage into the held pump node over the control window | <= 2.5 nA | schematic | pump | 0.1415 | 0.7699 | 0.1874 |  |  |  | met |
+| pump_mismatch | worst up and down current difference over the control window, codes 0, 6, 8 and 15 | <= 5 % | schematic | pump | 0.4004 | 1.134 | 0.3731 |  |  |  | met |
+| pump_hold_leak | worst leakage into the held pump node over the control window | <= 2.5 nA | schematic | pump | 0.1425 | 0.7775 | 0.1868 |  |  |  | met |
 | ladder_error | worst mean tap error over the trim's count windows, forced into the filter with the pump held | >= -10 <= 10 mV | schematic | pump | -2.199 | -4.542 | 1.802 |  |  |  | met |
 | pump_mismatch_seeds | mismatch seeds of the pump simulated, 10 mV threshold sigma on every transistor | >= 10 | schematic | pump_mc | 10 |  |  |  |  |  | met |
 | buffer_swing | least swing at the far end of the clock root at 3.2 GHz, share of vdd | >= 90 % | schematic | buffer | 99.37 | 93.62 | 100.7 |  |  |  | met |
@@ -139,8 +139,8 @@ Stretch rows are printed and gate nothing.
 
 | Row | Meaning | Limit | Source | Bench | tt | ss | ff | tt, doubled wire loads | ss, doubled wire loads | ff, doubled wire loads | State |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| jitter_stretch | random jitter estimate, 10 kHz to 100 MHz, at 2406.25 MHz | <= 8 ps | model | model |  | 9.05675 |  |  |  |  | stretch |
-| spur_stretch | spur at 15.625 MHz offset, fraction 1/16 at 2265.625 MHz | <= -35 dBc | model | model | -32.1865 |  |  |  |  |  | stretch |
+| jitter_stretch | random jitter estimate, 10 kHz to 100 MHz, at 2406.25 MHz | <= 8 ps | model | model |  | 9.05489 |  |  |  |  | stretch |
+| spur_stretch | spur at 15.625 MHz offset, fraction 1/16 at 2265.625 MHz | <= -35 dBc | model | model | -32.1869 |  |  |  |  |  | stretch |
 
 ## Output clock
 
@@ -159,11 +159,11 @@ Stretch rows are printed and gate nothing.
 
 | Figure | Unit | Source | Bench | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| cold start to lock, calibration included, worst of 1.6, 2.4 and 3.2 GHz | us | model | model | 32.948 | 32.396 | 32.356 |
-| calibration, release to calibration done, worst of 1.6, 2.4 and 3.2 GHz | us | model | model | 31.78 | 31.228 | 31.188 |
+| cold start to lock, calibration included, worst of 1.6, 2.4 and 3.2 GHz | us | model | model | 32.956 | 32.404 | 32.364 |
+| calibration, release to calibration done, worst of 1.6, 2.4 and 3.2 GHz | us | model | model | 31.788 | 31.236 | 31.196 |
 | lock flag after a 200 ps phase step (settling run) | ns | model | lock | 143.4 | 143.4 | 143.4 |
-| first divider edge against its reference edge at standby exit, model | ps | model | model | -386 | -277 | -456 |
-| first divider edge against its reference edge at standby exit, transistor core | ps | schematic | model | -394.31 | -283.885 | -469.37 |
+| first divider edge against its reference edge at standby exit, model | ps | model | model | -386 | -276 | -456 |
+| first divider edge against its reference edge at standby exit, transistor core | ps | schematic | model | -394.31 | -283.879 | -469.629 |
 
 ## Tuning
 
@@ -177,9 +177,9 @@ These figures come from ten fixed seeds of 10 mV sigma threshold mismatch at tt.
 
 | Figure | Unit | Source | Bench | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| pump up and down current mismatch, worst of ten mismatch seeds | % | schematic | pump_mc | 24.49 |  |  |
-| static phase offset from the pump, worst of ten mismatch seeds | ps | schematic | pump_mc | 14.96 |  |  |
-| fractional spur at 2265.625 MHz with the worst seed's pump currents | dBc | model | model | -32.5601 |  |  |
+| pump up and down current mismatch, worst of ten mismatch seeds | % | schematic | pump_mc | 29.45 |  |  |
+| static phase offset from the pump, worst of ten mismatch seeds | ps | schematic | pump_mc | 17.98 |  |  |
+| fractional spur at 2265.625 MHz with the worst seed's pump currents | dBc | model | model | -35.0697 |  |  |
 
 ## Power
 
@@ -194,7 +194,7 @@ Block powers are at tt from each block's own bench, and the supply currents are 
 | ring, header and bias near 2406.25 MHz | mW | schematic | osc | 2.6576 |  |  |
 | divider at 2406.25 MHz (N = 9, F = 10) | uW | schematic | divider_start | 5.2 |  |  |
 | modulator clocked at 600 MHz | uW | schematic | modulator | 3.52 |  |  |
-| pump, filter and trim ladder at code 4 | uW | schematic | pump | 18.93 |  |  |
+| pump, filter and trim ladder at code 6 | uW | schematic | pump | 18.93 |  |  |
 | phase detector | uW | schematic | pfd | 1.409 |  |  |
 | lock window | uW | schematic | lockwin | 1.022 |  |  |
 | output buffer on the clock root at 2.4 GHz | mW | schematic | buffer | 1.497 |  |  |

@@ -126,6 +126,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Search read the ring during its restart.** The band and vctrl search measured the ring from 5 to 10 ns after its release, while the rail was still settling (about 2 % slow at first), which put the preset about 1000 ppm off. A window from 12 to 18 ns was still 0.1 to 0.4 % off at ss (development runs of band 8). Each search run now lasts 32 ns from its release and is read by the settled read, and the control voltage search takes its first step from the plan's Kvco/f of 0.55 per volt.
 - **Loop bench over its CPU budget.** The first core held 969 FinFETs, and at a 2 ps step the 40-cycle run took 53 CPU minutes. With the lean divider and detector (606 FinFETs), static controls through resistors, no powered standby, KLU and a 2.5 ps step, the bench takes about 20 CPU minutes at each wire load.
 - **Band choice runs cost minutes.** The whole divider as the oscillator's load made each 14 ns frequency run take about 4 minutes. The divider's input gates stand in for it in those runs, because the tap isolates the ring from its load.
+- **Loop model slow beside the transistors at wires 2.** The fitted model beside the 40-cycle loop corrected 203 ps against the transistors' 238 ps, so loop_agreement_wires2 read 20.35 % (CI run of 30c2462, tt, wires 2) and loop_agreement 18.09 % at wires 1 (development run on 30c2462). The model took band 9's curve from the table at 0.15, 0.35 and 0.55 V, whose parabola gives 1.61 GHz/V at the locked 0.335 V, while the transistor search's own runs there read 1.85 GHz/V: the curve is steeper at mid-rail than the parabola through the range's ends. The loop bench's own fit now measures its band at the locked control voltage and 0.1 V either side (1.80 GHz/V), and the model's locked vctrl moved from 0.33320 V to 0.33529 V against the transistors' 0.33531 V. In a development run of the loop bench at tt, wires 2, on 30c2462 with this change (the transistor runs unchanged), the model corrected 218 ps and loop_agreement_wires2 read 14.33 %. The model bench's table keeps its range-end points, which the calibration and the range rows need.
 
 ## Fitted model and budget
 
@@ -192,7 +193,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 - **Tuning reads at 5 ps stopped on the load gates.** At 5 ps the lumped ring decks stopped with a time step too small about 10 ns after the release, because the gates that stand for the divider's first cell and the buffer drive outputs that carry only a 0.15 fF wire, the same hazard as the TSPC stack nodes. With each gate's drain held at its source those runs finish at 5 ps, and at 2 ps the held gates move no band by more than 8 ppm against the driven ones (development runs of the osc bench's column at 0.15 V, tt, schematic, wires 1). The osc bench's columns, the model fit's table and the supply bench's band search now run that way.
 
 - **Logic bench cost profiled, no change.** A run of the logic bench on one core of a lightly loaded machine (revision 4d77bd3, behavioural model) took 9.67 CPU minutes for its 13 cases, against 18.6 in the CI run of 09aead3 beside seven other benches; int_extremes, at 76.5 us, took 2.25 and each cold start about 1.1. A 4 us copy of cold_2406 made 34.5 time points a nanosecond at 3.2 Newton iterations a point, half of its time in the matrix load, and the behavioural ring alone with fixed inputs ran the same 4 us in a fifth of the time, so the cost lies in the digital blocks and bridges around the ring. The sparse and KLU solvers, abstol 1e-9 and vntol 1e-4 moved neither the points nor the iterations by more than 2 %. The divider, modulator and control logic already run in Verilator. Taking N and F to the divider and modulator as digital nodes in the logic decks, without bridges, was the next candidate (next note).
-- **Flow's threads cost more CPU than they save.** In the CI run of 09aead3 the flow took 22 CPU minutes, and the planted fault that reruns it without hold repair 24, with the detailed router on up to six threads. A development run of `flow/run.sh` on one thread (revision 7afe8ea, on one core beside six busy ones) took 9.3 CPU minutes and 9.3 minutes of wall time, 6.2 of them in the detailed router's four iterations, and gave the same 0 violations, 0.040 ns of setup slack, 0.015 ns of hold slack and 0.157 mW. The flow bench now runs every tool on one thread. The flow's wall time is far below the transistor benches' beside it in the spec check.
+- **Flow's CPU minutes misread as the threads' cost.** In the CI run of 09aead3 the flow took 22 CPU minutes, and the planted fault that reruns it without hold repair 24, with the detailed router on up to six threads. A development run of `flow/run.sh` on one thread (revision 7afe8ea) took 9.3 CPU minutes and 9.3 minutes of wall time, and the bench was moved to one thread on that figure. A second development run on six threads, on the same machine an hour later, took 9.6 CPU minutes and 3.7 minutes, so the threads cost almost nothing and the 22 minutes came from the machine's speed in that CI run (the benches whose decks did not change ran twice as fast in the CI run of 30c2462). Both runs gave 0 violations, 0.040 ns of setup slack, 0.015 ns of hold slack and 0.157 mW. The flow stays on one thread, so that its result no longer depends on how many cores stand idle; this costs about 5.6 minutes of wall time in the planted faults, whose flow run is their longest.
 - **Logic bench bridges cut, about a fifth of its cost.** The logic bench now passes N, F, the carry, wide, the detector enable and the detector's pulses into the lock window as XSPICE digital nodes (`model/digital_model.sp`), each 11 ps late like the bridge pair it replaces. Ring, ref, fdiv, restart and hold stay analog and are sensed at one `adc_bridge` for every block, because each bridge instance costs time at every iteration. They cannot go digital, because a `d_cosim` core drops its earlier outputs when two of its inputs change at different times inside one analog step. A first version that also carried fdiv and restart digitally and took ref from a `d_source` lost the reset values of N and F (the reset and the falling reference edge fell into one step) and divided by 15 from then on. With every input of a core sensed from an analog net, its inputs change only at analog time points, as in the bridged loop. The step stays at 35 ps, because the slowing of the ring by the trapezoidal rule depends on it. The edges of the reference and of fdiv are breakpoints and still add about 20 % to the points that the 35 ps limit sets, and without the bridges of the carry, N and F the points fell by only 2 % (cold_1609 from 1,190,264 to 1,165,671). The saving is in the cost of a point. The fitted loop of the model bench keeps the bridged blocks. About 40 % of the time of the new deck is OpenMP in ngspice, which opens a parallel region for each Verilog-A model at every iteration even on one thread (a profile of a 6 us copy of cold_1609), and the ring, pump and ladder each pay it. That cost is open.
 
 The table gives the CPU minutes of each case at tt, behavioural model. The bench runs are revision 7afe8ea (before) and fa48112 (after), each on one core of a loaded machine, the second with the copy that carries the planted fault running on the next core. In the paired runs, the two decks of each case from those runs ran side by side on two cores, so both saw the same load. Every case passes in both bench runs with the same bands, search steps, tap orders and parks. The trim counts moved by up to 1.3 in 2048 (beyond_band_0, high tap, 2436.3 to 2437.6), the search counts by up to 0.2, the search and calibration times by up to two reference cycles, the standby droop from 0.138 to 0.132 mV and the offset of held_fast from 1.457 to 1.460 %. The first phase error after the exit moved from -406 to -398 ps (standby_slow) and from -476 to -460 ps (standby_fast). The code of beyond_low_tap moved from 10 to 9, and its counts allow both. The planted fault search_sign still fails 9 cases, as in the CI run of 09aead3. The three cases that run at a 70 ps step (window_miss, ring_below_range and beyond_band_0) log that XSPICE time is behind the time of the logic and modulator cores, 38,755 times before and 38,687 times after the change, so that warning comes from the longer step and is open.
