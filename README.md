@@ -29,7 +29,7 @@ The pump's current is Icp = Iunit x (4 + code), code 0 to 15, a span of 4.75 to 
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 09aead3 in a clean clone (empty HOME, 8 cores), read from its report. It ended SIGNOFF OPEN, with 73 of 77 spec items passed, every failure on the pending list, and the four planted faults caught. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged. `doc/margins.md` gives the margin of every figure, and the table is printed by `python3 -m bustar.margins --summary` from that run's report. The stretch rows missed in that run: jitter_stretch with 9.06 ps at ss against 8 ps, and spur_stretch with -32.19 dBc at tt against -35 dBc.
+The figures below come from the `.ci/run` of revision f6d159b in a clean clone (empty HOME, 8 cores), read from its report. It ended SIGNOFF OPEN, with 74 of 77 spec items passed, every failure on the pending list, and the four planted faults caught. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged. `doc/margins.md` gives the margin of every figure, and the table is printed by `python3 -m bustar.margins --summary` from that run's report. The stretch rows missed in that run: jitter_stretch with 9.05 ps at ss against 8 ps, and spur_stretch with -32.19 dBc at tt against -35 dBc.
 
 | Row | Limit | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 | State |
 |---|---|---|---|---|---|---|---|---|
@@ -42,27 +42,27 @@ The figures below come from the `.ci/run` of revision 09aead3 in a clean clone (
 | modulator_mismatch_seeds | >= 10 | 10 |  |  | 10 |  |  | met |
 | supply_jitter | <= 15 ps | 6.04 | 9.499 | 8.485 | 6.04 | 9.567 | 8.497 | met |
 | loop_count | <= 0 | 0 |  |  | 0 |  |  | met |
-| loop_correction | >= 50 ps | 231.7 |  |  | 238.27 |  |  | met |
-| loop_agreement | <= 20 % | 18.15 |  |  | 20.46 |  |  | pending |
+| loop_correction | >= 50 ps | 231.52 |  |  | 237.92 |  |  | met |
+| loop_agreement | <= 20 % | 12.45 |  |  | 14.33 |  |  | met |
 | power | <= 44 mW | 4.205 |  |  | 4.212 |  |  | met |
-| lock_settle | <= 100 ppm | 6.63 | 61.339 | 1.984 | 10.148 | 60.846 | 3.564 | met |
+| lock_settle | <= 100 ppm | 10.478 | 60.97 | 0.243 | 10.929 | 63.879 | 4.442 | met |
 | lock_flag | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | lock_count | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| lock_correction | >= 10 ps | 11.27 | 5.56 | 19.85 | 11.17 | 5.55 | 19.99 | pending |
-| agreement | <= 20 % | 4.23 | 1.83 | 7.92 | 4.13 | 1.87 | 8.27 | met |
-| bw_low | >= 1.125 MHz | 1.34799 | 1.34707 | 1.37782 | 1.34754 | 1.34692 | 1.37801 | met |
-| bw_high | <= 1.875 MHz | 1.39177 | 1.39095 | 1.67608 | 1.39204 | 1.39049 | 1.6779 | met |
-| phase_margin | >= 55 deg | 65.2656 | 57.9567 | 67.9153 | 65.2622 | 57.9706 | 67.9018 | met |
+| lock_correction | >= 10 ps | 11.28 | 5.57 | 20.01 | 11.21 | 5.56 | 19.97 | pending |
+| agreement | <= 20 % | 4.54 | 1.84 | 7.92 | 4.16 | 1.88 | 8.11 | met |
+| bw_low | >= 1.125 MHz | 1.34843 | 1.34749 | 1.37825 | 1.34798 | 1.34735 | 1.37841 | met |
+| bw_high | <= 1.875 MHz | 1.39223 | 1.39138 | 1.40765 | 1.3925 | 1.39092 | 1.40918 | met |
+| phase_margin | >= 55 deg | 65.2608 | 57.9493 | 69.2385 | 65.2573 | 57.9632 | 69.2294 | met |
 | band_search | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| relock | <= 1 us | 0.415 | 0.559 | 0.459 | 0.423 | 0.555 | 0.459 | met |
-| jitter | <= 12 ps |  | 9.05675 |  |  | 9.04313 |  | met |
-| spur | <= -30 dBc | -32.1865 |  |  | -32.1907 |  |  | met |
+| relock | <= 1 us | 0.415 | 0.555 | 0.463 | 0.423 | 0.555 | 0.459 | met |
+| jitter | <= 12 ps |  | 9.05489 |  |  | 9.04119 |  | met |
+| spur | <= -30 dBc | -32.1869 |  |  | -32.1829 |  |  | met |
 | logic_bench | <= 0 | 0 |  |  |  |  |  | met |
 | logic_cases | >= 8 | 13 |  |  |  |  |  | met |
 | logic_reset | <= 0 | 0 |  |  |  |  |  | met |
 | flow_violations | <= 0 | 0 |  |  |  |  |  | met |
-| flow_setup | >= 0 ns | 0.0398 |  |  |  |  |  | met |
-| flow_hold | >= 0 ns | 0.0145 |  |  |  |  |  | met |
+| flow_setup | >= 0 ns | 0.0306 |  |  |  |  |  | met |
+| flow_hold | >= 0 ns | 0.0175 |  |  |  |  |  | met |
 | ref_spur | <= -40 dBc | -59.61 | -73.3 | -46.84 |  |  |  | met |
 | restart_error | >= -20 <= 20 ps | 9.444 | 10.429 | 12.035 | 12.822 | 13.935 | 14.65 | met |
 | ring_spread | >= 80 <= 120 % | 100 | 81.26 | 115.79 |  |  |  | met |
@@ -80,28 +80,30 @@ The figures below come from the `.ci/run` of revision 09aead3 in a clean clone (
 | pfd_enable | <= 0 | 0 | 0 | 0 |  |  |  | met |
 | lockwin_cycles | <= 0 | 0 | 0 | 0 |  |  |  | met |
 | lockwin_window | >= 0.9 <= 1.8 ns | 1.1594 | 1.4774 | 1.0369 |  |  |  | met |
-| pump_mismatch | <= 5 % | 0.3029 | 1.322 | 0.2956 |  |  |  | met |
-| pump_hold_leak | <= 2.5 nA | 0.1415 | 0.7699 | 0.1874 |  |  |  | met |
+| pump_mismatch | <= 5 % | 0.4004 | 1.134 | 0.3731 |  |  |  | met |
+| pump_hold_leak | <= 2.5 nA | 0.1425 | 0.7775 | 0.1868 |  |  |  | met |
 | ladder_error | >= -10 <= 10 mV | -2.199 | -4.542 | 1.802 |  |  |  | met |
 | pump_mismatch_seeds | >= 10 | 10 |  |  |  |  |  | met |
 | buffer_swing | >= 90 % | 99.37 | 93.62 | 100.7 |  |  |  | met |
 
-The run took 101.7 minutes of wall time and 731 CPU minutes, under CI's limit of 120 minutes and over the plan's 60 minutes and 400 CPU minutes. Signoff's spec check took 85.6 minutes and the planted faults 13.9. The CPU minutes of each bench over its settings were:
+The run took 49.1 minutes of wall time and 327 CPU minutes, under CI's limit of 120 minutes and within the plan's 60 minutes and 400 CPU minutes. Signoff's spec check took 38.5 minutes and the planted faults 9.7. The CPU minutes of each bench over its settings were:
 
-| Bench | Runs | CPU minutes | Each run | CI run of c9fd2a8 | CI run of 277ede0 |
+| Bench | Runs | CPU minutes | Each run | CI run of 09aead3 | CI run of c9fd2a8 |
 |---|---|---|---|---|---|
-| lock | 6 | 204.9 | 27 to 34 at tt and ss, 43 and 39 at ff (the settling run steps again at 2.5 ps) | 216.5 | 242.8 |
-| model | 6 | 111.5 | 15 to 24 (jitter at ss) | 94.5 | 137.1 |
-| loop | 2 | 75.1 | 38 and 37 | 69.5 | 81.8 |
-| osc | 6 | 61.3 | 9 to 12 | 57.6 | 107.6 |
-| modulator_mc | 2 | 47.3 | 24 | 44.3 | 50.4 |
-| divider, divider_start | 6 | 47.1 | 6 to 9 | 37.6 | 41.7 |
-| flow, logic | 2 | 40.6 | 22 and 19 | 39.7 | 40.4 |
-| supply | 6 | 25.7 | 4 | 24.2 | 37.0 |
-| modulator, ring_step, pump, pump_mc, detector, lock window, buffer, reset | 23 | 37.9 | under 5 | 35.0 | 38.2 |
-| planted faults | 4 | 67.0 | model at tt 19, flow 24, logic 22, pump 2 | 64.4 | 65.1 |
+| lock | 6 | 98.9 | 14 to 19 | 204.9 | 216.5 |
+| model | 6 | 41.0 | 5 to 9 | 111.5 | 94.5 |
+| loop | 2 | 34.9 | 17.2 and 17.7 | 75.1 | 69.5 |
+| osc | 6 | 29.3 | 4 to 6 | 61.3 | 57.6 |
+| modulator_mc | 2 | 22.5 | 10.8 and 11.7 | 47.3 | 44.3 |
+| divider, divider_start | 6 | 20.4 | 2.6 to 4.5 | 47.1 | 37.6 |
+| flow, logic | 2 | 17.0 | 9.9 and 7.1 | 40.6 | 39.7 |
+| supply | 6 | 11.9 | 2 | 25.7 | 24.2 |
+| modulator, ring_step, pump, pump_mc, detector, lock window, buffer, reset | 23 | 17.3 | under 2.5 | 37.9 | 35.0 |
+| planted faults | 4 | 27.1 | model at tt 9.4, flow 9.4, logic 7.3, pump 1.0 | 67.0 | 64.4 |
 
-Three changes took the cost down from the run of 277ede0. Benches that write the same deck over the same files share one simulation within a sign-off: `make check` names a folder for `signoff run`, a deck's key is its text with its folder taken out and the contents of every file that it reads, and the second bench to need a deck waits for the first and copies its outputs (`bustar/simcache.py`). The lock bench therefore fits its blocks exactly as the model bench does, and the two share that fit at every corner, while the lock and loop benches share their search at tt. The tuning reads of the osc bench, the model fit and the supply bench's band search step at 5 ps with held load gates, as the osc bench's section says, which halved the osc bench. In the run of c9fd2a8 a running-rail deck of the lock bench that needed 1 ps at ff moved the fit's reads there to 1 ps as well, which cost 15 CPU minutes at each of ff and ff with wires 2 and made the lock bench at ff with wires 2 the last of the spec check; a remembered finer step now stays on its own ladder. The per-run figures differ between the runs of c9fd2a8 and 09aead3 by up to a fifth for the same decks (the divider bench, unchanged, took 23.0 and 27.8 CPU minutes), so the machine's own speed moves the totals by about that much. Row ci_time on the pending list holds the cost.
+Most of the fall from the run of 09aead3 is the machine's own speed, not the design's. The osc, supply, divider, divider_start and modulator_mc benches, whose decks did not change, took 2.0 to 2.5 times fewer CPU minutes in this run, and the clean-clone run of 30c2462 on the same day took 49.7 minutes and 330 CPU minutes. On a machine as slow as that of 09aead3 the whole run would take about twice as long, which is still under CI's 120 minutes but over the plan's 60. Changes since then lower the lock and logic benches further: the lock and loop benches start their transistor search from the fitted table (three oscillator runs at ff where the binary search took six), a second pacer keeps the lock bench's settling run at ff on its 5 ps step where it used to run again at 2.5 ps, and the logic bench passes its digital nets without bridges (a fifth less in paired runs). The flow's CPU minutes did not change with its move to one thread (see the flow's section).
+
+Benches that write the same deck over the same files share one simulation within a sign-off: `make check` names a folder for `signoff run`, a deck's key is its text with its folder taken out and the contents of every file that it reads, and the second bench to need a deck waits for the first and copies its outputs (`bustar/simcache.py`). The lock and loop benches therefore fit their blocks exactly as the model bench does and share that fit, and the tuning reads of the osc bench, the model fit and the supply bench's band search step at 5 ps with held load gates, as the osc bench's section says.
 
 ## What you need
 
@@ -230,7 +232,7 @@ The `flow` bench runs the script and reads the detailed router's report and log.
 | `power_mw` | routed logic at 250 MHz, typical library |
 | `cpu_min` | CPU minutes of the flow, summed over its threads |
 
-In the CI run of 09aead3 the routed logic drew 0.157 mW, under 4 % of the 4.2 mW that the analog core draws in the loop bench at tt, with 0 violations, 0.040 ns of setup slack and 0.015 ns of hold slack, both on N's hand-over (setup at the slow library, hold at the fast one, in the development runs of the flow bench that set the hand-over). The flow runs on one thread, so that the routed block does not depend on how many cores stand idle. In development runs of `flow/run.sh` on revision 7afe8ea it took 9.3 CPU minutes and 9.3 minutes of wall time on one thread, 6.2 of them in the detailed router, and 9.6 CPU minutes and 3.7 minutes on six, with the same 0 violations, 0.040 ns of setup slack, 0.015 ns of hold slack and 0.157 mW.
+In the CI run of f6d159b the routed logic drew 0.155 mW, under 4 % of the 4.2 mW that the analog core draws in the loop bench at tt, with 0 violations, 0.031 ns of setup slack and 0.018 ns of hold slack, both on N's hand-over (setup at the slow library, hold at the fast one, in the development runs of the flow bench that set the hand-over). The flow runs on one thread, so that the routed block does not depend on how many cores stand idle. In development runs of `flow/run.sh` on revision 7afe8ea it took 9.3 CPU minutes and 9.3 minutes of wall time on one thread, 6.2 of them in the detailed router, and 9.6 CPU minutes and 3.7 minutes on six, with the same 0 violations, 0.040 ns of setup slack, 0.015 ns of hold slack and 0.157 mW for that revision's logic.
 
 ## Planted faults
 
@@ -238,10 +240,10 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Slip | Row that catches it | Patched copy |
 |---|---|---|---|
-| `search_sign` | the band search compares the count with the target the wrong way round | logic_bench | 9 failures (CI run of 09aead3) |
-| `pump_base_fins` | the pump's 6 base down units drawn with the replica sink's 5 fins | pump_mismatch | 18.37 % at tt, ss and ff (CI run of 09aead3) |
-| `filter_c3_units` | the filter's third-pole capacitor entered in femtofarads | spur (model) | -26.12 dBc at tt (CI run of 09aead3) |
-| `flow_no_hold_repair` | the flow's hold repair skipped at the clock tree and after global routing | flow_hold | -0.135 ns (CI run of 09aead3) |
+| `search_sign` | the band search compares the count with the target the wrong way round | logic_bench | 9 failures (CI run of f6d159b) |
+| `pump_base_fins` | the down sources' 4 base units drawn as 3 | pump_mismatch | 28.9 % at tt, ss and ff (CI run of f6d159b) |
+| `filter_c3_units` | the filter's third-pole capacitor entered in femtofarads | spur (model) | -26.12 dBc at tt (CI run of f6d159b) |
+| `flow_no_hold_repair` | the flow's hold repair skipped at the clock tree and after global routing | flow_hold | -0.128 ns (CI run of f6d159b) |
 
 ## Crossings
 

@@ -6,7 +6,7 @@ BUSTAR is a fractional-N charge-pump PLL that clocks one tile of a many-tile acc
 
 The design is pre-layout on the ASAP7 predictive FinFET PDK. Figures marked schematic come from transistor benches with estimated wire loads (0.15 fF on every local net), and the columns marked doubled wire loads come from the same benches with every wire load doubled. Figures marked model come from the behavioural loop fitted at that corner to the same corner's block runs. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient.
 
-Every figure below comes from the sign-off run made by `.ci/run` on revision 30c2462, started 2026-12-22 18:45 UTC, with no change to the work tree. Each figure was printed by the run of the bench that its row names, at the corner of its column. Signoff 1.6c gave the run the verdict OPEN.
+Every figure below comes from the sign-off run made by `.ci/run` on revision f6d159b, started 2026-12-22 20:13 UTC, with no change to the work tree. Each figure was printed by the run of the bench that its row names, at the corner of its column. Signoff 1.6c gave the run the verdict OPEN.
 
 ## Operating conditions
 
@@ -92,7 +92,7 @@ Each row is given with the figure that its bench printed at each corner, with es
 | supply_jitter | peak-to-peak time error for 10 mV peak ripple at 100 MHz, near 2.4 GHz | <= 15 ps | schematic | supply | 6.04 | 9.499 | 8.485 | 6.04 | 9.567 | 8.497 | met |
 | loop_count | 16-cycle windows whose N+1 count differs from the numerator 10 | <= 0 | schematic | loop | 0 |  |  | 0 |  |  | met |
 | loop_correction | phase error removed from the 200 ps start, positive toward lock | >= 50 ps | schematic | loop | 231.52 |  |  | 237.92 |  |  | met |
-| loop_agreement | model against transistors on the phase-step response | <= 20 % | schematic | loop | 18.09 |  |  | 20.35 |  |  | met, pending with doubled wire loads |
+| loop_agreement | model against transistors on the phase-step response | <= 20 % | schematic | loop | 12.45 |  |  | 14.33 |  |  | met |
 | power | supply power at 2406.25 MHz with the buffer loaded | <= 44 mW | schematic | loop | 4.205 |  |  | 4.212 |  |  | met |
 | lock_settle | frequency error once settled, averaged over 16 reference cycles | <= 100 ppm | model | lock | 10.478 | 60.97 | 0.243 | 10.929 | 63.879 | 4.442 | met |
 | lock_flag | lock flag set at the end of the settling run | >= 1 | model | lock | 1 | 1 | 1 | 1 | 1 | 1 | met |

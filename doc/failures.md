@@ -189,6 +189,7 @@ Each note gives what failed, its cause and the fix. Runs named here are developm
 ## Sign-off cost
 
 - **CI past its limit.** The clean-clone CI run of 277ede0 took 121.3 minutes and 856 CPU minutes on 8 cores. The settled tuning reads raised the fits and searches of the lock, loop and model benches, and the oscillator's sampled hold and filtered transconductor made every core run about a fifth dearer. The lock and model benches then ran their independent simulations on three worker threads each, which held 13 to 15 processes on the 8 cores for most of the run and stretched the loop bench's 40-cycle run at wires 2, the last to start of the long single runs, to 49 minutes of wall time for 39 CPU minutes. Workers are now taken only where cores stand idle, and a worker's later runs yield to the runs beside them, so that the single runs keep their cores. The project's CI run of afb8484, which carried that change, was stopped at its 7200 s limit inside signoff's spec check, so the workers alone did not bring the run under the limit. The shared runs and the 5 ps reads below brought the clean-clone run of c9fd2a8 to 109.0 minutes and 695 CPU minutes, and that of 09aead3, with a finer step that no longer crosses ladders, to 101.7 minutes and 731 CPU minutes, under the limit but over the plan's 60 minutes and 400 CPU minutes (row ci_time).
+- **CI under the hour, mostly on a faster machine.** The clean-clone CI runs of 30c2462 and f6d159b took 49.7 and 49.1 minutes and 330 and 327 CPU minutes. The osc, supply, divider, divider_start and modulator_mc benches, whose decks did not change since 09aead3, took 2.0 to 2.5 times fewer CPU minutes than in that run, so most of the fall from 731 CPU minutes is the machine's speed on that day. On a machine as slow as that of 09aead3 the run would take about 100 minutes again, under CI's limit and over the plan's hour.
 - **The same simulations run by several benches.** The CI run of 277ede0 held 154 groups of decks that were identical but for their folder: the lock bench's band and vctrl search and fit were the loop bench's at tt, and the lock bench's pole, pump, detector and divider runs the model bench's at every corner. The lock bench now fits the blocks exactly as the model bench does, and a deck that another bench of the same sign-off has run over the same files is not run again (`bustar/simcache.py`). signoff writes the bench's name at the top of each bench's cells file, so an included netlist's comment lines are left out of the key.
 - **Tuning reads at 5 ps stopped on the load gates.** At 5 ps the lumped ring decks stopped with a time step too small about 10 ns after the release, because the gates that stand for the divider's first cell and the buffer drive outputs that carry only a 0.15 fF wire, the same hazard as the TSPC stack nodes. With each gate's drain held at its source those runs finish at 5 ps, and at 2 ps the held gates move no band by more than 8 ppm against the driven ones (development runs of the osc bench's column at 0.15 V, tt, schematic, wires 1). The osc bench's columns, the model fit's table and the supply bench's band search now run that way.
 
