@@ -101,7 +101,7 @@ The run took 49.1 minutes of wall time and 327 CPU minutes, under CI's limit of 
 | modulator, ring_step, pump, pump_mc, detector, lock window, buffer, reset | 23 | 17.3 | under 2.5 | 37.9 | 35.0 |
 | planted faults | 4 | 27.1 | model at tt 9.4, flow 9.4, logic 7.3, pump 1.0 | 67.0 | 64.4 |
 
-Most of the fall from the run of 09aead3 is the machine's own speed, not the design's. The osc, supply, divider, divider_start and modulator_mc benches, whose decks did not change, took 2.0 to 2.5 times fewer CPU minutes in this run, and the clean-clone run of 30c2462 on the same day took 49.7 minutes and 330 CPU minutes. On a machine as slow as that of 09aead3 the whole run would take about twice as long, which is still under CI's 120 minutes but over the plan's 60. Changes since then lower the lock and logic benches further: the lock and loop benches start their transistor search from the fitted table (three oscillator runs at ff where the binary search took six), a second pacer keeps the lock bench's settling run at ff on its 5 ps step where it used to run again at 2.5 ps, and the logic bench passes its digital nets without bridges (a fifth less in paired runs). The flow's CPU minutes did not change with its move to one thread (see the flow's section).
+Most of the fall from the run of 09aead3 is the machine's own speed, not the design's. The osc, supply, divider, divider_start and modulator_mc benches, whose decks did not change, took 2.0 to 2.5 times fewer CPU minutes in this run, and the clean-clone run of 30c2462 on the same day took 49.7 minutes and 330 CPU minutes. On a machine as slow as that of 09aead3 the whole run would take about twice as long, which is still under CI's 120 minutes but over the plan's 60. Changes since then lower the lock and logic benches further: the lock and loop benches start their transistor search from the fitted table (three oscillator runs at ff where the binary search took six, in development runs of the lock bench on revision 98dedb5, schematic, wires 1), a second pacer keeps the lock bench's settling run at ff on its 5 ps step where it used to run again at 2.5 ps, and the logic bench passes its digital nets without bridges (a fifth less in paired development runs of its cases on revisions 7afe8ea and fa48112, behavioural model). The flow's CPU minutes did not change with its move to one thread (see the flow's section).
 
 Benches that write the same deck over the same files share one simulation within a sign-off: `make check` names a folder for `signoff run`, a deck's key is its text with its folder taken out and the contents of every file that it reads, and the second bench to need a deck waits for the first and copies its outputs (`bustar/simcache.py`). The lock and loop benches therefore fit their blocks exactly as the model bench does and share that fit, and the tuning reads of the osc bench, the model fit and the supply bench's band search step at 5 ps with held load gates, as the osc bench's section says.
 
@@ -160,7 +160,7 @@ The `supply` bench picks the band nearest 2406.25 MHz at mid-rail on the oscilla
 
 The `loop` bench closes the whole loop on transistors at 2406.25 MHz (N = 9, F = 10, pump code 6, 2.5 uA). It first fits the blocks as the model and lock benches do, and starts the search for the band and the locked control voltage on the oscillator alone from the fitted tuning table. The band is the one whose fitted curve passes nearest 2406.25 MHz at vctrl = vdd/2, as the control logic's band search picks it, and a secant search on vctrl starts at the fitted locked voltage with the fitted slope and ends within 20 ppm, usually in two or three runs. Each run is 32 ns long and read settled. The band must hold the target on the oscillator between 0.15 V and vdd - 0.15 V. Where it does not, a binary search at vdd/2 followed by a count at the neighbouring band picks the band, and the secant search starts from mid-rail. The search lives in `bustar/core_deck.py` (`lock_point`), and the lock bench runs the same decks, so at tt a sign-off runs them once. Every run of the core then starts from the standby operating point: pump held, detector in reset, ring stopped with its rail held at a sample of its running voltage, divider and modulator in reset, with the filter held at the locked voltage. Ring, divider and modulator are released together (accumulator preset to 8), and the detector reset and pump hold are released on the following falling reference edge. A first run with the loop held open measures the time from the release to the first divider edge and the ring's own phase drift after its restart. The second run releases the core so that a reference edge leads the first divider edge by exactly 200 ps, and lasts 40 reference cycles.
 
-The fitted model that runs beside the loop takes its band's curve from three tuning points at the locked control voltage and 0.1 V either side of it. The model bench's table, at 0.15 V, vdd/2 and vdd - 0.15 V, gives 1.61 GHz/V at band 9 near 0.335 V at tt, where the ring's tuning curve is steeper than its parabola: the transistor search reads 1.85 GHz/V there, and the local points 1.80 GHz/V.
+The fitted model that runs beside the loop takes its band's curve from three tuning points at the locked control voltage and 0.1 V either side of it. The model bench's table, at 0.15 V, vdd/2 and vdd - 0.15 V, gives 1.61 GHz/V at band 9 near 0.335 V at tt, where the ring's tuning curve is steeper than its parabola: the transistor search reads 1.85 GHz/V there, and the local points 1.80 GHz/V (schematic, wires 2, loop bench at tt in development runs on revision 30c2462).
 
 | Figure | Meaning |
 |---|---|
