@@ -43,6 +43,9 @@ class Row:
     corners: list = field(default_factory=list)
     wires: int = 1
     stretch: bool = False
+    # Each combination of the row's other conditions (temperature, supply) as sorted (key, value) pairs;
+    # a row without any has the one empty combination
+    conditions: tuple = ((),)
 
     @property
     def bench(self):
@@ -131,11 +134,13 @@ def load_config(path, root="."):
         for spec in part.get("spec", []):
             if "." not in spec.get("figure", ""):
                 raise ReportError(f"{path}: row {spec.get('name')} has no BENCH.NAME figure")
-            wires = spec.get("at", {}).get("wires", 1)
+            at = dict(spec.get("at", {}))
+            wires = at.pop("wires", 1)
             rows[spec["name"]] = Row(
                 name=spec["name"], figure=spec["figure"], unit=spec.get("unit", ""), about=spec.get("about", ""),
                 low=spec.get("min"), high=spec.get("max"), corners=list(spec.get("corners", [])),
-                wires=int(wires), stretch=bool(spec.get("stretch", False)))
+                wires=int(wires), stretch=bool(spec.get("stretch", False)),
+                conditions=combinations(at, f"{path}: row {spec['name']}"))
     if not corners or not rows:
         raise ReportError(f"{path}: no corners or no rows")
     for row in rows.values():
@@ -143,20 +148,55 @@ def load_config(path, root="."):
     return Config(corners, rows, benches)
 
 
+def combinations(at, where):
+    """Every combination of a row's conditions other than its wires, as sorted (key, value) tuples."""
+    keys = sorted(at)
+    if unknown := [key for key in keys if key not in CONDITIONS]:
+        raise ReportError(f"{where}: unknown condition {', '.join(unknown)}")
+    lists = [at[key] if isinstance(at[key], list) else [at[key]] for key in keys]
+    if any(not values for values in lists):
+        raise ReportError(f"{where}: a condition with no value")
+    found = [()]
+    for key, values in zip(keys, lists):
+        found = [combo + ((key, number(value, where)),) for combo in found for value in values]
+    return tuple(found)
+
+
 # Report and run logs
 
+# Conditions that a row's 'at' may set besides its wires, as signoff names them in a run's place
+CONDITIONS = ("temp", "vdd")
+
+
 def parse_where(text, where):
-    """Corner and wire load of a values.csv 'where' cell, such as 'ss wires=2'."""
+    """Corner, wire load and other conditions of a values.csv 'where' cell, such as 'ss wires=2' or
+    'ff temp=125 vdd=0.665'. The other conditions come back as sorted (key, value) pairs."""
     fields = text.split()
     if not fields:
         raise ReportError(f"{where}: empty corner")
-    wires = 1
+    wires, others = 1, {}
     for extra in fields[1:]:
         key, _, value = extra.partition("=")
-        if key != "wires":
+        if key == "wires":
+            wires = int(number(value, where))
+        elif key in CONDITIONS and key not in others:
+            others[key] = number(value, where)
+        else:
             raise ReportError(f"{where}: unknown condition '{extra}'")
-        wires = int(number(value, where))
-    return fields[0], wires
+    return fields[0], wires, tuple(sorted(others.items()))
+
+
+def parse_folder(name):
+    """Corner, wire load and other conditions of a run folder's name, such as 'ff_wires_2' or
+    'ff_temp_125_vdd_0.665', or None where the name is not of that form."""
+    fields = name.split("_")
+    if len(fields) % 2 == 0:
+        return None
+    try:
+        return parse_where(" ".join([fields[0]] + [f"{key}={value}" for key, value in
+                                                    zip(fields[1::2], fields[2::2])]), name)
+    except ReportError:
+        return None
 
 
 def load_run(path):
@@ -204,8 +244,8 @@ def load_report(folder):
             raise ReportError(f"{table}: no row, where and value columns")
         for line, entry in enumerate(reader, start=2):
             where = f"{table}:{line}"
-            corner, wires = parse_where(entry["where"] or "", where)
-            values.setdefault((entry["row"], corner, wires), []).append(number(entry["value"], where))
+            corner, wires, others = parse_where(entry["where"] or "", where)
+            values.setdefault((entry["row"], corner, wires, others), []).append(number(entry["value"], where))
     return Report(folder, verdict, version, items, notes, values, load_run(folder / RUN_RECORD))
 
 
@@ -219,18 +259,27 @@ def read_log(path):
     return figures
 
 
-def run_folder(report, bench, corner, wires):
-    name = corner if wires == 1 else f"{corner}_wires_{wires}"
-    return report.folder / "spec" / bench / name
+def run_folder(report, bench, corner, wires, others=()):
+    """A run's folder. One at other conditions is found by the conditions that its name gives."""
+    if not others:
+        name = corner if wires == 1 else f"{corner}_wires_{wires}"
+        return report.folder / "spec" / bench / name
+    folder = report.folder / "spec" / bench
+    found = [path for path in sorted(folder.glob(f"{corner}_*"))
+             if parse_folder(path.name) == (corner, wires, tuple(others))]
+    if len(found) > 1:
+        raise ReportError(f"{run_label(bench, corner, wires, others)}: {len(found)} run folders")
+    return found[0] if found else folder / (corner + "".join(f"_{key}_{value:g}" for key, value in others))
 
 
-def run_label(bench, corner, wires):
-    return f"{bench} at {corner}" + (f", wires {wires}" if wires != 1 else "")
+def run_label(bench, corner, wires, others=()):
+    return (f"{bench} at {corner}" + "".join(f", {key} {value:g}" for key, value in others)
+            + (f", wires {wires}" if wires != 1 else ""))
 
 
-def run_log(report, bench, corner, wires):
+def run_log(report, bench, corner, wires, others=()):
     """A run's own log, or None where the bench never ran there."""
-    path = run_folder(report, bench, corner, wires) / "command.log"
+    path = run_folder(report, bench, corner, wires, others) / "command.log"
     return path if path.is_file() else None
 
 
@@ -242,9 +291,9 @@ def stop_line(path):
     return lines[-1]
 
 
-def log_values(report, bench, figure, corner, wires):
+def log_values(report, bench, figure, corner, wires, others=()):
     """Values a bench printed under a name at one corner, or None where the run printed none."""
-    path = run_log(report, bench, corner, wires)
+    path = run_log(report, bench, corner, wires, others)
     if path is None:
         return None
     texts = read_log(path).get(figure)
@@ -263,7 +312,7 @@ class Cell:
     run: str = ""
 
 
-def figure_values(report, bench, figure, corner, wires, values=None, signoff=""):
+def figure_values(report, bench, figure, corner, wires, values=None, signoff="", others=()):
     """A figure's values at one corner and a Cell with the reason that its run gives, or None and "no figure".
 
     Values from signoff's own table need no reason. A value taken from the log of a run that then stopped
@@ -272,15 +321,15 @@ def figure_values(report, bench, figure, corner, wires, values=None, signoff="")
     """
     if values is not None:
         return values, Cell(None)
-    label = run_label(bench, corner, wires)
-    log = run_log(report, bench, corner, wires)
+    label = run_label(bench, corner, wires, others)
+    log = run_log(report, bench, corner, wires, others)
     if log is None:
         if not signoff:
             raise ReportError(f"{bench}.{figure} at {corner}: {label} has no run folder")
         return None, Cell(None, note="not run", reason=f"signoff says: {signoff}", run=label)
     stopped = stop_line(log)
     reason = f"the run stopped with: {stopped}" if stopped else ""
-    values = log_values(report, bench, figure, corner, wires)
+    values = log_values(report, bench, figure, corner, wires, others)
     if values is not None:
         return values, Cell(None, reason=reason, run=label)
     if not stopped:
@@ -352,12 +401,22 @@ def signoff_text(report, row):
 
 
 def row_cell(report, row, corner):
-    """One row at one corner, from values.csv or else from the bench's own log."""
-    values, cell = figure_values(report, row.bench, row.figure_name, corner, row.wires,
-                                 report.values.get((row.name, corner, row.wires)), signoff_text(report, row))
-    if values is not None:
-        cell.value = worst(row, values)
-        cell.margin, cell.share = margin(row, cell.value)
+    """One row at one corner, from values.csv or else from the bench's own log.
+
+    A row with other conditions takes the worst value over all of them; a combination that gives no value
+    makes the cell that combination's note.
+    """
+    found = []
+    for others in row.conditions:
+        values, cell = figure_values(report, row.bench, row.figure_name, corner, row.wires,
+                                     report.values.get((row.name, corner, row.wires, others)),
+                                     signoff_text(report, row), others)
+        if values is None:
+            return cell
+        found += [(worst(row, values), cell)]
+    value, cell = min(found, key=lambda pair: margin(row, pair[0])[0])
+    cell.value = value
+    cell.margin, cell.share = margin(row, cell.value)
     return cell
 
 

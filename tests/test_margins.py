@@ -285,3 +285,81 @@ def test_summary_table(capsys):
     assert found["restart_error"][5:8] == ["", "", ""]
     assert found["bw_low"][3:5] == ["no figure", "no figure"]
     assert "jitter_stretch" not in found
+
+
+# Rows at other conditions than their corner's: the worst of every combination, never the plain run's
+HOT_ROW = """
+[[spec]]
+name = "range_low_hot"
+figure = "osc.f_low_ghz"
+max = 1.6
+unit = "GHz"
+corners = ["ff"]
+at = {temp = 125, vdd = [0.665, 0.735]}
+"""
+
+
+def hot_case(tmp_path, csv_values, logs=None):
+    """The case run with a row at 125 C and two supplies; csv_values are (where, value) lines of values.csv
+    and logs maps a run folder's name to the f_low_ghz that its log prints."""
+    folder = copy_report(tmp_path)
+    config = tmp_path / "bustar.toml"
+    config.write_text((CASE / "bustar.toml").read_text() + HOT_ROW)
+    edit_items(folder, lambda item: item)
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "range_low_hot", "status": "pass", "text": "case"})
+    (folder / "report.json").write_text(json.dumps(report))
+    table = folder / "spec/values.csv"
+    table.write_text(table.read_text() + "".join(f"range_low_hot,{where},{value},GHz,configured\n"
+                                                 for where, value in csv_values))
+    for name, value in (logs or {}).items():
+        (folder / "spec/osc" / name).mkdir(parents=True)
+        (folder / "spec/osc" / name / "command.log").write_text(f"f_low_ghz = {value}\ncpu_min = 1\n")
+    out = tmp_path / "m.md"
+    margins.main(["--report", str(folder), "--config", str(config), "--out", str(out)])
+    return out.read_text()
+
+
+@pytest.mark.parametrize("order", ["worse first", "worse last"])
+def test_row_at_other_conditions_takes_their_worst(tmp_path, order):
+    print(f"checking a row at 125 C and two supplies, {order}: the worse of the two, not the plain ff run")
+    values = [("ff temp=125 vdd=0.735", 1.62), ("ff temp=125 vdd=0.665", 1.48)]
+    text = hot_case(tmp_path, values if order == "worse first" else values[::-1])
+    assert line_of(text, "range_low_hot", "osc", "schematic", "ff")[5:7] == ["1.62", "-0.02"]
+    assert line_of(text, "range_low", "osc", "schematic", "ff")[5] == "1.545"
+
+
+@pytest.mark.parametrize("order", ["worse first", "worse last"])
+def test_row_at_other_conditions_from_their_logs(tmp_path, order):
+    print(f"checking a row at other conditions read from its runs' own logs, {order}")
+    logs = {"ff_temp_125_vdd_0.665": 1.7, "ff_temp_125_vdd_0.735": 1.51}
+    if order == "worse last":
+        logs = {"ff_temp_125_vdd_0.665": 1.51, "ff_temp_125_vdd_0.735": 1.7}
+    text = hot_case(tmp_path, [], logs)
+    assert line_of(text, "range_low_hot", "osc", "schematic", "ff")[5] == "1.7"
+
+
+def test_row_at_other_conditions_missing_one_run(tmp_path):
+    print("checking that a row at other conditions with one run missing shows that run's note, not the other's value")
+    text = hot_case(tmp_path, [("ff temp=125 vdd=0.735", 1.5)], {"ff_temp_125_vdd_0.735": 1.5})
+    cells = line_of(text, "range_low_hot", "osc", "schematic", "ff")
+    assert cells[5].startswith("not run") and "osc at ff, temp 125, vdd 0.665: signoff says: case" in text
+
+
+@pytest.mark.parametrize("where", ["ff speed=3", "ff temp=hot vdd=0.665", "ff temp=125 temp=125"])
+def test_garbled_condition_fails(tmp_path, where):
+    print(f"checking that the where cell '{where}' fails")
+    with pytest.raises(SystemExit) as caught:
+        hot_case(tmp_path, [(where, 1.5)])
+    assert "condition" in caught.value.code or "not a number" in caught.value.code
+
+
+def test_run_folder_names_give_their_conditions():
+    print("checking the conditions read from run folder names")
+    assert margins.parse_folder("ff") == ("ff", 1, ())
+    assert margins.parse_folder("ss_wires_2") == ("ss", 2, ())
+    assert margins.parse_folder("ff_temp_125_vdd_0.665") == ("ff", 1, (("temp", 125.0), ("vdd", 0.665)))
+    assert margins.parse_folder("ff_temp_-40.0_vdd_0.735_wires_1.0") == ("ff", 1, (("temp", -40.0),
+                                                                                   ("vdd", 0.735)))
+    assert margins.parse_folder("ff_temp") is None
+    assert margins.parse_folder("ff_speed_3") is None
