@@ -11,7 +11,7 @@ from bustar import budget, jitter, relock, spur
 from bustar.fit import characterise, held_divider_excess, restart_fit
 from bustar.model_deck import calibrate
 from bustar.osc import READ_STEPS
-from bustar.waves import MeasurementError, bench_environment, charged_to, cpu_minutes, part_minutes
+from bustar.waves import MeasurementError, bench_environment, charged_to, cpu_minutes, lean_run, part_minutes
 
 
 def main():
@@ -19,6 +19,7 @@ def main():
     folder = Path(env["dir"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
+    lean = lean_run()
 
     # Fit the blocks at this corner
     with charged_to("fit"):
@@ -34,8 +35,14 @@ def main():
     figures["f_high_ghz"] = fit.tuning[15, -1] / 1e9
     figures["kvco_mid_per_v"] = fit.kvco(8, middle) / fit.frequency(8, middle)
 
-    # Calibrate the fitted loop with the logic
+    # A lean run goes from the fit straight to the band search, for the search row at other conditions
     failures = {}
+    if lean:
+        search(fit, folder, env, figures)
+        finish(figures, failures, ["fit", "search"])
+        return
+
+    # Calibrate the fitted loop with the logic
     with charged_to("calibration"):
         calibration = calibrate(fit, folder / "calibration", failures=failures)
     print(f"model: calibration took {part_minutes().get('calibration', 0.0):.2f} CPU min", flush=True)
@@ -83,18 +90,7 @@ def main():
         failures["restart"] = "no calibration at 2406.250 MHz to fit the restart at"
     print(f"model: restart fit took {part_minutes().get('restart', 0.0):.2f} CPU min", flush=True)
 
-    # Band search over every grid target
-    with charged_to("search"):
-        misses, searched = budget.band_search(fit, folder / "search", env["vdd"])
-    for integer, fraction, frequency, band in misses:
-        print(f"model: band search: {frequency / 1e6:.3f} MHz (N {integer}, F {fraction}) "
-              f"lands on band {band}, which does not hold it", flush=True)
-    figures["search_misses"] = len(misses)
-    figures["search_targets"] = len(searched)
-    trimmed = [point.code for point in searched if point.code is not None]
-    if trimmed:
-        figures["search_code_min"] = min(trimmed)
-        figures["search_code_max"] = max(trimmed)
+    search(fit, folder, env, figures)
 
     # Relock at every corner, jitter at ss and the spur at tt, where their rows are judged
     runs = [("relock", relock.figures)] if "restart" not in failures else []
@@ -111,11 +107,31 @@ def main():
             failures[name] = str(error)
         print(f"model: {name} took {part_minutes().get(name, 0.0):.2f} CPU min", flush=True)
 
+    finish(figures, failures, ["fit", "calibration", "restart", "search"] + [name for name, _ in runs])
+
+
+def search(fit, folder, env, figures):
+    """Band search over every grid target, into figures."""
+    with charged_to("search"):
+        misses, searched = budget.band_search(fit, folder / "search", env["vdd"])
+    for integer, fraction, frequency, band in misses:
+        print(f"model: band search: {frequency / 1e6:.3f} MHz (N {integer}, F {fraction}) "
+              f"lands on band {band}, which does not hold it", flush=True)
+    figures["search_misses"] = len(misses)
+    figures["search_targets"] = len(searched)
+    trimmed = [point.code for point in searched if point.code is not None]
+    if trimmed:
+        figures["search_code_min"] = min(trimmed)
+        figures["search_code_max"] = max(trimmed)
+
+
+def finish(figures, failures, parts):
+    """Print the figures and the CPU of each part, and fail where a part failed."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     # Report CPU by part, since the parts' own runs overlap in wall time
     spent = part_minutes()
-    for name in ["fit", "calibration", "restart", "search"] + [name for name, _ in runs]:
+    for name in parts:
         print(f"{name}_cpu_min = {spent.get(name, 0.0):.2f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     if failures:

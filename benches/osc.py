@@ -11,7 +11,7 @@ import numpy as np
 from bustar.osc import (READ_STEPS, bend, bias_drift, nearest_band, overlap_pct, settle_bias, settle_tuning,
                         share_pct, simulate_ring, slope, tuning_column, vctrl_for)
 from bustar.restart import restart
-from bustar.waves import MeasurementError, cpu_minutes
+from bustar.waves import MeasurementError, cpu_minutes, lean_run
 
 ROOT = Path.cwd().resolve()
 ASSEMBLY = ROOT / "build/netlist/vco.sp"
@@ -19,10 +19,11 @@ TARGET = 2406.25e6
 BEND_BANDS = (0, 8, 15)
 
 # Nominal figures: band 8 at tt, wires 1, schematic, settled read at 5 ps with held load gates, from a
-# development run of this bench at revision 3506425. They must be typed in again whenever the ring or
-# its read changes; rows ring_nominal and kvco_nominal fail at tt until they are.
-NOMINAL_BAND8_HZ = 2.2924e9
-NOMINAL_KVCO_PER_V = 0.6650
+# development run of this bench with the self-biased ring bias (revision 2811217 with that change in
+# the work tree). They must be typed in again whenever the ring or its read changes; rows ring_nominal
+# and kvco_nominal fail at tt until they are.
+NOMINAL_BAND8_HZ = 2.3042e9
+NOMINAL_KVCO_PER_V = 0.6584
 
 DRIFT = []
 
@@ -67,6 +68,16 @@ def main():
     BIAS, settle = settle_bias(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ASSEMBLY, VDD)
     print(f"bias settled in {settle * 1e9:.0f} ns: " + ", ".join(f"{node} {value:.4f} V" for node, value
                                                                   in BIAS.items()), file=sys.stderr)
+
+    # A lean run reads band 0 at the bottom of the window alone, for the range row at other conditions
+    if lean_run():
+        low = tune(folder, 0, window[0], [0])[0]
+        print(f"band 0: {low / 1e9:.4f} GHz at {window[0]:.2f} V", file=sys.stderr)
+        print(f"f_low_ghz = {low / 1e9:.4f}")
+        print(f"bias_settle_ns = {settle * 1e9:.0f}")
+        print(f"bias_drift_mv = {max(DRIFT) * 1e3:.3f}")
+        print(f"cpu_min = {cpu_minutes():.2f}")
+        return
 
     # Tune every band at both ends of the window
     table = np.full((16, 3), np.nan)

@@ -164,8 +164,9 @@ def combinations(at, where):
 
 # Report and run logs
 
-# Conditions that a row's 'at' may set besides its wires, as signoff names them in a run's place
-CONDITIONS = ("temp", "vdd")
+# Conditions that a row's 'at' may set besides its wires, as signoff names them in a run's place;
+# lean = 1 asks a bench for only the runs that such a row reads (bustar.waves.lean_run)
+CONDITIONS = ("temp", "vdd", "lean")
 
 
 def parse_where(text, where):

@@ -155,8 +155,12 @@ BIAS_RUN = 6e-6
 # The switched-capacitor source nodes settle within a few reference cycles, but the p half's
 # filtered supply has no DC current at the operating point and takes about 150 ns at ss
 TUNE_RUN = 200e-9
-# Nodes that hold the switched-capacitor state between decks
-BIAS_NODES = {"v(nbias)": "xvco.nbias", "v(xbias.nraw)": "xvco.xbias.nraw"}
+# Nodes that hold the bias's state between decks: the filtered mirror gate, the reference node under
+# the switched capacitor, and the self-biased loop's mirror nodes. The loop's operating point with
+# nraw held is a balance of the mirror's positive feedback, which the operating-point solution does
+# not find, and its 16 pF on node a settles over hundreds of nanoseconds, so those nodes start settled
+BIAS_NODES = {"v(nbias)": "xvco.nbias", "v(xbias.nraw)": "xvco.xbias.nraw", "v(xbias.a)": "xvco.xbias.a",
+              "v(xbias.b)": "xvco.xbias.b", "v(xbias.d)": "xvco.xbias.d"}
 # The header's held sample has no DC solution in standby either, and the header gate's operating
 # point with the switches frozen lies a few mV from its running value, which the ring then sees as a
 # drift of its restart

@@ -290,6 +290,22 @@ def bench_environment(name):
         raise MeasurementError(f"{name}: {missing.args[0]} is not set") from None
 
 
+def lean_run():
+    """Whether signoff asks for a lean run (parameter lean = 1 in a row's 'at').
+
+    A lean run makes only what the rows that ask for it read: a bench that knows it prints fewer figures,
+    and every row that it judges is made as in a whole run. Unset or 0 is a whole run; any other value fails.
+    """
+    value = os.environ.get("SIGNOFF_LEAN", "0").strip()
+    try:
+        number = float(value)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_LEAN is '{value}', not 0 or 1") from None
+    if number not in (0.0, 1.0):
+        raise MeasurementError(f"SIGNOFF_LEAN is '{value}', not 0 or 1")
+    return number == 1.0
+
+
 def cpu_minutes():
     """CPU minutes of the simulator runs this process has waited for."""
     times = os.times()

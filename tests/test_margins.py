@@ -361,5 +361,7 @@ def test_run_folder_names_give_their_conditions():
     assert margins.parse_folder("ff_temp_125_vdd_0.665") == ("ff", 1, (("temp", 125.0), ("vdd", 0.665)))
     assert margins.parse_folder("ff_temp_-40.0_vdd_0.735_wires_1.0") == ("ff", 1, (("temp", -40.0),
                                                                                    ("vdd", 0.735)))
+    assert margins.parse_folder("ff_lean_1_temp_125_vdd_0.735") == ("ff", 1, (("lean", 1.0), ("temp", 125.0),
+                                                                           ("vdd", 0.735)))
     assert margins.parse_folder("ff_temp") is None
     assert margins.parse_folder("ff_speed_3") is None

@@ -186,14 +186,18 @@ def test_settled_state_names_and_missing_node():
     print("end state of the bias run under the oscillator's node names")
     from bustar.osc import BIAS_NODES, settled
     time = np.linspace(0, 1e-6, 1001)
-    wave = {"time": time, "v(nbias)": np.full_like(time, 0.18), "v(xbias.nraw)": np.where(time > 0.9e-6, 0.2, 0.1)}
+    wave = {"time": time, "v(nbias)": np.full_like(time, 0.18), "v(xbias.nraw)": np.where(time > 0.9e-6, 0.2, 0.1),
+            "v(xbias.a)": np.full_like(time, 0.45), "v(xbias.b)": np.where(time > 0.9e-6, 0.4, 0.6),
+            "v(xbias.d)": np.full_like(time, 0.28)}
     state = settled(wave, BIAS_NODES, 0.95e-6, 1e-6)
-    assert state == {"xvco.nbias": pytest.approx(0.18), "xvco.xbias.nraw": pytest.approx(0.2)}
-    del wave["v(xbias.nraw)"]
+    assert state == {"xvco.nbias": pytest.approx(0.18), "xvco.xbias.nraw": pytest.approx(0.2),
+                     "xvco.xbias.a": pytest.approx(0.45), "xvco.xbias.b": pytest.approx(0.4),
+                     "xvco.xbias.d": pytest.approx(0.28)}
+    del wave["v(xbias.a)"]
     with pytest.raises(MeasurementError):
         settled(wave, BIAS_NODES, 0.95e-6, 1e-6)
     with pytest.raises(MeasurementError):
-        settled({"time": time, "v(nbias)": time, "v(xbias.nraw)": time}, BIAS_NODES, 2e-6, 3e-6)
+        settled({"time": time, **{vector: time for vector in BIAS_NODES}}, BIAS_NODES, 2e-6, 3e-6)
 
 
 def test_bias_drift_either_way():
@@ -265,8 +269,8 @@ def test_bias_settles_once_a_run(tmp_path, monkeypatch):
         time = np.arange(0, 6.001e-6, 1e-9)
         level = 0.18 + 0.02 * (len(runs) - 1)
         node = level * (1 - np.exp(-time / 0.5e-6))
-        rows = "\n".join(f"{t:.6e} {v:.9e} {v:.9e}" for t, v in zip(time, node))
-        path.with_name("bias.txt").write_text(f"time v(nbias) v(xbias.nraw)\n{rows}\n")
+        rows = "\n".join(f"{t:.6e} " + " ".join([f"{v:.9e}"] * 5) for t, v in zip(time, node))
+        path.with_name("bias.txt").write_text(f"time v(nbias) v(xbias.nraw) v(xbias.a) v(xbias.b) v(xbias.d)\n{rows}\n")
 
     monkeypatch.setattr(osc, "run_with_retry", fake_run)
     monkeypatch.setattr(osc, "SETTLED_BIAS", {})

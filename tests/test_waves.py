@@ -246,3 +246,21 @@ def test_tally_counts_its_own_runs_and_its_workers(fake_ngspice):
     with waves.tally() as after:
         pass
     assert after.minutes == 0.0
+
+
+@pytest.mark.parametrize("value, lean", [(None, False), ("0", False), ("1", True), ("1.0", True)])
+def test_lean_run_from_signoff(monkeypatch, value, lean):
+    print(f"checking SIGNOFF_LEAN={value!r} gives a {'lean' if lean else 'whole'} run")
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_LEAN", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_LEAN", value)
+    assert waves.lean_run() is lean
+
+
+@pytest.mark.parametrize("value", ["yes", "2", "", "0.5"])
+def test_garbled_lean_fails(monkeypatch, value):
+    print(f"checking that SIGNOFF_LEAN={value!r} fails")
+    monkeypatch.setenv("SIGNOFF_LEAN", value)
+    with pytest.raises(MeasurementError):
+        waves.lean_run()

@@ -157,9 +157,10 @@ N 660 100 660 150 {lab=psum}
 N -400 500 600 500 {lab=nbias}
 N 600 500 600 180 {lab=nbias}
 N 600 180 620 180 {lab=nbias}
-C {nfet.sym} 640 180 0 0 {name=NN2 model=nmos_slvt l=40n nfin=256}
+C {nfet.sym} 640 180 0 0 {name=NN2 model=nmos_slvt l=120n nfin=72}
 C {lab_pin.sym} 660 180 0 1 {name=l20 lab=vss}
-T {4 x the bias diode: the fixed share of the header current} 670 225 0 0 0.15 0.15 {}
+T {4 x NN0 and 2 x ND of ring_bias, at their length and density:
+the fixed share of the header current} 670 225 0 0 0.15 0.15 {}
 N 660 210 660 560 {lab=vss}
 N -400 560 660 560 {lab=vss}
 C {lab_wire.sym} -200 -360 0 0 {name=l40 lab=refb}
