@@ -6,7 +6,7 @@ BUSTAR is a fractional-N charge-pump PLL that clocks one tile of a many-tile acc
 
 The design is pre-layout on the ASAP7 predictive FinFET PDK. Figures marked schematic come from transistor benches with estimated wire loads (0.15 fF on every local net), and the columns marked doubled wire loads come from the same benches with every wire load doubled. Figures marked model come from the behavioural loop fitted at that corner to the same corner's block runs. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient.
 
-Every figure below comes from the sign-off run made by `.ci/run` on revision f6d159b, started 2026-12-22 20:13 UTC, with no change to the work tree. Each figure was printed by the run of the bench that its row names, at the corner of its column. Signoff 1.6c gave the run the verdict OPEN.
+Every figure below comes from the sign-off run made by `.ci/run` on revision 69eb2df, started 2026-12-23 08:22 UTC, with no change to the work tree. Each figure was printed by the run of the bench that its row names, at the corner of its column. Signoff 1.6c gave the run the verdict OPEN.
 
 ## Operating conditions
 
@@ -82,44 +82,45 @@ Each row is given with the figure that its bench printed at each corner, with es
 
 | Row | Meaning | Limit | Source | Bench | tt | ss | ff | tt, doubled wire loads | ss, doubled wire loads | ff, doubled wire loads | State |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| range_low | lowest band at the bottom of the control window reaches 1.6 GHz | <= 1.6 GHz | schematic | osc | 1.3606 | 1.1738 | 1.4864 | 1.361 | 1.174 | 1.4872 | met |
-| range_high | highest band at the top of the control window reaches 3.2 GHz | >= 3.2 GHz | schematic | osc | 4.2994 | 3.3435 | 5.0517 | 4.2945 | 3.3396 | 5.0464 | met |
-| band_overlap | least overlap of adjacent bands, as a share of a band's span | >= 20 % | schematic | osc | 68.5 | 35.16 | 80.04 | 68.66 | 35.42 | 80.16 | met |
+| range_low | lowest band at the bottom of the control window reaches 1.6 GHz | <= 1.6 GHz | schematic | osc | 1.3696 | 1.2206 | 1.349 | 1.3698 | 1.2206 | 1.3495 | met |
+| range_high | highest band at the top of the control window reaches 3.2 GHz | >= 3.2 GHz | schematic | osc | 4.3178 | 3.4087 | 4.8204 | 4.3127 | 3.4044 | 4.8149 | met |
+| band_overlap | least overlap of adjacent bands, as a share of a band's span | >= 20 % | schematic | osc | 68.09 | 25.49 | 82.51 | 68.25 | 25.81 | 82.62 | met |
 | modulator_count | N+1 cycles in 16 differing from the numerator, fractions 0 to 15 | <= 0 | schematic | modulator | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | modulator_reset | reference cycles before a new fraction takes effect | <= 1 cycles | schematic | modulator | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | modulator_mismatch | count errors over mismatch seeds, 10 mV threshold sigma | <= 0 | schematic | modulator_mc | 0 |  |  | 0 |  |  | met |
 | modulator_mismatch_seeds | mismatch seeds simulated | >= 10 | schematic | modulator_mc | 10 |  |  | 10 |  |  | met |
-| supply_jitter | peak-to-peak time error for 10 mV peak ripple at 100 MHz, near 2.4 GHz | <= 15 ps | schematic | supply | 6.04 | 9.499 | 8.485 | 6.04 | 9.567 | 8.497 | met |
+| supply_jitter | peak-to-peak time error for 10 mV peak ripple at 100 MHz, near 2.4 GHz | <= 15 ps | schematic | supply | 6.088 | 11.142 | 8.551 | 6.093 | 11.084 | 8.487 | met |
 | loop_count | 16-cycle windows whose N+1 count differs from the numerator 10 | <= 0 | schematic | loop | 0 |  |  | 0 |  |  | met |
-| loop_correction | phase error removed from the 200 ps start, positive toward lock | >= 50 ps | schematic | loop | 231.52 |  |  | 237.92 |  |  | met |
-| loop_agreement | model against transistors on the phase-step response | <= 20 % | schematic | loop | 12.45 |  |  | 14.33 |  |  | met |
-| power | supply power at 2406.25 MHz with the buffer loaded | <= 44 mW | schematic | loop | 4.205 |  |  | 4.212 |  |  | met |
-| lock_settle | frequency error once settled, averaged over 16 reference cycles | <= 100 ppm | model | lock | 10.478 | 60.97 | 0.243 | 10.929 | 63.879 | 4.442 | met |
+| loop_correction | phase error removed from the 200 ps start, positive toward lock | >= 50 ps | schematic | loop | 239.83 |  |  | 246.51 |  |  | met |
+| loop_agreement | model against transistors on the phase-step response | <= 20 % | schematic | loop | 10.98 |  |  | 13.93 |  |  | met |
+| power | supply power at 2406.25 MHz with the buffer loaded | <= 44 mW | schematic | loop | 4.267 |  |  | 4.274 |  |  | met |
+| lock_settle | frequency error once settled, averaged over 16 reference cycles | <= 100 ppm | model | lock | 9.018 | 54.799 | 10.809 | 11.989 | 57.502 | 7.519 | met |
 | lock_flag | lock flag set at the end of the settling run | >= 1 | model | lock | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | lock_count | ten transistor cycles started in lock: N+1 count errors | <= 0 | schematic | lock | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| lock_correction | ten transistor cycles from a 100 ps step: error removed toward lock | >= 10 ps | schematic | lock | 11.28 | 5.57 | 20.01 | 11.21 | 5.56 | 19.97 | pending |
-| agreement | model against transistors on the ten-cycle phase-step response | <= 20 % | schematic | lock | 4.54 | 1.84 | 7.92 | 4.16 | 1.88 | 8.11 | met |
-| bw_low | least unity-gain bandwidth after gain trim at 1.6, 2.4 and 3.2 GHz | >= 1.125 MHz | model | model | 1.34843 | 1.34749 | 1.37825 | 1.34798 | 1.34735 | 1.37841 | met |
-| bw_high | greatest unity-gain bandwidth after gain trim at 1.6, 2.4 and 3.2 GHz | <= 1.875 MHz | model | model | 1.39223 | 1.39138 | 1.40765 | 1.3925 | 1.39092 | 1.40918 | met |
-| phase_margin | least phase margin at 1.6, 2.4 and 3.2 GHz | >= 55 deg | model | model | 65.2608 | 57.9493 | 69.2385 | 65.2573 | 57.9632 | 69.2294 | met |
+| lock_correction | ten transistor cycles from a 100 ps step: error removed toward lock | >= 10 ps | schematic | lock | 11.16 | 5.32 | 21.32 | 11.05 | 5.26 | 21.41 | pending |
+| agreement | model against transistors on the ten-cycle phase-step response | <= 20 % | schematic | lock | 4.42 | 1.07 | 8.56 | 3.98 | 1.11 | 8.67 | met |
+| bw_low | least unity-gain bandwidth after gain trim at 1.6, 2.4 and 3.2 GHz | >= 1.125 MHz | model | model | 1.34128 | 1.33417 | 1.28819 | 1.34116 | 1.29662 | 1.28843 | met |
+| bw_high | greatest unity-gain bandwidth after gain trim at 1.6, 2.4 and 3.2 GHz | <= 1.875 MHz | model | model | 1.38441 | 1.36949 | 1.51318 | 1.38499 | 1.43148 | 1.51379 | met |
+| phase_margin | least phase margin at 1.6, 2.4 and 3.2 GHz | >= 55 deg | model | model | 65.3503 | 58.5337 | 68.7248 | 65.3818 | 57.4899 | 68.7226 | met |
 | band_search | grid targets from 1.6 to 3.2 GHz whose searched band cannot hold them | <= 0 | model | model | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| relock | standby exit to 100 ppm with the lock flag set, after 10 us of standby | <= 1 us | model | model | 0.415 | 0.555 | 0.463 | 0.423 | 0.555 | 0.459 | met |
-| jitter | random jitter estimate, 10 kHz to 100 MHz, at 2406.25 MHz | <= 12 ps | model | model |  | 9.05489 |  |  | 9.04119 |  | met |
-| spur | spur at 15.625 MHz offset, fraction 1/16 at 2265.625 MHz | <= -30 dBc | model | model | -32.1869 |  |  | -32.1829 |  |  | met |
+| relock | standby exit to 100 ppm with the lock flag set, after 10 us of standby | <= 1 us | model | model | 0.415 | 0.551 | 0.479 | 0.431 | 0.551 | 0.483 | met |
+| jitter | random jitter estimate, 10 kHz to 100 MHz, at 2406.25 MHz | <= 12 ps | model | model |  | 7.10251 |  |  | 6.93042 |  | met |
+| spur | spur at 15.625 MHz offset, fraction 1/16 at 2265.625 MHz | <= -30 dBc | model | model | -32.2338 |  |  | -32.207 |  |  | met |
 | logic_bench | failed checks of the self-checking bench around the loop model | <= 0 | model | logic | 0 |  |  |  |  |  | met |
 | logic_cases | cases run, one of them a calibration that cannot succeed | >= 8 | model | logic | 13 |  |  |  |  |  | met |
 | logic_reset | outputs unknown after reset in Icarus | <= 0 | RTL | reset | 0 |  |  |  |  |  | met |
 | flow_violations | routing violations after the stock flow | <= 0 | layout | flow | 0 |  |  |  |  |  | met |
 | flow_setup | worst setup slack at slow and fast corners, 5 % derate | >= 0 ns | layout | flow | 0.0306 |  |  |  |  |  | met |
 | flow_hold | worst hold slack at slow and fast corners, 5 % derate | >= 0 ns | layout | flow | 0.0175 |  |  |  |  |  | met |
-| ref_spur | phase modulation of the ring at 250 MHz from the reference's switched capacitors, quiet supply, near 2.4 GHz | <= -40 dBc | schematic | supply | -59.61 | -73.3 | -46.84 |  |  |  | met |
-| restart_error | error of the 20th out_div edge after release against the settled period | >= -20 <= 20 ps | schematic | osc | 9.444 | 10.429 | 12.035 | 12.822 | 13.935 | 14.65 | met |
-| ring_spread | ring frequency at band 8, mid-rail, against its tt figure | >= 80 <= 120 % | schematic | osc | 100 | 81.26 | 115.79 |  |  |  | met |
-| kvco_spread | Kvco/f at band 8, mid-rail, against its tt figure | >= 85 <= 115 % | schematic | osc | 100.01 | 58.78 | 127.81 |  |  |  | pending |
+| ref_spur | phase modulation of the ring at 250 MHz from the reference's switched capacitors, quiet supply, near 2.4 GHz | <= -40 dBc | schematic | supply | -61.66 | -72.61 | -47.14 |  |  |  | met |
+| range_low_hot | lowest band at the bottom of the control window reaches 1.6 GHz with fast devices at 125 C, both supply ends | <= 1.6 GHz | schematic | osc |  |  | 1.4761 |  |  |  | met |
+| restart_error | error of the 20th out_div edge after release against the settled period | >= -20 <= 20 ps | schematic | osc | 4.626 | 8.737 | -0.71 | 8.057 | 11.984 | 2.04 | met |
+| ring_spread | ring frequency at band 8, mid-rail, against its tt figure | >= 80 <= 120 % | schematic | osc | 100 | 83.32 | 107.78 |  |  |  | met |
+| kvco_spread | Kvco/f at band 8, mid-rail, against its tt figure | >= 85 <= 115 % | schematic | osc | 100 | 51.96 | 144.22 |  |  |  | pending |
 | ring_nominal | band 8 at mid-rail against the bench's own nominal, so that a nominal typed in from an older design fails | >= 99 <= 101 % | schematic | osc | 100 |  |  |  |  |  | met |
-| kvco_nominal | Kvco/f at band 8, mid-rail, against the bench's own nominal, so that a nominal typed in from an older design fails | >= 99 <= 101 % | schematic | osc | 100.01 |  |  |  |  |  | met |
-| ring_power | ring, header and bias near 2406.25 MHz | <= 3.5 mW | schematic | osc | 2.6576 |  |  |  |  |  | met |
-| tuning_pole | pole between vctrl and frequency, at least ten times the 1.45 MHz bandwidth, so that it costs under 6 degrees of phase margin | >= 14.5 MHz | schematic | ring_step | 43.1 | 25.8 | 81.2 |  |  |  | met |
+| kvco_nominal | Kvco/f at band 8, mid-rail, against the bench's own nominal, so that a nominal typed in from an older design fails | >= 99 <= 101 % | schematic | osc | 100 |  |  |  |  |  | met |
+| ring_power | ring, header and bias near 2406.25 MHz | <= 3.5 mW | schematic | osc | 2.7144 |  |  |  |  |  | met |
+| tuning_pole | pole between vctrl and frequency, at least ten times the 1.45 MHz bandwidth, so that it costs under 6 degrees of phase margin | >= 14.5 MHz | schematic | ring_step | 42.6 | 27.2 | 73.7 |  |  |  | met |
 | divider_ratio | output periods whose input count differs from N plus the carry of the same period, ratios 6 to 13 at 3.6 and 1.3 GHz | <= 0 | schematic | divider | 0 | 0 | 0 |  |  |  | met |
 | divider_handover | output periods around a change of N between the ends of the range, 13 to 6 and 6 to 13 at 3.6 and 1.3 GHz, written on the rising output edge as the logic writes it (at the latest time at 3.6 GHz, the earliest at 1.3 GHz), whose input count differs from the N at the period's falling edge plus its carry | <= 0 | schematic | divider | 0 | 0 | 0 |  |  |  | met |
 | divider_first_edge | dividers whose first output edge after reset does not follow exactly N input edges | <= 0 | schematic | divider | 0 | 0 | 0 |  |  |  | met |
@@ -134,13 +135,14 @@ Each row is given with the figure that its bench printed at each corner, with es
 | ladder_error | worst mean tap error over the trim's count windows, forced into the filter with the pump held | >= -10 <= 10 mV | schematic | pump | -2.199 | -4.542 | 1.802 |  |  |  | met |
 | pump_mismatch_seeds | mismatch seeds of the pump simulated, 10 mV threshold sigma on every transistor | >= 10 | schematic | pump_mc | 10 |  |  |  |  |  | met |
 | buffer_swing | least swing at the far end of the clock root at 3.2 GHz, share of vdd | >= 90 % | schematic | buffer | 99.37 | 93.62 | 100.7 |  |  |  | met |
+| band_search_hot | grid targets from 1.6 to 3.2 GHz whose searched band cannot hold them, fast devices at 125 C, both supply ends | <= 0 | model | model |  |  | 0 |  |  |  | met |
 
 Stretch rows are printed and gate nothing.
 
 | Row | Meaning | Limit | Source | Bench | tt | ss | ff | tt, doubled wire loads | ss, doubled wire loads | ff, doubled wire loads | State |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| jitter_stretch | random jitter estimate, 10 kHz to 100 MHz, at 2406.25 MHz | <= 8 ps | model | model |  | 9.05489 |  |  |  |  | stretch |
-| spur_stretch | spur at 15.625 MHz offset, fraction 1/16 at 2265.625 MHz | <= -35 dBc | model | model | -32.1869 |  |  |  |  |  | stretch |
+| jitter_stretch | random jitter estimate, 10 kHz to 100 MHz, at 2406.25 MHz | <= 8 ps | model | model |  | 7.10251 |  |  |  |  | stretch |
+| spur_stretch | spur at 15.625 MHz offset, fraction 1/16 at 2265.625 MHz | <= -35 dBc | model | model | -32.2338 |  |  |  |  |  | stretch |
 
 ## Output clock
 
@@ -152,24 +154,24 @@ Stretch rows are printed and gate nothing.
 | rise time at the far end, 20 to 80 %, 3.2 GHz | ps | schematic | buffer | 41.27 | 63.4 | 25.75 |
 | fall time at the far end, 80 to 20 %, 3.2 GHz | ps | schematic | buffer | 39.19 | 58.08 | 24.88 |
 | delay from the buffer input to the far end, 3.2 GHz | ps | schematic | buffer | 56.01 | 78.12 | 40.35 |
-| reference spur at 250 MHz offset, ring alone on a quiet supply | dBc | schematic | supply | -59.61 | -73.3 | -46.84 |
-| period jitter, peak to peak, ring alone on a quiet supply | ps | schematic | supply | 0.398 | 0.396 | 0.899 |
+| reference spur at 250 MHz offset, ring alone on a quiet supply | dBc | schematic | supply | -61.66 | -72.61 | -47.14 |
+| period jitter, peak to peak, ring alone on a quiet supply | ps | schematic | supply | 0.434 | 0.327 | 1.053 |
 
 ## Start-up and lock
 
 | Figure | Unit | Source | Bench | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| cold start to lock, calibration included, worst of 1.6, 2.4 and 3.2 GHz | us | model | model | 32.956 | 32.404 | 32.364 |
-| calibration, release to calibration done, worst of 1.6, 2.4 and 3.2 GHz | us | model | model | 31.788 | 31.236 | 31.196 |
+| cold start to lock, calibration included, worst of 1.6, 2.4 and 3.2 GHz | us | model | model | 32.956 | 32.432 | 32.372 |
+| calibration, release to calibration done, worst of 1.6, 2.4 and 3.2 GHz | us | model | model | 31.788 | 31.264 | 31.204 |
 | lock flag after a 200 ps phase step (settling run) | ns | model | lock | 143.4 | 143.4 | 143.4 |
-| first divider edge against its reference edge at standby exit, model | ps | model | model | -386 | -276 | -456 |
-| first divider edge against its reference edge at standby exit, transistor core | ps | schematic | model | -394.31 | -283.879 | -469.629 |
+| first divider edge against its reference edge at standby exit, model | ps | model | model | -396.5 | -256 | -476 |
+| first divider edge against its reference edge at standby exit, transistor core | ps | schematic | model | -394.414 | -254.488 | -491.563 |
 
 ## Tuning
 
 | Figure | Unit | Source | Bench | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| bend of the tuning curves, largest over the 16 bands |  | schematic | osc | 1.0307 | 1.0974 | 1.09 |
+| bend of the tuning curves, largest over the 16 bands |  | schematic | osc | 1.0327 | 1.0849 | 1.0838 |
 
 ## Matching
 
@@ -179,7 +181,7 @@ These figures come from ten fixed seeds of 10 mV sigma threshold mismatch at tt.
 |---|---|---|---|---|---|---|
 | pump up and down current mismatch, worst of ten mismatch seeds | % | schematic | pump_mc | 29.45 |  |  |
 | static phase offset from the pump, worst of ten mismatch seeds | ps | schematic | pump_mc | 17.98 |  |  |
-| fractional spur at 2265.625 MHz with the worst seed's pump currents | dBc | model | model | -35.0697 |  |  |
+| fractional spur at 2265.625 MHz with the worst seed's pump currents | dBc | model | model | -35.1168 |  |  |
 
 ## Power
 
@@ -187,11 +189,11 @@ Block powers are at tt from each block's own bench, and the supply currents are 
 
 | Figure | Unit | Source | Bench | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| standby supply current of the analog core | uA | schematic | lock | 3776.59 | 4113.81 | 3353.1 |
-| oscillator supply current in standby | uA | schematic | osc | 3746.6 | 4069.6 | 3333.7 |
-| oscillator supply current running near 2406.25 MHz | mA | schematic | osc | 3.7966 | 4.139 | 3.3837 |
-| analog core at 2406.25 MHz, buffer loaded | mW | schematic | loop | 4.205 |  |  |
-| ring, header and bias near 2406.25 MHz | mW | schematic | osc | 2.6576 |  |  |
+| standby supply current of the analog core | uA | schematic | lock | 3882.88 | 4776.85 | 3209.5 |
+| oscillator supply current in standby | uA | schematic | osc | 3846.8 | 4774.9 | 3199.9 |
+| oscillator supply current running near 2406.25 MHz | mA | schematic | osc | 3.8777 | 4.849 | 3.2335 |
+| analog core at 2406.25 MHz, buffer loaded | mW | schematic | loop | 4.267 |  |  |
+| ring, header and bias near 2406.25 MHz | mW | schematic | osc | 2.7144 |  |  |
 | divider at 2406.25 MHz (N = 9, F = 10) | uW | schematic | divider_start | 5.2 |  |  |
 | modulator clocked at 600 MHz | uW | schematic | modulator | 3.52 |  |  |
 | pump, filter and trim ladder at code 6 | uW | schematic | pump | 18.93 |  |  |
@@ -205,8 +207,8 @@ The table gives the peak-to-peak time error that 10 mV of peak supply ripple put
 
 | Ripple frequency | Source | Bench | tt (ps) | ss (ps) | ff (ps) |
 |---|---|---|---|---|---|
-| 100 MHz | schematic | supply | 6.04 | 9.499 | 8.485 |
-| 300 MHz | schematic | supply | 1.402 | 1.251 | 1.282 |
+| 100 MHz | schematic | supply | 6.088 | 11.142 | 8.551 |
+| 300 MHz | schematic | supply | 1.328 | 1.243 | 1.115 |
 
 ## Plots
 
