@@ -29,7 +29,7 @@ The pump's current is Icp = Iunit x (4 + code), code 0 to 15, a span of 4.75 to 
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 69eb2df in a clean clone (empty HOME, 8 cores), read from its report. It ended SIGNOFF OPEN, with 76 of 79 spec items passed, every failure on the pending list, and the four planted faults caught. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged. `doc/margins.md` gives the margin of every figure, and the table is printed by `python3 -m bustar.margins --summary` from that run's report. The stretch rows of that run are in `doc/margins.md`. The run took 94.7 minutes and 599 CPU minutes; benches whose decks did not change since f6d159b (modulator_mc 40.7 against 22.5, lock 175.1 against 98.9 CPU minutes) ran about 1.8 times slower than in that run, so most of the rise from its 327 CPU minutes is this day's machine, and the rest is the self-biased bias's ten more FinFETs in every ring deck and the lean runs of the rows at 125 C.
+The figures below come from the `.ci/run` of revision 69eb2df in a clean clone (empty HOME, 8 cores), read from its report. It ended SIGNOFF OPEN, with 76 of 79 spec items passed, every failure on the pending list, and the four planted faults caught. Figures of transistor benches are from the schematic with estimated wire loads, the wires 2 columns are the same benches with every wire load doubled, and the model rows come from the behavioural loop fitted to that corner's block runs. A blank cell is one where the row is not judged. `doc/margins.md` gives the margin of every figure, and the table is printed by `python3 -m bustar.margins --summary` from that run's report. The stretch rows of that run are in `doc/margins.md`.
 
 | Row | Limit | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 | State |
 |---|---|---|---|---|---|---|---|---|
@@ -88,22 +88,22 @@ The figures below come from the `.ci/run` of revision 69eb2df in a clean clone (
 | buffer_swing | >= 90 % | 99.37 | 93.62 | 100.7 |  |  |  | met |
 | band_search_hot | <= 0 |  |  | 0 |  |  |  | met |
 
-The run took 49.1 minutes of wall time and 327 CPU minutes, under CI's limit of 120 minutes and within the plan's 60 minutes and 400 CPU minutes. Signoff's spec check took 38.5 minutes and the planted faults 9.7. The CPU minutes of each bench over its settings were:
+The run took 94.7 minutes of wall time and 599 CPU minutes (34908 s user, 1052 s system), under CI's limit of 120 minutes but over the plan's 60 minutes and 400 CPU minutes. Signoff's spec check took 76.4 minutes and the planted faults 16.6. The CPU minutes of each bench over its settings, from the cpu_min that each run printed, were:
 
-| Bench | Runs | CPU minutes | Each run | CI run of 09aead3 | CI run of c9fd2a8 |
-|---|---|---|---|---|---|
-| lock | 6 | 98.9 | 14 to 19 | 204.9 | 216.5 |
-| model | 6 | 41.0 | 5 to 9 | 111.5 | 94.5 |
-| loop | 2 | 34.9 | 17.2 and 17.7 | 75.1 | 69.5 |
-| osc | 6 | 29.3 | 4 to 6 | 61.3 | 57.6 |
-| modulator_mc | 2 | 22.5 | 10.8 and 11.7 | 47.3 | 44.3 |
-| divider, divider_start | 6 | 20.4 | 2.6 to 4.5 | 47.1 | 37.6 |
-| flow, logic | 2 | 17.0 | 9.9 and 7.1 | 40.6 | 39.7 |
-| supply | 6 | 11.9 | 2 | 25.7 | 24.2 |
-| modulator, ring_step, pump, pump_mc, detector, lock window, buffer, reset | 23 | 17.3 | under 2.5 | 37.9 | 35.0 |
-| planted faults | 4 | 27.1 | model at tt 9.4, flow 9.4, logic 7.3, pump 1.0 | 67.0 | 64.4 |
+| Bench | Runs | CPU minutes | CI run of f6d159b |
+|---|---|---|---|
+| lock | 6 | 175.1 | 98.9 |
+| model | 8 | 93.2 | 41.0 |
+| loop | 2 | 62.3 | 34.9 |
+| osc | 8 | 59.0 | 29.3 |
+| modulator_mc | 2 | 40.7 | 22.5 |
+| divider, divider_start | 6 | 30.6 | 20.4 |
+| flow, logic | 2 | 30.0 | 17.0 |
+| supply | 6 | 24.0 | 11.9 |
+| modulator, ring_step, pump, pump_mc, detector, lock window, buffer, reset | 23 | 27.8 | 17.3 |
+| planted faults | 4 | 45.0 (model at tt 15.3, flow 16.2, logic 12.0, pump 1.5) | 27.1 |
 
-Most of the fall from the run of 09aead3 is the machine's own speed, not the design's. The osc, supply, divider, divider_start and modulator_mc benches, whose decks did not change, took 2.0 to 2.5 times fewer CPU minutes in this run, and the clean-clone run of 30c2462 on the same day took 49.7 minutes and 330 CPU minutes. On a machine as slow as that of 09aead3 the whole run would take about twice as long, which is still under CI's 120 minutes but over the plan's 60. Changes since then lower the lock and logic benches further: the lock and loop benches start their transistor search from the fitted table (three oscillator runs at ff where the binary search took six, in development runs of the lock bench on revision 98dedb5, schematic, wires 1), a second pacer keeps the lock bench's settling run at ff on its 5 ps step where it used to run again at 2.5 ps, and the logic bench passes its digital nets without bridges (a fifth less in paired development runs of its cases on revisions 7afe8ea and fa48112, behavioural model). The flow's CPU minutes did not change with its move to one thread (see the flow's section).
+The model and osc counts include the two lean runs of each row at 125 C (band_search_hot and range_low_hot). Most of the rise is this day's machine: benches whose decks did not change since f6d159b took 1.8 times more CPU minutes (modulator_mc 40.7 against 22.5, divider and divider_start 30.6 against 20.4, flow and logic 30.0 against 17.0). The rest is the self-biased ring bias, whose ten more FinFETs make each osc run about 13 % dearer (development runs at ff, 125 C: 7.8 against 6.9 CPU minutes), and the lean runs, which read band 0 alone in the osc bench (2.1 CPU minutes a run against 7.8 for a whole run) and go from the fit to the band search in the model bench. No equal cut was made elsewhere.
 
 Benches that write the same deck over the same files share one simulation within a sign-off: `make check` names a folder for `signoff run`, a deck's key is its text with its folder taken out and the contents of every file that it reads, and the second bench to need a deck waits for the first and copies its outputs (`bustar/simcache.py`). The lock and loop benches therefore fit their blocks exactly as the model bench does and share that fit, and the tuning reads of the osc bench, the model fit and the supply bench's band search step at 5 ps with held load gates, as the osc bench's section says.
 
